@@ -1,0 +1,41 @@
+# midrate-fabric-synth
+
+midrate-fabric-synth is a fractional-N clock synthesizer for the fabric and network-on-chip of a switch die. It multiplies a 250 MHz reference to any frequency from 3.0 to 4.5 GHz on ASAP7 FinFETs at 0.7 V ±5 % and 0 to 105 °C. A first-order delta-sigma modulator (MASH-1) dithers a TSPC multi-modulus divider, and a 7-bit variable-slope RC digital-to-time converter (DTC) delays the reference by the modulator's accumulated quantization error, so that the tri-state PFD sees only the residual phase error. Sign-LMS calibration of the DTC gain is part of the design and is not built yet. The design is pre-layout on the kit's predictive models.
+
+```
+REF ─► DTC ─► REF_D ─┬─► PFD ─ UP/DN ─┬─► integral pump ─► Ci ─► VINT ──┐
+                     │   (watchdog)    └─► proportional pump ─► Cp‖Rp ─► VPROP ─┤
+                     └─► sign sampler ─► SIGN                                    ▼
+FB ◄── TSPC divider 11..20 ◄──────────── ring (4 stages, 16 bands) ─► output gate ─► CLKOUT
+ └──► logic on FB (250 MHz): MASH-1 and DTC code, through d_cosim in the loop runs
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures marked schematic come from ngspice runs of the hand-written transistor netlists in `spice/` with the kit's BSIM-CMG models. Nothing here is extracted from a layout.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this machine, and `ngspice` 45, Icarus Verilog 13, Python 3 with the packages of `requirements.txt`, and the ASAP7 kit under `$PDK_ROOT`. Only a run of `signoff run signoff/pll.toml` that ends in SIGNOFF PASS is signed off. Until then every open row, part and case stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN.
+
+On a fresh machine two commands do all the set-up and the work:
+
+| Command | What it does |
+|---|---|
+| `make lock` | installs the Python packages, builds the logic, and runs the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`) |
+| `make test` | installs the Python packages, builds the logic, and runs the tests (`pytest`), which `.ci/run` calls before `signoff run` |
+
+`make benches` runs every block bench at the three corners.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, and `pll_core.sp`, which connects them |
+| `rtl/` | the logic in SystemVerilog, with its testbenches in `rtl/tb/` |
+| `benches/` | the ngspice benches that `signoff` runs, and the behavioural stand-ins of the blocks used to prove the loop's wiring |
+| `pllsim/` | bench support and the measurement code, with tests in `tests/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, datasheet and design notes |
