@@ -1,7 +1,149 @@
-import os, shutil
-for k, v in sorted(os.environ.items()):
-    if k.startswith("SIGNOFF"):
-        print(k, v)
-shutil.copy(os.environ["SIGNOFF_HEADER"], "/tmp/work_ring/header.sp")
-shutil.copy(os.environ["SIGNOFF_NETLIST"], "/tmp/work_ring/netlist.sp")
-raise SystemExit(1)
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pllsim import ngspice, ring_meas  # noqa: E402
+
+BANDS = 16
+SETTLE = 200
+START = 400
+EDGE = 20
+MARGIN = 1.3
+KAPPA_STEP = 0.02
+PROP_STEP = 0.04
+
+corner = ngspice.corner()
+vdd = corner["vdd"]
+vmid = 0.46 * vdd
+vpm = 0.5 * vdd
+
+# control points of one band, in this order in time
+POINTS = [
+    ("mid", vmid, vpm),
+    ("int_up", vmid + KAPPA_STEP, vpm),
+    ("int_down", vmid - KAPPA_STEP, vpm),
+    ("prop_up", vmid, vpm + PROP_STEP),
+    ("prop_down", vmid, vpm - PROP_STEP),
+    ("fast", 0.15, vpm),
+    ("slow", vdd - 0.2, vpm),
+]
+SWEEP = ["fast", "int_down", "mid", "int_up", "slow"]
+CYCLES = {"mid": 2}
+
+
+# Breakpoints fall on whole picoseconds: a step that landed a fraction of a picosecond away
+# from one made ngspice stop with a time step too small.
+def schedule(guess):
+    """Segment start, window start and end in picoseconds, sized from a guess of each point's period."""
+    segments = {}
+    time = 0
+    for name, _, _ in POINTS:
+        period = guess[name] * 1e12
+        lead = START + 4 * period if name == "mid" else SETTLE
+        length = round(lead + MARGIN * (CYCLES.get(name, 1) + 0.5) * period)
+        segments[name] = (time, time + round(lead), time + length)
+        time += length
+    return segments
+
+
+def waveform(segments, column):
+    values = [point[column] for point in POINTS]
+    pairs = [(0.0, values[0])]
+    for i, (name, _, _) in enumerate(POINTS[1:], start=1):
+        start = segments[name][0]
+        pairs += [(start, values[i - 1]), (start + EDGE, values[i])]
+    return " ".join(f"{t}p {v:.6g}" for t, v in pairs)
+
+
+def deck(band, segments):
+    stop = max(end for _, _, end in segments.values())
+    levels = "\n".join(
+        f"vband{b} band{b}_src 0 {vdd if band >> b & 1 else 0}\nrband{b} band{b}_src band{b} 1k" for b in range(4))
+    phases = " ".join(f"ph{i}" for i in range(8))
+    wires = "\n".join(f"cw_ph{i} ph{i} 0 {{cwire}}" for i in range(8))
+    measures = []
+    for name, (_, begin, end) in segments.items():
+        for k in range(CYCLES.get(name, 1) + 1):
+            measures.append(f"meas tran {name}_t{k} when d=0 cross={2 * k + 1} td={begin}p")
+    last = CYCLES["mid"]
+    measures.append(f"meas tran mid_supply avg i(vdd) from=mid_t0 to=mid_t{last}")
+    body = "\n".join(measures)
+    return f"""* ring band {band}
+.include {corner['header']}
+.include {corner['netlist']}
+* The ring's start from its operating point stopped with a time step too small until every
+* node had a 1 Tohm shunt to ground.
+.options method=trap rshunt=1e12
+
+* supplies and controls
+* Ci and Cp hold VINT and VPROP still at the ring frequency, so plain sources stand in for the pumps.
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+ven en 0 {vdd}
+vint vint 0 pwl({waveform(segments, 1)})
+vprop vprop 0 pwl({waveform(segments, 2)})
+{levels}
+
+xring vdd 0 en vint vprop band0 band1 band2 band3 {phases} ring
+
+* divider and output buffer inputs, kit inverters as stand-ins
+xdivider 0 vload ph0 divider_in INVx2_ASAP7_75t_R
+xbuffer 0 vload ph4 buffer_in INVx2_ASAP7_75t_R
+
+* wire load
+{wires}
+cw_divider divider_in 0 {{cwire}}
+cw_buffer buffer_in 0 {{cwire}}
+
+.control
+set num_threads=1
+tran 1p {stop}p 0 1p
+let d = v(ph0) - v(ph4)
+{body}
+.endc
+.end
+"""
+
+
+def measure(band, guess):
+    segments = schedule(guess)
+    log = ngspice.run(deck(band, segments), corner["dir"], f"ring_band{band:02d}")
+    names = [f"{name}_t{k}" for name in segments for k in range(CYCLES.get(name, 1) + 1)]
+    found = ngspice.values(log, names + ["mid_supply"])
+    result = {}
+    for name, (_, _, end) in segments.items():
+        crossings = [found[f"{name}_t{k}"] for k in range(CYCLES.get(name, 1) + 1)]
+        if name == "mid":
+            ring_meas.steady(crossings, 0.005)
+        result[name] = ring_meas.frequency(crossings, end * 1e-12)
+    result["power_mw"] = -found["mid_supply"] * vdd * 1e3
+    return result
+
+
+# the top band first, then each band's windows sized from the band above
+guess = {name: 0.5e-9 for name, _, _ in POINTS}
+guess["slow"] = 1.0e-9
+bands = {}
+for band in reversed(range(BANDS)):
+    bands[band] = measure(band, guess)
+    guess = {name: 1 / bands[band][name] for name, _, _ in POINTS}
+
+f_min = [min(bands[b][name] for name in SWEEP) for b in range(BANDS)]
+f_max = [max(bands[b][name] for name in SWEEP) for b in range(BANDS)]
+f_mid = [bands[b]["mid"] for b in range(BANDS)]
+spans = ring_meas.span_steps(f_min, f_max, f_mid)
+
+print(f"f_low_ghz = {f_min[0] / 1e9:.4f}")
+print(f"f_high_ghz = {f_max[-1] / 1e9:.4f}")
+print(f"overlap_steps = {ring_meas.overlap_steps(f_min, f_max, f_mid):.3f}")
+# gains are printed as -(df/dV)/f, positive when a lower gate voltage runs faster
+for b in range(BANDS):
+    result = bands[b]
+    kappa_i = -ring_meas.gain(result["int_down"], result["int_up"], vmid - KAPPA_STEP, vmid + KAPPA_STEP, result["mid"])
+    kappa_p = -ring_meas.gain(result["prop_down"], result["prop_up"], vpm - PROP_STEP, vpm + PROP_STEP, result["mid"])
+    print(f"f_mid_band{b:02d}_ghz = {result['mid'] / 1e9:.4f}")
+    print(f"kappa_i_band{b:02d} = {kappa_i:.3f}")
+    print(f"kappa_p_band{b:02d} = {kappa_p:.3f}")
+    print(f"span_steps_band{b:02d} = {spans[b]:.2f}")
+print(f"power_mw = {bands[BANDS - 1]['power_mw']:.3f}")

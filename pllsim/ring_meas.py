@@ -1,0 +1,86 @@
+import math
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def periods(crossings):
+    """Periods between successive rising crossing times."""
+    times = [_finite("crossing time", t) for t in crossings]
+    if len(times) < 2:
+        raise MeasurementError(f"{len(times)} crossing(s) give no period")
+    steps = [later - earlier for earlier, later in zip(times, times[1:])]
+    if min(steps) <= 0:
+        raise MeasurementError("crossing times are not increasing")
+    return steps
+
+
+def frequency(crossings, end=None):
+    """Mean frequency over the crossings, which must all lie before end when it is given."""
+    steps = periods(crossings)
+    if end is not None and float(crossings[-1]) > _finite("window end", end):
+        raise MeasurementError(f"the last crossing {crossings[-1]:.4g} s lies past the window end {end:.4g} s")
+    return len(steps) / sum(steps)
+
+
+def steady(crossings, tolerance):
+    """Raise unless every period is within tolerance (relative) of the mean period."""
+    steps = periods(crossings)
+    mean = sum(steps) / len(steps)
+    worst = max(abs(step - mean) / mean for step in steps)
+    if worst > tolerance:
+        raise MeasurementError(f"periods differ by {worst:.2%} of their mean, more than {tolerance:.2%}")
+    return worst
+
+
+def gain(f_low, f_high, v_low, v_high, f_center):
+    """Relative frequency gain (df/dV)/f between two control voltages, in 1/V."""
+    f_low = _finite("f_low", f_low)
+    f_high = _finite("f_high", f_high)
+    f_center = _finite("f_center", f_center)
+    dv = _finite("v_high", v_high) - _finite("v_low", v_low)
+    if dv <= 0:
+        raise MeasurementError("v_high must lie above v_low")
+    if min(f_low, f_high, f_center) <= 0:
+        raise MeasurementError("frequencies must be positive")
+    return (f_high - f_low) / dv / f_center
+
+
+def _bands(f_min, f_max, f_mid):
+    if not len(f_min) == len(f_max) == len(f_mid):
+        raise MeasurementError("band lists differ in length")
+    if len(f_mid) < 2:
+        raise MeasurementError("at least two bands are needed")
+    lows = [_finite("f_min", f) for f in f_min]
+    highs = [_finite("f_max", f) for f in f_max]
+    mids = [_finite("f_mid", f) for f in f_mid]
+    for band, (low, mid, high) in enumerate(zip(lows, mids, highs)):
+        if not low <= mid <= high:
+            raise MeasurementError(f"band {band}: f_mid {mid:.4g} lies outside {low:.4g} ... {high:.4g}")
+    steps = [upper - lower for lower, upper in zip(mids, mids[1:])]
+    if min(steps) <= 0:
+        raise MeasurementError("f_mid does not rise with the band code")
+    return lows, highs, mids, steps
+
+
+def overlap_steps(f_min, f_max, f_mid):
+    """Least overlap of adjacent bands, in units of the step between them at the mid voltage."""
+    lows, highs, _, steps = _bands(f_min, f_max, f_mid)
+    return min((highs[b] - lows[b + 1]) / steps[b] for b in range(len(steps)))
+
+
+def span_steps(f_min, f_max, f_mid):
+    """Each band's frequency span in units of its step to the band above (the top band: below)."""
+    lows, highs, _, steps = _bands(f_min, f_max, f_mid)
+    return [(highs[b] - lows[b]) / steps[min(b, len(steps) - 1)] for b in range(len(lows))]
