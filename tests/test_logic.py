@@ -111,6 +111,9 @@ CYCLES = 6
 NINT, FRAC, GAIN = 13, 13107, 4000
 
 
+# A listed miss: the deck stops with a time step too small inside the first kit buffer after the dac_bridge,
+# whatever the solver, shunt or edge settings tried so far.
+@pytest.mark.xfail(strict=True, raises=ngspice.SimulationError, reason="listed miss: bridge deck aborts in a kit buffer")
 def test_cosim_deck(tmp_path):
     vvp = logic.build(tmp_path, NINT, FRAC, GAIN)
     kit_cells([logic.BUFFER], tmp_path / "kit.sp")

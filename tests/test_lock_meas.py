@@ -1,0 +1,152 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllsim import lock_meas
+from pllsim.lock_meas import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(time, period, delay, rise=20e-12, high=0.7):
+    """Trapezoid clock with its first rising edge starting at delay."""
+    phase = np.mod(time - delay, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / rise, 0, 1)
+    return high * (up - down) * (time >= delay)
+
+
+# wrdata reading
+
+def test_read_wrdata_case():
+    vectors = lock_meas.read_wrdata(CASES / "lock_wrdata_two_clocks.txt")
+    assert list(vectors) == ["time", "v(ref_d)", "v(fb)"]
+    assert vectors["time"].size == 9
+    assert vectors["v(fb)"][4] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("name", ["lock_wrdata_garbled.txt", "lock_wrdata_short_row.txt",
+                                  "lock_wrdata_no_header.txt", "lock_wrdata_missing.txt"])
+def test_read_wrdata_bad(name):
+    with pytest.raises(MeasureError):
+        lock_meas.read_wrdata(CASES / name)
+
+
+def test_read_wrdata_time_must_rise(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" time v(a)\n 0 0\n 2e-12 1\n 1e-12 0\n")
+    with pytest.raises(MeasureError):
+        lock_meas.read_wrdata(path)
+
+
+# edges and frequency
+
+def test_rising_edges_interpolate():
+    time = np.array([0, 1, 2, 3, 4, 5.0])
+    values = np.array([0, 0.2, 0.6, 0.1, 0.0, 0.5])
+    edges = lock_meas.rising_edges(time, values, 0.35)
+    assert edges == pytest.approx([1 + 0.15 / 0.4, 4 + 0.35 / 0.5])
+
+
+def test_rising_edges_ignore_falling():
+    time = np.linspace(0, 10e-9, 10001)
+    clock = square(time, 1e-9, 0.3e-9)
+    edges = lock_meas.rising_edges(time, clock, 0.35)
+    assert edges.size == 10
+    assert edges[0] == pytest.approx(0.31e-9, abs=1e-14)
+    falling = lock_meas.rising_edges(time, 0.7 - clock, 0.35)
+    assert falling[0] == pytest.approx(0.81e-9, abs=1e-14)
+
+
+def test_rising_edges_unequal_vectors():
+    with pytest.raises(MeasureError):
+        lock_meas.rising_edges([0, 1, 2], [0, 1], 0.5)
+
+
+def test_period_and_frequency():
+    edges = np.arange(11) * 0.249221e-9 + 1e-9
+    assert lock_meas.frequency(edges) == pytest.approx(4.0125e9, rel=1e-5)
+    assert lock_meas.periods(edges) == pytest.approx(np.full(10, 0.249221e-9))
+    with pytest.raises(MeasureError):
+        lock_meas.frequency([1e-9])
+
+
+# REF_D against FB
+
+def test_edge_differences_sign():
+    reference = np.arange(10) * 4e-9 + 1e-9
+    feedback = reference + 7e-12
+    assert lock_meas.edge_differences(reference, feedback) == pytest.approx(np.full(10, 7e-12))
+    assert lock_meas.edge_differences(feedback, reference) == pytest.approx(np.full(10, -7e-12))
+
+
+def test_edge_differences_pair_nearest():
+    reference = np.arange(6) * 4e-9
+    feedback = np.array([-3.1e-9, 0.02e-9, 3.95e-9, 8.01e-9, 12.0e-9, 16.03e-9, 20.0e-9, 23.5e-9])
+    differences = lock_meas.edge_differences(reference, feedback)
+    assert differences == pytest.approx([0.02e-9, -0.05e-9, 0.01e-9, 0, 0.03e-9, 0], abs=1e-15)
+
+
+def test_edge_differences_missing_feedback():
+    reference = np.arange(6) * 4e-9
+    feedback = np.delete(reference + 5e-12, 3)
+    with pytest.raises(MeasureError):
+        lock_meas.edge_differences(reference, feedback)
+
+
+def test_edge_differences_extra_feedback():
+    reference = np.arange(6) * 4e-9
+    feedback = np.sort(np.append(reference + 5e-12, 10e-9))
+    with pytest.raises(MeasureError):
+        lock_meas.edge_differences(reference, feedback)
+
+
+def test_edge_differences_missing_reference():
+    reference = np.delete(np.arange(8) * 4e-9, 4)
+    feedback = np.arange(8) * 4e-9 + 3e-12
+    with pytest.raises(MeasureError):
+        lock_meas.edge_differences(reference, feedback)
+
+
+def test_rms_about_mean_last_cycles():
+    early = np.full(30, 100e-12)
+    late = 5e-12 + 3e-12 * np.tile([1, -1], 10)
+    values = np.concatenate([early, late])
+    assert lock_meas.rms_about_mean(values, 20) == pytest.approx(3e-12)
+    assert lock_meas.rms_about_mean(values, 21) > 10e-12
+    with pytest.raises(MeasureError):
+        lock_meas.rms_about_mean(values[:10], 20)
+
+
+# settling
+
+def test_settling_index():
+    values = np.concatenate([[50, -30, 12, 4, -6], np.full(25, 1.0)])
+    assert lock_meas.settling_index(values, 5, 20) == 5
+    assert lock_meas.settling_index(values, 10, 20) == 3
+    assert lock_meas.settling_index([40.0, 3.0] + [1.0] * 20, 5, 20) == 1
+    assert lock_meas.settling_index([3.0, 40.0] + [1.0] * 20, 5, 20) == 2
+
+
+def test_settling_index_never_settled():
+    values = 50 * np.exp(-np.arange(30) / 4) * np.cos(np.arange(30))
+    with pytest.raises(MeasureError):
+        lock_meas.settling_index(values[:8], 1, 20)
+    ringing = np.concatenate([np.full(25, 1.0), [9.0]])
+    with pytest.raises(MeasureError):
+        lock_meas.settling_index(ringing, 5, 20)
+
+
+# ring cycles a division cycle
+
+def test_cycle_counts():
+    ring = np.arange(200) * 0.25e-9 + 0.1e-9
+    feedback = ring[[2, 18, 35, 51, 68]] + 0.03e-9
+    assert lock_meas.cycle_counts(feedback, ring).tolist() == [16, 17, 16, 17]
+
+
+def test_cycle_counts_needs_ring_span():
+    ring = np.arange(20) * 0.25e-9
+    with pytest.raises(MeasureError):
+        lock_meas.cycle_counts([1e-9, 6e-9], ring)
