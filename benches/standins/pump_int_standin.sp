@@ -1,8 +1,8 @@
 * pump_int stand-in: ideal 10 uA up and down currents on 10 pF
 .subckt pump_int VDD VSS UP DN HOLD BAL0 BAL1 BAL2 BAL3 IBN IBP PRESET VMID VINT
 
-* up lowers VINT, which raises the ring frequency
-Bpump VINT VSS I = 10u * (v(UP, VSS) - v(DN, VSS)) / {vdd} * (1 - v(HOLD, VSS) / {vdd})
+* up raises VINT, as the transistor pump does
+Bpump VINT VSS I = 10u * (v(DN, VSS) - v(UP, VSS)) / {vdd} * (1 - v(HOLD, VSS) / {vdd})
 Ci VINT VSS 10p
 
 * preset

@@ -1,8 +1,8 @@
 * pump_prop stand-in: ideal 20 uA up and down currents into 300 fF and 10 kohm to VPM
 .subckt pump_prop VDD VSS UP DN EN TRIM0 TRIM1 TRIM2 TRIM3 IBN IBP PRESET PSEL VPM VPM_LO VPM_HI VPROP
 
-* up lowers VPROP, as in the integral path
-Bpump VPROP VSS I = 20u * (v(UP, VSS) - v(DN, VSS)) / {vdd} * v(EN, VSS) / {vdd}
+* up raises VPROP, as the transistor pump does
+Bpump VPROP VSS I = 20u * (v(DN, VSS) - v(UP, VSS)) / {vdd} * v(EN, VSS) / {vdd}
 Cp VPROP VSS 300f
 Rp VPROP VPM 10k
 

@@ -12,7 +12,20 @@ FB ◄── TSPC divider 11..20 ◄──────────── ring (4
 
 ## Results
 
-RESULTS_TABLE
+Figures from the `signoff run signoff/pll.toml` of `.ci/run` on 2026-12-20, schematic (ngspice on the transistor netlists), at each corner of the specification.
+
+| Row | Limit | typical | slow | fast | Status |
+|---|---|---|---|---|---|
+| output_low, ring band 0 lowest (GHz) | at most 3.0 | 1.053 | 0.761 | 1.656 | met |
+| output_high, ring band 15 highest (GHz) | at least 4.5 | 7.852 | 5.350 | 10.438 | met |
+| band_overlap (band steps) | at least 0.25 | 1.912 | 0.958 | 2.410 | met |
+| dtc_range (ps) | at least 333 | 492.2 | 700.1 | 344.4 | met |
+| divider_ratios (ratios divided wrongly) | 0 | 0 | 0 | 0 | met |
+| lock_typical, settled phase error (ps) | at most 10 | none | | | open |
+
+The whole loop has not reached lock on transistors. The lock bench builds its presets at its corner (band 11 at 3.96 GHz at VMID, VINT = 0.314 V, DTC LSB 3.87 ps, gain 64.4 codes a period at typical) and then times the first nanosecond of the whole transistor loop. That took 275 CPU s per simulated ns at typical in the same run (the machine was loaded with the other benches), so the 200 ns lock run would take about 17 hours and ten transistor cycles about 7 hours, against 30 minutes. The bench stops there and gives no phase error. The slow and fast corners are timed by the same bench in the same run. Every other row of the specification is open, with its reason, in `signoff/pending`.
+
+The timing before any corner run was planned as 20 ns of the whole loop at each corner. Only the first 1.1 ns was run at typical outside CI (274 CPU s), because 20 ns would have taken about 90 minutes a corner.
 
 Figures marked schematic come from ngspice runs of the hand-written transistor netlists in `spice/` with the kit's BSIM-CMG models. Nothing here is extracted from a layout.
 

@@ -1,0 +1,81 @@
+# midrate-fabric-synth datasheet
+
+midrate-fabric-synth synthesizes 3.0 to 4.5 GHz from a 250 MHz reference with a fractional-N charge-pump loop whose reference edge is delayed by a 7-bit DTC to cancel the MASH-1 quantization error. This sheet gives the block figures of the schematic on ASAP7 at the three corners of the specification. Every figure comes from an ngspice run of the transistor netlists in `spice/` (schematic, no layout extracted) and names its bench. The closed loop has not reached lock on transistors yet, so no loop figure is given.
+
+## Corners
+
+| Corner | Process | VDD | Temperature | rscale, cscale | Wire load |
+|---|---|---|---|---|---|
+| typical | tt | 0.70 V | 25 °C | 1.00 | 0.15 fF a net |
+| slow | ss | 0.665 V | 105 °C | 1.15 | 0.15 fF a net |
+| fast | ff | 0.735 V | 0 °C | 0.85 | 0.15 fF a net |
+
+## Top-level ports
+
+| Port | Direction | Function |
+|---|---|---|
+| REF | in | 250 MHz reference |
+| CLKOUT | out | gated output clock, 20 fF load |
+| FB | out | divided clock, 250 MHz in lock, clocks the logic |
+| SIGN | out | sign of the phase error, for the LMS |
+| P[4:0] | in | division ratio, 11 to 20 in binary |
+| CODE[6:0] | in | DTC code |
+| BAND[3:0] | in | ring band, 0 slowest |
+| DTRIM[1:0] | in | DTC slope trim, 0 nominal |
+| PTRIM[3:0] | in | proportional pump trim, 8 is x1.0 |
+| BAL[3:0] | in | integral pump UP/DN balance, 8 is balanced |
+| EN, OEN | in | analog enable, output gate enable |
+| ARM | in | arms the PFD watchdog |
+| HOLD, PEN | in | integral pump hold, proportional pump enable |
+| PRESET, PSEL | in | preset of VINT to VMID, and of VPROP to VPM_LO or VPM_HI |
+| VINT, VPROP | analog | integral and proportional control voltages, for observation |
+
+## Results by block
+
+Ring, DTC and divider figures are from the `signoff run` of `.ci/run` on 2026-12-20. PFD and pump figures are from `signoff sim signoff/pll.toml pfd` and `pump` at each corner on the same day.
+
+| Block | Figure | typical | slow | fast |
+|---|---|---|---|---|
+| ring | lowest frequency, band 0 (GHz) | 1.053 | 0.761 | 1.656 |
+| ring | highest frequency, band 15 (GHz) | 7.852 | 5.350 | 10.438 |
+| ring | least band overlap (band steps) | 1.91 | 0.96 | 2.41 |
+| ring | integral gain at VMID, all bands (/V) | 1.39 to 1.75 | 1.06 to 1.30 | 1.20 to 1.63 |
+| ring | proportional gain at VPM, all bands (/V) | 0.75 to 0.94 | 0.58 to 0.71 | 0.64 to 0.87 |
+| ring | power, band 15 at VMID (mW) | 1.63 | 1.04 | 2.60 |
+| dtc | range, code 0 to 127 (ps) | 492.2 | 700.1 | 344.4 |
+| dtc | LSB (ps) | 3.876 | 5.513 | 2.711 |
+| dtc | delay at code 0 (ps) | 581.8 | 819.4 | 413.3 |
+| dtc | INL over 9 codes, untrimmed (LSB) | 0.11 | 0.15 | 0.09 |
+| dtc | REF_D edges in a cycle with a code step 100 ps after REF_D | 1 | 1 | 1 |
+| dtc | power (mW) | 0.151 | 0.137 | 0.156 |
+| divider | ratios of 11 to 20 divided wrongly | 0 | 0 | 0 |
+| divider | at clock frequency (GHz) | 7.87 | 5.36 | 10.46 |
+| divider | clock to FB delay (ps) | 40.8 | 56.4 | 31.7 |
+| pfd | sign errors over FB -/+ 5 ps | 0 | 0 | 0 |
+| pfd | sampler offset (ps) | -3.29 | -3.77 | -2.58 |
+| pfd | reset delay (ps) | 37.6 | 52.3 | 29.2 |
+| pfd | watchdog time (ns) | 0.511 | 0.531 | 0.514 |
+| pump_int | UP / DN current at VMID (uA) | 10.41 / 10.38 | 8.76 / 8.67 | 12.86 / 12.82 |
+| pump_int | leakage on hold (nA) | 0.03 | 0.67 | 0.03 |
+| pump_int | BAL range, current ratio | 0.78 to 1.20 | 0.79 to 1.21 | 0.78 to 1.20 |
+| pump_prop | UP / DN current at nominal trim (uA) | 19.75 / 19.83 | 16.61 / 16.70 | 24.45 / 24.58 |
+| pump_prop | trim range | 0.695 to 1.383 | 0.699 to 1.378 | 0.695 to 1.383 |
+| pump_prop | Ip times Rp (V) | 0.198 | 0.192 | 0.208 |
+| bias | VPM / VMID (V) | 0.350 / 0.322 | 0.332 / 0.306 | 0.368 / 0.339 |
+| bias | power (uW) | 113 | 89 | 148 |
+| clkout | glitches with EN toggled at random phases | 0 | 0 | 0 |
+| clkout | power at 4.5 GHz (mW) | 0.055 | 0.046 | 0.062 |
+
+## Targets of the plan that are missed
+
+| Target | Figure | Note |
+|---|---|---|
+| band steps of about 5 % | 5 % at band 0 to 19 % at band 15 (typical) | the bank is binary and spans 4 to 1 to cover the corner spread, see `doc/failures/ring-band-range.md` |
+| integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
+| PFD reset delay of 30 to 50 ps | 52.3 ps at slow, 29.2 ps at fast | all transistor delay, which spreads about 1.8 to 1 over the corners |
+| integral pump mismatch | up to 9 % at VINT = 0.15 V at slow | within 1 % at VMID |
+| whole-loop simulation speed | about 270 CPU s a simulated ns | see `doc/failures/loop-speed.md` |
+
+## Not reported yet
+
+Loop bandwidth, phase margin, lock time, jitter, spurs, the loss-of-reference rows, power at 4.5 GHz on the whole loop, area, and the move of each margin when the wire loads double are not reported yet. Each stands in `signoff/pending`.
