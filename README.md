@@ -12,7 +12,7 @@ FB ◄── TSPC divider 11..20 ◄──────────── ring (4
 
 ## Results
 
-Figures from the `signoff run signoff/pll.toml` of `.ci/run` on 2026-12-20, schematic (ngspice on the transistor netlists), at each corner of the specification.
+Figures from the `signoff run signoff/pll.toml` of `.ci/run` on 2026-12-20 (two runs gave the same block figures), schematic (ngspice on the transistor netlists), at each corner of the specification.
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -23,7 +23,7 @@ Figures from the `signoff run signoff/pll.toml` of `.ci/run` on 2026-12-20, sche
 | divider_ratios (ratios divided wrongly) | 0 | 0 | 0 | 0 | met |
 | lock_typical, settled phase error (ps) | at most 10 | none | | | open |
 
-The whole loop has not reached lock on transistors. The lock bench builds its presets at its corner (band 11 at 3.96 GHz at VMID, VINT = 0.314 V, DTC LSB 3.87 ps, gain 64.4 codes a period at typical) and then times the first nanosecond of the whole transistor loop. That took 275 CPU s per simulated ns at typical in the same run (the machine was loaded with the other benches), so the 200 ns lock run would take about 17 hours and ten transistor cycles about 7 hours, against 30 minutes. The bench stops there and gives no phase error. The same run timed 798 CPU s per ns at slow (band 14, LSB 5.50 ps) and 578 s per ns at fast (band 6, LSB 2.71 ps). CI took 1644 s of wall time on 8 cores. Every other row of the specification is open, with its reason, in `signoff/pending`.
+The whole loop has not reached lock on transistors. The lock bench builds its presets at its corner (band 11 at 3.96 GHz at VMID, VINT = 0.314 V, DTC LSB 3.87 ps, gain 64.4 codes a period at typical) and then times the first nanosecond of the whole transistor loop. That took 275 CPU s per simulated ns at typical in the first run and 250 s in the second (the machine was loaded with the other benches), so the 200 ns lock run would take about 17 hours and ten transistor cycles about 7 hours, against 30 minutes. The bench stops there and gives no phase error. The same runs timed 798 and 917 CPU s per ns at slow (band 14, LSB 5.50 ps) and 578 and 486 s per ns at fast (band 6, LSB 2.71 ps). CI took 1644 s and 1717 s of wall time on 8 cores, and ended in SIGNOFF OPEN. Every other row of the specification is open, with its reason, in `signoff/pending`.
 
 The timing before any corner run was planned as 20 ns of the whole loop at each corner. Only the first 1.1 ns was run at typical outside CI (274 CPU s), because 20 ns would have taken about 90 minutes a corner.
 
