@@ -33,7 +33,7 @@ def bits(ratio):
     return [(ratio >> i) & 1 for i in range(5)]
 
 
-# The steps are placed from an FB edge of the lead run rather than triggered by FB, because a dac_bridge
+# The steps are placed from an FB edge of the first run rather than triggered by FB, because a dac_bridge
 # into the kit buffers stopped the ring run with a time step too small. Each step is checked against the
 # FB edge before it.
 def step_times(fb_start, period):
@@ -116,9 +116,9 @@ def main():
     folder = corner["dir"]
     names = ["v(ph0)", "v(fb)"] + [f"v(p{i})" for i in range(5)]
 
-    # lead run at the first ratio: ring frequency and the FB edge the steps are placed from
+    # first run at the first ratio: ring frequency and the FB edge the steps are placed from
     lead_stop = SETTLED + LEAD
-    ngspice.run(deck(corner, "lead run at the first ratio", lead_stop, [], [], ["wrdata lead.txt v(ph0) v(fb)"]),
+    ngspice.run(deck(corner, "first run at the first ratio", lead_stop, [], [], ["wrdata lead.txt v(ph0) v(fb)"]),
                 folder, "lead")
     lead = read_columns(folder / "lead.txt", ["v(ph0)", "v(fb)"])
     ck_edges = rising_edges(lead["time"], lead["v(ph0)"], vdd / 2)
@@ -126,10 +126,10 @@ def main():
     fb_edges = rising_edges(lead["time"], lead["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > SETTLED]
     if len(ck_edges) < 10 or not len(fb_edges):
-        raise ngspice.SimulationError(f"the lead run has {len(ck_edges)} ring edges and {len(fb_edges)} FB edges")
+        raise ngspice.SimulationError(f"the first run has {len(ck_edges)} ring edges and {len(fb_edges)} FB edges")
     period = (ck_edges[-1] - ck_edges[0]) / (len(ck_edges) - 1)
 
-    # main run: the same start, so its FB edges match the lead run's until the first step
+    # main run: the same start, so its FB edges match the first run's until the first step
     fb_start = fb_edges[-1]
     times, ratios = step_times(fb_start, period)
     stop = fb_start + (sum(SCHEDULE) + MARGIN_CYCLES) * period
@@ -145,7 +145,7 @@ def main():
     fb_edges = rising_edges(waves["time"], waves["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > fb_start - period / 2]
     if not len(fb_edges) or abs(fb_edges[0] - fb_start) > period / 4:
-        raise ngspice.SimulationError(f"the main run has no FB edge at {fb_start:.4e} s, where the lead run had one")
+        raise ngspice.SimulationError(f"the main run has no FB edge at {fb_start:.4e} s, where the first run had one")
     counts = cycle_counts(ck_edges, fb_edges)
     reached = trusted_intervals(counts, SCHEDULE)
     check_schedule(set_ratios(waves, fb_edges[:reached + 1], vdd), SCHEDULE)
