@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDINS = ROOT / "benches" / "standins"
 CORE = ROOT / "spice" / "pll_core.sp"
 BLOCKS = ["bias", "dtc", "pfd", "pump_int", "pump_prop", "ring", "mmd", "clkout"]
+DRIVER = ROOT / "benches" / "driver.sp"
 BUFFER = "BUFx2_ASAP7_75t_R"
-REFERENCE_BUFFER = "BUFx2_ASAP7_75t_R"
 
 REFERENCE_PERIOD = 4e-9
 NINT = 16
@@ -24,20 +24,21 @@ NINT = 16
 FRAC = 3277
 TARGET = (NINT + FRAC / 2**16) / REFERENCE_PERIOD
 STEP = 1e-12
+LOOP_STEP = 2e-12
+# stop times sit this far off the step grid, since a stop time on it aborts with a time step too small
+OFF_GRID = 0.35
 EDGE = 25e-12
 SOURCE_OHMS = 200
 
 START_ERROR = 50e-12
-HOLD_NS = 20
+HOLD_NS = 14
 HOLD_REFERENCE_DELAY = 1e-9
 START_IGNORE = 0.5e-9
 RELEASE_CYCLE = 2
-SETTLE_NS = 200
+SETTLE_NS = 190
+BIAS_TOLERANCE = 0.01
 SETTLE_BAND = 5e-12
 LAST_CYCLES = 20
-TRANSISTOR_CYCLES = 10
-BUDGET_MINUTES = 30
-TIMING_NS = 1
 
 BAND_STEPS = 4
 FIT_VOLTS = 0.04
@@ -112,23 +113,30 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def deck(corner, title, body, stop, saves, data, standins=(), solver=""):
-    """A transient deck around the corner's header and netlist; stand-ins are included first so they win."""
+def off_grid(stop, step):
+    return (np.floor(stop / step) + OFF_GRID) * step
+
+
+def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=STEP, start="uic"):
+    """A transient deck around the corner's header and netlist; stand-ins are included first so they win.
+
+    start is "uic" for a run from zero, or "" for a run from the operating point, whose .ic values then hold.
+    """
     lines = [f"* {title}", f".include {corner.header}"]
     lines += [f".include {STANDINS / f'{block}_standin.sp'}" for block in standins]
-    lines += [f".include {corner.netlist}", f".include {CORE}", ""]
+    lines += [f".include {corner.netlist}", f".include {CORE}", f".include {DRIVER}", ""]
     lines += body
-    # The loop's operating point fails on a singular node inside the extracted kit buffers, so every run starts
-    # from zero (uic). Loop runs use KLU, because the default solver crawls through the buffers' start. KLU stops
-    # with a time step too small in the ring, bias and dtc unless every node has a 1 Gohm shunt, whose 0.35 nA
-    # moves VINT by less than 10 uV in a run.
-    lines += ["", f".options method=trap rshunt=1e9 {solver}".rstrip(), f".tran {seconds(STEP)} {seconds(stop)} 0 {seconds(STEP)} uic",
+    # Loop runs use KLU, since the default solver crawls through long loop runs. Every node has a 1 Gohm shunt,
+    # whose 0.35 nA moves VINT by less than 10 uV in a run. Breakpoints closer than minbreak are merged, because
+    # the default of 10 delmin lets the time grid fall short of a source edge by 1e-21 s and abort there.
+    lines += ["", f".options method=trap rshunt=1e9 minbreak=1e-16 {solver}".rstrip(),
+              f".tran {seconds(step)} {seconds(off_grid(stop, step))} 0 {seconds(step)} {start}".rstrip(),
               "", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(corner, name, text, expected_standins=(), minutes=55):
+def simulate(corner, name, text, expected_standins=(), minutes=100):
     """Run a deck and check that exactly the expected blocks were replaced by stand-ins."""
     start = cpu_seconds()
     log = ngspice.run(text, corner.folder, name, minutes=minutes)
@@ -338,26 +346,30 @@ def loop_deck(corner, loop, name, stop, reference_delay, release):
             f"Vref ref_source VSS pulse(0 {{vdd}} {seconds(reference_delay)} {seconds(EDGE)} {seconds(EDGE)} "
             f"{seconds(REFERENCE_PERIOD / 2 - EDGE)} {seconds(REFERENCE_PERIOD)})",
             f"Rref ref_source ref_in {{{SOURCE_OHMS}*rscale}}",
-            f"Xref VSS VDD ref_in REF {REFERENCE_BUFFER}",
+            "Cw_ref_in ref_in VSS {cwire}",
+            "Xref VDD VSS ref_in REF driver",
             "",
             "* sequencer: logic reset, then both pumps released at one instant",
             "Vreset reset_n VSS pwl(0 0 0.3n 0 0.325n {vdd})",
             f"Vhold hold_source VSS pwl(0 {{vdd}} {seconds(release)} {{vdd}} {seconds(release + EDGE)} 0)",
             f"Rhold hold_source hold_in {{{SOURCE_OHMS}*rscale}}",
-            f"Xhold VSS VDD hold_in HOLD {BUFFER}",
+            "Cw_hold_in hold_in VSS {cwire}",
+            "Xhold VDD VSS hold_in HOLD driver",
             f"Vpen pen_source VSS pwl(0 0 {seconds(release)} 0 {seconds(release + EDGE)} {{vdd}})",
             f"Rpen pen_source pen_in {{{SOURCE_OHMS}*rscale}}",
-            f"Xpen VSS VDD pen_in PEN {BUFFER}",
+            "Cw_pen_in pen_in VSS {cwire}",
+            "Xpen VDD VSS pen_in PEN driver",
             "",
             "* logic"]
     body += loop.cosim
     if loop.ring is not None and "ring" in loop.standins:
         body += ["", *(f".param {key}={seconds(value)}" for key, value in loop.ring.parameters().items())]
     body += ["", f".ic v(vint)={seconds(loop.vint)} v(vprop)={seconds(loop.vprop)}"]
-    saves = ["v(ref)", "v(xcore.ref_d)", "v(fb)", "v(xcore.ph0)", "v(vint)", "v(vprop)", "v(hold)"]
+    saves = ["v(ref)", "v(xcore.ref_d)", "v(fb)", "v(xcore.ph0)", "v(vint)", "v(vprop)", "v(hold)",
+             "v(xcore.ibn)", "v(xcore.ibp)"]
     saves += [f"v(p{i})" for i in range(5)] + [f"v(code{i})" for i in range(7)]
     return deck(corner, f"lock: closed loop, stand-ins {', '.join(loop.standins) or 'none'}", body, stop, saves,
-                f"{name}.txt", standins=loop.standins, solver="klu")
+                f"{name}.txt", standins=loop.standins, solver="klu", step=LOOP_STEP, start="")
 
 
 def ratios(vectors, feedback, corner):
@@ -372,9 +384,10 @@ def ratios(vectors, feedback, corner):
 
 def cycle_check(vectors, corner, start):
     """Division cycles from start on, and how many of them counted exactly P ring cycles."""
-    feedback = edges(vectors, "fb", corner)
-    feedback = feedback[feedback >= start]
     ring = edges(vectors, "xcore.ph0", corner)
+    feedback = edges(vectors, "fb", corner)
+    # an FB edge in the last ring cycle of the run closes no countable cycle
+    feedback = feedback[(feedback >= start) & (feedback <= ring[-1])]
     counts = lock_meas.cycle_counts(feedback, ring)
     expected = ratios(vectors, feedback[:-1], corner)
     return counts, expected
@@ -388,7 +401,7 @@ def phase_errors(vectors, corner, start):
     return reference, lock_meas.edge_differences(reference, feedback)
 
 
-def run_loop(corner, loop, name, stop, reference_delay, release, minutes=55):
+def run_loop(corner, loop, name, stop, reference_delay, release, minutes=100):
     text = loop_deck(corner, loop, name, stop, reference_delay, release)
     return simulate(corner, name, text, expected_standins=loop.standins, minutes=minutes)
 
@@ -400,12 +413,11 @@ def code_after(vectors, time, corner):
     return value
 
 
-def placement(corner, loop, vectors, release_cycle, error, scale=1.0):
+def placement(corner, loop, vectors, release_cycle, error):
     """Reference source delay and release time that put REF_D error ahead of FB at the release cycle.
 
-    The ring, divider and logic do not see REF while both pumps are held, so FB repeats in the second run;
-    scale stretches the held run's FB times where the second run starts from a corrected VINT. The DTC
-    delay comes from the code the logic set one cycle before, through the fit of the dtc run.
+    The ring, divider and logic do not see REF while both pumps are held, so FB repeats in the second run.
+    The DTC delay comes from the code the logic set one cycle before, through the fit of the dtc run.
     """
     feedback = edges(vectors, "fb", corner)
     if feedback.size <= release_cycle:
@@ -413,64 +425,76 @@ def placement(corner, loop, vectors, release_cycle, error, scale=1.0):
     reference = edges(vectors, "ref", corner)
     buffer = reference[0] - HOLD_REFERENCE_DELAY
     code = code_after(vectors, feedback[release_cycle - 1] + 1.5e-9, corner)
-    wanted = feedback[release_cycle] * scale - error - np.polyval(loop.dtc_fit, code)
+    wanted = feedback[release_cycle] - error - np.polyval(loop.dtc_fit, code)
     source = wanted - buffer
     cycles = np.floor((source - 0.3e-9) / REFERENCE_PERIOD)
-    return source - cycles * REFERENCE_PERIOD, feedback[release_cycle - 1] * scale + 0.5 * REFERENCE_PERIOD
+    return source - cycles * REFERENCE_PERIOD, feedback[release_cycle - 1] + 0.5 * REFERENCE_PERIOD
 
 
-def settle(corner, loop, stop_ns):
-    """The settling run: held run, then the loop released with a START_ERROR lead of REF_D."""
-    held, held_cpu = run_loop(corner, loop, "settle_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6)
-    reference_delay, release = placement(corner, loop, held, RELEASE_CYCLE, START_ERROR)
-    vectors, spent = run_loop(corner, loop, "settle", stop_ns * 1e-9, reference_delay, release)
-    reference, errors = phase_errors(vectors, corner, release)
-    first = lock_meas.settling_index(errors, SETTLE_BAND, LAST_CYCLES)
-    counts, expected = cycle_check(vectors, corner, release)
-    return {"phase_error_ps": lock_meas.rms_about_mean(errors, LAST_CYCLES) * 1e12,
-            "start_error_ps": errors[0] * 1e12,
-            "final_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
-            "settle_ns": (reference[first] - release) * 1e9,
-            "count_ok_cycles": int(np.count_nonzero(counts == expected)),
-            "count_cycles": int(counts.size),
-            "sim_cpu_s": held_cpu + spent}
+def bias_point(corner):
+    """IBN and IBP of the bias block alone at its operating point."""
+    lines = ["* lock: bias operating point", f".include {corner.header}", f".include {corner.netlist}", "",
+             "Vdd VDD VSS {vdd}", "Vss VSS 0 0", "Xbias VDD VSS VDD IBN IBP VPM VPM_LO VPM_HI VMID bias",
+             "Cw_ibn IBN VSS {cwire}", "Cw_ibp IBP VSS {cwire}", "",
+             ".options rshunt=1e9", ".op", "", ".control", "set num_threads=1", "run",
+             "let bias_ibn = v(ibn)", "let bias_ibp = v(ibp)", "print bias_ibn bias_ibp", ".endc", ".end", ""]
+    log = ngspice.run("\n".join(lines), corner.folder, "bias_point")
+    found = ngspice.values(log, ["bias_ibn", "bias_ibp"])
+    return found["bias_ibn"], found["bias_ibp"]
 
 
-def transistor_hold(corner, loop):
-    """20 ns of the whole loop with both pumps held: the corner's timing and the FB times of the next run.
+def check_bias(corner, vectors, time, bias):
+    """Bias lines of the loop at release against the bias block's own operating point."""
+    figures = {}
+    for line, wanted in zip(("ibn", "ibp"), bias):
+        level = float(np.interp(time, vectors["time"], vectors[f"v(xcore.{line})"]))
+        figures[f"release_{line}_v"] = level
+        figures[f"bias_{line}_v"] = wanted
+        if abs(level - wanted) > BIAS_TOLERANCE * abs(wanted):
+            report("", figures)
+            raise lock_meas.MeasureError(f"{line.upper()} is {level:.4g} V at release against {wanted:.4g} V "
+                                         f"at the bias block's operating point")
+    return figures
 
-    The run is stopped after BUDGET_MINUTES, since a loop slower than that cannot give its ten cycles either.
-    """
-    vectors, spent = run_loop(corner, loop, "transistor_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
-                              minutes=BUDGET_MINUTES)
+
+def hold_frequency(corner, vectors):
+    """Ring frequency over the whole division cycles of a held run."""
     feedback = edges(vectors, "fb", corner)
     ring = edges(vectors, "xcore.ph0", corner)
     if feedback.size < 3:
-        raise lock_meas.MeasureError(f"the held transistor run has {feedback.size} FB edges")
-    frequency = lock_meas.frequency(ring[(ring > feedback[1]) & (ring < feedback[-1])])
-    return vectors, spent, frequency
+        raise lock_meas.MeasureError(f"the held run has {feedback.size} FB edges")
+    return lock_meas.frequency(ring[(ring > feedback[1]) & (ring < feedback[-1])])
 
 
-def transistor_cycles(corner, loop, held, frequency):
-    """Ten reference cycles of the whole loop started in lock with a START_ERROR lead of REF_D."""
-    loop.vint += (TARGET - frequency) / loop.ring.gain_int
-    scale = frequency / TARGET
-    reference_delay, release = placement(corner, loop, held, RELEASE_CYCLE, START_ERROR, scale)
-    stop = release + (TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD + 2e-9
-    vectors, spent = run_loop(corner, loop, "transistor", stop, reference_delay, release)
+def settle(corner, loop, stop_ns, bias=None):
+    """The settling run: held run, then the loop released with a START_ERROR lead of REF_D.
+
+    Figures are returned whether or not the loop settled; a missing edge or an abort raises.
+    """
+    held, held_cpu = run_loop(corner, loop, "settle_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6)
+    figures = {"hold_frequency_ghz": hold_frequency(corner, held) / 1e9,
+               "hold_cpu_s_per_ns": held_cpu / HOLD_NS}
+    report("", figures)
+    reference_delay, release = placement(corner, loop, held, RELEASE_CYCLE, START_ERROR)
+    vectors, spent = run_loop(corner, loop, "settle", release + stop_ns * 1e-9, reference_delay, release)
+    simulated = vectors["time"][-1]
+    if bias is not None:
+        figures.update(check_bias(corner, vectors, release, bias))
     reference, errors = phase_errors(vectors, corner, release)
     counts, expected = cycle_check(vectors, corner, release)
-    if errors.size < TRANSISTOR_CYCLES or counts.size < TRANSISTOR_CYCLES:
-        raise lock_meas.MeasureError(f"the transistor run gave {errors.size} compares and {counts.size} division cycles")
-    errors, counts, expected = errors[:TRANSISTOR_CYCLES], counts[:TRANSISTOR_CYCLES], expected[:TRANSISTOR_CYCLES]
-    start, end = errors[0], float(np.mean(errors[-2:]))
-    return {"count_ok_cycles": int(np.count_nonzero(counts == expected)),
-            "count_cycles": int(counts.size),
-            "start_error_ps": start * 1e12,
-            "end_error_ps": end * 1e12,
-            "correction_ok": int(abs(end) < 0.5 * abs(start)),
-            "preset_vint": loop.vint,
-            "sim_cpu_s": spent}
+    lock = lock_meas.lock_figures(reference, errors, release, SETTLE_BAND, LAST_CYCLES)
+    figures.update({"phase_error_ps": lock["phase_error"] * 1e12,
+                    "mean_error_ps": lock["mean_error"] * 1e12,
+                    "start_error_ps": errors[0] * 1e12,
+                    "settled": lock["settled"],
+                    "settle_ns": lock["settle_time"] * 1e9,
+                    "count_ok_cycles": int(np.count_nonzero(counts == expected)),
+                    "count_cycles": int(counts.size),
+                    "release_ns": release * 1e9,
+                    "run_ns": simulated * 1e9,
+                    "cpu_s_per_ns": spent / (simulated * 1e9),
+                    "sim_cpu_s": held_cpu + spent})
+    return figures
 
 
 def presets(corner, loop):
@@ -506,52 +530,21 @@ def main():
 
     loop = Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
     report("", presets(corner, loop))
+    bias = bias_point(corner)
 
-    # settling loop with chosen stand-ins
     if arguments.standins:
-        settled = standin_loop(corner, loop, arguments.standins)
+        settled = standin_loop(corner, loop, arguments.standins, bias)
         report("standin_run_", settled)
         return
 
-    # whole transistor loop, timed
+    # whole transistor loop, one run from the operating point
     loop.cosim = cosim_lines(corner, loop, corner.folder)
-    timed, timed_cpu = run_loop(corner, loop, "transistor_timing", TIMING_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
-                                minutes=BUDGET_MINUTES)
-    per_ns = timed_cpu / TIMING_NS
-    whole_minutes = per_ns * (HOLD_NS + SETTLE_NS) / 60
-    cycles_minutes = per_ns * (2 * HOLD_NS + (TRANSISTOR_CYCLES + RELEASE_CYCLE + 1) * REFERENCE_PERIOD * 1e9) / 60
-    print(f"cpu_s_per_ns = {per_ns:.6g}")
-    print(f"whole_run_minutes = {whole_minutes:.6g}")
-    print(f"ten_cycle_minutes = {cycles_minutes:.6g}")
+    settled = settle(corner, loop, SETTLE_NS, bias)
+    report("", {key: value for key, value in settled.items() if not key.startswith("hold_")})
     print(f"cpu_s = {cpu_seconds() - start:.6g}")
 
-    # Neither form of the lock run can end inside the budget, so the bench stops here without a phase error.
-    if min(whole_minutes, cycles_minutes) > BUDGET_MINUTES:
-        raise SystemExit(f"the whole transistor loop needs {per_ns:.0f} CPU s per simulated ns: the lock run would take "
-                         f"{whole_minutes:.0f} minutes and the ten transistor cycles {cycles_minutes:.0f}, "
-                         f"against {BUDGET_MINUTES}, so no phase error is given")
 
-    held, held_cpu, frequency = transistor_hold(corner, loop)
-    print(f"hold_frequency_ghz = {frequency / 1e9:.6g}")
-
-    if per_ns * SETTLE_NS <= BUDGET_MINUTES * 60:
-        settled = settle(corner, loop, SETTLE_NS)
-        report("", settled)
-        print(f"cpu_s = {cpu_seconds() - start:.6g}")
-        return
-
-    # two-run form
-    cycles = transistor_cycles(corner, loop, held, frequency)
-    report("transistor_", cycles)
-    settled = standin_loop(corner, loop, ["ring", "mmd"])
-    report("settle_run_", settled)
-    print(f"cpu_s = {cpu_seconds() - start:.6g}")
-    if cycles["count_ok_cycles"] != cycles["count_cycles"] or not cycles["correction_ok"]:
-        raise SystemExit("the transistor run miscounted or corrected the wrong way, so no phase error is given")
-    print(f"phase_error_ps = {settled['phase_error_ps']:.6g}")
-
-
-def standin_loop(corner, loop, standins):
+def standin_loop(corner, loop, standins, bias):
     """The settling loop with the given blocks replaced by stand-ins fitted at this corner."""
     fitted = Loop(standins=list(standins), band=loop.band, vint=loop.ring.vint, vprop=corner.vpm, gain=loop.gain,
                   ring=loop.ring, dtc_fit=loop.dtc_fit)
@@ -561,7 +554,7 @@ def standin_loop(corner, loop, standins):
         if fitted.divider_delay < 0:
             raise lock_meas.MeasureError(f"the divider stand-in is {-fitted.divider_delay * 1e12:.1f} ps too slow")
     fitted.cosim = cosim_lines(corner, fitted, corner.folder)
-    return settle(corner, fitted, SETTLE_NS)
+    return settle(corner, fitted, SETTLE_NS, bias)
 
 
 if __name__ == "__main__":

@@ -112,3 +112,98 @@ A second reading of the plan, by hand and without simulation, found four more ca
      - lor_hold
      - While ARM is high each proportional pulse ends after 0.25 ns, without latching. The drift is measured on single output periods from the first missing edge.
      - Open: the PFD's proportional pulse limit and the model loss-of-reference run are not built.
+
+Review of the first loop
+------------------------
+
+The first landing was read again as a design review, with short confirming runs and whole-loop timing runs at the typical corner. The cases below held. Those that the lock row depends on are fixed, and the rest stand open in ``signoff/pending`` under their case keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-18
+     - The whole loop ran at 233 CPU s a simulated ns, because the kit's extracted buffer cells at the logic interface cost about 15 Newton iterations a time point.
+     - lock rows, model agreement
+     - The logic's bridges and the bench sources drive the blocks through ``driver``, two inverters of kit devices with a wire load. Loop runs use a 2 ps maximum step.
+     - CPU s a simulated ns at each corner with d_cosim in the README. Open: the check of the chosen step against a 1 ps run of the same deck.
+   * - DR-19
+     - Every 20 ns loop run aborted with a time step too small on a source edge or the stop time, because breakpoints merge only within 2e-22 s.
+     - every loop row
+     - ``.options minbreak=1e-16`` in every transient of the loop and bridge decks, and stop times off the step grid.
+     - The lock bench's run of about 130 ns at each corner of ``signoff run``. ``tests/test_ngspice.py`` holds each abort pattern of the runner.
+   * - DR-20
+     - The lock figure was printed only when the last 20 errors lay within 5 ps of their own mean, and was the rms about that mean, so a loop settled at 40 ps printed 1 ps.
+     - untrue lock rows
+     - ``phase_error_ps`` is the rms about zero of the last 20 REF_D-to-FB differences, printed whether or not the loop settled, with the mean and the settling time. The bench fails only on an abort or a missing measure.
+     - ``test_lock_figures_constant_offset`` (40 ps gives 40) and ``test_lock_figures_never_settled`` (a large figure and no exception).
+   * - DR-21
+     - Loop decks started from zero, and IBN stays at a third of its current for about 150 ns, so a loop released at 11 ns has a third of its gain.
+     - untrue lock and agreement figures
+     - Loop decks start from the operating point, with ``.ic`` on VINT and VPROP. The runner accepts the operating point's stepping warnings only when the operating point was found.
+     - The lock bench prints IBN and IBP at release against the bias block's own operating point and fails beyond 1 %.
+   * - DR-22
+     - Under 10 mV threshold mismatch the pump mirrors move 27 % a device, beyond the reach of BAL and TRIM.
+     - dtc_gain_error, bandwidth, reference_spur
+     - Mirrors redesigned and BAL and TRIM sized from a fixed-seed mismatch run.
+     - Open: pump mismatch bench over 20 named seeds.
+   * - DR-23
+     - One PRESET net drives both pumps, so the gain count ties VINT to VMID and misses Ip.
+     - bandwidth
+     - Separate preset inputs, and a count of K itself.
+     - Open: model gain count.
+   * - DR-24
+     - The integral pump's UP and DN paths switch in different orders and deliver unequal charge a pulse.
+     - dtc_gain_error
+     - Equal gate counts and switching order on both paths.
+     - Open: PFD and both pumps at offsets of -/+ 20 ps, printing the VINT change a cycle and its zero crossing.
+   * - DR-25
+     - Block benches feed blocks what they never see (DC pump commands, a full-swing output gate clock, an ideal DTC bias, 2 ns FB pulses, ARM low, a slow SIGN sweep).
+     - untrue block figures
+     - Each block driven by its real neighbour or a real-edge source of the same swing and width, and loaded by its next stage.
+     - Open: the block benches, rerun. The lock deck drives the blocks from the logic through ``driver``.
+   * - DR-26
+     - The DTC bench takes each code's delay from the next REF_D edge it finds, so a dropped edge adds 4 ns and can meet dtc_range.
+     - untrue dtc_range
+     - Each delay measured inside its own reference cycle, and a missing edge fails.
+     - Open: pytest with a record missing one REF_D edge.
+   * - DR-27
+     - Planted bugs that the tests missed, measurement code inside bench scripts, absolute tolerances that hide picoseconds, garbled input that returned values, and a bridge test that a missing model file satisfied.
+     - untrue figures
+     - Measurement code in the measurement package with tests, relative tolerances, garbled input raises, each abort pattern tested.
+     - ``tests/test_ngspice.py`` holds each abort pattern, ``test_cosim_deck`` passes and ``test_cosim_deck_needs_models`` fails the deck on a missing model file. Open: the rest.
+   * - DR-28
+     - The pending list kept reasons that later runs had overturned.
+     - untrue pending list
+     - Pending rows rewritten from the last runs at each landing.
+     - ``signoff/pending`` rewritten from the runs named in the README.
+   * - DR-29
+     - With only the integral pump held the loop stays closed through the proportional path, so the gain count reads zero.
+     - bandwidth
+     - PFD cut off both pumps during the count, and the proportional pump's own switches driven for half of each cycle.
+     - Open: model gain count and logic bench case.
+   * - DR-30
+     - One count and an open-loop TRIM move land K only within 4.5 % before leg mismatch.
+     - bandwidth at slow
+     - Count again at the chosen code and correct by one code, TRIM legs from unit instances.
+     - Open: model gain count at slow with the worst seed.
+   * - DR-31
+     - The agreement figure as the largest raw difference of two step responses measures start conditions.
+     - untrue model_agreement
+     - K, integral strength, static offset and release frequency error fitted to each response.
+     - Open: pytest recovering known values from synthetic responses.
+   * - DR-32
+     - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
+     - CPU time
+     - A short hold and about 110 ns after release, and the two-run form where a corner's run would still pass 30 minutes.
+     - CPU s a simulated ns at each corner with d_cosim in the README. Open: the two-run form.
+   * - DR-33
+     - At slow with TRIM at its middle code the loop is still 5 ps off after 200 ns.
+     - false failure of lock_corners at slow
+     - TRIM preset from the pump bench's Ip·Rp and the ring's proportional gain, and the release VINT from the held run's frequency.
+     - Open: lock bench printing the preset K and the release frequency error.

@@ -88,28 +88,55 @@ def edge_differences(reference, feedback):
 
 def rms_about_mean(values, count):
     """Root mean square about their own mean of the last count values."""
+    last = last_values(values, count)
+    return float(np.sqrt(np.mean((last - last.mean()) ** 2)))
+
+
+def rms(values, count):
+    """Root mean square about zero of the last count values."""
+    last = last_values(values, count)
+    return float(np.sqrt(np.mean(last ** 2)))
+
+
+def last_values(values, count):
     values = np.asarray(values, dtype=float)
     if count < 2 or values.size < count:
         raise MeasureError(f"need {count} values, have {values.size}")
-    last = values[-count:]
-    return float(np.sqrt(np.mean((last - last.mean()) ** 2)))
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return values[-count:]
 
 
 def settling_index(values, band, count):
     """Index of the first value after which every value stays within band of the mean of the last count.
 
-    Raises when the last value is itself outside the band or the settled stretch is shorter than count,
-    since the run then never settled.
+    None when the settled stretch is shorter than count, since the run then never settled.
     """
+    last = last_values(values, count)
     values = np.asarray(values, dtype=float)
-    if count < 1 or values.size < count:
-        raise MeasureError(f"need {count} values, have {values.size}")
-    final = values[-count:].mean()
-    outside = np.nonzero(np.abs(values - final) > band)[0]
+    outside = np.nonzero(np.abs(values - last.mean()) > band)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     if values.size - first < count:
-        raise MeasureError("the values did not stay within the band for the last count cycles")
+        return None
     return first
+
+
+def lock_figures(times, errors, release, band, count):
+    """Phase error (rms about zero), mean and settling of the REF_D-to-FB differences after release.
+
+    times are the REF_D edges of errors. A loop that never settled gets its figures all the same, with
+    settled 0 and the settling time of the whole record after release.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape:
+        raise MeasureError("times and errors must be equal vectors")
+    first = settling_index(errors, band, count)
+    end = times[-1] if first is None else times[first]
+    return {"phase_error": rms(errors, count),
+            "mean_error": float(np.mean(last_values(errors, count))),
+            "settled": int(first is not None),
+            "settle_time": float(end - release)}
 
 
 def cycle_counts(feedback, ring):

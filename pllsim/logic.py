@@ -4,7 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / name for name in ("mash1.sv", "dtc_code.sv", "loop_logic.sv")]
 DIVIDER_STANDIN = ROOT / "benches" / "standins" / "divider_standin.sv"
-BUFFER = "BUFx2_ASAP7_75t_R"
+DRIVER = ROOT / "benches" / "driver.sp"
 
 # the d_cosim delay stands for the logic's clock-to-output time
 LOGIC_DELAY = 200e-12
@@ -72,16 +72,15 @@ def input_bridge(name, node, digital, vdd):
 
 
 def output_stage(prefix, digital, nodes, vdd, supply, ground):
-    """dac_bridges and kit buffers from digital nets to analog nodes, one per bit."""
+    """dac_bridges and kit-device drivers (DRIVER, which the deck includes) from digital nets to analog nodes."""
     model = f"{prefix}_dac"
     lines = [f".model {model} dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} "
              f"input_load=1e-15 t_rise={seconds(EDGE)} t_fall={seconds(EDGE)}"]
     for net, node in zip(digital, nodes):
         lines.append(f"A{prefix}_{node} [{net}] [{prefix}_{node}_a] {model}")
         lines.append(f"R{prefix}_{node} {prefix}_{node}_a {prefix}_{node}_b {SOURCE_RESISTANCE}")
-        # without a capacitor on the kit buffer's input the transient operating point fails
         lines.append(f"Cw_{prefix}_{node} {prefix}_{node}_b {ground} {{cwire}}")
-        lines.append(f"X{prefix}_{node} {ground} {supply} {prefix}_{node}_b {node} {BUFFER}")
+        lines.append(f"X{prefix}_{node} {supply} {ground} {prefix}_{node}_b {node} driver")
     return lines
 
 
@@ -111,7 +110,7 @@ def bridge_lines(vvp, fb_node, reset_node, p_nodes, code_nodes, vdd, supply="VDD
 
 
 def divider_standin_lines(vvp, ck_node, p_nodes, fb_node, vdd, supply="VDD", ground="VSS"):
-    """Deck lines for the behavioural divider stand-in: P (LSB first) and CK in, FB out through a kit buffer."""
+    """Deck lines for the behavioural divider stand-in: P (LSB first) and CK in, FB out through a driver."""
     p_nodes = list(p_nodes)
     if len(p_nodes) != 5:
         raise ValueError(f"need 5 P nodes, got {len(p_nodes)}")

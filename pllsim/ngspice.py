@@ -5,6 +5,10 @@ from pathlib import Path
 
 FAILURE = re.compile(r"(?im)^(error|fatal|.*\baborted\b|.*timestep too small|.*simulation interrupted"
                      r"|.*no such vector|.*doAnalyses: |.*singular matrix|.*gmin stepping failed|.*source stepping failed)")
+# warnings on the way to an operating point that was then found
+STEPPING = re.compile(r"(?im)^\s*(warning: singular matrix:.*|warning: (dynamic |true )?gmin stepping failed)\s*$")
+CONVERGED = re.compile(r"(?im)^\s*(initial transient solution|note: (dynamic |true )?gmin stepping completed"
+                       r"|note: source stepping completed)\s*$")
 VALUE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
@@ -43,10 +47,20 @@ def run(deck, folder, name, minutes=30):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
-    # ngspice can abort with exit code 0
+    check(text, log)
+    return text
+
+
+def check(text, log="the log"):
+    """Raise on an abort or error in an ngspice log; ngspice can abort with exit code 0.
+
+    A loop's operating point converges only through gmin or source stepping, with singular-matrix warnings
+    on internal device nodes. Those warnings pass when the log shows that the operating point was found.
+    """
+    if CONVERGED.search(text):
+        text = STEPPING.sub("", text)
     if found := FAILURE.search(text):
         raise SimulationError(f"ngspice reported '{found.group(0).strip()}'; see {log}")
-    return text
 
 
 def values(text, names):

@@ -119,6 +119,18 @@ def test_rms_about_mean_last_cycles():
         lock_meas.rms_about_mean(values[:10], 20)
 
 
+def test_rms_about_zero_keeps_offset():
+    values = np.concatenate([np.full(30, -200e-12), np.full(20, 40e-12)])
+    assert lock_meas.rms(values, 20) == pytest.approx(40e-12, rel=1e-9)
+    alternating = 40e-12 * np.tile([1, -1], 10)
+    assert lock_meas.rms(alternating, 20) == pytest.approx(40e-12, rel=1e-9)
+    assert lock_meas.rms(np.append(values, 100e-12), 20) > 40e-12
+    with pytest.raises(MeasureError):
+        lock_meas.rms(values[:10], 20)
+    with pytest.raises(MeasureError):
+        lock_meas.rms(np.append(values, np.nan), 20)
+
+
 # settling
 
 def test_settling_index():
@@ -131,11 +143,40 @@ def test_settling_index():
 
 def test_settling_index_never_settled():
     values = 50 * np.exp(-np.arange(30) / 4) * np.cos(np.arange(30))
+    assert lock_meas.settling_index(values, 0.1, 20) is None
+    ringing = np.concatenate([np.full(25, 1.0), [9.0]])
+    assert lock_meas.settling_index(ringing, 5, 20) is None
     with pytest.raises(MeasureError):
         lock_meas.settling_index(values[:8], 1, 20)
-    ringing = np.concatenate([np.full(25, 1.0), [9.0]])
+
+
+def test_lock_figures_constant_offset():
+    times = 10e-9 + 4e-9 * np.arange(40)
+    errors = np.concatenate([np.linspace(50e-12, 40e-12, 10), np.full(30, 40e-12)])
+    figures = lock_meas.lock_figures(times, errors, 8e-9, 5e-12, 20)
+    assert figures["phase_error"] == pytest.approx(40e-12, rel=1e-9)
+    assert figures["mean_error"] == pytest.approx(40e-12, rel=1e-9)
+    assert figures["settled"] == 1
+    assert figures["settle_time"] == pytest.approx(2e-9 + 4e-9 * 5, rel=1e-9)
+
+
+def test_lock_figures_never_settled():
+    times = 10e-9 + 4e-9 * np.arange(40)
+    errors = 60e-12 * np.cos(1.3 * np.arange(40)) * np.exp(np.arange(40) / 40)
+    figures = lock_meas.lock_figures(times, errors, 8e-9, 5e-12, 20)
+    assert figures["settled"] == 0
+    assert figures["phase_error"] > 50e-12
+    assert figures["settle_time"] == pytest.approx(times[-1] - 8e-9, rel=1e-9)
+
+
+def test_lock_figures_sign_of_mean():
+    times = 4e-9 * np.arange(30)
+    early = lock_meas.lock_figures(times, np.full(30, -3e-12), 0.0, 5e-12, 20)
+    late = lock_meas.lock_figures(times, np.full(30, 3e-12), 0.0, 5e-12, 20)
+    assert early["mean_error"] == pytest.approx(-3e-12, rel=1e-9)
+    assert late["mean_error"] == pytest.approx(3e-12, rel=1e-9)
     with pytest.raises(MeasureError):
-        lock_meas.settling_index(ringing, 5, 20)
+        lock_meas.lock_figures(times[:-1], np.zeros(30), 0.0, 5e-12, 20)
 
 
 # ring cycles a division cycle

@@ -9,9 +9,9 @@ from pllsim import logic, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
-MODELS = Path("/opt/pdk/asap7/models/ngspice/7nm_TT.pm")
-OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+MODELS = KIT / "ngspice" / "7nm_TT.pm"
+OSDI = KIT / "osdi" / "bsimcmg.osdi"
 
 
 def run_bench(tmp_path, top, sources, parameters):
@@ -63,9 +63,11 @@ def test_bridge_lines_order(tmp_path):
     inputs, outputs = re.findall(r"\[([^\]]*)\]", cosim)
     assert inputs.split() == ["logic_reset_d", "logic_fb_d"]
     assert outputs.split() == [f"logic_code{i}_d" for i in range(6, -1, -1)] + [f"logic_p{i}_d" for i in range(4, -1, -1)]
-    buffers = [line.split() for line in lines if line.startswith("X")]
-    assert [words[4] for words in buffers] == [f"P{i}" for i in range(5)] + [f"CODE{i}" for i in range(7)]
-    assert all(words[1:3] == ["VSS", "VDD"] and words[5] == logic.BUFFER for words in buffers)
+    drivers = [line.split() for line in lines if line.startswith("X")]
+    nodes = [f"P{i}" for i in range(5)] + [f"CODE{i}" for i in range(7)]
+    assert [words[4] for words in drivers] == nodes
+    assert all(words == [f"Xlogic_{node}", "VDD", "VSS", f"logic_{node}_b", node, "driver"]
+               for words, node in zip(drivers, nodes))
     with pytest.raises(ValueError):
         logic.bridge_lines(vvp, "FB", "RESET_N", ["P0"], [f"CODE{i}" for i in range(7)], 0.7)
 
@@ -82,57 +84,30 @@ def reference(nint, frac, gain, cycles):
     return ratios, codes
 
 
-def kit_cells(names, path):
-    """Copy the named kit cells with their extraction subcircuits, instanced the OSDI way (N prefix, no W)."""
-    joined = []
-    for line in KIT.read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    wanted = set(names)
-    kept, keep = [], False
-    for line in joined:
-        if line.lower().startswith(".subckt"):
-            name = line.split()[1]
-            keep = name in wanted or name.split("%")[0].removeprefix("PM_") in wanted
-        if keep:
-            if line[:1] in ("M", "m"):
-                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
-            kept.append(line)
-        if line.lower().startswith(".ends"):
-            keep = False
-    if not kept:
-        raise FileNotFoundError(f"no cell of {names} in {KIT}")
-    Path(path).write_text("\n".join(kept) + "\n")
-
-
 CYCLES = 6
 NINT, FRAC, GAIN = 13, 13107, 4000
+P_NODES = [f"P{i}" for i in range(5)]
+CODE_NODES = [f"CODE{i}" for i in range(7)]
 
 
-# A listed miss: the deck stops with a time step too small inside the first kit buffer after the dac_bridge,
-# whatever the solver, shunt or edge settings tried so far.
-@pytest.mark.xfail(strict=True, raises=ngspice.SimulationError, reason="listed miss: bridge deck aborts in a kit buffer")
-def test_cosim_deck(tmp_path):
+def cosim_deck(tmp_path, models):
     vvp = logic.build(tmp_path, NINT, FRAC, GAIN)
-    kit_cells([logic.BUFFER], tmp_path / "kit.sp")
     (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
-
-    p_nodes = [f"P{i}" for i in range(5)]
-    code_nodes = [f"CODE{i}" for i in range(7)]
-    lines = logic.bridge_lines(vvp, "FB", "RESET_N", p_nodes, code_nodes, 0.7)
+    lines = logic.bridge_lines(vvp, "FB", "RESET_N", P_NODES, CODE_NODES, 0.7)
 
     # FB rises at 1 + 4k ns, reset is released after the third rise and the first carry follows the ninth
     samples = []
     for k in range(CYCLES + 1):
         time = 12.5e-9 + 4e-9 * k
-        for node in p_nodes + code_nodes:
+        for node in P_NODES + CODE_NODES:
             samples.append(f"meas tran {node.lower()}_{k} find v({node}) at={time:.4g}")
-    deck = "\n".join([
+    # breakpoints closer than minbreak are merged, and the default minbreak leaves the time grid about
+    # 1e-21 s short of a source edge, where the run aborts with a time step too small
+    stop = 12.6e-9 + 4e-9 * CYCLES + 0.7e-12  # off the step grid
+    return "\n".join([
         "* logic through d_cosim",
-        f".include {MODELS}",
-        ".include kit.sp",
+        f".include {models}",
+        f".include {logic.DRIVER}",
         ".temp 25",
         ".param vdd=0.7 rscale=1 cscale=1 cwire=1.5e-16",
         "Vsupply VDD 0 {vdd}",
@@ -143,10 +118,10 @@ def test_cosim_deck(tmp_path):
         "Vreset reset_source VSS pulse(0 {vdd} 10.2n 25p 25p 1 2)",
         "Rreset reset_source RESET_N 300",
         "Cw_reset RESET_N VSS {cwire}",
-        *[f"Cw_{node.lower()} {node} VSS {{cwire}}" for node in p_nodes + code_nodes],
+        *[f"Cw_{node.lower()} {node} VSS {{cwire}}" for node in P_NODES + CODE_NODES],
         *lines,
-        ".options method=trap klu",
-        f".tran 1p {12.6e-9 + 4e-9 * CYCLES:.4g} 0 2p",
+        ".options method=trap klu minbreak=1e-16",
+        f".tran 1p {stop:.7g} 0 2p",
         ".control",
         "set num_threads=1",
         "run",
@@ -156,15 +131,29 @@ def test_cosim_deck(tmp_path):
         ".end",
         "",
     ])
+
+
+def test_cosim_deck(tmp_path):
+    deck = cosim_deck(tmp_path, MODELS)
     log = ngspice.run(deck, tmp_path, "cosim")
 
-    names = [f"{node.lower()}_{k}" for k in range(CYCLES + 1) for node in p_nodes + code_nodes]
+    names = [f"{node.lower()}_{k}" for k in range(CYCLES + 1) for node in P_NODES + CODE_NODES]
     found = ngspice.values(log, names + ["update_delay"])
 
     def word(nodes, k):
         return sum((found[f"{node.lower()}_{k}"] > 0.35) << bit for bit, node in enumerate(nodes))
 
     ratios, codes = reference(NINT, FRAC, GAIN, CYCLES)
-    assert [word(p_nodes, k) for k in range(CYCLES + 1)] == [NINT] + ratios
-    assert [word(code_nodes, k) for k in range(CYCLES + 1)] == [min(127, round(GAIN / 32))] + codes
+    assert [word(P_NODES, k) for k in range(CYCLES + 1)] == [NINT] + ratios
+    assert [word(CODE_NODES, k) for k in range(CYCLES + 1)] == [min(127, round(GAIN / 32))] + codes
     assert 0.2e-9 < found["update_delay"] < 0.6e-9
+
+
+def test_cosim_deck_needs_models(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(cosim_deck(tmp_path, tmp_path / "nokit.pm"), tmp_path, "cosim")
+
+
+def test_cosim_model_needs_vvp(tmp_path):
+    with pytest.raises(logic.BuildError):
+        logic.cosim_model("logic_cosim", tmp_path / "loop_logic.vvp", logic.LOGIC_DELAY)

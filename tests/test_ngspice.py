@@ -47,3 +47,39 @@ def test_outside_signoff_corner_raises(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.corner()
+
+
+STEPPED = """Warning: singular matrix:  check node n.xcore.xpfd.nwc#di
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+{end}
+"""
+
+
+def test_check_passes_stepping_that_converged():
+    ngspice.check(STEPPED.format(end="Note: Source stepping completed"))
+    ngspice.check(STEPPED.format(end="") + "Initial Transient Solution\n")
+
+
+@pytest.mark.parametrize("text", [
+    STEPPED.format(end=""),
+    STEPPED.format(end="Warning: source stepping failed"),
+    STEPPED.format(end="Note: Source stepping completed") + "Error: Timestep too small; time = 1.2e-08, timestep = 2.5e-24\n",
+    "Note: Source stepping completed\ntran simulation(s) aborted\n",
+    "doAnalyses: TRAN:  Timestep too small\n",
+    "Error: no such vector v(fb)\n",
+    "simulation interrupted\n",
+    "Fatal error: out of memory\n",
+    "Warning: singular matrix:  check node fb\n",
+])
+def test_check_finds_aborts(text):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check(text)
+
+
+def test_exit_code_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("bad deck\nr1 a 0\n.end\n", tmp_path, "bad")
