@@ -396,7 +396,9 @@ def cycle_check(vectors, corner, start):
 def phase_errors(vectors, corner, start):
     """FB minus REF_D for each REF_D edge from start on."""
     reference = edges(vectors, "xcore.ref_d", corner)
-    reference = reference[reference >= start]
+    # a REF_D edge in the last half cycle may have its FB edge after the stop
+    end = vectors["time"][-1] - 0.5 * REFERENCE_PERIOD
+    reference = reference[(reference >= start) & (reference < end)]
     feedback = edges(vectors, "fb", corner)
     return reference, lock_meas.edge_differences(reference, feedback)
 

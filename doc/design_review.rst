@@ -75,8 +75,8 @@ The plan was reviewed before design work by reading the requirements and the pla
    * - DR-13
      - A 300 ns whole-loop run needs about 30 minutes a corner, so CI could pass its time.
      - CI time
-     - 20 ns of the whole loop timed at each corner first, two-run form ready.
-     - Timing run recorded in the README, CI wall time printed by ``.ci/run``.
+     - 20 ns of the whole loop timed at each corner first, and the lock run sized from it.
+     - Held 20 ns runs and the lock bench's own CPU time at each corner in the README, and CI wall time printed by ``.ci/run``. The one-run lock takes about 45 CPU minutes a corner and the two-run form is not built (DR-32).
 
 Second reading
 --------------

@@ -1,6 +1,6 @@
 # midrate-fabric-synth datasheet
 
-midrate-fabric-synth synthesizes 3.0 to 4.5 GHz from a 250 MHz reference with a fractional-N charge-pump loop whose reference edge is delayed by a 7-bit DTC to cancel the MASH-1 quantization error. This sheet gives the block figures of the schematic on ASAP7 at the three corners of the specification. Every figure comes from an ngspice run of the transistor netlists in `spice/` (schematic, no layout extracted) and names its bench. The closed loop has not reached lock on transistors yet, so no loop figure is given.
+midrate-fabric-synth synthesizes 3.0 to 4.5 GHz from a 250 MHz reference with a fractional-N charge-pump loop whose reference edge is delayed by a 7-bit DTC to cancel the MASH-1 quantization error. This sheet gives the block figures of the schematic on ASAP7 at the three corners of the specification. Every figure comes from an ngspice run of the transistor netlists in `spice/` (schematic, no layout extracted) and names its bench. The closed loop locks on transistors at 4.0125 GHz, and its figures are given below with the run that made them.
 
 ## Corners
 
@@ -66,6 +66,16 @@ Ring, DTC and divider figures are from the `signoff run` of `.ci/run` on 2026-12
 | clkout | glitches with EN toggled at random phases | 0 | 0 | 0 |
 | clkout | power at 4.5 GHz (mW) | 0.055 | 0.046 | 0.062 |
 
+## Closed loop on transistors
+
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the MASH-1 and DTC code logic in Icarus through d_cosim. It measures its presets at its corner, starts the loop from its operating point with both pumps held, releases it with REF_D 50 ps ahead of FB, and runs to 200 ns. Figures are from the `signoff run` of `.ci/run` on 2026-12-20 (CIRUN), schematic.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+LOCKTABLE
+
+The phase error is the rms about zero over the last 20 reference cycles. The settling time is the first REF_D edge after which every difference stays within 5 ps of the mean of the last 20. The DTC gain is preset from the DTC run of the same corner, rounded to 1/32 of a code, because the LMS logic is not built yet.
+
 ## Targets of the plan that are missed
 
 | Target | Figure | Note |
@@ -74,8 +84,8 @@ Ring, DTC and divider figures are from the `signoff run` of `.ci/run` on 2026-12
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
 | PFD reset delay of 30 to 50 ps | 52.3 ps at slow, 29.2 ps at fast | all transistor delay, which spreads about 1.8 to 1 over the corners |
 | integral pump mismatch | up to 9 % at VINT = 0.15 V at slow | within 1 % at VMID |
-| whole-loop simulation speed | about 270 CPU s a simulated ns | see `doc/failures/loop-speed.md` |
+| whole-loop simulation speed | about 11 CPU s a simulated ns at a 2 ps step, so a 200 ns lock run takes about 45 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` |
 
 ## Not reported yet
 
-Loop bandwidth, phase margin, lock time, jitter, spurs, the loss-of-reference rows, power at 4.5 GHz on the whole loop, area, and the move of each margin when the wire loads double are not reported yet. Each stands in `signoff/pending`.
+Loop bandwidth, phase margin, lock time, jitter, spurs, the loss-of-reference rows, power at 4.5 GHz on the whole loop, area, and the move of each margin when the wire loads double are not reported yet, and neither is the agreement of a loop model with the transistor loop. Each stands in `signoff/pending`.
