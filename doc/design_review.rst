@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A 300 ns whole-loop run needs about 30 minutes a corner, so CI could pass its time.
      - CI time
      - 20 ns of the whole loop timed at each corner first, and the lock run sized from it.
-     - Held 20 ns runs and the lock bench's own CPU time at each corner in the README, and CI wall time printed by ``.ci/run``. The one-run lock takes about 45 CPU minutes a corner and the two-run form is not built (DR-32).
+     - Held 20 ns runs and the lock bench's own CPU time at each corner in the README, and CI wall time printed by ``.ci/run``. The one-run lock bench takes about 51 CPU minutes a corner and the two-run form is not built (DR-32).
 
 Second reading
 --------------
@@ -136,7 +136,7 @@ The first landing was read again as a design review, with short confirming runs 
      - Every 20 ns loop run aborted with a time step too small on a source edge or the stop time, because breakpoints merge only within 2e-22 s.
      - every loop row
      - ``.options minbreak=1e-16`` in every transient of the loop and bridge decks, and stop times off the step grid.
-     - The lock bench's run of about 130 ns at each corner of ``signoff run``. ``tests/test_ngspice.py`` holds each abort pattern of the runner.
+     - The lock bench's 200 ns run at each corner of ``signoff run``, which ends without an abort. ``tests/test_ngspice.py`` holds each abort pattern of the runner.
    * - DR-20
      - The lock figure was printed only when the last 20 errors lay within 5 ps of their own mean, and was the rms about that mean, so a loop settled at 40 ps printed 1 ps.
      - untrue lock rows

@@ -68,11 +68,21 @@ Ring, DTC and divider figures are from the `signoff run` of `.ci/run` on 2026-12
 
 ## Closed loop on transistors
 
-The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the MASH-1 and DTC code logic in Icarus through d_cosim. It measures its presets at its corner, starts the loop from its operating point with both pumps held, releases it with REF_D 50 ps ahead of FB, and runs to 200 ns. Figures are from the `signoff run` of `.ci/run` on 2026-12-20 (CIRUN), schematic.
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the MASH-1 and DTC code logic in Icarus through d_cosim. It measures its presets at its corner, starts the loop from its operating point with both pumps held, releases it with REF_D 50 ps ahead of FB, and runs to 200 ns. Figures are from the `signoff run` of `.ci/run` on a clean clone on 2026-12-20, the run that the README names, schematic.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-LOCKTABLE
+| band, and its ring frequency at VMID (GHz) | 11, 3.962 | 14, 4.048 | 6, 3.920 |
+| preset VINT (V) | 0.3142 | 0.3132 | 0.3223 |
+| ring gain at the preset, integral / proportional (GHz/V) | −6.32 / −3.61 | −5.07 / −2.62 | −5.35 / −3.36 |
+| DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.501, 45.31 | 2.706, 92.09 |
+| ring frequency with both pumps held (GHz) | 4.01245 | 4.01199 | 4.01061 |
+| IBN / IBP at release, equal to the bias block alone (V) | 0.2898 / 0.3922 | 0.2760 / 0.3882 | 0.2903 / 0.4181 |
+| start error, FB after REF_D (ps) | 53.3 | 53.7 | 52.5 |
+| phase error, last 20 cycles, rms about zero (ps) | 7.09 | 16.91 | 3.08 |
+| mean error, last 20 cycles (ps) | −6.88 | −16.60 | −2.80 |
+| settling time after release (ns) | 93.9 | not settled | 61.7 |
+| division cycles counted right after release | 46 of 46 | 46 of 46 | 46 of 46 |
 
 The phase error is the rms about zero over the last 20 reference cycles. The settling time is the first REF_D edge after which every difference stays within 5 ps of the mean of the last 20. The DTC gain is preset from the DTC run of the same corner, rounded to 1/32 of a code, because the LMS logic is not built yet.
 
@@ -84,7 +94,7 @@ The phase error is the rms about zero over the last 20 reference cycles. The set
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
 | PFD reset delay of 30 to 50 ps | 52.3 ps at slow, 29.2 ps at fast | all transistor delay, which spreads about 1.8 to 1 over the corners |
 | integral pump mismatch | up to 9 % at VINT = 0.15 V at slow | within 1 % at VMID |
-| whole-loop simulation speed | about 11 CPU s a simulated ns at a 2 ps step, so a 200 ns lock run takes about 45 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` |
+| whole-loop simulation speed | about 11 CPU s a simulated ns at a 2 ps step, so the lock bench with its 200 ns run takes about 51 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` |
 
 ## Not reported yet
 
