@@ -86,12 +86,6 @@ def edge_differences(reference, feedback):
     return differences
 
 
-def rms_about_mean(values, count):
-    """Root mean square about their own mean of the last count values."""
-    last = last_values(values, count)
-    return float(np.sqrt(np.mean((last - last.mean()) ** 2)))
-
-
 def rms(values, count):
     """Root mean square about zero of the last count values."""
     last = last_values(values, count)

@@ -109,16 +109,6 @@ def test_edge_differences_missing_reference():
         lock_meas.edge_differences(reference, feedback)
 
 
-def test_rms_about_mean_last_cycles():
-    early = np.full(30, 100e-12)
-    late = 5e-12 + 3e-12 * np.tile([1, -1], 10)
-    values = np.concatenate([early, late])
-    assert lock_meas.rms_about_mean(values, 20) == pytest.approx(3e-12)
-    assert lock_meas.rms_about_mean(values, 21) > 10e-12
-    with pytest.raises(MeasureError):
-        lock_meas.rms_about_mean(values[:10], 20)
-
-
 def test_rms_about_zero_keeps_offset():
     values = np.concatenate([np.full(30, -200e-12), np.full(20, 40e-12)])
     assert lock_meas.rms(values, 20) == pytest.approx(40e-12, rel=1e-9)
