@@ -34,7 +34,7 @@ At typical the loop brought the 53 ps start error through zero in about 36 ns, u
 | slow | 11.0 | 12.2 | 50.4 |
 | fast | 11.4 | 12.6 | 52.3 |
 
-The 20 ns figures are held runs of the lock bench's deck with d_cosim at a 2 ps maximum step, made outside CI on the same day while other runs shared the machine. The lock run figures are from the CI run above, where every bench shared the machine. The lock bench takes about 51 CPU minutes a corner, more than the 30 minutes that the specification allows a one-run lock. The two-run form would still take about 40 CPU minutes a corner, because a loop with the ring and divider as stand-ins still costs 7.7 CPU s a simulated ns at the same step (20 ns held at typical, outside CI). This stands in `signoff/pending` as case DR-32. CI took 3470 s of wall time on 8 cores and ended in SIGNOFF OPEN. The other benches had finished after about 15 minutes, so on a machine with two cores CI would take well over an hour. Every other row of the specification is open, with its reason, in `signoff/pending`.
+The 20 ns figures are held runs of the lock bench's deck with d_cosim at a 2 ps maximum step, made outside CI on the same day while other runs shared the machine. The lock run figures are from the CI run above, where every bench shared the machine. The lock bench takes about 51 CPU minutes a corner, more than the 30 minutes that the specification allows a one-run lock. The two-run form would still take about 40 CPU minutes a corner, because a loop with the ring and divider as stand-ins still costs 7.7 CPU s a simulated ns at the same step (20 ns held at typical, outside CI). This stands in `signoff/pending` as case DR-32. CI took 3470 s of wall time on 8 cores and ended in SIGNOFF OPEN. A second run of `.ci/run` on a clean clone of the next commit, with the locked files beside it, gave the same figures in 3889 s of wall time and 13,704 CPU s. The three lock runs are most of that, so on a machine with two cores CI would need about 115 minutes against its limit of 120. Every other row of the specification is open, with its reason, in `signoff/pending`.
 
 Figures marked schematic come from ngspice runs of the hand-written transistor netlists in `spice/` with the kit's BSIM-CMG models. Nothing here is extracted from a layout.
 
