@@ -1,35 +1,32 @@
 * pump_prop: proportional charge pump with geometric trim, into cp and rp
-.subckt pump_prop VDD VSS UP DN EN TRIM0 TRIM1 TRIM2 TRIM3 IBN IBP PRESET PSEL VPM VPM_LO VPM_HI VPROP
+.subckt pump_prop VDD VSS UP DN EN TRIM0 TRIM1 TRIM2 TRIM3 IBN IBP PRESET VPM VPROP CUT FUP FDN
 
 * pump control
-Nup_switch_pa up_switch UP VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: switch and inverter in 10 ps
-Nup_switch_pb up_switch EN VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: switch and inverter in 10 ps
-Nup_switch_na up_switch UP up_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Nup_switch_nb up_stack EN VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
+* a command reaches a switch from the pfd while CUT is low, or from FUP and FDN, with EN over both
+Ncutb_p cutb CUT VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: static
+Ncutb_n cutb CUT VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: static
+Npreb_p preb PRESET VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: preset gate
+Npreb_n preb PRESET VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: preset gate
+Nup_switch_pa up_switch EN VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: switch and inverter in 10 ps
+Nup_switch_pb up_switch_mid UP VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
+Nup_switch_pc up_switch_mid cutb VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
+Nup_switch_pd up_switch FUP up_switch_mid VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
+Nup_switch_na up_switch EN up_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
+Nup_switch_nb up_stack UP up_cut VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
+Nup_switch_nc up_cut cutb VSS VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
+Nup_switch_nd up_stack FUP VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
 Nup_dump_p up_dump up_switch VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
 Nup_dump_n up_dump up_switch VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-Ndown_dump_pa down_dump DN VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: switch and inverter in 10 ps
-Ndown_dump_pb down_dump EN VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: switch and inverter in 10 ps
-Ndown_dump_na down_dump DN down_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Ndown_dump_nb down_stack EN VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
+Ndown_dump_pa down_dump EN VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: switch and inverter in 10 ps
+Ndown_dump_pb down_dump_mid DN VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
+Ndown_dump_pc down_dump_mid cutb VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
+Ndown_dump_pd down_dump FDN down_dump_mid VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
+Ndown_dump_na down_dump EN down_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
+Ndown_dump_nb down_stack DN down_cut VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
+Ndown_dump_nc down_cut cutb VSS VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
+Ndown_dump_nd down_stack FDN VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
 Ndown_switch_p down_switch down_dump VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
 Ndown_switch_n down_switch down_dump VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-
-* preset control
-Npselb_p pselb PSEL VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: static
-Npselb_n pselb PSEL VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: static
-Nlo_b_pa lo_b PRESET VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives the preset gate driver
-Nlo_b_pb lo_b pselb VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives the preset gate driver
-Nlo_b_na lo_b PRESET lo_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Nlo_b_nb lo_stack pselb VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Nlo_p lo lo_b VDD VDD pmos_lvt l=20n nfin=4 $ 4 fins: 64-fin gate in 100 ps
-Nlo_n lo lo_b VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: 64-fin gate in 100 ps
-Nhi_b_pa hi_b PRESET VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives the preset gate driver
-Nhi_b_pb hi_b PSEL VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives the preset gate driver
-Nhi_b_na hi_b PRESET hi_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Nhi_b_nb hi_stack PSEL VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Nhi_p hi hi_b VDD VDD pmos_lvt l=20n nfin=6 $ 6 fins: 96-fin gate in 100 ps
-Nhi_n hi hi_b VSS VSS nmos_lvt l=20n nfin=6 $ 6 fins: 96-fin gate in 100 ps
 Ntrimb0_p trimb0 TRIM0 VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: static
 Ntrimb0_n trimb0 TRIM0 VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: static
 Ntrimb2_p trimb2 TRIM2 VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: static
@@ -89,30 +86,27 @@ Ndump_up VPM up_dump up_source VDD pmos_slvt l=20n nfin=8 $ 8 fins: same as the 
 Nout_down VPROP down_switch down_sink VSS nmos_slvt l=20n nfin=4 $ 4 fins: 28 uA up to 0.55 V
 Ndump_down VPM down_dump down_sink VSS nmos_slvt l=20n nfin=4 $ 4 fins: same as the output switch
 
-* preset to vpm_lo or vpm_hi
-Npre_lo_n VPROP lo VPM_LO VSS nmos_slvt l=20n nfin=64 $ 64 fins: 100 ohm, 1 % of rp
-Npre_lo_p VPROP lo_b VPM_LO VDD pmos_slvt l=20n nfin=64 $ 64 fins: 100 ohm, 1 % of rp
-Npre_hi_n VPROP hi VPM_HI VSS nmos_slvt l=20n nfin=96 $ 96 fins: the nmos is weak at vpm_hi
-Npre_hi_p VPROP hi_b VPM_HI VDD pmos_slvt l=20n nfin=96 $ 96 fins: the nmos is weak at vpm_hi
+* preset to vpm
+Npreset_n VPROP PRESET VPM VSS nmos_slvt l=20n nfin=64 $ 64 fins: 100 ohm, 1 % of rp
+Npreset_p VPROP preb VPM VDD pmos_slvt l=20n nfin=64 $ 64 fins: 100 ohm, 1 % of rp
 
 * filter
 Rp VPROP VPM {10k*rscale}
 Cp VPROP VPM {300f*cscale}
 
 * wire load
+Cw_cutb cutb VSS {cwire}
+Cw_preb preb VSS {cwire}
 Cw_up_switch up_switch VSS {cwire}
+Cw_up_switch_mid up_switch_mid VSS {cwire}
+Cw_up_cut up_cut VSS {cwire}
 Cw_up_stack up_stack VSS {cwire}
 Cw_up_dump up_dump VSS {cwire}
 Cw_down_dump down_dump VSS {cwire}
+Cw_down_dump_mid down_dump_mid VSS {cwire}
+Cw_down_cut down_cut VSS {cwire}
 Cw_down_stack down_stack VSS {cwire}
 Cw_down_switch down_switch VSS {cwire}
-Cw_pselb pselb VSS {cwire}
-Cw_lo_b lo_b VSS {cwire}
-Cw_lo_stack lo_stack VSS {cwire}
-Cw_lo lo VSS {cwire}
-Cw_hi_b hi_b VSS {cwire}
-Cw_hi_stack hi_stack VSS {cwire}
-Cw_hi hi VSS {cwire}
 Cw_trimb0 trimb0 VSS {cwire}
 Cw_trimb2 trimb2 VSS {cwire}
 Cw_bit3_fixed_mid bit3_fixed_mid VSS {cwire}
