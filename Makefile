@@ -7,12 +7,33 @@ RTL := rtl/mash1.sv rtl/dtc_code.sv rtl/loop_logic.sv
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# rtl elaboration
-build: build/rtl/loop_logic.vvp
+# rtl elaboration and synthesis of pll_logic
+PLL_RTL := $(addprefix rtl/,mash1.sv dtc_lms.sv lock_detect.sv ref_monitor.sv ref_window.sv pll_regs.sv pll_seq.sv pll_logic.sv)
+ASAP7_LIB ?= $(firstword $(wildcard $(FLOW_HOME)/platforms/asap7/lib/NLDM $(PDK_ROOT)/asap7/lib/NLDM))
+SYNTH_LIB := build/synth/lib
+
+build: build/rtl/loop_logic.vvp build/rtl/pll_logic.vvp build/synth/pll_logic_stat.json
+	$(PYTHON) -m pllsim.synth_stat build/synth/pll_logic_stat.json
 
 build/rtl/loop_logic.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s loop_logic $(RTL)
+
+build/rtl/pll_logic.vvp: $(PLL_RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s pll_logic $(PLL_RTL)
+
+# the kit's typical RVT libraries, unpacked where synth/synth.ys reads them
+$(SYNTH_LIB)/seq.lib $(SYNTH_LIB)/simple.lib $(SYNTH_LIB)/invbuf.lib $(SYNTH_LIB)/ao.lib $(SYNTH_LIB)/oa.lib:
+	@test -n "$(ASAP7_LIB)" || { echo "no ASAP7 liberty under FLOW_HOME or PDK_ROOT"; exit 1; }
+	mkdir -p $(SYNTH_LIB)
+	kind=$$(basename $@ .lib | tr a-z A-Z); \
+	source=$$(ls $(ASAP7_LIB)/asap7sc7p5t_$${kind}_RVT_TT_nldm_*.lib* | sort | head -n 1); \
+	test -n "$$source" || { echo "no $$kind RVT TT liberty in $(ASAP7_LIB)"; exit 1; }; \
+	case $$source in *.gz) gunzip -c $$source > $@.part ;; *) cp $$source $@.part ;; esac && mv $@.part $@
+
+build/synth/pll_logic_stat.json: $(PLL_RTL) synth/synth.ys $(addprefix $(SYNTH_LIB)/,seq.lib simple.lib invbuf.lib ao.lib oa.lib)
+	yosys -q -l build/synth/yosys.log -s synth/synth.ys || { rm -f $@; exit 1; }
 
 test: setup build
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,141 @@
+`timescale 1ns/1ps
+
+module ref_monitor_tb;
+
+    logic ref_clk = 1'b0;
+    logic ref_reset_n;
+    logic clock = 1'b0;
+    logic reset_n;
+    logic closed_loop = 1'b0;
+    logic counting = 1'b0;
+    logic toggle;
+    logic ref_lost;
+
+    int errors = 0;
+    int checks = 0;
+
+    ref_monitor dut (.*);
+
+    task automatic expect_true(string what, bit condition);
+        checks++;
+        if (!condition) begin
+            errors++;
+            $display("ref_monitor mismatch %s", what);
+        end
+    endtask
+
+    // clocks
+    bit  ref_running = 1'b1;
+    real fb_period = 4.0;
+
+    always begin
+        #2 if (ref_running) ref_clk = 1'b1;
+        #2 ref_clk = 1'b0;
+    end
+
+    initial begin
+        #0.1;
+        forever begin
+            #(fb_period / 2) clock = 1'b1;
+            #(fb_period / 2) clock = 1'b0;
+        end
+    end
+
+    // flag timing
+    realtime last_fall;
+    realtime lost_at;
+    realtime returned_at;
+    int false_losses = 0;
+
+    always @(negedge ref_clk)
+        last_fall = $realtime;
+
+    always @(posedge ref_lost)
+        lost_at = $realtime;
+
+    always @(negedge ref_lost)
+        returned_at = $realtime;
+
+    task automatic run_clean(string what, int nanoseconds);
+        lost_at = -1.0;
+        #(nanoseconds);
+        expect_true($sformatf("no loss %s", what), lost_at < 0.0 && !ref_lost);
+    endtask
+
+    task automatic stop_and_return(string what, int outage);
+        realtime first_missing;
+        realtime restart;
+        lost_at = -1.0;
+        @(negedge ref_clk);
+        #1 ref_running = 1'b0;
+        first_missing = last_fall + 4.0;
+        #(outage);
+        expect_true($sformatf("loss flagged %s", what), ref_lost);
+        expect_true($sformatf("loss within 8 reference periods %s (%0.1f ns)", what, lost_at - first_missing),
+                    lost_at > 0.0 && lost_at - first_missing <= 32.0 && lost_at - first_missing > 4.0);
+        @(posedge clock);
+        #0.7 ref_running = 1'b1;
+        restart = $realtime;
+        returned_at = -1.0;
+        #(24 * 4);
+        expect_true($sformatf("still flagged 24 cycles after the return %s", what), ref_lost);
+        #(24 * 4);
+        expect_true($sformatf("return flagged %s", what), !ref_lost);
+        expect_true($sformatf("return after 16 toggles %s (%0.1f ns)", what, returned_at - restart),
+                    returned_at - restart >= 30.0 * 4 && returned_at - restart <= 36.0 * 4);
+    endtask
+
+    initial begin
+        #0.5 ref_reset_n = 1'b0;
+        reset_n = 1'b0;
+        #20;
+        expect_true("toggle known in reset", toggle === 1'b0 && ref_lost === 1'b0);
+        ref_reset_n = 1'b1;
+        reset_n = 1'b1;
+
+        // closed loop in lock
+        closed_loop = 1'b1;
+        run_clean("in lock", 2000);
+        stop_and_return("in lock", 80);
+
+        // frequency 26 % high and 20 % low during relock
+        fb_period = 4.0 / 1.26;
+        run_clean("with FB 26 % high", 2000);
+        fb_period = 5.0;
+        run_clean("with FB 20 % low", 2000);
+        fb_period = 4.0;
+
+        // reference stopped for 10 us
+        stop_and_return("over 10 us", 10000);
+
+        // counting at 500 MHz FB, and a stop during a count
+        closed_loop = 1'b0;
+        counting = 1'b1;
+        fb_period = 2.0;
+        run_clean("counting at 500 MHz", 2000);
+        lost_at = -1.0;
+        @(negedge ref_clk);
+        #1 ref_running = 1'b0;
+        #80;
+        expect_true("loss flagged during a count", ref_lost && lost_at > 0.0);
+        ref_running = 1'b1;
+        #200;
+        expect_true("return flagged during a count", !ref_lost);
+
+        // no monitoring outside the watched states
+        counting = 1'b0;
+        lost_at = -1.0;
+        ref_running = 1'b0;
+        #400;
+        expect_true("no flag outside the watched states", !ref_lost && lost_at < 0.0);
+        ref_running = 1'b1;
+        #100;
+
+        if (errors == 0)
+            $display("ref_monitor passed %0d checks", checks);
+        else
+            $fatal(1, "ref_monitor failed %0d of %0d checks", errors, checks);
+        $finish;
+    end
+
+endmodule
