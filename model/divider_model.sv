@@ -1,0 +1,77 @@
+`timescale 1ns/1fs
+
+module divider_model (
+    input  logic [4:0] ratio,
+    input  int         ticks,
+    output real        phase_target,
+    output logic       fb,
+    output int         assertions
+);
+
+    localparam real MIN_PULSE_S = 50e-12;
+
+    real delay_s;
+    bit  loaded = 0;
+    real rise_phase = 0.0;
+    int  modulus = 16;
+    bit  rise_next = 0;
+    real rise_s = -1.0;
+    real fall_s = -1.0;
+
+    function automatic real now_s();
+        return $realtime * 1e-9;
+    endfunction
+
+    task automatic load();
+        if (loaded)
+            return;
+        delay_s = model_params::get("divider.delay_s");
+        loaded = 1;
+    endtask
+
+    initial begin
+        load();
+        fb = 1'b0;
+        assertions = 0;
+        phase_target = modulus / 2;
+    end
+
+    // P is read at mid-cycle, after the logic has updated it on the rising edge
+    always @(ticks) begin
+        if (rise_next) begin
+            rise_phase = phase_target;
+            fb <= #(delay_s * 1e9) 1'b1;
+            phase_target = rise_phase + modulus / 2;
+            rise_next = 0;
+        end else begin
+            fb <= #(delay_s * 1e9) 1'b0;
+            if ($isunknown(ratio) || ratio < 5'd11 || ratio > 5'd20) begin
+                $display("assertion divider ratio %0d out of range 11..20 at %.6e", ratio, now_s());
+                assertions++;
+                modulus = $isunknown(ratio) ? 16 : (ratio < 5'd11 ? 11 : (ratio > 5'd20 ? 20 : int'(ratio)));
+            end else begin
+                modulus = ratio;
+            end
+            phase_target = rise_phase + modulus;
+            rise_next = 1;
+        end
+    end
+
+    // runt check
+    always @(posedge fb) begin
+        if (fall_s >= 0.0 && now_s() - fall_s < MIN_PULSE_S) begin
+            $display("assertion FB low pulse %.4e s under %.1e s at %.6e", now_s() - fall_s, MIN_PULSE_S, now_s());
+            assertions++;
+        end
+        rise_s = now_s();
+    end
+
+    always @(negedge fb) begin
+        if (rise_s >= 0.0 && now_s() - rise_s < MIN_PULSE_S) begin
+            $display("assertion FB high pulse %.4e s under %.1e s at %.6e", now_s() - rise_s, MIN_PULSE_S, now_s());
+            assertions++;
+        end
+        fall_s = now_s();
+    end
+
+endmodule

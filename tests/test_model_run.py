@@ -1,0 +1,201 @@
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllsim import model_run
+from pllsim.model_run import ModelError
+
+CASES = Path(__file__).parent / "cases"
+PARAMS = json.loads((CASES / "model_typical.json").read_text())
+
+# band 11 runs at 3.96 GHz at VMID with VPROP at VPM in the test values
+BAND_11_HZ = 3.96e9
+MANUAL_STATE = 9
+LOCKED_START = {"band": 11, "vint": 0.30724, "vprop": 0.35004, "trim": 8, "bal": 8, "g": 2048}
+
+
+def case(duration_s, **extra):
+    values = {"channel": {"nint": 16, "frac": 0}, "g_init": 2048, "duration_s": duration_s}
+    values.update(extra)
+    return values
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return model_run.build(tmp_path_factory.mktemp("model"))
+
+
+def open_loop():
+    params = copy.deepcopy(PARAMS)
+    for pump in ("pump_int", "pump_prop"):
+        params[pump]["up_a"] = [0.0] * 16
+        params[pump]["down_a"] = [0.0] * 16
+    params["pump_int"]["leak_a"] = 0.0
+    return params
+
+
+def manual_rows(result):
+    return np.nonzero((result.state == MANUAL_STATE) & (result.band == 11))[0]
+
+
+def test_free_running_period(tmp_path, model):
+    start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
+    result = model_run.run(tmp_path, open_loop(), case(0.3e-6, manual=start), vvp=model)
+
+    # FB slips one FB period less one reference period every cycle
+    manual = manual_rows(result)
+    assert manual.size > 30
+    slip = np.diff(result.error_s[manual[5:25]])
+    assert slip == pytest.approx(np.full(slip.size, 16 / BAND_11_HZ - 4e-9), rel=1e-6)
+    assert result.frequency_hz[manual[5:]] == pytest.approx(BAND_11_HZ, rel=1e-6)
+    assert result.vint_v[-1] == pytest.approx(0.314, rel=1e-9)
+
+
+def test_free_running_between_grid_points(tmp_path, model):
+    params = open_loop()
+    params["ring"]["frequency_hz"][11] = [4e9 - 1e9 * v for v in params["ring"]["vint_v"]]
+    start = {"band": 11, "vint": 0.32, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
+    result = model_run.run(tmp_path, params, case(0.3e-6, manual=start), vvp=model)
+    manual = manual_rows(result)
+    assert manual.size > 30
+    assert result.frequency_hz[manual[5:]] == pytest.approx(3.68e9, rel=1e-6)
+
+
+def test_supply_step_moves_frequency(tmp_path, model):
+    start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
+    supply = {"time_s": 0.2e-6, "step_v": 0.02, "sensitivity_per_v": -0.5}
+    result = model_run.run(tmp_path, open_loop(), case(0.3e-6, manual=start, supply_step=supply), vvp=model)
+    manual = manual_rows(result)
+    before = manual[result.time_s[manual] < 0.2e-6][5:]
+    after = manual[result.time_s[manual] > 0.205e-6]
+    assert result.frequency_hz[before] == pytest.approx(BAND_11_HZ, rel=1e-6)
+    assert result.frequency_hz[after] == pytest.approx(BAND_11_HZ * 0.99, rel=1e-6)
+
+
+def test_reference_modulation(tmp_path, model):
+    start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
+    modulation = {"amplitude_s": 30e-12, "frequency_hz": 20e6}
+    result = model_run.run(tmp_path, open_loop(), case(0.3e-6, manual=start, modulation=modulation), vvp=model)
+    rows = manual_rows(result)[5:30]
+    time = result.time_s[rows]
+    # REF_D moves with the reference, so FB minus REF_D loses the modulation on top of the steady slip
+    nominal = np.round((time - 60e-12) / 4e-9) * 4e-9
+    expected = -30e-12 * np.sin(2 * np.pi * 20e6 * nominal)
+    slip = result.error_s[rows] - expected
+    assert np.diff(slip) == pytest.approx(np.full(rows.size - 1, 16 / BAND_11_HZ - 4e-9), rel=1e-5)
+
+
+def test_phase_step_settles(tmp_path, model):
+    # the manual start releases the loop at an arbitrary phase, so the step comes after it has settled
+    result = model_run.run(tmp_path, PARAMS, case(2.6e-6, manual=LOCKED_START, phase_step_s=50e-12,
+                                                   phase_step_time_s=1.6e-6), vvp=model)
+    before = result.error_s[(result.time_s > 1.5e-6) & (result.time_s < 1.6e-6)]
+    after = result.error_s[result.time_s > 1.6e-6]
+    # leakage of -2 nA against 10 uA pulses leaves FB 0.8 ps early
+    assert before == pytest.approx(np.full(before.size, -0.8e-12), rel=0.05)
+    assert after[0] == pytest.approx(-50.8e-12, rel=0.02)
+    assert np.min(after) > -52e-12
+    assert after[-20:] == pytest.approx(np.full(20, -0.8e-12), rel=0.1)
+
+
+@pytest.mark.parametrize("arm", [True, False])
+def test_reference_stop_and_watchdog(tmp_path, model, arm):
+    # ARM rises once the manual start has settled, because the first large phase error would trip the watchdog
+    start = dict(LOCKED_START, arm_time_s=1.4e-6) if arm else LOCKED_START
+    stop = {"start_s": 1.6011e-6, "length_s": 0.2e-6}
+    result = model_run.run(tmp_path, PARAMS, case(1.9e-6, manual=start, reference_stop=stop), vvp=model)
+    assert result.event_times("reference_stopped", 1) == [pytest.approx(1.602e-6, rel=1e-9)]
+    assert result.event_times("reference_stopped", 0) == [pytest.approx(1.802e-6, rel=1e-9)]
+    before = np.nonzero(result.time_s < 1.6e-6)[0][-1]
+    after = np.nonzero(result.time_s > 1.8e-6)[0][0]
+    # REF stops high at its fall of 1.602 us and resumes with the fall at 1.802 us
+    assert result.time_s[after] - result.time_s[before] == pytest.approx(208e-9, rel=1e-3)
+    step = result.vint_v[after] - result.vint_v[before]
+    if arm:
+        # DN from the first lone FB edge lasts the 0.5 ns watchdog time: 10 uA for 0.5 ns on 10 pF,
+        # less 2 nA of leakage over the gap
+        assert step == pytest.approx(0.5e-3 - 2e-9 * 208e-9 / 10e-12, rel=0.03)
+    else:
+        # without ARM the pump runs VINT up at 1 mV/ns until REF_D returns, 200 ns after the first lone FB edge
+        assert step == pytest.approx(0.2, rel=0.03)
+
+
+def test_runt_flagged(tmp_path, model):
+    params = copy.deepcopy(PARAMS)
+    # code 64 rises 1.98 ns after REF and the edge falls 5 ps after REF falls, which leaves 25 ps high
+    params["dtc"]["delay_s"][0] = 5e-12
+    params["dtc"]["delay_s"][64] = 1.98e-9
+    result = model_run.run(tmp_path, params, case(0.2e-6, manual=LOCKED_START, expect_assertions=True),
+                           vvp=model)
+    assert result.assertions > 10
+    assert all("REF_D high pulse 2.5000e-11" in line for line in result.assertion_lines)
+    with pytest.raises(ModelError, match="assertion"):
+        model_run.run(tmp_path, params, case(0.1e-6, manual=LOCKED_START), vvp=model)
+
+
+def test_ratio_out_of_range_flagged(tmp_path):
+    vvp = model_run.build_standin(tmp_path, nint=16, frac=0, gain=2048, band=11, ratio_shift=5)
+    result = model_run.run(tmp_path, PARAMS, case(0.1e-6, manual=LOCKED_START, expect_assertions=True), vvp=vvp)
+    assert result.assertions > 5
+    assert all("divider ratio 21 out of range" in line for line in result.assertion_lines)
+
+
+def test_ring_stopping_raises(tmp_path, model):
+    params = copy.deepcopy(PARAMS)
+    # at -100 /V the first proportional pulse of a few tens of mV takes the ring frequency below zero
+    params["ring"]["kappa_p_per_v"] = [-100.0] * 16
+    with pytest.raises(ModelError, match="ring frequency"):
+        model_run.run(tmp_path, params, case(0.3e-6, manual=LOCKED_START), vvp=model)
+
+
+def test_missing_parameter_raises(tmp_path, model):
+    params = copy.deepcopy(PARAMS)
+    del params["pfd"]["watchdog_s"]
+    with pytest.raises(ModelError, match="pfd.watchdog_s"):
+        model_run.run(tmp_path, params, case(0.1e-6, manual=LOCKED_START), vvp=model)
+    params = copy.deepcopy(PARAMS)
+    params["dtc"]["delay_s"] = params["dtc"]["delay_s"][:127]
+    with pytest.raises(ModelError, match="dtc.delay_s"):
+        model_run.run(tmp_path, params, case(0.1e-6, manual=LOCKED_START), vvp=model)
+
+
+def test_parameter_file_short_of_a_key_fails_the_run(tmp_path, model, monkeypatch):
+    original = model_run.flatten
+
+    def without_offset(params):
+        flat = original(params)
+        del flat["pfd.sampler_offset_s"]
+        return flat
+
+    monkeypatch.setattr(model_run, "flatten", without_offset)
+    with pytest.raises(ModelError):
+        model_run.run(tmp_path, PARAMS, case(0.1e-6, manual=LOCKED_START), vvp=model)
+
+
+@pytest.mark.parametrize("name", ["model_trace_garbled.txt", "model_trace_nan.txt", "model_trace_short_row.txt",
+                                  "model_trace_no_header.txt", "model_trace_time_back.txt", "model_trace_missing.txt"])
+def test_bad_trace_raises(name):
+    with pytest.raises(ModelError):
+        model_run.read_trace(CASES / name)
+
+
+def test_good_trace_reads():
+    trace = model_run.read_trace(CASES / "model_trace_good.txt")
+    assert trace["error_s"] == pytest.approx([-1.2e-12, 3.4e-12], rel=1e-9)
+    assert list(trace["flags"]["locked"]) == [0, 1]
+    assert list(trace["band"]) == [11, 11]
+
+
+def test_log_ending_early_raises():
+    text = "event locked 1 1.0e-06\ndone 1.5e-06 assertions 0\n"
+    with pytest.raises(ModelError, match="before"):
+        model_run.read_log(text, 2e-6)
+    with pytest.raises(ModelError, match="done"):
+        model_run.read_log("event locked 1 1.0e-06\n", 2e-6)
+    with pytest.raises(ModelError, match="counted"):
+        model_run.read_log("assertion FB high pulse\ndone 2e-06 assertions 0\n", 2e-6)
+    events, lines, end = model_run.read_log(text.replace("1.5e-06", "2e-06"), 2e-6)
+    assert events == [("locked", 1, 1e-6)] and lines == [] and end == pytest.approx(2e-6, rel=1e-12)
