@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/mash1.sv rtl/dtc_code.sv rtl/loop_logic.sv
 
-.PHONY: setup build test lock benches signoff clean
+.PHONY: setup build test lock benches signoff params-typical clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -45,6 +45,11 @@ benches: setup build
 	for bench in ring dtc divider pfd pump; do \
 	  for corner in typical slow fast; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
+
+# block parameters of the logic bench, fitted at typical
+params-typical: setup build
+	signoff sim $(CONFIG) model --corner typical
+	$(PYTHON) benches/params_typical.py
 
 signoff: setup build
 	signoff run $(CONFIG)

@@ -1,0 +1,123 @@
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pllsim import logic_cases, model_run, rtl_run  # noqa: E402
+from pllsim.logic import BuildError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "model" / "params_typical.json"
+MODEL_MINUTES = 5
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def summary(result, settings):
+    parts = []
+    if math.isfinite(result.lock_time_s):
+        parts.append(f"locked {result.lock_time_s * 1e6:.2f} us")
+    if math.isfinite(result.cal_done_time_s):
+        parts.append(f"cal_done {result.cal_done_time_s * 1e6:.2f} us")
+    if math.isfinite(result.ref_lost_time_s):
+        parts.append(f"lost {result.ref_lost_time_s * 1e6:.3f} us")
+        if stop := settings.get("reference_stop"):
+            periods = (result.ref_lost_time_s - stop["start_s"]) / logic_cases.REFERENCE_PERIOD
+            parts.append(f"{periods:.1f} reference periods after the stop")
+    if math.isfinite(result.relock_time_s):
+        parts.append(f"relocked {result.relock_time_s * 1e6:.2f} us")
+    parts.append(f"g {int(result.gain[-1])}, band {int(result.band[-1])}, trim {int(result.trim[-1])}, "
+                 f"bal {int(result.bal[-1])}, state {logic_cases.STATE_NAMES.get(int(result.state[-1]), '?')}")
+    return ", ".join(parts)
+
+
+def run_case(folder, vvp, params, case, failed):
+    """Run one case and judge it, and return its result (None for a case with nothing to run)."""
+    if case.settings is None:
+        failed.append((case.name, "; ".join(case.notes)))
+        return None
+    result = model_run.run(folder / case.name, case.parameters(params), case.settings, vvp=vvp,
+                           minutes=MODEL_MINUTES)
+    misses = case.check(result)
+    detail = "; ".join(case.notes + [summary(result, case.settings)])
+    if misses:
+        failed.append((case.name, "; ".join(misses) + f" ({detail})"))
+    else:
+        print(f"note: {case.name} passed ({detail})", flush=True)
+    return result
+
+
+def main():
+    started = cpu_seconds()
+    if "SIGNOFF_DIR" not in os.environ:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    source = Path(sys.argv[1]) if len(sys.argv) > 1 else PARAMS
+    try:
+        params = json.loads(source.read_text())
+        print(f"note: block parameters from {source}: {params.get('comment', 'no comment key')}")
+        vvp = model_run.build(folder / "model")
+    except (OSError, ValueError, model_run.ModelError) as failure:
+        print(f"the model was not built: {failure}", file=sys.stderr)
+        return 1
+
+    failed = []
+    broken = []
+    record = None
+    listed = logic_cases.cases(params)
+    for case in listed:
+        try:
+            result = run_case(folder, vvp, params, case, failed)
+        except (model_run.ModelError, logic_cases.CaseError) as failure:
+            broken.append(case.name)
+            failed.append((case.name, f"the run failed: {failure}"))
+            continue
+        if case.name == logic_cases.start_name(logic_cases.RECORD_HZ):
+            record = result
+
+    # the stops are aimed at the states of the undisturbed cold start at the channel of record
+    if record is None:
+        broken.append("stop cases")
+        failed.append(("stop_in_every_state", "no cold start at the channel of record to aim them from"))
+    else:
+        for case in logic_cases.stop_cases(params, record):
+            listed.append(case)
+            try:
+                run_case(folder, vvp, params, case, failed)
+            except (model_run.ModelError, logic_cases.CaseError) as failure:
+                broken.append(case.name)
+                failed.append((case.name, f"the run failed: {failure}"))
+
+    unknown = None
+    try:
+        unknown = rtl_run.reset_unknowns(folder / "reset")
+    except (BuildError, rtl_run.RunError) as failure:
+        broken.append("reset")
+        print(f"the reset test did not run: {failure}", file=sys.stderr)
+
+    for name, reason in failed:
+        print(f"failed: {name}: {reason}")
+    print(f"cases = {len(listed)}")
+    print(f"failures = {len(failed)}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    if broken:
+        print(f"runs that failed: {', '.join(broken)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

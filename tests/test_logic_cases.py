@@ -1,0 +1,353 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllsim import logic_cases as cases
+from pllsim.logic_cases import CaseError
+from pllsim.model_run import FLAGS, Result
+
+PARAMS = json.loads((Path(__file__).parent / "cases" / "model_typical.json").read_text())
+PERIOD = cases.REFERENCE_PERIOD
+CHANNEL_HZ = 4.0125e9
+# REF_D trails the reference grid by the DTC delay
+DTC_DELAY = 0.3e-9
+
+
+def synthetic(segments, frequency_hz=CHANNEL_HZ, gain=2061, band=11, events=(), gap=None):
+    """A result built from (state, cycles, locked) segments, optionally with the reference stopped for gap =
+    (after cycle, length in s), and the output frequency given as a number or one value a cycle."""
+    states, locked = [], []
+    for state, count, lock in segments:
+        states += [state] * count
+        locked += [lock] * count
+    size = len(states)
+    times = np.arange(size) * PERIOD + DTC_DELAY + 1e-6
+    if gap:
+        times[gap[0]:] += gap[1]
+    flags = {name: np.zeros(size, dtype=int) for name in FLAGS}
+    flags["locked"] = np.array(locked, dtype=int)
+    flags["cal_done"] = (np.array(states) == cases.LOCKED).astype(int)
+    return Result(time_s=times, error_s=np.full(size, 1e-12), frequency_hz=np.broadcast_to(frequency_hz, size).copy(),
+                  vint_v=np.full(size, 0.31), vprop_v=np.full(size, 0.35), gain=np.full(size, gain),
+                  bal=np.full(size, 8), trim=np.full(size, 8), band=np.full(size, band), state=np.array(states),
+                  flags=flags, events=list(events), assertions=0, assertion_lines=[],
+                  end_s=times[-1] + PERIOD if size else 0.0)
+
+
+def cold_start(locked=True, **extra):
+    last = cases.LOCKED if locked else cases.LOCKING
+    return synthetic([(cases.IDLE, 10, 0), (cases.BAND_COUNT, 50, 0), (cases.LOCKING, 20, 0),
+                      (cases.CALIBRATE, 100, 1), (last, 200, int(locked))], **extra)
+
+
+# channel and gain arithmetic
+
+def test_channel_registers():
+    assert cases.channel_registers(4.0125e9) == {"nint": 16, "frac": 3277}
+    assert cases.channel_registers(3.003125e9) == {"nint": 12, "frac": 819}
+    assert cases.channel_hz({"nint": 16, "frac": 3277}) == pytest.approx(4.0125e9, rel=2e-6)
+
+
+def test_reset_channel_from_rtl(tmp_path):
+    assert cases.reset_channel() == {"nint": 16, "frac": 3277}
+    bare = tmp_path / "pll_logic.sv"
+    bare.write_text("module pll_logic #(parameter int RESET_NINT = 16) ();\nendmodule\n")
+    with pytest.raises(CaseError):
+        cases.reset_channel(bare)
+
+
+def test_ideal_gain_of_a_linear_table():
+    params = {"dtc": {"delay_s": [60e-12 + 4e-12 * code for code in range(128)]}}
+    # 250 ps at 4 ps a code is 62.5 codes, 2000 in 1/32 code
+    assert cases.ideal_gain(params, 4e9) == pytest.approx(2000, rel=1e-9)
+    assert cases.gain_init(params, 4e9) == 2000
+
+
+def test_ideal_gain_follows_the_slope_in_use():
+    # a table that steepens past code 70 must not move the gain at 4 GHz, which uses codes 0 to 63
+    delays = [60e-12 + 4e-12 * code + (8e-12 * (code - 70) if code > 70 else 0) for code in range(128)]
+    assert cases.ideal_gain({"dtc": {"delay_s": delays}}, 4e9) == pytest.approx(2000, rel=1e-9)
+
+
+def test_ideal_gain_garbled_table_raises():
+    with pytest.raises(CaseError):
+        cases.ideal_gain({"dtc": {"delay_s": [60e-12, float("nan"), 70e-12]}}, 4e9)
+    with pytest.raises(CaseError):
+        cases.ideal_gain({"dtc": {"delay_s": [70e-12, 60e-12]}}, 4e9)
+
+
+def test_average_frequency_over_uneven_cycles():
+    result = cold_start()
+    columns = cases._columns(result)
+    columns["time_s"] = columns["time_s"] + np.tile([0.0, 0.2e-9], columns["time_s"].size // 2)
+    steps = np.diff(columns["time_s"], prepend=columns["time_s"][0] - PERIOD)
+    columns["frequency_hz"] = CHANNEL_HZ * (1 + 0.01 * np.sign(np.sin(np.arange(steps.size))))
+    rows = np.arange(10, 300)
+    expected = np.sum(columns["frequency_hz"][rows] * steps[rows]) / np.sum(steps[rows])
+    assert cases.average_frequency(columns, rows) == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(CaseError):
+        cases.average_frequency(columns, np.arange(0, 10))
+
+
+# cold start
+
+def test_locked_start_passes():
+    assert cases.check_cold_start(cold_start(), CHANNEL_HZ, ideal=2061) == []
+
+
+def test_start_that_never_locks_fails():
+    misses = cases.check_cold_start(cold_start(locked=False), CHANNEL_HZ, ideal=2061)
+    assert any("not locked" in miss for miss in misses)
+    assert any("calibration not done" in miss for miss in misses)
+
+
+def test_start_off_channel_fails():
+    misses = cases.check_cold_start(cold_start(frequency_hz=CHANNEL_HZ * (1 + 3e-5)), CHANNEL_HZ, ideal=2061)
+    assert any("channel" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("gain, passes", [(2061, True), (2100, True), (2200, False), (1030, False), (4122, False)])
+def test_start_gain_against_ideal(gain, passes):
+    misses = cases.check_cold_start(cold_start(gain=gain), CHANNEL_HZ, ideal=2061)
+    assert (misses == []) == passes, misses
+
+
+def test_start_without_calibration_fails():
+    result = synthetic([(cases.IDLE, 10, 0), (cases.LOCKING, 20, 0), (cases.LOCKED, 200, 1)])
+    assert any("never calibrated" in miss for miss in cases.check_cold_start(result, CHANNEL_HZ, ideal=2061))
+
+
+def test_start_with_a_saturated_gain_fails():
+    result = cold_start()
+    result.flags["gain_saturated"][-5:] = 1
+    assert any("gain_saturated" in miss for miss in cases.check_cold_start(result, CHANNEL_HZ, ideal=2061))
+
+
+# integer channel
+
+def test_integer_lock_with_constant_sign_passes():
+    result = synthetic([(cases.IDLE, 10, 0), (cases.LOCKING, 20, 0), (cases.LOCKED, 200, 1)],
+                       frequency_hz=4e9, gain=2067)
+    # g leaves reset at RESET_GAIN and takes G_INIT in idle
+    result.gain[:10] = 2071
+    assert cases.check_integer(result, 4e9, g_init=2067, sampler_offset_s=2e-12) == []
+
+
+def test_integer_relock_tail_is_not_judged():
+    result = synthetic([(cases.LOCKING, 20, 0), (cases.LOCKED, 200, 1)], frequency_hz=4e9, gain=2067)
+    result.error_s[20:40] = np.linspace(5e-12, 2.5e-12, 20)
+    assert cases.check_integer(result, 4e9, g_init=2067, sampler_offset_s=2e-12) == []
+
+
+def test_integer_toggling_sign_fails():
+    result = synthetic([(cases.LOCKING, 20, 0), (cases.LOCKED, 200, 1)], frequency_hz=4e9, gain=2067)
+    result.error_s[-100::2] = 3e-12
+    misses = cases.check_integer(result, 4e9, g_init=2067, sampler_offset_s=2e-12)
+    assert any("SIGN toggled" in miss for miss in misses)
+
+
+def test_integer_gain_moved_fails():
+    result = synthetic([(cases.LOCKING, 20, 0), (cases.LOCKED, 200, 1)], frequency_hz=4e9, gain=2067)
+    result.gain[-50:] = 2071
+    assert any("g moved" in miss for miss in cases.check_integer(result, 4e9, g_init=2067, sampler_offset_s=2e-12))
+
+
+# calibration out of reach
+
+def test_failed_calibration_flagged_and_locked_passes():
+    result = cold_start(gain=4095)
+    result.flags["gain_saturated"][-150:] = 1
+    assert cases.check_calibration_fails(result, CHANNEL_HZ) == []
+
+
+def test_failed_calibration_without_a_flag_fails():
+    misses = cases.check_calibration_fails(cold_start(gain=4095), CHANNEL_HZ)
+    assert any("no saturation or stall flag" in miss for miss in misses)
+
+
+def test_failed_calibration_that_loses_lock_fails():
+    result = cold_start(locked=False)
+    result.flags["cal_stalled"][-150:] = 1
+    assert any("not locked" in miss for miss in cases.check_calibration_fails(result, CHANNEL_HZ))
+
+
+# reference stop
+
+STOP_AFTER = 200
+STOP_LENGTH = 10e-6
+
+
+def stopped(lost_periods, held_frequency_hz=CHANNEL_HZ, band_search=False, after_band=11):
+    before = [(cases.IDLE, 10, 0), (cases.LOCKING, 20, 0), (cases.LOCKED, STOP_AFTER - 30, 1)]
+    after = [(cases.HOLD, 40, 0), (cases.LOCKING, 20, 0), (cases.LOCKED, 200, 1)]
+    if band_search:
+        after.insert(1, (cases.BAND_COUNT, 30, 0))
+    result = synthetic(before + after, gap=(STOP_AFTER, STOP_LENGTH))
+    start = result.time_s[STOP_AFTER - 1] - DTC_DELAY + PERIOD / 2
+    result.frequency_hz[STOP_AFTER] = held_frequency_hz
+    result.band[STOP_AFTER + 60:] = after_band
+    lost = start + lost_periods * PERIOD
+    returned = result.time_s[STOP_AFTER + 35]
+    result.events += [("ref_lost", 1, lost), ("locked", 0, lost), ("ref_lost", 0, returned),
+                      ("locked", 1, result.time_s[STOP_AFTER + 60])]
+    result.flags["ref_lost"][STOP_AFTER:STOP_AFTER + 35] = 1
+    return result, start
+
+
+def check_stop(result, start, state=cases.LOCKED, **extra):
+    return cases.check_reference_stop(result, state, start, STOP_LENGTH, CHANNEL_HZ, band=11, **extra)
+
+
+def test_stop_flagged_in_time_passes():
+    result, start = stopped(lost_periods=6.5)
+    assert check_stop(result, start) == []
+
+
+def test_stop_flagged_late_fails():
+    result, start = stopped(lost_periods=9)
+    assert any("reference periods after the stop" in miss for miss in check_stop(result, start))
+
+
+def test_stop_never_flagged_fails():
+    result, start = stopped(lost_periods=6.5)
+    result.events = [event for event in result.events if event[0] != "ref_lost"]
+    assert any("not flagged" in miss for miss in check_stop(result, start))
+
+
+@pytest.mark.parametrize("drift", [-0.03, 0.03])
+def test_stop_output_drifting_fails(drift):
+    result, start = stopped(lost_periods=6.5, held_frequency_hz=CHANNEL_HZ * (1 + drift))
+    assert any("while held" in miss for miss in check_stop(result, start))
+
+
+def test_stop_with_a_new_band_search_fails():
+    result, start = stopped(lost_periods=6.5, band_search=True, after_band=12)
+    misses = check_stop(result, start)
+    assert any("new band search" in miss for miss in misses)
+    assert any("settled in band 12" in miss for miss in misses)
+
+
+def test_stop_in_the_wrong_state_fails():
+    result, start = stopped(lost_periods=6.5)
+    assert any("stopped in state locked" in miss for miss in check_stop(result, start, state=cases.CALIBRATE))
+
+
+@pytest.mark.parametrize("step, passes", [(cases.GAIN_DRIFT_LIMIT, True), (cases.GAIN_DRIFT_LIMIT + 1, False)])
+def test_stop_gain_frozen(step, passes):
+    result, start = stopped(lost_periods=6.5)
+    result.gain[STOP_AFTER:] += step
+    assert (check_stop(result, start) == []) == passes
+
+
+def test_stop_in_scale_expects_the_scaled_gain():
+    result, start = stopped(lost_periods=6.5)
+    result.gain[STOP_AFTER:] = 2100
+    assert check_stop(result, start, gain=2100) == []
+    assert any("g moved" in miss for miss in check_stop(result, start, gain=2061))
+
+
+def test_stop_result_that_misses_the_stop_raises():
+    result = cold_start()
+    with pytest.raises(CaseError):
+        check_stop(result, result.time_s[-1] + 1e-6)
+
+
+def test_stop_start_lands_inside_the_state():
+    result = cold_start()
+    start = cases.stop_start(result, cases.CALIBRATE)
+    calibrating = result.time_s[result.state == cases.CALIBRATE]
+    assert calibrating[0] < start < calibrating[-1]
+    # a REF fall on the grid, after the REF_D rise of its own cycle
+    assert (start - PERIOD / 2) / PERIOD == pytest.approx(round((start - PERIOD / 2) / PERIOD), abs=1e-6)
+    assert cases.stop_start(result, cases.SCALE) is None
+
+
+def test_stop_cases_cover_every_state():
+    result = cold_start()
+    listed = cases.stop_cases(PARAMS, result)
+    assert [case.name for case in listed] == [f"stop_in_{cases.STATE_NAMES[s]}" for s in cases.STOPPED_STATES]
+    unreached = [case for case in listed if case.settings is None]
+    assert [case.name for case in unreached] == ["stop_in_gain_count", "stop_in_gain_trim", "stop_in_scale"]
+
+
+# supply step
+
+def test_supply_step_relocked_passes():
+    result = cold_start()
+    step = result.time_s[300]
+    result.flags["locked"][302:306] = 0
+    assert cases.check_supply_step(result, CHANNEL_HZ, step) == []
+
+
+def test_supply_step_unlocked_at_the_end_fails():
+    result = cold_start(locked=False)
+    assert any("not locked" in miss for miss in cases.check_supply_step(result, CHANNEL_HZ, result.time_s[300]))
+
+
+# refused write
+
+def test_refused_write_that_kept_the_channel_passes():
+    result = cold_start(events=[("reg_refused", 1, 4.2e-8), ("reg_refused", 0, 4.6e-8)])
+    assert cases.check_refused(result, CHANNEL_HZ) == []
+
+
+def test_refused_write_that_changed_the_channel_fails():
+    result = cold_start(frequency_hz=19.05 * 250e6, events=[("reg_refused", 1, 4.2e-8)])
+    assert any("channel" in miss for miss in cases.check_refused(result, CHANNEL_HZ))
+
+
+def test_write_not_refused_fails():
+    assert any("not refused" in miss for miss in cases.check_refused(cold_start(), CHANNEL_HZ))
+
+
+# garbled results
+
+def garbled(kind):
+    result = cold_start()
+    if kind == "missing":
+        result.gain = None
+    elif kind == "nan":
+        result.frequency_hz[100] = np.nan
+    elif kind == "reversed":
+        result.time_s = result.time_s[::-1].copy()
+    elif kind == "short":
+        result.band = result.band[:-1]
+    elif kind == "empty":
+        result = synthetic([])
+    elif kind == "flag":
+        del result.flags["ref_lost"]
+    elif kind == "flag value":
+        result.flags["locked"] = result.flags["locked"] * 2
+    elif kind == "event":
+        result.events = [("locked", 1)]
+    elif kind == "no events":
+        result.events = None
+    return result
+
+
+@pytest.mark.parametrize("kind", ["missing", "nan", "reversed", "short", "empty", "flag", "flag value", "event",
+                                  "no events"])
+def test_garbled_result_raises(kind):
+    result = garbled(kind)
+    for check in (lambda: cases.check_cold_start(result, CHANNEL_HZ, ideal=2061),
+                  lambda: cases.check_refused(result, CHANNEL_HZ),
+                  lambda: cases.check_calibration_fails(result, CHANNEL_HZ)):
+        with pytest.raises(CaseError):
+            check()
+
+
+def test_case_list():
+    listed = cases.cases(PARAMS)
+    names = [case.name for case in listed]
+    assert names[:5] == ["start_3003.1250_mhz", "start_3012.5000_mhz", "start_4000.6250_mhz", "start_4012.5000_mhz",
+                         "start_4487.5000_mhz"]
+    assert len(set(names)) == len(names)
+    refused = listed[names.index("refused_nint_19")]
+    assert refused.settings["channel"] == {"nint": 19, "frac": 3277} and refused.settings["expect_refused"]
+    short = listed[names.index("calibration_out_of_reach")]
+    adjusted = short.parameters(PARAMS)
+    # the shortened table needs a g past the 12-bit register at the channel of record
+    assert cases.ideal_gain(adjusted, cases.RECORD_HZ) > cases.GAIN_LIMIT
+    assert PARAMS["dtc"] == json.loads((Path(__file__).parent / "cases" / "model_typical.json").read_text())["dtc"]
