@@ -296,8 +296,15 @@ module pll_model;
                 $fatal(1);
             end
             while ($fscanf(file, "%d %d %f", address, data, write_s) == 3) begin
-                if (write_s > now_s())
-                    #((write_s - now_s()) * 1e9);
+                // the strobe falls before a wait, so the last write is not repeated meanwhile
+                if (write_s > now_s()) begin
+                    if (reg_write) begin
+                        @(negedge ref_clk);
+                        reg_write = 1'b0;
+                    end
+                    if (write_s > now_s())
+                        #((write_s - now_s()) * 1e9);
+                end
                 @(negedge ref_clk);
                 reg_write = 1'b1;
                 reg_address = address[3:0];

@@ -193,6 +193,13 @@ def register_writes(case):
                            _number(manual["arm_time_s"], "manual arm_time_s")))
     else:
         writes += [(REGISTER["gain"], gain), (REGISTER["control"], CONTROL_START | CONTROL_ENABLE)]
+    for write in case.get("writes", []):
+        if len(write) != 3:
+            raise ModelError(f"write {write} is not (address, data, time_s)")
+        address, data, time = int(write[0]), int(write[1]), _number(write[2], "write time_s")
+        if not 0 <= address < 16 or not 0 <= data < 1 << 16:
+            raise ModelError(f"write {write} does not fit the register port")
+        writes.append((address, data, time))
     return [write if len(write) == 3 else (*write, 0.0) for write in writes]
 
 

@@ -199,3 +199,17 @@ def test_log_ending_early_raises():
         model_run.read_log("assertion FB high pulse\ndone 2e-06 assertions 0\n", 2e-6)
     events, lines, end = model_run.read_log(text.replace("1.5e-06", "2e-06"), 2e-6)
     assert events == [("locked", 1, 1e-6)] and lines == [] and end == pytest.approx(2e-6, rel=1e-12)
+
+
+def test_timed_write_refused_once(tmp_path, model):
+    result = model_run.run(tmp_path, PARAMS, case(0.6e-6, manual=LOCKED_START, expect_refused=True,
+                                                  writes=[[1, 19, 0.4e-6]]), vvp=model)
+    writes = [time for name, level, time in result.events if name == "write" and level == 65536 + 19]
+    assert len(writes) == 1 and writes[0] >= 0.4e-6
+    assert result.event_times("reg_refused", 1)[0] > writes[0]
+
+
+@pytest.mark.parametrize("write", [[1, 19], [16, 0, 1e-6], [1, 1 << 16, 1e-6]])
+def test_bad_write_raises(tmp_path, write):
+    with pytest.raises(ModelError):
+        model_run.register_writes(case(1e-6, writes=[write]))
