@@ -39,6 +39,8 @@ RECORD_HZ = 4.0125e9
 INTEGER_HZ = 4.0e9
 
 START_DURATION = 40e-6
+REFUSED_AFTER = 4e-6
+BAND_REGISTER = 6
 FREQUENCY_TOLERANCE = 1e-5
 GAIN_TOLERANCE = 0.05
 SETTLED_ROWS = 64
@@ -386,6 +388,25 @@ def check_refused(result, kept_hz):
     return [miss for miss in misses if miss]
 
 
+
+def check_refused_after_lock(result, kept_hz, write_time_s):
+    """A too-wide band write while locked: refused after the write, and band, lock and channel kept."""
+    columns = _columns(result)
+    misses = []
+    if not _event_times(result, "reg_refused", 1, after=write_time_s):
+        misses.append("the write was not refused")
+    before, after = _rows_before(columns, write_time_s), _rows_after(columns, write_time_s)
+    if before.size == 0 or after.size == 0:
+        raise CaseError("the run holds no cycle on one side of the write")
+    if np.any(columns["band"][after] != columns["band"][before[-1]]):
+        misses.append("the band changed after the refused write")
+    if np.any(columns["locked"][after] != 1):
+        misses.append("lock lost after the refused write")
+    rows = _settled(columns, misses)
+    if rows is not None:
+        misses.append(_frequency_miss(columns, rows, kept_hz))
+    return [miss for miss in misses if miss]
+
 # case list
 
 def start_name(frequency_hz):
@@ -456,6 +477,12 @@ def cases(params):
     settings["channel"] = {"nint": REFUSED_NINT, "frac": kept["frac"]}
     listed.append(Case(f"refused_nint_{REFUSED_NINT}", settings,
                        functools.partial(check_refused, kept_hz=channel_hz(kept))))
+
+    settings = _start(params, RECORD_HZ, START_DURATION + REFUSED_AFTER, expect_refused=True,
+                      writes=[[BAND_REGISTER, 1 << 4, START_DURATION]])
+    listed.append(Case("refused_band_after_lock", settings,
+                       functools.partial(check_refused_after_lock, kept_hz=channel_hz(settings["channel"]),
+                                         write_time_s=START_DURATION)))
     return listed
 
 

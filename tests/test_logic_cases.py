@@ -351,3 +351,31 @@ def test_case_list():
     # the shortened table needs a g past the 12-bit register at the channel of record
     assert cases.ideal_gain(adjusted, cases.RECORD_HZ) > cases.GAIN_LIMIT
     assert PARAMS["dtc"] == json.loads((Path(__file__).parent / "cases" / "model_typical.json").read_text())["dtc"]
+
+
+def test_refused_write_after_lock_passes():
+    result = cold_start()
+    write = result.time_s[300]
+    result.events.append(("reg_refused", 1, write + PERIOD))
+    assert cases.check_refused_after_lock(result, CHANNEL_HZ, write) == []
+
+
+def test_write_after_lock_that_moved_the_band_fails():
+    result = cold_start()
+    write = result.time_s[300]
+    result.events.append(("reg_refused", 1, write + PERIOD))
+    result.band[301:] = 12
+    assert any("band" in miss for miss in cases.check_refused_after_lock(result, CHANNEL_HZ, write))
+
+
+def test_write_after_lock_refused_before_it_fails():
+    result = cold_start()
+    write = result.time_s[300]
+    result.events.append(("reg_refused", 1, write - PERIOD))
+    assert any("not refused" in miss for miss in cases.check_refused_after_lock(result, CHANNEL_HZ, write))
+
+
+def test_write_after_the_run_raises():
+    result = cold_start()
+    with pytest.raises(CaseError):
+        cases.check_refused_after_lock(result, CHANNEL_HZ, result.time_s[-1] + PERIOD)
