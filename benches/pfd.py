@@ -4,29 +4,37 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pllsim import ngspice, pfd_meas  # noqa: E402
+from pllsim.wrdata import crossings, read_signals  # noqa: E402
 
+DRIVER = Path(__file__).resolve().parent / "driver.sp"
 PERIOD = 4e-9
 START = 1e-9
 EDGE = 25e-12
-SWEEP = range(-7, 5)
-GAIN_STEP = 20e-12
+SOURCE_OHMS = 300
+FB_WIDTH = 250e-12
+# The sweep centres on the sampler's offset, about -4.3 ps at the pins at typical. The logic clock
+# buffers load fb, so it reaches its pin about 1.2 ps later than the source places it.
+SWEEP_CENTRE = -5.5e-12
+SWEEP_STEPS = [sign * size * 1e-12 for size in range(1, 7) for sign in (1, -1)]
+GAIN_OFFSETS = [-20e-12, 0.0, 20e-12]
 SIGNALS = ["ref_d", "fb", "arm", "up", "dn", "sign", "qn"]
 
 DECK = """* pfd bench: {name}
 .include {header}
 .include {netlist}
+.include {driver}
 
-* supplies and stimulus
+* supplies and stimulus through the source resistance and the kit-device driver
 vsupply vdd 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} {ref_delay} {edge} {edge} {width} {period} {ref_count})
-vfb fb_source 0 pulse(0 {{vdd}} {fb_delay} {edge} {edge} {width} {fb_period})
+vref ref_source 0 pulse(0 {{vdd}} {ref_delay} {edge} {edge} {ref_width} {period} {ref_count})
+vfb fb_source 0 pwl({fb})
 varm arm_source 0 pwl({arm})
-rref ref_source ref_in 300
-rfb fb_source fb_in 300
-rarm arm_source arm_in 300
-xbref 0 vdd ref_in ref_d BUFx2_ASAP7_75t_R
-xbfb 0 vdd fb_in fb BUFx2_ASAP7_75t_R
-xbarm 0 vdd arm_in arm BUFx2_ASAP7_75t_R
+rref ref_source ref_in {{{ohms}*rscale}}
+rfb fb_source fb_in {{{ohms}*rscale}}
+rarm arm_source arm_in {{{ohms}*rscale}}
+xdrive_ref vdd 0 ref_in ref_d driver
+xdrive_fb vdd 0 fb_in fb driver
+xdrive_arm vdd 0 arm_in arm driver
 
 xdut vdd 0 ref_d fb arm up upb dn dnb sign pfd
 
@@ -34,13 +42,15 @@ xdut vdd 0 ref_d fb arm up upb dn dnb sign pfd
 * kit flip-flop with its data high, so the sampler output starts low.
 .ic v(xdut.slq)=0 v(xdut.slqb)={{vdd}} v(xdut.lat)={{vdd}} v(xdut.latf)=0 v(sign)=0
 
-* pump switch gates, stand-ins for the integral and proportional pump inputs
-xgate_up_int 0 vdd up up_int INVx1_ASAP7_75t_R
-xgate_up_prop 0 vdd up up_prop INVx1_ASAP7_75t_R
-xgate_dn_int 0 vdd dn dn_int INVx1_ASAP7_75t_R
-xgate_dn_prop 0 vdd dn dn_prop INVx1_ASAP7_75t_R
-xgate_upb 0 vdd upb upb_gate INVx1_ASAP7_75t_R
-xgate_dnb 0 vdd dnb dnb_gate INVx1_ASAP7_75t_R
+* pump switch gates, the integral and proportional pumps' input devices
+Nup_int_p up_int up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: integral pump switch inverter
+Nup_int_n up_int up 0 0 nmos_lvt l=20n nfin=4 $ 4 fins: integral pump switch stack
+Nup_prop_p up_prop up vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
+Nup_prop_n up_prop up 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
+Ndn_int_p dn_int dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: integral pump switch inverter
+Ndn_int_n dn_int dn 0 0 nmos_lvt l=20n nfin=4 $ 4 fins: integral pump switch stack
+Ndn_prop_p dn_prop dn vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
+Ndn_prop_n dn_prop dn 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
 
 * sign read by the logic, clocked by fb through its clock buffers
 xclock1 0 vdd fb fb_clock1 BUFx2_ASAP7_75t_R
@@ -48,6 +58,9 @@ xclock2 0 vdd fb_clock1 fb_clock BUFx2_ASAP7_75t_R
 xread 0 vdd fb_clock sign qn DFFHQNx1_ASAP7_75t_R
 
 * wire load
+cw_ref_in ref_in 0 {{cwire}}
+cw_fb_in fb_in 0 {{cwire}}
+cw_arm_in arm_in 0 {{cwire}}
 cw_ref_d ref_d 0 {{cwire}}
 cw_fb fb 0 {{cwire}}
 cw_arm arm 0 {{cwire}}
@@ -55,12 +68,17 @@ cw_up up 0 {{cwire}}
 cw_upb upb 0 {{cwire}}
 cw_dn dn 0 {{cwire}}
 cw_dnb dnb 0 {{cwire}}
+cw_up_int up_int 0 {{cwire}}
+cw_up_prop up_prop 0 {{cwire}}
+cw_dn_int dn_int 0 {{cwire}}
+cw_dn_prop dn_prop 0 {{cwire}}
 cw_sign sign 0 {{cwire}}
+cw_fb_clock1 fb_clock1 0 {{cwire}}
 cw_fb_clock fb_clock 0 {{cwire}}
 cw_qn qn 0 {{cwire}}
 
 * KLU: the sparse solver needs many more iterations a step on the extracted kit cells
-.options method=trap klu
+.options method=trap klu minbreak=1e-16
 .tran 1p {stop} 0 1p uic
 .control
 set num_threads=1
@@ -71,73 +89,64 @@ wrdata {name}.txt {vectors}
 """
 
 
-def simulate(corner, name, fb_offset, fb_step, cycles, ref_count=0, arm="0 0 1n 0"):
-    """One run of so many periods with fb sliding against ref_d by fb_step a cycle, from fb_offset."""
+def feedback_source(offsets):
+    """FB pulses one VCO period wide, cycle k's rising edge at offsets[k] from the reference edge."""
+    points = [(0.0, 0)]
+    for k, offset in enumerate(offsets):
+        rise = START + k * PERIOD + offset
+        for time, level in ((rise, 1), (rise + FB_WIDTH, 0)):
+            points += [(time - EDGE / 2, 1 - level), (time + EDGE / 2, level)]
+    return " ".join(f"{t:.6e} {{{level}*vdd}}" for t, level in points)
+
+
+def simulate(corner, name, offsets, stop, ref_count=0, arm="0 0 1n 0"):
     deck = DECK.format(
-        name=name, header=corner["header"], netlist=corner["netlist"], edge=EDGE, width=PERIOD / 2 - EDGE,
-        period=PERIOD, ref_delay=START, ref_count=ref_count or "", fb_delay=START + fb_offset,
-        fb_period=PERIOD + fb_step, arm=arm, stop=START + cycles * PERIOD,
+        name=name, header=corner["header"], netlist=corner["netlist"], driver=DRIVER, edge=EDGE, period=PERIOD,
+        ref_delay=f"{START - EDGE / 2:.6e}", ref_width=f"{PERIOD / 2 - EDGE:.6e}", ref_count=ref_count or "",
+        fb=feedback_source(offsets), arm=arm, ohms=SOURCE_OHMS, stop=f"{stop + 0.7e-12:.6e}",
         vectors=" ".join(f"v({signal})" for signal in SIGNALS))
     ngspice.run(deck, corner["dir"], name)
-    return pfd_meas.read_columns(corner["dir"] / f"{name}.txt", SIGNALS)
+    return read_signals(corner["dir"] / f"{name}.txt", SIGNALS)
 
 
-def rising(times, values, threshold):
-    # the run starts without an operating point, so the buffers settle through a glitch first
-    return [t for t in pfd_meas.edges(times, values, threshold) if t > START / 2]
-
-
-def phase_errors(times, waves, threshold, count):
-    """Fb minus ref_d rising edge times at the pins, cycle by cycle."""
-    ref = rising(times, waves["ref_d"], threshold)
-    fb = rising(times, waves["fb"], threshold)
-    if len(ref) < count or len(fb) < count:
-        raise pfd_meas.MeasurementError(f"fewer than {count} edges of ref_d or fb")
-    return ref[:count], [f - r for r, f in zip(ref, fb[:count])]
+def settled_edges(times, values, threshold, rising=True):
+    # the run starts without an operating point, so the drivers settle through a glitch first
+    return [t for t in crossings(times, values, threshold, rising) if t > START / 2]
 
 
 def sign_sweep(corner, threshold, low, high):
-    # the logic clock buffers load fb, so it reaches its pin about 1 ps late and the sweep starts early
-    times, waves = simulate(corner, "sweep", SWEEP[0] * 1e-12, 1e-12, len(SWEEP) + 0.3)
-    ref, errors = phase_errors(times, waves, threshold, len(SWEEP))
-    fb = rising(times, waves["fb"], threshold)
-    if len(fb) < len(SWEEP) + 1:
-        raise pfd_meas.MeasurementError("the last decision has no fb edge to read it")
-    delays, signs, reads = [], [], []
-    for k in range(len(SWEEP)):
-        delays.append(errors[k] * 1e12)
-        sign = pfd_meas.level_at(times, waves["sign"], ref[k] + 0.75 * PERIOD, low, high)
-        if sign is None:
-            raise pfd_meas.MeasurementError(f"sign has no valid level after the ref_d edge at {ref[k]:g} s")
-        signs.append(sign)
-        # the flop reads on the next fb edge, through two buffers and its clock-to-q delay
-        read = pfd_meas.level_at(times, waves["qn"], fb[k + 1] + 0.25 * PERIOD, low, high)
-        reads.append(None if read is None else 1 - read)
+    """SIGN against FB steps that alternate early and late, so a read that slips by one cycle fails."""
+    offsets = [SWEEP_CENTRE + step for step in SWEEP_STEPS] + [0.0]
+    times, waves = simulate(corner, "sweep", offsets, START + len(offsets) * PERIOD - 0.5 * PERIOD)
+    reference = settled_edges(times, waves["ref_d"], threshold)[:len(SWEEP_STEPS)]
+    feedback = settled_edges(times, waves["fb"], threshold)
+    delays = [error * 1e12 for error in pfd_meas.pair_edges(reference, feedback, PERIOD)]
+    signs, reads = pfd_meas.decisions(times, waves["sign"], waves["qn"], reference, feedback, PERIOD, low, high)
     offset = pfd_meas.sampler_offset(delays, signs)
     return offset, pfd_meas.sign_errors(delays, reads, offset, 1.0)
 
 
 def gain(corner, threshold):
-    times, waves = simulate(corner, "gain", -GAIN_STEP, GAIN_STEP, 2.3)
-    ref, errors = phase_errors(times, waves, threshold, 3)
+    times, waves = simulate(corner, "gain", GAIN_OFFSETS, START + (len(GAIN_OFFSETS) - 0.7) * PERIOD)
+    reference = settled_edges(times, waves["ref_d"], threshold)[:len(GAIN_OFFSETS)]
+    errors = pfd_meas.pair_edges(reference, settled_edges(times, waves["fb"], threshold), PERIOD)
     up, dn = [], []
-    for start in ref:
+    for start in reference:
         window = (start - 0.1 * PERIOD, start + 0.25 * PERIOD)
         up.append(pfd_meas.pulse_width(times, waves["up"], threshold, *window))
         dn.append(pfd_meas.pulse_width(times, waves["dn"], threshold, *window))
-    zero = min(range(3), key=lambda k: abs(errors[k]))
-    return (up[zero] + dn[zero]) / 2, up[zero], dn[zero], pfd_meas.gain_error_pct(errors, up, dn)
+    return (*pfd_meas.reset_widths(errors, up, dn), pfd_meas.gain_error_pct(errors, up, dn))
 
 
 def watchdog(corner, threshold):
     # arm rises before the first edge, ref_d stops after two cycles, and arm falls after two more fb edges
     arm_fall = START + 3.4 * PERIOD
     arm = f"0 0 {START / 2} 0 {START / 2 + EDGE} {{vdd}} {arm_fall} {{vdd}} {arm_fall + EDGE} 0"
-    times, waves = simulate(corner, "watchdog", 0, 0, 3.6, ref_count=2, arm=arm)
-    fall = [t for t in pfd_meas.edges(times, waves["arm"], threshold, False) if t > START]
+    times, waves = simulate(corner, "watchdog", [0.0] * 4, START + 3.6 * PERIOD, ref_count=2, arm=arm)
+    fall = [t for t in settled_edges(times, waves["arm"], threshold, False) if t > START]
     if len(fall) != 1:
         raise pfd_meas.MeasurementError("arm does not fall once")
-    last_ref = rising(times, waves["ref_d"], threshold)[-1]
+    last_ref = settled_edges(times, waves["ref_d"], threshold)[-1]
     return pfd_meas.watchdog(times, waves["up"], waves["dn"], threshold, last_ref + 0.5 * PERIOD, fall[0])
 
 
@@ -147,15 +156,16 @@ def main():
     threshold, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
 
     offset, errors = sign_sweep(corner, threshold, low, high)
-    reset, up, dn, gain_error = gain(corner, threshold)
-    timeout, held = watchdog(corner, threshold)
-
     print(f"sign_errors = {errors}")
     print(f"sampler_offset_ps = {offset:.2f}")
+
+    reset, up, dn, gain_error = gain(corner, threshold)
     print(f"reset_delay_ps = {reset * 1e12:.2f}")
     print(f"up_width_ps = {up * 1e12:.2f}")
     print(f"dn_width_ps = {dn * 1e12:.2f}")
     print(f"gain_error_pct = {gain_error:.2f}")
+
+    timeout, held = watchdog(corner, threshold)
     print(f"watchdog_ns = {timeout * 1e9:.3f}")
     print(f"off_held = {held}")
 

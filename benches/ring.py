@@ -58,8 +58,8 @@ def waveform(segments, column):
 
 def deck(band, segments):
     stop = max(end for _, _, end in segments.values())
-    levels = "\n".join(
-        f"vband{b} band{b}_src 0 {vdd if band >> b & 1 else 0}\nrband{b} band{b}_src band{b} 1k" for b in range(4))
+    levels = "\n".join(f"vband{b} band{b}_src 0 {vdd if band >> b & 1 else 0}\n"
+                       f"rband{b} band{b}_src band{b} {{1k*rscale}}" for b in range(4))
     phases = " ".join(f"ph{i}" for i in range(8))
     wires = "\n".join(f"cw_ph{i} ph{i} 0 {{cwire}}" for i in range(8))
     measures = []
@@ -74,7 +74,7 @@ def deck(band, segments):
 .include {corner['netlist']}
 * The ring's start from its operating point stopped with a time step too small until every
 * node had a 1 Tohm shunt to ground.
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e12 minbreak=1e-16
 
 * supplies and controls
 * Ci and Cp hold VINT and VPROP still at the ring frequency, so plain sources stand in for the pumps.
@@ -87,9 +87,11 @@ vprop vprop 0 pwl({waveform(segments, 2)})
 
 xring vdd 0 en vint vprop band0 band1 band2 band3 {phases} ring
 
-* divider and output buffer inputs, kit inverters as stand-ins
-xdivider 0 vload ph0 divider_in INVx2_ASAP7_75t_R
-xbuffer 0 vload ph4 buffer_in INVx2_ASAP7_75t_R
+* divider and output gate clock inputs
+Ndivider_p divider_in ph0 vload vload pmos_rvt l=20n nfin=3 $ 3 fins: the divider's clock input inverter
+Ndivider_n divider_in ph0 0 0 nmos_rvt l=20n nfin=3 $ 3 fins: the divider's clock input inverter
+Nbuffer_p buffer_in ph4 vload vload pmos_lvt l=20n nfin=2 $ 2 fins: the output gate's clock input inverter
+Nbuffer_n buffer_in ph4 0 0 nmos_lvt l=20n nfin=2 $ 2 fins: the output gate's clock input inverter
 
 * wire load
 {wires}
@@ -98,7 +100,7 @@ cw_buffer buffer_in 0 {{cwire}}
 
 .control
 set num_threads=1
-tran 1p {stop}p 0 1p
+tran 1p {stop + 0.7}p 0 1p
 let d = v(ph0) - v(ph4)
 {body}
 .endc
@@ -112,11 +114,11 @@ def measure(band, guess):
     names = [f"{name}_t{k}" for name in segments for k in range(CYCLES.get(name, 1) + 1)]
     found = ngspice.values(log, names + ["mid_supply"])
     result = {}
-    for name, (_, _, end) in segments.items():
+    for name, (_, begin, end) in segments.items():
         crossings = [found[f"{name}_t{k}"] for k in range(CYCLES.get(name, 1) + 1)]
         if name == "mid":
             ring_meas.steady(crossings, 0.005)
-        result[name] = ring_meas.frequency(crossings, end * 1e-12)
+        result[name] = ring_meas.frequency(crossings, end * 1e-12, begin * 1e-12)
     result["power_mw"] = -found["mid_supply"] * vdd * 1e3
     return result
 
@@ -124,26 +126,22 @@ def measure(band, guess):
 # the top band first, then each band's windows sized from the band above
 guess = {name: 0.5e-9 for name, _, _ in POINTS}
 guess["slow"] = 1.0e-9
-bands = {}
+bands = [None] * BANDS
 for band in reversed(range(BANDS)):
     bands[band] = measure(band, guess)
     guess = {name: 1 / bands[band][name] for name, _, _ in POINTS}
 
-f_min = [min(bands[b][name] for name in SWEEP) for b in range(BANDS)]
-f_max = [max(bands[b][name] for name in SWEEP) for b in range(BANDS)]
-f_mid = [bands[b]["mid"] for b in range(BANDS)]
-spans = ring_meas.span_steps(f_min, f_max, f_mid)
-
-print(f"f_low_ghz = {f_min[0] / 1e9:.4f}")
-print(f"f_high_ghz = {f_max[-1] / 1e9:.4f}")
-print(f"overlap_steps = {ring_meas.overlap_steps(f_min, f_max, f_mid):.3f}")
-# gains are printed as -(df/dV)/f, positive when a lower gate voltage runs faster
-for b in range(BANDS):
-    result = bands[b]
-    kappa_i = -ring_meas.gain(result["int_down"], result["int_up"], vmid - KAPPA_STEP, vmid + KAPPA_STEP, result["mid"])
-    kappa_p = -ring_meas.gain(result["prop_down"], result["prop_up"], vpm - PROP_STEP, vpm + PROP_STEP, result["mid"])
+tuning = ring_meas.tuning_figures(bands, SWEEP)
+print(f"f_low_ghz = {tuning['f_low'] / 1e9:.4f}")
+print(f"f_high_ghz = {tuning['f_high'] / 1e9:.4f}")
+print(f"overlap_steps = {tuning['overlap']:.3f}")
+for b, result in enumerate(bands):
+    kappa_i = ring_meas.speedup_gain(result["int_down"], result["int_up"], vmid - KAPPA_STEP, vmid + KAPPA_STEP,
+                                     result["mid"])
+    kappa_p = ring_meas.speedup_gain(result["prop_down"], result["prop_up"], vpm - PROP_STEP, vpm + PROP_STEP,
+                                     result["mid"])
     print(f"f_mid_band{b:02d}_ghz = {result['mid'] / 1e9:.4f}")
     print(f"kappa_i_band{b:02d} = {kappa_i:.3f}")
     print(f"kappa_p_band{b:02d} = {kappa_p:.3f}")
-    print(f"span_steps_band{b:02d} = {spans[b]:.2f}")
+    print(f"span_steps_band{b:02d} = {tuning['spans'][b]:.2f}")
 print(f"power_mw = {bands[BANDS - 1]['power_mw']:.3f}")

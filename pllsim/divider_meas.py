@@ -1,82 +1,114 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
-
-
-def read_columns(path, names):
-    """Vectors that ngspice's wrdata wrote with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path} has no vector names in its first line")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasurementError(f"{path} line {number} is not numeric") from None
-        if len(row) != len(header):
-            raise MeasurementError(f"{path} line {number} has {len(row)} columns, not {len(header)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path} holds fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path} has time that does not rise")
-    columns = {name.lower(): table[:, k] for k, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in columns]
-    if missing:
-        raise MeasurementError(f"{path} has no vector {', '.join(missing)}")
-    return {name: columns[name.lower()] for name in ["time", *names]}
+from pllsim.errors import MeasurementError
+from pllsim.wrdata import level_at, transitions
 
 
-def rising_edges(times, values, threshold):
-    """Times at which values rise through threshold, linearly interpolated."""
+def step_times(fb_start, period, schedule, first_ratio, step_delay):
+    """Times at which the P sources step, and the ratio of each step, for a divider that divides right.
+
+    Interval k of the schedule starts at an FB edge, the first at fb_start, and lasts schedule[k] clock periods.
+    The ratio of interval k + 1 is set step_delay after the FB edge that starts interval k.
+    """
+    if not period > 0 or not math.isfinite(fb_start):
+        raise MeasurementError("the period must be positive and the start finite")
+    times, ratios, edge = [], [], fb_start
+    for k, ratio in enumerate(schedule):
+        if ratio != (schedule[k - 1] if k else first_ratio):
+            times.append(edge + step_delay)
+            ratios.append(ratio)
+        edge += ratio * period
+    return times, ratios
+
+
+def clock_period(edges):
+    """Mean period of a run of rising edges."""
+    edges = _edge_array(edges, "clock")
+    if edges.size < 2:
+        raise MeasurementError("fewer than two clock edges give no period")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def aligned(divided_edges, expected, period):
+    """The divided edges from the one within a quarter period of expected on; raises when there is none."""
+    edges = _edge_array(divided_edges, "divided")
+    k = np.nonzero(np.abs(edges - expected) <= period / 4)[0]
+    if k.size != 1:
+        raise MeasurementError(f"{k.size} divided edges lie within a quarter period of {expected:.4e} s, not 1")
+    return edges[k[0]:]
+
+
+def pin_ratios(times, pins, divided_edges, lead, low, high):
+    """The ratio on the P pins lead before each divided edge after the first, the one set for the interval it ends.
+
+    pins holds the waveforms of P0 up to P4. A pin between low and high at that time raises.
+    """
+    ratios = []
+    for edge in list(divided_edges)[1:]:
+        ratio = 0
+        for i, pin in enumerate(pins):
+            level = level_at(times, pin, edge - lead, low, high)
+            if level is None:
+                raise MeasurementError(f"P{i} has no valid level {lead:.3g} s before the divided edge at {edge:.4e} s")
+            ratio |= level << i
+        ratios.append(ratio)
+    return ratios
+
+
+def pin_changes(times, pins, threshold):
+    """Every time any P pin crosses threshold, either way, sorted."""
+    changes = []
+    for pin in pins:
+        changes += transitions(times, pin, threshold)
+    return sorted(changes)
+
+
+def check_window(delays, low, high):
+    """Raise unless every delay lies between low and high."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise MeasurementError("no delays, or a delay that is not finite")
+    if delays.min() < low or delays.max() > high:
+        raise MeasurementError(f"delays of {delays.min():.4g} to {delays.max():.4g} s lie outside {low:.4g} to "
+                               f"{high:.4g} s")
+
+
+def _finite_array(times, name):
     times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
-        raise MeasurementError("times and values must be equal one-dimensional arrays of two or more points")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise MeasurementError("a time or value is not finite")
-    if np.any(np.diff(times) <= 0):
-        raise MeasurementError("times must rise")
-    k = np.nonzero((values[:-1] < threshold) & (values[1:] >= threshold))[0]
-    share = (threshold - values[k]) / (values[k + 1] - values[k])
-    return times[k] + share * (times[k + 1] - times[k])
+    if times.ndim != 1:
+        raise MeasurementError(f"the {name} times are not one list")
+    if not np.all(np.isfinite(times)):
+        raise MeasurementError(f"a {name} time is not finite")
+    return times
+
+
+def _edge_array(edges, name):
+    edges = _finite_array(edges, name)
+    if edges.size == 0:
+        raise MeasurementError(f"no {name} edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edge times must rise")
+    return edges
 
 
 def cycle_counts(clock_edges, divided_edges):
     """Clock rising edges in each interval (divided_edges[k], divided_edges[k + 1]]."""
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    divided_edges = np.asarray(divided_edges, dtype=float)
+    clock_edges = _edge_array(clock_edges, "clock")
+    divided_edges = _edge_array(divided_edges, "divided")
     if divided_edges.size < 2:
         raise MeasurementError("fewer than two divided edges")
-    if clock_edges.size == 0 or clock_edges[0] > divided_edges[0] or clock_edges[-1] < divided_edges[-1]:
+    if clock_edges[0] > divided_edges[0] or clock_edges[-1] < divided_edges[-1]:
         raise MeasurementError("the clock edges do not span the divided edges")
-    if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(divided_edges) <= 0):
-        raise MeasurementError("edge times must rise")
     below = np.searchsorted(clock_edges, divided_edges, side="right")
     return [int(n) for n in np.diff(below)]
 
 
 def edge_delays(clock_edges, divided_edges):
     """Delay of each divided edge from the latest clock edge before it."""
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    divided_edges = np.asarray(divided_edges, dtype=float)
-    if divided_edges.size == 0:
-        raise MeasurementError("no divided edges")
+    clock_edges = _edge_array(clock_edges, "clock")
+    divided_edges = _edge_array(divided_edges, "divided")
     before = np.searchsorted(clock_edges, divided_edges, side="left") - 1
     if np.any(before < 0):
         raise MeasurementError("a divided edge comes before the first clock edge")
@@ -85,10 +117,10 @@ def edge_delays(clock_edges, divided_edges):
 
 def settle_delays(divided_edges, change_times):
     """Time from each divided edge to the first change after it, for the edges a change follows."""
-    divided_edges = np.asarray(divided_edges, dtype=float)
-    change_times = np.sort(np.asarray(change_times, dtype=float))
-    if divided_edges.size == 0 or change_times.size == 0:
-        raise MeasurementError("no edges or no changes")
+    divided_edges = _edge_array(divided_edges, "divided")
+    change_times = np.sort(_finite_array(change_times, "change"))
+    if change_times.size == 0:
+        raise MeasurementError("no changes")
     delays = []
     for start, stop in zip(divided_edges, [*divided_edges[1:], math.inf]):
         after = change_times[(change_times > start) & (change_times < stop)]

@@ -1,76 +1,65 @@
-import math
-from pathlib import Path
+from pllsim.errors import MeasurementError
+from pllsim.wrdata import check_signal, crossings, level_at
 
 
-class MeasurementError(ValueError):
-    pass
+def pair_edges(reference, feedback, period):
+    """FB minus REF_D edge time for each reference edge, against the one FB edge within half a period of it."""
+    if not reference:
+        raise MeasurementError("no reference edge")
+    if not period > 0:
+        raise MeasurementError("the period must be positive")
+    errors = []
+    for edge in reference:
+        near = [other - edge for other in feedback if abs(other - edge) < period / 2]
+        if len(near) != 1:
+            raise MeasurementError(f"the reference edge at {edge:.4g} s has {len(near)} FB edges within half a period")
+        errors.append(near[0])
+    return errors
 
 
-def read_columns(path, names):
-    """Time and the named signals from an ngspice wrdata file, which writes a time column before each signal."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} does not exist")
-    times, columns = [], [[] for _ in names]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * len(names):
-            raise MeasurementError(f"{path}:{number} has {len(fields)} fields, not {2 * len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} is not numeric") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasurementError(f"{path}:{number} holds a value that is not finite")
-        times.append(row[0])
-        for column, value in zip(columns, row[1::2]):
-            column.append(value)
-    if len(times) < 2:
-        raise MeasurementError(f"{path} holds fewer than two samples")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasurementError(f"{path}: times must increase")
-    return times, dict(zip(names, columns))
+def decisions(times, sign, flop_qn, reference, feedback, period, low, high):
+    """SIGN as the sampler left it in each reference cycle, and as the logic's flop read it.
 
-
-def _check(times, values):
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasurementError("times and values must be of equal length, two samples at least")
-    if not all(map(math.isfinite, values)):
-        raise MeasurementError("the signal holds a value that is not finite")
-
-
-def edges(times, values, threshold, rising=True):
-    """Times where the signal crosses threshold in one direction, by linear interpolation."""
-    _check(times, values)
-    found = []
-    for k in range(1, len(times)):
-        before, after = values[k - 1] - threshold, values[k] - threshold
-        if (before < 0 <= after) if rising else (before >= 0 > after):
-            found.append(times[k - 1] + (times[k] - times[k - 1]) * before / (before - after))
-    return found
-
-
-def level_at(times, values, when, low, high):
-    """1 or 0 for the logic level at a time, None where the signal is between low and high."""
-    _check(times, values)
-    if not times[0] <= when <= times[-1]:
-        raise MeasurementError(f"{when:g} s is outside the run")
-    k = next(k for k in range(1, len(times)) if times[k] >= when)
-    value = values[k - 1] + (values[k] - values[k - 1]) * (when - times[k - 1]) / (times[k] - times[k - 1])
-    return 1 if value >= high else 0 if value <= low else None
+    The sampler's level is taken three quarters of a period after the REF_D edge. The flop reads SIGN on the
+    first FB edge more than half a period after that REF_D edge, and its inverted output is taken a quarter
+    period after that FB edge. A read with no valid level is None.
+    """
+    check_signal(times, sign)
+    check_signal(times, flop_qn)
+    signs, reads = [], []
+    for edge in reference:
+        level = level_at(times, sign, edge + 0.75 * period, low, high)
+        if level is None:
+            raise MeasurementError(f"SIGN has no valid level in the cycle of the REF_D edge at {edge:.4g} s")
+        signs.append(level)
+        clock = [other for other in feedback if other > edge + period / 2]
+        if not clock:
+            raise MeasurementError(f"no FB edge reads the decision of the REF_D edge at {edge:.4g} s")
+        read = level_at(times, flop_qn, clock[0] + 0.25 * period, low, high)
+        reads.append(None if read is None else 1 - read)
+    return signs, reads
 
 
 def pulse_width(times, values, threshold, start, stop):
-    """Width of the first pulse that rises between start and stop."""
-    rises = [t for t in edges(times, values, threshold, True) if start <= t <= stop]
+    """Width of the first pulse that rises between start and stop, to its own fall."""
+    rises = [t for t in crossings(times, values, threshold, True) if start <= t <= stop]
     if not rises:
-        raise MeasurementError(f"no pulse rises between {start:g} s and {stop:g} s")
-    falls = [t for t in edges(times, values, threshold, False) if t > rises[0]]
+        raise MeasurementError(f"no pulse rises between {start:.4g} s and {stop:.4g} s")
+    falls = [t for t in crossings(times, values, threshold, False) if t > rises[0]]
     if not falls:
-        raise MeasurementError(f"the pulse that rises at {rises[0]:g} s never falls")
+        raise MeasurementError(f"the pulse that rises at {rises[0]:.4g} s never falls")
     return falls[0] - rises[0]
+
+
+def reset_widths(phase_errors, up_widths, dn_widths):
+    """UP and DN widths at the smallest phase error, and their mean, the reset pulse."""
+    if not len(phase_errors) == len(up_widths) == len(dn_widths) or not phase_errors:
+        raise MeasurementError("phase errors and widths must be of equal length, one point at least")
+    zero = min(range(len(phase_errors)), key=lambda k: abs(phase_errors[k]))
+    up, dn = up_widths[zero], dn_widths[zero]
+    if not up > 0 or not dn > 0:
+        raise MeasurementError("a pulse width is not positive")
+    return (up + dn) / 2, up, dn
 
 
 def sampler_offset(delays, signs):
@@ -86,13 +75,13 @@ def sampler_offset(delays, signs):
     points = sorted(zip(delays, signs))
     if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
         raise MeasurementError("two points share one delay")
+    if all(sign == 1 for _, sign in points) or all(sign == 0 for _, sign in points):
+        raise MeasurementError("the sign does not flip inside the sweep")
     best = None
     for k in range(1, len(points)):
         misses = sum(sign != 1 for _, sign in points[:k]) + sum(sign != 0 for _, sign in points[k:])
         if best is None or misses < best[0]:
             best = (misses, (points[k - 1][0] + points[k][0]) / 2)
-    if all(sign == 1 for _, sign in points) or all(sign == 0 for _, sign in points):
-        raise MeasurementError("the sign does not flip inside the sweep")
     return best[1]
 
 
@@ -129,19 +118,20 @@ def watchdog(times, up, dn, threshold, start, stop):
 
     Returns (time, held), where held is 1 when neither command rises again before stop.
     """
-    _check(times, up)
-    _check(times, dn)
-    rises = [t for t in edges(times, up, threshold) + edges(times, dn, threshold) if start <= t < stop]
+    rises_up, rises_dn = crossings(times, up, threshold), crossings(times, dn, threshold)
+    rises = [t for t in rises_up + rises_dn if start <= t < stop]
     if not rises:
-        raise MeasurementError(f"no command rises between {start:g} s and {stop:g} s")
+        raise MeasurementError(f"no command rises between {start:.4g} s and {stop:.4g} s")
     first = min(rises)
 
-    def high_at(values, when):
-        return level_at(times, values, when, threshold, threshold) == 1
+    def off(when):
+        return level_at(times, up, when, threshold, threshold) == 0 and \
+            level_at(times, dn, when, threshold, threshold) == 0
 
-    falls = sorted(t for t in edges(times, up, threshold, False) + edges(times, dn, threshold, False) if t > first)
-    off = next((t for t in falls if not high_at(up, t + 1e-15) and not high_at(dn, t + 1e-15)), None)
-    if off is None or off >= stop:
-        raise MeasurementError(f"the commands that rise at {first:g} s are still on at {stop:g} s")
-    again = [t for t in edges(times, up, threshold) + edges(times, dn, threshold) if off < t < stop]
-    return off - first, 0 if again else 1
+    falls = sorted(t for t in crossings(times, up, threshold, False) + crossings(times, dn, threshold, False)
+                   if t > first)
+    end = next((t for t in falls if off(t + 1e-15)), None)
+    if end is None or end >= stop:
+        raise MeasurementError(f"the commands that rise at {first:.4g} s are still on at {stop:.4g} s")
+    again = [t for t in rises_up + rises_dn if end < t < stop]
+    return end - first, 0 if again else 1

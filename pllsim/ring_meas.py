@@ -1,8 +1,6 @@
 import math
 
-
-class MeasurementError(ValueError):
-    pass
+from pllsim.errors import MeasurementError
 
 
 def _finite(name, value):
@@ -26,11 +24,13 @@ def periods(crossings):
     return steps
 
 
-def frequency(crossings, end=None):
-    """Mean frequency over the crossings, which must all lie before end when it is given."""
+def frequency(crossings, end=None, start=None):
+    """Mean frequency over the crossings, which must all lie inside the window from start to end when given."""
     steps = periods(crossings)
     if end is not None and float(crossings[-1]) > _finite("window end", end):
         raise MeasurementError(f"the last crossing {crossings[-1]:.4g} s lies past the window end {end:.4g} s")
+    if start is not None and float(crossings[0]) < _finite("window start", start):
+        raise MeasurementError(f"the first crossing {crossings[0]:.4g} s lies before the window start {start:.4g} s")
     return len(steps) / sum(steps)
 
 
@@ -55,6 +55,41 @@ def gain(f_low, f_high, v_low, v_high, f_center):
     if min(f_low, f_high, f_center) <= 0:
         raise MeasurementError("frequencies must be positive")
     return (f_high - f_low) / dv / f_center
+
+
+def speedup_gain(f_low, f_high, v_low, v_high, f_center):
+    """-(df/dV)/f, positive when a lower control voltage runs the ring faster."""
+    return -gain(f_low, f_high, v_low, v_high, f_center)
+
+
+def band_table(bands, sweep):
+    """Lowest and highest frequency of each band over the sweep's control points, and its mid frequency.
+
+    bands holds one dictionary of frequencies by control point for each band code, from code 0 up.
+    """
+    if not sweep or "mid" not in sweep:
+        raise MeasurementError("the sweep must hold the mid point")
+    f_min, f_max, f_mid = [], [], []
+    for code, band in enumerate(bands):
+        missing = [name for name in sweep if name not in band]
+        if missing:
+            raise MeasurementError(f"band {code} has no frequency at {missing[0]}")
+        values = [_finite(f"band {code} at {name}", band[name]) for name in sweep]
+        f_min.append(min(values))
+        f_max.append(max(values))
+        f_mid.append(band["mid"])
+    return f_min, f_max, f_mid
+
+
+def tuning_figures(bands, sweep):
+    """Range of the ring over all bands (band 0 lowest, top band highest), overlap and spans in band steps."""
+    f_min, f_max, f_mid = band_table(bands, sweep)
+    return {
+        "f_low": f_min[0],
+        "f_high": f_max[-1],
+        "overlap": overlap_steps(f_min, f_max, f_mid),
+        "spans": span_steps(f_min, f_max, f_mid),
+    }
 
 
 def _bands(f_min, f_max, f_mid):

@@ -1,8 +1,7 @@
+import math
 from pathlib import Path
 
-
-class MeasurementError(ValueError):
-    pass
+from pllsim.errors import MeasurementError
 
 
 def read_columns(path, count):
@@ -22,9 +21,84 @@ def read_columns(path, count):
             row = [float(field) for field in fields]
         except ValueError:
             raise MeasurementError(f"{path}:{number} is not numeric") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasurementError(f"{path}:{number} holds a value that is not finite")
+        if any(time != row[0] for time in row[2::2]):
+            raise MeasurementError(f"{path}:{number} has signals on different time points")
         times.append(row[0])
         for column, value in zip(columns, row[1::2]):
             column.append(value)
     if len(times) < 2:
         raise MeasurementError(f"{path} holds fewer than two samples")
+    check_times(times)
     return times, columns
+
+
+def read_signals(path, names):
+    """Time and the named signals, in the order that the wrdata line named them."""
+    times, columns = read_columns(path, len(names))
+    return times, dict(zip(names, columns))
+
+
+def check_times(times):
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("time runs backwards in the record")
+
+
+def check_signal(times, values):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasurementError("times and values must be of equal length, two samples at least")
+    if not all(map(math.isfinite, times)) or not all(map(math.isfinite, values)):
+        raise MeasurementError("the record holds a value that is not finite")
+    check_times(times)
+
+
+def crossings(times, values, threshold, rising=True, hysteresis=0.0):
+    """Times where the signal crosses threshold in one direction, by linear interpolation.
+
+    With hysteresis, a crossing counts only after the signal has been at least that far on the other
+    side, so that a slow or noisy crossing is one edge. A signal that never crosses raises.
+    """
+    found = _crossings(times, values, threshold, rising, hysteresis)
+    if not found:
+        direction = "rises" if rising else "falls"
+        raise MeasurementError(f"the signal never {direction} through {threshold:.4g} V")
+    return found
+
+
+def transitions(times, values, threshold):
+    """Times where the signal crosses threshold either way, sorted. A signal that never crosses raises."""
+    found = sorted(_crossings(times, values, threshold, True, 0.0) + _crossings(times, values, threshold, False, 0.0))
+    if not found:
+        raise MeasurementError(f"the signal never crosses {threshold:.4g} V")
+    return found
+
+
+def _crossings(times, values, threshold, rising, hysteresis):
+    check_signal(times, values)
+    if hysteresis < 0:
+        raise MeasurementError("hysteresis must not be negative")
+    sign = 1.0 if rising else -1.0
+    level = sign * threshold
+    signal = [sign * value for value in values]
+    armed = signal[0] < level - hysteresis or hysteresis == 0
+    found = []
+    for i in range(1, len(signal)):
+        before, after = signal[i - 1], signal[i]
+        if after < level - hysteresis:
+            armed = True
+        if armed and before < level <= after:
+            found.append(times[i - 1] + (level - before) / (after - before) * (times[i] - times[i - 1]))
+            armed = hysteresis == 0
+    return found
+
+
+def level_at(times, values, when, low, high):
+    """1 or 0 for the logic level at a time, None where the signal lies between low and high."""
+    check_signal(times, values)
+    if not times[0] <= when <= times[-1]:
+        raise MeasurementError(f"{when:.4g} s lies outside the record")
+    k = next(k for k in range(1, len(times)) if times[k] >= when)
+    span = times[k] - times[k - 1]
+    value = values[k] if span == 0 else values[k - 1] + (values[k] - values[k - 1]) * (when - times[k - 1]) / span
+    return 1 if value >= high else 0 if value <= low else None

@@ -2,76 +2,120 @@ import numpy as np
 import pytest
 
 from pllsim import divider_meas
-from pllsim.divider_meas import MeasurementError
+from pllsim.errors import MeasurementError
 
 
-def clock(time, period, delay, edge=20e-12, high=0.7):
-    """Trapezoid clock whose first rising edge starts at delay."""
-    phase = np.mod(time - delay, period)
-    up = np.clip(phase / edge, 0, 1)
-    down = np.clip((phase - period / 2) / edge, 0, 1)
-    return high * (up - down) * (time >= delay)
+# step placement
+
+def test_step_times_follow_the_schedule():
+    period = 100e-12
+    times, ratios = divider_meas.step_times(1e-9, period, [11, 12, 12, 16], 11, 280e-12)
+    assert ratios == [12, 16]
+    assert times == pytest.approx([1e-9 + 11 * period + 280e-12, 1e-9 + 35 * period + 280e-12], rel=1e-9)
 
 
-# wrdata reading
-
-def test_read_columns(tmp_path):
-    path = tmp_path / "waves.txt"
-    path.write_text(" time v(ck) v(fb)\n 0 0 0.7\n 1e-12 0.35 0.7\n 2e-12 0.7 0\n")
-    waves = divider_meas.read_columns(path, ["v(fb)"])
-    assert list(waves) == ["time", "v(fb)"]
-    assert waves["v(fb)"][2] == 0
-    assert waves["time"][1] == pytest.approx(1e-12)
+def test_step_times_with_no_change_are_empty():
+    assert divider_meas.step_times(1e-9, 100e-12, [11, 11], 11, 280e-12) == ([], [])
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    " time v(ck)\n 0 0\n",
-    " time v(ck)\n 0 0\n 1e-12 abc\n",
-    " time v(ck)\n 0 0\n 1e-12 0.1 0.2\n",
-    " time v(ck)\n 0 0\n 1e-12 nan\n",
-    " time v(ck)\n 0 0\n 2e-12 0.1\n 1e-12 0.2\n",
-    " 0 0\n 1e-12 0.1\n",
-])
-def test_read_columns_garbled(tmp_path, text):
-    path = tmp_path / "waves.txt"
-    path.write_text(text)
+def test_step_times_refuse_a_bad_period():
     with pytest.raises(MeasurementError):
-        divider_meas.read_columns(path, ["v(ck)"])
-
-
-def test_read_columns_missing(tmp_path):
+        divider_meas.step_times(1e-9, 0.0, [11, 12], 11, 280e-12)
     with pytest.raises(MeasurementError):
-        divider_meas.read_columns(tmp_path / "none.txt", ["v(ck)"])
-    path = tmp_path / "waves.txt"
-    path.write_text(" time v(ck)\n 0 0\n 1e-12 0.1\n")
+        divider_meas.step_times(np.nan, 100e-12, [11, 12], 11, 280e-12)
+
+
+# ring period and alignment
+
+def test_clock_period_of_known_edges():
+    assert divider_meas.clock_period([1e-9 + k * 125e-12 for k in range(9)]) == pytest.approx(125e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, 0.9e-9], [1e-9, np.nan]])
+def test_clock_period_bad(edges):
     with pytest.raises(MeasurementError):
-        divider_meas.read_columns(path, ["v(fb)"])
+        divider_meas.clock_period(edges)
 
 
-# edges
-
-def test_rising_edges_known_times():
-    time = np.arange(0, 1e-9, 1e-12)
-    edges = divider_meas.rising_edges(time, clock(time, 200e-12, 100e-12), 0.35)
-    assert edges == pytest.approx([110e-12, 310e-12, 510e-12, 710e-12, 910e-12], abs=0.1e-12)
+def test_aligned_starts_at_the_expected_edge():
+    fb = np.array([1.0, 2.5, 4.0]) * 1e-9
+    assert divider_meas.aligned(fb, 2.52e-9, 0.2e-9) == pytest.approx([2.5e-9, 4.0e-9], rel=1e-9)
 
 
-def test_rising_edges_ignores_falling():
-    time = np.array([0, 1, 2, 3, 4]) * 1e-12
-    edges = divider_meas.rising_edges(time, [0.7, 0.0, 0.0, 0.7, 0.0], 0.35)
-    assert edges == pytest.approx([2.5e-12])
-
-
-@pytest.mark.parametrize("time, values", [
-    ([0, 1e-12], [0.0]),
-    ([0], [0.0]),
-    ([0, 1e-12, 1e-12], [0, 0.7, 0]),
-    ([0, 1e-12, 2e-12], [0, np.nan, 0.7]),
-])
-def test_rising_edges_garbled(time, values):
+def test_aligned_without_the_expected_edge_raises():
     with pytest.raises(MeasurementError):
-        divider_meas.rising_edges(time, values, 0.35)
+        divider_meas.aligned([1.0e-9, 4.0e-9], 2.5e-9, 0.2e-9)
+    with pytest.raises(MeasurementError):
+        divider_meas.aligned([], 2.5e-9, 0.2e-9)
+
+
+# ratio on the pins
+
+def pins_for(ratios, edges, time, high=0.7):
+    """P0 to P4 holding ratios[k] from 0.3 ns after edges[k] on."""
+    waves = []
+    for i in range(5):
+        wave = np.zeros_like(time)
+        for edge, ratio in zip(edges, ratios):
+            wave[time >= edge + 0.3e-9] = high * ((ratio >> i) & 1)
+        waves.append(list(wave))
+    return waves
+
+
+def test_pin_ratios_before_each_edge():
+    time = np.arange(0, 8e-9, 5e-12)
+    fb = [1e-9, 3e-9, 5e-9, 7e-9]
+    waves = pins_for([11, 16, 17, 20], fb, time)
+    assert divider_meas.pin_ratios(list(time), waves, fb, 20e-12, 0.21, 0.49) == [11, 16, 17]
+
+
+def test_pin_ratios_see_swapped_pins():
+    time = np.arange(0, 6e-9, 5e-12)
+    fb = [1e-9, 3e-9, 5e-9]
+    waves = pins_for([11, 16], fb, time)
+    assert divider_meas.pin_ratios(list(time), waves[::-1], fb, 20e-12, 0.21, 0.49) == [26, 1]
+
+
+def test_pin_ratios_refuse_a_pin_between_levels():
+    time = np.arange(0, 6e-9, 5e-12)
+    fb = [1e-9, 3e-9, 5e-9]
+    waves = pins_for([11, 16], fb, time)
+    waves[2] = [0.35] * len(time)
+    with pytest.raises(MeasurementError, match="P2"):
+        divider_meas.pin_ratios(list(time), waves, fb, 20e-12, 0.21, 0.49)
+
+
+def test_pin_ratios_refuse_nan_and_reversed_time():
+    time = np.arange(0, 6e-9, 5e-12)
+    fb = [1e-9, 3e-9, 5e-9]
+    waves = pins_for([11, 16], fb, time)
+    waves[0][40] = np.nan
+    with pytest.raises(MeasurementError):
+        divider_meas.pin_ratios(list(time), waves, fb, 20e-12, 0.21, 0.49)
+    waves = pins_for([11, 16], fb, time)
+    with pytest.raises(MeasurementError, match="backwards"):
+        divider_meas.pin_ratios(list(time[::-1]), waves, fb, 20e-12, 0.21, 0.49)
+
+
+def test_pin_changes_in_both_directions():
+    time = np.arange(0, 6e-9, 1e-12)
+    fb = [1e-9, 3e-9]
+    waves = pins_for([1, 2], fb, time)
+    changes = divider_meas.pin_changes(list(time), waves[:2], 0.35)
+    assert changes == pytest.approx([1.3e-9, 3.3e-9, 3.3e-9], rel=1e-3)
+
+
+def test_pin_changes_of_a_dead_pin_raise():
+    time = np.arange(0, 6e-9, 1e-12)
+    with pytest.raises(MeasurementError, match="never"):
+        divider_meas.pin_changes(list(time), [[0.0] * len(time)], 0.35)
+
+
+def test_window_check():
+    divider_meas.check_window([0.25e-9, 0.5e-9], 0.2e-9, 0.6e-9)
+    for delays in ([0.1e-9, 0.5e-9], [0.25e-9, 0.7e-9], [], [np.nan]):
+        with pytest.raises(MeasurementError):
+            divider_meas.check_window(delays, 0.2e-9, 0.6e-9)
 
 
 # counts
@@ -94,6 +138,8 @@ def test_cycle_counts_catch_half_and_double():
     (np.arange(10) * 1e-10, [-0.1e-9, 0.5e-9]),
     (np.arange(10) * 1e-10, [0.2e-9, 1.5e-9]),
     (np.arange(10) * 1e-10, [0.5e-9, 0.2e-9]),
+    (np.arange(10) * 1e-10, [0.2e-9, np.nan]),
+    (np.arange(10)[::-1] * 1e-10, [0.2e-9, 0.5e-9]),
     ([], [0.1e-9, 0.2e-9]),
 ])
 def test_cycle_counts_bad(ck, fb):
@@ -104,7 +150,7 @@ def test_cycle_counts_bad(ck, fb):
 def test_edge_delays_from_latest_clock_edge():
     ck = np.array([0, 100, 200, 300]) * 1e-12
     fb = np.array([125, 230]) * 1e-12
-    assert divider_meas.edge_delays(ck, fb) == pytest.approx([25e-12, 30e-12])
+    assert divider_meas.edge_delays(ck, fb) == pytest.approx([25e-12, 30e-12], rel=1e-9)
 
 
 def test_edge_delays_bad():
@@ -112,12 +158,16 @@ def test_edge_delays_bad():
         divider_meas.edge_delays([100e-12, 200e-12], [50e-12])
     with pytest.raises(MeasurementError):
         divider_meas.edge_delays([100e-12], [])
+    with pytest.raises(MeasurementError):
+        divider_meas.edge_delays([100e-12, np.nan], [150e-12])
+    with pytest.raises(MeasurementError):
+        divider_meas.edge_delays([200e-12, 100e-12], [250e-12])
 
 
 def test_settle_delays_take_first_change_after_each_edge():
     fb = np.array([0, 2, 4]) * 1e-9
     changes = np.array([0.3, 0.35, 4.4, 1.9]) * 1e-9
-    assert divider_meas.settle_delays(fb, changes) == pytest.approx([0.3e-9, 0.4e-9])
+    assert divider_meas.settle_delays(fb, changes) == pytest.approx([0.3e-9, 0.4e-9], rel=1e-9)
 
 
 def test_settle_delays_bad():
@@ -125,6 +175,10 @@ def test_settle_delays_bad():
         divider_meas.settle_delays([1e-9], [0.5e-9])
     with pytest.raises(MeasurementError):
         divider_meas.settle_delays([], [0.5e-9])
+    with pytest.raises(MeasurementError):
+        divider_meas.settle_delays([1e-9], [])
+    with pytest.raises(MeasurementError):
+        divider_meas.settle_delays([1e-9], [np.nan])
 
 
 # judging

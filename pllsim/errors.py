@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    pass
