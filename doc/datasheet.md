@@ -27,34 +27,60 @@ midrate-fabric-synth synthesizes 3.0 to 4.5 GHz from a 250 MHz reference with a 
 | EN, OEN | in | analog enable, output gate enable |
 | ARM | in | arms the PFD watchdog |
 | HOLD, PEN | in | integral pump hold, proportional pump enable |
-| PRESET, PSEL | in | preset of VINT to VMID, and of VPROP to VPM_LO or VPM_HI |
+| PRESET_INT, PRESET_PROP | in | preset of VINT to VMID, and of VPROP to VPM |
+| CUT, FUP, FDN | in | cuts the PFD off the proportional pump, and drives its UP or DN switch for the gain count |
 | VINT, VPROP | analog | integral and proportional control voltages, for observation |
+
+## Logic
+
+`pll_logic` runs on FB, with a divide-by-4 toggle and a window counter on the falling edge of REF and a register port on its rising edge. The same top is synthesised, placed in the real-number model and wrapped for d_cosim (`pll_logic_cosim`). It synthesises with Yosys onto the kit's RVT cells in `make build`, which fails on a latch or a cell outside the kit.
+
+From reset the sequencer searches the band by counting FB over 128 reference cycles with VINT and VPROP preset (four binary steps, then the next band up, keeping the nearer), locks with the DTC at G_INIT, counts the loop gain K with the integral pump held and the proportional pump driven by FUP and then FDN for 512 reference cycles each, sets TRIM, counts again at the chosen code and corrects it by one code, relocks, and calibrates the DTC gain by sign-LMS. Within 1/16 of an integer channel it calibrates 1/8 away and scales g by the ratio of the output periods. ARM is high only in the calibrate and locked states.
+
+| Address | Register | Contents |
+|---|---|---|
+| 0 | CONTROL | bit 0 enable, bit 1 start, bit 2 manual |
+| 1 | NINT | integer part of N, 12 to 18 |
+| 2 | FRAC | fractional part of N, 16 bits |
+| 3 | G_INIT | DTC gain in codes a period, 12 bits with 5 fractional |
+| 4 | MU | 0 automatic (2^-3 for 1024 updates, then 2^-5), 1 2^-3, 2 2^-5, 3 frozen |
+| 5 | OVERRIDE | bit 0 band, bit 1 trim, bit 2 balance |
+| 6 to 9 | BAND, TRIM, BAL, DTC_TRIM | override values |
+| 10 | MANUAL | bit 0 ARM, 1 HOLD, 2 PRESET_INT, 3 PRESET_PROP, 4 PEN, 5 OEN, reset value 0x30 |
+| 11 | STATUS | bit 0 locked, 1 reference lost, 2 calibration done, 3 calibration stalled, 4 gain at a rail, 5 BAL at a rail, 6 write refused, 7 code clamped, 11:8 state, 12 coarse step |
+| 12 | GAIN | present g |
+| 13 | CODES | present band, trim and balance |
+| 14 | COUNT | last gain-count difference |
+
+A write is refused, and changes nothing, when the channel lies outside N = 12 to 18, a value is wider than its field, a reserved bit is set, the address is read-only or unused, or the channel or G_INIT is written while start is set. The sequencer's state codes are 0 idle, 1 band count, 2 locking, 3 gain count, 4 gain trim, 5 calibrate, 6 scale, 7 locked, 8 hold and 9 manual.
 
 ## Results by block
 
-Ring, DTC and divider figures are from the `signoff run` of `.ci/run` on 2026-12-20. PFD and pump figures are from `signoff sim signoff/pll.toml pfd` and `pump` at each corner on the same day.
+Ring, DTC, divider and PFD figures are from `signoff sim signoff/pll.toml BENCH --corner C` at each corner on 2026-12-20 and 21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters). Pump and bias figures are from `signoff sim signoff/pll.toml pump` at each corner.
 
 | Block | Figure | typical | slow | fast |
 |---|---|---|---|---|
-| ring | lowest frequency, band 0 (GHz) | 1.053 | 0.761 | 1.656 |
-| ring | highest frequency, band 15 (GHz) | 7.852 | 5.350 | 10.438 |
-| ring | least band overlap (band steps) | 1.91 | 0.96 | 2.41 |
+| ring | lowest frequency, band 0 (GHz) | 1.054 | 0.762 | 1.651 |
+| ring | highest frequency, band 15 (GHz) | 7.880 | 5.369 | 10.476 |
+| ring | least band overlap (band steps) | 1.90 | 0.98 | 2.40 |
 | ring | integral gain at VMID, all bands (/V) | 1.39 to 1.75 | 1.06 to 1.30 | 1.20 to 1.63 |
 | ring | proportional gain at VPM, all bands (/V) | 0.75 to 0.94 | 0.58 to 0.71 | 0.64 to 0.87 |
 | ring | power, band 15 at VMID (mW) | 1.63 | 1.04 | 2.60 |
-| dtc | range, code 0 to 127 (ps) | 492.2 | 700.1 | 344.4 |
-| dtc | LSB (ps) | 3.876 | 5.513 | 2.711 |
-| dtc | delay at code 0 (ps) | 581.8 | 819.4 | 413.3 |
-| dtc | INL over 9 codes, untrimmed (LSB) | 0.11 | 0.15 | 0.09 |
-| dtc | REF_D edges in a cycle with a code step 100 ps after REF_D | 1 | 1 | 1 |
+| dtc | range, code 0 to 127 (ps) | 491.6 | 698.9 | 343.8 |
+| dtc | LSB (ps) | 3.871 | 5.503 | 2.707 |
+| dtc | LSB at trim 3 (ps) | 4.224 | 6.034 | 2.949 |
+| dtc | delay at code 0 (ps) | 576.9 | 812.4 | 409.8 |
+| dtc | INL over 9 codes, untrimmed (LSB) | 0.12 | 0.17 | 0.11 |
+| dtc | REF_D edges in every cycle with a code step 100 ps after REF_D (least, most) | 1, 1 | 1, 1 | 1, 1 |
 | dtc | power (mW) | 0.151 | 0.137 | 0.156 |
 | divider | ratios of 11 to 20 divided wrongly | 0 | 0 | 0 |
 | divider | at clock frequency (GHz) | 7.87 | 5.36 | 10.46 |
 | divider | clock to FB delay (ps) | 40.8 | 56.4 | 31.7 |
-| pfd | sign errors over FB -/+ 5 ps | 0 | 0 | 0 |
-| pfd | sampler offset (ps) | -3.29 | -3.77 | -2.58 |
-| pfd | reset delay (ps) | 37.6 | 52.3 | 29.2 |
-| pfd | watchdog time (ns) | 0.511 | 0.531 | 0.514 |
+| pfd | sign errors, FB stepped early and late by 1 to 6 ps about the offset, read by a kit flip-flop | 0 | 0 | 0 |
+| pfd | sampler offset (ps) | −4.31 | −6.40 | −3.04 |
+| pfd | reset delay (ps) | 36.9 | 50.7 | 29.0 |
+| pfd | UP / DN pulse width at zero offset (ps) | 38.1 / 35.7 | 52.4 / 49.1 | 29.9 / 28.1 |
+| pfd | watchdog time (ns) | 0.510 | 0.529 | 0.513 |
 | pump_int | UP / DN current at VMID (uA) | 10.41 / 10.38 | 8.76 / 8.67 | 12.86 / 12.82 |
 | pump_int | leakage on hold (nA) | 0.03 | 0.67 | 0.03 |
 | pump_int | BAL range, current ratio | 0.78 to 1.20 | 0.79 to 1.21 | 0.78 to 1.20 |
@@ -92,7 +118,7 @@ The phase error is the rms about zero over the last 20 reference cycles. The set
 |---|---|---|
 | band steps of about 5 % | 5 % at band 0 to 19 % at band 15 (typical) | the bank is binary and spans 4 to 1 to cover the corner spread, see `doc/failures/ring-band-range.md` |
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
-| PFD reset delay of 30 to 50 ps | 52.3 ps at slow, 29.2 ps at fast | all transistor delay, which spreads about 1.8 to 1 over the corners |
+| PFD reset delay of 30 to 50 ps | 50.7 ps at slow, 29.0 ps at fast | all transistor delay, which spreads about 1.8 to 1 over the corners |
 | integral pump mismatch | up to 9 % at VINT = 0.15 V at slow | within 1 % at VMID |
 | whole-loop simulation speed | about 11 CPU s a simulated ns at a 2 ps step, so the lock bench with its 200 ns run takes about 51 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` |
 
