@@ -2,7 +2,8 @@ import random
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from pllsim import ngspice  # noqa: E402
 from pllsim.pump_meas import MeasurementError, mismatch_pct, pulses, read_columns, step_ratios  # noqa: E402
@@ -12,6 +13,8 @@ NOMINAL_TRIM = 8
 VINT_LOW = 0.15
 VINT_HEADROOM = 0.2
 RP_PROBE = 0.02
+OFFSET = 1e-4
+EXTRA_CELLS = ("ring",)
 EDGE = 25e-12
 SOURCE_OHMS = 200
 LOAD = 20e-15
@@ -22,22 +25,29 @@ TOGGLE_SPACING = 1e-9
 FIRST_TOGGLE = 1e-9
 SEED = 7
 RAMP = 50e-12
+PH4_HIGH = 0.42
+PH4_EDGE = 60e-12
 
 
 def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def pump_deck(corner):
+def blocks(corner):
+    """Includes for the corner's netlist, and for the ring from spice/ while the bench does not list it."""
+    netlist = Path(corner["netlist"])
+    text = netlist.read_text().lower()
+    lines = [f".include {netlist}"]
+    for cell in EXTRA_CELLS:
+        if f".subckt {cell} " not in text:
+            lines.append(f".include {ROOT / 'spice' / f'{cell}.sp'}")
+    return lines
+
+
+def dc_deck(corner, title, levels, vint, vprop_offset=OFFSET):
     vdd = corner["vdd"]
-    high = vdd - VINT_HEADROOM
-    # gmin stepping fails on the open trim legs at the fast, hot, low-supply crossing, while source
-    # stepping converges everywhere, so every operating point goes straight to source stepping
-    lines = [
-        "* pump bench: bias and pump currents",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        ".options method=trap gminsteps=0",
+    lines = [f"* pump bench: {title}", f".include {corner['header']}"] + blocks(corner) + [
+        ".options method=trap",
         "",
         "* supplies",
         "vsupply vdd 0 {vdd}",
@@ -48,76 +58,69 @@ def pump_deck(corner):
         "xbias vdd_bias 0 en ibn ibp vpm vpm_lo vpm_hi vmid bias",
         "Ndtc_load vdd ibn 0 0 nmos_lvt l=40n nfin=48 $ stand-in for the dtc's bleed mirrors on ibn",
         "",
-        "* integral pump, vint held by a source",
-        "xint vdd 0 up dn hold bal0 bal1 bal2 bal3 ibn ibp preset vmid vint pump_int",
-        f"vint vint 0 {VINT_LOW}",
+        "* integral pump, vint held by a source and loaded by the ring's header",
+        "xint vdd 0 up dn hold bal0 bal1 bal2 bal3 ibn ibp preset_int vmid vint pump_int",
+        vint,
+        "xring vdd 0 en vint vprop 0 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
         "",
         "* proportional pump, vprop held at vpm plus an offset",
-        "xprop vdd 0 up dn pen trim0 trim1 trim2 trim3 ibn ibp preset psel vpm vpm_lo vpm_hi vprop pump_prop",
-        "vprop vprop vpm 0",
+        "xprop vdd 0 up dn pen trim0 trim1 trim2 trim3 ibn ibp preset_prop vpm vprop cut fup fdn pump_prop",
+        f"vprop vprop vpm {vprop_offset}",
         "",
-        "* proportional pump left free for the preset levels",
-        "xfree vdd 0 0 0 en trim0 trim1 trim2 trim3 ibn ibp free_preset free_psel vpm vpm_lo vpm_hi vfree pump_prop",
+        "* proportional pump left free for the preset error",
+        "xfree vdd 0 0 0 en trim0 trim1 trim2 trim3 ibn ibp free_preset vpm vfree 0 0 0 pump_prop",
         "",
         "* controls",
     ]
-    controls = {"up": 0, "dn": 0, "hold": 0, "preset": 0, "psel": 0, "pen": 1, "free_preset": 0, "free_psel": 0}
-    controls.update({f"bal{i}": bit for i, bit in enumerate(bits(NOMINAL_BAL, 4))})
-    controls.update({f"trim{i}": bit for i, bit in enumerate(bits(NOMINAL_TRIM, 4))})
-    for name, level in controls.items():
-        lines.append(f"v{name} {name} 0 {level * vdd}")
+    controls = {"up": 0, "dn": 0, "hold": 0, "preset_int": 0, "preset_prop": 0, "pen": 1, "cut": 0, "fup": 0,
+                "fdn": 0, "free_preset": 0, "bal": NOMINAL_BAL, "trim": NOMINAL_TRIM}
+    controls.update(levels)
+    for name, width in (("bal", 4), ("trim", 4)):
+        controls.update({f"{name}{i}": bit for i, bit in enumerate(bits(controls.pop(name), width))})
+    lines += [f"v{name} {name} 0 {level * vdd}" for name, level in controls.items()]
     lines += ["", "* wire load"]
-    for net in ("ibn", "ibp", "vpm", "vpm_lo", "vpm_hi", "vmid", "vint", "vprop", "vfree"):
-        lines.append(f"cw_{net} {net} 0 {{cwire}}")
+    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("ibn", "ibp", "vpm", "vpm_lo", "vpm_hi", "vmid", "vint",
+                                                         "vprop", "vfree")]
+    lines += [f"cw_ph{k} ph{k} 0 {{cwire}}" for k in range(8)]
+    # one operating point a run, because a later one in the same run may pass through stepping warnings
+    # that the runner reads as a failure
+    lines += ["", ".control", "set num_threads=1", "op",
+              "let int_current = i(vint)", "let prop_current = i(vprop)", "let rp_current = i(vprop)",
+              "let vmid_v = v(vmid)", "let vpm_v = v(vpm)", "let preset_error = v(vfree) - v(vpm)",
+              f"let bias_power_uw = -i(vbias) * {vdd} * 1e6",
+              "print int_current prop_current vmid_v vpm_v preset_error bias_power_uw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    def setting(**levels):
-        return [f"alter v{name} dc = {level * vdd}" for name, level in levels.items()]
 
-    control = [".control", "set num_threads=1", "op",
-               "let vpm_v = v(vpm)", "let vpm_lo_v = v(vpm_lo)", "let vpm_hi_v = v(vpm_hi)", "let vmid_v = v(vmid)",
-               f"let bias_power_uw = -i(vbias) * {vdd} * 1e6",
-               "print vpm_v vpm_lo_v vpm_hi_v vmid_v bias_power_uw", "set vmid_level = $&vmid_v"]
-
-    for point, level in (("low", f"{VINT_LOW}"), ("mid", "$vmid_level"), ("high", f"{high}")):
-        control += [f"alter vint dc = {level}"]
-        control += setting(up=1) + ["op", f"let iup_{point} = i(vint)", f"print iup_{point}"]
-        control += setting(up=0, dn=1) + ["op", f"let idn_{point} = -i(vint)", f"print idn_{point}"]
-        control += setting(dn=0, hold=1) + ["op", f"let leak_idle_{point} = i(vint)", f"print leak_idle_{point}"]
-        control += setting(up=1, dn=1) + ["op", f"let leak_held_{point} = i(vint)", f"print leak_held_{point}"]
-        control += setting(up=0, dn=0, hold=0)
-
-    control += ["alter vint dc = $vmid_level"]
-    for code in (0, 15):
-        control += setting(**{f"bal{i}": bit for i, bit in enumerate(bits(code, 4))})
-        control += setting(up=1) + ["op", f"let iup_bal{code} = i(vint)", f"print iup_bal{code}"] + setting(up=0)
-    control += setting(**{f"bal{i}": bit for i, bit in enumerate(bits(NOMINAL_BAL, 4))})
-
-    for code in range(16):
-        control += setting(**{f"trim{i}": bit for i, bit in enumerate(bits(code, 4))})
-        control += setting(up=1) + ["op", f"let iprop_up{code} = i(vprop)", f"print iprop_up{code}"] + setting(up=0)
-    control += setting(**{f"trim{i}": bit for i, bit in enumerate(bits(NOMINAL_TRIM, 4))})
-    control += setting(dn=1) + ["op", "let iprop_dn = -i(vprop)", "print iprop_dn"] + setting(dn=0)
-
-    control += setting(pen=0)
-    control += [f"alter vprop dc = {RP_PROBE}", "op", "let rp_above = i(vprop)", "print rp_above",
-                f"alter vprop dc = {-RP_PROBE}", "op", "let rp_below = i(vprop)", "print rp_below",
-                "alter vprop dc = 0"]
-    control += setting(pen=1)
-
-    control += setting(free_preset=1) + ["op", "let vfree_lo = v(vfree)", "print vfree_lo"]
-    control += setting(free_psel=1) + ["op", "let vfree_hi = v(vfree)", "print vfree_hi"]
-    control += [".endc", ".end"]
-    return "\n".join(lines + [""] + control) + "\n"
+def operating_point(corner, name, levels, vint, vprop_offset=OFFSET):
+    log = ngspice.run(dc_deck(corner, name, levels, vint, vprop_offset), corner["dir"], f"pump_{name}")
+    return ngspice.values(log, ["int_current", "prop_current", "vmid_v", "vpm_v", "preset_error", "bias_power_uw"])
 
 
 def pump_figures(corner):
-    log = ngspice.run(pump_deck(corner), corner["dir"], "pump_dc")
-    names = ["vpm_v", "vpm_lo_v", "vpm_hi_v", "vmid_v", "bias_power_uw", "iup_bal0", "iup_bal15", "iprop_dn",
-             "rp_above", "rp_below", "vfree_lo", "vfree_hi"]
-    for point in ("low", "mid", "high"):
-        names += [f"iup_{point}", f"idn_{point}", f"leak_idle_{point}", f"leak_held_{point}"]
-    names += [f"iprop_up{code}" for code in range(16)]
-    found = ngspice.values(log, names)
+    vdd = corner["vdd"]
+    # the middle point sits 0.1 mV off vmid, because the open preset switch with equal drain and source
+    # voltages makes the matrix singular
+    points = {"low": f"vint vint 0 {VINT_LOW}", "mid": f"vint vint vmid {OFFSET}",
+              "high": f"vint vint 0 {vdd - VINT_HEADROOM}"}
+    rest = operating_point(corner, "rest", {}, points["mid"])
+    found = {}
+    for point, vint in points.items():
+        found[f"iup_{point}"] = operating_point(corner, f"up_{point}", {"up": 1}, vint)["int_current"]
+        found[f"idn_{point}"] = -operating_point(corner, f"down_{point}", {"dn": 1}, vint)["int_current"]
+        found[f"leak_idle_{point}"] = operating_point(corner, f"idle_{point}", {"hold": 1}, vint)["int_current"]
+        found[f"leak_held_{point}"] = operating_point(corner, f"held_{point}", {"hold": 1, "up": 1, "dn": 1},
+                                                      vint)["int_current"]
+    for code in (0, 15):
+        found[f"iup_bal{code}"] = operating_point(corner, f"bal{code}", {"up": 1, "bal": code},
+                                                  points["mid"])["int_current"]
+    trim = []
+    for code in range(16):
+        trim.append(operating_point(corner, f"trim{code}", {"up": 1, "trim": code}, points["mid"])["prop_current"])
+    found["iprop_dn"] = -operating_point(corner, "prop_down", {"dn": 1}, points["mid"])["prop_current"]
+    above = operating_point(corner, "rp_above", {"pen": 0}, points["mid"], RP_PROBE)["prop_current"]
+    below = operating_point(corner, "rp_below", {"pen": 0}, points["mid"], -RP_PROBE)["prop_current"]
+    preset = operating_point(corner, "preset", {"free_preset": 1}, points["mid"])["preset_error"]
 
     figures = {}
     for point, suffix in (("mid", ""), ("low", "_low"), ("high", "_high")):
@@ -130,7 +133,6 @@ def pump_figures(corner):
     leaks = [abs(found[f"leak_{state}_{point}"]) for state in ("idle", "held") for point in ("low", "mid", "high")]
     figures["leak_int_na"] = max(leaks) * 1e9
 
-    trim = [found[f"iprop_up{code}"] for code in range(16)]
     ratios = step_ratios(trim)
     up, down = trim[NOMINAL_TRIM], found["iprop_dn"]
     figures["iup_prop_ua"] = up * 1e6
@@ -140,16 +142,13 @@ def pump_figures(corner):
     figures["trim_max_ratio"] = trim[15] / up
     figures["trim_step_min_pct"] = (min(ratios) - 1) * 100
     figures["trim_step_max_pct"] = (max(ratios) - 1) * 100
-    rp = 2 * RP_PROBE / (found["rp_below"] - found["rp_above"])
+    rp = 2 * RP_PROBE / (below - above)
+    if not rp > 0:
+        raise MeasurementError(f"rp reads {rp} ohm")
     figures["ip_rp_v"] = (up + down) / 2 * rp
-    span = found["vfree_hi"] - found["vfree_lo"]
-    if span <= 0:
-        raise MeasurementError(f"the preset levels are {found['vfree_lo']} and {found['vfree_hi']} V, not in order")
-    figures["preset_span_mv"] = span * 1e3
-    figures["ip_rp_per_span"] = figures["ip_rp_v"] / span
-
-    for name in ("vpm_v", "vpm_lo_v", "vpm_hi_v", "vmid_v", "bias_power_uw"):
-        figures[name] = found[name]
+    figures["preset_error_mv"] = preset * 1e3
+    for name in ("vpm_v", "vmid_v", "bias_power_uw"):
+        figures[name] = rest[name]
     return figures
 
 
@@ -162,7 +161,7 @@ def edge_pwl(levels, times, vdd):
 
 
 def clkout_deck(corner, title, period, enable, stop, control):
-    """Clock and enable reach the gate through a source resistor and a kit buffer each."""
+    """The clock swings as the ring's ph4 does, the lowest of its 0.42 to 0.58 V, and enable comes through a kit buffer."""
     lines = [
         f"* pump bench: {title}",
         f".include {corner['header']}",
@@ -173,10 +172,9 @@ def clkout_deck(corner, title, period, enable, stop, control):
         f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",
         f"vclk vdd_clk 0 pwl(0 0 {RAMP} {{vdd}})",
         "",
-        "* clock, the buffer stands in for the ring's ph4 drive",
-        f"vck ck_source 0 pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {period / 2 - EDGE:.5e} {period:.5e})",
-        f"rck ck_source ck_gate {SOURCE_OHMS}",
-        "xck 0 vdd ck_gate ck BUFx2_ASAP7_75t_R",
+        "* clock at the ring's ph4 swing and edge",
+        f"vck ck_source 0 pulse(0 {PH4_HIGH} 0.2n {PH4_EDGE} {PH4_EDGE} {period / 2 - PH4_EDGE:.5e} {period:.5e})",
+        f"rck ck_source ck {SOURCE_OHMS}",
         "",
         "* enable",
         f"ven en_source 0 {enable}",
@@ -189,7 +187,7 @@ def clkout_deck(corner, title, period, enable, stop, control):
         "",
         "* wire load",
     ]
-    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("ck_gate", "ck", "en_gate", "en", "out")]
+    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("ck", "en_gate", "en", "out")]
     # the kit buffers defeat the operating point at the fast corner, so the run starts from zero
     # with the supplies ramped, and the first nanosecond is a warm-up
     lines += ["", ".control", "set num_threads=1", f"tran 1p {stop:.5e} 0 1p uic"] + control + [".endc", ".end"]
@@ -216,6 +214,7 @@ def clkout_figures(corner):
     record, (out,) = read_columns(wave, 1)
     full, runts = pulses(record, out, vdd, 0.6 * GLITCH_PERIOD / 2)
 
+    report({"clkout_glitches": runts, "clkout_pulses": full})
     enabled = sum(off - on for on, off in zip(times[0::2], times[1::2]))
     expected = enabled / GLITCH_PERIOD
     if abs(full - expected) > TOGGLES / 2:
@@ -232,19 +231,22 @@ def clkout_figures(corner):
     record, (out,) = read_columns(wave, 1)
     start = next(i for i, t in enumerate(record) if t >= power_start)
     full_fast, runts_fast = pulses(record[start:], out[start:], vdd, 0.6 * POWER_PERIOD / 2)
+    report({"clkout_power_mw": power, "clkout_fast_pulses": full_fast, "clkout_fast_runts": runts_fast})
     due = (power_stop - power_start) / POWER_PERIOD
     if runts_fast or full_fast < due - 2:
         raise MeasurementError(f"at 4.5 GHz the gate passed {full_fast} full pulses and {runts_fast} runts "
                                f"where {due:.0f} full pulses were due")
-    return {"clkout_glitches": runts, "clkout_pulses": full, "clkout_power_mw": power}
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
     corner = ngspice.corner()
-    figures = pump_figures(corner)
-    figures.update(clkout_figures(corner))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(pump_figures(corner))
+    clkout_figures(corner)
 
 
 if __name__ == "__main__":

@@ -14,31 +14,85 @@ R5 tap_lo ladder_foot {135k*rscale}
 Nladder ladder_foot EN VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: 2 mV drop, under 0.3 % of the taps
 
 * servo, vdd/2 across rref sets iref
+* the amplifier drives ibp itself, so the pumps copy the very units that carry iref, and cibp is its
+* dominant pole
+* the pair is split into eight units a side and its load is degenerated to keep the offset near 5 mV
 Nservo_tail servo_tail IBN VSS VSS nmos_lvt l=40n nfin=2 $ 2 bias fins: 2.5 uA tail
-Nservo_ref servo_load tap_pm servo_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: offset small beside 350 mV
-Nservo_sense servo rr servo_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: offset small beside 350 mV
-Nservo_diode servo_load servo_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
-Nservo_mirror servo servo_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
-Cservo servo VSS {200f*cscale}
-Ndrive pref servo VSS VSS nmos_rvt l=40n nfin=2 $ rvt: holds the servo output above the pair's tail
-Npref pref_mid pref VDD VDD pmos_lvt l=40n nfin=4 $ bias unit
-Npref_top pref pref pref_mid VDD pmos_slvt l=20n nfin=16 $ self-cascode, 4 to 1
-Ncopy_r copy_r_mid pref VDD VDD pmos_lvt l=40n nfin=4 $ bias unit into rref
-Ncopy_r_top rr pref copy_r_mid VDD pmos_slvt l=20n nfin=16 $ self-cascode, 4 to 1
-Rref rr VSS {70k*rscale}
+Nservo_sense0 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_sense1 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_sense2 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_sense3 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_sense4 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_sense5 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_sense6 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_sense7 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref0 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref1 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref2 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref3 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref4 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref5 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref6 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Nservo_ref7 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
+Rservo_diode0 VDD servo_diode0_foot {200k*rscale}
+Nservo_diode0 servo_load servo_load servo_diode0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Rservo_diode1 VDD servo_diode1_foot {200k*rscale}
+Nservo_diode1 servo_load servo_load servo_diode1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Rservo_diode2 VDD servo_diode2_foot {200k*rscale}
+Nservo_diode2 servo_load servo_load servo_diode2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Rservo_diode3 VDD servo_diode3_foot {200k*rscale}
+Nservo_diode3 servo_load servo_load servo_diode3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Rservo_mirror0 VDD servo_mirror0_foot {200k*rscale}
+Nservo_mirror0 IBP servo_load servo_mirror0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Rservo_mirror1 VDD servo_mirror1_foot {200k*rscale}
+Nservo_mirror1 IBP servo_load servo_mirror1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Rservo_mirror2 VDD servo_mirror2_foot {200k*rscale}
+Nservo_mirror2 IBP servo_load servo_mirror2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Rservo_mirror3 VDD servo_mirror3_foot {200k*rscale}
+Nservo_mirror3 IBP servo_load servo_mirror3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
 
-* bias lines
-* the copies are self-cascoded, so ibn and ibp carry iref whatever their diode voltages
-Ncopy_n copy_n_mid pref VDD VDD pmos_lvt l=40n nfin=4 $ bias unit into ibn
-Ncopy_n_top IBN pref copy_n_mid VDD pmos_slvt l=20n nfin=16 $ self-cascode, 4 to 1
+* eight reference units into rref, 1 fin at 1.25 uA each over a degeneration resistor
+Rcopy_r0 VDD copy_r0_foot {40k*rscale}
+Ncopy_r0 copy_r0_mid IBP copy_r0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r0_top rr IBP copy_r0_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_r1 VDD copy_r1_foot {40k*rscale}
+Ncopy_r1 copy_r1_mid IBP copy_r1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r1_top rr IBP copy_r1_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_r2 VDD copy_r2_foot {40k*rscale}
+Ncopy_r2 copy_r2_mid IBP copy_r2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r2_top rr IBP copy_r2_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_r3 VDD copy_r3_foot {40k*rscale}
+Ncopy_r3 copy_r3_mid IBP copy_r3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r3_top rr IBP copy_r3_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_r4 VDD copy_r4_foot {40k*rscale}
+Ncopy_r4 copy_r4_mid IBP copy_r4_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r4_top rr IBP copy_r4_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_r5 VDD copy_r5_foot {40k*rscale}
+Ncopy_r5 copy_r5_mid IBP copy_r5_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r5_top rr IBP copy_r5_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_r6 VDD copy_r6_foot {40k*rscale}
+Ncopy_r6 copy_r6_mid IBP copy_r6_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r6_top rr IBP copy_r6_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_r7 VDD copy_r7_foot {40k*rscale}
+Ncopy_r7 copy_r7_mid IBP copy_r7_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
+Ncopy_r7_top rr IBP copy_r7_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rref rr VSS {35k*rscale}
+
+* ibn line
+* the copy is self-cascoded, so ibn carries iref whatever its diode voltage
+Rcopy_n0 VDD copy_n0_foot {40k*rscale}
+Ncopy_n0 copy_n0_mid IBP copy_n0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
+Ncopy_n0_top IBN IBP copy_n0_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_n1 VDD copy_n1_foot {40k*rscale}
+Ncopy_n1 copy_n1_mid IBP copy_n1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
+Ncopy_n1_top IBN IBP copy_n1_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_n2 VDD copy_n2_foot {40k*rscale}
+Ncopy_n2 copy_n2_mid IBP copy_n2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
+Ncopy_n2_top IBN IBP copy_n2_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_n3 VDD copy_n3_foot {40k*rscale}
+Ncopy_n3 copy_n3_mid IBP copy_n3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
+Ncopy_n3_top IBN IBP copy_n3_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
 Nibn IBN IBN VSS VSS nmos_lvt l=40n nfin=4 $ bias unit
-Ncopy_p copy_p_mid pref VDD VDD pmos_lvt l=40n nfin=4 $ bias unit into the ibp feed
-Ncopy_p_top nref pref copy_p_mid VDD pmos_slvt l=20n nfin=16 $ self-cascode, 4 to 1
-Nnref nref_mid nref VSS VSS nmos_lvt l=40n nfin=4 $ bias unit
-Nnref_top nref nref nref_mid VSS nmos_slvt l=20n nfin=16 $ self-cascode, 4 to 1
-Nibp_feed ibp_feed_mid nref VSS VSS nmos_lvt l=40n nfin=4 $ bias unit into ibp
-Nibp_feed_top IBP nref ibp_feed_mid VSS nmos_slvt l=20n nfin=16 $ self-cascode, 4 to 1
-Nibp IBP IBP VDD VDD pmos_lvt l=40n nfin=4 $ bias unit
 Cibn IBN VSS {500f*cscale}
 Cibp IBP VDD {500f*cscale}
 
@@ -46,14 +100,11 @@ Cibp IBP VDD {500f*cscale}
 * the pull-up hangs from EN, so the leg draws nothing while the bias is off
 Rstart EN kick {1000k*rscale}
 Nsense kick IBN VSS VSS nmos_lvt l=40n nfin=1 $ 1 bias fin: sinks 1.25 uA against 0.7 uA
-Nstart pref kick VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: enough to lift iref off zero
+Nstart IBP kick VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: enough to lift iref off zero
 
 * power-down
-Noff_servo servo enb VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: holds a gate
-Noff_pref pref EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: holds a gate
 Noff_ibn IBN enb VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: holds the line
-Noff_nref nref enb VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: holds a gate
-Noff_ibp IBP EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: holds the line
+Noff_ibp IBP EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: holds the line against the servo
 
 * vpm, sinks or sources 8 uA of rp in preset
 * each buffer's decoupling capacitor is its dominant pole, so the first stage has no miller capacitor
@@ -109,17 +160,8 @@ Cw_tap_lo tap_lo VSS {cwire}
 Cw_ladder_foot ladder_foot VSS {cwire}
 Cw_servo_tail servo_tail VSS {cwire}
 Cw_servo_load servo_load VSS {cwire}
-Cw_servo servo VSS {cwire}
-Cw_pref pref VSS {cwire}
 Cw_rr rr VSS {cwire}
 Cw_kick kick VSS {cwire}
-Cw_pref_mid pref_mid VSS {cwire}
-Cw_copy_r_mid copy_r_mid VSS {cwire}
-Cw_copy_n_mid copy_n_mid VSS {cwire}
-Cw_copy_p_mid copy_p_mid VSS {cwire}
-Cw_nref nref VSS {cwire}
-Cw_nref_mid nref_mid VSS {cwire}
-Cw_ibp_feed_mid ibp_feed_mid VSS {cwire}
 Cw_vpm_tail vpm_tail VSS {cwire}
 Cw_vpm_load vpm_load VSS {cwire}
 Cw_vpm_gate vpm_gate VSS {cwire}
@@ -132,4 +174,36 @@ Cw_hi_gate hi_gate VSS {cwire}
 Cw_mid_tail mid_tail VSS {cwire}
 Cw_mid_load mid_load VSS {cwire}
 Cw_mid_gate mid_gate VSS {cwire}
+Cw_copy_r0_foot copy_r0_foot VSS {cwire}
+Cw_copy_r0_mid copy_r0_mid VSS {cwire}
+Cw_copy_r1_foot copy_r1_foot VSS {cwire}
+Cw_copy_r1_mid copy_r1_mid VSS {cwire}
+Cw_copy_r2_foot copy_r2_foot VSS {cwire}
+Cw_copy_r2_mid copy_r2_mid VSS {cwire}
+Cw_copy_r3_foot copy_r3_foot VSS {cwire}
+Cw_copy_r3_mid copy_r3_mid VSS {cwire}
+Cw_copy_n0_foot copy_n0_foot VSS {cwire}
+Cw_copy_n0_mid copy_n0_mid VSS {cwire}
+Cw_copy_n1_foot copy_n1_foot VSS {cwire}
+Cw_copy_n1_mid copy_n1_mid VSS {cwire}
+Cw_copy_n2_foot copy_n2_foot VSS {cwire}
+Cw_copy_n2_mid copy_n2_mid VSS {cwire}
+Cw_copy_n3_foot copy_n3_foot VSS {cwire}
+Cw_copy_n3_mid copy_n3_mid VSS {cwire}
+Cw_copy_r4_foot copy_r4_foot VSS {cwire}
+Cw_copy_r4_mid copy_r4_mid VSS {cwire}
+Cw_copy_r5_foot copy_r5_foot VSS {cwire}
+Cw_copy_r5_mid copy_r5_mid VSS {cwire}
+Cw_copy_r6_foot copy_r6_foot VSS {cwire}
+Cw_copy_r6_mid copy_r6_mid VSS {cwire}
+Cw_copy_r7_foot copy_r7_foot VSS {cwire}
+Cw_copy_r7_mid copy_r7_mid VSS {cwire}
+Cw_servo_diode0_foot servo_diode0_foot VSS {cwire}
+Cw_servo_diode1_foot servo_diode1_foot VSS {cwire}
+Cw_servo_diode2_foot servo_diode2_foot VSS {cwire}
+Cw_servo_diode3_foot servo_diode3_foot VSS {cwire}
+Cw_servo_mirror0_foot servo_mirror0_foot VSS {cwire}
+Cw_servo_mirror1_foot servo_mirror1_foot VSS {cwire}
+Cw_servo_mirror2_foot servo_mirror2_foot VSS {cwire}
+Cw_servo_mirror3_foot servo_mirror3_foot VSS {cwire}
 .ends bias
