@@ -14,7 +14,6 @@ VINT_LOW = 0.15
 VINT_HEADROOM = 0.2
 RP_PROBE = 0.02
 OFFSET = 1e-4
-EXTRA_CELLS = ("ring",)
 EDGE = 25e-12
 SOURCE_OHMS = 200
 LOAD = 20e-15
@@ -33,20 +32,9 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def blocks(corner):
-    """Includes for the corner's netlist, and for the ring from spice/ while the bench does not list it."""
-    netlist = Path(corner["netlist"])
-    text = netlist.read_text().lower()
-    lines = [f".include {netlist}"]
-    for cell in EXTRA_CELLS:
-        if f".subckt {cell} " not in text:
-            lines.append(f".include {ROOT / 'spice' / f'{cell}.sp'}")
-    return lines
-
-
 def dc_deck(corner, title, levels, vint, vprop_offset=OFFSET):
     vdd = corner["vdd"]
-    lines = [f"* pump bench: {title}", f".include {corner['header']}"] + blocks(corner) + [
+    lines = [f"* pump bench: {title}", f".include {corner['header']}", f".include {corner['netlist']}"] + [
         ".options method=trap",
         "",
         "* supplies",
