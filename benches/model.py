@@ -1,0 +1,882 @@
+import re
+import resource
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pllsim import budget, fit, lock_meas, model_meas, model_run, ngspice, pfd_meas, ring_meas  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DRIVER = ROOT / "benches" / "driver.sp"
+WORKERS = 2
+
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+EDGE = 25e-12
+SOURCE_OHMS = 200
+# stop times sit this far off the step grid, since a stop time on it aborts with a time step too small
+OFF_GRID = 0.35
+
+BANDS = 16
+VINT_LOW = 0.15
+VINT_HEADROOM = 0.2
+PROP_OFFSET = 0.03
+PROP_SLOWING = 1.2
+RING_STEP = 1e-12
+RING_SETTLE = 0.1e-9
+RING_LEAD_PERIODS = 1.5
+RING_PERIODS = 2
+RING_MARGIN = 1.2
+RING_STEADY = 0.01
+RING_GROUP = 4
+RING_SAMPLED = (0, 5, 10, 15)
+# first guess of the band 0 period at VMID and of the step between bands, generous for the slow corner;
+# the other points are guessed from the VMID results, and a point that needs longer runs once more
+RING_GUESS_PERIOD = 0.75e-9
+RING_BAND_RATIO = 1.09
+RING_SLOWING = 1.0
+
+DTC_CODES = 128
+DTC_TRIM = 0
+DTC_GROUPS = 8
+# A 5 ps step moved every delay by 0.8 ps against a 1 ps run and the steps between codes by 0.01 ps,
+# at a fifth of the cost; at 10 ps the steps moved by 0.16 ps.
+DTC_STEP = 5e-12
+DTC_FIRST = 0.1e-9
+DTC_MARGIN = 1.1
+DTC_SPARE = 50e-12
+DTC_REPEAT = 0.05
+# longest delay to wait for, from the slow corner's t0 and LSB with margin
+DTC_BASE = 1.2e-9
+DTC_SLOPE = 5.5e-12
+
+PUMP_CODES = 16
+PUMP_NOMINAL = 8
+PUMP_HOLD = 2e-9
+PUMP_SLOT = 2e-9
+PUMP_AVERAGE = 1e-9
+PUMP_STEP = 50e-12
+PUMP_MINUTES = 5
+AC_LOW = 1e5
+AC_HIGH = 1e8
+AC_POINTS = 1
+
+PFD_STEP = 2e-12
+PFD_START = 1e-9
+# FB against REF_D, alternating early and late so that a cycle that carries state into the next shows
+SIGN_OFFSETS = (-8e-12, 6e-12, -5e-12, 3e-12, -3e-12, 1.5e-12, -1.5e-12, 0.0)
+FINE_OFFSETS = (-1.25e-12, 1.25e-12, -0.75e-12, 0.75e-12, -0.25e-12, 0.25e-12)
+WATCHDOG_LIMIT = 2e-9
+
+DIVIDER_RATIO = 16
+DIVIDER_HZ = 4.0125e9
+DIVIDER_STEP = 2e-12
+DIVIDER_CYCLES = 2
+DIVIDER_START = 0.2e-9
+
+CHANNELS_HZ = (3.003125e9, 3.0125e9, 4.000625e9, 4.0125e9, 4.4875e9)
+RECORD_HZ = 4.0125e9
+GAIN_ONE = 32
+MODEL_MINUTES = 20
+RESET_RELEASE = 20e-9
+START_DURATION = 50e-6
+GAIN_CYCLES = 256
+SPUR_CYCLES_MIN = 1024
+SPUR_LOWEST = 0.3e6
+MODULATION_HZ = (1e6, 1.6e6, 2.5e6, 4e6, 6.3e6, 8e6, 10e6, 12.5e6, 16e6, 20e6, 30e6)
+MODULATION_AMPLITUDE = 20e-12
+MODULATION_PERIODS = 4
+MODULATION_RECORD = 2e-6
+MODULATION_SETTLE = 3e-6
+LOSS_PHASES = 8
+LOSS_AFTER_LOCK = 2e-6
+LOSS_LENGTH = 10e-6
+LOSS_RELOCK_WINDOW = 42e-6
+LOSS_SHORT_WINDOW = 6e-6
+LOSS_TRACE_LEAD = 1e-6
+DRIFT_CYCLES = 64
+BANDWIDTH_AGREEMENT = 0.10
+
+
+class Corner:
+    def __init__(self, told):
+        self.name = told["name"]
+        self.vdd = told["vdd"]
+        self.header = told["header"]
+        self.netlist = told["netlist"]
+        self.folder = told["dir"]
+        self.ports = subcircuit_ports(self.netlist)
+        # the bias block's own levels replace these once the pump run has measured them
+        self.vmid = 0.46 * self.vdd
+        self.vpm = 0.5 * self.vdd
+
+
+def subcircuit_ports(netlist):
+    """Port names of every subcircuit in the netlist, in order, upper case."""
+    text = Path(netlist).read_text()
+    ports = {}
+    for line in re.findall(r"(?im)^\s*\.subckt\s+(.*)$", text):
+        words = line.split()
+        ports[words[0].lower()] = [word.upper() for word in words[1:] if "=" not in word]
+    return ports
+
+
+def instance(corner, label, cell, nets):
+    """One instance whose ports are connected by name; a port left out gets a local net with its wire load."""
+    ports = corner.ports.get(cell)
+    if ports is None:
+        raise ngspice.SimulationError(f"{cell} is not in {corner.netlist}")
+    unknown = {name.upper() for name in nets} - set(ports)
+    if unknown:
+        raise ngspice.SimulationError(f"{cell} has no port {', '.join(sorted(unknown))}")
+    given = {name.upper(): net for name, net in nets.items()}
+    nodes, lines = [], []
+    for port in ports:
+        if port in given:
+            nodes.append(given[port])
+        else:
+            nodes.append(f"{label}_{port.lower()}")
+            lines.append(f"Cw_{label}_{port.lower()} {label}_{port.lower()} 0 {{cwire}}")
+    return [f"X{label} {' '.join(nodes)} {cell}"] + lines
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def tie(bit):
+    return "vdd" if bit else "0"
+
+
+def seconds(value):
+    return f"{value:.10g}"
+
+
+def off_grid(stop, step):
+    return (np.floor(stop / step) + OFF_GRID) * step
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def transient(corner, title, body, stop, step, saves, name, options="", start="uic"):
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", f".include {DRIVER}", ""]
+    lines += body
+    # breakpoints closer than minbreak are merged, because the default lets the time grid fall
+    # short of a source edge by 1e-21 s and abort there
+    lines += ["", f".options method=trap minbreak=1e-16 {options}".rstrip(),
+              f".tran {seconds(step)} {seconds(off_grid(stop, step))} 0 {seconds(step)} {start}".rstrip(),
+              "", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saves)}", ".endc", ".end", ""]
+    ngspice.run("\n".join(lines), corner.folder, name)
+    return lock_meas.read_wrdata(corner.folder / f"{name}.txt")
+
+
+def driven(label, node, levels, times, vdd):
+    """A bench source through its source resistance and a kit-device driver into node."""
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        if level != points[-1][1]:
+            points += [(time - EDGE / 2, points[-1][1]), (time + EDGE / 2, level)]
+    wave = " ".join(f"{seconds(t)} {v * vdd:.6g}" for t, v in points)
+    return [f"V{label} {label}_source 0 pwl({wave})",
+            f"R{label} {label}_source {label}_gate {{{SOURCE_OHMS}*rscale}}",
+            f"Cw_{label}_gate {label}_gate 0 {{cwire}}",
+            f"X{label} vdd 0 {label}_gate {node} driver",
+            f"Cw_{label} {node} 0 {{cwire}}"]
+
+
+# ring
+
+def vint_grid(corner):
+    low, high, mid = VINT_LOW, corner.vdd - VINT_HEADROOM, corner.vmid
+    return [low, (low + mid) / 2, mid, (mid + high) / 2, high]
+
+
+def ring_lines(corner, k, band, vint, vprop):
+    phases = {f"PH{i}": f"ph{k}_{i}" for i in range(8)}
+    lines = [f"Vint{k} vint{k} 0 {vint:.6g}", f"Vprop{k} vprop{k} 0 {vprop:.6g}"]
+    lines += instance(corner, f"ring{k}", "ring", {
+        "VDD": "vdd", "VSS": "0", "EN": "vdd", "VINT": f"vint{k}", "VPROP": f"vprop{k}",
+        **{f"BAND{i}": tie(bit) for i, bit in enumerate(bits(band, 4))}, **phases})
+    lines += [f"Cw_ph{k}_{i} ph{k}_{i} 0 {{cwire}}" for i in range(8)]
+    # drivers of kit devices stand in for the divider and output gate inputs
+    lines += [f"Xdivider_load{k} vdd 0 ph{k}_0 divider_load{k} driver", f"Cw_divider_load{k} divider_load{k} 0 {{cwire}}",
+              f"Xgate_load{k} vdd 0 ph{k}_4 gate_load{k} driver", f"Cw_gate_load{k} gate_load{k} 0 {{cwire}}"]
+    return lines
+
+
+def ring_run(corner, name, points, longest_period):
+    """Frequency of rings at (band, VINT, VPROP) points, in one run.
+
+    Returns None for a ring that gave too few rises or had not settled, so that its point can be run again longer.
+    """
+    lead = RING_SETTLE + RING_LEAD_PERIODS * longest_period
+    stop = RING_SETTLE + RING_MARGIN * (RING_LEAD_PERIODS + RING_PERIODS) * longest_period
+    body = ["Vdd vdd 0 {vdd}"]
+    saves = []
+    for k, (band, vint, vprop) in enumerate(points):
+        body += ring_lines(corner, k, band, vint, vprop)
+        saves += [f"v(ph{k}_0)", f"v(ph{k}_4)"]
+    # Started from their operating point, runs of several rings stopped with a time step too small
+    # off any breakpoint, so the rings start from zero.
+    vectors = transient(corner, f"model: ring frequencies, {len(points)} points", body, stop, RING_STEP, saves, name)
+    result = []
+    for k in range(len(points)):
+        difference = vectors[f"v(ph{k}_0)"] - vectors[f"v(ph{k}_4)"]
+        rises = lock_meas.rising_edges(vectors["time"], difference, 0.0)
+        rises = rises[rises > lead]
+        if rises.size < RING_PERIODS + 1:
+            result.append(None)
+            continue
+        rises = rises[:RING_PERIODS + 1].tolist()
+        try:
+            ring_meas.steady(rises, RING_STEADY)
+        except ring_meas.MeasurementError:
+            result.append(None)
+            continue
+        result.append(ring_meas.frequency(rises))
+    return result
+
+
+def ring_frequencies(corner, pool, name, points, periods):
+    """Frequencies of many points, packed into runs of similar period; a point short of rises runs once more."""
+    order = sorted(range(len(points)), key=lambda k: periods[k])
+    groups = [order[i:i + RING_GROUP] for i in range(0, len(order), RING_GROUP)]
+    found = [None] * len(points)
+    for attempt in (1, 2):
+        jobs = []
+        for index, group in enumerate(groups):
+            longest = attempt * max(periods[k] for k in group)
+            jobs.append((group, pool.submit(ring_run, corner, f"{name}_{index}_{attempt}", [points[k] for k in group],
+                                            longest)))
+        for group, job in jobs:
+            for k, frequency in zip(group, job.result()):
+                found[k] = frequency
+        missing = [k for k in range(len(points)) if found[k] is None]
+        if not missing:
+            return found
+        groups = [missing[i:i + RING_GROUP] for i in range(0, len(missing), RING_GROUP)]
+    raise ngspice.SimulationError(f"{name}: rings at {[points[k] for k in missing]} did not oscillate steadily")
+
+
+def ring_fits(corner, pool):
+    """Every band at VMID; bands RING_SAMPLED at the other grid points and with VPROP raised, interpolated between.
+
+    Returns the grid, the frequency table by band and grid point, and kappa_p by band.
+    """
+    grid = vint_grid(corner)
+    mid = grid.index(corner.vmid)
+    guess = [RING_GUESS_PERIOD * RING_BAND_RATIO ** -band for band in range(BANDS)]
+    measured = ring_frequencies(corner, pool, "ring_vmid", [(band, corner.vmid, corner.vpm) for band in range(BANDS)],
+                                guess)
+
+    points, periods = [], []
+    for index, vint in enumerate(grid):
+        if index == mid:
+            continue
+        slower = 1 + RING_SLOWING * max(0.0, (vint - corner.vmid) / (grid[-1] - corner.vmid))
+        for band in RING_SAMPLED:
+            points.append((band, vint, corner.vpm))
+            periods.append(slower / measured[band])
+    for band in RING_SAMPLED:
+        points.append((band, corner.vmid, corner.vpm + PROP_OFFSET))
+        periods.append(PROP_SLOWING / measured[band])
+    sampled = dict(zip(points, ring_frequencies(corner, pool, "ring_grid", points, periods)))
+
+    table = []
+    for band in range(BANDS):
+        row = []
+        for index, vint in enumerate(grid):
+            if index == mid:
+                row.append(measured[band])
+                continue
+            ratios = [sampled[(b, vint, corner.vpm)] / measured[b] for b in RING_SAMPLED]
+            row.append(measured[band] * float(np.interp(band, RING_SAMPLED, ratios)))
+        table.append(row)
+    gains = [(sampled[(b, corner.vmid, corner.vpm + PROP_OFFSET)] - measured[b]) / PROP_OFFSET / measured[b]
+             for b in RING_SAMPLED]
+    kappa_p = [float(np.interp(band, RING_SAMPLED, gains)) for band in range(BANDS)]
+    return grid, table, kappa_p
+
+
+# dtc
+
+klu_stopped = threading.Event()
+
+
+def dtc_run(corner, name, codes, step, longest=None, solver=""):
+    """REF to REF_D delay of one dtc a code, all fed by one reference source and one bias block.
+
+    The run starts from the operating point with REF low, that is with every ramp reset and every latch
+    open, so the first REF edge already sees the settled bank. With KLU a run of 16 dtcs took half the
+    time of the default solver, and a run of 32 a third. Runs at the fast corner with a 1 Tohm shunt on
+    every node stopped more often with a time step too small, so there is none.
+    """
+    longest = longest or DTC_BASE + max(codes) * DTC_SLOPE
+    first = DTC_FIRST
+    body = ["Vdd vdd 0 {vdd}"]
+    body += instance(corner, "bias", "bias", {"VDD": "vdd", "VSS": "0", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
+                                              "VPM": "vpm", "VMID": "vmid"})
+    body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibn", "ibp", "vpm", "vmid")]
+    body += [f"Vref ref_source 0 pwl(0 0 {seconds(first - EDGE / 2)} 0 {seconds(first + EDGE / 2)} {{vdd}})",
+             f"Rref ref_source ref_gate {{{SOURCE_OHMS}*rscale}}", "Cw_ref_gate ref_gate 0 {cwire}"]
+    saves = []
+    for k, code in enumerate(codes):
+        body += [f"Xref{k} vdd 0 ref_gate ref{k} driver", f"Cw_ref{k} ref{k} 0 {{cwire}}"]
+        body += instance(corner, f"dtc{k}", "dtc", {
+            "VDD": "vdd", "VSS": "0", "IN": f"ref{k}", "OUT": f"refd{k}", "IB": "ibn",
+            **{f"CODE{i}": tie(bit) for i, bit in enumerate(bits(code, 7))},
+            **{f"TRIM{i}": tie(bit) for i, bit in enumerate(bits(DTC_TRIM, 2))}})
+        # a driver's input stands in for the pfd's input inverter
+        body += [f"Cw_refd{k} refd{k} 0 {{cwire}}", f"Xpfd{k} vdd 0 refd{k} pfd{k} driver", f"Cw_pfd{k} pfd{k} 0 {{cwire}}"]
+        saves += [f"v(ref{k})", f"v(refd{k})"]
+    vectors = transient(corner, f"model: dtc delay, codes {codes[0]} to {codes[-1]}", body, first + longest, step, saves,
+                        name, options=solver, start="")
+    delays = []
+    for k, code in enumerate(codes):
+        reference = lock_meas.rising_edges(vectors["time"], vectors[f"v(ref{k})"], 0.5 * corner.vdd)
+        delayed = lock_meas.rising_edges(vectors["time"], vectors[f"v(refd{k})"], 0.5 * corner.vdd)
+        if reference.size != 1 or delayed.size != 1:
+            raise ngspice.SimulationError(f"{name}: code {code} gave {reference.size} REF and {delayed.size} REF_D edges")
+        delays.append(float(delayed[0] - reference[0]))
+    return delays
+
+
+def dtc_group(corner, name, codes, longest=None):
+    """A dtc run with KLU at DTC_STEP, or with the default solver at half the step once KLU has stopped a run.
+
+    Returns the delays and whether KLU ran them. At the fast corner runs stopped with a time step too small
+    on the bias block's enable node while the dtc outputs switched: under KLU at 5 ps whatever the
+    integration method, and under the default solver at 5 ps for four runs of eight. The default solver at
+    2.5 ps and at 1 ps ran them through.
+    """
+    if not klu_stopped.is_set():
+        try:
+            return dtc_run(corner, name, codes, DTC_STEP, longest, "klu"), True
+        except ngspice.SimulationError:
+            klu_stopped.set()
+    return dtc_run(corner, f"{name}_sparse", codes, DTC_STEP / 2, longest), False
+
+
+def dtc_fit(corner, pool):
+    """Every code, in runs sized from a first run of the end codes at this corner.
+
+    The step moves every delay by a fraction of a picosecond, so when one run needs the default solver
+    every run is repeated with it, and the table holds no step between runs of different settings.
+    """
+    (low, high), _ = dtc_group(corner, "dtc_ends", [0, DTC_CODES - 1])
+    lsb = (high - low) / (DTC_CODES - 1)
+    size = DTC_CODES // DTC_GROUPS
+    groups = [list(range(start, start + size)) for start in range(0, DTC_CODES, size)]
+    longest = [DTC_MARGIN * (low + max(codes) * lsb) + DTC_SPARE for codes in groups]
+    jobs = [pool.submit(dtc_group, corner, f"dtc_codes{index}", codes, longest[index])
+            for index, codes in enumerate(groups)]
+    results = [job.result() for job in jobs]
+    if klu_stopped.is_set():
+        print(f"note: a dtc run stopped under KLU, so every dtc run was made with the default solver "
+              f"at a {DTC_STEP / 2 * 1e12:g} ps step")
+        jobs = {index: pool.submit(dtc_group, corner, f"dtc_codes{index}", groups[index], longest[index])
+                for index, (_, klu) in enumerate(results) if klu}
+        for index, job in jobs.items():
+            results[index] = job.result()
+    delays = [delay for group, _ in results for delay in group]
+    # the end codes of both runs must agree in span, or the runs do not measure the same thing
+    if abs((delays[-1] - delays[0]) - (high - low)) > DTC_REPEAT * lsb:
+        raise ngspice.SimulationError(f"the code range spans {(high - low) * 1e12:.2f} ps in the first run and "
+                                      f"{(delays[-1] - delays[0]) * 1e12:.2f} ps in the code runs")
+    return delays
+
+
+# pumps and bias
+
+def pump_slots():
+    """Start time, BAL and TRIM code and direction of every slot of the pump run; the run holds the pumps first."""
+    slots = []
+    time = PUMP_HOLD
+    for code in range(PUMP_CODES):
+        for direction in ("up", "dn"):
+            slots.append((time, code, direction))
+            time += PUMP_SLOT
+    return slots, time
+
+
+def pump_deck(corner, ac=False):
+    """The filter parts from an ac run at the operating point (ac set), or else one transient that holds
+    the pumps for the bias levels and the leakage and then steps through the codes for the currents.
+
+    Operating points at each code, as the pump bench finds them, fell back at some codes to a transient
+    operating point that ran for minutes.
+    """
+    vdd = corner.vdd
+    slots, stop = pump_slots()
+    lines = ["* model: pump currents, filter parts and bias levels", f".include {corner.header}",
+             f".include {corner.netlist}", "", ".options method=trap rshunt=1e12 minbreak=1e-16", "",
+             "Vdd vdd 0 {vdd}"]
+    lines += instance(corner, "bias", "bias", {"VDD": "vdd", "VSS": "0", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
+                                               "VPM": "vpm", "VMID": "vmid"})
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibn", "ibp", "vpm", "vmid", "vint", "vprop")]
+    lines += ["", "* integral pump, vint held by a source"]
+    lines += instance(corner, "int", "pump_int", {
+        "VDD": "vdd", "VSS": "0", "UP": "int_up", "DN": "int_dn", "HOLD": "int_hold", "IBN": "ibn", "IBP": "ibp",
+        "PRESET": "0", "VMID": "vmid", "VINT": "vint", **{f"BAL{i}": f"bal{i}" for i in range(4)}})
+    lines += [f"Vint vint 0 {corner.vmid:.6g}", "", "* proportional pump, vprop held at vpm by a source"]
+    lines += instance(corner, "prop", "pump_prop", {
+        "VDD": "vdd", "VSS": "0", "UP": "prop_up", "DN": "prop_dn", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
+        "PRESET": "0", "VPM": "vpm", "VPROP": "vprop", "CUT": "0", "FUP": "0", "FDN": "0",
+        **{f"TRIM{i}": f"trim{i}" for i in range(4)}})
+    lines += ["Vprop vprop vpm 0", "", "* controls, held first with the codes at 8"]
+
+    waves = {name: [(0.0, 0)] for name in ("int_up", "int_dn", "prop_up", "prop_dn")}
+    waves["int_hold"] = [(0.0, 1), (PUMP_HOLD, 0)]
+    for prefix in ("bal", "trim"):
+        for i in range(4):
+            waves[f"{prefix}{i}"] = [(0.0, bits(PUMP_NOMINAL, 4)[i])]
+    for start, code, direction in slots:
+        for prefix in ("bal", "trim"):
+            for i in range(4):
+                waves[f"{prefix}{i}"].append((start, bits(code, 4)[i]))
+        for pump in ("int", "prop"):
+            for other in ("up", "dn"):
+                waves[f"{pump}_{other}"].append((start, int(other == direction)))
+    for name, steps in waves.items():
+        points = [(0.0, steps[0][1])]
+        for time, level in steps[1:]:
+            if level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + EDGE, level)]
+        lines.append(f"V{name} {name} 0 pwl(" + " ".join(f"{seconds(t)} {v * vdd:.6g}" for t, v in points) + ")")
+
+    # One analysis a deck: the ngspice runner accepts stepping warnings only ahead of the first operating
+    # point found, and every analysis looks for its own.
+    if ac:
+        control = [".control", "set num_threads=1", "alter Vint ac = 1", "alter Vprop ac = 1",
+                   f"ac dec {AC_POINTS} {AC_LOW} {AC_HIGH}", "let last = length(frequency) - 1",
+                   "let omega = 2 * pi * real(frequency[last])",
+                   "let prop_rp = -1 / real(i(Vprop)[0])", "let int_cap = imag(-i(Vint)[last]) / omega",
+                   "let prop_cap = imag(-i(Vprop)[last]) / omega", "print prop_rp int_cap prop_cap"]
+    else:
+        control = [".control", "set num_threads=1",
+                   f"tran {seconds(PUMP_STEP)} {seconds(off_grid(stop, PUMP_STEP))} 0 {seconds(PUMP_STEP)}"]
+        window = f"from={seconds(PUMP_HOLD - PUMP_AVERAGE)} to={seconds(PUMP_HOLD)}"
+        control += [f"meas tran bias_vmid avg v(vmid) {window}", f"meas tran bias_vpm avg v(vpm) {window}",
+                    f"meas tran int_leak avg i(Vint) {window}"]
+        for start, code, direction in slots:
+            window = f"from={seconds(start + PUMP_SLOT - PUMP_AVERAGE)} to={seconds(start + PUMP_SLOT)}"
+            control += [f"meas tran int_{direction}{code} avg i(Vint) {window}",
+                        f"meas tran prop_{direction}{code} avg i(Vprop) {window}"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n"
+
+
+def pump_fit(corner):
+    log = ngspice.run(pump_deck(corner), corner.folder, "pump", minutes=PUMP_MINUTES)
+    log += ngspice.run(pump_deck(corner, ac=True), corner.folder, "pump_ac", minutes=PUMP_MINUTES)
+    names = ["bias_vmid", "bias_vpm", "int_leak", "int_cap", "prop_rp", "prop_cap"]
+    for value in range(PUMP_CODES):
+        names += [f"int_up{value}", f"int_dn{value}", f"prop_up{value}", f"prop_dn{value}"]
+    found = ngspice.values(log, names)
+    return ({"vmid_v": found["bias_vmid"], "vpm_v": found["bias_vpm"]},
+            {"up_a": [found[f"int_up{v}"] for v in range(PUMP_CODES)],
+             "down_a": [-found[f"int_dn{v}"] for v in range(PUMP_CODES)],
+             "ci_f": found["int_cap"], "leak_a": found["int_leak"]},
+            {"up_a": [found[f"prop_up{v}"] for v in range(PUMP_CODES)],
+             "down_a": [-found[f"prop_dn{v}"] for v in range(PUMP_CODES)],
+             "rp_ohm": found["prop_rp"], "cp_f": found["prop_cap"]})
+
+
+# pfd
+
+def pfd_run(corner, name, offsets, watchdog):
+    """One pfd run: REF_D and FB edges a reference period apart with the given FB offsets, the first cycle a
+    warm-up. With watchdog set, ARM rises and one more FB edge comes without its REF_D edge.
+
+    Returns the times, the waves and the REF_D and FB edges at the pins.
+    """
+    vdd = corner.vdd
+    reference = [PFD_START + k * REFERENCE_PERIOD for k in range(len(offsets))]
+    feedback = [edge + offset for edge, offset in zip(reference, offsets)]
+    if watchdog:
+        feedback.append(PFD_START + len(offsets) * REFERENCE_PERIOD)
+        stop = feedback[-1] + WATCHDOG_LIMIT
+    else:
+        stop = reference[-1] + REFERENCE_PERIOD
+    arm = ([0, 1], [0.0, feedback[-1] - REFERENCE_PERIOD / 2]) if watchdog else ([0], [0.0])
+
+    def pulses(edges):
+        times, levels = [0.0], [0]
+        for edge in edges:
+            times += [edge, edge + REFERENCE_PERIOD / 2]
+            levels += [1, 0]
+        return levels, times
+
+    body = ["Vdd vdd 0 {vdd}"]
+    body += driven("refd", "refd", *pulses(reference), vdd)
+    body += driven("fb", "fb", *pulses(feedback), vdd)
+    body += driven("arm", "arm", *arm, vdd)
+    body += instance(corner, "pfd", "pfd", {"VDD": "vdd", "VSS": "0", "REF_D": "refd", "FB": "fb", "ARM": "arm",
+                                            "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "SIGN": "sign"})
+    # drivers of kit devices stand in for the two pump inputs on UP and DN and for the logic on SIGN
+    for net in ("up", "dn"):
+        body += [f"X{net}_int vdd 0 {net} {net}_int driver", f"X{net}_prop vdd 0 {net} {net}_prop driver"]
+        body += [f"Cw_{net}_{pump} {net}_{pump} 0 {{cwire}}" for pump in ("int", "prop")]
+    body += ["Xsign_logic vdd 0 sign sign_logic driver", "Cw_sign_logic sign_logic 0 {cwire}"]
+    body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "dn", "upb", "dnb", "sign")]
+    saves = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(sign)"]
+    vectors = transient(corner, f"model: pfd, {len(offsets)} cycles", body, stop, PFD_STEP, saves, name)
+    half = 0.5 * vdd
+    pins_ref = lock_meas.rising_edges(vectors["time"], vectors["v(refd)"], half)
+    pins_fb = lock_meas.rising_edges(vectors["time"], vectors["v(fb)"], half)
+    if pins_ref.size != len(reference) or pins_fb.size != len(feedback):
+        raise ngspice.SimulationError(f"{name} shows {pins_ref.size} REF_D and {pins_fb.size} FB edges, "
+                                      f"not {len(reference)} and {len(feedback)}")
+    return vectors, pins_ref, pins_fb, stop
+
+
+def sign_points(corner, vectors, pins_ref, pins_fb, cycles):
+    """FB - REF_D at the pins and the SIGN read three quarters of a period after REF_D, for the given cycles."""
+    time = vectors["time"].tolist()
+    delays, signs = [], []
+    for k in cycles:
+        sign = pfd_meas.level_at(time, vectors["v(sign)"].tolist(), pins_ref[k] + 0.75 * REFERENCE_PERIOD,
+                                 0.2 * corner.vdd, 0.8 * corner.vdd)
+        if sign is None:
+            raise ngspice.SimulationError(f"SIGN has no valid level after the REF_D edge at {pins_ref[k]:.4g} s")
+        delays.append(pins_fb[k] - pins_ref[k])
+        signs.append(sign)
+    return delays, signs
+
+
+def pfd_fit(corner):
+    """Reset delay, watchdog time and a coarse sampler offset from one run, the offset refined in a second."""
+    offsets = [0.0, 0.0, *SIGN_OFFSETS]
+    vectors, pins_ref, pins_fb, stop = pfd_run(corner, "pfd_coarse", offsets, watchdog=True)
+    time, half = vectors["time"].tolist(), 0.5 * corner.vdd
+    up, dn = vectors["v(up)"].tolist(), vectors["v(dn)"].tolist()
+    window = (pins_ref[1] - 0.1 * REFERENCE_PERIOD, pins_ref[1] + 0.25 * REFERENCE_PERIOD)
+    reset_delay = (pfd_meas.pulse_width(time, up, half, *window) + pfd_meas.pulse_width(time, dn, half, *window)) / 2
+    watchdog, held = pfd_meas.watchdog(time, up, dn, half, pins_fb[-1] - 0.1e-9, stop)
+    if not held:
+        raise ngspice.SimulationError("the pump commands came back on after the watchdog turned them off")
+    delays, signs = sign_points(corner, vectors, pins_ref, pins_fb, range(2, len(offsets)))
+    coarse = pfd_meas.sampler_offset(delays, signs)
+
+    fine = [0.0] + [coarse + step for step in FINE_OFFSETS]
+    vectors, pins_ref, pins_fb, _ = pfd_run(corner, "pfd_fine", fine, watchdog=False)
+    more_delays, more_signs = sign_points(corner, vectors, pins_ref, pins_fb, range(1, len(fine)))
+    offset = pfd_meas.sampler_offset(delays + more_delays, signs + more_signs)
+    return {"reset_delay_s": reset_delay, "sampler_offset_s": offset, "watchdog_s": watchdog}
+
+
+# divider
+
+def divider_fit(corner):
+    """CK to FB delay of the divider at P = DIVIDER_RATIO, clocked at the channel of record."""
+    period = 1 / DIVIDER_HZ
+    body = ["Vdd vdd 0 {vdd}",
+            f"Vck ck_source 0 pulse(0 {{vdd}} {seconds(DIVIDER_START)} {seconds(EDGE)} {seconds(EDGE)} "
+            f"{seconds(period / 2 - EDGE)} {seconds(period)})",
+            f"Rck ck_source ck_gate {{{SOURCE_OHMS}*rscale}}", "Cw_ck_gate ck_gate 0 {cwire}",
+            "Xck vdd 0 ck_gate ck driver", "Cw_ck ck 0 {cwire}"]
+    body += instance(corner, "mmd", "mmd", {"VDD": "vdd", "VSS": "0", "CK": "ck", "FB": "fb",
+                                            **{f"P{i}": tie(bit) for i, bit in enumerate(bits(DIVIDER_RATIO, 5))}})
+    # drivers of kit devices stand in for the pfd and the logic clock on FB
+    body += ["Cw_fb fb 0 {cwire}", "Xfb_pfd vdd 0 fb fb_pfd driver", "Xfb_logic vdd 0 fb fb_logic driver",
+             "Cw_fb_pfd fb_pfd 0 {cwire}", "Cw_fb_logic fb_logic 0 {cwire}"]
+    stop = DIVIDER_START + (DIVIDER_CYCLES + 1.5) * DIVIDER_RATIO * period
+    vectors = transient(corner, "model: divider delay", body, stop, DIVIDER_STEP, ["v(ck)", "v(fb)"], "divider")
+    half = 0.5 * corner.vdd
+    clock_edges = lock_meas.rising_edges(vectors["time"], vectors["v(ck)"], half)
+    feedback = lock_meas.rising_edges(vectors["time"], vectors["v(fb)"], half)
+    # the first FB edge comes out of the start from zero and is left out
+    feedback = feedback[feedback > DIVIDER_START + DIVIDER_RATIO * period]
+    if feedback.size < DIVIDER_CYCLES:
+        raise ngspice.SimulationError(f"the divider gave {feedback.size} FB edges, not {DIVIDER_CYCLES}")
+    counts = lock_meas.cycle_counts(feedback, clock_edges)
+    if np.any(counts != DIVIDER_RATIO):
+        raise ngspice.SimulationError(f"the divider counted {counts.tolist()}, not {DIVIDER_RATIO}")
+    before = np.searchsorted(clock_edges, feedback) - 1
+    return float(np.mean(feedback - clock_edges[before]))
+
+
+# model runs
+
+def channel_registers(frequency):
+    ratio = frequency / REFERENCE_HZ
+    nint = int(np.floor(ratio))
+    return {"nint": nint, "frac": int(round((ratio - nint) * 2 ** 16))}
+
+
+def channel_hz(registers):
+    return (registers["nint"] + registers["frac"] / 2 ** 16) * REFERENCE_HZ
+
+
+def initial_gain(params, frequency):
+    """G_INIT as software writes it, 1 / (fout LSB) with 5 fractional bits, LSB from the end codes of the table."""
+    delays = params["dtc"]["delay_s"]
+    lsb = (delays[-1] - delays[0]) / (len(delays) - 1)
+    return int(round(GAIN_ONE / (frequency * lsb)))
+
+
+def model_case(params, frequency, duration, **extra):
+    return {"duration_s": duration, "channel": channel_registers(frequency),
+            "g_init": initial_gain(params, frequency), **extra}
+
+
+def run_case(corner, vvp, params, name, case):
+    folder = corner.folder / "model" / name
+    return name, model_run.run(folder, params, case, vvp=vvp, minutes=MODEL_MINUTES)
+
+
+def after_ready(result, ready):
+    keep = result.time_s > ready
+    if np.count_nonzero(keep) < SPUR_CYCLES_MIN:
+        raise model_meas.MeasurementError(f"{np.count_nonzero(keep)} reference cycles after lock, "
+                                          f"{SPUR_CYCLES_MIN} needed for the spur")
+    return keep
+
+
+def cold_start_figures(params, results):
+    """Lock time, residual DTC gain error and fractional spur of each channel's cold start."""
+    lock, gain_error, spur = {}, {}, {}
+    for frequency in CHANNELS_HZ:
+        result = results[f"start_{frequency / 1e6:.4f}"]
+        ready = model_meas.ready_time(result.events)
+        if not np.isfinite(ready):
+            # not locked inside the run: the run length stands as a bound, and the line below says so
+            print(f"not_locked_{frequency / 1e3:.0f}khz = 1")
+            lock[frequency] = START_DURATION
+            continue
+        lock[frequency] = ready - RESET_RELEASE
+        keep = after_ready(result, ready)
+        output = 1 / channel_hz(channel_registers(frequency))
+        gain = float(np.mean(result.gain[keep][-GAIN_CYCLES:])) / GAIN_ONE
+        gain_error[frequency] = model_meas.dtc_gain_error_pct(params["dtc"]["delay_s"], gain, output)
+        nominal = np.round((result.time_s[keep] - REFERENCE_PERIOD / 4) / REFERENCE_PERIOD) * REFERENCE_PERIOD
+        deviations = model_meas.edge_deviations(result.time_s[keep] + result.error_s[keep], output)
+        spur[frequency] = model_meas.spur_dbc(nominal, deviations, output, SPUR_LOWEST)
+    return lock, gain_error, spur
+
+
+def settled_state(result, ready):
+    keep = result.time_s > ready
+    last = np.nonzero(keep)[0][-1]
+    return {"band": int(result.band[last]), "trim": int(result.trim[last]), "bal": int(result.bal[last]),
+            "g": int(round(float(np.mean(result.gain[keep][-GAIN_CYCLES:])))),
+            "vint": float(result.vint_v[last]), "vprop": float(result.vprop_v[last])}
+
+
+def transfer_figures(corner, vvp, params, pool, state):
+    """|H| of the reference-to-output phase transfer at each modulation frequency, codes held as calibrated."""
+    jobs = []
+    for frequency in MODULATION_HZ:
+        record = max(MODULATION_PERIODS / frequency, MODULATION_RECORD)
+        case = model_case(params, RECORD_HZ, MODULATION_SETTLE + record, manual=state,
+                          trace_start_s=MODULATION_SETTLE,
+                          modulation={"amplitude_s": MODULATION_AMPLITUDE, "frequency_hz": frequency})
+        jobs.append((frequency, pool.submit(run_case, corner, vvp, params, f"modulation_{frequency / 1e6:.2f}", case)))
+    magnitudes = []
+    for frequency, job in jobs:
+        result = job.result()[1]
+        response = model_meas.transfer(result.time_s, result.error_s, MODULATION_AMPLITUDE, frequency,
+                                       REFERENCE_PERIOD)
+        print(f"transfer_{frequency / 1e3:.0f}khz_db = {20 * np.log10(abs(response)):.3f}")
+        magnitudes.append(abs(response))
+    return model_meas.bandwidth_hz(MODULATION_HZ, magnitudes)
+
+
+def loss_figures(params, result, band):
+    """Flag delay in reference periods, largest drift in % and relock time in s of one loss-of-reference run."""
+    events = result.events
+    stopped = model_meas.first_event(events, "reference_stopped", 1)
+    returned = model_meas.first_event(events, "reference_stopped", 0, after=stopped)
+    if not (np.isfinite(stopped) and np.isfinite(returned)):
+        raise model_meas.MeasurementError("the run does not show the reference stopping and returning")
+    flagged = model_meas.first_event(events, "ref_lost", 1, after=stopped)
+    flag = model_meas.periods_between(stopped, flagged if np.isfinite(flagged) else returned, REFERENCE_PERIOD)
+
+    before = result.time_s < stopped
+    if np.count_nonzero(before) < DRIFT_CYCLES:
+        raise model_meas.MeasurementError("too few reference cycles ahead of the stop")
+    f_before = float(np.mean(result.frequency_hz[before][-DRIFT_CYCLES:]))
+    vint_before = float(np.mean(result.vint_v[before][-DRIFT_CYCLES:]))
+    vprop_before = float(np.mean(result.vprop_v[before][-DRIFT_CYCLES:]))
+    first_back = np.nonzero(result.time_s > returned)[0]
+    if first_back.size == 0:
+        raise model_meas.MeasurementError("no reference cycle after the return")
+    row = first_back[0]
+    # The trace has no row while REF is stopped. Its first row after the return holds the mean frequency
+    # over the gap and VINT at its end; the end frequency follows from the ring table, with VPROP back at VPM.
+    kappa_p = params["ring"]["kappa_p_per_v"][band]
+    vpm = params["bias"]["vpm_v"]
+    at_end = f_before * fit.frequency_at(params, band, float(result.vint_v[row])) / (
+        fit.frequency_at(params, band, vint_before) * (1 + kappa_p * (vprop_before - vpm)))
+    drift = model_meas.drift_pct(f_before, [float(result.frequency_hz[row]), at_end])
+
+    relocked = model_meas.relock_time(events, returned)
+    relock = (relocked if np.isfinite(relocked) else result.end_s) - returned
+    return flag, drift, relock, np.isfinite(flagged), np.isfinite(relocked)
+
+
+def model_figures(corner, params, pool):
+    """Runs the model and prints each group of figures as soon as its runs are in; returns bw_mhz."""
+    vvp = model_run.build(corner.folder / "model")
+    starts = {}
+    for frequency in CHANNELS_HZ:
+        case = model_case(params, frequency, START_DURATION, reset_release_s=RESET_RELEASE)
+        starts[frequency] = pool.submit(run_case, corner, vvp, params, f"start_{frequency / 1e6:.4f}", case)
+    results = dict(job.result() for job in starts.values())
+    lock, gain_error, spur = cold_start_figures(params, results)
+    lock_time, lock_channel = model_meas.worst({f / 1e6: value for f, value in lock.items()})
+    print(f"lock_time_us = {lock_time * 1e6:.3f}")
+    print(f"lock_time_channel_mhz = {lock_channel:.4f}")
+    for frequency, value in lock.items():
+        print(f"lock_time_{frequency / 1e3:.0f}khz_us = {value * 1e6:.3f}")
+    if gain_error:
+        error, channel = model_meas.worst_signed({f / 1e6: value for f, value in gain_error.items()})
+        print(f"dtc_gain_error_pct = {error:.3f}")
+        print(f"dtc_gain_error_channel_mhz = {channel:.4f}")
+        level, channel = model_meas.worst({f / 1e6: value[0] for f, value in spur.items()})
+        print(f"frac_spur_dbc = {level:.2f}")
+        print(f"frac_spur_channel_mhz = {channel:.4f}")
+        print(f"frac_spur_offset_mhz = {spur[channel * 1e6][1] / 1e6:.4f}")
+
+    record = results[f"start_{RECORD_HZ / 1e6:.4f}"]
+    ready = model_meas.ready_time(record.events)
+    if not np.isfinite(ready):
+        raise model_meas.MeasurementError(f"the loop did not lock at {RECORD_HZ / 1e9:.4f} GHz, so the "
+                                          "modulation and loss-of-reference runs have no start")
+    state = settled_state(record, ready)
+    bandwidth = transfer_figures(corner, vvp, params, pool, state)
+    print(f"bw_mhz = {bandwidth / 1e6:.3f}")
+
+    # Every phase runs first with a short window after the return; a phase that has not relocked in it
+    # runs again with the whole window, so that a slow relock is still measured.
+    flags, drifts, relocks = {}, {}, {}
+    pending = list(range(LOSS_PHASES))
+    for window in (LOSS_SHORT_WINDOW, LOSS_RELOCK_WINDOW):
+        jobs = {}
+        for phase in pending:
+            stop = ready + LOSS_AFTER_LOCK + phase / LOSS_PHASES * REFERENCE_PERIOD
+            case = model_case(params, RECORD_HZ, stop + LOSS_LENGTH + window, reset_release_s=RESET_RELEASE,
+                              trace_start_s=stop - LOSS_TRACE_LEAD,
+                              reference_stop={"start_s": stop, "length_s": LOSS_LENGTH})
+            jobs[phase] = pool.submit(run_case, corner, vvp, params, f"loss_{phase}_{window * 1e6:.0f}us", case)
+        pending = []
+        for phase, job in jobs.items():
+            flags[phase], drifts[phase], relocks[phase], flagged, relocked = loss_figures(params, job.result()[1],
+                                                                                          state["band"])
+            if not flagged:
+                print(f"lor_not_flagged_phase{phase} = 1")
+            if not relocked:
+                pending.append(phase)
+    for phase in pending:
+        print(f"lor_not_relocked_phase{phase} = 1")
+    print(f"lor_flag_periods = {model_meas.worst(flags)[0]:.2f}")
+    print(f"lor_drift_pct = {model_meas.worst(drifts)[0]:.4f}")
+    print(f"lor_relock_us = {model_meas.worst(relocks)[0] * 1e6:.3f}")
+
+    if not gain_error:
+        raise model_meas.MeasurementError("no channel locked, so dtc_gain_error_pct and frac_spur_dbc have no value")
+    return bandwidth / 1e6
+
+
+def budget_figures(params):
+    """Linear budget at each channel with the gains after calibration; the worst margin counts."""
+    margins = {}
+    record = None
+    for frequency in CHANNELS_HZ:
+        gains = fit.loop_gains(params, frequency)
+        result = budget.figures(gains)
+        margins[frequency / 1e6] = result["pm_deg"]
+        if frequency == RECORD_HZ:
+            record = (gains, result)
+    gains, result = record
+    print(f"band = {gains['band']}")
+    print(f"vint_lock_v = {gains['vint_v']:.4f}")
+    print(f"trim = {gains['trim']}")
+    print(f"bal = {gains['bal']}")
+    print(f"k = {gains['k']:.4f}")
+    print(f"kappa_i_per_v = {gains['kappa_i_per_v']:.4f}")
+    print(f"kappa_p_per_v = {gains['kappa_p_per_v']:.4f}")
+    print(f"ip_ua = {gains['ip_a'] * 1e6:.4f}")
+    print(f"ii_ua = {gains['ii_a'] * 1e6:.4f}")
+    print(f"fz_mhz = {result['fz_hz'] / 1e6:.4f}")
+    print(f"fp_mhz = {result['fp_hz'] / 1e6:.3f}")
+    print(f"crossover_mhz = {result['crossover_hz'] / 1e6:.4f}")
+    worst_margin, channel = min((value, key) for key, value in margins.items())
+    print(f"pm_deg = {worst_margin:.2f}")
+    print(f"pm_channel_mhz = {channel:.4f}")
+    print(f"pm_record_deg = {result['pm_deg']:.2f}")
+    return result["bw_hz"] / 1e6
+
+
+def report_fits(params, started):
+    ring, dtc, pump_int, pump_prop, pfd = (params[key] for key in ("ring", "dtc", "pump_int", "pump_prop", "pfd"))
+    vmid = params["bias"]["vmid_v"]
+    delays = dtc["delay_s"]
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"vpm_v = {params['bias']['vpm_v']:.4f}")
+    for band in (0, BANDS - 1):
+        print(f"ring_band{band:02d}_vmid_ghz = {fit.frequency_at(params, band, vmid) / 1e9:.4f}")
+        print(f"ring_band{band:02d}_kappa_p_per_v = {ring['kappa_p_per_v'][band]:.4f}")
+    print(f"dtc_t0_ps = {delays[0] * 1e12:.2f}")
+    print(f"dtc_lsb_ps = {(delays[-1] - delays[0]) / 127 * 1e12:.4f}")
+    print(f"divider_delay_ps = {params['divider']['delay_s'] * 1e12:.2f}")
+    print(f"pfd_reset_delay_ps = {pfd['reset_delay_s'] * 1e12:.2f}")
+    print(f"pfd_sampler_offset_ps = {pfd['sampler_offset_s'] * 1e12:.2f}")
+    print(f"pfd_watchdog_ns = {pfd['watchdog_s'] * 1e9:.4f}")
+    print(f"ci_pf = {pump_int['ci_f'] * 1e12:.4f}")
+    print(f"leak_int_na = {pump_int['leak_a'] * 1e9:.4f}")
+    print(f"rp_kohm = {pump_prop['rp_ohm'] / 1e3:.4f}")
+    print(f"cp_ff = {pump_prop['cp_f'] * 1e15:.2f}")
+    print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
+
+
+def main():
+    corner = Corner(ngspice.corner())
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    started = cpu_seconds()
+    print(f"note: ring measured at every band at VMID and at bands {', '.join(map(str, RING_SAMPLED))} at the "
+          "other VINT points and with VPROP raised; the other bands there are interpolated in band")
+    print("note: DTC delay measured at all 128 codes, pump currents at all 16 BAL and TRIM codes")
+
+    # the pool runs every simulation, two at a time; the fits that wait on several of them run beside it
+    with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as coordinator:
+        pumps = pool.submit(pump_fit, corner)
+        dtc = coordinator.submit(dtc_fit, corner, pool)
+        bias, pump_int, pump_prop = pumps.result()
+        corner.vmid, corner.vpm = bias["vmid_v"], bias["vpm_v"]
+        pfd = pool.submit(pfd_fit, corner)
+        divider = pool.submit(divider_fit, corner)
+        grid, table, kappa_p = ring_fits(corner, pool)
+        params = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias,
+                                {"vint_v": grid, "frequency_hz": table, "kappa_p_per_v": kappa_p},
+                                divider.result(), dtc.result(), pfd.result(), pump_int, pump_prop)
+        fit.write(corner.folder / "params.json", params)
+        report_fits(params, started)
+        budget_mhz = budget_figures(params)
+        print(f"bw_budget_mhz = {budget_mhz:.3f}")
+
+        try:
+            bandwidth = model_figures(corner, params, pool)
+        except model_run.ModelError as failure:
+            print(f"cpu_s = {cpu_seconds() - started:.1f}")
+            print(f"the model did not run: {failure}", file=sys.stderr)
+            return 1
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    if abs(bandwidth - budget_mhz) > BANDWIDTH_AGREEMENT * budget_mhz:
+        print(f"the model's bandwidth {bandwidth:.3f} MHz differs from the budget's {budget_mhz:.3f} MHz by more "
+              f"than {BANDWIDTH_AGREEMENT:.0%}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+import copy
+import json
+import math
+
+import pytest
+
+from pllsim import fit
+
+GRID = [0.15, 0.236, 0.322, 0.411, 0.5]
+
+
+def band_row(band):
+    # 5 % a band at VMID, falling 40 % over the grid
+    centre = 2.3e9 * 1.05 ** band
+    return [centre * (1 - 0.4 * (v - 0.322) / 0.35) for v in GRID]
+
+
+def example():
+    return {
+        "corner": "typical", "vdd": 0.7, "reference_hz": 250e6,
+        "bias": {"vmid_v": 0.322, "vpm_v": 0.35},
+        "ring": {"vint_v": list(GRID), "frequency_hz": [band_row(b) for b in range(16)],
+                 "kappa_p_per_v": [-0.8] * 16},
+        "divider_delay": 60e-12,
+        "dtc_delays": [60e-12 + 3.85e-12 * code for code in range(128)],
+        "pfd": {"reset_delay_s": 40e-12, "sampler_offset_s": -0.5e-12, "watchdog_s": 0.5e-9},
+        "pump_int": {"up_a": [8.6e-6 + 0.3e-6 * code for code in range(16)], "down_a": [10e-6] * 16,
+                     "ci_f": 10e-12, "leak_a": -0.2e-9},
+        "pump_prop": {"up_a": [14e-6 * 1.05 ** code for code in range(16)],
+                      "down_a": [14e-6 * 1.05 ** code for code in range(16)], "rp_ohm": 10e3, "cp_f": 300e-15},
+    }
+
+
+def build(values):
+    return fit.parameters(**values)
+
+
+def test_schema_of_the_parameter_file(tmp_path):
+    params = build(example())
+    path = tmp_path / "params.json"
+    fit.write(path, params)
+    read = json.loads(path.read_text())
+    assert set(read) == {"corner", "vdd_v", "reference_hz", "bias", "ring", "divider", "dtc", "pfd", "pump_int",
+                         "pump_prop"}
+    assert len(read["ring"]["frequency_hz"]) == 16 and len(read["ring"]["frequency_hz"][3]) == len(GRID)
+    assert len(read["dtc"]["delay_s"]) == 128
+    assert read["pump_int"]["leak_a"] == pytest.approx(-0.2e-9, rel=1e-9)
+    assert read["pfd"]["sampler_offset_s"] == pytest.approx(-0.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["nan_ring", "short_dtc", "negative_current", "falling_grid", "missing_band",
+                                    "falling_dtc", "zero_ci"])
+def test_garbled_fit_raises(change):
+    values = copy.deepcopy(example())
+    if change == "nan_ring":
+        values["ring"]["frequency_hz"][4][2] = math.nan
+    elif change == "short_dtc":
+        values["dtc_delays"] = values["dtc_delays"][:127]
+    elif change == "negative_current":
+        values["pump_prop"]["down_a"][3] = -14e-6
+    elif change == "falling_grid":
+        values["ring"]["vint_v"] = GRID[::-1]
+    elif change == "missing_band":
+        values["ring"]["frequency_hz"] = values["ring"]["frequency_hz"][:15]
+    elif change == "falling_dtc":
+        values["dtc_delays"][50] = 1e-12
+    else:
+        values["pump_int"]["ci_f"] = 0.0
+    with pytest.raises(fit.FitError):
+        build(values)
+
+
+def test_band_choice_keeps_the_nearer_band():
+    params = build(example())
+    below = 2.3e9 * 1.05 ** 7
+    # just above band 7 at VMID: band 7 is nearer than band 8
+    assert fit.choose_band(params, below * 1.01) == 7
+    # just below band 8: the search returns 7, and band 8 is nearer
+    assert fit.choose_band(params, below * 1.045) == 8
+
+
+def test_lock_vint_and_kappa_i():
+    params = build(example())
+    band = 7
+    target = 2.3e9 * 1.05 ** band * 1.02
+    vint = fit.lock_vint(params, band, target)
+    assert fit.frequency_at(params, band, vint) == pytest.approx(target, rel=1e-9)
+    assert vint < 0.322
+    slope = 0.4 / 0.35 * 2.3e9 * 1.05 ** band
+    assert fit.kappa_i(params, band, vint) == pytest.approx(slope / target, rel=1e-9)
+
+
+def test_lock_vint_out_of_reach_raises():
+    params = build(example())
+    with pytest.raises(fit.FitError):
+        fit.lock_vint(params, 0, 10e9)
+
+
+def test_trim_lands_k_nearest_the_target():
+    params = build(example())
+    gains = fit.loop_gains(params, 4.0125e9)
+    ks = [fit.proportional_gain(params, gains["band"], trim) for trim in range(16)]
+    assert gains["k"] == min(ks, key=lambda k: abs(k - 0.157))
+    assert gains["k"] == pytest.approx(14e-6 * 1.05 ** gains["trim"] * 10e3 * 0.8, rel=1e-9)
+
+
+def test_balance_code_evens_the_integral_pump():
+    params = build(example())
+    # 8.6 + 0.3 * 5 = 10.1 uA against 10 uA down
+    assert fit.choose_bal(params) == 5
