@@ -1,4 +1,5 @@
 import argparse
+import json
 import re
 import resource
 import sys
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import lock_meas, logic, ngspice  # noqa: E402
+from pllsim import lock_meas, logic, model_run, ngspice, step_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDINS = ROOT / "benches" / "standins"
@@ -31,24 +32,32 @@ EDGE = 25e-12
 SOURCE_OHMS = 200
 
 START_ERROR = 50e-12
-HOLD_NS = 14
+HOLD_NS = 9.5
 HOLD_REFERENCE_DELAY = 1e-9
 START_IGNORE = 0.5e-9
-RELEASE_CYCLE = 2
-SETTLE_NS = 190
+# the ring's frequency is read from here on in held runs, after the start from the operating point
+FREQUENCY_START = 1.5e-9
+RELEASE_CYCLE = 1
+SETTLE_NS = 110
 BIAS_TOLERANCE = 0.01
 SETTLE_BAND = 5e-12
 LAST_CYCLES = 20
+FIT_CYCLES = 40
 
 BAND_STEPS = 4
 FIT_VOLTS = 0.04
-RING_NS = 10
-RING_START_NS = 2
-RING_RISES = 10
+RING_NS = 4
+RING_START_NS = 1.2
+RING_RISES = 4
+
+K_TARGET = 0.157
+# the model locks from its manual start for this long before its phase step
+MODEL_STEP_TIME = 1e-6
+TRIM_CODES = 16
+RP_VOLTS = 0.02
 
 # static controls of the lock runs, LSB first
 DTC_TRIM = (0, 0)
-PROP_TRIM = (0, 0, 0, 1)
 BALANCE = (0, 0, 0, 1)
 
 
@@ -90,6 +99,7 @@ class Loop:
     vint: float
     vprop: float
     gain: int
+    trim: int = 8
     ring: RingFit = None
     dtc_fit: np.ndarray = None
     divider_delay: float = None
@@ -117,10 +127,11 @@ def off_grid(stop, step):
     return (np.floor(stop / step) + OFF_GRID) * step
 
 
-def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=STEP, start="uic"):
+def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=STEP, start="uic", snapshot=None):
     """A transient deck around the corner's header and netlist; stand-ins are included first so they win.
 
     start is "uic" for a run from zero, or "" for a run from the operating point, whose .ic values then hold.
+    snapshot names a binary raw file of every vector, written after the run.
     """
     lines = [f"* {title}", f".include {corner.header}"]
     lines += [f".include {STANDINS / f'{block}_standin.sp'}" for block in standins]
@@ -131,8 +142,11 @@ def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=ST
     # the default of 10 delmin lets the time grid fall short of a source edge by 1e-21 s and abort there.
     lines += ["", f".options method=trap rshunt=1e9 minbreak=1e-16 {solver}".rstrip(),
               f".tran {seconds(step)} {seconds(off_grid(stop, step))} 0 {seconds(step)} {start}".rstrip(),
-              "", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(saves)}", ".endc", ".end", ""]
+              "", ".control", "set num_threads=1", "save all" if snapshot else f"save {' '.join(saves)}", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(saves)}"]
+    if snapshot:
+        lines += ["set filetype=binary", f"write {snapshot}"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -158,6 +172,7 @@ def edges(vectors, node, corner):
 def ring_deck(corner, name, points):
     """Ring instances, each at its own band, VINT and VPROP, loaded like the core."""
     body = [f"Vdd VDD VSS {{vdd}}", "Vss VSS 0 0"]
+    ratio = " ".join(tie(bit) for bit in bits(NINT, 5))
     saves = []
     for k, (band, vint, vprop) in enumerate(points):
         band_nodes = " ".join(tie(bit) for bit in bits(band, 4))
@@ -165,10 +180,13 @@ def ring_deck(corner, name, points):
         body += [f"Vint{k} vint{k} VSS {seconds(vint)}", f"Vprop{k} vprop{k} VSS {seconds(vprop)}",
                  f"Xring{k} VDD VSS VDD vint{k} vprop{k} {band_nodes} {phases} ring"]
         body += [f"Cw{k}_{i} ph{k}_{i} VSS {{cwire}}" for i in range(8)]
-        # kit buffers stand in for the divider and output buffer inputs
-        body += [f"Xload{k}_0 VSS VDD ph{k}_0 load{k}_0 {BUFFER}", f"Xload{k}_4 VSS VDD ph{k}_4 load{k}_4 {BUFFER}"]
+        body += [f"Xmmd{k} VDD VSS ph{k}_0 {ratio} fb{k} mmd", f"Cw{k}_fb fb{k} VSS {{cwire}}",
+                 f"Xclkout{k} VDD VSS ph{k}_4 VDD out{k} clkout", f"Cw{k}_out out{k} VSS {{cwire}}",
+                 f"Cload{k} out{k} VSS {{20f*cscale}}"]
         saves.append(f"v(ph{k}_0)")
-    return deck(corner, f"lock: ring frequencies, {len(points)} points", body, RING_NS * 1e-9, saves, f"{name}.txt")
+    # the loop's own step, since the held run corrects VINT for what the ring fit leaves
+    return deck(corner, f"lock: ring frequencies, {len(points)} points", body, RING_NS * 1e-9, saves, f"{name}.txt",
+                step=LOOP_STEP)
 
 
 def ring_frequencies(corner, name, points):
@@ -191,33 +209,93 @@ def choose_band(corner):
     for count in range(BAND_STEPS):
         band = (low + high + 1) // 2
         measured[band] = ring_frequencies(corner, f"band_{count}", [(band, corner.vmid, corner.vpm)])[0]
-        if measured[band] <= TARGET:
-            low = band
-        else:
-            high = band - 1
-    for band in {low, min(low + 1, 15)} - set(measured):
+        low, high = lock_meas.band_step(low, high, band, measured[band], TARGET)
+    candidates = {low, min(low + 1, 15)}
+    for band in sorted(candidates - set(measured)):
         measured[band] = ring_frequencies(corner, f"band_{band}", [(band, corner.vmid, corner.vpm)])[0]
-    return min({low, min(low + 1, 15)}, key=lambda band: abs(measured[band] - TARGET)), measured
+    return lock_meas.nearest({band: measured[band] for band in candidates}, TARGET), measured
 
 
-def fit_ring(corner, band):
+def fit_ring(corner, band, centre):
     """Frequency against VINT (quadratic) and VPROP (linear) about VMID and VPM in one band.
 
+    centre is the band's frequency at VMID and VPM from the band search, which ran the same deck.
     The stand-in takes the VINT slope at the lock point, since the loop moves VINT by millivolts.
     """
-    vints = [corner.vmid - FIT_VOLTS, corner.vmid, corner.vmid + FIT_VOLTS]
-    points = [(band, v, corner.vpm) for v in vints] + [(band, corner.vmid, corner.vpm - FIT_VOLTS),
-                                                       (band, corner.vmid, corner.vpm + FIT_VOLTS)]
+    offsets = [-FIT_VOLTS, 0.0, FIT_VOLTS]
+    points = [(band, corner.vmid - FIT_VOLTS, corner.vpm), (band, corner.vmid + FIT_VOLTS, corner.vpm),
+              (band, corner.vmid, corner.vpm - FIT_VOLTS), (band, corner.vmid, corner.vpm + FIT_VOLTS)]
     frequencies = ring_frequencies(corner, "ring_fit", points)
-    curvature, slope, constant = np.polyfit(np.array(vints) - corner.vmid, frequencies[:3], 2)
-    gain_prop = (frequencies[4] - frequencies[3]) / (2 * FIT_VOLTS)
-    roots = [root.real for root in np.roots([curvature, slope, constant - TARGET])
-             if abs(root.imag) < 1e-12 and abs(root.real) <= 3 * FIT_VOLTS]
-    if not roots:
-        raise lock_meas.MeasureError(f"band {band} does not reach {TARGET / 1e9:.4f} GHz within VMID +- {3 * FIT_VOLTS} V")
-    offset = min(roots, key=abs)
-    vint = corner.vmid + offset
-    return RingFit(band, vint, TARGET, slope + 2 * curvature * offset, gain_prop, corner.vpm)
+    vint_frequencies = [frequencies[0], centre, frequencies[1]]
+    offset, gain_int, gain_prop = lock_meas.ring_fit(offsets, vint_frequencies, FIT_VOLTS, frequencies[2:], TARGET,
+                                                     3 * FIT_VOLTS)
+    return RingFit(band, corner.vmid + offset, TARGET, gain_int, gain_prop, corner.vpm)
+
+
+# proportional pump and bias operating point
+
+def pump_point(corner, codes, name, resistance=True):
+    """Proportional pump current at the given TRIM codes, its Rp, and IBN and IBP of the bias, from one .op.
+
+    Each pump is cut off the PFD and drives its own UP or DN switch into VPROP held at VPM, so its whole
+    current flows in the source on VPROP. Two idle pumps with VPROP RP_VOLTS above and below VPM give Rp.
+    """
+    body = [f"Vdd VDD VSS {{vdd}}", "Vss VSS 0 0", "Xbias VDD VSS VDD IBN IBP VPM VPM_LO VPM_HI VMID bias",
+            "Cw_ibn IBN VSS {cwire}", "Cw_ibp IBP VSS {cwire}"]
+    cases = [(f"up{code}", code, "VDD", "VSS", 0.0) for code in codes]
+    cases += [(f"down{code}", code, "VSS", "VDD", 0.0) for code in codes]
+    if resistance:
+        cases += [("rp_high", 8, "VSS", "VSS", RP_VOLTS), ("rp_low", 8, "VSS", "VSS", -RP_VOLTS)]
+    for case, code, force_up, force_down, offset in cases:
+        trims = " ".join(tie(bit) for bit in bits(code, 4))
+        body += [f"Xpump_{case} VDD VSS VSS VSS VDD {trims} IBN IBP VSS vpm_{case} vprop_{case} VDD {force_up} "
+                 f"{force_down} pump_prop",
+                 f"Vvpm_{case} vpm_{case} VSS {seconds(corner.vpm)}",
+                 f"Vvprop_{case} vprop_{case} VSS {seconds(corner.vpm + offset)}"]
+    names = [case[0] for case in cases]
+    # the op command in the control section, since batch mode would run a .op line a second time
+    lines = ["* lock: proportional pump currents and bias lines", f".include {corner.header}",
+             f".include {corner.netlist}", "", *body, "",
+             ".options rshunt=1e9", "", ".control", "set num_threads=1", "op",
+             "let bias_ibn = v(ibn)", "let bias_ibp = v(ibp)", "print bias_ibn bias_ibp"]
+    lines += [f"let pump_{case} = i(vvprop_{case})" for case in names]
+    lines += [f"print pump_{case}" for case in names]
+    lines += [".endc", ".end", ""]
+    log = ngspice.run("\n".join(lines), corner.folder, name)
+    found = ngspice.values(log, ["bias_ibn", "bias_ibp"] + [f"pump_{case}" for case in names])
+    # the source current is positive where the pump drives current into VPROP
+    result = {"up": {code: found[f"pump_up{code}"] for code in codes},
+              "down": {code: found[f"pump_down{code}"] for code in codes},
+              "bias": (found["bias_ibn"], found["bias_ibp"])}
+    if resistance:
+        difference = found["pump_rp_low"] - found["pump_rp_high"]
+        if not difference > 0:
+            raise lock_meas.MeasureError(f"the idle pumps drew {difference:.4g} A more at the lower VPROP, "
+                                         f"so Rp is not read")
+        result["rp"] = 2 * RP_VOLTS / difference
+    return result
+
+
+def choose_trim(corner, gain_prop):
+    """TRIM whose K = Ip*Rp*kappa_p is nearest K_TARGET, from the end codes and then the codes about the one
+    that their geometric trend points at.
+    """
+    first = pump_point(corner, [0, TRIM_CODES - 1], "pump_ends")
+    up, down = dict(first["up"]), dict(first["down"])
+    ends = lock_meas.proportional_gains([up[0], up[TRIM_CODES - 1]], [down[0], down[TRIM_CODES - 1]], first["rp"],
+                                        gain_prop, TARGET)
+    guess = lock_meas.geometric_code(ends[0], ends[1], TRIM_CODES - 1, K_TARGET)
+    near = [code for code in range(guess - 1, guess + 2) if 0 <= code < TRIM_CODES and code not in up]
+    if near:
+        second = pump_point(corner, near, "pump_near", resistance=False)
+        up.update(second["up"])
+        down.update(second["down"])
+    codes = sorted(up)
+    gains = lock_meas.proportional_gains([up[code] for code in codes], [down[code] for code in codes], first["rp"],
+                                         gain_prop, TARGET)
+    measured = dict(zip(codes, gains))
+    trim = lock_meas.nearest(measured, K_TARGET)
+    return trim, measured[trim], 0.5 * (up[trim] - down[trim]), first["rp"], first["bias"]
 
 
 # dtc run
@@ -242,8 +320,7 @@ def dtc_delays(corner, codes):
     delays = []
     for k in range(len(codes)):
         out = edges(vectors, f"out{k}", corner)
-        differences = lock_meas.edge_differences(reference[1:], out[out > reference[1] - 1e-12])
-        delays.append(float(np.mean(differences)))
+        delays.append(lock_meas.mean_delay(reference[1:], out[out > reference[1] - 1e-12]))
     return delays
 
 
@@ -269,11 +346,10 @@ def divider_delays(corner, vvp_folder):
         feedback = edges(vectors, node, corner)[1:]
         if feedback.size < 2:
             raise lock_meas.MeasureError(f"{node} has {feedback.size} rising edges after the first")
-        counts = lock_meas.cycle_counts(feedback, clock)
-        if np.any(counts != NINT):
+        counts, right = lock_meas.division_check(feedback, clock, np.full(feedback.size - 1, NINT))
+        if right != counts.size:
             raise lock_meas.MeasureError(f"{node} divided by {counts.tolist()}, not {NINT}")
-        before = np.searchsorted(clock, feedback) - 1
-        result.append(float(np.mean(feedback - clock[before])))
+        result.append(lock_meas.mean_delay_after(clock, feedback))
     return result
 
 
@@ -332,12 +408,21 @@ def cosim_lines(corner, loop, folder):
 
 # closed loop
 
-def loop_deck(corner, loop, name, stop, reference_delay, release):
+def control_source(name, node, rise, fall):
+    """A bench control through its source resistance and a driver: low, high at rise, low again at fall."""
+    levels = f"pwl(0 0 {seconds(rise)} 0 {seconds(rise + EDGE)} {{vdd}}"
+    if fall is not None:
+        levels += f" {seconds(fall)} {{vdd}} {seconds(fall + EDGE)} 0"
+    return [f"V{name} {name}_source VSS {levels})", f"R{name} {name}_source {name}_in {{{SOURCE_OHMS}*rscale}}",
+            f"Cw_{name}_in {name}_in VSS {{cwire}}", f"X{name} VDD VSS {name}_in {node} driver"]
+
+
+def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP, nodeset=None, snapshot=None):
     ports = ["VDD", "VSS", "REF", "FB", "SIGN", "CLKOUT", "VINT", "VPROP"]
     ports += [f"P{i}" for i in range(5)] + [f"CODE{i}" for i in range(7)]
     ports += [tie(bit) for bit in bits(loop.band, 4)] + [tie(bit) for bit in DTC_TRIM]
-    ports += [tie(bit) for bit in PROP_TRIM] + [tie(bit) for bit in BALANCE]
-    ports += ["VDD", "VSS", "HOLD", "PEN", "VSS", "VSS", "VDD"]
+    ports += [tie(bit) for bit in bits(loop.trim, 4)] + [tie(bit) for bit in BALANCE]
+    ports += ["VDD", "ARM", "HOLD", "PEN", "VSS", "VSS", "VSS", "VSS", "VSS", "VDD"]
     body = [f"Vdd VDD VSS {{vdd}}", "Vss VSS 0 0",
             f"Xcore {' '.join(ports)} pll_core",
             "Cload CLKOUT VSS {20f*cscale}",
@@ -349,48 +434,58 @@ def loop_deck(corner, loop, name, stop, reference_delay, release):
             "Cw_ref_in ref_in VSS {cwire}",
             "Xref VDD VSS ref_in REF driver",
             "",
-            "* sequencer: logic reset, then both pumps released at one instant",
+            "* sequencer: logic reset, then both pumps released and the watchdog armed at one instant",
             "Vreset reset_n VSS pwl(0 0 0.3n 0 0.325n {vdd})",
             f"Vhold hold_source VSS pwl(0 {{vdd}} {seconds(release)} {{vdd}} {seconds(release + EDGE)} 0)",
             f"Rhold hold_source hold_in {{{SOURCE_OHMS}*rscale}}",
             "Cw_hold_in hold_in VSS {cwire}",
             "Xhold VDD VSS hold_in HOLD driver",
-            f"Vpen pen_source VSS pwl(0 0 {seconds(release)} 0 {seconds(release + EDGE)} {{vdd}})",
-            f"Rpen pen_source pen_in {{{SOURCE_OHMS}*rscale}}",
-            "Cw_pen_in pen_in VSS {cwire}",
-            "Xpen VDD VSS pen_in PEN driver",
+            *control_source("pen", "PEN", release, None),
+            *control_source("arm", "ARM", release, None),
             "",
             "* logic"]
     body += loop.cosim
     if loop.ring is not None and "ring" in loop.standins:
         body += ["", *(f".param {key}={seconds(value)}" for key, value in loop.ring.parameters().items())]
-    body += ["", f".ic v(vint)={seconds(loop.vint)} v(vprop)={seconds(loop.vprop)}"]
-    saves = ["v(ref)", "v(xcore.ref_d)", "v(fb)", "v(xcore.ph0)", "v(vint)", "v(vprop)", "v(hold)",
+    start = f".ic v(vint)={seconds(loop.vint)} v(vprop)={seconds(loop.vprop)}"
+    if "ring" not in loop.standins:
+        # the ring leaves its operating point from one stage held low, since from the balanced point its start
+        # follows the solver's rounding and so differs between runs that differ in a source edge
+        start += f" v(xcore.ph0)=0 v(xcore.ph4)={seconds(corner.vdd)}"
+    if "pfd" not in loop.standins:
+        # with ARM on its own node the operating point diverges in the watchdog during source stepping,
+        # so the kill latch is given its cleared state, the one it takes while ARM is low
+        start += f" v(xcore.xpfd.kill)=0 v(xcore.xpfd.killb)={seconds(corner.vdd)}"
+    body += ["", start]
+    # the held run's starting point as the guess, because the loop's own operating point converges only by luck
+    # once its .ic values differ
+    if nodeset:
+        entries = [f"v({node})={seconds(value)}" for node, value in nodeset.items()]
+        body += [f".nodeset {' '.join(entries[i:i + 8])}" for i in range(0, len(entries), 8)]
+    saves = ["v(ref)", "v(xcore.ref_d)", "v(fb)", "v(xcore.ph0)", "v(vint)", "v(vprop)", "v(hold)", "v(arm)",
              "v(xcore.ibn)", "v(xcore.ibp)"]
+    if "pfd" not in loop.standins:
+        saves.append("v(xcore.xpfd.kill)")
     saves += [f"v(p{i})" for i in range(5)] + [f"v(code{i})" for i in range(7)]
     return deck(corner, f"lock: closed loop, stand-ins {', '.join(loop.standins) or 'none'}", body, stop, saves,
-                f"{name}.txt", standins=loop.standins, solver="klu", step=LOOP_STEP, start="")
+                f"{name}.txt", standins=loop.standins, solver="klu", step=step, start="", snapshot=snapshot)
 
 
-def ratios(vectors, feedback, corner):
-    """The P value set just after each FB edge, read 1.5 ns later."""
-    later = feedback + 1.5e-9
-    value = np.zeros(later.size, dtype=int)
-    for i in range(5):
-        level = np.interp(later, vectors["time"], vectors[f"v(p{i})"])
-        value += (level > 0.5 * corner.vdd).astype(int) << i
-    return value
+def bus(vectors, prefix, width, times, corner):
+    levels = [vectors[f"v({prefix}{i})"] for i in range(width)]
+    return lock_meas.bus_values(vectors["time"], levels, times, 0.5 * corner.vdd)
 
 
 def cycle_check(vectors, corner, start):
-    """Division cycles from start on, and how many of them counted exactly P ring cycles."""
+    """Division cycles from start on, and how many of them counted exactly the P that the logic set.
+
+    P is read 1.5 ns after the FB edge that opens each cycle, once the logic has set it.
+    """
     ring = edges(vectors, "xcore.ph0", corner)
     feedback = edges(vectors, "fb", corner)
     # an FB edge in the last ring cycle of the run closes no countable cycle
     feedback = feedback[(feedback >= start) & (feedback <= ring[-1])]
-    counts = lock_meas.cycle_counts(feedback, ring)
-    expected = ratios(vectors, feedback[:-1], corner)
-    return counts, expected
+    return lock_meas.division_check(feedback, ring, bus(vectors, "p", 5, feedback[:-1] + 1.5e-9, corner))
 
 
 def phase_errors(vectors, corner, start):
@@ -403,46 +498,34 @@ def phase_errors(vectors, corner, start):
     return reference, lock_meas.edge_differences(reference, feedback)
 
 
-def run_loop(corner, loop, name, stop, reference_delay, release, minutes=100):
-    text = loop_deck(corner, loop, name, stop, reference_delay, release)
+def run_loop(corner, loop, name, stop, reference_delay, release, minutes=100, step=LOOP_STEP, nodeset=None,
+             snapshot=None):
+    text = loop_deck(corner, loop, name, stop, reference_delay, release, step, nodeset, snapshot)
     return simulate(corner, name, text, expected_standins=loop.standins, minutes=minutes)
 
 
-def code_after(vectors, time, corner):
-    value = 0
-    for i in range(7):
-        value += int(np.interp(time, vectors["time"], vectors[f"v(code{i})"]) > 0.5 * corner.vdd) << i
-    return value
-
-
-def placement(corner, loop, vectors, release_cycle, error):
+def placement(corner, loop, feedback, vectors, release_cycle, error):
     """Reference source delay and release time that put REF_D error ahead of FB at the release cycle.
 
-    The ring, divider and logic do not see REF while both pumps are held, so FB repeats in the second run.
-    The DTC delay comes from the code the logic set one cycle before, through the fit of the dtc run.
+    The ring, divider and logic do not see REF while both pumps are held, so FB repeats in the next run
+    (moved only by the VINT correction, which feedback already holds). The DTC delay comes from the code
+    that the logic set one cycle before, through the fit of the dtc run.
     """
-    feedback = edges(vectors, "fb", corner)
+    # a division cycle cut short by the start from the operating point is left out
+    feedback = feedback[feedback > FREQUENCY_START]
     if feedback.size <= release_cycle:
-        raise lock_meas.MeasureError(f"the held run has {feedback.size} FB edges, need {release_cycle + 1}")
+        raise lock_meas.MeasureError(f"the held run has {feedback.size} FB edges after its start, "
+                                     f"need {release_cycle + 1}")
     reference = edges(vectors, "ref", corner)
     buffer = reference[0] - HOLD_REFERENCE_DELAY
-    code = code_after(vectors, feedback[release_cycle - 1] + 1.5e-9, corner)
-    wanted = feedback[release_cycle] - error - np.polyval(loop.dtc_fit, code)
-    source = wanted - buffer
-    cycles = np.floor((source - 0.3e-9) / REFERENCE_PERIOD)
-    return source - cycles * REFERENCE_PERIOD, feedback[release_cycle - 1] + 0.5 * REFERENCE_PERIOD
-
-
-def bias_point(corner):
-    """IBN and IBP of the bias block alone at its operating point."""
-    lines = ["* lock: bias operating point", f".include {corner.header}", f".include {corner.netlist}", "",
-             "Vdd VDD VSS {vdd}", "Vss VSS 0 0", "Xbias VDD VSS VDD IBN IBP VPM VPM_LO VPM_HI VMID bias",
-             "Cw_ibn IBN VSS {cwire}", "Cw_ibp IBP VSS {cwire}", "",
-             ".options rshunt=1e9", ".op", "", ".control", "set num_threads=1", "run",
-             "let bias_ibn = v(ibn)", "let bias_ibp = v(ibp)", "print bias_ibn bias_ibp", ".endc", ".end", ""]
-    log = ngspice.run("\n".join(lines), corner.folder, "bias_point")
-    found = ngspice.values(log, ["bias_ibn", "bias_ibp"])
-    return found["bias_ibn"], found["bias_ibp"]
+    # the DTC's own delay in the held run at the code of the release cycle, where a REF edge saw that code
+    dtc = lock_meas.delay_in_window(reference, edges(vectors, "xcore.ref_d", corner),
+                                    feedback[release_cycle - 1] + 0.6e-9, feedback[release_cycle] + 0.2e-9)
+    if dtc is None:
+        code = int(bus(vectors, "code", 7, feedback[release_cycle - 1] + 1.5e-9, corner)[0])
+        dtc = float(np.polyval(loop.dtc_fit, code))
+    delay = lock_meas.reference_delay(feedback[release_cycle], error, dtc, buffer, REFERENCE_PERIOD, 0.3e-9)
+    return delay, feedback[release_cycle - 1] + 0.5 * REFERENCE_PERIOD
 
 
 def check_bias(corner, vectors, time, bias):
@@ -459,70 +542,146 @@ def check_bias(corner, vectors, time, bias):
     return figures
 
 
-def hold_frequency(corner, vectors):
-    """Ring frequency over the whole division cycles of a held run."""
-    feedback = edges(vectors, "fb", corner)
+HELD_NODES = ("v(vint)", "v(vprop)", "v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.xpfd.kill)", "v(xcore.xpfd.killb)")
+
+
+def start_guess(path):
+    """Node voltages at the start of a held run, less the devices' internal nodes and those that .ic sets."""
+    guess = {}
+    for name, value in lock_meas.read_raw_start(path).items():
+        if name.startswith("v(") and "#" not in name and name not in HELD_NODES:
+            guess[name[2:-1]] = value
+    if not guess:
+        raise lock_meas.MeasureError(f"{path} holds no node voltages")
+    return guess
+
+
+def ring_edges(vectors, corner, start, end):
     ring = edges(vectors, "xcore.ph0", corner)
-    if feedback.size < 3:
-        raise lock_meas.MeasureError(f"the held run has {feedback.size} FB edges")
-    return lock_meas.frequency(ring[(ring > feedback[1]) & (ring < feedback[-1])])
+    return ring[(ring > start) & (ring < end)]
 
 
-def settle(corner, loop, stop_ns, bias=None):
-    """The settling run: held run, then the loop released with a START_ERROR lead of REF_D.
+def settle(corner, loop, stop_ns, bias=None, prefix=""):
+    """The settling run: a held run that sets VINT and the placement, then the loop released with REF_D
+    START_ERROR ahead of FB.
 
-    Figures are returned whether or not the loop settled; a missing edge or an abort raises.
+    Figures are printed as they are found, whether or not the loop settled, so a fit that fails still
+    leaves the lock figures. A missing edge or an abort raises.
     """
-    held, held_cpu = run_loop(corner, loop, "settle_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6)
-    figures = {"hold_frequency_ghz": hold_frequency(corner, held) / 1e9,
+    held, held_cpu = run_loop(corner, loop, "settle_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
+                              snapshot="settle_hold.raw")
+    nodeset = start_guess(corner.folder / "settle_hold.raw")
+    held_ring = edges(held, "xcore.ph0", corner)
+    held_frequency = lock_meas.frequency(ring_edges(held, corner, FREQUENCY_START, np.inf))
+    gain_int = loop.ring.gain_int if loop.ring is not None else None
+    preset_vint = loop.vint
+    loop.vint = lock_meas.corrected_vint(loop.vint, held_frequency, TARGET, gain_int)
+    feedback = lock_meas.shifted_edges(edges(held, "fb", corner), held_ring[0], held_frequency, TARGET)
+    figures = {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
+               "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
                "hold_cpu_s_per_ns": held_cpu / HOLD_NS}
-    report("", figures)
-    reference_delay, release = placement(corner, loop, held, RELEASE_CYCLE, START_ERROR)
-    vectors, spent = run_loop(corner, loop, "settle", release + stop_ns * 1e-9, reference_delay, release)
+    report(prefix, figures)
+
+    reference_delay, release = placement(corner, loop, feedback, held, RELEASE_CYCLE, START_ERROR)
+    vectors, spent = run_loop(corner, loop, "settle", release + stop_ns * 1e-9, reference_delay, release,
+                              nodeset=nodeset)
     simulated = vectors["time"][-1]
+    figures = {"cpu_s_per_ns": spent / (simulated * 1e9), "sim_cpu_s": held_cpu + spent}
+    report(prefix, figures)
     if bias is not None:
-        figures.update(check_bias(corner, vectors, release, bias))
+        report(prefix, check_bias(corner, vectors, release, bias))
+    release_error = lock_meas.frequency_error(ring_edges(vectors, corner, FREQUENCY_START, release), TARGET)
     reference, errors = phase_errors(vectors, corner, release)
-    counts, expected = cycle_check(vectors, corner, release)
+    counts, right = cycle_check(vectors, corner, release)
     lock = lock_meas.lock_figures(reference, errors, release, SETTLE_BAND, LAST_CYCLES)
-    figures.update({"phase_error_ps": lock["phase_error"] * 1e12,
+    figures = {"release_frequency_error_ppm": release_error * 1e6,
+                    "phase_error_ps": lock["phase_error"] * 1e12,
                     "mean_error_ps": lock["mean_error"] * 1e12,
                     "start_error_ps": errors[0] * 1e12,
                     "settled": lock["settled"],
                     "settle_ns": lock["settle_time"] * 1e9,
-                    "count_ok_cycles": int(np.count_nonzero(counts == expected)),
+                    "count_ok_cycles": right,
                     "count_cycles": int(counts.size),
                     "release_ns": release * 1e9,
-                    "run_ns": simulated * 1e9,
-                    "cpu_s_per_ns": spent / (simulated * 1e9),
-                    "sim_cpu_s": held_cpu + spent})
-    return figures
+                    "run_ns": simulated * 1e9}
+    if "pfd" not in loop.standins:
+        kill = edges(vectors, "xcore.xpfd.kill", corner)
+        figures["watchdog_trips"] = int(np.count_nonzero(kill > release))
+    report(prefix, figures)
+
+    # a step fit that fails is raised only after the rest of the bench has printed its figures
+    response = errors[:FIT_CYCLES]
+    result = {"failures": [], "response": response, "release_error": release_error}
+    for name, held in (("fit_", None), ("fit_held_", release_error)):
+        try:
+            result[name] = step_fit.fit(response, REFERENCE_PERIOD, held)
+            report(prefix, fit_figures(name, result[name]))
+        except lock_meas.MeasureError as failure:
+            result["failures"].append(f"{name.rstrip('_')}: {failure}")
+    return result
+
+
+def model_step(corner, loop, parameters, cycles, start_error):
+    """The real-number model from a manual start at the bench's presets, given the same phase step once locked.
+
+    A positive phase step delays the model's reference, so REF_D ahead of FB is a negative step.
+    """
+    params = json.loads(Path(parameters).read_text())
+    if params.get("corner") != corner.name:
+        raise model_run.ModelError(f"{parameters} holds the {params.get('corner')} corner, not {corner.name}")
+    case = {"channel": {"nint": NINT, "frac": FRAC}, "g_init": loop.gain,
+            "duration_s": MODEL_STEP_TIME + (cycles + 2) * REFERENCE_PERIOD,
+            "trace_start_s": MODEL_STEP_TIME - 2 * REFERENCE_PERIOD,
+            "phase_step_s": -start_error, "phase_step_time_s": MODEL_STEP_TIME,
+            "manual": {"band": loop.band, "vint": loop.vint, "vprop": corner.vpm, "trim": loop.trim,
+                       "bal": sum(bit << i for i, bit in enumerate(BALANCE)),
+                       "g": loop.gain, "arm_time_s": 0.5 * MODEL_STEP_TIME}}
+    found = model_run.run(corner.folder / "model", params, case)
+    after = found.time_s >= MODEL_STEP_TIME
+    return found.error_s[after][:cycles]
+
+
+def fit_figures(prefix, found):
+    return {f"{prefix}k": found["k"], f"{prefix}ki": found["ki"], f"{prefix}offset_ps": found["offset"] * 1e12,
+            f"{prefix}frequency_ppm": found["frequency_error"] * 1e6,
+            f"{prefix}residual_ps": found["residual_rms"] * 1e12, f"{prefix}cycles": found["cycles"]}
 
 
 def presets(corner, loop):
-    """Band, VINT and ring fit from ring runs, DTC gain from a dtc run, all at this corner."""
+    """Band, VINT and ring fit from ring runs, TRIM from the pump's current and the ring's proportional gain,
+    DTC gain from a dtc run, all at this corner. Returns the figures and the bias lines' operating point.
+    """
     band, measured = choose_band(corner)
-    fit = fit_ring(corner, band)
+    fit = fit_ring(corner, band, measured[band])
     loop.band, loop.vint, loop.ring = band, fit.vint, fit
+
+    loop.trim, preset_k, current, resistance, bias = choose_trim(corner, fit.gain_prop)
+
     codes = (0, 64, 127)
     delays = dtc_delays(corner, codes)
     lsb = (delays[2] - delays[0]) / 127
     loop.dtc_fit = np.polyfit(codes, delays, 2)
     loop.gain = int(round(32 / TARGET / lsb))
-    return {"band": band, "band_vmid_ghz": measured[band] / 1e9, "preset_vint": fit.vint,
-            "ring_gain_int_ghz_per_v": fit.gain_int / 1e9, "ring_gain_prop_ghz_per_v": fit.gain_prop / 1e9,
-            "dtc_lsb_ps": lsb * 1e12, "dtc_t0_ps": delays[0] * 1e12, "gain_codes": loop.gain / 32}
+    figures = {"band": band, "band_vmid_ghz": measured[band] / 1e9, "preset_vint": fit.vint,
+               "ring_gain_int_ghz_per_v": fit.gain_int / 1e9, "ring_gain_prop_ghz_per_v": fit.gain_prop / 1e9,
+               "ring_kappa_p_per_v": fit.gain_prop / TARGET,
+               "prop_rp_kohm": resistance / 1e3, "prop_ip_ua": current * 1e6,
+               "preset_trim": loop.trim, "preset_k": preset_k,
+               "dtc_lsb_ps": lsb * 1e12, "dtc_t0_ps": delays[0] * 1e12, "gain_codes": loop.gain / 32}
+    return figures, bias
 
 
 def report(prefix, figures):
     for key, value in figures.items():
-        print(f"{prefix}{key} = {value:.6g}")
+        print(f"{prefix}{key} = {value:.6g}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description="closed loop lock at 4.0125 GHz")
     parser.add_argument("--standins", nargs="+", choices=BLOCKS,
                         help="run only the settling loop, with these blocks as stand-ins")
+    parser.add_argument("--model", type=Path,
+                        help="parameter file of the real-number model at this corner, for step_error_pct")
     arguments = parser.parse_args()
 
     told = ngspice.corner()
@@ -531,32 +690,37 @@ def main():
     start = cpu_seconds()
 
     loop = Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
-    report("", presets(corner, loop))
-    bias = bias_point(corner)
+    figures, bias = presets(corner, loop)
+    report("", figures)
 
     if arguments.standins:
-        settled = standin_loop(corner, loop, arguments.standins, bias)
-        report("standin_run_", settled)
-        return
-
-    # whole transistor loop, one run from the operating point
-    loop.cosim = cosim_lines(corner, loop, corner.folder)
-    settled = settle(corner, loop, SETTLE_NS, bias)
-    report("", {key: value for key, value in settled.items() if not key.startswith("hold_")})
+        result = standin_loop(corner, loop, arguments.standins, bias)
+    else:
+        loop.cosim = cosim_lines(corner, loop, corner.folder)
+        result = settle(corner, loop, SETTLE_NS, bias)
     print(f"cpu_s = {cpu_seconds() - start:.6g}")
+
+    # both fits hold their own measured frequency error, since a free fit follows the residual pattern
+    if arguments.model and "fit_held_" in result:
+        response = model_step(corner, loop, arguments.model, result["response"].size, START_ERROR)
+        model_fit = step_fit.fit(response, REFERENCE_PERIOD, 0.0)
+        report("model_", fit_figures("fit_", model_fit))
+        report("", {"step_error_pct": step_fit.step_error(result["fit_held_"], model_fit)})
+    if result["failures"]:
+        raise lock_meas.MeasureError("; ".join(result["failures"]))
 
 
 def standin_loop(corner, loop, standins, bias):
     """The settling loop with the given blocks replaced by stand-ins fitted at this corner."""
     fitted = Loop(standins=list(standins), band=loop.band, vint=loop.ring.vint, vprop=corner.vpm, gain=loop.gain,
-                  ring=loop.ring, dtc_fit=loop.dtc_fit)
+                  trim=loop.trim, ring=loop.ring, dtc_fit=loop.dtc_fit)
     if "mmd" in standins:
         transistor, standin = divider_delays(corner, corner.folder)
         fitted.divider_delay = logic.LOGIC_DELAY + transistor - standin - STEP
         if fitted.divider_delay < 0:
             raise lock_meas.MeasureError(f"the divider stand-in is {-fitted.divider_delay * 1e12:.1f} ps too slow")
     fitted.cosim = cosim_lines(corner, fitted, corner.folder)
-    return settle(corner, fitted, SETTLE_NS, bias)
+    return settle(corner, fitted, SETTLE_NS, bias, prefix="standin_run_")
 
 
 if __name__ == "__main__":

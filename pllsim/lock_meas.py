@@ -89,7 +89,11 @@ def edge_differences(reference, feedback):
 def rms(values, count):
     """Root mean square about zero of the last count values."""
     last = last_values(values, count)
-    return float(np.sqrt(np.mean(last ** 2)))
+    return _rms(last)
+
+
+def _rms(values):
+    return float(np.sqrt(np.mean(values ** 2)))
 
 
 def last_values(values, count):
@@ -101,12 +105,13 @@ def last_values(values, count):
     return values[-count:]
 
 
-def settling_index(values, band, count):
+def settling_index(values, band, count, last=None):
     """Index of the first value after which every value stays within band of the mean of the last count.
 
     None when the settled stretch is shorter than count, since the run then never settled.
     """
-    last = last_values(values, count)
+    if last is None:
+        last = last_values(values, count)
     values = np.asarray(values, dtype=float)
     outside = np.nonzero(np.abs(values - last.mean()) > band)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
@@ -125,10 +130,11 @@ def lock_figures(times, errors, release, band, count):
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape:
         raise MeasureError("times and errors must be equal vectors")
-    first = settling_index(errors, band, count)
+    last = last_values(errors, count)
+    first = settling_index(errors, band, count, last)
     end = times[-1] if first is None else times[first]
-    return {"phase_error": rms(errors, count),
-            "mean_error": float(np.mean(last_values(errors, count))),
+    return {"phase_error": _rms(last),
+            "mean_error": float(np.mean(last)),
             "settled": int(first is not None),
             "settle_time": float(end - release)}
 
@@ -144,3 +150,210 @@ def cycle_counts(feedback, ring):
     counts = np.searchsorted(ring, feedback[1:]) - np.searchsorted(ring, feedback[:-1])
     return counts.astype(int)
 
+
+
+def bus_values(time, levels, at, threshold):
+    """Integer value of a bus (levels LSB first) at each of the times in at."""
+    time = np.asarray(time, dtype=float)
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if not levels:
+        raise MeasureError("a bus needs one level or more")
+    if at.size == 0 or at.min() < time[0] or at.max() > time[-1]:
+        raise MeasureError("a bus is read outside its record")
+    value = np.zeros(at.size, dtype=int)
+    for bit, level in enumerate(levels):
+        level = np.asarray(level, dtype=float)
+        if level.shape != time.shape or not np.all(np.isfinite(level)):
+            raise MeasureError(f"bus bit {bit} is not a finite vector of the record's length")
+        value += (np.interp(at, time, level) > threshold).astype(int) << bit
+    return value
+
+
+def band_step(low, high, band, frequency, target):
+    """Bounds of a binary band search after measuring band: at or below target it becomes the floor."""
+    if not low <= band <= high:
+        raise MeasureError(f"band {band} lies outside the search bounds {low}..{high}")
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasureError(f"band {band} gave a frequency of {frequency}")
+    return (band, high) if frequency <= target else (low, band - 1)
+
+
+def nearest(measured, target):
+    """Key of the value nearest target; a tie goes to the lower key, whatever the order given."""
+    if not measured:
+        raise MeasureError("nothing to choose from")
+    if not all(np.isfinite(value) for value in measured.values()):
+        raise MeasureError("a value to choose from is not finite")
+    return min(sorted(measured), key=lambda key: abs(measured[key] - target))
+
+
+def ring_fit(offsets, frequencies, prop_step, prop_frequencies, target, reach):
+    """VINT offset that gives target, and the VINT and VPROP gains (Hz/V) there.
+
+    frequencies are measured at three VINT offsets about the preset, prop_frequencies at the preset
+    VINT with VPROP prop_step below and above its own preset.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if offsets.size != 3 or frequencies.shape != offsets.shape or len(prop_frequencies) != 2:
+        raise MeasureError("a ring fit needs three VINT points and two VPROP points")
+    if not np.all(np.isfinite(np.r_[frequencies, prop_frequencies])) or np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the ring fit's points are not finite or not ascending")
+    curvature, slope, constant = np.polyfit(offsets, frequencies, 2)
+    roots = [root.real for root in np.roots([curvature, slope, constant - target])
+             if abs(root.imag) < 1e-12 and abs(root.real) <= reach]
+    if not roots:
+        raise MeasureError(f"the ring does not reach {target:.6g} Hz within {reach} V of its preset VINT")
+    offset = min(roots, key=abs)
+    gain_prop = (prop_frequencies[1] - prop_frequencies[0]) / (2 * prop_step)
+    return float(offset), float(slope + 2 * curvature * offset), float(gain_prop)
+
+
+def proportional_gains(up, down, resistance, gain_prop, frequency):
+    """K = Ip*Rp*kappa_p for each TRIM code, with Ip the mean of the UP and DN magnitudes.
+
+    up is the current that the pump delivers into VPROP with its UP switch on, and down the same with DN on,
+    which must have the opposite sign.
+    """
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise MeasureError("UP and DN currents must be equal vectors")
+    if not np.all(np.isfinite(np.r_[up, down])) or not np.isfinite(resistance * gain_prop * frequency):
+        raise MeasureError("a pump current, Rp or the ring gain is not finite")
+    if np.any(up <= 0) or np.any(down >= 0):
+        raise MeasureError("the pump's UP does not source and its DN does not sink at every code")
+    if resistance <= 0 or frequency <= 0:
+        raise MeasureError("Rp and the frequency must be positive")
+    return 0.5 * (up - down) * resistance * abs(gain_prop) / frequency
+
+
+def corrected_vint(vint, frequency, target, gain_int):
+    """VINT that moves a ring at frequency to target, through the ring fit's VINT gain (Hz/V)."""
+    if not np.isfinite(gain_int) or gain_int == 0:
+        raise MeasureError(f"a VINT gain of {gain_int} cannot correct the frequency")
+    return vint - (frequency - target) / gain_int
+
+
+def shifted_edges(edges, start, frequency, target):
+    """Edges of a ring-clocked signal after the ring moves from frequency to target, counted from start."""
+    edges = np.asarray(edges, dtype=float)
+    if np.any(edges < start):
+        raise MeasureError("an edge lies before the ring's start")
+    return start + (edges - start) * frequency / target
+
+
+def frequency_error(edges, target):
+    """Mean frequency of the edges relative to target, as a fraction."""
+    return frequency(edges) / target - 1
+
+
+def reference_delay(feedback, lead, dtc_delay, buffer_delay, period, earliest):
+    """Delay of a periodic reference source whose edge, through the buffer and DTC, leads feedback by lead.
+
+    The delay is the smallest one after earliest, so the source gives its first edge as early as it can.
+    """
+    if not period > 0 or not np.all(np.isfinite([feedback, lead, dtc_delay, buffer_delay, earliest])):
+        raise MeasureError("the placement's inputs are not finite, or the period is not positive")
+    wanted = feedback - lead - dtc_delay - buffer_delay
+    return float(wanted - np.floor((wanted - earliest) / period) * period)
+
+
+def division_check(feedback, ring, ratios):
+    """Ring cycles counted in each division cycle, and how many equal the ratio that the logic set."""
+    counts = cycle_counts(feedback, ring)
+    ratios = np.asarray(ratios)
+    if ratios.shape != counts.shape:
+        raise MeasureError(f"{ratios.size} ratios for {counts.size} division cycles")
+    return counts, int(np.count_nonzero(counts == ratios))
+
+
+def mean_delay(starts, ends):
+    """Mean delay from each start edge to its own end edge, each end within half a period of its start."""
+    return float(np.mean(edge_differences(starts, ends)))
+
+
+def delays_after(causes, effects):
+    """Delay from the last cause edge before each effect edge to that effect."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.asarray(effects, dtype=float)
+    if causes.size == 0 or effects.size == 0 or effects[0] <= causes[0]:
+        raise MeasureError("every effect edge needs a cause edge before it")
+    if np.any(np.diff(causes) <= 0) or np.any(np.diff(effects) <= 0):
+        raise MeasureError("edges must rise in time")
+    before = np.searchsorted(causes, effects) - 1
+    return effects - causes[before]
+
+
+def mean_delay_after(causes, effects):
+    return float(np.mean(delays_after(causes, effects)))
+
+
+def edge_agreement(reference, other):
+    """Largest difference between two records' edges, taken in order; a missing or extra edge raises."""
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if reference.size == 0 or reference.shape != other.shape:
+        raise MeasureError(f"{reference.size} edges against {other.size}")
+    if not np.all(np.isfinite(np.r_[reference, other])):
+        raise MeasureError("an edge time is not finite")
+    return float(np.max(np.abs(other - reference)))
+
+
+def period_change(reference, other):
+    """Mean period of other's edges relative to that of reference's, as a fraction."""
+    return float(np.mean(periods(other)) / np.mean(periods(reference)) - 1)
+
+
+def read_raw_start(path):
+    """Every vector of a binary ngspice raw file of real data at its first point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip().lower(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    if fields.get("flags", "").lower() != "real":
+        raise MeasureError(f"{path} does not hold real data")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+        first = header.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no variable count, point count or variable list") from None
+    names = [line.split()[1].lower() for line in header[first:first + count]]
+    if len(names) != count or names[:1] != ["time"] or points < 1:
+        raise MeasureError(f"{path} lists {len(names)} of {count} variables, led by {names[:1]}")
+    start = marker + len(b"Binary:\n")
+    if len(data) < start + 8 * count * points:
+        raise MeasureError(f"{path} is shorter than its {points} points")
+    values = np.frombuffer(data, dtype="<f8", count=count, offset=start)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds a value at its first point that is not finite")
+    return dict(zip(names, values.tolist()))
+
+
+def geometric_code(first, last, span, target):
+    """Code between 0 and span at which a value growing geometrically from first to last reaches target."""
+    if not (first > 0 and last > first and target > 0 and span > 0):
+        raise MeasureError(f"values {first} and {last} do not grow from a positive start")
+    code = span * np.log(target / first) / np.log(last / first)
+    return int(np.clip(np.rint(code), 0, span))
+
+
+def delay_in_window(starts, ends, low, high):
+    """Delay from the first start edge between low and high to the first end edge after it, or None."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if not low < high:
+        raise MeasureError("the window must open before it closes")
+    inside = starts[(starts > low) & (starts < high)]
+    if inside.size == 0:
+        return None
+    after = ends[ends > inside[0]]
+    if after.size == 0:
+        raise MeasureError(f"the start edge at {inside[0]:.4e} s has no end edge after it")
+    return float(after[0] - inside[0])

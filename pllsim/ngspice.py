@@ -5,10 +5,11 @@ from pathlib import Path
 
 FAILURE = re.compile(r"(?im)^(error|fatal|.*\baborted\b|.*timestep too small|.*simulation interrupted"
                      r"|.*no such vector|.*doAnalyses: |.*singular matrix|.*gmin stepping failed|.*source stepping failed)")
-# warnings on the way to an operating point that was then found
-STEPPING = re.compile(r"(?im)^\s*(warning: singular matrix:.*|warning: (dynamic |true )?gmin stepping failed)\s*$")
-CONVERGED = re.compile(r"(?im)^\s*(initial transient solution|note: (dynamic |true )?gmin stepping completed"
-                       r"|note: source stepping completed)\s*$")
+# warnings on the way to an operating point, accepted only ahead of the line that reports it found
+STEPPING = re.compile(r"(?im)^\s*(warning: singular matrix:.*|warning: (dynamic |true )?gmin stepping failed"
+                      r"|warning: source stepping failed)\s*$")
+CONVERGED = re.compile(r"(?im)^\s*(initial transient solution|note: transient op finished successfully"
+                       r"|note: (dynamic |true )?gmin stepping completed|note: source stepping completed)\s*$")
 VALUE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
@@ -38,12 +39,15 @@ def run(deck, folder, name, minutes=30):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
+    # a piped ngspice buffers stdout by blocks, so both streams are made line-buffered to keep their order
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path} had not finished after {minutes} minutes") from None
-    text = done.stdout + done.stderr
+    except FileNotFoundError as missing:
+        raise SimulationError(f"cannot start ngspice: {missing}") from None
+    text = done.stdout
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
@@ -55,12 +59,13 @@ def check(text, log="the log"):
     """Raise on an abort or error in an ngspice log; ngspice can abort with exit code 0.
 
     A loop's operating point converges only through gmin or source stepping, with singular-matrix warnings
-    on internal device nodes. Those warnings pass when the log shows that the operating point was found.
+    on internal device nodes. Those warnings pass when they come before the line that reports the operating
+    point found, and the same warnings after it, in the transient, fail.
     """
-    if CONVERGED.search(text):
-        text = STEPPING.sub("", text)
-    if found := FAILURE.search(text):
-        raise SimulationError(f"ngspice reported '{found.group(0).strip()}'; see {log}")
+    if found := CONVERGED.search(text):
+        text = STEPPING.sub("", text[:found.start()]) + text[found.start():]
+    if failure := FAILURE.search(text):
+        raise SimulationError(f"ngspice reported '{failure.group(0).strip()}'; see {log}")
 
 
 def values(text, names):

@@ -181,3 +181,181 @@ def test_cycle_counts_needs_ring_span():
     ring = np.arange(20) * 0.25e-9
     with pytest.raises(MeasureError):
         lock_meas.cycle_counts([1e-9, 6e-9], ring)
+
+
+def test_division_check_counts_right_cycles():
+    ring = np.arange(200) * 0.25e-9 + 0.1e-9
+    feedback = ring[[2, 18, 35, 51, 68]] + 0.03e-9
+    counts, right = lock_meas.division_check(feedback, ring, [16, 17, 17, 17])
+    assert counts.tolist() == [16, 17, 16, 17]
+    assert right == 3
+    with pytest.raises(MeasureError):
+        lock_meas.division_check(feedback, ring, [16, 17, 16])
+
+
+# bus reading
+
+def test_bus_values_lsb_first():
+    time = np.linspace(0, 10e-9, 101)
+    levels = [np.where(time > 5e-9, 0.7, 0.0), np.full(101, 0.7), np.zeros(101)]
+    assert lock_meas.bus_values(time, levels, [2e-9, 8e-9], 0.35).tolist() == [2, 3]
+    with pytest.raises(MeasureError):
+        lock_meas.bus_values(time, levels, [11e-9], 0.35)
+    with pytest.raises(MeasureError):
+        lock_meas.bus_values(time, [np.full(101, np.nan)], [2e-9], 0.35)
+    with pytest.raises(MeasureError):
+        lock_meas.bus_values(time, [np.zeros(50)], [2e-9], 0.35)
+
+
+# presets
+
+def test_band_step_moves_the_right_bound():
+    assert lock_meas.band_step(0, 15, 8, 3.9e9, 4.0e9) == (8, 15)
+    assert lock_meas.band_step(0, 15, 8, 4.1e9, 4.0e9) == (0, 7)
+    with pytest.raises(MeasureError):
+        lock_meas.band_step(0, 7, 8, 3.9e9, 4.0e9)
+    with pytest.raises(MeasureError):
+        lock_meas.band_step(0, 15, 8, float("nan"), 4.0e9)
+
+
+def test_nearest_in_both_orders():
+    assert lock_meas.nearest({11: 3.96e9, 12: 4.08e9}, 4.0125e9) == 11
+    assert lock_meas.nearest({12: 4.08e9, 11: 3.96e9}, 4.0125e9) == 11
+    assert lock_meas.nearest({12: 4.02e9, 11: 3.96e9}, 4.0125e9) == 12
+    assert lock_meas.nearest({3: 0.16, 2: 0.154}, 0.157) == 2
+    with pytest.raises(MeasureError):
+        lock_meas.nearest({}, 1.0)
+    with pytest.raises(MeasureError):
+        lock_meas.nearest({1: float("nan")}, 1.0)
+
+
+def test_ring_fit_known_curve():
+    def curve(v):
+        return 4.0e9 - 6.0e9 * v + 5.0e9 * v ** 2
+
+    offsets = [-0.04, 0.0, 0.04]
+    offset, gain_int, gain_prop = lock_meas.ring_fit(offsets, [curve(v) for v in offsets], 0.04,
+                                                     [4.0e9 + 0.144e9, 4.0e9 - 0.144e9], 4.0125e9, 0.12)
+    assert curve(offset) == pytest.approx(4.0125e9, rel=1e-9)
+    assert offset < 0
+    assert gain_int == pytest.approx(-6.0e9 + 10.0e9 * offset, rel=1e-6)
+    assert gain_prop == pytest.approx(-3.6e9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lock_meas.ring_fit(offsets, [curve(v) for v in offsets], 0.04, [4.1e9, 3.9e9], 5.0e9, 0.12)
+    with pytest.raises(MeasureError):
+        lock_meas.ring_fit(offsets[::-1], [curve(v) for v in offsets], 0.04, [4.1e9, 3.9e9], 4.0e9, 0.12)
+
+
+def test_proportional_gains():
+    up = np.array([15e-6, 20e-6])
+    down = np.array([-17e-6, -20e-6])
+    gains = lock_meas.proportional_gains(up, down, 10e3, -3.6e9, 4.0e9)
+    assert gains.tolist() == pytest.approx([16e-6 * 1e4 * 0.9, 20e-6 * 1e4 * 0.9], rel=1e-9)
+    with pytest.raises(MeasureError):
+        lock_meas.proportional_gains(down, up, 10e3, -3.6e9, 4.0e9)
+    with pytest.raises(MeasureError):
+        lock_meas.proportional_gains(up, down[:1], 10e3, -3.6e9, 4.0e9)
+    with pytest.raises(MeasureError):
+        lock_meas.proportional_gains(up, down, float("nan"), -3.6e9, 4.0e9)
+
+
+def test_corrected_vint_and_shifted_edges():
+    # the ring slows as VINT rises, so a fast ring needs a higher VINT
+    assert lock_meas.corrected_vint(0.314, 4.0155e9, 4.0125e9, -6.0e9) == pytest.approx(0.3145, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lock_meas.corrected_vint(0.314, 4.0e9, 4.0125e9, 0.0)
+    moved = lock_meas.shifted_edges([4.0e-9, 8.0e-9], 0.0, 4.0125e9 * 1.001, 4.0125e9)
+    assert moved.tolist() == pytest.approx([4.004e-9, 8.008e-9], rel=1e-9)
+    with pytest.raises(MeasureError):
+        lock_meas.shifted_edges([0.1e-9], 0.5e-9, 4e9, 4e9)
+
+
+def test_frequency_error_sign():
+    edges = np.arange(21) / (4.0125e9 * 1.0002)
+    assert lock_meas.frequency_error(edges, 4.0125e9) == pytest.approx(2e-4, rel=1e-6)
+    assert lock_meas.frequency_error(edges, 4.0125e9 * 1.0004) < 0
+
+
+def test_reference_delay_places_edge():
+    delay = lock_meas.reference_delay(8.1e-9, 50e-12, 0.6e-9, 25e-12, 4e-9, 0.3e-9)
+    assert 0.3e-9 <= delay < 4.3e-9
+    arrival = delay + 4e-9 * np.arange(4) + 25e-12 + 0.6e-9
+    assert np.min(np.abs(arrival - (8.1e-9 - 50e-12))) == pytest.approx(0, abs=1e-18)
+    with pytest.raises(MeasureError):
+        lock_meas.reference_delay(float("nan"), 50e-12, 0.6e-9, 25e-12, 4e-9, 0.3e-9)
+
+
+def test_mean_delays():
+    starts = np.array([1e-9, 5e-9, 9e-9])
+    assert lock_meas.mean_delay(starts, starts + 0.58e-9) == pytest.approx(0.58e-9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lock_meas.mean_delay(starts, starts[:2] + 0.58e-9)
+    clock = np.arange(100) * 0.25e-9
+    assert lock_meas.mean_delay_after(clock, clock[[16, 32]] + 0.07e-9) == pytest.approx(0.07e-9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lock_meas.mean_delay_after(clock, [-1e-9])
+    with pytest.raises(MeasureError):
+        lock_meas.mean_delay_after(clock[::-1], [5e-9])
+
+
+def test_edge_agreement_and_period_change():
+    edges = np.array([1e-9, 5e-9, 9e-9])
+    assert lock_meas.edge_agreement(edges, edges + [0.1e-12, -0.3e-12, 0.2e-12]) == pytest.approx(0.3e-12, rel=1e-6)
+    assert lock_meas.edge_agreement(edges + [0.1e-12, -0.3e-12, 0.2e-12], edges) == pytest.approx(0.3e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        lock_meas.edge_agreement(edges, edges[:2])
+    ring = np.arange(40) * 250e-12
+    assert lock_meas.period_change(ring, ring * 1.0003) == pytest.approx(3e-4, rel=1e-6)
+
+
+# raw file start
+
+def raw_file(path, names, rows, flags="real", count=None):
+    header = ["Title: held loop", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names) if count is None else count}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{i}\t{name}\t{'time' if i == 0 else 'voltage'}" for i, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+    return path
+
+
+def test_read_raw_start_takes_first_point(tmp_path):
+    path = raw_file(tmp_path / "held.raw", ["time", "v(vint)", "v(xcore.ibn)"], [[0.0, 0.314, 0.29], [2e-12, 0.315, 0.3]])
+    assert lock_meas.read_raw_start(path) == {"time": 0.0, "v(vint)": 0.314, "v(xcore.ibn)": 0.29}
+
+
+@pytest.mark.parametrize("change", ["complex", "short", "nan", "count", "missing"])
+def test_read_raw_start_garbled(tmp_path, change):
+    names, rows = ["time", "v(vint)"], [[0.0, 0.314], [2e-12, 0.315]]
+    path = tmp_path / "held.raw"
+    if change == "complex":
+        raw_file(path, names, rows, flags="complex")
+    elif change == "short":
+        raw_file(path, names, rows)
+        path.write_bytes(path.read_bytes()[:-9])
+    elif change == "nan":
+        raw_file(path, names, [[0.0, np.nan], [2e-12, 0.315]])
+    elif change == "count":
+        raw_file(path, names, rows, count=3)
+    with pytest.raises(MeasureError):
+        lock_meas.read_raw_start(path)
+
+
+def test_geometric_code():
+    assert lock_meas.geometric_code(0.1, 0.2, 15, 0.1 * 2 ** (6 / 15)) == 6
+    assert lock_meas.geometric_code(0.1, 0.2, 15, 0.05) == 0
+    assert lock_meas.geometric_code(0.1, 0.2, 15, 0.5) == 15
+    with pytest.raises(MeasureError):
+        lock_meas.geometric_code(0.2, 0.1, 15, 0.157)
+    with pytest.raises(MeasureError):
+        lock_meas.geometric_code(float("nan"), 0.2, 15, 0.157)
+
+
+def test_delay_in_window():
+    starts = np.array([1.02e-9, 5.02e-9, 9.02e-9])
+    ends = starts + 0.645e-9
+    assert lock_meas.delay_in_window(starts, ends, 4.8e-9, 8.4e-9) == pytest.approx(0.645e-9, rel=1e-9)
+    assert lock_meas.delay_in_window(starts, ends, 5.5e-9, 8.4e-9) is None
+    with pytest.raises(MeasureError):
+        lock_meas.delay_in_window(starts, ends[:2], 8.5e-9, 9.5e-9)
+    with pytest.raises(MeasureError):
+        lock_meas.delay_in_window(starts, ends, 8.4e-9, 4.8e-9)

@@ -62,6 +62,40 @@ Note: Starting source stepping
 def test_check_passes_stepping_that_converged():
     ngspice.check(STEPPED.format(end="Note: Source stepping completed"))
     ngspice.check(STEPPED.format(end="") + "Initial Transient Solution\n")
+    ngspice.check(STEPPED.format(end="Warning: source stepping failed\nNote: Transient op finished successfully"))
+
+
+def test_check_fails_warning_after_operating_point():
+    converged = STEPPED.format(end="Note: Source stepping completed") + "Initial Transient Solution\n"
+    ngspice.check(converged)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check(converged + "Warning: singular matrix:  check node xcore.vint\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check(converged + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+
+
+FLOATING = """floating node between two capacitors
+v1 a 0 pulse(0 1 1n 10p 10p 1n 2n)
+c1 a b 1p
+c2 b 0 1p
+r1 a c 1k
+c3 c 0 1p
+.options minbreak=1e-16
+.tran 10p 5.0035n
+.control
+set num_threads=1
+run
+echo "done = 1"
+.endc
+.end
+"""
+
+
+def test_run_keeps_order_of_both_streams(tmp_path):
+    log = ngspice.run(FLOATING, tmp_path, "floating")
+    warning = log.lower().index("warning: singular matrix")
+    assert warning < log.index("Initial Transient Solution") < log.index("done = 1")
+    assert ngspice.values(log, ["done"])["done"] == 1.0
 
 
 @pytest.mark.parametrize("text", [

@@ -1,0 +1,102 @@
+import numpy as np
+from scipy.optimize import least_squares
+
+from pllsim.lock_meas import MeasureError
+
+MINIMUM_CYCLES = 8
+# a response whose step is smaller than this carries no loop gain to fit
+MINIMUM_STEP = 1e-12
+
+
+def response(gain, integral, start, offset, drift, count):
+    """Phase error of a per-cycle type-II loop from its release, one value a reference cycle.
+
+    Each cycle the loop takes gain times the error from the next edge, and the integral path adds integral
+    times the error to a correction that it keeps. offset is the error the loop settles to, and drift the
+    edge shift a cycle at release, which a ring running fast by a fraction x of its frequency makes x times
+    the reference period.
+    """
+    errors = np.empty(count)
+    error = start
+    correction = drift
+    for n in range(count):
+        errors[n] = error
+        left = error - offset
+        correction += integral * left
+        error = error - gain * left - correction
+    return errors
+
+
+def _basis(gain, integral, count):
+    """Responses to a unit start, offset and drift, which the response is linear in."""
+    return np.column_stack([response(gain, integral, 1.0, 0.0, 0.0, count),
+                            response(gain, integral, 0.0, 1.0, 0.0, count),
+                            response(gain, integral, 0.0, 0.0, 1.0, count)])
+
+
+def _linear_part(gain, integral, errors, drift):
+    basis = _basis(gain, integral, errors.size)
+    if drift is None:
+        solved, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        return solved, errors - basis @ solved
+    target = errors - drift * basis[:, 2]
+    solved, *_ = np.linalg.lstsq(basis[:, :2], target, rcond=None)
+    return np.r_[solved, drift], target - basis[:, :2] @ solved
+
+
+def fit(errors, reference_period=4e-9, frequency_error=None):
+    """K, integral strength, offset and release frequency error fitted to the errors after release.
+
+    errors are FB minus REF_D in seconds, the first one at the first edge that the released loop acts on.
+    Start, offset and drift enter linearly and are solved for each gain and integral strength, so only
+    those two are searched. The frequency error is positive when the ring runs fast. A frequency error
+    given is held instead of fitted.
+
+    With all four free the fit is poorly conditioned, because the two slow poles of the loop, the offset
+    and the drift can together follow a residual pattern of a picosecond. Hold a measured frequency error
+    where there is one.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < MINIMUM_CYCLES:
+        raise MeasureError(f"a step fit needs {MINIMUM_CYCLES} errors or more in one vector")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("an error of the step response is not finite")
+    if not reference_period > 0:
+        raise MeasureError("the reference period must be positive")
+    if np.ptp(errors) < MINIMUM_STEP:
+        raise MeasureError(f"the response moves {np.ptp(errors) * 1e12:.3g} ps, so it holds no step")
+
+    # picoseconds keep the residuals near unity
+    scaled = errors * 1e12
+    drift = None if frequency_error is None else float(frequency_error) * reference_period * 1e12
+    if drift is not None and not np.isfinite(drift):
+        raise MeasureError("the frequency error to hold is not finite")
+
+    def residuals(parameters):
+        return _linear_part(parameters[0], parameters[1], scaled, drift)[1]
+
+    best = None
+    for gain in (0.05, 0.15, 0.4):
+        for integral in (0.001, 0.01):
+            found = least_squares(residuals, [gain, integral], bounds=([0.0, -0.2], [1.5, 0.5]),
+                                  x_scale=[0.1, 0.01], xtol=1e-12, ftol=1e-12, gtol=1e-12)
+            if best is None or found.cost < best.cost:
+                best = found
+    gain, integral = best.x
+    (start, offset, drift), left = _linear_part(gain, integral, scaled, drift)
+    if not 0 < gain < 1.5:
+        raise MeasureError(f"the fitted K of {gain:.4g} lies at a bound, so the response is not a loop's")
+    return {"k": float(gain), "ki": float(integral), "start": start * 1e-12, "offset": offset * 1e-12,
+            "frequency_error": drift * 1e-12 / reference_period,
+            "residual_rms": float(np.sqrt(np.mean(left ** 2))) * 1e-12, "cycles": int(errors.size)}
+
+
+def step_error(transistor, model):
+    """The larger of the K and integral-strength differences of two fits, in % of the transistor fit."""
+    differences = []
+    for key in ("k", "ki"):
+        reference = transistor[key]
+        if not np.isfinite(reference) or reference == 0 or not np.isfinite(model[key]):
+            raise MeasureError(f"the transistor fit's {key} of {reference} cannot be compared")
+        differences.append(abs(model[key] - reference) / abs(reference) * 100)
+    return max(differences)
