@@ -16,6 +16,7 @@ RP_PROBE = 0.02
 OFFSET = 1e-4
 EDGE = 25e-12
 SOURCE_OHMS = 200
+OFF_GRID = 0.35e-12
 LOAD = 20e-15
 GLITCH_PERIOD = 1 / 4e9
 POWER_PERIOD = 1 / 4.5e9
@@ -154,7 +155,7 @@ def clkout_deck(corner, title, period, enable, stop, control):
         f"* pump bench: {title}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        ".options method=trap",
+        ".options method=trap minbreak=1e-16",
         "",
         "* supplies",
         f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",
@@ -178,7 +179,8 @@ def clkout_deck(corner, title, period, enable, stop, control):
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("ck", "en_gate", "en", "out")]
     # the kit buffers defeat the operating point at the fast corner, so the run starts from zero
     # with the supplies ramped, and the first nanosecond is a warm-up
-    lines += ["", ".control", "set num_threads=1", f"tran 1p {stop:.5e} 0 1p uic"] + control + [".endc", ".end"]
+    # the stop sits off the 1 ps step grid, since a stop on it can abort with a time step too small
+    lines += ["", ".control", "set num_threads=1", f"tran 1p {stop + OFF_GRID:.6e} 0 1p uic"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -2,8 +2,10 @@
 .subckt clkout VDD VSS CK EN OUT
 
 * clock input
-Nck1_p ckb CK VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: light load on the ring phase
-Nck1_n ckb CK VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: light load on the ring phase
+* the ring phase only reaches 0.42 to 0.58 V, so the first inverter is skewed to trip well below vdd/2
+* and its pull-up still conducts a little while ck is high
+Nck1_p ckb CK VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin, regular vt: weak, so the pull-down wins from a 0.42 V high
+Nck1_n ckb CK VSS VSS nmos_slvt l=20n nfin=3 $ 3 fins, super-low vt: pulls ckb to ground from a 0.42 V high, 4 fins on ck as before
 Nck2_p cki ckb VDD VDD pmos_lvt l=20n nfin=6 $ 6 fins: latch clocks and the nand in 10 ps
 Nck2_n cki ckb VSS VSS nmos_lvt l=20n nfin=6 $ 6 fins: latch clocks and the nand in 10 ps
 Nck3_p ckn cki VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: latch clocks only
