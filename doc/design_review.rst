@@ -16,62 +16,62 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A header carrying most of the ring current gives an integral gain near 1.5 /V, not 0.19 /V, so the zero and phase margin move far off and the top bands could leave gaps.
      - phase margin, bandwidth, band overlap
      - Integral gain taken as about 1.5 /V at VMID. Ii = 10 uA on Ci = 10 pF. Bands span several steps and lock points lie within half a step of VMID.
-     - ``ring`` bench prints the integral and proportional gains at VMID and the span in adjacent steps for every band. The model's zero and phase margin are open (model not built).
+     - ``ring`` bench prints the integral and proportional gains at VMID and the span in adjacent steps for every band. The model bench prints the fitted gains, the zero and the phase margin at every corner (66 to 68 degrees, 53 at 3.003125 GHz fast).
    * - DR-2
      - With fc = 8 MHz and fz = fc/4 the closed-loop bandwidth is 13.5 MHz because of peaking.
      - bandwidth at every corner
      - K = 0.157 (fc 6.5 MHz) and fz = 1.56 MHz give 9.8 MHz and 65 degrees.
-     - Open: model bandwidth and phase margin at every corner (model not built).
+     - Model bench: bandwidth from the model's phase transfer at eleven modulation frequencies (8.6 to 9.0 MHz) against the linear budget within 10 %, and the phase margin, at every corner.
    * - DR-3
      - A short gain count at VMID knows the proportional gain only to about 10 %, so K lands up to 29 % off.
      - bandwidth
      - Count after phase lock with the integral pump held, at VPM -/+ 80 mV over 1024 cycles, 4-bit geometric trim.
-     - Open: model gain count (sequencer and model not built). ``pump_prop`` provides PSEL presets and the 16-step trim, and the ``pump`` bench prints the trim range.
+     - The sequencer counts K with the proportional pump driven by FUP and FDN (DR-29) and sets a 16-step TRIM (``pll_seq_tb``). The model bench's cold starts land K at 0.155 to 0.159. The count at the kappa_p and quantisation extremes is not run as its own case.
    * - DR-4
      - The DTC LSB scales with rscale times cscale, so a 3.5 ps LSB spans only 321 ps at the fast corner.
      - dtc_range at fast
      - LSB 3.85 ps at typical.
-     - ``dtc`` bench at every corner (row dtc_range). Model at 3.0125 GHz fast is open.
+     - ``dtc`` bench at every corner (row dtc_range). The model bench calibrates 3.0125 GHz at fast within 0.44 % of a period with no saturation flag.
    * - DR-5
      - A code launched just after REF_D crosses gives REF_D a second edge at an accumulator wrap.
      - lock rows
      - Code computed one cycle ahead and registered on FB. The DTC latches CODE while REF is high and switches its bank only in reset.
-     - ``dtc`` bench steps CODE from 4 to 71 at 100 ps after REF_D and counts REF_D edges per cycle.
+     - ``dtc`` bench steps CODE from 4 to 71 at 100 ps after REF_D and prints the least and most REF_D edges in a cycle (1 and 1 at every corner).
    * - DR-6
      - SIGN was held only while REF_D was high, so the FB-domain flop read a value in flight.
      - dtc_gain_error
      - SIGN retimed on the falling edge of REF_D.
-     - ``pfd`` bench sweeps FB by -/+ 5 ps about REF_D and reads SIGN with a kit flip-flop clocked by FB.
+     - ``pfd`` bench steps FB early and late by 1 to 6 ps about the sampler's offset and reads SIGN with a kit flip-flop clocked by FB.
    * - DR-7
      - When the reference stops, DN stays on until the monitor reacts and the output moves by 3 to 6 %.
      - lor_hold
      - PFD watchdog, armed once locked, stops both pumps after 0.5 ns.
-     - ``pfd`` bench prints the watchdog time. The model loss-of-reference runs are open.
+     - ``pfd`` bench prints the watchdog time. The model bench stops the reference at eight phases at every corner (drift at most 0.07 %).
    * - DR-8
      - A binary band search can leave the target a full step above the band, so VINT rails for some channels.
      - lock_time, lor_relock
      - Bands span several steps and the search also counts the next band up.
-     - ``ring`` bench prints each band's span. Model cold start over 16 channels is open.
+     - Band search counts the next band up and keeps the nearer (``pll_seq_tb``). The logic bench and the model bench cold-start the five channels of the plan. The sweep of 16 channels across one band step is not run.
    * - DR-9
      - On an integer channel SIGN is constant, so a lock condition on a toggling SIGN never holds.
      - logic_bench
      - Lock declared on 32 reference toggle intervals of exactly 4 FB cycles.
-     - Open: logic bench (lock_detect not built).
+     - ``lock_detect`` declares lock on 32 intervals of exactly 4 FB cycles, and a stuck SIGN flags a stalled calibration only (``lock_detect_tb``, ``pll_seq_tb``). The logic bench locks the 4.0 GHz integer channel with a 2 ps sampler offset.
    * - DR-10
      - Near integer channels sign-LMS correlation turns negative and g runs to a rail.
      - dtc_gain_error, lock_time
      - Calibrate at frac -/+ 1/8, scale g, then move to the channel.
-     - Open: model channels 3.003125 and 4.000625 GHz, logic bench at frac = 2^-16.
+     - Near-integer channels calibrate 1/8 away and scale g (``pll_seq_tb``). The model bench calibrates 3.003125 and 4.000625 GHz at every corner, and the logic bench runs frac = 2^-16.
    * - DR-11
      - Ci = 2 pF allowed only 1.5 nA of leakage for a 1 % hold over 10 us.
      - lor_hold
      - Ci = 10 pF. Integral pump switches leak at most 5 nA at 105 C.
-     - ``pump`` bench prints the held leakage at each corner. Model loss of reference at slow is open.
+     - ``pump`` bench prints the held leakage with the ring on VINT at each corner (1.86 nA at slow). The model bench's loss-of-reference runs include the fitted leakage.
    * - DR-12
      - The reference monitor counting during band search sees false losses.
      - start-up
      - Monitor acts in closed-loop states only.
-     - Open: logic bench cold start with the top band first.
+     - ``ref_monitor`` acts in the closed-loop states with a 5-cycle timeout and in the counting states with a 16-cycle timeout (``ref_monitor_tb`` at 500 MHz). The logic bench stops the reference in every state.
    * - DR-13
      - A 300 ns whole-loop run needs about 30 minutes a corner, so CI could pass its time.
      - CI time
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading the requirements and the pla
 Second reading
 --------------
 
-A second reading of the plan, by hand and without simulation, found four more cases. Each held for the plan as written. Every part that they touch is either not built yet or not yet exercised by a bench, so each stands open in ``signoff/pending`` with the rule that its part must follow.
+A second reading of the plan, by hand and without simulation, found four more cases. Each held for the plan as written, and the logic and the model benches now carry the rule that each asks for. What is still open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -96,22 +96,22 @@ A second reading of the plan, by hand and without simulation, found four more ca
      - Locked with ARM high, VDD falls 20 mV in a few ns. With Ci and Cp to ground both headers lose 20 mV of drive, the frequency drops by about 4.6 % and the phase error peaks near 0.86 ns. The watchdog then turns both pumps off, the reference still toggles so no loss is seen, and nothing lowers ARM, so the output stays low until reset.
      - lock is lost for good within the supply range
      - On a watchdog trip or loss of lock while the reference toggles, pll_seq lowers ARM, resets the PFD, relocks and re-arms.
-     - Open: a 20 mV supply step in the model bench (pll_seq and model not built).
+     - ``pll_seq`` lowers ARM and relocks on a loss of lock while the reference toggles (``pll_seq_tb``), and the logic bench's 20 mV supply step relocks in the same band. Open: the supply sensitivity is an estimate, and the logic has no watchdog-trip input.
    * - DR-15
      - The loss timeout of ref_monitor (4 FB cycles without a toggle) equals the normal toggle interval, so one interval of 5 during relock, or a frequency 26 % high after a long outage with leakage, is taken as a loss and the loop freezes for good.
      - relock blocked
      - ref_monitor uses a toggle every 2 reference cycles and flags loss after 5 FB cycles without one, which still meets the 8-period flag limit.
-     - Open: model outage of 1 ms with leakage of each sign (ref_monitor and model not built).
+     - ``ref_monitor`` uses a toggle every 2 reference cycles and a 5-cycle timeout (``ref_monitor_tb`` with FB 26 % high and 20 % low). The 1 ms model outage is not run.
    * - DR-16
      - A reference stop during a gain-count or band-search window is not flagged, because ref_monitor acts only in closed-loop states. The count then reads about 2600 instead of 130, TRIM goes to x0.7 and the bandwidth settles near 7.5 MHz, or a wrong band is kept.
      - bandwidth, band choice
      - The reference is monitored in the counting states too, with a timeout that suits their FB frequency. On loss the count is discarded and repeated after the return.
-     - Open: a reference stop in each state of the model bench (pll_seq, ref_monitor and model not built).
+     - The counting states are monitored and an interrupted count is repeated (``pll_seq_tb``), and the logic bench stops the reference in every state. That case fails in the locking state, where loss is flagged 8.2 periods after the stop (``signoff/pending``).
    * - DR-17
      - At the first missing reference edge DN also drives the proportional pump for 0.5 ns before the watchdog acts, which moves the output by 2.4 % at typical and 3.2 % at fast for several output periods. An average over one FB cycle hides it (2.0 %).
      - lor_hold
      - While ARM is high each proportional pulse ends after 0.25 ns, without latching. The drift is measured on single output periods from the first missing edge.
-     - Open: the PFD's proportional pulse limit and the model loss-of-reference run are not built.
+     - Open: the logic raises ARM only once locked, but the PFD has no 0.25 ns limit on proportional pulses.
 
 Review of the first loop
 ------------------------
@@ -131,7 +131,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The whole loop ran at 233 CPU s a simulated ns, because the kit's extracted buffer cells at the logic interface cost about 15 Newton iterations a time point.
      - lock rows, model agreement
      - The logic's bridges and the bench sources drive the blocks through ``driver``, two inverters of kit devices with a wire load. Loop runs use a 2 ps maximum step.
-     - CPU s a simulated ns at each corner with d_cosim in the README. Open: the check of the chosen step against a 1 ps run of the same deck.
+     - CPU s a simulated ns at each corner with d_cosim in the README. ``tests/test_lock_step.py`` runs the held loop at 2 ps and 1 ps and checks FB and REF_D edges within 0.5 ps and the ring period within 0.05 %.
    * - DR-19
      - Every 20 ns loop run aborted with a time step too small on a source edge or the stop time, because breakpoints merge only within 2e-22 s.
      - every loop row
@@ -151,32 +151,32 @@ The first landing was read again as a design review, with short confirming runs 
      - Under 10 mV threshold mismatch the pump mirrors move 27 % a device, beyond the reach of BAL and TRIM.
      - dtc_gain_error, bandwidth, reference_spur
      - Mirrors redesigned and BAL and TRIM sized from a fixed-seed mismatch run.
-     - Open: pump mismatch bench over 20 named seeds.
+     - ``pump_mismatch`` bench over 20 named seeds: BAL reach 4.96 sigma (met), TRIM reach 3.32 sigma (open, project row pump_trim_reach).
    * - DR-23
      - One PRESET net drives both pumps, so the gain count ties VINT to VMID and misses Ip.
      - bandwidth
      - Separate preset inputs, and a count of K itself.
-     - Open: model gain count.
+     - The two pumps have their own preset inputs, and the model bench's gain count lands K at 0.155 to 0.159 at every corner. The count at the K, span and Ip extremes is not run as its own case.
    * - DR-24
      - The integral pump's UP and DN paths switch in different orders and deliver unequal charge a pulse.
      - dtc_gain_error
      - Equal gate counts and switching order on both paths.
-     - Open: PFD and both pumps at offsets of -/+ 20 ps, printing the VINT change a cycle and its zero crossing.
+     - ``pfd_pump`` bench at offsets of -20 to +20 ps prints the VINT change a cycle and its zero crossing: -0.99, -2.12 and -0.04 ps at typical, slow and fast (project row pfd_pump_zero, open at slow).
    * - DR-25
      - Block benches feed blocks what they never see (DC pump commands, a full-swing output gate clock, an ideal DTC bias, 2 ns FB pulses, ARM low, a slow SIGN sweep).
      - untrue block figures
      - Each block driven by its real neighbour or a real-edge source of the same swing and width, and loaded by its next stage.
-     - Open: the block benches, rerun. The lock deck drives the blocks from the logic through ``driver``.
+     - Rerun: the dtc, pfd and ring benches are driven and loaded as in the loop, the pump bench clocks the output gate at the PH4 swing with the ring on VINT, and the loop decks raise ARM at release. Open: the divider bench's kit buffers and inverters, and the ring's header on VINT in the ``pfd_pump`` bench.
    * - DR-26
      - The DTC bench takes each code's delay from the next REF_D edge it finds, so a dropped edge adds 4 ns and can meet dtc_range.
      - untrue dtc_range
      - Each delay measured inside its own reference cycle, and a missing edge fails.
-     - Open: pytest with a record missing one REF_D edge.
+     - The dtc bench measures each delay from the REF edge of its cycle to the one REF_D edge inside it and fails when a cycle holds none or two (``tests/test_dtc_meas.py``).
    * - DR-27
      - Planted bugs that the tests missed, measurement code inside bench scripts, absolute tolerances that hide picoseconds, garbled input that returned values, and a bridge test that a missing model file satisfied.
      - untrue figures
      - Measurement code in the measurement package with tests, relative tolerances, garbled input raises, each abort pattern tested.
-     - ``tests/test_ngspice.py`` holds each abort pattern, ``test_cosim_deck`` passes and ``test_cosim_deck_needs_models`` fails the deck on a missing model file. Open: the rest.
+     - The ring, dtc, divider, pfd and lock measurement code is in ``pllsim`` with tests of known answers, both orders, NaN, reversed time and dead outputs, relative tolerances, and each abort pattern of the runner. Open: the lock and pump modules still keep their own readers and error classes.
    * - DR-28
      - The pending list kept reasons that later runs had overturned.
      - untrue pending list
@@ -186,24 +186,24 @@ The first landing was read again as a design review, with short confirming runs 
      - With only the integral pump held the loop stays closed through the proportional path, so the gain count reads zero.
      - bandwidth
      - PFD cut off both pumps during the count, and the proportional pump's own switches driven for half of each cycle.
-     - Open: model gain count and logic bench case.
+     - ``pll_seq`` cuts the PFD off the proportional pump, holds the integral pump, lowers ARM and masks loss of lock during the count (``pll_seq_tb``). The model bench's cold starts count K at every corner. Mismatch seeds are not run through the model.
    * - DR-30
      - One count and an open-loop TRIM move land K only within 4.5 % before leg mismatch.
      - bandwidth at slow
      - Count again at the chosen code and correct by one code, TRIM legs from unit instances.
-     - Open: model gain count at slow with the worst seed.
+     - The second count at the chosen code and the one-code correction are built (``pll_seq_tb``), and the TRIM legs are unit instances. The worst seed at slow is not run through the model.
    * - DR-31
      - The agreement figure as the largest raw difference of two step responses measures start conditions.
      - untrue model_agreement
      - K, integral strength, static offset and release frequency error fitted to each response.
-     - Open: pytest recovering known values from synthetic responses.
+     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench prints the fit of the transistor response. The comparison with the model gave 31 to 52 % and stands open as model_agreement.
    * - DR-32
      - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
      - CPU time
      - A short hold and about 110 ns after release, and the two-run form where a corner's run would still pass 30 minutes.
-     - CPU s a simulated ns at each corner with d_cosim in the README. Open: the two-run form.
+     - CPU s a simulated ns at each corner with d_cosim in the README. Open: the lock bench takes 41 to 45 CPU minutes a corner, and the two-run form is not built.
    * - DR-33
      - At slow with TRIM at its middle code the loop is still 5 ps off after 200 ns.
      - false failure of lock_corners at slow
      - TRIM preset from the pump bench's Ip·Rp and the ring's proportional gain, and the release VINT from the held run's frequency.
-     - Open: lock bench printing the preset K and the release frequency error.
+     - The lock bench presets TRIM from the pump's Ip·Rp and the ring fit's kappa_p and prints ``preset_k`` (0.156 to 0.159), and sets the release VINT from the held run's frequency and prints the remaining error.
