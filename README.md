@@ -16,36 +16,32 @@ Every row of the specification with a bench is listed with its figure at each co
 
 | Row | Limit | typical | slow | fast | Source, run | Status |
 |---|---|---|---|---|---|---|
-| output_low, band 0 lowest (GHz) | at most 3.0 | 1.054 | 0.762 | 1.651 | schematic, R1 | met |
-| output_high, band 15 highest (GHz) | at least 4.5 | 7.880 | 5.369 | 10.476 | schematic, R1 | met |
-| band_overlap (band steps) | at least 0.25 | 1.90 | 0.98 | 2.40 | schematic, R1 | met |
-| dtc_range (ps) | at least 333 | 491.6 | 698.9 | 343.8 | schematic, R1 | met |
-| divider_ratios (ratios divided wrongly) | 0 | 0 | 0 | 0 | schematic, R1 | met |
-| lock_typical, phase error over the last 20 cycles (ps) | at most 10 | 6.01 | | | schematic, R2 | met |
-| lock_corners, the same at every corner (ps) | at most 10 | 6.01 | 13.54 | 5.89 | schematic, R2 | open |
+| output_low, band 0 lowest (GHz) | at most 3.0 | 1.054 | 0.762 | 1.651 | schematic, CI | met |
+| output_high, band 15 highest (GHz) | at least 4.5 | 7.880 | 5.369 | 10.476 | schematic, CI | met |
+| band_overlap (band steps) | at least 0.25 | 1.90 | 0.98 | 2.40 | schematic, CI | met |
+| dtc_range (ps) | at least 333 | 491.6 | 698.9 | 343.8 | schematic, CI | met |
+| divider_ratios (ratios divided wrongly) | 0 | 0 | 0 | 0 | schematic, CI | met |
+| lock_typical, phase error over the last 20 cycles (ps) | at most 10 | 6.01 | | | schematic, CI | met |
+| lock_corners, the same at every corner (ps) | at most 10 | 6.01 | 13.54 | 5.90 | schematic, CI | open |
 | model_agreement, step response (%) | at most 20 | 32.3 | 52.3 | 31.5 | model and schematic, R3 | open |
-| lock_time, reset to lock with calibration (µs) | at most 40 | 21.73 | 21.74 | 21.71 | model, R4 | met |
-| bandwidth (MHz) | 8 to 12 | 8.60 | 8.99 | 8.65 | model, R4 | met |
-| phase_margin (°) | at least 50 | 68.0 | 66.4 | 53.0 | model, R4 | met |
-| dtc_gain_error (% of a period) | within ±5 | 0.45 | 2.06 | 0.44 | model, R4 | met |
-| lor_flag (reference periods) | at most 8 | 6.71 | 6.73 | 6.63 | model, R4 | met |
-| lor_hold, output drift (%) | at most 2 | 0.033 | 0.052 | 0.068 | model, R4 | met |
-| lor_relock (µs) | at most 40 | 0.66 | 0.66 | 0.66 | model, R4 | met |
-| fractional_spur, stretch (dBc) | at most −40 | −45.8 | −36.1 | −50.0 | model, R4 | stretch, missed at slow |
-| logic_bench (failing cases) | 0 | 1 | | | RTL and model, R5 | open |
-| logic_reset (unknown output bits) | 0 | 0 | | | RTL, R5 | met |
-| pump_bal_reach, project row (sigma) | at least 3.5 | 4.96 | | | schematic, R6 | met |
-| pump_trim_reach, project row (sigma) | at least 3.5 | 3.32 | | | schematic, R6 | open |
-| pfd_pump_zero, project row (ps) | within ±2 | −0.99 | −2.12 | −0.04 | schematic, R6 | open |
+| lock_time, reset to lock with calibration (µs) | at most 40 | 21.73 | 21.74 | 21.71 | model, CI | met |
+| bandwidth (MHz) | 8 to 12 | 8.60 | 8.99 | 8.65 | model, CI | met |
+| phase_margin (°) | at least 50 | 68.0 | 66.4 | 53.0 | model, CI | met |
+| dtc_gain_error (% of a period) | within ±5 | 0.45 | 2.06 | 0.44 | model, CI | met |
+| lor_flag (reference periods) | at most 8 | 6.71 | 6.73 | 6.63 | model, CI | met |
+| lor_hold, output drift (%) | at most 2 | 0.033 | 0.052 | 0.068 | model, CI | met |
+| lor_relock (µs) | at most 40 | 0.66 | 0.66 | 0.66 | model, CI | met |
+| fractional_spur, stretch (dBc) | at most −40 | −45.8 | −36.1 | −50.0 | model, CI | stretch, missed at slow |
+| logic_bench (failing cases) | 0 | 1 | | | RTL and model, CI | open |
+| logic_reset (unknown output bits) | 0 | 0 | | | RTL, CI | met |
+| pump_bal_reach, project row (sigma) | at least 3.5 | 4.96 | | | schematic, CI | met |
+| pump_trim_reach, project row (sigma) | at least 3.5 | 3.32 | | | schematic, CI | open |
+| pfd_pump_zero, project row (ps) | within ±2 | −0.99 | −2.12 | −0.04 | schematic, CI | open |
 
 | Run | What was run |
 |---|---|
-| R1 | `signoff sim signoff/pll.toml BENCH --corner C` of the ring, dtc and divider benches at each corner, 2026-12-20 and 21 |
-| R2 | the lock bench (`benches/lock.py`) at each corner with the corner's header, outside `signoff`, 2026-12-21, the fourth round of lock runs |
-| R3 | the lock bench's transistor step response of R2 against the model's response to the same 50 ps step from the same presets, fitted outside the bench (the bench prints `step_error_pct` only when it is given the model bench's parameter file) |
-| R4 | the model bench (`benches/model.py`): at typical by `signoff sim signoff/pll.toml model --corner typical`, at slow and fast run outside `signoff` with the corner's header, 2026-12-21 |
-| R5 | the logic bench (`benches/logic.py`) on `model/params_typical.json`, 2026-12-21 |
-| R6 | `signoff sim` of the pump_mismatch bench (20 named seeds at typical) and of the pfd_pump bench at each corner, 2026-12-20 and 21 |
+| CI | `signoff run signoff/pll.toml` of `.ci/run` on a clean clone with an empty HOME and the locked files beside it, 2026-12-21 (3198 s of wall time, SIGNOFF OPEN) |
+| R3 | the lock bench's transistor step response against the model's response to the same 50 ps step from the same presets, both fitted outside the bench, on the lock runs made before CI (whose phase errors equal those of CI within 0.02 ps) and on the model bench's parameter file of each corner (typical from the committed model bench, slow and fast from earlier runs of it); the bench prints `step_error_pct` only when it is given such a file |
 
 The lock figures come from one run of the whole loop with every block as transistors and the logic in Icarus through d_cosim, at 4.0125 GHz (N = 16 + 3277/65536). The lock bench measures its presets at its own corner: the band, VINT from a ring fit, the DTC gain from a DTC run, and the proportional pump's TRIM code whose K = Ip·Rp·κp lies nearest 0.157. It starts the loop from its operating point with both pumps held, runs 9.5 ns, sets the release VINT from the held loop's measured frequency, and releases the loop with REF_D 50 ps ahead of FB and ARM high. The run ends 110 ns after release. The phase error is the rms about zero of the REF_D-to-FB edge difference over the last 20 reference cycles. At slow the error crossed zero 28 ns after release and then stayed between −9.6 and −18.4 ps to the end of the run, so lock_corners misses there (`doc/failures/loop-slow-tail.md`). Every division cycle after release counted right at each corner, IBN and IBP at release equalled the bias block's own operating point, and the watchdog never tripped.
 
@@ -53,13 +49,15 @@ The model bench measures every block at its corner (the ring at every band at VM
 
 ## Simulation time
 
-| Corner | Lock bench, CPU s a simulated ns (R2) | Lock bench, CPU min (R2) | Model bench, CPU min (R4) |
+| Corner | Lock bench, CPU s a simulated ns | Lock bench, CPU min | Model bench, CPU min |
 |---|---|---|---|
-| typical | 17.8 | 41 | 10 |
-| slow | 18.4 | 44 | 12 |
-| fast | 18.6 | 45 | 13 |
+| typical | 16.5 | 39.4 | 11.3 |
+| slow | 16.1 | 38.6 | 14.2 |
+| fast | 16.4 | 39.8 | 16.1 |
 
-The lock runs of R2 shared the machine with other runs at a load of about 7 on 8 cores. With the pumps sized for mismatch, the whole loop has about 240 more devices than before, and the same bench ran at 12.0 to 12.6 CPU s a simulated ns in the previous CI run. The lock bench still takes more than the 30 CPU minutes a corner that the specification allows a one-run lock, and the two-run form is not built (case DR-32 in `signoff/pending`). The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop at a 2 ps and a 1 ps maximum step. At 2 ps, FB edges (timed from the ring edge that clocks them) agreed within 0.18 ps and REF_D edges within 0.15 ps, and the ring period was 0.022 % longer. A 3 ps step gave a 0.062 % longer period and fails the 0.05 % criterion.
+The figures are from the CI run, where every bench shared the machine. With the pumps sized for mismatch, the whole loop has about 240 more devices than before, and the same bench ran at 12.0 to 12.6 CPU s a simulated ns in the previous CI run. The lock bench still takes more than the 30 CPU minutes a corner that the specification allows a one-run lock, and the two-run form is not built (case DR-32 in `signoff/pending`). CI took 3198 s of wall time on 8 cores and 16,006 CPU s, of which the tests took about 5 minutes. On a machine with two cores it would need about 135 minutes, more than its limit of 120.
+
+The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop at a 2 ps and a 1 ps maximum step. At 2 ps, FB edges (timed from the ring edge that clocks them) agreed within 0.18 ps and REF_D edges within 0.15 ps, and the ring period was 0.022 % longer. A 3 ps step gave a 0.062 % longer period and fails the 0.05 % criterion.
 
 ## Sign-off
 
@@ -69,7 +67,7 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages, builds the logic, and runs the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`, about 45 CPU minutes) |
+| `make lock` | installs the Python packages, builds the logic, and runs the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`, about 40 CPU minutes) |
 | `make test` | installs the Python packages, builds the logic, and runs the tests (`pytest`), which `.ci/run` calls before `signoff run` |
 
 `make build` compiles the logic for Icarus and synthesises `pll_logic` with Yosys onto the kit's RVT cells, failing on a latch or a cell outside the kit. `make benches` runs every block bench at the three corners. `make params-typical` runs the model bench at typical and writes its fit to `model/params_typical.json`, the block parameters of the logic bench.

@@ -56,7 +56,7 @@ A write is refused, and changes nothing, when the channel lies outside N = 12 to
 
 ## Results by block
 
-Ring, DTC, divider and PFD figures are from `signoff sim signoff/pll.toml BENCH --corner C` at each corner on 2026-12-20 and 21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters). Pump and bias figures are from `signoff sim signoff/pll.toml pump` at each corner.
+Ring, DTC, divider and PFD figures are from `signoff sim signoff/pll.toml BENCH --corner C` at each corner on 2026-12-20 and 21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters). Pump, bias and output gate figures are from `signoff sim signoff/pll.toml pump` at each corner on 2026-12-21, after the pumps were sized for mismatch. The pump_mismatch bench (20 named seeds at typical) gives a sigma of 6.6 % on the integral pump's UP/DN ratio and 8.1 % on Ip·Rp, which BAL covers to 4.96 sigma and TRIM to 3.32 sigma. The pfd_pump bench, with the PFD driving both pumps, finds the integral pump's net charge zero at a REF_D-to-FB offset of −0.99, −2.12 and −0.04 ps at typical, slow and fast.
 
 | Block | Figure | typical | slow | fast |
 |---|---|---|---|---|
@@ -81,20 +81,21 @@ Ring, DTC, divider and PFD figures are from `signoff sim signoff/pll.toml BENCH 
 | pfd | reset delay (ps) | 36.9 | 50.7 | 29.0 |
 | pfd | UP / DN pulse width at zero offset (ps) | 38.1 / 35.7 | 52.4 / 49.1 | 29.9 / 28.1 |
 | pfd | watchdog time (ns) | 0.510 | 0.529 | 0.513 |
-| pump_int | UP / DN current at VMID (uA) | 10.41 / 10.38 | 8.76 / 8.67 | 12.86 / 12.82 |
-| pump_int | leakage on hold (nA) | 0.03 | 0.67 | 0.03 |
-| pump_int | BAL range, current ratio | 0.78 to 1.20 | 0.79 to 1.21 | 0.78 to 1.20 |
-| pump_prop | UP / DN current at nominal trim (uA) | 19.75 / 19.83 | 16.61 / 16.70 | 24.45 / 24.58 |
-| pump_prop | trim range | 0.695 to 1.383 | 0.699 to 1.378 | 0.695 to 1.383 |
-| pump_prop | Ip times Rp (V) | 0.198 | 0.192 | 0.208 |
+| pump_int | UP / DN current at VMID (uA) | 10.13 / 10.01 | 8.39 / 8.25 | 12.50 / 12.38 |
+| pump_int | leakage on hold, ring header on VINT (nA) | 0.44 | 1.86 | 0.33 |
+| pump_int | BAL range, current ratio | 0.51 to 1.48 | 0.51 to 1.48 | 0.51 to 1.47 |
+| pump_prop | UP / DN current at nominal trim (uA) | 20.27 / 20.31 | 16.72 / 16.79 | 25.08 / 25.13 |
+| pump_prop | trim range | 0.693 to 1.372 | 0.700 to 1.345 | 0.693 to 1.376 |
+| pump_prop | Ip times Rp (V) | 0.203 | 0.193 | 0.213 |
 | bias | VPM / VMID (V) | 0.350 / 0.322 | 0.332 / 0.306 | 0.368 / 0.339 |
-| bias | power (uW) | 113 | 89 | 148 |
-| clkout | glitches with EN toggled at random phases | 0 | 0 | 0 |
-| clkout | power at 4.5 GHz (mW) | 0.055 | 0.046 | 0.062 |
+| bias | power (uW) | 105 | 82 | 138 |
+| clkout | glitches with EN toggled at random phases, clocked at the PH4 swing | 0 | 0 | 0 |
+| clkout | power at 4.5 GHz (mW) | 0.055 | 0.047 | 0.064 |
+| clkout | full pulses and runts over 6 ns at 4.5 GHz | 27, 0 | 27, 0 | 27, 0 |
 
 ## Closed loop on transistors
 
-The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the MASH-1 and DTC code logic in Icarus through d_cosim. It measures its presets at its corner, starts the loop from its operating point with both pumps held, runs 9.5 ns, sets the release VINT from the held loop's frequency, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs to 110 ns after release. Figures are from the lock bench run at each corner with the corner's header outside `signoff` on 2026-12-21 (run R2 of the README), schematic.
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the MASH-1 and DTC code logic in Icarus through d_cosim. It measures its presets at its corner, starts the loop from its operating point with both pumps held, runs 9.5 ns, sets the release VINT from the held loop's frequency, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs to 110 ns after release. Figures are from the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (the CI run of the README), schematic.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -104,11 +105,11 @@ The `lock` bench runs the whole loop at 4.0125 GHz with every block as transisto
 | proportional pump Ip (µA) and Rp (kΩ) at the preset TRIM | 17.69, 10.00 | 20.82, 11.50 | 21.89, 8.50 |
 | preset TRIM and K = Ip·Rp·κp | 5, 0.159 | 13, 0.156 | 5, 0.156 |
 | DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.501, 45.31 | 2.706, 92.09 |
-| held frequency error, and after the VINT correction (ppm) | −52.7, −5.0 | −263.1, −309.5 | −183.3, 94.5 |
+| held frequency error, and after the VINT correction (ppm) | −54.8, −5.0 | −268.9, −309.8 | −179.6, 94.5 |
 | IBN / IBP at release, equal to the bias block alone (V) | 0.2895 / 0.3372 | 0.2755 / 0.3359 | 0.2900 / 0.3610 |
 | start error, FB after REF_D (ps) | 49.9 | 49.8 | 49.9 |
-| phase error, last 20 cycles, rms about zero (ps) | 6.01 | 13.54 | 5.89 |
-| mean error, last 20 cycles (ps) | −3.20 | −12.94 | 0.04 |
+| phase error, last 20 cycles, rms about zero (ps) | 6.01 | 13.54 | 5.90 |
+| mean error, last 20 cycles (ps) | −3.21 | −12.94 | 0.03 |
 | within 5 ps of the final mean to the end of the run | no | no | no |
 | division cycles counted right after release | 26 of 26 | 26 of 26 | 26 of 26 |
 | watchdog trips | 0 | 0 | 0 |
@@ -120,7 +121,7 @@ The phase error is the rms about zero over the last 20 reference cycles. The fit
 
 `model/pll_model.sv` runs `pll_logic` unchanged in Icarus with one real-number module for each block. The ring's phase is integrated exactly between events, with VINT linear in time and VPROP relaxing through Rp·Cp, and only FB edges are computed, so 20 µs of loop time takes about 4 CPU s. The models flag runt pulses on REF_D and FB (under 50 ps) and on UP and DN (under the PFD's reset delay), a lost DTC edge, an unknown code and a ratio outside 11 to 20, and a run that flags one fails. Verilator was tried on the same model and was slower by about 80 times with wrong edge times, so Icarus is used.
 
-The `model` bench fits every block at its corner and runs the model with the logic. Figures are from run R4 of the README, model.
+The `model` bench fits every block at its corner and runs the model with the logic. Figures are from the CI run of the README, model.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -143,8 +144,8 @@ The phase margin at fast comes from the 3.003125 GHz channel, where the lock poi
 | band steps of about 5 % | 5 % at band 0 to 19 % at band 15 (typical) | the bank is binary and spans 4 to 1 to cover the corner spread, see `doc/failures/ring-band-range.md` |
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
 | PFD reset delay of 30 to 50 ps | 50.7 ps at slow, 29.0 ps at fast | all transistor delay, which spreads about 1.8 to 1 over the corners |
-| integral pump mismatch | up to 9 % at VINT = 0.15 V at slow | within 1 % at VMID |
-| whole-loop simulation speed | 17.8 to 18.6 CPU s a simulated ns at a 2 ps step on a loaded machine, so the lock bench with its 110 ns run after release takes 41 to 45 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` |
+| integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow | 1.2 % at VMID at typical, 1.7 % at slow |
+| whole-loop simulation speed | 16.1 to 16.5 CPU s a simulated ns at a 2 ps step in the CI run, so the lock bench with its 110 ns run after release takes 39 to 40 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` |
 
 ## Not reported yet
 
