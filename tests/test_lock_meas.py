@@ -67,7 +67,7 @@ def test_rising_edges_unequal_vectors():
 def test_period_and_frequency():
     edges = np.arange(11) * 0.249221e-9 + 1e-9
     assert lock_meas.frequency(edges) == pytest.approx(4.0125e9, rel=1e-5)
-    assert lock_meas.periods(edges) == pytest.approx(np.full(10, 0.249221e-9))
+    assert lock_meas.periods(edges) == pytest.approx(np.full(10, 0.249221e-9), rel=1e-6)
     with pytest.raises(MeasureError):
         lock_meas.frequency([1e-9])
 
@@ -77,8 +77,8 @@ def test_period_and_frequency():
 def test_edge_differences_sign():
     reference = np.arange(10) * 4e-9 + 1e-9
     feedback = reference + 7e-12
-    assert lock_meas.edge_differences(reference, feedback) == pytest.approx(np.full(10, 7e-12))
-    assert lock_meas.edge_differences(feedback, reference) == pytest.approx(np.full(10, -7e-12))
+    assert lock_meas.edge_differences(reference, feedback) == pytest.approx(np.full(10, 7e-12), rel=1e-6)
+    assert lock_meas.edge_differences(feedback, reference) == pytest.approx(np.full(10, -7e-12), rel=1e-6)
 
 
 def test_edge_differences_pair_nearest():
