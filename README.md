@@ -55,7 +55,7 @@ The model bench measures every block at its corner (the ring at every band at VM
 | slow | 16.1 | 38.6 | 14.2 |
 | fast | 16.4 | 39.8 | 16.1 |
 
-The figures are from the CI run, where every bench shared the machine. With the pumps sized for mismatch, the whole loop has about 240 more devices than before, and the same bench ran at 12.0 to 12.6 CPU s a simulated ns in the previous CI run. The lock bench still takes more than the 30 CPU minutes a corner that the specification allows a one-run lock, and the two-run form is not built (case DR-32 in `signoff/pending`). CI took 3198 s of wall time on 8 cores and 16,006 CPU s, of which the tests took about 5 minutes. On a machine with two cores it would need about 135 minutes, more than its limit of 120.
+The figures are from the CI run, where every bench shared the machine. With the pumps sized for mismatch, the whole loop has about 240 more devices than before, and the same bench ran at 12.0 to 12.6 CPU s a simulated ns in the previous CI run. The lock bench still takes more than the 30 CPU minutes a corner that the specification allows a one-run lock, and the two-run form is not built (case DR-32 in `signoff/pending`). CI took 3198 s of wall time on 8 cores and 16,006 CPU s, of which the tests took about 5 minutes. A second run of `.ci/run` on a clean clone of a later commit, which changed only documents and test tolerances, gave the same figures in 3627 s of wall time and 17,331 CPU s. On a machine with two cores CI would need about 135 to 145 minutes, more than its limit of 120.
 
 The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop at a 2 ps and a 1 ps maximum step. At 2 ps, FB edges (timed from the ring edge that clocks them) agreed within 0.18 ps and REF_D edges within 0.15 ps, and the ring period was 0.022 % longer. A 3 ps step gave a 0.062 % longer period and fails the 0.05 % criterion.
 
