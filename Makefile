@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
-RTL := rtl/mash1.sv rtl/dtc_code.sv rtl/loop_logic.sv
 
 .PHONY: setup build test lock benches signoff params-typical clean
 
@@ -12,12 +11,8 @@ PLL_RTL := $(addprefix rtl/,mash1.sv dtc_lms.sv lock_detect.sv ref_monitor.sv re
 ASAP7_LIB ?= $(firstword $(wildcard $(FLOW_HOME)/platforms/asap7/lib/NLDM $(PDK_ROOT)/asap7/lib/NLDM))
 SYNTH_LIB := build/synth/lib
 
-build: build/rtl/loop_logic.vvp build/rtl/pll_logic.vvp build/synth/pll_logic_stat.json
+build: build/rtl/pll_logic.vvp build/synth/pll_logic_stat.json
 	$(PYTHON) -m pllsim.synth_stat build/synth/pll_logic_stat.json
-
-build/rtl/loop_logic.vvp: $(RTL)
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s loop_logic $(RTL)
 
 build/rtl/pll_logic.vvp: $(PLL_RTL)
 	mkdir -p build/rtl
@@ -35,8 +30,9 @@ $(SYNTH_LIB)/seq.lib $(SYNTH_LIB)/simple.lib $(SYNTH_LIB)/invbuf.lib $(SYNTH_LIB
 build/synth/pll_logic_stat.json: $(PLL_RTL) synth/synth.ys $(addprefix $(SYNTH_LIB)/,seq.lib simple.lib invbuf.lib ao.lib oa.lib)
 	yosys -q -l build/synth/yosys.log -s synth/synth.ys || { rm -f $@; exit 1; }
 
+# the slow loop and divider step checks run beside the rest
 test: setup build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 lock: setup build
 	signoff sim $(CONFIG) lock --corner typical

@@ -1,8 +1,9 @@
 import argparse
-import json
+import importlib.util
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,12 +11,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import lock_meas, logic, model_run, ngspice, step_fit  # noqa: E402
+from pllsim import fit, lock_meas, logic, model_run, ngspice, step_fit, wrdata  # noqa: E402
+from pllsim.errors import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDINS = ROOT / "benches" / "standins"
 CORE = ROOT / "spice" / "pll_core.sp"
-BLOCKS = ["bias", "dtc", "pfd", "pump_int", "pump_prop", "ring", "mmd", "clkout"]
 DRIVER = ROOT / "benches" / "driver.sp"
 BUFFER = "BUFx2_ASAP7_75t_R"
 
@@ -25,7 +26,9 @@ NINT = 16
 FRAC = 3277
 TARGET = (NINT + FRAC / 2**16) / REFERENCE_PERIOD
 STEP = 1e-12
-LOOP_STEP = 2e-12
+# FB and REF_D within 0.5 ps and the ring period within 0.05 % of a 1 ps run: 2.5 ps held with trap at
+# 0.22 ps, 0.09 ps and 0.036 %, while 3 ps gave 0.56 ps and 0.057 % and gear at 3 ps 0.23 %
+LOOP_STEP = 2.5e-12
 # stop times sit this far off the step grid, since a stop time on it aborts with a time step too small
 OFF_GRID = 0.35
 EDGE = 25e-12
@@ -38,13 +41,12 @@ START_IGNORE = 0.5e-9
 # the ring's frequency is read from here on in held runs, after the start from the operating point
 FREQUENCY_START = 1.5e-9
 RELEASE_CYCLE = 1
-SETTLE_NS = 110
 BIAS_TOLERANCE = 0.01
 SETTLE_BAND = 5e-12
 LAST_CYCLES = 20
-FIT_CYCLES = 40
+# cycles after release, for the rms of the last 20 once settled and a step fit of 40 or more
+SETTLE_CYCLES = 42
 
-BAND_STEPS = 4
 FIT_VOLTS = 0.04
 RING_NS = 4
 RING_START_NS = 1.2
@@ -53,12 +55,10 @@ RING_RISES = 4
 K_TARGET = 0.157
 # the model locks from its manual start for this long before its phase step
 MODEL_STEP_TIME = 1e-6
-TRIM_CODES = 16
 RP_VOLTS = 0.02
 
-# static controls of the lock runs, LSB first
+# static DTC trim of the lock runs, LSB first
 DTC_TRIM = (0, 0)
-BALANCE = (0, 0, 0, 1)
 
 
 @dataclass
@@ -100,6 +100,7 @@ class Loop:
     vprop: float
     gain: int
     trim: int = 8
+    bal: int = 8
     ring: RingFit = None
     dtc_fit: np.ndarray = None
     divider_delay: float = None
@@ -158,7 +159,7 @@ def simulate(corner, name, text, expected_standins=(), minutes=100):
     replaced = set(re.findall(r"redefinition of \.subckt (\w+), ignored", log, flags=re.I))
     if replaced != {block.lower() for block in expected_standins}:
         raise ngspice.SimulationError(f"{name}: stand-ins {sorted(replaced)} replaced blocks, expected {sorted(expected_standins)}")
-    return lock_meas.read_wrdata(corner.folder / f"{name}.txt"), spent
+    return wrdata.read_table(corner.folder / f"{name}.txt"), spent
 
 
 def edges(vectors, node, corner):
@@ -197,39 +198,23 @@ def ring_frequencies(corner, name, points):
         rises = edges(vectors, f"ph{k}_0", corner)
         rises = rises[rises > RING_START_NS * 1e-9]
         if rises.size < RING_RISES:
-            raise lock_meas.MeasureError(f"{name}: ring {k} gave {rises.size} rising edges after its start-up")
+            raise MeasurementError(f"{name}: ring {k} gave {rises.size} rising edges after its start-up")
         result.append(lock_meas.frequency(rises))
     return result
 
 
-def choose_band(corner):
-    """Binary search for the highest band at or below the target at VMID, then keep the nearer of it and the next."""
-    low, high = 0, 15
-    measured = {}
-    for count in range(BAND_STEPS):
-        band = (low + high + 1) // 2
-        measured[band] = ring_frequencies(corner, f"band_{count}", [(band, corner.vmid, corner.vpm)])[0]
-        low, high = lock_meas.band_step(low, high, band, measured[band], TARGET)
-    candidates = {low, min(low + 1, 15)}
-    for band in sorted(candidates - set(measured)):
-        measured[band] = ring_frequencies(corner, f"band_{band}", [(band, corner.vmid, corner.vpm)])[0]
-    return lock_meas.nearest({band: measured[band] for band in candidates}, TARGET), measured
-
-
-def fit_ring(corner, band, centre):
+def fit_ring(corner, band):
     """Frequency against VINT (quadratic) and VPROP (linear) about VMID and VPM in one band.
 
-    centre is the band's frequency at VMID and VPM from the band search, which ran the same deck.
     The stand-in takes the VINT slope at the lock point, since the loop moves VINT by millivolts.
     """
     offsets = [-FIT_VOLTS, 0.0, FIT_VOLTS]
-    points = [(band, corner.vmid - FIT_VOLTS, corner.vpm), (band, corner.vmid + FIT_VOLTS, corner.vpm),
-              (band, corner.vmid, corner.vpm - FIT_VOLTS), (band, corner.vmid, corner.vpm + FIT_VOLTS)]
+    points = [(band, corner.vmid + offset, corner.vpm) for offset in offsets]
+    points += [(band, corner.vmid, corner.vpm - FIT_VOLTS), (band, corner.vmid, corner.vpm + FIT_VOLTS)]
     frequencies = ring_frequencies(corner, "ring_fit", points)
-    vint_frequencies = [frequencies[0], centre, frequencies[1]]
-    offset, gain_int, gain_prop = lock_meas.ring_fit(offsets, vint_frequencies, FIT_VOLTS, frequencies[2:], TARGET,
+    offset, gain_int, gain_prop = lock_meas.ring_fit(offsets, frequencies[:3], FIT_VOLTS, frequencies[3:], TARGET,
                                                      3 * FIT_VOLTS)
-    return RingFit(band, corner.vmid + offset, TARGET, gain_int, gain_prop, corner.vpm)
+    return RingFit(band, corner.vmid + offset, TARGET, gain_int, gain_prop, corner.vpm), frequencies[1]
 
 
 # proportional pump and bias operating point
@@ -270,58 +255,20 @@ def pump_point(corner, codes, name, resistance=True):
     if resistance:
         difference = found["pump_rp_low"] - found["pump_rp_high"]
         if not difference > 0:
-            raise lock_meas.MeasureError(f"the idle pumps drew {difference:.4g} A more at the lower VPROP, "
+            raise MeasurementError(f"the idle pumps drew {difference:.4g} A more at the lower VPROP, "
                                          f"so Rp is not read")
         result["rp"] = 2 * RP_VOLTS / difference
     return result
 
 
-def choose_trim(corner, gain_prop):
-    """TRIM whose K = Ip*Rp*kappa_p is nearest K_TARGET, from the end codes and then the codes about the one
-    that their geometric trend points at.
-    """
-    first = pump_point(corner, [0, TRIM_CODES - 1], "pump_ends")
-    up, down = dict(first["up"]), dict(first["down"])
-    ends = lock_meas.proportional_gains([up[0], up[TRIM_CODES - 1]], [down[0], down[TRIM_CODES - 1]], first["rp"],
-                                        gain_prop, TARGET)
-    guess = lock_meas.geometric_code(ends[0], ends[1], TRIM_CODES - 1, K_TARGET)
-    near = [code for code in range(guess - 1, guess + 2) if 0 <= code < TRIM_CODES and code not in up]
-    if near:
-        second = pump_point(corner, near, "pump_near", resistance=False)
-        up.update(second["up"])
-        down.update(second["down"])
-    codes = sorted(up)
-    gains = lock_meas.proportional_gains([up[code] for code in codes], [down[code] for code in codes], first["rp"],
-                                         gain_prop, TARGET)
-    measured = dict(zip(codes, gains))
+def choose_trim(params, gain_prop):
+    """TRIM whose K = Ip*Rp*kappa_p is nearest K_TARGET, from the fitted pump currents and this band's kappa_p."""
+    pump = params["pump_prop"]
+    down = [-current for current in pump["down_a"]]
+    gains = lock_meas.proportional_gains(pump["up_a"], down, pump["rp_ohm"], gain_prop, TARGET)
+    measured = dict(enumerate(gains))
     trim = lock_meas.nearest(measured, K_TARGET)
-    return trim, measured[trim], 0.5 * (up[trim] - down[trim]), first["rp"], first["bias"]
-
-
-# dtc run
-
-def dtc_delays(corner, codes):
-    """Delay from REF to REF_D for static codes, one dtc each, sharing one bias block."""
-    # a kit buffer on REF makes the default solver crawl here, so the source resistance drives REF directly
-    body = [f"Vdd VDD VSS {{vdd}}", "Vss VSS 0 0",
-            "Xbias VDD VSS VDD IBN IBP VPM VPM_LO VPM_HI VMID bias",
-            f"Vref ref_source VSS pulse(0 {{vdd}} 1n {seconds(EDGE)} {seconds(EDGE)} {seconds(REFERENCE_PERIOD / 2 - EDGE)} {seconds(REFERENCE_PERIOD)})",
-            f"Rref ref_source REF {{{SOURCE_OHMS}*rscale}}", "Cw_ref REF VSS {cwire}"]
-    saves = ["v(ref)"]
-    for k, code in enumerate(codes):
-        code_nodes = " ".join(tie(bit) for bit in bits(code, 7))
-        trims = " ".join(tie(bit) for bit in DTC_TRIM)
-        # 0.2 fF stands for the two-fin input inverter of the pfd
-        body += [f"Xdtc{k} VDD VSS REF out{k} {code_nodes} {trims} IBN dtc", f"Cw_out{k} out{k} VSS {{cwire}}",
-                 f"Cpfd{k} out{k} VSS {{0.2f*cscale}}"]
-        saves.append(f"v(out{k})")
-    vectors, _ = simulate(corner, "dtc_codes", deck(corner, "lock: dtc delay against code", body, 12e-9, saves, "dtc_codes.txt"))
-    reference = edges(vectors, "ref", corner)
-    delays = []
-    for k in range(len(codes)):
-        out = edges(vectors, f"out{k}", corner)
-        delays.append(lock_meas.mean_delay(reference[1:], out[out > reference[1] - 1e-12]))
-    return delays
+    return trim, measured[trim], 0.5 * (pump["up_a"][trim] + pump["down_a"][trim]), pump["rp_ohm"]
 
 
 # divider run
@@ -345,65 +292,24 @@ def divider_delays(corner, vvp_folder):
     for node in ("fb", "fb_standin"):
         feedback = edges(vectors, node, corner)[1:]
         if feedback.size < 2:
-            raise lock_meas.MeasureError(f"{node} has {feedback.size} rising edges after the first")
+            raise MeasurementError(f"{node} has {feedback.size} rising edges after the first")
         counts, right = lock_meas.division_check(feedback, clock, np.full(feedback.size - 1, NINT))
         if right != counts.size:
-            raise lock_meas.MeasureError(f"{node} divided by {counts.tolist()}, not {NINT}")
+            raise MeasurementError(f"{node} divided by {counts.tolist()}, not {NINT}")
         result.append(lock_meas.mean_delay_after(clock, feedback))
     return result
 
 
-COSIM_TOP = """`timescale 1ns/1ps
-
-module lock_cosim #(
-    parameter int NINT = 16,
-    parameter int FRAC = 0,
-    parameter int GAIN = 0,
-    parameter real LOGIC_DELAY = 0.2,
-    parameter real DIVIDER_DELAY = 0.2
-) (
-    input  logic [7:0]  din,
-    output logic [12:0] dout
-);
-
-    logic [11:0] logic_out;
-    logic [0:0]  divider_out;
-
-    loop_logic #(.NINT(NINT), .FRAC(FRAC), .GAIN(GAIN)) control (.din(din[1:0]), .dout(logic_out));
-    divider_standin divider (.din(din[7:2]), .dout(divider_out));
-
-    assign #(LOGIC_DELAY) dout[11:0] = logic_out;
-    assign #(DIVIDER_DELAY) dout[12] = divider_out[0];
-
-endmodule
-"""
-
 def cosim_lines(corner, loop, folder):
-    """The logic in d_cosim, and with a stand-in divider the divider too, in one Icarus simulation.
-
-    ngspice crashes when a deck holds two Icarus instances, so the divider stand-in shares one top module
-    with the logic. It then reads the ring phase inside the core by its flattened name.
+    """pll_logic in d_cosim, started in manual mode at the loop's presets, and with a stand-in divider the
+    divider too. The logic's ratio and code drive P and CODE through kit-device drivers. BAND, TRIM and BAL
+    are tied in the deck to the same codes that the logic puts out in manual mode.
     """
-    p_nodes = [f"P{i}" for i in range(5)]
-    code_nodes = [f"CODE{i}" for i in range(7)]
-    if "mmd" not in loop.standins:
-        vvp = logic.build(folder, NINT, FRAC, loop.gain)
-        return logic.bridge_lines(vvp, "FB", "reset_n", p_nodes, code_nodes, corner.vdd)
-    top = folder / "lock_cosim.sv"
-    top.write_text(COSIM_TOP)
-    vvp = logic.compile_vvp([*logic.SOURCES, logic.DIVIDER_STANDIN, top], "lock_cosim", folder / "lock_cosim.vvp",
-                            {"NINT": NINT, "FRAC": FRAC, "GAIN": loop.gain, "LOGIC_DELAY": f"{logic.LOGIC_DELAY * 1e9:.4f}",
-                             "DIVIDER_DELAY": f"{loop.divider_delay * 1e9:.4f}"})
-    inputs = {"read_p4": "P4", "read_p3": "P3", "read_p2": "P2", "read_p1": "P1", "read_p0": "P0",
-              "read_ck": "xcore.ph0", "read_reset": "reset_n", "read_fb": "FB"}
-    lines = []
-    for net, node in inputs.items():
-        lines += logic.input_bridge(net, node, f"{net}_d", corner.vdd)
-    outputs = ["cosim_fb_out"] + [f"cosim_code{i}" for i in range(6, -1, -1)] + [f"cosim_p{i}_out" for i in range(4, -1, -1)]
-    lines += [f"Acosim [{' '.join(f'{net}_d' for net in inputs)}] [{' '.join(outputs)}] lock_cosim",
-              f'.model lock_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={seconds(STEP)}']
-    lines += logic.output_stage("cosim", outputs[::-1], [*p_nodes, *code_nodes, "FB"], corner.vdd, "VDD", "VSS")
-    return lines
+    divider = "mmd" in loop.standins
+    vvp = logic.build_cosim(folder, NINT, FRAC, loop.gain, loop.band, loop.trim, loop.bal,
+                            loop.divider_delay if divider else None)
+    return logic.cosim_lines(vvp, "FB", "reset_n", "REF", "SIGN", "TRIP", [f"P{i}" for i in range(5)],
+                             [f"CODE{i}" for i in range(7)], corner.vdd, ck="xcore.ph0" if divider else None)
 
 
 # closed loop
@@ -421,11 +327,12 @@ def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP
     ports = ["VDD", "VSS", "REF", "FB", "SIGN", "CLKOUT", "VINT", "VPROP"]
     ports += [f"P{i}" for i in range(5)] + [f"CODE{i}" for i in range(7)]
     ports += [tie(bit) for bit in bits(loop.band, 4)] + [tie(bit) for bit in DTC_TRIM]
-    ports += [tie(bit) for bit in bits(loop.trim, 4)] + [tie(bit) for bit in BALANCE]
-    ports += ["VDD", "ARM", "HOLD", "PEN", "VSS", "VSS", "VSS", "VSS", "VSS", "VDD"]
+    ports += [tie(bit) for bit in bits(loop.trim, 4)] + [tie(bit) for bit in bits(loop.bal, 4)]
+    ports += ["VDD", "ARM", "HOLD", "PEN", "VSS", "VSS", "VSS", "VSS", "VSS", "VDD", "TRIP"]
     body = [f"Vdd VDD VSS {{vdd}}", "Vss VSS 0 0",
             f"Xcore {' '.join(ports)} pll_core",
             "Cload CLKOUT VSS {20f*cscale}",
+            "Cw_trip TRIP VSS {cwire}",
             "",
             "* reference",
             f"Vref ref_source VSS pulse(0 {{vdd}} {seconds(reference_delay)} {seconds(EDGE)} {seconds(EDGE)} "
@@ -514,7 +421,7 @@ def placement(corner, loop, feedback, vectors, release_cycle, error):
     # a division cycle cut short by the start from the operating point is left out
     feedback = feedback[feedback > FREQUENCY_START]
     if feedback.size <= release_cycle:
-        raise lock_meas.MeasureError(f"the held run has {feedback.size} FB edges after its start, "
+        raise MeasurementError(f"the held run has {feedback.size} FB edges after its start, "
                                      f"need {release_cycle + 1}")
     reference = edges(vectors, "ref", corner)
     buffer = reference[0] - HOLD_REFERENCE_DELAY
@@ -528,7 +435,7 @@ def placement(corner, loop, feedback, vectors, release_cycle, error):
     return delay, feedback[release_cycle - 1] + 0.5 * REFERENCE_PERIOD
 
 
-def check_bias(corner, vectors, time, bias):
+def check_bias(corner, vectors, time, bias, prefix):
     """Bias lines of the loop at release against the bias block's own operating point."""
     figures = {}
     for line, wanted in zip(("ibn", "ibp"), bias):
@@ -536,8 +443,8 @@ def check_bias(corner, vectors, time, bias):
         figures[f"release_{line}_v"] = level
         figures[f"bias_{line}_v"] = wanted
         if abs(level - wanted) > BIAS_TOLERANCE * abs(wanted):
-            report("", figures)
-            raise lock_meas.MeasureError(f"{line.upper()} is {level:.4g} V at release against {wanted:.4g} V "
+            report(prefix, figures)
+            raise MeasurementError(f"{line.upper()} is {level:.4g} V at release against {wanted:.4g} V "
                                          f"at the bias block's operating point")
     return figures
 
@@ -548,11 +455,11 @@ HELD_NODES = ("v(vint)", "v(vprop)", "v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.xp
 def start_guess(path):
     """Node voltages at the start of a held run, less the devices' internal nodes and those that .ic sets."""
     guess = {}
-    for name, value in lock_meas.read_raw_start(path).items():
+    for name, value in wrdata.read_raw_start(path).items():
         if name.startswith("v(") and "#" not in name and name not in HELD_NODES:
             guess[name[2:-1]] = value
     if not guess:
-        raise lock_meas.MeasureError(f"{path} holds no node voltages")
+        raise MeasurementError(f"{path} holds no node voltages")
     return guess
 
 
@@ -561,81 +468,81 @@ def ring_edges(vectors, corner, start, end):
     return ring[(ring > start) & (ring < end)]
 
 
-def settle(corner, loop, stop_ns, bias=None, prefix=""):
-    """The settling run: a held run that sets VINT and the placement, then the loop released with REF_D
-    START_ERROR ahead of FB.
-
-    Figures are printed as they are found, whether or not the loop settled, so a fit that fails still
-    leaves the lock figures. A missing edge or an abort raises.
+def released(corner, loop, tag, cycles, bias, prefix):
+    """A held run that sets VINT and the placement, then the loop released with REF_D START_ERROR ahead of FB
+    for the given number of reference cycles. Returns the run, the release time and frequency error, and the
+    errors from release on.
     """
-    held, held_cpu = run_loop(corner, loop, "settle_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
-                              snapshot="settle_hold.raw")
-    nodeset = start_guess(corner.folder / "settle_hold.raw")
+    held, held_cpu = run_loop(corner, loop, f"{tag}_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
+                              snapshot=f"{tag}_hold.raw")
+    nodeset = start_guess(corner.folder / f"{tag}_hold.raw")
     held_ring = edges(held, "xcore.ph0", corner)
     held_frequency = lock_meas.frequency(ring_edges(held, corner, FREQUENCY_START, np.inf))
-    gain_int = loop.ring.gain_int if loop.ring is not None else None
     preset_vint = loop.vint
-    loop.vint = lock_meas.corrected_vint(loop.vint, held_frequency, TARGET, gain_int)
+    loop.vint = lock_meas.corrected_vint(loop.vint, held_frequency, TARGET, loop.ring.gain_int)
     feedback = lock_meas.shifted_edges(edges(held, "fb", corner), held_ring[0], held_frequency, TARGET)
-    figures = {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
-               "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
-               "hold_cpu_s_per_ns": held_cpu / HOLD_NS}
-    report(prefix, figures)
+    report(prefix, {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
+                    "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
+                    "hold_cpu_s_per_ns": held_cpu / HOLD_NS})
 
     reference_delay, release = placement(corner, loop, feedback, held, RELEASE_CYCLE, START_ERROR)
-    vectors, spent = run_loop(corner, loop, "settle", release + stop_ns * 1e-9, reference_delay, release,
-                              nodeset=nodeset)
+    stop = release + (cycles + 1) * REFERENCE_PERIOD
+    vectors, spent = run_loop(corner, loop, tag, stop, reference_delay, release, nodeset=nodeset)
     simulated = vectors["time"][-1]
-    figures = {"cpu_s_per_ns": spent / (simulated * 1e9), "sim_cpu_s": held_cpu + spent}
-    report(prefix, figures)
-    if bias is not None:
-        report(prefix, check_bias(corner, vectors, release, bias))
+    report(prefix, {"cpu_s_per_ns": spent / (simulated * 1e9), "sim_cpu_s": held_cpu + spent,
+                    "release_ns": release * 1e9, "run_ns": simulated * 1e9})
+    report(prefix, check_bias(corner, vectors, release, bias, prefix))
     release_error = lock_meas.frequency_error(ring_edges(vectors, corner, FREQUENCY_START, release), TARGET)
     reference, errors = phase_errors(vectors, corner, release)
-    counts, right = cycle_check(vectors, corner, release)
-    lock = lock_meas.lock_figures(reference, errors, release, SETTLE_BAND, LAST_CYCLES)
-    figures = {"release_frequency_error_ppm": release_error * 1e6,
-                    "phase_error_ps": lock["phase_error"] * 1e12,
-                    "mean_error_ps": lock["mean_error"] * 1e12,
-                    "start_error_ps": errors[0] * 1e12,
-                    "settled": lock["settled"],
-                    "settle_ns": lock["settle_time"] * 1e9,
-                    "count_ok_cycles": right,
-                    "count_cycles": int(counts.size),
-                    "release_ns": release * 1e9,
-                    "run_ns": simulated * 1e9}
-    if "pfd" not in loop.standins:
-        kill = edges(vectors, "xcore.xpfd.kill", corner)
-        figures["watchdog_trips"] = int(np.count_nonzero(kill > release))
-    report(prefix, figures)
+    report(prefix, {"release_frequency_error_ppm": release_error * 1e6, "start_error_ps": errors[0] * 1e12})
+    return vectors, release, release_error, reference, errors
 
-    # a step fit that fails is raised only after the rest of the bench has printed its figures
-    response = errors[:FIT_CYCLES]
-    result = {"failures": [], "response": response, "release_error": release_error}
+
+def step_fits(result, errors, release_error, prefix):
+    """Free and held-frequency step fits; a fit that fails is kept as a failure, raised after every print."""
     for name, held in (("fit_", None), ("fit_held_", release_error)):
         try:
-            result[name] = step_fit.fit(response, REFERENCE_PERIOD, held)
+            result[name] = step_fit.fit(errors, REFERENCE_PERIOD, held)
             report(prefix, fit_figures(name, result[name]))
-        except lock_meas.MeasureError as failure:
-            result["failures"].append(f"{name.rstrip('_')}: {failure}")
+        except MeasurementError as failure:
+            result["failures"].append(f"{prefix}{name.rstrip('_')}: {failure}")
+
+
+def settling_run(corner, loop, bias):
+    """The whole settle from the phase step: the lock figures, the count, the first correction and the step fits.
+
+    Figures are printed as they are found, whether or not the loop settled. A missing edge or an abort raises.
+    """
+    vectors, release, release_error, reference, errors = released(corner, loop, "settle", SETTLE_CYCLES, bias, "")
+    counts, right = cycle_check(vectors, corner, release)
+    lock = lock_meas.lock_figures(reference, errors, release, SETTLE_BAND, LAST_CYCLES)
+    kill = edges(vectors, "xcore.xpfd.kill", corner)
+    # the first correction must shrink the step, whatever its sign
+    shrink = (errors[0] - errors[1]) * np.sign(errors[0])
+    report("", {"phase_error_ps": lock["phase_error"] * 1e12, "mean_error_ps": lock["mean_error"] * 1e12,
+                "settled": lock["settled"], "settle_ns": lock["settle_time"] * 1e9,
+                "count_ok_cycles": right, "count_cycles": int(counts.size), "first_correction_ps": shrink * 1e12,
+                "watchdog_trips": int(np.count_nonzero(kill > release))})
+    result = {"failures": [], "response": errors[:SETTLE_CYCLES]}
+    step_fits(result, result["response"], release_error, "")
+    if right != counts.size:
+        result["failures"].append(f"the loop counted {counts.size - right} of {counts.size} cycles wrong")
+    if not shrink > 0:
+        result["failures"].append(f"the first correction moved the error by {-shrink * 1e12:.3g} ps away from zero")
     return result
 
 
-def model_step(corner, loop, parameters, cycles, start_error):
+def model_step(corner, loop, params, cycles, start_error):
     """The real-number model from a manual start at the bench's presets, given the same phase step once locked.
 
     A positive phase step delays the model's reference, so REF_D ahead of FB is a negative step.
     """
-    params = json.loads(Path(parameters).read_text())
-    if params.get("corner") != corner.name:
-        raise model_run.ModelError(f"{parameters} holds the {params.get('corner')} corner, not {corner.name}")
     case = {"channel": {"nint": NINT, "frac": FRAC}, "g_init": loop.gain,
             "duration_s": MODEL_STEP_TIME + (cycles + 2) * REFERENCE_PERIOD,
             "trace_start_s": MODEL_STEP_TIME - 2 * REFERENCE_PERIOD,
             "phase_step_s": -start_error, "phase_step_time_s": MODEL_STEP_TIME,
             "manual": {"band": loop.band, "vint": loop.vint, "vprop": corner.vpm, "trim": loop.trim,
-                       "bal": sum(bit << i for i, bit in enumerate(BALANCE)),
-                       "g": loop.gain, "arm_time_s": 0.5 * MODEL_STEP_TIME}}
+                       "bal": loop.bal, "g": loop.gain, "arm_time_s": 0.5 * MODEL_STEP_TIME}}
     found = model_run.run(corner.folder / "model", params, case)
     after = found.time_s >= MODEL_STEP_TIME
     return found.error_s[after][:cycles]
@@ -647,26 +554,44 @@ def fit_figures(prefix, found):
             f"{prefix}residual_ps": found["residual_rms"] * 1e12, f"{prefix}cycles": found["cycles"]}
 
 
-def presets(corner, loop):
-    """Band, VINT and ring fit from ring runs, TRIM from the pump's current and the ring's proportional gain,
-    DTC gain from a dtc run, all at this corner. Returns the figures and the bias lines' operating point.
+def load_model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def block_parameters(told, folder):
+    """The model bench's block measurements and fits at this corner, in a folder of their own."""
+    bench = load_model_bench()
+    fits = bench.Corner({**told, "dir": folder})
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(bench.WORKERS) as pool, ThreadPoolExecutor(1) as coordinator:
+        return bench.block_parameters(fits, pool, coordinator)
+
+
+def presets(corner, loop, params):
+    """Band from the fitted ring table, VINT and the ring's gains from a ring run in that band, TRIM from the
+    fitted pump currents and this kappa_p, BAL from the fitted integral pump, DTC gain from the fitted delays.
+    Returns the figures and the bias lines' operating point.
     """
-    band, measured = choose_band(corner)
-    fit = fit_ring(corner, band, measured[band])
-    loop.band, loop.vint, loop.ring = band, fit.vint, fit
+    band = fit.choose_band(params, TARGET)
+    ring, centre = fit_ring(corner, band)
+    loop.band, loop.vint, loop.ring = band, ring.vint, ring
+    loop.trim, preset_k, current, resistance = choose_trim(params, ring.gain_prop)
+    loop.bal = fit.choose_bal(params)
+    bias = pump_point(corner, [loop.trim], "bias_point", resistance=False)["bias"]
 
-    loop.trim, preset_k, current, resistance, bias = choose_trim(corner, fit.gain_prop)
-
-    codes = (0, 64, 127)
-    delays = dtc_delays(corner, codes)
-    lsb = (delays[2] - delays[0]) / 127
+    delays = np.asarray(params["dtc"]["delay_s"])
+    codes = np.arange(delays.size)
+    lsb = (delays[-1] - delays[0]) / (delays.size - 1)
     loop.dtc_fit = np.polyfit(codes, delays, 2)
     loop.gain = int(round(32 / TARGET / lsb))
-    figures = {"band": band, "band_vmid_ghz": measured[band] / 1e9, "preset_vint": fit.vint,
-               "ring_gain_int_ghz_per_v": fit.gain_int / 1e9, "ring_gain_prop_ghz_per_v": fit.gain_prop / 1e9,
-               "ring_kappa_p_per_v": fit.gain_prop / TARGET,
+    figures = {"band": band, "band_vmid_ghz": centre / 1e9, "preset_vint": ring.vint,
+               "ring_gain_int_ghz_per_v": ring.gain_int / 1e9, "ring_gain_prop_ghz_per_v": ring.gain_prop / 1e9,
+               "ring_kappa_p_per_v": ring.gain_prop / TARGET,
                "prop_rp_kohm": resistance / 1e3, "prop_ip_ua": current * 1e6,
-               "preset_trim": loop.trim, "preset_k": preset_k,
+               "preset_trim": loop.trim, "preset_k": preset_k, "preset_bal": loop.bal,
                "dtc_lsb_ps": lsb * 1e12, "dtc_t0_ps": delays[0] * 1e12, "gain_codes": loop.gain / 32}
     return figures, bias
 
@@ -676,12 +601,22 @@ def report(prefix, figures):
         print(f"{prefix}{key} = {value:.6g}", flush=True)
 
 
+def standin_loop(corner, loop):
+    """A copy of the loop with the ring and divider as stand-ins fitted at this corner."""
+    fitted = Loop(standins=["ring", "mmd"], band=loop.band, vint=loop.ring.vint, vprop=corner.vpm, gain=loop.gain,
+                  trim=loop.trim, bal=loop.bal, ring=loop.ring, dtc_fit=loop.dtc_fit)
+    transistor, standin = divider_delays(corner, corner.folder)
+    fitted.divider_delay = logic.LOGIC_DELAY + transistor - standin - STEP
+    if fitted.divider_delay < 0:
+        raise MeasurementError(f"the divider stand-in is {-fitted.divider_delay * 1e12:.1f} ps too slow")
+    fitted.cosim = cosim_lines(corner, fitted, corner.folder)
+    return fitted
+
+
 def main():
-    parser = argparse.ArgumentParser(description="closed loop lock at 4.0125 GHz")
-    parser.add_argument("--standins", nargs="+", choices=BLOCKS,
-                        help="run only the settling loop, with these blocks as stand-ins")
-    parser.add_argument("--model", type=Path,
-                        help="parameter file of the real-number model at this corner, for step_error_pct")
+    parser = argparse.ArgumentParser(description="closed loop lock at 4.0125 GHz against the model")
+    parser.add_argument("--standins", action="store_true",
+                        help="run the loop with the ring and divider as stand-ins fitted at this corner")
     arguments = parser.parse_args()
 
     told = ngspice.corner()
@@ -689,38 +624,26 @@ def main():
     corner.folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
 
+    params = block_parameters(told, corner.folder / "fits")
+    report("", {"fit_cpu_s": cpu_seconds() - start})
     loop = Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
-    figures, bias = presets(corner, loop)
+    figures, bias = presets(corner, loop, params)
     report("", figures)
-
     if arguments.standins:
-        result = standin_loop(corner, loop, arguments.standins, bias)
+        loop = standin_loop(corner, loop)
     else:
         loop.cosim = cosim_lines(corner, loop, corner.folder)
-        result = settle(corner, loop, SETTLE_NS, bias)
-    print(f"cpu_s = {cpu_seconds() - start:.6g}")
+    result = settling_run(corner, loop, bias)
 
-    # both fits hold their own measured frequency error, since a free fit follows the residual pattern
-    if arguments.model and "fit_held_" in result:
-        response = model_step(corner, loop, arguments.model, result["response"].size, START_ERROR)
+    # both fits hold their own frequency error, since a free fit follows the residual pattern
+    if "fit_held_" in result:
+        response = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
         model_fit = step_fit.fit(response, REFERENCE_PERIOD, 0.0)
         report("model_", fit_figures("fit_", model_fit))
         report("", {"step_error_pct": step_fit.step_error(result["fit_held_"], model_fit)})
+    report("", {"cpu_s": cpu_seconds() - start})
     if result["failures"]:
-        raise lock_meas.MeasureError("; ".join(result["failures"]))
-
-
-def standin_loop(corner, loop, standins, bias):
-    """The settling loop with the given blocks replaced by stand-ins fitted at this corner."""
-    fitted = Loop(standins=list(standins), band=loop.band, vint=loop.ring.vint, vprop=corner.vpm, gain=loop.gain,
-                  trim=loop.trim, ring=loop.ring, dtc_fit=loop.dtc_fit)
-    if "mmd" in standins:
-        transistor, standin = divider_delays(corner, corner.folder)
-        fitted.divider_delay = logic.LOGIC_DELAY + transistor - standin - STEP
-        if fitted.divider_delay < 0:
-            raise lock_meas.MeasureError(f"the divider stand-in is {-fitted.divider_delay * 1e12:.1f} ps too slow")
-    fitted.cosim = cosim_lines(corner, fitted, corner.folder)
-    return settle(corner, fitted, SETTLE_NS, bias, prefix="standin_run_")
+        raise MeasurementError("; ".join(result["failures"]))
 
 
 if __name__ == "__main__":

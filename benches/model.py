@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import budget, fit, lock_meas, model_meas, model_run, ngspice, pfd_meas, ring_meas  # noqa: E402
+from pllsim import budget, fit, lock_meas, model_meas, model_run, ngspice, pfd_meas, ring_meas, wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "benches" / "driver.sp"
@@ -176,7 +176,7 @@ def transient(corner, title, body, stop, step, saves, name, options="", start="u
               "", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saves)}", ".endc", ".end", ""]
     ngspice.run("\n".join(lines), corner.folder, name)
-    return lock_meas.read_wrdata(corner.folder / f"{name}.txt")
+    return wrdata.read_table(corner.folder / f"{name}.txt")
 
 
 def driven(label, node, levels, times, vdd):
@@ -521,14 +521,17 @@ def pfd_run(corner, name, offsets, watchdog):
     body += driven("fb", "fb", *pulses(feedback), vdd)
     body += driven("arm", "arm", *arm, vdd)
     body += instance(corner, "pfd", "pfd", {"VDD": "vdd", "VSS": "0", "REF_D": "refd", "FB": "fb", "ARM": "arm",
-                                            "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "SIGN": "sign"})
-    # drivers of kit devices stand in for the two pump inputs on UP and DN and for the logic on SIGN
+                                            "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "SIGN": "sign",
+                                            "UPP": "upp", "DNP": "dnp", "TRIP": "trip"})
+    # drivers of kit devices stand in for the integral pump on UP and DN, the proportional pump on UPP and
+    # DNP, and the logic on SIGN and TRIP
     for net in ("up", "dn"):
-        body += [f"X{net}_int vdd 0 {net} {net}_int driver", f"X{net}_prop vdd 0 {net} {net}_prop driver"]
+        body += [f"X{net}_int vdd 0 {net} {net}_int driver", f"X{net}_prop vdd 0 {net}p {net}_prop driver"]
         body += [f"Cw_{net}_{pump} {net}_{pump} 0 {{cwire}}" for pump in ("int", "prop")]
-    body += ["Xsign_logic vdd 0 sign sign_logic driver", "Cw_sign_logic sign_logic 0 {cwire}"]
-    body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "dn", "upb", "dnb", "sign")]
-    saves = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(sign)"]
+    for net in ("sign", "trip"):
+        body += [f"X{net}_logic vdd 0 {net} {net}_logic driver", f"Cw_{net}_logic {net}_logic 0 {{cwire}}"]
+    body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "dn", "upb", "dnb", "upp", "dnp", "sign", "trip")]
+    saves = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(upp)", "v(dnp)", "v(sign)"]
     vectors = transient(corner, f"model: pfd, {len(offsets)} cycles", body, stop, PFD_STEP, saves, name)
     half = 0.5 * vdd
     pins_ref = lock_meas.rising_edges(vectors["time"], vectors["v(refd)"], half)
@@ -554,7 +557,8 @@ def sign_points(corner, vectors, pins_ref, pins_fb, cycles):
 
 
 def pfd_fit(corner):
-    """Reset delay, watchdog time and a coarse sampler offset from one run, the offset refined in a second."""
+    """Reset delay, watchdog time, proportional pulse limit and a coarse sampler offset from one run, the offset
+    refined in a second. The limit is the DNP pulse of the FB edge that comes without its REF_D edge."""
     offsets = [0.0, 0.0, *SIGN_OFFSETS]
     vectors, pins_ref, pins_fb, stop = pfd_run(corner, "pfd_coarse", offsets, watchdog=True)
     time, half = vectors["time"].tolist(), 0.5 * corner.vdd
@@ -564,6 +568,8 @@ def pfd_fit(corner):
     watchdog, held = pfd_meas.watchdog(time, up, dn, half, pins_fb[-1] - 0.1e-9, stop)
     if not held:
         raise ngspice.SimulationError("the pump commands came back on after the watchdog turned them off")
+    _, limit = pfd_meas.pulse_pair(time, dn, vectors["v(dnp)"].tolist(), half, pins_fb[-1] - 0.1e-9,
+                                   pins_fb[-1] + 0.1e-9, skew=20e-12)
     delays, signs = sign_points(corner, vectors, pins_ref, pins_fb, range(2, len(offsets)))
     coarse = pfd_meas.sampler_offset(delays, signs)
 
@@ -571,7 +577,7 @@ def pfd_fit(corner):
     vectors, pins_ref, pins_fb, _ = pfd_run(corner, "pfd_fine", fine, watchdog=False)
     more_delays, more_signs = sign_points(corner, vectors, pins_ref, pins_fb, range(1, len(fine)))
     offset = pfd_meas.sampler_offset(delays + more_delays, signs + more_signs)
-    return {"reset_delay_s": reset_delay, "sampler_offset_s": offset, "watchdog_s": watchdog}
+    return {"reset_delay_s": reset_delay, "sampler_offset_s": offset, "watchdog_s": watchdog, "prop_limit_s": limit}
 
 
 # divider
@@ -832,11 +838,28 @@ def report_fits(params, started):
     print(f"pfd_reset_delay_ps = {pfd['reset_delay_s'] * 1e12:.2f}")
     print(f"pfd_sampler_offset_ps = {pfd['sampler_offset_s'] * 1e12:.2f}")
     print(f"pfd_watchdog_ns = {pfd['watchdog_s'] * 1e9:.4f}")
+    print(f"pfd_prop_limit_ns = {pfd['prop_limit_s'] * 1e9:.4f}")
     print(f"ci_pf = {pump_int['ci_f'] * 1e12:.4f}")
     print(f"leak_int_na = {pump_int['leak_a'] * 1e9:.4f}")
     print(f"rp_kohm = {pump_prop['rp_ohm'] / 1e3:.4f}")
     print(f"cp_ff = {pump_prop['cp_f'] * 1e15:.2f}")
     print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
+
+
+def block_parameters(corner, pool, coordinator):
+    """Every block measured at the corner and fitted, written to params.json in the corner's folder."""
+    pumps = pool.submit(pump_fit, corner)
+    dtc = coordinator.submit(dtc_fit, corner, pool)
+    bias, pump_int, pump_prop = pumps.result()
+    corner.vmid, corner.vpm = bias["vmid_v"], bias["vpm_v"]
+    pfd = pool.submit(pfd_fit, corner)
+    divider = pool.submit(divider_fit, corner)
+    grid, table, kappa_p = ring_fits(corner, pool)
+    params = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias,
+                            {"vint_v": grid, "frequency_hz": table, "kappa_p_per_v": kappa_p},
+                            divider.result(), dtc.result(), pfd.result(), pump_int, pump_prop)
+    fit.write(corner.folder / "params.json", params)
+    return params
 
 
 def main():
@@ -849,17 +872,7 @@ def main():
 
     # the pool runs every simulation, two at a time; the fits that wait on several of them run beside it
     with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as coordinator:
-        pumps = pool.submit(pump_fit, corner)
-        dtc = coordinator.submit(dtc_fit, corner, pool)
-        bias, pump_int, pump_prop = pumps.result()
-        corner.vmid, corner.vpm = bias["vmid_v"], bias["vpm_v"]
-        pfd = pool.submit(pfd_fit, corner)
-        divider = pool.submit(divider_fit, corner)
-        grid, table, kappa_p = ring_fits(corner, pool)
-        params = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias,
-                                {"vint_v": grid, "frequency_hz": table, "kappa_p_per_v": kappa_p},
-                                divider.result(), dtc.result(), pfd.result(), pump_int, pump_prop)
-        fit.write(corner.folder / "params.json", params)
+        params = block_parameters(corner, pool, coordinator)
         report_fits(params, started)
         budget_mhz = budget_figures(params)
         print(f"bw_budget_mhz = {budget_mhz:.3f}")

@@ -17,7 +17,12 @@ FB_WIDTH = 250e-12
 SWEEP_CENTRE = -5.5e-12
 SWEEP_STEPS = [sign * size * 1e-12 for size in range(1, 7) for sign in (1, -1)]
 GAIN_OFFSETS = [-20e-12, 0.0, 20e-12]
-SIGNALS = ["ref_d", "fb", "arm", "up", "dn", "sign", "qn"]
+# long pulses of each sign with ARM low, the same with ARM high, then two that trip the watchdog
+LIMIT_OFFSETS = [0.0, 1e-9, -1e-9, 0.4e-9, -0.4e-9, 0.4e-9, -0.4e-9, 1e-9, -1e-9]
+LIMIT_ARMED = 5
+TRIPPING = 0.5e-9
+LIMIT_SKEW = 20e-12
+SIGNALS = ["ref_d", "fb", "arm", "up", "dn", "upp", "dnp", "trip", "sign", "qn"]
 
 DECK = """* pfd bench: {name}
 .include {header}
@@ -36,21 +41,25 @@ xdrive_ref vdd 0 ref_in ref_d driver
 xdrive_fb vdd 0 fb_in fb driver
 xdrive_arm vdd 0 arm_in arm driver
 
-xdut vdd 0 ref_d fb arm up upb dn dnb sign pfd
+xdut vdd 0 ref_d fb arm up upb dn dnb sign upp uppb dnp dnpb trip pfd
 
 * The run starts from these levels without an operating point. ngspice finds none for the
 * kit flip-flop with its data high, so the sampler output starts low.
 .ic v(xdut.slq)=0 v(xdut.slqb)={{vdd}} v(xdut.lat)={{vdd}} v(xdut.latf)=0 v(sign)=0
 
-* pump switch gates, the integral and proportional pumps' input devices
+* pump switch gates, the integral pump on up and dn, the proportional pump on upp and dnp
 Nup_int_p up_int up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: integral pump switch inverter
 Nup_int_n up_int up 0 0 nmos_lvt l=20n nfin=4 $ 4 fins: integral pump switch stack
-Nup_prop_p up_prop up vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
-Nup_prop_n up_prop up 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
+Nup_prop_p up_prop upp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
+Nup_prop_n up_prop upp 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
 Ndn_int_p dn_int dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: integral pump switch inverter
 Ndn_int_n dn_int dn 0 0 nmos_lvt l=20n nfin=4 $ 4 fins: integral pump switch stack
-Ndn_prop_p dn_prop dn vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
-Ndn_prop_n dn_prop dn 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
+Ndn_prop_p dn_prop dnp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
+Ndn_prop_n dn_prop dnp 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
+
+* watchdog state read by the logic
+Ntrip_p trip_logic trip vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the logic bridge's input driver
+Ntrip_n trip_logic trip 0 0 nmos_lvt l=20n nfin=2 $ 2 fins: the logic bridge's input driver
 
 * sign read by the logic, clocked by fb through its clock buffers
 xclock1 0 vdd fb fb_clock1 BUFx2_ASAP7_75t_R
@@ -68,6 +77,12 @@ cw_up up 0 {{cwire}}
 cw_upb upb 0 {{cwire}}
 cw_dn dn 0 {{cwire}}
 cw_dnb dnb 0 {{cwire}}
+cw_upp upp 0 {{cwire}}
+cw_uppb uppb 0 {{cwire}}
+cw_dnp dnp 0 {{cwire}}
+cw_dnpb dnpb 0 {{cwire}}
+cw_trip trip 0 {{cwire}}
+cw_trip_logic trip_logic 0 {{cwire}}
 cw_up_int up_int 0 {{cwire}}
 cw_up_prop up_prop 0 {{cwire}}
 cw_dn_int dn_int 0 {{cwire}}
@@ -147,7 +162,57 @@ def watchdog(corner, threshold):
     if len(fall) != 1:
         raise pfd_meas.MeasurementError("arm does not fall once")
     last_ref = settled_edges(times, waves["ref_d"], threshold)[-1]
-    return pfd_meas.watchdog(times, waves["up"], waves["dn"], threshold, last_ref + 0.5 * PERIOD, fall[0])
+    start = last_ref + 0.5 * PERIOD
+    timeout, held = pfd_meas.watchdog(times, waves["up"], waves["dn"], threshold, start, fall[0])
+    tripped, cleared = pfd_meas.trip(times, waves["up"], waves["dn"], waves["trip"], threshold, start, fall[0])
+    _, lone = pfd_meas.pulse_pair(times, waves["dn"], waves["dnp"], threshold, start, fall[0], LIMIT_SKEW)
+    return timeout, held, tripped, cleared, lone
+
+
+def arm_wave(changes):
+    """ARM as a pwl source stepping to each (time, level) in changes, from low."""
+    points = ["0 0"]
+    for time, level in changes:
+        before, after = ("0", "{vdd}") if level else ("{vdd}", "0")
+        points += [f"{time - EDGE / 2:.6e} {before}", f"{time + EDGE / 2:.6e} {after}"]
+    return " ".join(points)
+
+
+def limit(corner, threshold):
+    """Proportional pulses against the full commands, with ARM low and with ARM high.
+
+    ARM rises midway through the cycle before the first armed one. After a cycle that trips the watchdog it
+    falls and rises again midway, which clears the kill latch for the next.
+    """
+    cycle = [START + k * PERIOD for k in range(len(LIMIT_OFFSETS))]
+    armed = [k >= LIMIT_ARMED for k in range(len(LIMIT_OFFSETS))]
+    changes = [(cycle[LIMIT_ARMED] - PERIOD / 2, 1)]
+    for k in range(LIMIT_ARMED, len(cycle) - 1):
+        if abs(LIMIT_OFFSETS[k]) > TRIPPING:
+            changes += [(cycle[k] + 0.45 * PERIOD, 0), (cycle[k] + 0.55 * PERIOD, 1)]
+    changes.append((cycle[-1] + 0.45 * PERIOD, 0))
+    times, waves = simulate(corner, "limit", LIMIT_OFFSETS, cycle[-1] + 0.7 * PERIOD, arm=arm_wave(changes))
+    reference = settled_edges(times, waves["ref_d"], threshold)
+    if len(reference) != len(LIMIT_OFFSETS):
+        raise pfd_meas.MeasurementError(f"{len(reference)} REF_D edges, not {len(LIMIT_OFFSETS)}")
+
+    widths = {}
+    for k in range(1, len(reference)):
+        offset = LIMIT_OFFSETS[k]
+        command = "up" if offset > 0 else "dn"
+        start = reference[k] + min(offset, 0.0)
+        widths[k] = pfd_meas.pulse_pair(times, waves[command], waves[command + "p"], threshold,
+                                        start - 0.1 * PERIOD, start + 0.1 * PERIOD, LIMIT_SKEW)
+    low = [k for k in widths if not armed[k]]
+    high = [k for k in widths if armed[k]]
+    limited = [widths[k][1] for k in high]
+    follow = pfd_meas.largest_difference([widths[k][0] for k in low], [widths[k][1] for k in low])
+
+    # the integral command with ARM high against ARM low at the same offset, short of the watchdog
+    pairs = [(j, k) for j in low for k in high
+             if LIMIT_OFFSETS[j] == LIMIT_OFFSETS[k] and abs(LIMIT_OFFSETS[k]) < TRIPPING]
+    kept = pfd_meas.largest_difference([widths[j][0] for j, _ in pairs], [widths[k][0] for _, k in pairs])
+    return limited, follow, kept
 
 
 def main():
@@ -165,9 +230,19 @@ def main():
     print(f"dn_width_ps = {dn * 1e12:.2f}")
     print(f"gain_error_pct = {gain_error:.2f}")
 
-    timeout, held = watchdog(corner, threshold)
+    timeout, held, tripped, cleared, lone = watchdog(corner, threshold)
     print(f"watchdog_ns = {timeout * 1e9:.3f}")
     print(f"off_held = {held}")
+    print(f"trip_ns = {tripped * 1e9:.3f}")
+    print(f"trip_cleared = {cleared}")
+
+    # the lone FB edge of the watchdog run is the first missing reference edge, with ARM high
+    limited, follow, kept = limit(corner, threshold)
+    longest, spread = pfd_meas.limit_widths(limited + [lone])
+    print(f"prop_limit_ns = {longest * 1e9:.3f}")
+    print(f"prop_limit_spread_ps = {spread * 1e12:.2f}")
+    print(f"prop_follow_ps = {follow * 1e12:.2f}")
+    print(f"int_kept_ps = {kept * 1e12:.2f}")
 
 
 if __name__ == "__main__":

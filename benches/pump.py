@@ -6,7 +6,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pllsim import ngspice  # noqa: E402
-from pllsim.pump_meas import MeasurementError, mismatch_pct, pulses, read_columns, step_ratios  # noqa: E402
+from pllsim.errors import MeasurementError  # noqa: E402
+from pllsim.pump_meas import mismatch_pct, pulses, step_ratios  # noqa: E402
+from pllsim.wrdata import read_columns  # noqa: E402
 
 NOMINAL_BAL = 8
 NOMINAL_TRIM = 8

@@ -96,7 +96,7 @@ A second reading of the plan, by hand and without simulation, found four more ca
      - Locked with ARM high, VDD falls 20 mV in a few ns. With Ci and Cp to ground both headers lose 20 mV of drive, the frequency drops by about 4.6 % and the phase error peaks near 0.86 ns. The watchdog then turns both pumps off, the reference still toggles so no loss is seen, and nothing lowers ARM, so the output stays low until reset.
      - lock is lost for good within the supply range
      - On a watchdog trip or loss of lock while the reference toggles, pll_seq lowers ARM, resets the PFD, relocks and re-arms.
-     - ``pll_seq`` lowers ARM and relocks on a loss of lock while the reference toggles (``pll_seq_tb``), and the logic bench's 20 mV supply step relocks in the same band. Open: the supply sensitivity is an estimate, and the logic has no watchdog-trip input.
+     - ``pll_seq`` lowers ARM and relocks on a loss of lock, and on a watchdog trip while the reference toggles. ``pll_logic`` takes the PFD's latched kill state on its ``trip`` input, and a trip followed by 2 reference toggles lowers ARM, which clears the latch, then relocks and re-arms. A trip from a stopped reference is left to ``ref_monitor`` and the hold (``pll_seq_tb``: ARM low within 40 ns of a trip in lock, relock and ARM high again; a stop trips the watchdog and holds without a relock). With the PFD model's trip wired, the logic bench's 20 mV supply step relocks in the same band 0.60 µs after the step. Open: the supply sensitivity is an estimate.
    * - DR-15
      - The loss timeout of ref_monitor (4 FB cycles without a toggle) equals the normal toggle interval, so one interval of 5 during relock, or a frequency 26 % high after a long outage with leakage, is taken as a loss and the loop freezes for good.
      - relock blocked
@@ -106,12 +106,12 @@ A second reading of the plan, by hand and without simulation, found four more ca
      - A reference stop during a gain-count or band-search window is not flagged, because ref_monitor acts only in closed-loop states. The count then reads about 2600 instead of 130, TRIM goes to x0.7 and the bandwidth settles near 7.5 MHz, or a wrong band is kept.
      - bandwidth, band choice
      - The reference is monitored in the counting states too, with a timeout that suits their FB frequency. On loss the count is discarded and repeated after the return.
-     - The counting states are monitored and an interrupted count is repeated (``pll_seq_tb``), and the logic bench stops the reference in every state. That case fails in the locking state, where loss is flagged 8.2 periods after the stop (``signoff/pending``).
+     - The counting states are monitored and an interrupted count is repeated (``pll_seq_tb``), and the logic bench stops the reference in every state. While ARM is low, ``ref_monitor`` flags loss after 3 FB cycles without a toggle instead of 5, because the unwatched pumps slow FB (``ref_monitor_tb``: FB 25 % slow after the stop is flagged within 6 periods, FB 45 % high and 20 % low are not flagged). A stop while locking is flagged after 5.6 periods against 8, and the output moves about −6 % before the hold.
    * - DR-17
      - At the first missing reference edge DN also drives the proportional pump for 0.5 ns before the watchdog acts, which moves the output by 2.4 % at typical and 3.2 % at fast for several output periods. An average over one FB cycle hides it (2.0 %).
      - lor_hold
      - While ARM is high each proportional pulse ends after 0.25 ns, without latching. The drift is measured on single output periods from the first missing edge.
-     - Open: the logic raises ARM only once locked, but the PFD has no 0.25 ns limit on proportional pulses.
+     - The PFD gives the proportional pump its own commands UPP and DNP. While ARM is high each ends 0.25 ns after it starts, timed by an RC on a MOS gate that is emptied after every pulse, so nothing latches. The integral pump keeps the full pulse and the watchdog. The pfd bench measures 0.249, 0.269 and 0.243 ns at typical, slow and fast, and with ARM low the copies follow the full pulse within 2.9 ps. At the first missing reference edge the VPROP step falls from 25.9 to 13.2 mV at typical (a scratch deck of the bias, PFD and pumps). Open: the model's drift is not yet measured on single output periods.
 
 Review of the first loop
 ------------------------
@@ -130,8 +130,8 @@ The first landing was read again as a design review, with short confirming runs 
    * - DR-18
      - The whole loop ran at 233 CPU s a simulated ns, because the kit's extracted buffer cells at the logic interface cost about 15 Newton iterations a time point.
      - lock rows, model agreement
-     - The logic's bridges and the bench sources drive the blocks through ``driver``, two inverters of kit devices with a wire load. Loop runs use a 2 ps maximum step.
-     - CPU s a simulated ns at each corner with d_cosim in the README. ``tests/test_lock_step.py`` runs the held loop at 2 ps and 1 ps and checks FB and REF_D edges within 0.5 ps and the ring period within 0.05 %.
+     - The logic's bridges and the bench sources drive the blocks through ``driver``, two inverters of kit devices with a wire load. Loop runs use a 2.5 ps maximum step.
+     - CPU s a simulated ns at each corner with d_cosim in the README. ``tests/test_lock_step.py`` runs the held loop at 2.5 ps and 1 ps and checks FB and REF_D edges within 0.5 ps and the ring period within 0.05 % (0.22 ps, 0.09 ps and 0.036 %; 3 ps gave 0.56 ps and 0.057 %).
    * - DR-19
      - Every 20 ns loop run aborted with a time step too small on a source edge or the stop time, because breakpoints merge only within 2e-22 s.
      - every loop row
@@ -151,7 +151,7 @@ The first landing was read again as a design review, with short confirming runs 
      - Under 10 mV threshold mismatch the pump mirrors move 27 % a device, beyond the reach of BAL and TRIM.
      - dtc_gain_error, bandwidth, reference_spur
      - Mirrors redesigned and BAL and TRIM sized from a fixed-seed mismatch run.
-     - ``pump_mismatch`` bench over 20 named seeds: BAL reach 4.96 sigma (met), TRIM reach 3.32 sigma (open, project row pump_trim_reach).
+     - ``pump_mismatch`` bench over 20 named seeds: BAL reach 4.96 sigma and TRIM reach 7.31 sigma (Ip·Rp sigma 3.9 %), both met (project rows pump_bal_reach and pump_trim_reach), after the proportional pump's first stage was built of 18 one-fin units with the TRIM legs beside it (``doc/failures/pump-trim-reach.md``).
    * - DR-23
      - One PRESET net drives both pumps, so the gain count ties VINT to VMID and misses Ip.
      - bandwidth
@@ -161,12 +161,12 @@ The first landing was read again as a design review, with short confirming runs 
      - The integral pump's UP and DN paths switch in different orders and deliver unequal charge a pulse.
      - dtc_gain_error
      - Equal gate counts and switching order on both paths.
-     - ``pfd_pump`` bench at offsets of -20 to +20 ps prints the VINT change a cycle and its zero crossing: -0.99, -2.12 and -0.04 ps at typical, slow and fast (project row pfd_pump_zero, open at slow).
+     - ``pfd_pump`` bench, with the ring on VINT and VPROP, at offsets of -20 to +20 ps prints the VINT change a cycle and its zero crossing (project row pfd_pump_zero), after the UP path's dump switch was made to move first (``doc/failures/pump-dump-order.md``): +0.17, -0.25 and +0.65 ps at typical, slow and fast in runs of the bench before CI.
    * - DR-25
      - Block benches feed blocks what they never see (DC pump commands, a full-swing output gate clock, an ideal DTC bias, 2 ns FB pulses, ARM low, a slow SIGN sweep).
      - untrue block figures
      - Each block driven by its real neighbour or a real-edge source of the same swing and width, and loaded by its next stage.
-     - Rerun: the dtc, pfd and ring benches are driven and loaded as in the loop, the pump bench clocks the output gate at the PH4 swing with the ring on VINT, and the loop decks raise ARM at release. Open: the divider bench's kit buffers and inverters, and the ring's header on VINT in the ``pfd_pump`` bench.
+     - Rerun: the dtc, pfd and ring benches are driven and loaded as in the loop, the pump bench clocks the output gate at the PH4 swing with the ring on VINT, and the loop decks raise ARM at release. The divider bench drives P through the logic's kit-device drivers and 200 Ω, loads FB with the PFD and PH4 with the output gate, and clocks its ratio runs from a source of the loaded ring's measured PH0 swing, edges and period. The ``pfd_pump`` bench loads VINT and VPROP with the ring and lets VINT float on Ci from its preset.
    * - DR-26
      - The DTC bench takes each code's delay from the next REF_D edge it finds, so a dropped edge adds 4 ns and can meet dtc_range.
      - untrue dtc_range
@@ -176,7 +176,7 @@ The first landing was read again as a design review, with short confirming runs 
      - Planted bugs that the tests missed, measurement code inside bench scripts, absolute tolerances that hide picoseconds, garbled input that returned values, and a bridge test that a missing model file satisfied.
      - untrue figures
      - Measurement code in the measurement package with tests, relative tolerances, garbled input raises, each abort pattern tested.
-     - The ring, dtc, divider, pfd and lock measurement code is in ``pllsim`` with tests of known answers, both orders, NaN, reversed time and dead outputs, relative tolerances, and each abort pattern of the runner. Open: the lock and pump modules still keep their own readers and error classes.
+     - The ring, dtc, divider, pfd, pump and lock measurement code is in ``pllsim`` with tests of known answers, both orders, NaN, reversed time and dead outputs, relative tolerances, and each abort pattern of the runner. Every reader is in ``pllsim.wrdata`` and every measurement raises ``pllsim.errors.MeasurementError``. The runner also fails on a d_cosim port-count mismatch and on a .vvp it cannot open.
    * - DR-28
      - The pending list kept reasons that later runs had overturned.
      - untrue pending list
@@ -196,14 +196,14 @@ The first landing was read again as a design review, with short confirming runs 
      - The agreement figure as the largest raw difference of two step responses measures start conditions.
      - untrue model_agreement
      - K, integral strength, static offset and release frequency error fitted to each response.
-     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench prints the fit of the transistor response. The comparison with the model gave 31 to 52 % and stands open as model_agreement.
+     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Open as model_agreement.
    * - DR-32
      - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
      - CPU time
-     - A short hold and about 110 ns after release, and the two-run form where a corner's run would still pass 30 minutes.
-     - CPU s a simulated ns at each corner with d_cosim in the README. Open: the lock bench takes 41 to 45 CPU minutes a corner, and the two-run form is not built.
+     - A short hold and 42 cycles after release, enough for the lock figure and a step fit, and the two-run form where it would save the time.
+     - CPU s a simulated ns at each corner with d_cosim in the README. The two-run form was built and run: with the ring and divider as stand-ins the loop still cost 12 to 15 CPU s a simulated ns, because the PFD, pumps, DTC and bias hold three quarters of the devices, and d_cosim hit Icarus time reversals at typical. The one-run form serves at every corner. Open: the lock bench takes more than 30 CPU minutes a corner.
    * - DR-33
      - At slow with TRIM at its middle code the loop is still 5 ps off after 200 ns.
      - false failure of lock_corners at slow
      - TRIM preset from the pump bench's Ip·Rp and the ring's proportional gain, and the release VINT from the held run's frequency.
-     - The lock bench presets TRIM from the pump's Ip·Rp and the ring fit's kappa_p and prints ``preset_k`` (0.156 to 0.159), and sets the release VINT from the held run's frequency and prints the remaining error.
+     - The lock bench presets the band, TRIM and BAL from the block fits at its corner (TRIM from the fitted Ip·Rp and the ring run's kappa_p, ``preset_k`` 0.156 to 0.159) and sets the release VINT from the held run's frequency, and prints the remaining error.

@@ -6,6 +6,9 @@ module pfd_model (
     input  logic arm,
     output logic up,
     output logic dn,
+    output logic up_prop,
+    output logic dn_prop,
+    output logic trip,
     output logic sign,
     output int   assertions
 );
@@ -13,6 +16,7 @@ module pfd_model (
     real reset_delay_s;
     real sampler_offset_s;
     real watchdog_s;
+    real prop_limit_s;
     bit  loaded = 0;
 
     logic up_state = 1'b0;
@@ -24,6 +28,12 @@ module pfd_model (
     int   watch_due = 0;
     real  up_since = -1.0;
     real  dn_since = -1.0;
+    logic up_expired = 1'b0;
+    logic dn_expired = 1'b0;
+    int   up_limit_id = 0;
+    int   up_limit_due = 0;
+    int   dn_limit_id = 0;
+    int   dn_limit_due = 0;
 
     real  fb_rise_s = -1.0;
     real  fb_fall_s = -1.0;
@@ -45,6 +55,7 @@ module pfd_model (
         reset_delay_s    = model_params::get("pfd.reset_delay_s");
         sampler_offset_s = model_params::get("pfd.sampler_offset_s");
         watchdog_s       = model_params::get("pfd.watchdog_s");
+        prop_limit_s     = model_params::get("pfd.prop_limit_s");
         loaded = 1;
     endtask
 
@@ -56,6 +67,9 @@ module pfd_model (
 
     assign up = up_state & ~tripped;
     assign dn = dn_state & ~tripped;
+    assign up_prop = up & ~(arm & up_expired);
+    assign dn_prop = dn & ~(arm & dn_expired);
+    assign trip = tripped;
 
     // tri-state detector with reset delay
     always @(posedge ref_d) begin
@@ -99,6 +113,37 @@ module pfd_model (
     always @(watch_due)
         if (watch_due == watch_id && arm)
             tripped = 1'b1;
+
+    // proportional pulse limit
+    // Each timer runs from the start of its own pulse whatever ARM is, and ARM only gates its end, as the
+    // circuit's RC timers do. A limit is not latched, so every pulse starts afresh.
+    always @(posedge up_state) begin
+        up_limit_id++;
+        up_limit_due <= #(prop_limit_s * 1e9) up_limit_id;
+    end
+
+    always @(negedge up_state) begin
+        up_limit_id++;
+        up_expired = 1'b0;
+    end
+
+    always @(up_limit_due)
+        if (up_limit_due == up_limit_id)
+            up_expired = 1'b1;
+
+    always @(posedge dn_state) begin
+        dn_limit_id++;
+        dn_limit_due <= #(prop_limit_s * 1e9) dn_limit_id;
+    end
+
+    always @(negedge dn_state) begin
+        dn_limit_id++;
+        dn_expired = 1'b0;
+    end
+
+    always @(dn_limit_due)
+        if (dn_limit_due == dn_limit_id)
+            dn_expired = 1'b1;
 
     // sign sampler, retimed on the falling edge of REF_D
     // FB is read at REF_D plus sampler_offset_s, so SIGN is 1 when the FB edge comes before that instant

@@ -59,6 +59,9 @@ module pll_model;
     logic ref_d;
     logic pfd_up;
     logic pfd_dn;
+    logic pfd_up_prop;
+    logic pfd_dn_prop;
+    logic pfd_trip;
     logic bias_ready;
     logic ring_enable;
     real  vmid;
@@ -82,6 +85,7 @@ module pll_model;
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .sign(sign),
+        .trip(pfd_trip),
         .reg_write(reg_write),
         .reg_address(reg_address),
         .reg_wdata(reg_wdata),
@@ -132,6 +136,9 @@ module pll_model;
         .arm(arm),
         .up(pfd_up),
         .dn(pfd_dn),
+        .up_prop(pfd_up_prop),
+        .dn_prop(pfd_dn_prop),
+        .trip(pfd_trip),
         .sign(sign),
         .assertions(pfd_assertions)
     );
@@ -152,8 +159,8 @@ module pll_model;
     );
 
     pump_prop_model pump_prop (
-        .up(pfd_dn),
-        .dn(pfd_up),
+        .up(pfd_dn_prop),
+        .dn(pfd_up_prop),
         .enable(prop_enable),
         .trim(trim),
         .preset(preset_prop),

@@ -3,7 +3,10 @@ import math
 import numpy as np
 
 from pllsim.errors import MeasurementError
-from pllsim.wrdata import level_at, transitions
+from pllsim.wrdata import check_signal, crossings, level_at, transitions
+
+# a trapezoid's 10 to 90 % edge is this share of its whole ramp
+EDGE_SHARE = 0.8
 
 
 def step_times(fb_start, period, schedule, first_ratio, step_delay):
@@ -29,6 +32,76 @@ def clock_period(edges):
     if edges.size < 2:
         raise MeasurementError("fewer than two clock edges give no period")
     return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def clock_shape(times, wave, start):
+    """Swing, edges and period of a clock after start, over its whole cycles.
+
+    low and high are the means of each cycle's extremes, rise and fall the mean 10 to 90 % times of the swing,
+    and duty the share of the period spent above mid-swing. drift is the change of the mean period from the
+    first half of the cycles to the second, relative to the period.
+    """
+    check_signal(times, wave)
+    times, wave = np.asarray(times, dtype=float), np.asarray(wave, dtype=float)
+    keep = times >= start
+    times, wave = times[keep], wave[keep]
+    if times.size < 2:
+        raise MeasurementError(f"no samples after {start:.4e} s")
+    rises = np.array(crossings(times, wave, (wave.min() + wave.max()) / 2))
+    if rises.size < 3:
+        raise MeasurementError("fewer than three rising edges give no whole cycles")
+    lows, highs = [], []
+    for first, last in zip(rises[:-1], rises[1:]):
+        cycle = wave[(times >= first) & (times <= last)]
+        lows.append(cycle.min())
+        highs.append(cycle.max())
+    low, high = float(np.mean(lows)), float(np.mean(highs))
+    swing = high - low
+
+    levels = [low + share * swing for share in (0.1, 0.5, 0.9)]
+    up = [np.array(crossings(times, wave, level, True)) for level in levels]
+    down = [np.array(crossings(times, wave, level, False)) for level in levels]
+    rises = up[1][up[1] > up[0][0]]
+    if rises.size < 3:
+        raise MeasurementError("fewer than three whole rising edges")
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    periods = np.diff(rises)
+    half = periods.size // 2
+    drift = (periods[-half:].mean() - periods[:half].mean()) / period
+    rise, fall, high_time = [], [], []
+    for first, last in zip(rises[:-1], rises[1:]):
+        rise.append(_after(up[2], first, last) - _before(up[0], first))
+        middle = _after(down[1], first, last)
+        fall.append(_after(down[0], middle, last) - _before(down[2], middle))
+        high_time.append(middle - first)
+    return {"low": low, "high": high, "rise": float(np.mean(rise)), "fall": float(np.mean(fall)),
+            "period": float(period), "duty": float(np.mean(high_time) / period), "drift": float(drift)}
+
+
+def _before(edges, time):
+    earlier = edges[edges <= time]
+    if earlier.size == 0:
+        raise MeasurementError(f"no edge before {time:.4e} s")
+    return earlier[-1]
+
+
+def _after(edges, time, limit):
+    later = edges[(edges >= time) & (edges <= limit)]
+    if later.size == 0:
+        raise MeasurementError(f"no edge between {time:.4e} and {limit:.4e} s")
+    return later[0]
+
+
+def pulse_timing(shape):
+    """Whole ramps and top width of a trapezoid with the clock's 10 to 90 % edges and mid-swing duty."""
+    rise, fall = shape["rise"] / EDGE_SHARE, shape["fall"] / EDGE_SHARE
+    width = shape["duty"] * shape["period"] - (rise + fall) / 2
+    if not all(math.isfinite(value) and value > 0 for value in (rise, fall, width)):
+        raise MeasurementError(f"the clock's edges of {rise:.4g} and {fall:.4g} s leave no top in its "
+                               f"{shape['period']:.4g} s period")
+    if width + rise + fall >= shape["period"]:
+        raise MeasurementError("the clock's edges and top fill its period")
+    return rise, fall, width
 
 
 def aligned(divided_edges, expected, period):

@@ -1,37 +1,6 @@
-from pathlib import Path
-
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
-
-
-def read_wrdata(path):
-    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames set.
-
-    The first line names the columns (time first), and every other line holds one number a column.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two samples")
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path} does not start with a header of unique names led by time")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise MeasureError(f"{path} has rows whose length differs from its header")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasureError(f"{path} has a time column that does not rise")
-    return {name: rows[:, column] for column, name in enumerate(names)}
+from pllsim.errors import MeasurementError
 
 
 def rising_edges(time, values, threshold):
@@ -39,7 +8,7 @@ def rising_edges(time, values, threshold):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2:
-        raise MeasureError("time and values must be equal vectors of two samples or more")
+        raise MeasurementError("time and values must be equal vectors of two samples or more")
     below = values[:-1] < threshold
     above = values[1:] >= threshold
     index = np.nonzero(below & above)[0]
@@ -50,7 +19,7 @@ def rising_edges(time, values, threshold):
 def periods(edges):
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:
-        raise MeasureError("a period needs two edges")
+        raise MeasurementError("a period needs two edges")
     return np.diff(edges)
 
 
@@ -58,7 +27,7 @@ def frequency(edges):
     """Mean frequency over the whole cycles between the first and last edge."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:
-        raise MeasureError("a frequency needs two edges")
+        raise MeasurementError("a frequency needs two edges")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -71,18 +40,18 @@ def edge_differences(reference, feedback):
     reference = np.asarray(reference, dtype=float)
     feedback = np.asarray(feedback, dtype=float)
     if reference.size < 2 or feedback.size < 1:
-        raise MeasureError("edge differences need two REF_D edges and an FB edge")
+        raise MeasurementError("edge differences need two REF_D edges and an FB edge")
     half = 0.5 * float(np.median(np.diff(reference)))
     nearest = np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)
     differences = feedback[nearest] - reference
     late = np.nonzero(np.abs(differences) >= half)[0]
     if late.size:
-        raise MeasureError(f"the REF_D edge at {reference[late[0]]:.4e} s has no FB edge within half a period")
+        raise MeasurementError(f"the REF_D edge at {reference[late[0]]:.4e} s has no FB edge within half a period")
     if np.unique(nearest).size != nearest.size:
-        raise MeasureError("two REF_D edges share one FB edge, so an FB edge is missing")
+        raise MeasurementError("two REF_D edges share one FB edge, so an FB edge is missing")
     inside = np.count_nonzero((feedback > reference[0] - half) & (feedback < reference[-1] + half))
     if inside != reference.size:
-        raise MeasureError(f"{inside} FB edges lie in the span of {reference.size} REF_D edges")
+        raise MeasurementError(f"{inside} FB edges lie in the span of {reference.size} REF_D edges")
     return differences
 
 
@@ -99,9 +68,9 @@ def _rms(values):
 def last_values(values, count):
     values = np.asarray(values, dtype=float)
     if count < 2 or values.size < count:
-        raise MeasureError(f"need {count} values, have {values.size}")
+        raise MeasurementError(f"need {count} values, have {values.size}")
     if not np.all(np.isfinite(values)):
-        raise MeasureError("a value is not finite")
+        raise MeasurementError("a value is not finite")
     return values[-count:]
 
 
@@ -129,7 +98,7 @@ def lock_figures(times, errors, release, band, count):
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape:
-        raise MeasureError("times and errors must be equal vectors")
+        raise MeasurementError("times and errors must be equal vectors")
     last = last_values(errors, count)
     first = settling_index(errors, band, count, last)
     end = times[-1] if first is None else times[first]
@@ -144,9 +113,9 @@ def cycle_counts(feedback, ring):
     feedback = np.asarray(feedback, dtype=float)
     ring = np.asarray(ring, dtype=float)
     if feedback.size < 2:
-        raise MeasureError("a division cycle needs two FB edges")
+        raise MeasurementError("a division cycle needs two FB edges")
     if ring.size == 0 or ring[0] > feedback[0] or ring[-1] < feedback[-1]:
-        raise MeasureError("the ring edges do not span the FB edges")
+        raise MeasurementError("the ring edges do not span the FB edges")
     counts = np.searchsorted(ring, feedback[1:]) - np.searchsorted(ring, feedback[:-1])
     return counts.astype(int)
 
@@ -157,33 +126,24 @@ def bus_values(time, levels, at, threshold):
     time = np.asarray(time, dtype=float)
     at = np.atleast_1d(np.asarray(at, dtype=float))
     if not levels:
-        raise MeasureError("a bus needs one level or more")
+        raise MeasurementError("a bus needs one level or more")
     if at.size == 0 or at.min() < time[0] or at.max() > time[-1]:
-        raise MeasureError("a bus is read outside its record")
+        raise MeasurementError("a bus is read outside its record")
     value = np.zeros(at.size, dtype=int)
     for bit, level in enumerate(levels):
         level = np.asarray(level, dtype=float)
         if level.shape != time.shape or not np.all(np.isfinite(level)):
-            raise MeasureError(f"bus bit {bit} is not a finite vector of the record's length")
+            raise MeasurementError(f"bus bit {bit} is not a finite vector of the record's length")
         value += (np.interp(at, time, level) > threshold).astype(int) << bit
     return value
-
-
-def band_step(low, high, band, frequency, target):
-    """Bounds of a binary band search after measuring band: at or below target it becomes the floor."""
-    if not low <= band <= high:
-        raise MeasureError(f"band {band} lies outside the search bounds {low}..{high}")
-    if not np.isfinite(frequency) or frequency <= 0:
-        raise MeasureError(f"band {band} gave a frequency of {frequency}")
-    return (band, high) if frequency <= target else (low, band - 1)
 
 
 def nearest(measured, target):
     """Key of the value nearest target; a tie goes to the lower key, whatever the order given."""
     if not measured:
-        raise MeasureError("nothing to choose from")
+        raise MeasurementError("nothing to choose from")
     if not all(np.isfinite(value) for value in measured.values()):
-        raise MeasureError("a value to choose from is not finite")
+        raise MeasurementError("a value to choose from is not finite")
     return min(sorted(measured), key=lambda key: abs(measured[key] - target))
 
 
@@ -196,14 +156,14 @@ def ring_fit(offsets, frequencies, prop_step, prop_frequencies, target, reach):
     offsets = np.asarray(offsets, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if offsets.size != 3 or frequencies.shape != offsets.shape or len(prop_frequencies) != 2:
-        raise MeasureError("a ring fit needs three VINT points and two VPROP points")
+        raise MeasurementError("a ring fit needs three VINT points and two VPROP points")
     if not np.all(np.isfinite(np.r_[frequencies, prop_frequencies])) or np.any(np.diff(offsets) <= 0):
-        raise MeasureError("the ring fit's points are not finite or not ascending")
+        raise MeasurementError("the ring fit's points are not finite or not ascending")
     curvature, slope, constant = np.polyfit(offsets, frequencies, 2)
     roots = [root.real for root in np.roots([curvature, slope, constant - target])
              if abs(root.imag) < 1e-12 and abs(root.real) <= reach]
     if not roots:
-        raise MeasureError(f"the ring does not reach {target:.6g} Hz within {reach} V of its preset VINT")
+        raise MeasurementError(f"the ring does not reach {target:.6g} Hz within {reach} V of its preset VINT")
     offset = min(roots, key=abs)
     gain_prop = (prop_frequencies[1] - prop_frequencies[0]) / (2 * prop_step)
     return float(offset), float(slope + 2 * curvature * offset), float(gain_prop)
@@ -218,20 +178,20 @@ def proportional_gains(up, down, resistance, gain_prop, frequency):
     up = np.asarray(up, dtype=float)
     down = np.asarray(down, dtype=float)
     if up.shape != down.shape or up.size == 0:
-        raise MeasureError("UP and DN currents must be equal vectors")
+        raise MeasurementError("UP and DN currents must be equal vectors")
     if not np.all(np.isfinite(np.r_[up, down])) or not np.isfinite(resistance * gain_prop * frequency):
-        raise MeasureError("a pump current, Rp or the ring gain is not finite")
+        raise MeasurementError("a pump current, Rp or the ring gain is not finite")
     if np.any(up <= 0) or np.any(down >= 0):
-        raise MeasureError("the pump's UP does not source and its DN does not sink at every code")
+        raise MeasurementError("the pump's UP does not source and its DN does not sink at every code")
     if resistance <= 0 or frequency <= 0:
-        raise MeasureError("Rp and the frequency must be positive")
+        raise MeasurementError("Rp and the frequency must be positive")
     return 0.5 * (up - down) * resistance * abs(gain_prop) / frequency
 
 
 def corrected_vint(vint, frequency, target, gain_int):
     """VINT that moves a ring at frequency to target, through the ring fit's VINT gain (Hz/V)."""
     if not np.isfinite(gain_int) or gain_int == 0:
-        raise MeasureError(f"a VINT gain of {gain_int} cannot correct the frequency")
+        raise MeasurementError(f"a VINT gain of {gain_int} cannot correct the frequency")
     return vint - (frequency - target) / gain_int
 
 
@@ -239,7 +199,7 @@ def shifted_edges(edges, start, frequency, target):
     """Edges of a ring-clocked signal after the ring moves from frequency to target, counted from start."""
     edges = np.asarray(edges, dtype=float)
     if np.any(edges < start):
-        raise MeasureError("an edge lies before the ring's start")
+        raise MeasurementError("an edge lies before the ring's start")
     return start + (edges - start) * frequency / target
 
 
@@ -254,7 +214,7 @@ def reference_delay(feedback, lead, dtc_delay, buffer_delay, period, earliest):
     The delay is the smallest one after earliest, so the source gives its first edge as early as it can.
     """
     if not period > 0 or not np.all(np.isfinite([feedback, lead, dtc_delay, buffer_delay, earliest])):
-        raise MeasureError("the placement's inputs are not finite, or the period is not positive")
+        raise MeasurementError("the placement's inputs are not finite, or the period is not positive")
     wanted = feedback - lead - dtc_delay - buffer_delay
     return float(wanted - np.floor((wanted - earliest) / period) * period)
 
@@ -264,13 +224,8 @@ def division_check(feedback, ring, ratios):
     counts = cycle_counts(feedback, ring)
     ratios = np.asarray(ratios)
     if ratios.shape != counts.shape:
-        raise MeasureError(f"{ratios.size} ratios for {counts.size} division cycles")
+        raise MeasurementError(f"{ratios.size} ratios for {counts.size} division cycles")
     return counts, int(np.count_nonzero(counts == ratios))
-
-
-def mean_delay(starts, ends):
-    """Mean delay from each start edge to its own end edge, each end within half a period of its start."""
-    return float(np.mean(edge_differences(starts, ends)))
 
 
 def delays_after(causes, effects):
@@ -278,9 +233,9 @@ def delays_after(causes, effects):
     causes = np.asarray(causes, dtype=float)
     effects = np.asarray(effects, dtype=float)
     if causes.size == 0 or effects.size == 0 or effects[0] <= causes[0]:
-        raise MeasureError("every effect edge needs a cause edge before it")
+        raise MeasurementError("every effect edge needs a cause edge before it")
     if np.any(np.diff(causes) <= 0) or np.any(np.diff(effects) <= 0):
-        raise MeasureError("edges must rise in time")
+        raise MeasurementError("edges must rise in time")
     before = np.searchsorted(causes, effects) - 1
     return effects - causes[before]
 
@@ -294,9 +249,9 @@ def edge_agreement(reference, other):
     reference = np.asarray(reference, dtype=float)
     other = np.asarray(other, dtype=float)
     if reference.size == 0 or reference.shape != other.shape:
-        raise MeasureError(f"{reference.size} edges against {other.size}")
+        raise MeasurementError(f"{reference.size} edges against {other.size}")
     if not np.all(np.isfinite(np.r_[reference, other])):
-        raise MeasureError("an edge time is not finite")
+        raise MeasurementError("an edge time is not finite")
     return float(np.max(np.abs(other - reference)))
 
 
@@ -305,55 +260,16 @@ def period_change(reference, other):
     return float(np.mean(periods(other)) / np.mean(periods(reference)) - 1)
 
 
-def read_raw_start(path):
-    """Every vector of a binary ngspice raw file of real data at its first point."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path} is not a binary raw file")
-    header = data[:marker].decode("ascii", errors="replace").splitlines()
-    fields = {line.split(":", 1)[0].strip().lower(): line.split(":", 1)[1].strip() for line in header if ":" in line}
-    if fields.get("flags", "").lower() != "real":
-        raise MeasureError(f"{path} does not hold real data")
-    try:
-        count = int(fields["no. variables"])
-        points = int(fields["no. points"])
-        first = header.index("Variables:") + 1
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path} has no variable count, point count or variable list") from None
-    names = [line.split()[1].lower() for line in header[first:first + count]]
-    if len(names) != count or names[:1] != ["time"] or points < 1:
-        raise MeasureError(f"{path} lists {len(names)} of {count} variables, led by {names[:1]}")
-    start = marker + len(b"Binary:\n")
-    if len(data) < start + 8 * count * points:
-        raise MeasureError(f"{path} is shorter than its {points} points")
-    values = np.frombuffer(data, dtype="<f8", count=count, offset=start)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{path} holds a value at its first point that is not finite")
-    return dict(zip(names, values.tolist()))
-
-
-def geometric_code(first, last, span, target):
-    """Code between 0 and span at which a value growing geometrically from first to last reaches target."""
-    if not (first > 0 and last > first and target > 0 and span > 0):
-        raise MeasureError(f"values {first} and {last} do not grow from a positive start")
-    code = span * np.log(target / first) / np.log(last / first)
-    return int(np.clip(np.rint(code), 0, span))
-
-
 def delay_in_window(starts, ends, low, high):
     """Delay from the first start edge between low and high to the first end edge after it, or None."""
     starts = np.asarray(starts, dtype=float)
     ends = np.asarray(ends, dtype=float)
     if not low < high:
-        raise MeasureError("the window must open before it closes")
+        raise MeasurementError("the window must open before it closes")
     inside = starts[(starts > low) & (starts < high)]
     if inside.size == 0:
         return None
     after = ends[ends > inside[0]]
     if after.size == 0:
-        raise MeasureError(f"the start edge at {inside[0]:.4e} s has no end edge after it")
+        raise MeasurementError(f"the start edge at {inside[0]:.4e} s has no end edge after it")
     return float(after[0] - inside[0])

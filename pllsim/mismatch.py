@@ -104,7 +104,7 @@ def binary_sum(single):
 def trim_steps(single):
     """Values of every TRIM code from code 0 and the four single-bit codes.
 
-    Bits 0 and 1 add legs to one stage, and bits 2 and 3 each multiply the current by their own ratio.
+    Bits 0 to 2 add legs to one stage, and bit 3 multiplies the current by its own ratio.
     """
     single = _finite(single, "the single-bit values")
     if len(single) != 5:
@@ -112,15 +112,12 @@ def trim_steps(single):
     if not all(value > 0 for value in single):
         raise MeasurementError("every value must be positive")
     base = single[0]
-    fine = [single[1] / base - 1, single[2] / base - 1]
-    coarse = [single[3] / base, single[4] / base]
+    legs = [value / base - 1 for value in single[1:4]]
+    ratio = single[4] / base
     values = []
     for code in range(16):
-        value = base * (1 + sum(step for bit, step in enumerate(fine) if code >> bit & 1))
-        for bit, ratio in enumerate(coarse, 2):
-            if code >> bit & 1:
-                value *= ratio
-        values.append(value)
+        value = base * (1 + sum(leg for bit, leg in enumerate(legs) if code >> bit & 1))
+        values.append(value * ratio if code & 8 else value)
     return values
 
 

@@ -27,12 +27,12 @@ MANUAL_ARM = 0x1
 
 # parameter file schema, with the length of every array
 SCALARS = ["vdd_v", "reference_hz", "bias.vmid_v", "bias.vpm_v", "divider.delay_s", "pfd.reset_delay_s",
-           "pfd.sampler_offset_s", "pfd.watchdog_s", "pump_int.ci_f", "pump_int.leak_a", "pump_prop.rp_ohm",
-           "pump_prop.cp_f"]
+           "pfd.sampler_offset_s", "pfd.watchdog_s", "pfd.prop_limit_s", "pump_int.ci_f", "pump_int.leak_a",
+           "pump_prop.rp_ohm", "pump_prop.cp_f"]
 ARRAYS = {"ring.kappa_p_per_v": 16, "dtc.delay_s": 128, "pump_int.up_a": 16, "pump_int.down_a": 16,
           "pump_prop.up_a": 16, "pump_prop.down_a": 16}
-POSITIVE = ["reference_hz", "vdd_v", "divider.delay_s", "pfd.reset_delay_s", "pfd.watchdog_s", "pump_int.ci_f",
-            "pump_prop.rp_ohm", "pump_prop.cp_f", "dtc.delay_s"]
+POSITIVE = ["reference_hz", "vdd_v", "divider.delay_s", "pfd.reset_delay_s", "pfd.watchdog_s", "pfd.prop_limit_s",
+            "pump_int.ci_f", "pump_prop.rp_ohm", "pump_prop.cp_f", "dtc.delay_s"]
 # down_a is the current a pump draws from its node while its own DN is high
 CURRENTS = ["pump_int.up_a", "pump_int.down_a", "pump_prop.up_a", "pump_prop.down_a"]
 
@@ -227,10 +227,10 @@ def _compile(folder, sources, output, defines=None):
 
 
 def logic_sources():
-    """pll_logic and every module it uses: the rtl folder less the other tops."""
+    """pll_logic and every module it uses: every source in the rtl folder."""
     if not (RTL / "pll_logic.sv").is_file():
         raise ModelError(f"{RTL / 'pll_logic.sv'} does not exist")
-    return sorted(path for path in RTL.glob("*.sv") if path.name != "loop_logic.sv")
+    return sorted(RTL.glob("*.sv"))
 
 
 def build(folder):

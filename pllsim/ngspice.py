@@ -4,7 +4,8 @@ import subprocess
 from pathlib import Path
 
 FAILURE = re.compile(r"(?im)^(error|fatal|.*\baborted\b|.*timestep too small|.*simulation interrupted"
-                     r"|.*no such vector|.*doAnalyses: |.*singular matrix|.*gmin stepping failed|.*source stepping failed)")
+                     r"|.*no such vector|.*doAnalyses: |.*singular matrix|.*gmin stepping failed|.*source stepping failed"
+                     r"|.*mismatched xspice/co-simulator|.*unable to open input file)")
 # warnings on the way to an operating point, accepted only ahead of the line that reports it found
 STEPPING = re.compile(r"(?im)^\s*(warning: singular matrix:.*|warning: (dynamic |true )?gmin stepping failed"
                       r"|warning: source stepping failed)\s*$")

@@ -1,3 +1,5 @@
+import math
+
 from pllsim.errors import MeasurementError
 from pllsim.wrdata import check_signal, crossings, level_at
 
@@ -40,15 +42,57 @@ def decisions(times, sign, flop_qn, reference, feedback, period, low, high):
     return signs, reads
 
 
-def pulse_width(times, values, threshold, start, stop):
-    """Width of the first pulse that rises between start and stop, to its own fall."""
+def pulse(times, values, threshold, start, stop):
+    """Rise and fall of the first pulse that rises between start and stop."""
     rises = [t for t in crossings(times, values, threshold, True) if start <= t <= stop]
     if not rises:
         raise MeasurementError(f"no pulse rises between {start:.4g} s and {stop:.4g} s")
     falls = [t for t in crossings(times, values, threshold, False) if t > rises[0]]
     if not falls:
         raise MeasurementError(f"the pulse that rises at {rises[0]:.4g} s never falls")
-    return falls[0] - rises[0]
+    return rises[0], falls[0]
+
+
+def pulse_width(times, values, threshold, start, stop):
+    """Width of the first pulse that rises between start and stop, to its own fall."""
+    rise, fall = pulse(times, values, threshold, start, stop)
+    return fall - rise
+
+
+def pulse_pair(times, full, limited, threshold, start, stop, skew):
+    """Widths of a pump command and of its limited copy, both rising between start and stop.
+
+    The copy must rise within skew of the command, so that a copy taken from the other path fails.
+    """
+    full_rise, full_fall = pulse(times, full, threshold, start, stop)
+    limited_rise, limited_fall = pulse(times, limited, threshold, start, stop)
+    if abs(limited_rise - full_rise) > skew:
+        raise MeasurementError(f"the limited pulse rises {(limited_rise - full_rise) * 1e12:.1f} ps from its "
+                               f"command at {full_rise:.4g} s")
+    return full_fall - full_rise, limited_fall - limited_rise
+
+
+def _widths(name, widths):
+    widths = list(widths)
+    if not widths:
+        raise MeasurementError(f"no {name} width given")
+    if not all(math.isfinite(width) and width > 0 for width in widths):
+        raise MeasurementError(f"a {name} width is not positive and finite")
+    return widths
+
+
+def limit_widths(widths):
+    """The longest limited pulse and the spread from the shortest to it."""
+    widths = _widths("limited", widths)
+    return max(widths), max(widths) - min(widths)
+
+
+def largest_difference(expected, found):
+    """The difference found minus expected of largest size, pair by pair, with its sign."""
+    expected, found = _widths("expected", expected), _widths("found", found)
+    if len(expected) != len(found):
+        raise MeasurementError("expected and found widths must be of equal length")
+    return max((b - a for a, b in zip(expected, found)), key=abs)
 
 
 def reset_widths(phase_errors, up_widths, dn_widths):
@@ -135,3 +179,31 @@ def watchdog(times, up, dn, threshold, start, stop):
         raise MeasurementError(f"the commands that rise at {first:.4g} s are still on at {stop:.4g} s")
     again = [t for t in rises_up + rises_dn if end < t < stop]
     return end - first, 0 if again else 1
+
+
+def trip(times, up, dn, tripped, threshold, start, release):
+    """Time from the first command that rises after start to TRIP high, and whether TRIP is low again by the
+    end of the record after ARM falls at release.
+
+    Returns (time, cleared), where cleared is 1 when TRIP falls after release and stays low.
+    """
+    check_signal(times, up)
+    check_signal(times, dn)
+    check_signal(times, tripped)
+    rises = [t for t in _edges(times, up, threshold) + _edges(times, dn, threshold) if start <= t < release]
+    if not rises:
+        raise MeasurementError(f"no command rises between {start:.4g} s and {release:.4g} s")
+    first = min(rises)
+    trips = [t for t in _edges(times, tripped, threshold) if first < t < release]
+    if not trips:
+        raise MeasurementError(f"TRIP does not rise between {first:.4g} s and {release:.4g} s")
+    falls = [t for t in _edges(times, tripped, threshold, False) if t > release]
+    return trips[0] - first, 1 if falls and tripped[-1] < threshold else 0
+
+
+def _edges(times, values, threshold, rising=True):
+    # a signal without an edge is an empty list here; the caller decides whether that fails
+    try:
+        return crossings(times, values, threshold, rising)
+    except MeasurementError:
+        return []

@@ -1,6 +1,7 @@
 import math
 
-from pllsim.wrdata import MeasurementError, read_columns
+from pllsim.errors import MeasurementError
+from pllsim.wrdata import check_signal
 
 
 def mismatch_pct(up, down):
@@ -27,18 +28,16 @@ def pulses(times, values, vdd, min_width):
     An excursion leaves 0.2 vdd and returns below it. It is a full pulse when it reaches 0.8 vdd
     and lasts min_width or longer between its first rise and last fall through 0.5 vdd, and a
     runt otherwise. Each dip of a high output below 0.8 vdd that recovers without reaching
-    0.2 vdd is one more runt. Excursions cut by either end of the record are left out.
+    0.2 vdd is one more runt. Excursions cut by either end of the record are left out. An output
+    that stays on one side of 0.5 vdd raises.
     """
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasurementError("times and values must be of equal length, two samples at least")
+    check_signal(times, values)
     if not vdd > 0 or not min_width > 0:
         raise MeasurementError("vdd and min_width must be positive")
-    if any(not math.isfinite(value) for value in values):
-        raise MeasurementError("the signal holds a value that is not finite")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasurementError("times must increase")
 
     low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    if max(values) < middle or min(values) >= middle:
+        raise MeasurementError("the output never crosses half the supply, so it is dead")
     full = runts = 0
     seen_low = values[0] < low
     inside = False

@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from pllsim.lock_meas import MeasureError
+from pllsim.errors import MeasurementError
 
 MINIMUM_CYCLES = 8
 # a response whose step is smaller than this carries no loop gain to fit
@@ -58,19 +58,19 @@ def fit(errors, reference_period=4e-9, frequency_error=None):
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < MINIMUM_CYCLES:
-        raise MeasureError(f"a step fit needs {MINIMUM_CYCLES} errors or more in one vector")
+        raise MeasurementError(f"a step fit needs {MINIMUM_CYCLES} errors or more in one vector")
     if not np.all(np.isfinite(errors)):
-        raise MeasureError("an error of the step response is not finite")
+        raise MeasurementError("an error of the step response is not finite")
     if not reference_period > 0:
-        raise MeasureError("the reference period must be positive")
+        raise MeasurementError("the reference period must be positive")
     if np.ptp(errors) < MINIMUM_STEP:
-        raise MeasureError(f"the response moves {np.ptp(errors) * 1e12:.3g} ps, so it holds no step")
+        raise MeasurementError(f"the response moves {np.ptp(errors) * 1e12:.3g} ps, so it holds no step")
 
     # picoseconds keep the residuals near unity
     scaled = errors * 1e12
     drift = None if frequency_error is None else float(frequency_error) * reference_period * 1e12
     if drift is not None and not np.isfinite(drift):
-        raise MeasureError("the frequency error to hold is not finite")
+        raise MeasurementError("the frequency error to hold is not finite")
 
     def residuals(parameters):
         return _linear_part(parameters[0], parameters[1], scaled, drift)[1]
@@ -85,7 +85,7 @@ def fit(errors, reference_period=4e-9, frequency_error=None):
     gain, integral = best.x
     (start, offset, drift), left = _linear_part(gain, integral, scaled, drift)
     if not 0 < gain < 1.5:
-        raise MeasureError(f"the fitted K of {gain:.4g} lies at a bound, so the response is not a loop's")
+        raise MeasurementError(f"the fitted K of {gain:.4g} lies at a bound, so the response is not a loop's")
     return {"k": float(gain), "ki": float(integral), "start": start * 1e-12, "offset": offset * 1e-12,
             "frequency_error": drift * 1e-12 / reference_period,
             "residual_rms": float(np.sqrt(np.mean(left ** 2))) * 1e-12, "cycles": int(errors.size)}
@@ -97,6 +97,6 @@ def step_error(transistor, model):
     for key in ("k", "ki"):
         reference = transistor[key]
         if not np.isfinite(reference) or reference == 0 or not np.isfinite(model[key]):
-            raise MeasureError(f"the transistor fit's {key} of {reference} cannot be compared")
+            raise MeasurementError(f"the transistor fit's {key} of {reference} cannot be compared")
         differences.append(abs(model[key] - reference) / abs(reference) * 100)
     return max(differences)

@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 from pllsim.errors import MeasurementError
 
 
@@ -32,6 +34,64 @@ def read_columns(path, count):
         raise MeasurementError(f"{path} holds fewer than two samples")
     check_times(times)
     return times, columns
+
+
+def read_table(path):
+    """Vectors by name of an ngspice wrdata file written with wr_singlescale and wr_vecnames set.
+
+    The first line names the columns (time first), and every other line holds one number a column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds fewer than two samples")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasurementError(f"{path} does not start with a header of unique names led by time")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path} holds a line that is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasurementError(f"{path} has rows whose length differs from its header")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasurementError(f"{path} has a time column that does not rise")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def read_raw_start(path):
+    """Every vector of a binary ngspice raw file of real data at its first point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip().lower(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    if fields.get("flags", "").lower() != "real":
+        raise MeasurementError(f"{path} does not hold real data")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+        first = header.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path} has no variable count, point count or variable list") from None
+    names = [line.split()[1].lower() for line in header[first:first + count]]
+    if len(names) != count or names[:1] != ["time"] or points < 1:
+        raise MeasurementError(f"{path} lists {len(names)} of {count} variables, led by {names[:1]}")
+    start = marker + len(b"Binary:\n")
+    if len(data) < start + 8 * count * points:
+        raise MeasurementError(f"{path} is shorter than its {points} points")
+    values = np.frombuffer(data, dtype="<f8", count=count, offset=start)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path} holds a value at its first point that is not finite")
+    return dict(zip(names, values.tolist()))
 
 
 def read_signals(path, names):

@@ -15,6 +15,7 @@ module pll_logic #(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        sign,
+    input  logic        trip,
     input  logic        reg_write,
     input  logic [3:0]  reg_address,
     input  logic [15:0] reg_wdata,
@@ -150,6 +151,7 @@ module pll_logic #(
         .reset_n(fb_reset_n),
         .closed_loop(monitor_closed_loop),
         .counting(monitor_counting),
+        .armed(arm),
         .toggle(toggle),
         .ref_lost(ref_lost)
     );
@@ -204,6 +206,8 @@ module pll_logic #(
         .manual_controls(manual_controls),
         .locked(locked),
         .ref_lost(ref_lost),
+        .trip(trip),
+        .toggle(toggle),
         .window_open(window_open),
         .window_done(window_done),
         .scale_done(scale_done),

@@ -11,7 +11,7 @@ module pll_logic_cosim #(
     parameter int RESET_MANUAL = 1,
     parameter int RESET_START = 0
 ) (
-    input  logic [3:0]  din,
+    input  logic [4:0]  din,
     output logic [42:0] dout
 );
 
@@ -19,6 +19,7 @@ module pll_logic_cosim #(
     logic        rst_n;
     logic        ref_clk;
     logic        sign;
+    logic        trip;
     logic [15:0] reg_rdata;
     logic [4:0]  ratio;
     logic [6:0]  code;
@@ -44,7 +45,7 @@ module pll_logic_cosim #(
     logic        bal_saturated;
     logic        reg_refused;
 
-    assign {sign, ref_clk, rst_n, fb} = din;
+    assign {trip, sign, ref_clk, rst_n, fb} = din;
 
     pll_logic #(
         .RESET_NINT(RESET_NINT),
@@ -61,6 +62,7 @@ module pll_logic_cosim #(
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .sign(sign),
+        .trip(trip),
         .reg_write(1'b0),
         .reg_address(4'd0),
         .reg_wdata(16'd0),
@@ -90,7 +92,7 @@ module pll_logic_cosim #(
         .reg_refused(reg_refused)
     );
 
-    // ratio and code sit where loop_logic puts them
+    // ratio and code in the low twelve bits
     assign dout = {reg_refused, bal_saturated, gain_saturated, cal_stalled, cal_done, ref_lost, locked,
                    out_enable, force_down, force_up, cut, preset_prop, preset_int, prop_enable, hold, arm,
                    enable, trim, bal, band, dtc_trim, code, ratio};

@@ -12,7 +12,8 @@ module pll_seq #(
     // 512 * K = 80.4 counts at K = 0.157, less and more half a TRIM step, in 1/256 count
     parameter int GAIN_TARGET_LOW = 20108,
     parameter int GAIN_TARGET_HIGH = 21059,
-    parameter int CALIBRATION_UPDATES = 2048
+    parameter int CALIBRATION_UPDATES = 2048,
+    parameter int TRIP_TOGGLES = 2
 ) (
     input  logic        clock,
     input  logic        reset_n,
@@ -26,6 +27,8 @@ module pll_seq #(
     input  logic [5:0]  manual_controls,
     input  logic        locked,
     input  logic        ref_lost,
+    input  logic        trip,
+    input  logic        toggle,
     input  logic        window_open,
     input  logic        window_done,
     input  logic        scale_done,
@@ -74,6 +77,8 @@ module pll_seq #(
         $error("pll_seq: reset band or trim outside 4 bits");
     if (RESET_MANUAL < 0 || RESET_MANUAL > 1)
         $error("pll_seq: RESET_MANUAL must be 0 or 1");
+    if (TRIP_TOGGLES < 2 || TRIP_TOGGLES > 7)
+        $error("pll_seq: TRIP_TOGGLES outside 2..7");
 
     // a logic reset in manual mode must not preset a loop that a deck starts in lock, so the
     // controls reset straight to the manual ones
@@ -118,6 +123,31 @@ module pll_seq #(
 
     assign running = start_sync[1];
     assign manual_mode = manual_sync[1];
+
+    // watchdog trip
+    // A stopped reference also trips the watchdog, and its last toggle can still come through the
+    // synchroniser after the trip does. A trip is therefore acted on only after TRIP_TOGGLES toggles,
+    // and a stop is left to ref_monitor.
+    logic [1:0] trip_sync;
+    logic       toggle_last;
+    logic [2:0] trip_toggles;
+    logic       tripped;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            trip_sync    <= '0;
+            toggle_last  <= 1'b0;
+            trip_toggles <= '0;
+        end else begin
+            trip_sync   <= {trip_sync[0], trip};
+            toggle_last <= toggle;
+            if (!trip_sync[1] || !arm)
+                trip_toggles <= '0;
+            else if (toggle != toggle_last && !tripped)
+                trip_toggles <= trip_toggles + 3'd1;
+        end
+
+    assign tripped = trip_toggles == 3'(TRIP_TOGGLES);
 
     sequence_state_t state;
     sequence_state_t resume;
@@ -375,7 +405,7 @@ module pll_seq #(
 
                     CALIBRATE: begin
                         arm <= 1'b1;
-                        if (!locked) begin
+                        if (!locked || tripped) begin
                             begin_locking(CALIBRATE);
                         end else if (calibration_count == 12'(CALIBRATION_UPDATES - 1)) begin
                             if (near_integer && !at_channel)
@@ -401,7 +431,7 @@ module pll_seq #(
                         arm        <= 1'b1;
                         out_enable <= 1'b1;
                         cal_done   <= 1'b1;
-                        if (!locked)
+                        if (!locked || tripped)
                             begin_locking(LOCKED);
                     end
 

@@ -2,6 +2,7 @@
 
 module ref_monitor #(
     parameter int LOOP_TIMEOUT = 5,
+    parameter int UNARMED_TIMEOUT = 3,
     parameter int COUNT_TIMEOUT = 16,
     parameter int RETURN_TOGGLES = 16
 ) (
@@ -11,12 +12,15 @@ module ref_monitor #(
     input  logic reset_n,
     input  logic closed_loop,
     input  logic counting,
+    input  logic armed,
     output logic toggle,
     output logic ref_lost
 );
 
     if (LOOP_TIMEOUT < 3 || LOOP_TIMEOUT > 63 || COUNT_TIMEOUT < LOOP_TIMEOUT || COUNT_TIMEOUT > 63)
         $error("ref_monitor: timeouts outside 3..63 or the counting timeout below the loop timeout");
+    if (UNARMED_TIMEOUT < 3 || UNARMED_TIMEOUT > LOOP_TIMEOUT)
+        $error("ref_monitor: UNARMED_TIMEOUT outside 3..LOOP_TIMEOUT");
     if (RETURN_TOGGLES < 1 || RETURN_TOGGLES > 255)
         $error("ref_monitor: RETURN_TOGGLES outside 1..255");
 
@@ -49,8 +53,11 @@ module ref_monitor #(
     logic [5:0] timeout;
     logic       watching;
 
+    // With ARM low a stopped reference leaves one PFD output on, and the pumps slow FB by up to about
+    // 20 % within a few cycles. The shorter timeout keeps the flag inside 8 reference periods, and it
+    // still passes FB up to 1.5 times the reference.
     assign watching = closed_loop || counting;
-    assign timeout = counting ? 6'(COUNT_TIMEOUT) : 6'(LOOP_TIMEOUT);
+    assign timeout = counting ? 6'(COUNT_TIMEOUT) : armed ? 6'(LOOP_TIMEOUT) : 6'(UNARMED_TIMEOUT);
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin

@@ -1,5 +1,5 @@
-* pfd: tri-state phase detector with sign sampler and watchdog
-.subckt pfd VDD VSS REF_D FB ARM UP UPB DN DNB SIGN
+* pfd: tri-state phase detector with sign sampler, watchdog and proportional pulse limit
+.subckt pfd VDD VSS REF_D FB ARM UP UPB DN DNB SIGN UPP UPPB DNP DNPB TRIP
 
 * reference clock buffers
 Nri1p rin REF_D VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: light load on the dtc output
@@ -48,8 +48,8 @@ Nsu5 qub rstb VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: sets the reset edge
 Nsu6 suz ckr VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: hold path only
 Nsu7 suz mu VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: hold path only
 Nsu8 qub qu suz VDD pmos_rvt l=20n nfin=1 $ 1 fin: hold path only
-Nsu9 qu qub VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog and output gate
-Nsu10 qu qub VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog and output gate
+Nsu9 qu qub VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog, limiter and output gates
+Nsu10 qu qub VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog, limiter and output gates
 
 * dn flop, master
 Nmd1 mdb rstb mdx VSS nmos_rvt l=20n nfin=2 $ 2 fins: minimum for a two-high stack
@@ -70,8 +70,8 @@ Nsd5 qdb rstb VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: sets the reset edge
 Nsd6 sdz ckf VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: hold path only
 Nsd7 sdz md VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: hold path only
 Nsd8 qdb qd sdz VDD pmos_rvt l=20n nfin=1 $ 1 fin: hold path only
-Nsd9 qd qdb VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog and output gate
-Nsd10 qd qdb VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog and output gate
+Nsd9 qd qdb VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog, limiter and output gates
+Nsd10 qd qdb VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: drives reset gate, watchdog, limiter and output gates
 
 * reset gate and delay
 Nra1 rsa qu rsx VSS nmos_rvt l=20n nfin=2 $ 2 fins: two-high stack
@@ -115,16 +115,78 @@ Nou1 UPB qu oux VSS nmos_rvt l=20n nfin=4 $ 4 fins: two-high stack into the pump
 Nou2 oux killb VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: two-high stack into the pump gates
 Nou3 UPB qu VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: drives upb and the up inverter
 Nou4 UPB killb VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: drives upb and the up inverter
-Nou5 UP UPB VDD VDD pmos_rvt l=20n nfin=4 $ 4 fins: two pump switch gates and wire
-Nou6 UP UPB VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: two pump switch gates and wire
+Nou5 UP UPB VDD VDD pmos_rvt l=20n nfin=4 $ 4 fins: integral pump switch gates and wire
+Nou6 UP UPB VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: integral pump switch gates and wire
 
 * dn outputs
 Nod1 DNB qd odx VSS nmos_rvt l=20n nfin=4 $ 4 fins: two-high stack into the pump gates
 Nod2 odx killb VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: two-high stack into the pump gates
 Nod3 DNB qd VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: drives dnb and the dn inverter
 Nod4 DNB killb VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: drives dnb and the dn inverter
-Nod5 DN DNB VDD VDD pmos_rvt l=20n nfin=4 $ 4 fins: two pump switch gates and wire
-Nod6 DN DNB VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: two pump switch gates and wire
+Nod5 DN DNB VDD VDD pmos_rvt l=20n nfin=4 $ 4 fins: integral pump switch gates and wire
+Nod6 DN DNB VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: integral pump switch gates and wire
+
+* proportional pulse limit, up timer
+* Each timer starts with its own pulse and is emptied as the pulse ends, so the limit never latches and
+* every pulse is timed afresh. ARM gates only the end of the pulse.
+Nlu1p lub qu VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: light load on qu
+Nlu1n lub qu VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: light load on qu
+Nlu2p lud lub VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: drives the timing resistor
+Nlu2n lud lub VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: drives the timing resistor
+Rlut lud lut {123k*rscale} $ 123 kohm: with the gate below sets the 0.25 ns limit
+Nluc VDD lut VDD VDD pmos_lvt l=40n nfin=16 $ 16 fins: gate capacitance sets the 0.25 ns limit
+Nluz lut lub VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins: empties the timer between pulses
+Nlu3p lutb lut VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: threshold detector
+Nlu3n lutb lut VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: threshold detector
+Nlu4p lue lutb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: sharpens the detector edge
+Nlu4n lue lutb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: sharpens the detector edge
+Nlu5 lus ARM lux VSS nmos_rvt l=20n nfin=2 $ 2 fins: two-high stack
+Nlu6 lux lue VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins: two-high stack
+Nlu7 lus ARM VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: release is not critical
+Nlu8 lus lue VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: release is not critical
+
+* proportional pulse limit, dn timer
+Nld1p ldb qd VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: light load on qd
+Nld1n ldb qd VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: light load on qd
+Nld2p ldd ldb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: drives the timing resistor
+Nld2n ldd ldb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: drives the timing resistor
+Rldt ldd ldt {123k*rscale} $ 123 kohm: with the gate below sets the 0.25 ns limit
+Nldc VDD ldt VDD VDD pmos_lvt l=40n nfin=16 $ 16 fins: gate capacitance sets the 0.25 ns limit
+Nldz ldt ldb VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins: empties the timer between pulses
+Nld3p ldtb ldt VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: threshold detector
+Nld3n ldtb ldt VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: threshold detector
+Nld4p lde ldtb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: sharpens the detector edge
+Nld4n lde ldtb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: sharpens the detector edge
+Nld5 lds ARM ldx VSS nmos_rvt l=20n nfin=2 $ 2 fins: two-high stack
+Nld6 ldx lde VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins: two-high stack
+Nld7 lds ARM VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: release is not critical
+Nld8 lds lde VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: release is not critical
+
+* proportional up outputs
+Nopu1 UPPB qu opux VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack, light load on the flop output
+Nopu2 opux killb opuy VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack
+Nopu3 opuy lus VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack
+Nopu4 UPPB qu VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
+Nopu5 UPPB killb VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
+Nopu6 UPPB lus VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: ends the pulse at the limit
+Nopu7 UPP UPPB VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
+Nopu8 UPP UPPB VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
+
+* proportional dn outputs
+Nopd1 DNPB qd opdx VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack, light load on the flop output
+Nopd2 opdx killb opdy VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack
+Nopd3 opdy lds VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack
+Nopd4 DNPB qd VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
+Nopd5 DNPB killb VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
+Nopd6 DNPB lds VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: ends the pulse at the limit
+Nopd7 DNP DNPB VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
+Nopd8 DNP DNPB VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
+
+* watchdog state for the logic
+Ntr1p tripb kill VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: light load on the latch
+Ntr1n tripb kill VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: light load on the latch
+Ntr2p TRIP tripb VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: logic input and wire
+Ntr2n TRIP tripb VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins: logic input and wire
 
 * sign sampler, strongarm
 Nst sat cks VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: fast integration after the clock edge
@@ -221,4 +283,23 @@ Cw_lat lat VSS {cwire}
 Cw_latf latf VSS {cwire}
 Cw_lky lky VSS {cwire}
 Cw_lkz lkz VSS {cwire}
+Cw_lub lub VSS {cwire}
+Cw_lud lud VSS {cwire}
+Cw_lut lut VSS {cwire}
+Cw_lutb lutb VSS {cwire}
+Cw_lue lue VSS {cwire}
+Cw_lus lus VSS {cwire}
+Cw_lux lux VSS {cwire}
+Cw_opux opux VSS {cwire}
+Cw_opuy opuy VSS {cwire}
+Cw_ldb ldb VSS {cwire}
+Cw_ldd ldd VSS {cwire}
+Cw_ldt ldt VSS {cwire}
+Cw_ldtb ldtb VSS {cwire}
+Cw_lde lde VSS {cwire}
+Cw_lds lds VSS {cwire}
+Cw_ldx ldx VSS {cwire}
+Cw_opdx opdx VSS {cwire}
+Cw_opdy opdy VSS {cwire}
+Cw_tripb tripb VSS {cwire}
 .ends pfd

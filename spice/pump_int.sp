@@ -16,8 +16,11 @@ Npreb_p preb PRESET VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: preset gate
 Npreb_n preb PRESET VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: preset gate
 
 * switch commands
-* each command passes a nand, then an inverter and a pass gate side by side, so the output and dump
-* switches of either path change together and both paths see the same three gates
+* each command passes a nand, then an inverter and a pass gate side by side, so both paths see the same
+* three gates
+* the dump switch moves first at both edges, because a break as the output switch opens leaves the
+* source's charge on its node for the dump, while a break as it closes is paid back through the output
+* the up path's dump gate comes from its inverter, so its pass gate is the slower one
 Nup_nand_pa up_command UP VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives an inverter and a pass gate
 Nup_nand_pb up_command holdb VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives an inverter and a pass gate
 Nup_nand_na up_command UP up_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
@@ -28,12 +31,12 @@ Ndown_nand_na down_command DN down_stack VSS nmos_lvt l=20n nfin=4 $ stacked, tw
 Ndown_nand_nb down_stack holdb VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
 Nup_inverter_p up_dump up_command VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
 Nup_inverter_n up_dump up_command VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-Nup_pass_n up_command VDD up_switch VSS nmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
-Nup_pass_p up_command VSS up_switch VDD pmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
+Nup_pass_n up_command VDD up_switch VSS nmos_lvt l=40n nfin=1 $ 1 fin long: slower than the inverter
+Nup_pass_p up_command VSS up_switch VDD pmos_lvt l=40n nfin=1 $ 1 fin long: slower than the inverter
 Ndown_inverter_p down_switch down_command VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
 Ndown_inverter_n down_switch down_command VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-Ndown_pass_n down_command VDD down_dump VSS nmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
-Ndown_pass_p down_command VSS down_dump VDD pmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
+Ndown_pass_n down_command VDD down_dump VSS nmos_lvt l=20n nfin=2 $ 2 fins: faster than the inverter
+Ndown_pass_p down_command VSS down_dump VDD pmos_lvt l=20n nfin=2 $ 2 fins: faster than the inverter
 
 * up source, 5 uA fixed and bal legs of 0.625 uA steps, 10 uA at code 8
 * every unit copies a bias unit on ibp, 1 fin at 1.25 uA over 40k, and its 50 mV of degeneration

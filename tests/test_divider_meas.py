@@ -37,6 +37,87 @@ def test_clock_period_bad(edges):
         divider_meas.clock_period(edges)
 
 
+def trapezoid(low, high, rise, fall, width, period, cycles, delay=20e-12, sample=0.1e-12):
+    periods = np.broadcast_to(period, cycles)
+    corners_t, corners_v = [0.0], [low]
+    start = delay
+    for length in periods:
+        corners_t += [start, start + rise, start + rise + width, start + rise + width + fall]
+        corners_v += [low, high, high, low]
+        start += length
+    corners_t.append(start)
+    corners_v.append(low)
+    time = np.arange(0, corners_t[-1], sample)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def test_clock_shape_of_a_trapezoid():
+    time, wave = trapezoid(0.02, 0.6, 40e-12, 60e-12, 20e-12, 127e-12, 10)
+    shape = divider_meas.clock_shape(time, wave, 0.0)
+    assert shape["low"] == pytest.approx(0.02, rel=1e-6)
+    assert shape["high"] == pytest.approx(0.6, rel=1e-6)
+    assert shape["rise"] == pytest.approx(32e-12, rel=1e-3)
+    assert shape["fall"] == pytest.approx(48e-12, rel=1e-3)
+    assert shape["period"] == pytest.approx(127e-12, rel=1e-6)
+    assert shape["duty"] == pytest.approx(70e-12 / 127e-12, rel=1e-3)
+    assert abs(shape["drift"]) < 1e-6
+
+
+def test_clock_shape_drift_has_its_sign():
+    periods = [100e-12] * 5 + [101e-12] * 5
+    shape = divider_meas.clock_shape(*trapezoid(0.0, 0.6, 20e-12, 20e-12, 40e-12, periods, 10), 0.0)
+    assert shape["drift"] == pytest.approx(0.01, rel=0.05)
+    shape = divider_meas.clock_shape(*trapezoid(0.0, 0.6, 20e-12, 20e-12, 40e-12, periods[::-1], 10), 0.0)
+    assert shape["drift"] == pytest.approx(-0.01, rel=0.05)
+
+
+def test_clock_shape_keeps_rise_and_fall_apart():
+    time, wave = trapezoid(0.0, 0.5, 60e-12, 30e-12, 20e-12, 150e-12, 8)
+    shape = divider_meas.clock_shape(list(time), list(wave), 0.0)
+    assert shape["rise"] == pytest.approx(48e-12, rel=1e-3)
+    assert shape["fall"] == pytest.approx(24e-12, rel=1e-3)
+
+
+def test_clock_shape_ignores_cycles_before_start():
+    early_time, early = trapezoid(0.0, 0.3, 100e-12, 100e-12, 100e-12, 400e-12, 3, delay=0.0)
+    time, wave = trapezoid(0.0, 0.6, 20e-12, 20e-12, 40e-12, 100e-12, 10, delay=0.0)
+    time = np.concatenate([early_time, early_time[-1] + 0.1e-12 + time])
+    wave = np.concatenate([early, wave])
+    shape = divider_meas.clock_shape(time, wave, early_time[-1])
+    assert shape["high"] == pytest.approx(0.6, rel=1e-6)
+    assert shape["period"] == pytest.approx(100e-12, rel=1e-6)
+    assert shape["rise"] == pytest.approx(16e-12, rel=1e-3)
+
+
+def test_clock_shape_bad():
+    time, wave = trapezoid(0.0, 0.6, 20e-12, 20e-12, 40e-12, 100e-12, 10)
+    with_nan = wave.copy()
+    with_nan[500] = np.nan
+    for args in ((time, with_nan, 0.0), (time[::-1], wave, 0.0), (time, np.zeros_like(time), 0.0),
+                 (time, wave, time[-1] - 150e-12), (time, wave, 2 * time[-1])):
+        with pytest.raises(MeasurementError):
+            divider_meas.clock_shape(*args)
+
+
+def test_pulse_timing_rebuilds_the_clock():
+    time, wave = trapezoid(0.01, 0.58, 25e-12, 35e-12, 30e-12, 127e-12, 10)
+    shape = divider_meas.clock_shape(time, wave, 0.0)
+    rise, fall, width = divider_meas.pulse_timing(shape)
+    assert (rise, fall, width) == pytest.approx((25e-12, 35e-12, 30e-12), rel=1e-3)
+    again = divider_meas.clock_shape(*trapezoid(shape["low"], shape["high"], rise, fall, width, shape["period"], 10),
+                                     0.0)
+    for key in ("low", "high", "rise", "fall", "period", "duty"):
+        assert again[key] == pytest.approx(shape[key], rel=1e-3)
+
+
+def test_pulse_timing_refuses_edges_that_fill_the_period():
+    shape = {"low": 0.0, "high": 0.6, "rise": 80e-12, "fall": 80e-12, "period": 127e-12, "duty": 0.5}
+    with pytest.raises(MeasurementError):
+        divider_meas.pulse_timing(shape)
+    with pytest.raises(MeasurementError):
+        divider_meas.pulse_timing({**shape, "rise": 20e-12, "fall": np.nan})
+
+
 def test_aligned_starts_at_the_expected_edge():
     fb = np.array([1.0, 2.5, 4.0]) * 1e-9
     assert divider_meas.aligned(fb, 2.52e-9, 0.2e-9) == pytest.approx([2.5e-9, 4.0e-9], rel=1e-9)

@@ -23,7 +23,8 @@ def example():
                  "kappa_p_per_v": [-0.8] * 16},
         "divider_delay": 60e-12,
         "dtc_delays": [60e-12 + 3.85e-12 * code for code in range(128)],
-        "pfd": {"reset_delay_s": 40e-12, "sampler_offset_s": -0.5e-12, "watchdog_s": 0.5e-9},
+        "pfd": {"reset_delay_s": 40e-12, "sampler_offset_s": -0.5e-12, "watchdog_s": 0.5e-9,
+                "prop_limit_s": 0.25e-9},
         "pump_int": {"up_a": [8.6e-6 + 0.3e-6 * code for code in range(16)], "down_a": [10e-6] * 16,
                      "ci_f": 10e-12, "leak_a": -0.2e-9},
         "pump_prop": {"up_a": [14e-6 * 1.05 ** code for code in range(16)],
@@ -46,10 +47,11 @@ def test_schema_of_the_parameter_file(tmp_path):
     assert len(read["dtc"]["delay_s"]) == 128
     assert read["pump_int"]["leak_a"] == pytest.approx(-0.2e-9, rel=1e-9)
     assert read["pfd"]["sampler_offset_s"] == pytest.approx(-0.5e-12, rel=1e-9)
+    assert read["pfd"]["prop_limit_s"] == pytest.approx(0.25e-9, rel=1e-9)
 
 
 @pytest.mark.parametrize("change", ["nan_ring", "short_dtc", "negative_current", "falling_grid", "missing_band",
-                                    "falling_dtc", "zero_ci"])
+                                    "falling_dtc", "zero_ci", "missing_limit", "negative_limit"])
 def test_garbled_fit_raises(change):
     values = copy.deepcopy(example())
     if change == "nan_ring":
@@ -64,6 +66,10 @@ def test_garbled_fit_raises(change):
         values["ring"]["frequency_hz"] = values["ring"]["frequency_hz"][:15]
     elif change == "falling_dtc":
         values["dtc_delays"][50] = 1e-12
+    elif change == "missing_limit":
+        del values["pfd"]["prop_limit_s"]
+    elif change == "negative_limit":
+        values["pfd"]["prop_limit_s"] = -0.25e-9
     else:
         values["pump_int"]["ci_f"] = 0.0
     with pytest.raises(fit.FitError):

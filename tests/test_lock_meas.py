@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllsim import lock_meas
-from pllsim.lock_meas import MeasureError
+from pllsim import lock_meas, wrdata
+from pllsim.errors import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -20,7 +20,7 @@ def square(time, period, delay, rise=20e-12, high=0.7):
 # wrdata reading
 
 def test_read_wrdata_case():
-    vectors = lock_meas.read_wrdata(CASES / "lock_wrdata_two_clocks.txt")
+    vectors = wrdata.read_table(CASES / "lock_wrdata_two_clocks.txt")
     assert list(vectors) == ["time", "v(ref_d)", "v(fb)"]
     assert vectors["time"].size == 9
     assert vectors["v(fb)"][4] == pytest.approx(0.7)
@@ -29,15 +29,15 @@ def test_read_wrdata_case():
 @pytest.mark.parametrize("name", ["lock_wrdata_garbled.txt", "lock_wrdata_short_row.txt",
                                   "lock_wrdata_no_header.txt", "lock_wrdata_missing.txt"])
 def test_read_wrdata_bad(name):
-    with pytest.raises(MeasureError):
-        lock_meas.read_wrdata(CASES / name)
+    with pytest.raises(MeasurementError):
+        wrdata.read_table(CASES / name)
 
 
 def test_read_wrdata_time_must_rise(tmp_path):
     path = tmp_path / "back.txt"
     path.write_text(" time v(a)\n 0 0\n 2e-12 1\n 1e-12 0\n")
-    with pytest.raises(MeasureError):
-        lock_meas.read_wrdata(path)
+    with pytest.raises(MeasurementError):
+        wrdata.read_table(path)
 
 
 # edges and frequency
@@ -60,7 +60,7 @@ def test_rising_edges_ignore_falling():
 
 
 def test_rising_edges_unequal_vectors():
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.rising_edges([0, 1, 2], [0, 1], 0.5)
 
 
@@ -68,7 +68,7 @@ def test_period_and_frequency():
     edges = np.arange(11) * 0.249221e-9 + 1e-9
     assert lock_meas.frequency(edges) == pytest.approx(4.0125e9, rel=1e-5)
     assert lock_meas.periods(edges) == pytest.approx(np.full(10, 0.249221e-9), rel=1e-6)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.frequency([1e-9])
 
 
@@ -91,21 +91,21 @@ def test_edge_differences_pair_nearest():
 def test_edge_differences_missing_feedback():
     reference = np.arange(6) * 4e-9
     feedback = np.delete(reference + 5e-12, 3)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.edge_differences(reference, feedback)
 
 
 def test_edge_differences_extra_feedback():
     reference = np.arange(6) * 4e-9
     feedback = np.sort(np.append(reference + 5e-12, 10e-9))
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.edge_differences(reference, feedback)
 
 
 def test_edge_differences_missing_reference():
     reference = np.delete(np.arange(8) * 4e-9, 4)
     feedback = np.arange(8) * 4e-9 + 3e-12
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.edge_differences(reference, feedback)
 
 
@@ -115,9 +115,9 @@ def test_rms_about_zero_keeps_offset():
     alternating = 40e-12 * np.tile([1, -1], 10)
     assert lock_meas.rms(alternating, 20) == pytest.approx(40e-12, rel=1e-9)
     assert lock_meas.rms(np.append(values, 100e-12), 20) > 40e-12
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.rms(values[:10], 20)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.rms(np.append(values, np.nan), 20)
 
 
@@ -136,7 +136,7 @@ def test_settling_index_never_settled():
     assert lock_meas.settling_index(values, 0.1, 20) is None
     ringing = np.concatenate([np.full(25, 1.0), [9.0]])
     assert lock_meas.settling_index(ringing, 5, 20) is None
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.settling_index(values[:8], 1, 20)
 
 
@@ -165,7 +165,7 @@ def test_lock_figures_sign_of_mean():
     late = lock_meas.lock_figures(times, np.full(30, 3e-12), 0.0, 5e-12, 20)
     assert early["mean_error"] == pytest.approx(-3e-12, rel=1e-9)
     assert late["mean_error"] == pytest.approx(3e-12, rel=1e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.lock_figures(times[:-1], np.zeros(30), 0.0, 5e-12, 20)
 
 
@@ -179,7 +179,7 @@ def test_cycle_counts():
 
 def test_cycle_counts_needs_ring_span():
     ring = np.arange(20) * 0.25e-9
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.cycle_counts([1e-9, 6e-9], ring)
 
 
@@ -189,7 +189,7 @@ def test_division_check_counts_right_cycles():
     counts, right = lock_meas.division_check(feedback, ring, [16, 17, 17, 17])
     assert counts.tolist() == [16, 17, 16, 17]
     assert right == 3
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.division_check(feedback, ring, [16, 17, 16])
 
 
@@ -199,33 +199,24 @@ def test_bus_values_lsb_first():
     time = np.linspace(0, 10e-9, 101)
     levels = [np.where(time > 5e-9, 0.7, 0.0), np.full(101, 0.7), np.zeros(101)]
     assert lock_meas.bus_values(time, levels, [2e-9, 8e-9], 0.35).tolist() == [2, 3]
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.bus_values(time, levels, [11e-9], 0.35)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.bus_values(time, [np.full(101, np.nan)], [2e-9], 0.35)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.bus_values(time, [np.zeros(50)], [2e-9], 0.35)
 
 
 # presets
-
-def test_band_step_moves_the_right_bound():
-    assert lock_meas.band_step(0, 15, 8, 3.9e9, 4.0e9) == (8, 15)
-    assert lock_meas.band_step(0, 15, 8, 4.1e9, 4.0e9) == (0, 7)
-    with pytest.raises(MeasureError):
-        lock_meas.band_step(0, 7, 8, 3.9e9, 4.0e9)
-    with pytest.raises(MeasureError):
-        lock_meas.band_step(0, 15, 8, float("nan"), 4.0e9)
-
 
 def test_nearest_in_both_orders():
     assert lock_meas.nearest({11: 3.96e9, 12: 4.08e9}, 4.0125e9) == 11
     assert lock_meas.nearest({12: 4.08e9, 11: 3.96e9}, 4.0125e9) == 11
     assert lock_meas.nearest({12: 4.02e9, 11: 3.96e9}, 4.0125e9) == 12
     assert lock_meas.nearest({3: 0.16, 2: 0.154}, 0.157) == 2
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.nearest({}, 1.0)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.nearest({1: float("nan")}, 1.0)
 
 
@@ -240,9 +231,9 @@ def test_ring_fit_known_curve():
     assert offset < 0
     assert gain_int == pytest.approx(-6.0e9 + 10.0e9 * offset, rel=1e-6)
     assert gain_prop == pytest.approx(-3.6e9, rel=1e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.ring_fit(offsets, [curve(v) for v in offsets], 0.04, [4.1e9, 3.9e9], 5.0e9, 0.12)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.ring_fit(offsets[::-1], [curve(v) for v in offsets], 0.04, [4.1e9, 3.9e9], 4.0e9, 0.12)
 
 
@@ -251,22 +242,22 @@ def test_proportional_gains():
     down = np.array([-17e-6, -20e-6])
     gains = lock_meas.proportional_gains(up, down, 10e3, -3.6e9, 4.0e9)
     assert gains.tolist() == pytest.approx([16e-6 * 1e4 * 0.9, 20e-6 * 1e4 * 0.9], rel=1e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.proportional_gains(down, up, 10e3, -3.6e9, 4.0e9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.proportional_gains(up, down[:1], 10e3, -3.6e9, 4.0e9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.proportional_gains(up, down, float("nan"), -3.6e9, 4.0e9)
 
 
 def test_corrected_vint_and_shifted_edges():
     # the ring slows as VINT rises, so a fast ring needs a higher VINT
     assert lock_meas.corrected_vint(0.314, 4.0155e9, 4.0125e9, -6.0e9) == pytest.approx(0.3145, rel=1e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.corrected_vint(0.314, 4.0e9, 4.0125e9, 0.0)
     moved = lock_meas.shifted_edges([4.0e-9, 8.0e-9], 0.0, 4.0125e9 * 1.001, 4.0125e9)
     assert moved.tolist() == pytest.approx([4.004e-9, 8.008e-9], rel=1e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.shifted_edges([0.1e-9], 0.5e-9, 4e9, 4e9)
 
 
@@ -281,20 +272,16 @@ def test_reference_delay_places_edge():
     assert 0.3e-9 <= delay < 4.3e-9
     arrival = delay + 4e-9 * np.arange(4) + 25e-12 + 0.6e-9
     assert np.min(np.abs(arrival - (8.1e-9 - 50e-12))) == pytest.approx(0, abs=1e-18)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.reference_delay(float("nan"), 50e-12, 0.6e-9, 25e-12, 4e-9, 0.3e-9)
 
 
 def test_mean_delays():
-    starts = np.array([1e-9, 5e-9, 9e-9])
-    assert lock_meas.mean_delay(starts, starts + 0.58e-9) == pytest.approx(0.58e-9, rel=1e-9)
-    with pytest.raises(MeasureError):
-        lock_meas.mean_delay(starts, starts[:2] + 0.58e-9)
     clock = np.arange(100) * 0.25e-9
     assert lock_meas.mean_delay_after(clock, clock[[16, 32]] + 0.07e-9) == pytest.approx(0.07e-9, rel=1e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.mean_delay_after(clock, [-1e-9])
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.mean_delay_after(clock[::-1], [5e-9])
 
 
@@ -302,7 +289,7 @@ def test_edge_agreement_and_period_change():
     edges = np.array([1e-9, 5e-9, 9e-9])
     assert lock_meas.edge_agreement(edges, edges + [0.1e-12, -0.3e-12, 0.2e-12]) == pytest.approx(0.3e-12, rel=1e-6)
     assert lock_meas.edge_agreement(edges + [0.1e-12, -0.3e-12, 0.2e-12], edges) == pytest.approx(0.3e-12, rel=1e-6)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.edge_agreement(edges, edges[:2])
     ring = np.arange(40) * 250e-12
     assert lock_meas.period_change(ring, ring * 1.0003) == pytest.approx(3e-4, rel=1e-6)
@@ -320,7 +307,7 @@ def raw_file(path, names, rows, flags="real", count=None):
 
 def test_read_raw_start_takes_first_point(tmp_path):
     path = raw_file(tmp_path / "held.raw", ["time", "v(vint)", "v(xcore.ibn)"], [[0.0, 0.314, 0.29], [2e-12, 0.315, 0.3]])
-    assert lock_meas.read_raw_start(path) == {"time": 0.0, "v(vint)": 0.314, "v(xcore.ibn)": 0.29}
+    assert wrdata.read_raw_start(path) == {"time": 0.0, "v(vint)": 0.314, "v(xcore.ibn)": 0.29}
 
 
 @pytest.mark.parametrize("change", ["complex", "short", "nan", "count", "missing"])
@@ -336,18 +323,8 @@ def test_read_raw_start_garbled(tmp_path, change):
         raw_file(path, names, [[0.0, np.nan], [2e-12, 0.315]])
     elif change == "count":
         raw_file(path, names, rows, count=3)
-    with pytest.raises(MeasureError):
-        lock_meas.read_raw_start(path)
-
-
-def test_geometric_code():
-    assert lock_meas.geometric_code(0.1, 0.2, 15, 0.1 * 2 ** (6 / 15)) == 6
-    assert lock_meas.geometric_code(0.1, 0.2, 15, 0.05) == 0
-    assert lock_meas.geometric_code(0.1, 0.2, 15, 0.5) == 15
-    with pytest.raises(MeasureError):
-        lock_meas.geometric_code(0.2, 0.1, 15, 0.157)
-    with pytest.raises(MeasureError):
-        lock_meas.geometric_code(float("nan"), 0.2, 15, 0.157)
+    with pytest.raises(MeasurementError):
+        wrdata.read_raw_start(path)
 
 
 def test_delay_in_window():
@@ -355,7 +332,7 @@ def test_delay_in_window():
     ends = starts + 0.645e-9
     assert lock_meas.delay_in_window(starts, ends, 4.8e-9, 8.4e-9) == pytest.approx(0.645e-9, rel=1e-9)
     assert lock_meas.delay_in_window(starts, ends, 5.5e-9, 8.4e-9) is None
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.delay_in_window(starts, ends[:2], 8.5e-9, 9.5e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         lock_meas.delay_in_window(starts, ends, 8.4e-9, 4.8e-9)

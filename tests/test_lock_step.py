@@ -1,14 +1,9 @@
-import importlib.util
-import os
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import typical
 from pllsim import lock_meas
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 BLOCKS = ["bias", "dtc", "pfd", "pump_int", "pump_prop", "ring", "mmd", "clkout"]
 
 # presets of the typical corner's lock run
@@ -23,25 +18,9 @@ EDGE_LIMIT = 0.5e-12
 PERIOD_LIMIT = 5e-4
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("lock_bench", ROOT / "benches" / "lock.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
 def typical_corner(bench, folder):
-    models = KIT / "ngspice" / "7nm_TT.pm"
-    osdi = KIT / "osdi" / "bsimcmg.osdi"
-    for needed in (models, osdi):
-        assert needed.is_file(), f"{needed} is missing"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"* typical\n.include {models}\n.temp 25\n"
-                      ".param vdd=0.7 rscale=1.0 cscale=1.0 cwire=1.5e-16\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'spice' / f'{block}.sp'}\n" for block in BLOCKS))
-    (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+    header, netlist = typical.corner_files(
+        folder, "".join(f".include {typical.ROOT / 'spice' / f'{block}.sp'}\n" for block in BLOCKS))
     return bench.Corner("typical", 0.7, header, netlist, folder)
 
 
@@ -54,7 +33,7 @@ def held_edges(bench, corner, step):
 
 
 def test_loop_step_against_one_picosecond(tmp_path):
-    bench = load_bench()
+    bench = typical.load_bench("lock")
     corner = typical_corner(bench, tmp_path)
     fine = held_edges(bench, corner, 1e-12)
     chosen = held_edges(bench, corner, bench.LOOP_STEP)

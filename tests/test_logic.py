@@ -39,37 +39,71 @@ def test_dtc_code(tmp_path, gain):
     run_bench(tmp_path, "dtc_code_tb", ["dtc_code.sv", "tb/dtc_code_tb.sv"], {"GAIN": gain})
 
 
-@pytest.mark.parametrize("nint, frac, gain", [(16, 16384, 2048), (16, 3277, 2071), (12, 4096, 4095),
-                                              (18, 65535, 1000), (13, 9999, 3333), (16, 0, 2071)])
-def test_loop_logic(tmp_path, nint, frac, gain):
-    sources = ["mash1.sv", "dtc_code.sv", "loop_logic.sv", "tb/loop_logic_tb.sv"]
-    run_bench(tmp_path, "loop_logic_tb", sources, {"NINT": nint, "FRAC": frac, "GAIN": gain})
+P_NODES = [f"P{i}" for i in range(5)]
+CODE_NODES = [f"CODE{i}" for i in range(7)]
+PRESETS = {"band": 8, "trim": 8, "bal": 8}
 
 
-def test_build_refuses_out_of_range(tmp_path):
-    with pytest.raises(logic.BuildError):
-        logic.build(tmp_path, 19, 0, 2071)
-    with pytest.raises(logic.BuildError):
-        logic.build(tmp_path, 16, 1 << 16, 2071)
-    with pytest.raises(logic.BuildError):
-        logic.build(tmp_path, 16, 0, 1 << 12)
+@pytest.fixture(scope="module")
+def cosim_builds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cosim")
+    plain = logic.build_cosim(folder, 16, 3277, 2071, **PRESETS)
+    divider = logic.build_cosim(folder, 16, 3277, 2071, divider_delay=30e-12, **PRESETS)
+    return plain, divider
 
 
-def test_bridge_lines_order(tmp_path):
-    vvp = logic.build(tmp_path, 16, 3277, 2071)
-    lines = logic.bridge_lines(vvp, "FB", "RESET_N", [f"P{i}" for i in range(5)],
-                               [f"CODE{i}" for i in range(7)], 0.7)
-    cosim = next(line for line in lines if line.startswith("Alogic "))
+def test_cosim_builds_apart(cosim_builds):
+    plain, divider = cosim_builds
+    assert plain != divider and plain.is_file() and divider.is_file()
+    assert "divider_standin" in (divider.parent / "lock_cosim_standin.sv").read_text()
+    assert "divider_standin" not in (plain.parent / "lock_cosim.sv").read_text()
+
+
+def cosim_ports(lines):
+    cosim = next(line for line in lines if line.startswith("Acosim "))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", cosim)
-    assert inputs.split() == ["logic_reset_d", "logic_fb_d"]
-    assert outputs.split() == [f"logic_code{i}_d" for i in range(6, -1, -1)] + [f"logic_p{i}_d" for i in range(4, -1, -1)]
     drivers = [line.split() for line in lines if line.startswith("X")]
-    nodes = [f"P{i}" for i in range(5)] + [f"CODE{i}" for i in range(7)]
+    return inputs.split(), outputs.split(), drivers
+
+
+def test_cosim_lines_order(cosim_builds):
+    plain, divider = cosim_builds
+    logic_inputs = ["read_trip_d", "read_sign_d", "read_ref_d", "read_reset_d", "read_fb_d"]
+    logic_outputs = [f"cosim_code{i}" for i in range(6, -1, -1)] + [f"cosim_p{i}_out" for i in range(4, -1, -1)]
+
+    lines = logic.cosim_lines(plain, "FB", "RESET_N", "REF", "SIGN", "TRIP", P_NODES, CODE_NODES, 0.7)
+    inputs, outputs, drivers = cosim_ports(lines)
+    assert inputs == logic_inputs
+    assert outputs == logic_outputs
+    nodes = P_NODES + CODE_NODES
     assert [words[4] for words in drivers] == nodes
-    assert all(words == [f"Xlogic_{node}", "VDD", "VSS", f"logic_{node}_b", node, "driver"]
+    assert all(words == [f"Xcosim_{node}", "VDD", "VSS", f"cosim_{node}_b", node, "driver"]
                for words, node in zip(drivers, nodes))
+    assert any(line.startswith("Aread_reset [RESET_N] [read_reset_d]") for line in lines)
+    model = next(line for line in lines if line.startswith(".model lock_cosim "))
+    assert f'sim_args=["{plain}"]' in model and model.endswith("delay=1e-12")
+
+    lines = logic.cosim_lines(divider, "FB", "RESET_N", "REF", "SIGN", "TRIP", P_NODES, CODE_NODES, 0.7, ck="CK")
+    inputs, outputs, drivers = cosim_ports(lines)
+    assert inputs == [f"read_p{i}_d" for i in range(4, -1, -1)] + ["read_ck_d"] + logic_inputs
+    assert outputs == ["cosim_fb_out"] + logic_outputs
+    assert [words[4] for words in drivers] == nodes + ["FB"]
+    assert any(line.startswith("Aread_p3 [P3] [read_p3_d]") for line in lines)
+    assert any(line.startswith("Aread_ck [CK] [read_ck_d]") for line in lines)
+
+
+def test_cosim_lines_refuse_node_count(cosim_builds):
+    plain, _ = cosim_builds
     with pytest.raises(ValueError):
-        logic.bridge_lines(vvp, "FB", "RESET_N", ["P0"], [f"CODE{i}" for i in range(7)], 0.7)
+        logic.cosim_lines(plain, "FB", "RESET_N", "REF", "SIGN", "TRIP", ["P0"], CODE_NODES, 0.7)
+    with pytest.raises(ValueError):
+        logic.cosim_lines(plain, "FB", "RESET_N", "REF", "SIGN", "TRIP", P_NODES, CODE_NODES[:6], 0.7)
+
+
+def test_cosim_lines_need_vvp(tmp_path):
+    with pytest.raises(logic.BuildError):
+        logic.cosim_lines(tmp_path / "lock_cosim.vvp", "FB", "RESET_N", "REF", "SIGN", "TRIP", P_NODES,
+                          CODE_NODES, 0.7)
 
 
 def reference(nint, frac, gain, cycles):
@@ -86,26 +120,25 @@ def reference(nint, frac, gain, cycles):
 
 CYCLES = 6
 NINT, FRAC, GAIN = 13, 13107, 4000
-P_NODES = [f"P{i}" for i in range(5)]
-CODE_NODES = [f"CODE{i}" for i in range(7)]
 
 
 def cosim_deck(tmp_path, models):
-    vvp = logic.build(tmp_path, NINT, FRAC, GAIN)
+    vvp = logic.build_cosim(tmp_path, NINT, FRAC, GAIN, **PRESETS)
     (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
-    lines = logic.bridge_lines(vvp, "FB", "RESET_N", P_NODES, CODE_NODES, 0.7)
+    lines = logic.cosim_lines(vvp, "FB", "RESET_N", "REF", "SIGN", "TRIP", P_NODES, CODE_NODES, 0.7)
 
-    # FB rises at 1 + 4k ns, reset is released after the third rise and the first carry follows the ninth
+    # FB rises at 1 + 4k ns and RESET_N after the third rise, the FB domain leaves reset on the fourth and
+    # fifth, and the first carry follows the eleventh
     samples = []
     for k in range(CYCLES + 1):
-        time = 12.5e-9 + 4e-9 * k
+        time = 19e-9 + 4e-9 * k
         for node in P_NODES + CODE_NODES:
             samples.append(f"meas tran {node.lower()}_{k} find v({node}) at={time:.4g}")
     # breakpoints closer than minbreak are merged, and the default minbreak leaves the time grid about
     # 1e-21 s short of a source edge, where the run aborts with a time step too small
-    stop = 12.6e-9 + 4e-9 * CYCLES + 0.7e-12  # off the step grid
+    stop = 19.1e-9 + 4e-9 * CYCLES + 0.7e-12  # off the step grid
     return "\n".join([
-        "* logic through d_cosim",
+        "* pll_logic through d_cosim",
         f".include {models}",
         f".include {logic.DRIVER}",
         ".temp 25",
@@ -115,9 +148,16 @@ def cosim_deck(tmp_path, models):
         "Vfb fb_source VSS pulse(0 {vdd} 1n 25p 25p 1.975n 4n)",
         "Rfb fb_source FB 300",
         "Cw_fb FB VSS {cwire}",
+        "Vref ref_source VSS pulse(0 {vdd} 2.6n 25p 25p 1.975n 4n)",
+        "Rref ref_source REF 300",
+        "Cw_ref REF VSS {cwire}",
         "Vreset reset_source VSS pulse(0 {vdd} 10.2n 25p 25p 1 2)",
         "Rreset reset_source RESET_N 300",
         "Cw_reset RESET_N VSS {cwire}",
+        "Rsign SIGN VSS 300",
+        "Cw_sign SIGN VSS {cwire}",
+        "Rtrip TRIP VSS 300",
+        "Cw_trip TRIP VSS {cwire}",
         *[f"Cw_{node.lower()} {node} VSS {{cwire}}" for node in P_NODES + CODE_NODES],
         *lines,
         ".options method=trap klu minbreak=1e-16",
@@ -126,7 +166,7 @@ def cosim_deck(tmp_path, models):
         "set num_threads=1",
         "run",
         *samples,
-        "meas tran update_delay trig v(FB) val=0.35 rise=9 targ v(P1) val=0.35 rise=1 td=12n",
+        "meas tran update_delay trig v(FB) val=0.35 rise=11 targ v(P1) val=0.35 rise=1 td=12n",
         ".endc",
         ".end",
         "",
@@ -152,8 +192,3 @@ def test_cosim_deck(tmp_path):
 def test_cosim_deck_needs_models(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(cosim_deck(tmp_path, tmp_path / "nokit.pm"), tmp_path, "cosim")
-
-
-def test_cosim_model_needs_vvp(tmp_path):
-    with pytest.raises(logic.BuildError):
-        logic.cosim_model("logic_cosim", tmp_path / "loop_logic.vvp", logic.LOGIC_DELAY)

@@ -157,12 +157,19 @@ def test_binary_sum_rebuilds_every_code():
     assert binary_sum([values[0], values[1], values[2], values[4], values[8]]) == pytest.approx(values, rel=1e-12)
 
 
-def test_trim_steps_rebuild_a_stage_product():
+def test_trim_steps_rebuild_legs_and_a_stage_ratio():
     def current(code):
-        return 14.0 * (1 + (code & 1) / 20 + (code >> 1 & 1) * 2.1 / 20) * (1.2 if code & 4 else 1) * (
+        return 14.0 * (1 + (code & 1) / 18 + (code >> 1 & 1) * 2.1 / 18 + (code >> 2 & 1) * 3.8 / 18) * (
             13 / 9 if code & 8 else 1)
     values = [current(code) for code in range(16)]
     assert trim_steps([values[0], values[1], values[2], values[4], values[8]]) == pytest.approx(values, rel=1e-12)
+
+
+def test_trim_steps_tell_the_bits_apart():
+    values = trim_steps([10.0, 10.5, 11.0, 12.0, 15.0])
+    assert values[7] == pytest.approx(13.5, rel=1e-12)
+    assert values[12] == pytest.approx(18.0, rel=1e-12)
+    assert values[15] == pytest.approx(20.25, rel=1e-12)
 
 
 @pytest.mark.parametrize("single", [[1.0, 2.0, 3.0, 4.0], [1.0, 2.0, float("nan"), 4.0, 5.0]])

@@ -157,6 +157,14 @@ def test_missing_parameter_raises(tmp_path, model):
     with pytest.raises(ModelError, match="pfd.watchdog_s"):
         model_run.run(tmp_path, params, case(0.1e-6, manual=LOCKED_START), vvp=model)
     params = copy.deepcopy(PARAMS)
+    del params["pfd"]["prop_limit_s"]
+    with pytest.raises(ModelError, match="pfd.prop_limit_s"):
+        model_run.run(tmp_path, params, case(0.1e-6, manual=LOCKED_START), vvp=model)
+    params = copy.deepcopy(PARAMS)
+    params["pfd"]["prop_limit_s"] = 0.0
+    with pytest.raises(ModelError, match="pfd.prop_limit_s"):
+        model_run.run(tmp_path, params, case(0.1e-6, manual=LOCKED_START), vvp=model)
+    params = copy.deepcopy(PARAMS)
     params["dtc"]["delay_s"] = params["dtc"]["delay_s"][:127]
     with pytest.raises(ModelError, match="dtc.delay_s"):
         model_run.run(tmp_path, params, case(0.1e-6, manual=LOCKED_START), vvp=model)

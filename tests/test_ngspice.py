@@ -108,6 +108,8 @@ def test_run_keeps_order_of_both_streams(tmp_path):
     "simulation interrupted\n",
     "Fatal error: out of memory\n",
     "Warning: singular matrix:  check node fb\n",
+    "Instance: acosim   Message: Warning: mismatched XSPICE/co-simulator input counts: 11/5.\n",
+    "/tmp/run/lock_cosim.vvp: Unable to open input file.\n",
 ])
 def test_check_finds_aborts(text):
     with pytest.raises(ngspice.SimulationError):

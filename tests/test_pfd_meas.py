@@ -277,3 +277,113 @@ def test_watchdog_refuses_nan_and_reversed_time():
         pfd_meas.watchdog(times, up, garbled, 0.35, 100 * PS, 900 * PS)
     with pytest.raises(MeasurementError, match="backwards"):
         pfd_meas.watchdog(times[::-1], up, dn, 0.35, 100 * PS, 900 * PS)
+
+
+# proportional pulse limit
+
+def pair_record(full_rise, full_fall, limited_rise, limited_fall):
+    times, full = ramp_pulse(full_rise, full_fall, stop=2000 * PS)
+    _, limited = ramp_pulse(limited_rise, limited_fall, stop=2000 * PS)
+    return times, full, limited
+
+
+def test_pulse_pair_gives_both_widths():
+    times, full, limited = pair_record(300 * PS, 1300 * PS, 305 * PS, 555 * PS)
+    assert pfd_meas.pulse_pair(times, full, limited, 0.35, 200 * PS, 400 * PS, 20 * PS) == \
+        (pytest.approx(1000 * PS, rel=1e-3), pytest.approx(250 * PS, rel=1e-3))
+
+
+def test_pulse_pair_refuses_a_copy_from_elsewhere():
+    times, full, limited = pair_record(300 * PS, 1300 * PS, 360 * PS, 610 * PS)
+    with pytest.raises(MeasurementError, match="from its command"):
+        pfd_meas.pulse_pair(times, full, limited, 0.35, 200 * PS, 400 * PS, 20 * PS)
+
+
+def test_pulse_pair_with_a_dead_copy_fails():
+    times, full, _ = pair_record(300 * PS, 1300 * PS, 305 * PS, 555 * PS)
+    with pytest.raises(MeasurementError, match="never rises"):
+        pfd_meas.pulse_pair(times, full, [0.0] * len(times), 0.35, 200 * PS, 400 * PS, 20 * PS)
+
+
+def test_pulse_pair_refuses_nan_and_reversed_time():
+    times, full, limited = pair_record(300 * PS, 1300 * PS, 305 * PS, 555 * PS)
+    garbled = list(limited)
+    garbled[400] = math.nan
+    with pytest.raises(MeasurementError):
+        pfd_meas.pulse_pair(times, full, garbled, 0.35, 200 * PS, 400 * PS, 20 * PS)
+    with pytest.raises(MeasurementError, match="backwards"):
+        pfd_meas.pulse_pair(times[::-1], full, limited, 0.35, 200 * PS, 400 * PS, 20 * PS)
+
+
+def test_limit_widths_take_the_longest_in_any_order():
+    widths = [250 * PS, 262 * PS, 248 * PS]
+    assert pfd_meas.limit_widths(widths) == (pytest.approx(262 * PS, rel=1e-9), pytest.approx(14 * PS, rel=1e-9))
+    assert pfd_meas.limit_widths(widths[::-1]) == (pytest.approx(262 * PS, rel=1e-9),
+                                                   pytest.approx(14 * PS, rel=1e-9))
+
+
+def test_limit_widths_refuse_garbled_input():
+    for widths in ([], [250 * PS, math.nan], [250 * PS, -1 * PS]):
+        with pytest.raises(MeasurementError):
+            pfd_meas.limit_widths(widths)
+
+
+def test_largest_difference_keeps_its_sign_in_any_order():
+    full = [1000 * PS, 1000 * PS, 400 * PS]
+    limited = [1004 * PS, 991 * PS, 402 * PS]
+    assert pfd_meas.largest_difference(full, limited) == pytest.approx(-9 * PS, rel=1e-9)
+    assert pfd_meas.largest_difference(limited[::-1], full[::-1]) == pytest.approx(9 * PS, rel=1e-9)
+
+
+def test_largest_difference_sees_a_limit_with_arm_low():
+    assert pfd_meas.largest_difference([1000 * PS, 400 * PS], [250 * PS, 250 * PS]) == \
+        pytest.approx(-750 * PS, rel=1e-9)
+
+
+def test_largest_difference_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        pfd_meas.largest_difference([1000 * PS], [1000 * PS, 400 * PS])
+    with pytest.raises(MeasurementError):
+        pfd_meas.largest_difference([math.nan], [1000 * PS])
+    with pytest.raises(MeasurementError):
+        pfd_meas.largest_difference([], [])
+
+
+# watchdog state
+
+def trip_record(rise, fall, stop=3000 * PS):
+    times, dn = ramp_pulse(200 * PS, 700 * PS, stop=stop)
+    _, tripped = ramp_pulse(rise, fall, stop=stop)
+    return times, [0.0] * len(times), dn, tripped
+
+
+def test_trip_time_and_clear():
+    times, up, dn, tripped = trip_record(730 * PS, 2100 * PS)
+    assert pfd_meas.trip(times, up, dn, tripped, 0.35, 100 * PS, 2000 * PS) == (pytest.approx(530 * PS, rel=1e-3), 1)
+    assert pfd_meas.trip(times, dn, up, tripped, 0.35, 100 * PS, 2000 * PS) == (pytest.approx(530 * PS, rel=1e-3), 1)
+
+
+def test_trip_that_stays_high_is_not_cleared():
+    times, up, dn, tripped = trip_record(730 * PS, 5000 * PS)
+    assert pfd_meas.trip(times, up, dn, tripped, 0.35, 100 * PS, 2000 * PS) == (pytest.approx(530 * PS, rel=1e-3), 0)
+
+
+def test_trip_that_falls_before_arm_is_not_cleared():
+    times, up, dn, tripped = trip_record(730 * PS, 1500 * PS)
+    assert pfd_meas.trip(times, up, dn, tripped, 0.35, 100 * PS, 2000 * PS)[1] == 0
+
+
+def test_trip_that_never_rises_fails():
+    times, up, dn, _ = trip_record(730 * PS, 2100 * PS)
+    with pytest.raises(MeasurementError, match="TRIP does not rise"):
+        pfd_meas.trip(times, up, dn, [0.0] * len(times), 0.35, 100 * PS, 2000 * PS)
+
+
+def test_trip_refuses_nan_and_reversed_time():
+    times, up, dn, tripped = trip_record(730 * PS, 2100 * PS)
+    garbled = list(tripped)
+    garbled[900] = math.nan
+    with pytest.raises(MeasurementError):
+        pfd_meas.trip(times, up, dn, garbled, 0.35, 100 * PS, 2000 * PS)
+    with pytest.raises(MeasurementError, match="backwards"):
+        pfd_meas.trip(times[::-1], up, dn, tripped, 0.35, 100 * PS, 2000 * PS)

@@ -1,6 +1,7 @@
 import pytest
 
-from pllsim.pump_meas import MeasurementError, mismatch_pct, pulses, read_columns, step_ratios
+from pllsim.errors import MeasurementError
+from pllsim.pump_meas import mismatch_pct, pulses, step_ratios
 
 VDD = 0.7
 STEP = 1e-12
@@ -96,22 +97,8 @@ def test_pulses_refuse_garbled_records():
         pulses([], [], VDD, 75e-12)
 
 
-def test_read_columns(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text(" 0.0 0.1 0.0 0.2\n 1e-12 0.3 1e-12 0.4\n")
-    times, (first, second) = read_columns(path, 2)
-    assert times == [0.0, 1e-12]
-    assert first == [0.1, 0.3]
-    assert second == [0.2, 0.4]
-
-
-def test_read_columns_refuses_missing_or_garbled_files(tmp_path):
+@pytest.mark.parametrize("level", [0.0, 0.3 * VDD, VDD])
+def test_pulses_of_a_dead_output_raise(level):
+    times = [k * STEP for k in range(500)]
     with pytest.raises(MeasurementError):
-        read_columns(tmp_path / "absent.txt", 1)
-    path = tmp_path / "wave.txt"
-    path.write_text("0.0 0.1\n1e-12 nonsense\n")
-    with pytest.raises(MeasurementError):
-        read_columns(path, 1)
-    path.write_text("0.0 0.1 0.0\n")
-    with pytest.raises(MeasurementError):
-        read_columns(path, 1)
+        pulses(times, [level] * len(times), VDD, 75e-12)

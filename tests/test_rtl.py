@@ -117,7 +117,7 @@ def test_cosim_wrapper(tmp_path, nint, frac, gain):
               {"NINT": nint, "FRAC": frac, "GAIN": gain})
     text = (RTL / "pll_logic_cosim.sv").read_text()
     assert text.startswith("`timescale 1ns/1ps")
-    assert "input  logic [3:0]  din" in text and "output logic [42:0] dout" in text
+    assert "input  logic [4:0]  din" in text and "output logic [42:0] dout" in text
 
 
 def stat_report(path, cells, area=123.4):
@@ -140,7 +140,7 @@ def test_synth_stat_refuses_a_latch(tmp_path, cell):
         synth_stat.summary(stat_report(tmp_path / "stat.json", {"INVx1_ASAP7_75t_R": 2, cell: 1}))
 
 
-@pytest.mark.parametrize("cell", ["$_AND_", "$_DFF_PN0_", "INVx1_ASAP7_75t_L", "nokit_inv", "loop_logic"])
+@pytest.mark.parametrize("cell", ["$_AND_", "$_DFF_PN0_", "INVx1_ASAP7_75t_L", "nokit_inv", "nokit_pll_top"])
 def test_synth_stat_refuses_a_foreign_cell(tmp_path, cell):
     with pytest.raises(synth_stat.SynthesisError):
         synth_stat.summary(stat_report(tmp_path / "stat.json", {"INVx1_ASAP7_75t_R": 2, cell: 1}))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pllsim import step_fit
-from pllsim.lock_meas import MeasureError
+from pllsim.errors import MeasurementError
 
 PERIOD = 4e-9
 
@@ -56,7 +56,7 @@ def test_held_frequency_error_is_used():
     assert held["k"] == pytest.approx(0.157, rel=0.02)
     wrong = step_fit.fit(errors, PERIOD, frequency_error=0.0)
     assert wrong["residual_rms"] > 10 * held["residual_rms"]
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         step_fit.fit(errors, PERIOD, frequency_error=float("nan"))
 
 
@@ -72,7 +72,7 @@ def test_gain_doubled_is_told_apart():
     np.zeros((2, 20)),
 ])
 def test_garbled_input_raises(errors):
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         step_fit.fit(errors, PERIOD)
 
 
@@ -81,7 +81,7 @@ def test_step_error_takes_larger_difference_in_both_orders():
     model = {"k": 0.168, "ki": 0.0063}
     assert step_fit.step_error(transistor, model) == pytest.approx(5.0, rel=1e-6)
     assert step_fit.step_error(transistor, {"k": 0.1616, "ki": 0.0048}) == pytest.approx(20.0, rel=1e-6)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         step_fit.step_error({"k": 0.0, "ki": 0.006}, model)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasurementError):
         step_fit.step_error(transistor, {"k": float("nan"), "ki": 0.006})

@@ -26,6 +26,7 @@ module pll_logic #(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        sign,
+    input  logic        trip,
     input  logic        reg_write,
     input  logic [3:0]  reg_address,
     input  logic [15:0] reg_wdata,

@@ -11,13 +11,14 @@ module pll_logic_cosim_tb #(
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        sign = 1'b0;
+    logic        trip = 1'b0;
     logic [42:0] dout;
 
     int errors = 0;
     int checks = 0;
 
     pll_logic_cosim #(.RESET_NINT(NINT), .RESET_FRAC(FRAC), .RESET_GAIN(GAIN)) dut (
-        .din({sign, ref_clk, rst_n, fb}),
+        .din({trip, sign, ref_clk, rst_n, fb}),
         .dout(dout)
     );
 
@@ -77,6 +78,15 @@ module pll_logic_cosim_tb #(
             #2 fb = 1'b0;
         end
         expect_controls("after the run");
+
+        // manual mode takes no action on a watchdog trip
+        trip = 1'b1;
+        repeat (40) begin
+            #1.5 fb = 1'b1;
+            #2.5 fb = 1'b0;
+        end
+        expect_controls("with the watchdog tripped");
+        trip = 1'b0;
         expect_equal("no unknown output", (^dout) === 1'bx, 0);
 
         if (errors == 0)

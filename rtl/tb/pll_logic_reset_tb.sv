@@ -12,6 +12,7 @@ module pll_logic_reset_tb #(
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        sign = 1'b0;
+    logic        trip = 1'b0;
     logic        reg_write = 1'b0;
     logic [3:0]  reg_address = '0;
     logic [15:0] reg_wdata = '0;

@@ -28,6 +28,7 @@ module pll_seq_tb #(
     logic        ref_clk = 1'b0;
     logic        rst_n;
     logic        sign = 1'b0;
+    logic        trip = 1'b0;
     logic        reg_write = 1'b0;
     logic [3:0]  reg_address = '0;
     logic [15:0] reg_wdata = '0;
@@ -93,6 +94,17 @@ module pll_seq_tb #(
         #2 if (ref_running) ref_clk = 1'b1;
         #2 ref_clk = 1'b0;
     end
+
+    // PFD watchdog stand-in
+    // FB rising with the reference away holds DN on, so the latch sets 0.5 ns later while ARM is high,
+    // and only a low ARM clears it
+    always @(posedge fb)
+        if (arm && !ref_running)
+            #0.5 if (arm) trip = 1'b1;
+
+    always @(arm)
+        if (!arm)
+            trip = 1'b0;
 
     always @(posedge force_up) up_seen = 1'b1;
     always @(posedge force_down) down_seen = 1'b1;
@@ -214,6 +226,7 @@ module pll_seq_tb #(
     real calibrated;
     int  band_locked;
     int  gain_locked;
+    realtime tripped_at;
 
     initial begin
         nearest_band = 0;
@@ -312,6 +325,7 @@ module pll_seq_tb #(
         expect_true("loss flagged within 8 reference periods", ref_lost);
         #10;
         expect_true("held with the proportional pump off", hold && !prop_enable && arm);
+        expect_true("watchdog tripped by the stop", trip);
         #2000;
         ref_running = 1'b1;
         wait_state(LOCKED, 5000);
@@ -332,6 +346,24 @@ module pll_seq_tb #(
         want(LOCKING);
         want(LOCKED);
         expect_states("through a loss of lock");
+
+        // watchdog trip while locked, the reference still toggling
+        #500;
+        @(posedge ref_clk);
+        #0.5 trip = 1'b1;
+        tripped_at = $realtime;
+        for (int k = 0; k < 100 && arm; k++)
+            #1;
+        expect_true($sformatf("ARM low %0.1f ns after the trip", $realtime - tripped_at),
+                    !arm && $realtime - tripped_at < 40.0);
+        #1;
+        expect_true("trip cleared by the low ARM", !trip && !ref_lost);
+        wait_state(LOCKED, 5000);
+        #20;
+        expect_true("ARM high again in lock after the trip", arm && locked && !trip);
+        want(LOCKING);
+        want(LOCKED);
+        expect_states("through a watchdog trip");
 
         if (errors == 0)
             $display("pll_seq passed %0d checks", checks);

@@ -8,6 +8,7 @@ module ref_monitor_tb;
     logic reset_n;
     logic closed_loop = 1'b0;
     logic counting = 1'b0;
+    logic armed = 1'b1;
     logic toggle;
     logic ref_lost;
 
@@ -62,17 +63,23 @@ module ref_monitor_tb;
         expect_true($sformatf("no loss %s", what), lost_at < 0.0 && !ref_lost);
     endtask
 
-    task automatic stop_and_return(string what, int outage);
+    // FB takes stopped_period while the reference is away, as a pump left on would slow it
+    task automatic stop_and_return(string what, int outage, real stopped_period = 4.0, real periods = 8.0);
         realtime first_missing;
         realtime restart;
+        real     running_period;
         lost_at = -1.0;
+        running_period = fb_period;
         @(negedge ref_clk);
         #1 ref_running = 1'b0;
+        fb_period = stopped_period;
         first_missing = last_fall + 4.0;
         #(outage);
         expect_true($sformatf("loss flagged %s", what), ref_lost);
-        expect_true($sformatf("loss within 8 reference periods %s (%0.1f ns)", what, lost_at - first_missing),
-                    lost_at > 0.0 && lost_at - first_missing <= 32.0 && lost_at - first_missing > 4.0);
+        expect_true($sformatf("loss within %0.1f reference periods %s (%0.1f ns)", periods, what,
+                              lost_at - first_missing),
+                    lost_at > 0.0 && lost_at - first_missing <= periods * 4.0 && lost_at - first_missing > 4.0);
+        fb_period = running_period;
         @(posedge clock);
         #0.7 ref_running = 1'b1;
         restart = $realtime;
@@ -107,6 +114,22 @@ module ref_monitor_tb;
 
         // reference stopped for 10 us
         stop_and_return("over 10 us", 10000);
+
+        // ARM low, FB 45 % high passes, and a stop that slows FB by 25 % is flagged within 6 periods
+        armed = 1'b0;
+        fb_period = 4.0 / 1.26;
+        run_clean("unarmed with FB 26 % high", 2000);
+        fb_period = 4.0 / 1.45;
+        run_clean("unarmed with FB 45 % high", 2000);
+        fb_period = 5.0;
+        run_clean("unarmed with FB 20 % low", 2000);
+        fb_period = 4.0;
+        run_clean("unarmed in lock", 2000);
+        repeat (4)
+            stop_and_return("unarmed with FB 25 % slow", 80, 5.0, 6.0);
+        stop_and_return("armed over the same stop", 80, 5.0, 9.0);
+        armed = 1'b1;
+        stop_and_return("armed in lock", 80);
 
         // counting at 500 MHz FB, and a stop during a count
         closed_loop = 1'b0;
