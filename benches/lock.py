@@ -35,12 +35,14 @@ EDGE = 25e-12
 SOURCE_OHMS = 200
 
 START_ERROR = 50e-12
-HOLD_NS = 9.5
+# pll_logic leaves reset on the second FB edge, and its code follows the modulator from the third on, so the
+# loop is released after that edge and the held run holds the FB edge that the release is placed against
+HOLD_NS = 17.5
 HOLD_REFERENCE_DELAY = 1e-9
 START_IGNORE = 0.5e-9
 # the ring's frequency is read from here on in held runs, after the start from the operating point
 FREQUENCY_START = 1.5e-9
-RELEASE_CYCLE = 1
+RELEASE_CYCLE = 3
 BIAS_TOLERANCE = 0.01
 SETTLE_BAND = 5e-12
 LAST_CYCLES = 20
