@@ -136,7 +136,7 @@ The first landing was read again as a design review, with short confirming runs 
      - Every 20 ns loop run aborted with a time step too small on a source edge or the stop time, because breakpoints merge only within 2e-22 s.
      - every loop row
      - ``.options minbreak=1e-16`` in every transient of the loop and bridge decks, and stop times off the step grid.
-     - The lock bench's 200 ns run at each corner of ``signoff run``, which ends without an abort. ``tests/test_ngspice.py`` holds each abort pattern of the runner.
+     - The lock bench's 204 ns run at typical and slow in ``signoff run``, which ends without an abort. ``tests/test_ngspice.py`` holds each abort pattern of the runner. Open: at fast the run aborts with a time step too small 31.9 ns after release at the 2.5 ps step, after singular-matrix warnings at the PFD's flop output (a scratch run at 2 ps passed 40 ns).
    * - DR-20
      - The lock figure was printed only when the last 20 errors lay within 5 ps of their own mean, and was the rms about that mean, so a loop settled at 40 ps printed 1 ps.
      - untrue lock rows
@@ -196,7 +196,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The agreement figure as the largest raw difference of two step responses measures start conditions.
      - untrue model_agreement
      - K, integral strength, static offset and release frequency error fitted to each response.
-     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Open as model_agreement.
+     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Over 42 cycles K agrees within 6 % at typical and 21 % at slow, and the transistor loop's integral strength is about twice the model's (44.3 and 53.3 %, open as model_agreement).
    * - DR-32
      - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
      - CPU time

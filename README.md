@@ -21,43 +21,42 @@ Every row of the specification with a bench is listed with its figure at each co
 | band_overlap (band steps) | at least 0.25 | 1.90 | 0.98 | 2.40 | schematic, CI | met |
 | dtc_range (ps) | at least 333 | 491.6 | 698.9 | 343.8 | schematic, CI | met |
 | divider_ratios (ratios divided wrongly) | 0 | 0 | 0 | 0 | schematic, CI | met |
-| lock_typical, phase error over the last 20 cycles (ps) | at most 10 | 6.01 | | | schematic, CI | met |
-| lock_corners, the same at every corner (ps) | at most 10 | 6.01 | 13.54 | 5.90 | schematic, CI | open |
-| model_agreement, step response (%) | at most 20 | 32.3 | 52.3 | 31.5 | model and schematic, R3 | open |
+| lock_typical, phase error over the last 20 cycles (ps) | at most 10 | 3.84 | | | schematic, CI | met |
+| lock_corners, the same at every corner (ps) | at most 10 | 3.84 | 7.05 | no value | schematic, CI | open: the fast run aborted |
+| model_agreement, step response (%) | at most 20 | 44.3 | 53.3 | no value | model and schematic, CI | open |
 | lock_time, reset to lock with calibration (µs) | at most 40 | 21.73 | 21.74 | 21.71 | model, CI | met |
-| bandwidth (MHz) | 8 to 12 | 8.60 | 8.99 | 8.65 | model, CI | met |
-| phase_margin (°) | at least 50 | 68.0 | 66.4 | 53.0 | model, CI | met |
-| dtc_gain_error (% of a period) | within ±5 | 0.45 | 2.06 | 0.44 | model, CI | met |
-| lor_flag (reference periods) | at most 8 | 6.71 | 6.73 | 6.63 | model, CI | met |
-| lor_hold, output drift (%) | at most 2 | 0.033 | 0.052 | 0.068 | model, CI | met |
-| lor_relock (µs) | at most 40 | 0.66 | 0.66 | 0.66 | model, CI | met |
-| fractional_spur, stretch (dBc) | at most −40 | −45.8 | −36.1 | −50.0 | model, CI | stretch, missed at slow |
-| logic_bench (failing cases) | 0 | 1 | | | RTL and model, CI | open |
+| bandwidth (MHz) | 8 to 12 | 8.62 | 9.01 | 8.50 | model, CI | met |
+| phase_margin (°) | at least 50 | 68.0 | 66.4 | 52.9 | model, CI | met |
+| dtc_gain_error (% of a period) | within ±5 | 0.35 | 0.40 | 0.40 | model, CI | met |
+| lor_flag (reference periods) | at most 8 | 6.70 | 6.72 | 6.61 | model, CI | met |
+| lor_hold, output drift (%) | at most 2 | 0.032 | 0.055 | 0.052 | model, CI | met |
+| lor_relock (µs) | at most 40 | 0.66 | 0.66 | 0.68 | model, CI | met |
+| fractional_spur, stretch (dBc) | at most −40 | −46.3 | −35.2 | −49.5 | model, CI | stretch, missed at slow |
+| logic_bench (failing cases) | 0 | 0 | | | RTL and model, CI | met |
 | logic_reset (unknown output bits) | 0 | 0 | | | RTL, CI | met |
 | pump_bal_reach, project row (sigma) | at least 3.5 | 4.96 | | | schematic, CI | met |
-| pump_trim_reach, project row (sigma) | at least 3.5 | 3.32 | | | schematic, CI | open |
-| pfd_pump_zero, project row (ps) | within ±2 | −0.99 | −2.12 | −0.04 | schematic, CI | open |
+| pump_trim_reach, project row (sigma) | at least 3.5 | 7.31 | | | schematic, CI | met |
+| pfd_pump_zero, project row (ps) | within ±2 | +0.17 | −0.18 | +0.65 | schematic, CI | met |
 
 | Run | What was run |
 |---|---|
-| CI | `signoff run signoff/pll.toml` of `.ci/run` on a clean clone with an empty HOME and the locked files beside it, 2026-12-21 (3198 s of wall time, SIGNOFF OPEN) |
-| R3 | the lock bench's transistor step response against the model's response to the same 50 ps step from the same presets, both fitted outside the bench, on the lock runs made before CI (whose phase errors equal those of CI within 0.02 ps) and on the model bench's parameter file of each corner (typical from the committed model bench, slow and fast from earlier runs of it); the bench prints `step_error_pct` only when it is given such a file |
+| CI | `signoff run signoff/pll.toml` of `.ci/run` on a clean clone of e4298d2 with an empty HOME and the locked files beside it, 2026-12-21 (4447 s of wall time, SIGNOFF OPEN) |
 
-The lock figures come from one run of the whole loop with every block as transistors and the logic in Icarus through d_cosim, at 4.0125 GHz (N = 16 + 3277/65536). The lock bench measures its presets at its own corner: the band, VINT from a ring fit, the DTC gain from a DTC run, and the proportional pump's TRIM code whose K = Ip·Rp·κp lies nearest 0.157. It starts the loop from its operating point with both pumps held, runs 9.5 ns, sets the release VINT from the held loop's measured frequency, and releases the loop with REF_D 50 ps ahead of FB and ARM high. The run ends 110 ns after release. The phase error is the rms about zero of the REF_D-to-FB edge difference over the last 20 reference cycles. At slow the error crossed zero 28 ns after release and then stayed between −9.6 and −18.4 ps to the end of the run, so lock_corners misses there (`doc/failures/loop-slow-tail.md`). Every division cycle after release counted right at each corner, IBN and IBP at release equalled the bias block's own operating point, and the watchdog never tripped.
+The lock figures come from one run of the whole loop with every block as transistors and the logic top (`pll_logic_cosim`, in manual mode) in Icarus through d_cosim, at 4.0125 GHz (N = 16 + 3277/65536). The lock bench first measures and fits every block at its own corner as the model bench does, and takes its presets from those fits: the band nearest the channel at VMID, the proportional pump's TRIM code whose K = Ip·Rp·κp lies nearest 0.157 (κp from a ring run in that band), BAL from the integral pump's currents, and the DTC gain from the DTC's delays. It starts the loop from its operating point with both pumps held, runs 17.5 ns so that the logic's code follows the modulator, sets the release VINT from the held loop's measured frequency, and releases the loop with REF_D 50 ps ahead of FB and ARM high. The run ends 42 reference cycles after release. The phase error is the rms about zero of the REF_D-to-FB edge difference over the last 20 reference cycles. K and the integral strength are fitted to the 42 errors after release, with the release frequency error held at its measured value, and to the model's response to the same step from the same presets. `step_error_pct` is the larger of the two differences in % of the transistor figure. At typical and slow every division cycle after release counted right, IBN and IBP at release equalled the bias block's own operating point, and the watchdog never tripped. The transistor loop's integral strength (0.0102 and 0.0121 a cycle) is about twice the model's (0.0057), which sets model_agreement, while K agrees within 6 % at typical and 21 % at slow. At fast the release run aborted 31.9 ns in with a time step too small after singular-matrix warnings at the PFD's flop output, at the 2.5 ps step, so lock_corners and model_agreement have no value there. A scratch run of the same deck at a 2 ps step passed 40 ns.
 
-The model bench measures every block at its corner (the ring at every band at VMID and at four bands elsewhere, the DTC at all 128 codes, both pumps at every BAL and TRIM code, the PFD's reset delay, sampler offset and watchdog, the divider's delay, the bias levels), writes the model's parameters, works out the linear budget, and runs the model with the logic from reset at the five channels of the plan, with eleven reference modulation frequencies from 1 to 30 MHz, and with the reference stopped for 10 µs at eight phases of the reference cycle. The bandwidth is the −3 dB point of the model's reference-to-output phase transfer and must agree with the budget within 10 % (9.19, 9.55 and 9.07 MHz). Lock time is set by the LMS calibration, which ends about 21.7 µs after reset at every channel.
+The model bench measures every block at its corner (the ring at every band at VMID and at four bands elsewhere, the DTC at all 128 codes, both pumps at every BAL and TRIM code, the PFD's reset delay, sampler offset, watchdog and proportional pulse limit, the divider's delay, the bias levels), writes the model's parameters, works out the linear budget, and runs the model with the logic from reset at the five channels of the plan, with eleven reference modulation frequencies from 1 to 30 MHz, and with the reference stopped for 10 µs at eight phases of the reference cycle. The bandwidth is the −3 dB point of the model's reference-to-output phase transfer and must agree with the budget within 10 % (9.21, 9.58 and 9.02 MHz). Lock time is set by the LMS calibration, which ends about 21.7 µs after reset at every channel.
 
 ## Simulation time
 
-| Corner | Lock bench, CPU s a simulated ns | Lock bench, CPU min | Model bench, CPU min |
-|---|---|---|---|
-| typical | 16.5 | 39.4 | 11.3 |
-| slow | 16.1 | 38.6 | 14.2 |
-| fast | 16.4 | 39.8 | 16.1 |
+| Corner | Lock bench, CPU s a simulated ns (held, released) | Lock bench, CPU min (block fits) | Model bench, CPU min | Divider bench, CPU min |
+|---|---|---|---|---|
+| typical | 16.8, 14.8 | 62.8 (10.4) | 13.1 | 4.6 |
+| slow | 17.1, 13.9 | 63.1 (13.1) | 15.8 | 5.6 |
+| fast | 15.9, aborted | aborted (13.8) | 16.5 | 5.4 |
 
-The figures are from the CI run, where every bench shared the machine. With the pumps sized for mismatch, the whole loop has about 240 more devices than before, and the same bench ran at 12.0 to 12.6 CPU s a simulated ns in the previous CI run. The lock bench still takes more than the 30 CPU minutes a corner that the specification allows a one-run lock, and the two-run form is not built (case DR-32 in `signoff/pending`). CI took 3198 s of wall time on 8 cores and 16,006 CPU s, of which the tests took about 5 minutes. A second run of `.ci/run` on a clean clone of a later commit, which changed only documents and test tolerances, gave the same figures in 3627 s of wall time and 17,331 CPU s. On a machine with two cores CI would need about 135 to 145 minutes, more than its limit of 120.
+The figures are from the CI run, where every bench shared the machine, with d_cosim in every loop deck. The lock bench runs the model bench's block measurements and fits again at its corner, because its model comparison needs them, then 17.5 ns of the held loop and 186 ns after release. It takes about twice the 30 CPU minutes a corner that the specification allows a one-run lock. The two-run form was built and run, and was no cheaper (`doc/failures/lock-two-run.md`, case DR-32 in `signoff/pending`). CI took 4447 s of wall time on 8 cores and 18,358 CPU s, of which the tests took 5.4 minutes on all cores. On a machine with two cores CI would need more than its limit of 120 minutes.
 
-The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop at a 2 ps and a 1 ps maximum step. At 2 ps, FB edges (timed from the ring edge that clocks them) agreed within 0.18 ps and REF_D edges within 0.15 ps, and the ring period was 0.022 % longer. A 3 ps step gave a 0.062 % longer period and fails the 0.05 % criterion.
+The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop at a 2.5 ps and a 1 ps maximum step. At 2.5 ps, FB edges (timed from the ring edge that clocks them) agreed within 0.22 ps and REF_D edges within 0.09 ps, and the ring period was 0.036 % longer. A 3 ps step gave FB edges 0.56 ps off and a 0.057 % longer period and fails both criteria. The divider bench runs the ring with its loop loads for 3.5 ns at a 1 ps step, then clocks the divider from a source of the ring's measured PH0 swing, edges and period at a 3 ps step. At 3 ps its FB delays agreed within 0.41 ps at typical and 0.43 ps at fast with a 1.5 ps run, and `tests/test_divider_step.py` repeats the typical comparison with a short schedule.
 
 ## Sign-off
 
@@ -67,7 +66,7 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages, builds the logic, and runs the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`, about 40 CPU minutes) |
+| `make lock` | installs the Python packages, builds the logic, and runs the block fits and the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`, about 65 CPU minutes) |
 | `make test` | installs the Python packages, builds the logic, and runs the tests (`pytest`), which `.ci/run` calls before `signoff run` |
 
 `make build` compiles the logic for Icarus and synthesises `pll_logic` with Yosys onto the kit's RVT cells, failing on a latch or a cell outside the kit. `make benches` runs every block bench at the three corners. `make params-typical` runs the model bench at typical and writes its fit to `model/params_typical.json`, the block parameters of the logic bench.

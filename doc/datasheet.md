@@ -57,7 +57,7 @@ A write is refused, and changes nothing, when the channel lies outside N = 12 to
 
 ## Results by block
 
-Ring, DTC, divider and PFD figures are from `signoff sim signoff/pll.toml BENCH --corner C` at each corner on 2026-12-20 and 21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters). Pump, bias and output gate figures are from `signoff sim signoff/pll.toml pump` at each corner on 2026-12-21, after the pumps were sized for mismatch. The pump_mismatch bench (20 named seeds at typical) gives a sigma of 6.6 % on the integral pump's UP/DN ratio and 8.1 % on Ip·Rp, which BAL covers to 4.96 sigma and TRIM to 3.32 sigma. The pfd_pump bench, with the PFD driving both pumps, finds the integral pump's net charge zero at a REF_D-to-FB offset of −0.99, −2.12 and −0.04 ps at typical, slow and fast.
+Ring, DTC and divider figures are from the CI run of the README, and PFD figures from `signoff sim signoff/pll.toml pfd --corner C` at each corner on 2026-12-21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters, the divider's P through the logic's drivers with FB on the PFD and PH4 on the output gate). Pump figures at typical are from `signoff sim signoff/pll.toml pump --corner typical` on 2026-12-21 after the last change of the pumps, and the slow and fast pump currents are from operating-point runs of the same pumps, not from the pump bench. Bias and output gate figures are from the pump bench of 2026-12-21 before that change, which left them as they were. The pump_mismatch bench (20 named seeds at typical, CI run) gives a sigma of 6.6 % on the integral pump's UP/DN ratio and 3.9 % on Ip·Rp, which BAL covers to 4.96 sigma and TRIM to 7.31 sigma. The pfd_pump bench, with the PFD driving both pumps and the ring on VINT and VPROP, finds the integral pump's net charge zero at a REF_D-to-FB offset of +0.17, −0.18 and +0.65 ps at typical, slow and fast (CI run). Ip·Rp at slow and fast is the nominal-trim current of those runs times the fitted Rp of the lock bench.
 
 | Block | Figure | typical | slow | fast |
 |---|---|---|---|---|
@@ -75,19 +75,21 @@ Ring, DTC, divider and PFD figures are from `signoff sim signoff/pll.toml BENCH 
 | dtc | REF_D edges in every cycle with a code step 100 ps after REF_D (least, most) | 1, 1 | 1, 1 | 1, 1 |
 | dtc | power (mW) | 0.151 | 0.137 | 0.156 |
 | divider | ratios of 11 to 20 divided wrongly | 0 | 0 | 0 |
-| divider | at clock frequency (GHz) | 7.87 | 5.36 | 10.46 |
-| divider | clock to FB delay (ps) | 40.8 | 56.4 | 31.7 |
+| divider | at clock frequency (GHz) | 7.88 | 5.37 | 10.48 |
+| divider | clock to FB delay (ps) | 40.8 | 55.9 | 31.8 |
 | pfd | sign errors, FB stepped early and late by 1 to 6 ps about the offset, read by a kit flip-flop | 0 | 0 | 0 |
 | pfd | sampler offset (ps) | −4.31 | −6.40 | −3.04 |
-| pfd | reset delay (ps) | 36.9 | 50.7 | 29.0 |
-| pfd | UP / DN pulse width at zero offset (ps) | 38.1 / 35.7 | 52.4 / 49.1 | 29.9 / 28.1 |
-| pfd | watchdog time (ns) | 0.510 | 0.529 | 0.513 |
+| pfd | reset delay (ps) | 39.4 | 54.0 | 31.0 |
+| pfd | UP / DN pulse width at zero offset (ps) | 40.6 / 38.2 | 55.7 / 52.4 | 31.8 / 30.1 |
+| pfd | watchdog time (ns) | 0.516 | 0.537 | 0.518 |
+| pfd | trip delay to TRIP (ns) | 0.522 | 0.545 | 0.523 |
+| pfd | proportional pulse limit with ARM high (ns) | 0.249 | 0.269 | 0.243 |
 | pump_int | UP / DN current at VMID (uA) | 10.13 / 10.01 | 8.39 / 8.25 | 12.50 / 12.38 |
 | pump_int | leakage on hold, ring header on VINT (nA) | 0.44 | 1.86 | 0.33 |
 | pump_int | BAL range, current ratio | 0.51 to 1.48 | 0.51 to 1.48 | 0.51 to 1.47 |
-| pump_prop | UP / DN current at nominal trim (uA) | 20.27 / 20.31 | 16.72 / 16.79 | 25.08 / 25.13 |
-| pump_prop | trim range | 0.693 to 1.372 | 0.700 to 1.345 | 0.693 to 1.376 |
-| pump_prop | Ip times Rp (V) | 0.203 | 0.193 | 0.213 |
+| pump_prop | UP / DN current at nominal trim (uA) | 20.86 / 20.92 | 17.28 / 17.40 | 25.80 / 25.86 |
+| pump_prop | trim range | 0.693 to 1.377 | 0.697 to 1.351 | 0.693 to 1.385 |
+| pump_prop | Ip times Rp at nominal trim (V) | 0.209 | 0.200 | 0.220 |
 | bias | VPM / VMID (V) | 0.350 / 0.322 | 0.332 / 0.306 | 0.368 / 0.339 |
 | bias | power (uW) | 105 | 82 | 138 |
 | clkout | glitches with EN toggled at random phases, clocked at the PH4 swing | 0 | 0 | 0 |
@@ -96,27 +98,28 @@ Ring, DTC, divider and PFD figures are from `signoff sim signoff/pll.toml BENCH 
 
 ## Closed loop on transistors
 
-The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the MASH-1 and DTC code logic in Icarus through d_cosim. It measures its presets at its corner, starts the loop from its operating point with both pumps held, runs 9.5 ns, sets the release VINT from the held loop's frequency, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs to 110 ns after release. Figures are from the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (the CI run of the README), schematic.
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It measures and fits every block at its corner as the model bench does and takes its presets from those fits, starts the loop from its operating point with both pumps held, runs 17.5 ns, sets the release VINT from the held loop's frequency, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 42 reference cycles after release. Figures are from the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (the CI run of the README), schematic. At fast the release run aborted 31.9 ns in with a time step too small, so only the presets stand there.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band, and its ring frequency at VMID (GHz) | 11, 3.963 | 14, 4.050 | 6, 3.921 |
-| preset VINT, and release VINT (V) | 0.31444, 0.31440 | 0.31358, 0.31337 | 0.32237, 0.32223 |
-| ring gain at the preset, integral / proportional (GHz/V) | −6.33 / −3.60 | −5.08 / −2.62 | −5.35 / −3.35 |
-| proportional pump Ip (µA) and Rp (kΩ) at the preset TRIM | 17.69, 10.00 | 20.82, 11.50 | 21.89, 8.50 |
-| preset TRIM and K = Ip·Rp·κp | 5, 0.159 | 13, 0.156 | 5, 0.156 |
-| DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.501, 45.31 | 2.706, 92.09 |
-| held frequency error, and after the VINT correction (ppm) | −54.8, −5.0 | −268.9, −309.8 | −179.6, 94.5 |
-| IBN / IBP at release, equal to the bias block alone (V) | 0.2895 / 0.3372 | 0.2755 / 0.3359 | 0.2900 / 0.3610 |
-| start error, FB after REF_D (ps) | 49.9 | 49.8 | 49.9 |
-| phase error, last 20 cycles, rms about zero (ps) | 6.01 | 13.54 | 5.90 |
-| mean error, last 20 cycles (ps) | −3.21 | −12.94 | 0.03 |
-| within 5 ps of the final mean to the end of the run | no | no | no |
-| division cycles counted right after release | 26 of 26 | 26 of 26 | 26 of 26 |
-| watchdog trips | 0 | 0 | 0 |
-| fitted K and integral strength a cycle, frequency error held at its measured value | 0.153, 0.0103 | 0.187, 0.0185 | 0.129, 0.0093 |
+| band, and its ring frequency at VMID (GHz) | 11, 3.962 | 14, 4.050 | 6, 3.920 |
+| preset VINT, and release VINT (V) | 0.31433, 0.31430 | 0.31342, 0.31347 | 0.32224, 0.32205 |
+| ring gain at the preset, integral / proportional (GHz/V) | −6.32 / −3.60 | −5.08 / −2.62 | −5.34 / −3.35 |
+| proportional pump Ip (µA) and Rp (kΩ) at the preset TRIM | 17.67, 10.00 | 20.91, 11.50 | 21.86, 8.50 |
+| preset TRIM and K = Ip·Rp·κp, preset BAL | 4, 0.159, 8 | 12, 0.157, 8 | 4, 0.155, 8 |
+| DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.503, 45.28 | 2.707, 92.09 |
+| held frequency error, and at release (ppm) | −46.6, 1.2 | 55.9, −85.6 | −250.8, no run |
+| IBN / IBP at release, equal to the bias block alone (V) | 0.2895 / 0.3372 | 0.2755 / 0.3359 | no run |
+| start error, FB after REF_D (ps) | 49.9 | 50.1 | no run |
+| first correction (ps) | 6.79 | 8.57 | no run |
+| phase error, last 20 cycles, rms about zero (ps) | 3.84 | 7.05 | no run |
+| mean error, last 20 cycles (ps) | −3.09 | −6.66 | no run |
+| division cycles counted right after release | 42 of 42 | 42 of 42 | no run |
+| watchdog trips | 0 | 0 | no run |
+| fitted K and integral strength a cycle, transistors | 0.156, 0.0102 | 0.197, 0.0121 | no run |
+| fitted K and integral strength a cycle, model | 0.165, 0.0057 | 0.155, 0.0057 | no run |
 
-The phase error is the rms about zero over the last 20 reference cycles. The fit is over the 27 reference cycles after release, with the static offset free. The DTC gain is preset from the DTC run of the same corner, rounded to 1/32 of a code, because the lock deck runs the modulator and code logic with the sequencer bypassed.
+The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 42 reference cycles after release, with the static offset free and the frequency error held at the measured release error (zero for the model). The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on. An earlier release gave a first correction of 17 to 18 ps, 12.5 ps of which was a fractional step that the DTC had not yet cancelled.
 
 ## Loop model
 
@@ -126,17 +129,17 @@ The `model` bench fits every block at its corner and runs the model with the log
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| K, integral gain κi (/V), proportional gain κp (/V) at 4.0125 GHz after the gain count | 0.158, 1.12, 0.94 | 0.159, 1.48, 0.64 | 0.155, 0.99, 0.91 |
+| K, integral gain κi (/V), proportional gain κp (/V) at 4.0125 GHz after the gain count | 0.158, 1.12, 0.94 | 0.159, 1.48, 0.63 | 0.154, 0.99, 0.91 |
 | reset to lock with calibration done, worst channel (µs) | 21.73 | 21.74 | 21.71 |
-| bandwidth from the phase transfer, and from the budget (MHz) | 8.60, 9.19 | 8.99, 9.55 | 8.65, 9.07 |
-| phase margin, worst channel (°) | 68.0 | 66.4 | 53.0 |
-| residual DTC gain error, worst channel (% of a period) | 0.45 | 2.06 | 0.44 |
-| reference stopped 10 µs: flagged after (reference periods) | 6.71 | 6.73 | 6.63 |
-| reference stopped 10 µs: largest output drift (%) | 0.033 | 0.052 | 0.068 |
-| reference stopped 10 µs: relock after its return (µs) | 0.66 | 0.66 | 0.66 |
-| worst fractional spur (dBc) | −45.8 | −36.1 | −50.0 |
+| bandwidth from the phase transfer, and from the budget (MHz) | 8.62, 9.21 | 9.01, 9.58 | 8.50, 9.02 |
+| phase margin, worst channel (°) | 68.0 | 66.4 | 52.9 |
+| residual DTC gain error, worst channel (% of a period) | 0.35 | 0.40 | 0.40 |
+| reference stopped 10 µs: flagged after (reference periods) | 6.70 | 6.72 | 6.61 |
+| reference stopped 10 µs: largest output drift (%) | 0.032 | 0.055 | 0.052 |
+| reference stopped 10 µs: relock after its return (µs) | 0.66 | 0.66 | 0.68 |
+| worst fractional spur (dBc) | −46.3 | −35.2 | −49.5 |
 
-The phase margin at fast comes from the 3.003125 GHz channel, where the lock point falls on a steep segment of the ring fit's five-point VINT grid (67.3° at 4.0125 GHz).
+The phase margin at fast comes from the 3.003125 GHz channel, where the lock point falls on a steep segment of the ring fit's five-point VINT grid (67.2° at 4.0125 GHz).
 
 ## Targets of the plan that are missed
 
@@ -144,9 +147,9 @@ The phase margin at fast comes from the 3.003125 GHz channel, where the lock poi
 |---|---|---|
 | band steps of about 5 % | 5 % at band 0 to 19 % at band 15 (typical) | the bank is binary and spans 4 to 1 to cover the corner spread, see `doc/failures/ring-band-range.md` |
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
-| PFD reset delay of 30 to 50 ps | 50.7 ps at slow, 29.0 ps at fast | all transistor delay, which spreads about 1.8 to 1 over the corners |
+| PFD reset delay of 30 to 50 ps | 54.0 ps at slow | all transistor delay, which spreads about 1.8 to 1 over the corners, and the proportional pulse limiter loads the flop outputs |
 | integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow | 1.2 % at VMID at typical, 1.7 % at slow |
-| whole-loop simulation speed | 16.1 to 16.5 CPU s a simulated ns at a 2 ps step in the CI run, so the lock bench with its 110 ns run after release takes 39 to 40 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` |
+| whole-loop simulation speed | 14 to 17 CPU s a simulated ns at a 2.5 ps step in the CI run, so the lock bench with its block fits and 42 cycles after release takes about 63 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` and `doc/failures/lock-two-run.md` |
 
 ## Not reported yet
 
