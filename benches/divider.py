@@ -22,7 +22,7 @@ SETTLED = 1.5e-9
 RING_TIME = 2e-9
 SETTLED_DRIFT = 5e-4
 CLOCK_DELAY = 0.1e-9
-LEAD_CYCLES = 26
+PLACING_CYCLES = 26
 FIRST_RATIO = 11
 # each ratio is counted once, in the interval after the step to it, where P changes inside the count
 SWEEP = list(range(11, 21))
@@ -32,7 +32,7 @@ MARGIN_CYCLES = 10
 # P reaches the pins about 0.3 ns after FB rises, through the drivers
 STEP_DELAY = 280e-12
 P_WINDOW = (0.2e-9, 0.6e-9)
-P_LEAD = 20e-12
+P_SETUP = 20e-12
 
 FORMATS = {"ratio_errors": "d", "f_clk_ghz": ".4f", "power_mw": ".4f", "fb_delay_ps": ".2f", "p_delay_ps": ".1f",
            "clk_low_v": ".4f", "clk_high_v": ".4f", "clk_rise_ps": ".2f", "clk_fall_ps": ".2f", "cpu_s": ".1f",
@@ -172,7 +172,7 @@ class Timer:
 
 
 def measure(corner, show, step=STEP, ring_step=RING_STEP, sweep=SWEEP, alternate=ALTERNATE):
-    """Run the ring, lead and ratio runs and pass each figure to show(name, value) as soon as it is known.
+    """Run the ring, placing and ratio runs and pass each figure to show(name, value) as soon as it is known.
 
     Returns the P settling delays for the window check.
     """
@@ -200,18 +200,18 @@ def measure(corner, show, step=STEP, ring_step=RING_STEP, sweep=SWEEP, alternate
     show("clk_rise_ps", clock["rise"] * 1e12)
     show("clk_fall_ps", clock["fall"] * 1e12)
 
-    # lead run: the FB edge the steps are placed from
-    lead_stop = CLOCK_DELAY + LEAD_CYCLES * period
-    timer.run(deck(corner, "lead run at the first ratio", lead_stop, step, clock, [], [],
-                   ["wrdata lead.txt v(fb)"]), folder, "lead")
-    times, lead = read_signals(folder / "lead.txt", ["v(fb)"])
-    fb_edges = rising(times, lead["v(fb)"], vdd, 0.0)
+    # placing run: the FB edge the steps are placed from
+    placing_stop = CLOCK_DELAY + PLACING_CYCLES * period
+    timer.run(deck(corner, "placing run at the first ratio", placing_stop, step, clock, [], [],
+                   ["wrdata placing.txt v(fb)"]), folder, "placing")
+    times, placing = read_signals(folder / "placing.txt", ["v(fb)"])
+    fb_edges = rising(times, placing["v(fb)"], vdd, 0.0)
     if len(fb_edges) < 2:
-        raise ngspice.SimulationError(f"the lead run has {len(fb_edges)} FB edges, not two at least")
+        raise ngspice.SimulationError(f"the placing run has {len(fb_edges)} FB edges, not two at least")
 
-    # ratio run from the same start, so its FB edges match the lead run's until the first step
+    # ratio run from the same start, so its FB edges match the placing run's until the first step
     fb_start = fb_edges[-1]
-    # The steps are placed from an FB edge of the lead run rather than triggered by FB, because a dac_bridge
+    # The steps are placed from an FB edge of the placing run rather than triggered by FB, because a dac_bridge
     # into the kit buffers of an earlier form of this deck stopped the ring run with a time step too small.
     # Each step is checked against the FB edge before it.
     step_at, ratios = divider_meas.step_times(fb_start, period, schedule, FIRST_RATIO, STEP_DELAY)
@@ -229,7 +229,7 @@ def measure(corner, show, step=STEP, ring_step=RING_STEP, sweep=SWEEP, alternate
     counts = divider_meas.cycle_counts(ck_edges, fb_edges)
     reached = divider_meas.trusted_intervals(counts, schedule)
     levels = [waves[pin] for pin in pins]
-    seen = divider_meas.pin_ratios(times, levels, fb_edges[:reached + 1], P_LEAD, 0.3 * vdd, 0.7 * vdd)
+    seen = divider_meas.pin_ratios(times, levels, fb_edges[:reached + 1], P_SETUP, 0.3 * vdd, 0.7 * vdd)
     divider_meas.check_schedule(seen, schedule)
     swept = range(len(sweep))
     alternated = range(len(sweep), len(schedule))

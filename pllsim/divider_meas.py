@@ -113,8 +113,8 @@ def aligned(divided_edges, expected, period):
     return edges[k[0]:]
 
 
-def pin_ratios(times, pins, divided_edges, lead, low, high):
-    """The ratio on the P pins lead before each divided edge after the first, the one set for the interval it ends.
+def pin_ratios(times, pins, divided_edges, setup, low, high):
+    """The ratio on the P pins setup before each divided edge after the first, the one set for the interval it ends.
 
     pins holds the waveforms of P0 up to P4. A pin between low and high at that time raises.
     """
@@ -122,9 +122,9 @@ def pin_ratios(times, pins, divided_edges, lead, low, high):
     for edge in list(divided_edges)[1:]:
         ratio = 0
         for i, pin in enumerate(pins):
-            level = level_at(times, pin, edge - lead, low, high)
+            level = level_at(times, pin, edge - setup, low, high)
             if level is None:
-                raise MeasurementError(f"P{i} has no valid level {lead:.3g} s before the divided edge at {edge:.4e} s")
+                raise MeasurementError(f"P{i} has no valid level {setup:.3g} s before the divided edge at {edge:.4e} s")
             ratio |= level << i
         ratios.append(ratio)
     return ratios

@@ -124,7 +124,7 @@ def build_cosim(folder, nint, frac, gain, band, trim, bal, divider_delay=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # each variant keeps its own files because the two runs of the lock bench share one folder
+    # the stand-in variant has its own files, so one folder can hold both builds
     name = "lock_cosim_standin" if divider else "lock_cosim"
     top = folder / f"{name}.sv"
     top.write_text(cosim_top(divider))
