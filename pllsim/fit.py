@@ -8,6 +8,11 @@ BANDS = 16
 CODES = 16
 DTC_CODES = 128
 TARGET_GAIN = 0.157
+# G_INIT is written at design from the typical corner's LSB and is the same at every corner, so the LMS
+# must move g over the corner's own LSB (2.7 to 5.5 ps)
+G_INIT_LSB = 3.87e-12
+GAIN_ONE = 32
+GAIN_LIMIT = 4095
 
 
 class FitError(ValueError):
@@ -71,6 +76,13 @@ def parameters(corner, vdd, reference_hz, bias, ring, divider_delay, dtc_delays,
     if any(later <= earlier for earlier, later in zip(result["dtc"]["delay_s"], result["dtc"]["delay_s"][1:])):
         raise FitError("dtc.delay_s does not rise with the code")
     return result
+
+
+def initial_gain(frequency_hz):
+    """G_INIT in register units (5 fractional bits) at a channel, 1 / (fout G_INIT_LSB)."""
+    if not frequency_hz > 0:
+        raise FitError(f"no G_INIT for a channel of {frequency_hz} Hz")
+    return min(GAIN_LIMIT, int(round(GAIN_ONE / (frequency_hz * G_INIT_LSB))))
 
 
 def write(path, params):
