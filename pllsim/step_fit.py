@@ -8,34 +8,37 @@ MINIMUM_CYCLES = 8
 MINIMUM_STEP = 1e-12
 
 
-def response(gain, integral, start, offset, drift, count):
+def response(gain, integral, start, offset, drift, count, spill=0.0):
     """Phase error of a per-cycle type-II loop from its release, one value a reference cycle.
 
-    Each cycle the loop takes gain times the error from the next edge, and the integral path adds integral
-    times the error to a correction that it keeps. offset is the error the loop settles to, and drift the
-    edge shift a cycle at release, which a ring running fast by a fraction x of its frequency makes x times
-    the reference period.
+    At each edge the proportional pulse lands on Cp as one kick of gain times the error from offset, and
+    VPROP then decays with Rp·Cp. The part of a kick that has not decayed by the next edge, spill of it,
+    acts in the cycles after. The integral path adds integral times the error to a correction that it
+    keeps. offset is the error the loop settles to, and drift the edge shift a cycle at release, which a
+    ring running fast by a fraction x of its frequency makes x times the reference period.
     """
     errors = np.empty(count)
     error = start
+    kick = 0.0
     correction = drift
     for n in range(count):
         errors[n] = error
         left = error - offset
+        kick = spill * kick + gain * left
         correction += integral * left
-        error = error - gain * left - correction
+        error = error - (1.0 - spill) * kick - correction
     return errors
 
 
-def _basis(gain, integral, count):
+def _basis(gain, integral, count, spill):
     """Responses to a unit start, offset and drift, which the response is linear in."""
-    return np.column_stack([response(gain, integral, 1.0, 0.0, 0.0, count),
-                            response(gain, integral, 0.0, 1.0, 0.0, count),
-                            response(gain, integral, 0.0, 0.0, 1.0, count)])
+    return np.column_stack([response(gain, integral, 1.0, 0.0, 0.0, count, spill),
+                            response(gain, integral, 0.0, 1.0, 0.0, count, spill),
+                            response(gain, integral, 0.0, 0.0, 1.0, count, spill)])
 
 
-def _linear_part(gain, integral, errors, drift):
-    basis = _basis(gain, integral, errors.size)
+def _linear_part(gain, integral, errors, drift, spill):
+    basis = _basis(gain, integral, errors.size, spill)
     if drift is None:
         solved, *_ = np.linalg.lstsq(basis, errors, rcond=None)
         return solved, errors - basis @ solved
@@ -44,13 +47,18 @@ def _linear_part(gain, integral, errors, drift):
     return np.r_[solved, drift], target - basis[:, :2] @ solved
 
 
-def fit(errors, reference_period=4e-9, frequency_error=None):
+def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0):
     """K, integral strength, offset and release frequency error fitted to the errors after release.
 
     errors are FB minus REF_D in seconds, the first one at the first edge that the released loop acts on.
     Start, offset and drift enter linearly and are solved for each gain and integral strength, so only
     those two are searched. The frequency error is positive when the ring runs fast. A frequency error
     given is held instead of fitted.
+
+    filter_time is Rp·Cp of the proportional path, and zero leaves the filter out. The pulse at an edge is
+    taken as short against it: it puts a charge Ip·e on Cp, and VPROP then decays as exp(-t / (Rp·Cp)) from
+    the edge. Its whole effect on the ring phase is K·e, with K = Ip·Rp·kappa_p, and exp(-T / (Rp·Cp)) of
+    it is still to come at the next edge. VPROP is taken to be at rest at release.
 
     With all four free the fit is poorly conditioned, because the two slow poles of the loop, the offset
     and the drift can together follow a residual pattern of a picosecond. Hold a measured frequency error
@@ -63,6 +71,13 @@ def fit(errors, reference_period=4e-9, frequency_error=None):
         raise MeasurementError("an error of the step response is not finite")
     if not reference_period > 0:
         raise MeasurementError("the reference period must be positive")
+    try:
+        filter_time = float(filter_time)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"the filter time {filter_time!r} is not a number") from None
+    if not (np.isfinite(filter_time) and filter_time >= 0):
+        raise MeasurementError(f"the filter time of {filter_time} s is not a time constant")
+    spill = float(np.exp(-reference_period / filter_time)) if filter_time > 0 else 0.0
     if np.ptp(errors) < MINIMUM_STEP:
         raise MeasurementError(f"the response moves {np.ptp(errors) * 1e12:.3g} ps, so it holds no step")
 
@@ -73,7 +88,7 @@ def fit(errors, reference_period=4e-9, frequency_error=None):
         raise MeasurementError("the frequency error to hold is not finite")
 
     def residuals(parameters):
-        return _linear_part(parameters[0], parameters[1], scaled, drift)[1]
+        return _linear_part(parameters[0], parameters[1], scaled, drift, spill)[1]
 
     best = None
     for gain in (0.05, 0.15, 0.4):
@@ -83,7 +98,7 @@ def fit(errors, reference_period=4e-9, frequency_error=None):
             if best is None or found.cost < best.cost:
                 best = found
     gain, integral = best.x
-    (start, offset, drift), left = _linear_part(gain, integral, scaled, drift)
+    (start, offset, drift), left = _linear_part(gain, integral, scaled, drift, spill)
     if not 0 < gain < 1.5:
         raise MeasurementError(f"the fitted K of {gain:.4g} lies at a bound, so the response is not a loop's")
     return {"k": float(gain), "ki": float(integral), "start": start * 1e-12, "offset": offset * 1e-12,

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -5,20 +7,93 @@ from pllsim import step_fit
 from pllsim.errors import MeasurementError
 
 PERIOD = 4e-9
+FILTER_TIME = 3e-9
+
+
+def simulated(gain, integral, count, start=30e-12, offset=0.0, frequency_error=0.0, filter_time=FILTER_TIME,
+              step=1e-12):
+    """FB minus REF_D of a charge-pump loop stepped in time from before its first edge.
+
+    Between the paired REF_D and FB edges the PFD drives the proportional pump into Rp parallel Cp and the
+    integral pump into Ci. prop and held are kappa_p * VPROP and kappa_i * VINT, and the divided ring phase,
+    in reference cycles, runs at (1 + prop + held) / T. The PFD takes REF_D offset late, which the loop
+    settles to. A step is cut at each edge, and FB's edge is placed by interpolation within its step.
+    """
+    drive_prop = gain / filter_time
+    drive_held = integral / PERIOD
+    time = -PERIOD / 2
+    phase = (time - start) * (1 + frequency_error) / PERIOD
+    prop, held = 0.0, frequency_error
+    references = feedbacks = 0
+    errors = []
+
+    def advance(length, sign):
+        settle = sign * drive_prop * filter_time
+        decay = math.exp(-length / filter_time)
+        slope = sign * drive_held
+        area = settle * length + (prop - settle) * filter_time * (1 - decay) + held * length + slope * length ** 2 / 2
+        return settle + (prop - settle) * decay, held + slope * length, (length + area) / PERIOD
+
+    while len(errors) < count:
+        # UP while REF_D leads, DN while FB leads
+        sign = (references > feedbacks) - (references < feedbacks)
+        length, edge = step, None
+        reference = references * PERIOD + offset
+        if reference <= time + length:
+            length, edge = reference - time, "reference"
+        new_prop, new_held, moved = advance(length, sign)
+        if phase + moved >= feedbacks:
+            length *= (feedbacks - phase) / moved
+            new_prop, new_held, moved = advance(length, sign)
+            edge = "feedback"
+        prop, held, time = new_prop, new_held, time + length
+        phase += moved
+        if edge == "reference":
+            references += 1
+        elif edge == "feedback":
+            phase = float(feedbacks)
+            errors.append(time - feedbacks * PERIOD)
+            feedbacks += 1
+    return np.array(errors)
 
 
 def synthetic(gain, integral, count, offset=0.0, frequency_error=0.0, start=50e-12):
     return step_fit.response(gain, integral, start, offset, frequency_error * PERIOD, count)
 
 
-@pytest.mark.parametrize("count", [10, 40])
-@pytest.mark.parametrize("gain, integral", [(0.157, 0.0062), (0.12, 0.0035), (0.2, 0.009)])
-def test_recovers_gain_and_integral(count, gain, integral):
-    found = step_fit.fit(synthetic(gain, integral, count), PERIOD)
-    assert found["k"] == pytest.approx(gain, rel=0.02)
-    assert found["ki"] == pytest.approx(integral, rel=0.03)
-    assert found["offset"] == pytest.approx(0, abs=0.01e-12)
+@pytest.mark.parametrize("count, integral_tolerance", [(10, 0.08), (40, 0.02)])
+@pytest.mark.parametrize("start", [30e-12, -30e-12])
+@pytest.mark.parametrize("gain, integral", [(0.157, 0.0045), (0.12, 0.003), (0.2, 0.009)])
+def test_recovers_gain_and_integral_of_filtered_loop(count, integral_tolerance, start, gain, integral):
+    errors = simulated(gain, integral, count, start=start)
+    found = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME)
+    assert found["k"] == pytest.approx(gain, rel=0.01)
+    assert found["ki"] == pytest.approx(integral, rel=integral_tolerance)
+    assert found["offset"] * 1e12 == pytest.approx(0, abs=0.5)
     assert found["cycles"] == count
+
+
+@pytest.mark.parametrize("count", [10, 40])
+def test_free_frequency_error_of_filtered_loop(count):
+    errors = simulated(0.157, 0.0045, count, frequency_error=2e-4)
+    found = step_fit.fit(errors, PERIOD, filter_time=FILTER_TIME)
+    assert found["k"] == pytest.approx(0.157, rel=0.01)
+    assert found["ki"] == pytest.approx(0.0045, rel=0.05)
+    assert found["frequency_error"] == pytest.approx(2e-4, rel=0.1)
+
+
+@pytest.mark.parametrize("count", [10, 40])
+def test_offset_of_filtered_loop(count):
+    errors = simulated(0.157, 0.0045, count, start=40e-12, offset=10e-12)
+    found = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME)
+    assert found["k"] == pytest.approx(0.157, rel=0.01)
+    assert found["offset"] * 1e12 == pytest.approx(10, abs=0.3)
+
+
+def test_spill_left_out_overstates_integral():
+    errors = simulated(0.157, 0.0045, 40, start=50e-12)
+    assert step_fit.fit(errors, PERIOD, 0.0)["ki"] > 1.1 * 0.0045
+    assert step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME)["ki"] == pytest.approx(0.0045, rel=0.02)
 
 
 @pytest.mark.parametrize("count", [10, 40])
@@ -29,15 +104,15 @@ def test_offset_and_frequency_error_leave_gains(count):
     for found in (offset, drift):
         assert found["k"] == pytest.approx(plain["k"], rel=0.03)
         assert found["ki"] == pytest.approx(plain["ki"], rel=0.03)
-    assert offset["offset"] == pytest.approx(10e-12, rel=0.03)
+    assert offset["offset"] * 1e12 == pytest.approx(10, rel=0.03)
     assert drift["frequency_error"] == pytest.approx(5e-4, rel=0.03)
-    assert drift["offset"] == pytest.approx(0, abs=0.1e-12)
+    assert drift["offset"] * 1e12 == pytest.approx(0, abs=0.1)
 
 
 def test_fast_ring_drifts_feedback_early():
     errors = step_fit.response(0.0, 0.0, 0.0, 0.0, 5e-4 * PERIOD, 5)
     assert np.all(np.diff(errors) < 0)
-    assert errors[1] == pytest.approx(-5e-4 * PERIOD, rel=1e-9)
+    assert errors[1] * 1e12 == pytest.approx(-5e-4 * PERIOD * 1e12, rel=1e-9)
 
 
 @pytest.mark.parametrize("phase", [0.0, 1.3])
@@ -61,8 +136,8 @@ def test_held_frequency_error_is_used():
 
 
 def test_gain_doubled_is_told_apart():
-    found = step_fit.fit(synthetic(0.314, 0.0062, 40), PERIOD)
-    assert found["k"] == pytest.approx(0.314, rel=0.02)
+    found = step_fit.fit(simulated(0.314, 0.0045, 40), PERIOD, 0.0, filter_time=FILTER_TIME)
+    assert found["k"] == pytest.approx(0.314, rel=0.01)
 
 
 @pytest.mark.parametrize("errors", [
@@ -74,6 +149,12 @@ def test_gain_doubled_is_told_apart():
 def test_garbled_input_raises(errors):
     with pytest.raises(MeasurementError):
         step_fit.fit(errors, PERIOD)
+
+
+@pytest.mark.parametrize("filter_time", [-3e-9, float("nan"), float("inf"), "3n", None])
+def test_garbled_filter_time_raises(filter_time):
+    with pytest.raises(MeasurementError):
+        step_fit.fit(synthetic(0.157, 0.0062, 20), PERIOD, filter_time=filter_time)
 
 
 def test_step_error_takes_larger_difference_in_both_orders():
