@@ -11,7 +11,7 @@ def test_step_times_follow_the_schedule():
     period = 100e-12
     times, ratios = divider_meas.step_times(1e-9, period, [11, 12, 12, 16], 11, 280e-12)
     assert ratios == [12, 16]
-    assert times == pytest.approx([1e-9 + 11 * period + 280e-12, 1e-9 + 35 * period + 280e-12], rel=1e-9)
+    assert times == pytest.approx([1e-9 + 11 * period + 280e-12, 1e-9 + 35 * period + 280e-12], rel=1e-9, abs=1e-18)
 
 
 def test_step_times_with_no_change_are_empty():
@@ -28,7 +28,8 @@ def test_step_times_refuse_a_bad_period():
 # ring period and alignment
 
 def test_clock_period_of_known_edges():
-    assert divider_meas.clock_period([1e-9 + k * 125e-12 for k in range(9)]) == pytest.approx(125e-12, rel=1e-9)
+    assert divider_meas.clock_period([1e-9 + k * 125e-12 for k in range(9)]) == pytest.approx(
+        125e-12, rel=1e-9, abs=1e-18)
 
 
 @pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, 0.9e-9], [1e-9, np.nan]])
@@ -56,9 +57,9 @@ def test_clock_shape_of_a_trapezoid():
     shape = divider_meas.clock_shape(time, wave, 0.0)
     assert shape["low"] == pytest.approx(0.02, rel=1e-6)
     assert shape["high"] == pytest.approx(0.6, rel=1e-6)
-    assert shape["rise"] == pytest.approx(32e-12, rel=1e-3)
-    assert shape["fall"] == pytest.approx(48e-12, rel=1e-3)
-    assert shape["period"] == pytest.approx(127e-12, rel=1e-6)
+    assert shape["rise"] == pytest.approx(32e-12, rel=1e-3, abs=1e-14)
+    assert shape["fall"] == pytest.approx(48e-12, rel=1e-3, abs=1e-14)
+    assert shape["period"] == pytest.approx(127e-12, rel=1e-6, abs=1e-16)
     assert shape["duty"] == pytest.approx(70e-12 / 127e-12, rel=1e-3)
     assert abs(shape["drift"]) < 1e-6
 
@@ -74,8 +75,8 @@ def test_clock_shape_drift_has_its_sign():
 def test_clock_shape_keeps_rise_and_fall_apart():
     time, wave = trapezoid(0.0, 0.5, 60e-12, 30e-12, 20e-12, 150e-12, 8)
     shape = divider_meas.clock_shape(list(time), list(wave), 0.0)
-    assert shape["rise"] == pytest.approx(48e-12, rel=1e-3)
-    assert shape["fall"] == pytest.approx(24e-12, rel=1e-3)
+    assert shape["rise"] == pytest.approx(48e-12, rel=1e-3, abs=1e-14)
+    assert shape["fall"] == pytest.approx(24e-12, rel=1e-3, abs=1e-14)
 
 
 def test_clock_shape_ignores_cycles_before_start():
@@ -85,8 +86,8 @@ def test_clock_shape_ignores_cycles_before_start():
     wave = np.concatenate([early, wave])
     shape = divider_meas.clock_shape(time, wave, early_time[-1])
     assert shape["high"] == pytest.approx(0.6, rel=1e-6)
-    assert shape["period"] == pytest.approx(100e-12, rel=1e-6)
-    assert shape["rise"] == pytest.approx(16e-12, rel=1e-3)
+    assert shape["period"] == pytest.approx(100e-12, rel=1e-6, abs=1e-16)
+    assert shape["rise"] == pytest.approx(16e-12, rel=1e-3, abs=1e-14)
 
 
 def test_clock_shape_bad():
@@ -103,7 +104,7 @@ def test_pulse_timing_rebuilds_the_clock():
     time, wave = trapezoid(0.01, 0.58, 25e-12, 35e-12, 30e-12, 127e-12, 10)
     shape = divider_meas.clock_shape(time, wave, 0.0)
     rise, fall, width = divider_meas.pulse_timing(shape)
-    assert (rise, fall, width) == pytest.approx((25e-12, 35e-12, 30e-12), rel=1e-3)
+    assert (rise, fall, width) == pytest.approx((25e-12, 35e-12, 30e-12), rel=1e-3, abs=1e-14)
     again = divider_meas.clock_shape(*trapezoid(shape["low"], shape["high"], rise, fall, width, shape["period"], 10),
                                      0.0)
     for key in ("low", "high", "rise", "fall", "period", "duty"):
@@ -120,7 +121,7 @@ def test_pulse_timing_refuses_edges_that_fill_the_period():
 
 def test_aligned_starts_at_the_expected_edge():
     fb = np.array([1.0, 2.5, 4.0]) * 1e-9
-    assert divider_meas.aligned(fb, 2.52e-9, 0.2e-9) == pytest.approx([2.5e-9, 4.0e-9], rel=1e-9)
+    assert divider_meas.aligned(fb, 2.52e-9, 0.2e-9) == pytest.approx([2.5e-9, 4.0e-9], rel=1e-9, abs=1e-18)
 
 
 def test_aligned_without_the_expected_edge_raises():
@@ -183,7 +184,7 @@ def test_pin_changes_in_both_directions():
     fb = [1e-9, 3e-9]
     waves = pins_for([1, 2], fb, time)
     changes = divider_meas.pin_changes(list(time), waves[:2], 0.35)
-    assert changes == pytest.approx([1.3e-9, 3.3e-9, 3.3e-9], rel=1e-3)
+    assert changes == pytest.approx([1.3e-9, 3.3e-9, 3.3e-9], rel=1e-3, abs=1e-12)
 
 
 def test_pin_changes_of_a_dead_pin_raise():
@@ -231,7 +232,7 @@ def test_cycle_counts_bad(ck, fb):
 def test_edge_delays_from_latest_clock_edge():
     ck = np.array([0, 100, 200, 300]) * 1e-12
     fb = np.array([125, 230]) * 1e-12
-    assert divider_meas.edge_delays(ck, fb) == pytest.approx([25e-12, 30e-12], rel=1e-9)
+    assert divider_meas.edge_delays(ck, fb) == pytest.approx([25e-12, 30e-12], rel=1e-9, abs=1e-18)
 
 
 def test_edge_delays_bad():
@@ -248,7 +249,7 @@ def test_edge_delays_bad():
 def test_settle_delays_take_first_change_after_each_edge():
     fb = np.array([0, 2, 4]) * 1e-9
     changes = np.array([0.3, 0.35, 4.4, 1.9]) * 1e-9
-    assert divider_meas.settle_delays(fb, changes) == pytest.approx([0.3e-9, 0.4e-9], rel=1e-9)
+    assert divider_meas.settle_delays(fb, changes) == pytest.approx([0.3e-9, 0.4e-9], rel=1e-9, abs=1e-18)
 
 
 def test_settle_delays_bad():

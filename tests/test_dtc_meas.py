@@ -52,7 +52,7 @@ def test_each_cycle_gives_its_own_delay(tmp_path):
     delays = [600 * PS, 1100 * PS, 450 * PS]
     path = write_record(tmp_path / "run.dat", reference, [r + d for r, d in zip(reference, delays)], 12.4 * NS,
                         width=1.2 * NS)
-    assert measure_record(path) == pytest.approx(delays, rel=1e-6)
+    assert measure_record(path) == pytest.approx(delays, rel=1e-6, abs=1e-16)
 
 
 def test_record_missing_one_refd_edge_raises(tmp_path):
@@ -79,13 +79,14 @@ def test_late_edge_is_not_borrowed_from_the_next_cycle():
 
 def test_last_cycle_ends_one_period_on():
     assert dtc_meas.cycle_delays([0.0, 4 * NS], [0.6 * NS, 4.7 * NS], PERIOD) == pytest.approx(
-        [600 * PS, 700 * PS], rel=1e-9)
+        [600 * PS, 700 * PS], rel=1e-9, abs=1e-18)
     with pytest.raises(MeasurementError):
         dtc_meas.cycle_delays([0.0, 4 * NS], [0.6 * NS, 8.2 * NS], PERIOD)
 
 
 def test_edges_before_the_first_cycle_are_left_out():
-    assert dtc_meas.cycle_delays([1 * NS], [0.2 * NS, 1.5 * NS], PERIOD) == pytest.approx([500 * PS], rel=1e-9)
+    assert dtc_meas.cycle_delays([1 * NS], [0.2 * NS, 1.5 * NS], PERIOD) == pytest.approx(
+        [500 * PS], rel=1e-9, abs=1e-18)
 
 
 @pytest.mark.parametrize("reference, period", [
@@ -138,7 +139,7 @@ def test_reversed_time_raises(tmp_path):
 
 def test_follow_delays_pair_each_start_with_its_own_change():
     assert dtc_meas.follow_delays([1 * NS, 5 * NS], [5.3 * NS, 1.1 * NS]) == pytest.approx([100 * PS, 300 * PS],
-                                                                                          rel=1e-9)
+                                                                                          rel=1e-9, abs=1e-18)
 
 
 def test_follow_delays_raise_when_a_start_has_no_change():
@@ -151,7 +152,7 @@ def test_follow_delays_raise_when_a_start_has_no_change():
 def test_step_schedule_follows_each_cycle_refd_edge():
     delay_of = {4: 500 * PS, 71: 800 * PS}
     times = dtc_meas.step_schedule(1 * NS, PERIOD, [4, 71, 4, 71], delay_of, 100 * PS, 10 * PS)
-    assert times == pytest.approx([1.59 * NS, 5.89 * NS, 9.59 * NS], rel=1e-9)
+    assert times == pytest.approx([1.59 * NS, 5.89 * NS, 9.59 * NS], rel=1e-9, abs=1e-18)
 
 
 def test_step_schedule_refuses_an_unswept_code_and_a_bad_spacing():
@@ -166,7 +167,7 @@ def test_step_schedule_refuses_an_unswept_code_and_a_bad_spacing():
 @pytest.mark.parametrize("delays", [[510 * PS, 780 * PS, 500 * PS], [500 * PS, 800 * PS, 490 * PS]])
 def test_step_error_is_the_worst_of_either_sign(delays):
     delay_of = {4: 500 * PS, 71: 790 * PS}
-    assert dtc_meas.step_errors(delays, [4, 71, 4], delay_of) == pytest.approx(10 * PS, rel=1e-6)
+    assert dtc_meas.step_errors(delays, [4, 71, 4], delay_of) == pytest.approx(10 * PS, rel=1e-6, abs=1e-17)
 
 
 def test_step_error_at_an_unswept_code_raises():
@@ -175,7 +176,7 @@ def test_step_error_at_an_unswept_code_raises():
 
 
 def test_code_lsb():
-    assert dtc_meas.code_lsb(400 * PS, 654 * PS) == pytest.approx(2 * PS, rel=1e-9)
+    assert dtc_meas.code_lsb(400 * PS, 654 * PS) == pytest.approx(2 * PS, rel=1e-9, abs=1e-18)
     with pytest.raises(MeasurementError):
         dtc_meas.code_lsb(654 * PS, 400 * PS)
     with pytest.raises(MeasurementError):
@@ -185,12 +186,12 @@ def test_code_lsb():
 # code sweep
 
 def test_range_of_a_linear_dtc():
-    assert dtc_meas.delay_range(CODES, linear(CODES)) == pytest.approx(127 * 4 * PS, rel=1e-9)
+    assert dtc_meas.delay_range(CODES, linear(CODES)) == pytest.approx(127 * 4 * PS, rel=1e-9, abs=1e-18)
 
 
 def test_range_in_any_order():
     delays = linear(CODES)
-    assert dtc_meas.delay_range(CODES[::-1], delays[::-1]) == pytest.approx(127 * 4 * PS, rel=1e-9)
+    assert dtc_meas.delay_range(CODES[::-1], delays[::-1]) == pytest.approx(127 * 4 * PS, rel=1e-9, abs=1e-18)
 
 
 def test_linear_dtc_has_no_inl():

@@ -77,19 +77,19 @@ def test_worst_garbled_raises(values):
 
 def test_ready_time_needs_both_flags():
     events = [("locked", 1, 5e-6), ("locked", 0, 8e-6), ("cal_done", 1, 20e-6), ("locked", 1, 23e-6)]
-    assert model_meas.ready_time(events) == pytest.approx(23e-6, rel=1e-9)
+    assert model_meas.ready_time(events) == pytest.approx(23e-6, rel=1e-9, abs=1e-14)
     assert math.isnan(model_meas.ready_time([("locked", 1, 5e-6)]))
 
 
 def test_ready_time_takes_the_last_lock():
     events = [("locked", 1, 5e-6), ("cal_done", 1, 20e-6), ("locked", 0, 26e-6), ("locked", 1, 31e-6)]
-    assert model_meas.ready_time(events) == pytest.approx(31e-6, rel=1e-9)
+    assert model_meas.ready_time(events) == pytest.approx(31e-6, rel=1e-9, abs=1e-14)
 
 
 def test_relock_after_return():
     events = [("locked", 1, 10e-6), ("ref_lost", 1, 40e-6), ("locked", 0, 40e-6), ("ref_lost", 0, 50.1e-6),
               ("locked", 1, 57e-6)]
-    assert model_meas.relock_time(events, 50e-6) == pytest.approx(57e-6, rel=1e-9)
+    assert model_meas.relock_time(events, 50e-6) == pytest.approx(57e-6, rel=1e-9, abs=1e-14)
     assert math.isnan(model_meas.relock_time(events[:-1], 50e-6))
 
 
@@ -97,7 +97,7 @@ def test_relock_past_a_stale_lock_flag():
     # locked stays up through the loss, drops once the loss clears, and rises again
     events = [("locked", 1, 10e-6), ("ref_lost", 1, 40e-6), ("ref_lost", 0, 50.1e-6), ("locked", 0, 50.11e-6),
               ("locked", 1, 50.7e-6)]
-    assert model_meas.relock_time(events, 50e-6) == pytest.approx(50.7e-6, rel=1e-9)
+    assert model_meas.relock_time(events, 50e-6) == pytest.approx(50.7e-6, rel=1e-9, abs=1e-14)
 
 
 def test_periods_between():

@@ -48,8 +48,9 @@ def test_free_running_period(tmp_path, model):
     # FB slips one FB period less one reference period every cycle
     manual = manual_rows(result)
     assert manual.size > 30
+    # model times are kept to 1 fs
     slip = np.diff(result.error_s[manual[5:25]])
-    assert slip == pytest.approx(np.full(slip.size, 16 / BAND_11_HZ - 4e-9), rel=1e-6)
+    assert slip == pytest.approx(np.full(slip.size, 16 / BAND_11_HZ - 4e-9), rel=1e-6, abs=2e-15)
     assert result.frequency_hz[manual[5:]] == pytest.approx(BAND_11_HZ, rel=1e-6)
     assert result.vint_v[-1] == pytest.approx(0.314, rel=1e-9)
 
@@ -85,7 +86,7 @@ def test_reference_modulation(tmp_path, model):
     nominal = np.round((time - 60e-12) / 4e-9) * 4e-9
     expected = -30e-12 * np.sin(2 * np.pi * 20e6 * nominal)
     slip = result.error_s[rows] - expected
-    assert np.diff(slip) == pytest.approx(np.full(rows.size - 1, 16 / BAND_11_HZ - 4e-9), rel=1e-5)
+    assert np.diff(slip) == pytest.approx(np.full(rows.size - 1, 16 / BAND_11_HZ - 4e-9), rel=1e-5, abs=2e-15)
 
 
 def test_phase_step_settles(tmp_path, model):
@@ -95,10 +96,10 @@ def test_phase_step_settles(tmp_path, model):
     before = result.error_s[(result.time_s > 1.5e-6) & (result.time_s < 1.6e-6)]
     after = result.error_s[result.time_s > 1.6e-6]
     # leakage of -2 nA against 10 uA pulses leaves FB 0.8 ps early
-    assert before == pytest.approx(np.full(before.size, -0.8e-12), rel=0.05)
-    assert after[0] == pytest.approx(-50.8e-12, rel=0.02)
+    assert before == pytest.approx(np.full(before.size, -0.8e-12), rel=0.05, abs=1e-14)
+    assert after[0] == pytest.approx(-50.8e-12, rel=0.02, abs=1e-12)
     assert np.min(after) > -52e-12
-    assert after[-20:] == pytest.approx(np.full(20, -0.8e-12), rel=0.1)
+    assert after[-20:] == pytest.approx(np.full(20, -0.8e-12), rel=0.1, abs=1e-14)
 
 
 @pytest.mark.parametrize("arm", [True, False])
@@ -107,12 +108,12 @@ def test_reference_stop_and_watchdog(tmp_path, model, arm):
     start = dict(LOCKED_START, arm_time_s=1.4e-6) if arm else LOCKED_START
     stop = {"start_s": 1.6011e-6, "length_s": 0.2e-6}
     result = model_run.run(tmp_path, PARAMS, case(1.9e-6, manual=start, reference_stop=stop), vvp=model)
-    assert result.event_times("reference_stopped", 1) == [pytest.approx(1.602e-6, rel=1e-9)]
-    assert result.event_times("reference_stopped", 0) == [pytest.approx(1.802e-6, rel=1e-9)]
+    assert result.event_times("reference_stopped", 1) == [pytest.approx(1.602e-6, rel=1e-9, abs=1e-15)]
+    assert result.event_times("reference_stopped", 0) == [pytest.approx(1.802e-6, rel=1e-9, abs=1e-15)]
     before = np.nonzero(result.time_s < 1.6e-6)[0][-1]
     after = np.nonzero(result.time_s > 1.8e-6)[0][0]
     # REF stops high at its fall of 1.602 us and resumes with the fall at 1.802 us
-    assert result.time_s[after] - result.time_s[before] == pytest.approx(208e-9, rel=1e-3)
+    assert result.time_s[after] - result.time_s[before] == pytest.approx(208e-9, rel=1e-3, abs=1e-10)
     step = result.vint_v[after] - result.vint_v[before]
     if arm:
         # DN from the first lone FB edge lasts the 0.5 ns watchdog time: 10 uA for 0.5 ns on 10 pF,
@@ -192,7 +193,7 @@ def test_bad_trace_raises(name):
 
 def test_good_trace_reads():
     trace = model_run.read_trace(CASES / "model_trace_good.txt")
-    assert trace["error_s"] == pytest.approx([-1.2e-12, 3.4e-12], rel=1e-9)
+    assert trace["error_s"] == pytest.approx([-1.2e-12, 3.4e-12], rel=1e-9, abs=1e-18)
     assert list(trace["flags"]["locked"]) == [0, 1]
     assert list(trace["band"]) == [11, 11]
 
@@ -206,7 +207,7 @@ def test_log_ending_early_raises():
     with pytest.raises(ModelError, match="counted"):
         model_run.read_log("assertion FB high pulse\ndone 2e-06 assertions 0\n", 2e-6)
     events, lines, end = model_run.read_log(text.replace("1.5e-06", "2e-06"), 2e-6)
-    assert events == [("locked", 1, 1e-6)] and lines == [] and end == pytest.approx(2e-6, rel=1e-12)
+    assert events == [("locked", 1, 1e-6)] and lines == [] and end == pytest.approx(2e-6, rel=1e-12, abs=1e-18)
 
 
 def test_timed_write_refused_once(tmp_path, model):

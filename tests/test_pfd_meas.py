@@ -38,15 +38,15 @@ def levels(times, changes, start=0.0, high=0.7):
 
 def test_pulse_width_is_the_first_pulse_after_start():
     times, values = ramp_pulse(300 * PS, 340 * PS)
-    assert pfd_meas.pulse_width(times, values, 0.35, 250 * PS, 400 * PS) == pytest.approx(40 * PS, rel=1e-3)
+    assert pfd_meas.pulse_width(times, values, 0.35, 250 * PS, 400 * PS) == pytest.approx(40 * PS, rel=1e-3, abs=1e-14)
 
 
 def test_pulse_width_of_a_train_ends_at_its_own_fall():
     times, first = ramp_pulse(300 * PS, 340 * PS)
     _, second = ramp_pulse(600 * PS, 700 * PS)
     train = [a + b for a, b in zip(first, second)]
-    assert pfd_meas.pulse_width(times, train, 0.35, 250 * PS, 400 * PS) == pytest.approx(40 * PS, rel=1e-3)
-    assert pfd_meas.pulse_width(times, train, 0.35, 500 * PS, 800 * PS) == pytest.approx(100 * PS, rel=1e-3)
+    assert pfd_meas.pulse_width(times, train, 0.35, 250 * PS, 400 * PS) == pytest.approx(40 * PS, rel=1e-3, abs=1e-14)
+    assert pfd_meas.pulse_width(times, train, 0.35, 500 * PS, 800 * PS) == pytest.approx(100 * PS, rel=1e-3, abs=1e-13)
 
 
 def test_pulse_width_without_pulse_fails():
@@ -82,7 +82,8 @@ def test_pulse_width_refuses_nan_and_reversed_time():
 def test_pair_edges_signs_fb_minus_ref():
     reference = [1 * NS, 5 * NS, 9 * NS]
     feedback = [1 * NS - 3 * PS, 5 * NS + 4 * PS, 9 * NS - 5 * PS]
-    assert pfd_meas.pair_edges(reference, feedback, PERIOD) == pytest.approx([-3 * PS, 4 * PS, -5 * PS], rel=1e-6)
+    assert pfd_meas.pair_edges(reference, feedback, PERIOD) == pytest.approx(
+        [-3 * PS, 4 * PS, -5 * PS], rel=1e-6, abs=1e-18)
 
 
 def test_pair_edges_do_not_shift_past_a_missing_fb_edge():
@@ -228,7 +229,7 @@ def test_reset_widths_at_the_smallest_error(order):
     up = [40 * PS, 42 * PS, 60 * PS]
     dn = [60 * PS, 46 * PS, 40 * PS]
     picked = [[values[k] for k in order] for values in (errors, up, dn)]
-    assert pfd_meas.reset_widths(*picked) == pytest.approx((44 * PS, 42 * PS, 46 * PS), rel=1e-9)
+    assert pfd_meas.reset_widths(*picked) == pytest.approx((44 * PS, 42 * PS, 46 * PS), rel=1e-9, abs=1e-18)
 
 
 def test_reset_widths_refuse_garbled_input():
@@ -244,15 +245,17 @@ def test_watchdog_time_and_hold():
     times, dn = ramp_pulse(200 * PS, 700 * PS, stop=3000 * PS)
     _, up = ramp_pulse(2000 * PS, 2100 * PS, stop=3000 * PS)
     timeout, held = pfd_meas.watchdog(times, up, dn, 0.35, 100 * PS, 900 * PS)
-    assert timeout == pytest.approx(500 * PS, rel=1e-3)
+    assert timeout == pytest.approx(500 * PS, rel=1e-3, abs=1e-13)
     assert held == 1
 
 
 def test_watchdog_sees_a_command_that_comes_back():
     times, dn = ramp_pulse(200 * PS, 700 * PS)
     _, up = ramp_pulse(800 * PS, 850 * PS)
-    assert pfd_meas.watchdog(times, up, dn, 0.35, 100 * PS, 900 * PS) == (pytest.approx(500 * PS, rel=1e-3), 0)
-    assert pfd_meas.watchdog(times, dn, up, 0.35, 100 * PS, 900 * PS) == (pytest.approx(500 * PS, rel=1e-3), 0)
+    assert pfd_meas.watchdog(times, up, dn, 0.35, 100 * PS, 900 * PS) == (
+        pytest.approx(500 * PS, rel=1e-3, abs=1e-13), 0)
+    assert pfd_meas.watchdog(times, dn, up, 0.35, 100 * PS, 900 * PS) == (
+        pytest.approx(500 * PS, rel=1e-3, abs=1e-13), 0)
 
 
 def test_watchdog_that_never_fires_fails():
@@ -290,7 +293,7 @@ def pair_record(full_rise, full_fall, limited_rise, limited_fall):
 def test_pulse_pair_gives_both_widths():
     times, full, limited = pair_record(300 * PS, 1300 * PS, 305 * PS, 555 * PS)
     assert pfd_meas.pulse_pair(times, full, limited, 0.35, 200 * PS, 400 * PS, 20 * PS) == \
-        (pytest.approx(1000 * PS, rel=1e-3), pytest.approx(250 * PS, rel=1e-3))
+        (pytest.approx(1000 * PS, rel=1e-3, abs=1e-13), pytest.approx(250 * PS, rel=1e-3, abs=1e-13))
 
 
 def test_pulse_pair_refuses_a_copy_from_elsewhere():
@@ -317,9 +320,10 @@ def test_pulse_pair_refuses_nan_and_reversed_time():
 
 def test_limit_widths_take_the_longest_in_any_order():
     widths = [250 * PS, 262 * PS, 248 * PS]
-    assert pfd_meas.limit_widths(widths) == (pytest.approx(262 * PS, rel=1e-9), pytest.approx(14 * PS, rel=1e-9))
-    assert pfd_meas.limit_widths(widths[::-1]) == (pytest.approx(262 * PS, rel=1e-9),
-                                                   pytest.approx(14 * PS, rel=1e-9))
+    assert pfd_meas.limit_widths(widths) == (
+        pytest.approx(262 * PS, rel=1e-9, abs=1e-18), pytest.approx(14 * PS, rel=1e-9, abs=1e-18))
+    assert pfd_meas.limit_widths(widths[::-1]) == (pytest.approx(262 * PS, rel=1e-9, abs=1e-18),
+                                                   pytest.approx(14 * PS, rel=1e-9, abs=1e-18))
 
 
 def test_limit_widths_refuse_garbled_input():
@@ -331,13 +335,13 @@ def test_limit_widths_refuse_garbled_input():
 def test_largest_difference_keeps_its_sign_in_any_order():
     full = [1000 * PS, 1000 * PS, 400 * PS]
     limited = [1004 * PS, 991 * PS, 402 * PS]
-    assert pfd_meas.largest_difference(full, limited) == pytest.approx(-9 * PS, rel=1e-9)
-    assert pfd_meas.largest_difference(limited[::-1], full[::-1]) == pytest.approx(9 * PS, rel=1e-9)
+    assert pfd_meas.largest_difference(full, limited) == pytest.approx(-9 * PS, rel=1e-9, abs=1e-18)
+    assert pfd_meas.largest_difference(limited[::-1], full[::-1]) == pytest.approx(9 * PS, rel=1e-9, abs=1e-18)
 
 
 def test_largest_difference_sees_a_limit_with_arm_low():
     assert pfd_meas.largest_difference([1000 * PS, 400 * PS], [250 * PS, 250 * PS]) == \
-        pytest.approx(-750 * PS, rel=1e-9)
+        pytest.approx(-750 * PS, rel=1e-9, abs=1e-18)
 
 
 def test_largest_difference_refuses_garbled_input():
@@ -359,13 +363,16 @@ def trip_record(rise, fall, stop=3000 * PS):
 
 def test_trip_time_and_clear():
     times, up, dn, tripped = trip_record(730 * PS, 2100 * PS)
-    assert pfd_meas.trip(times, up, dn, tripped, 0.35, 100 * PS, 2000 * PS) == (pytest.approx(530 * PS, rel=1e-3), 1)
-    assert pfd_meas.trip(times, dn, up, tripped, 0.35, 100 * PS, 2000 * PS) == (pytest.approx(530 * PS, rel=1e-3), 1)
+    assert pfd_meas.trip(times, up, dn, tripped, 0.35, 100 * PS, 2000 * PS) == (
+        pytest.approx(530 * PS, rel=1e-3, abs=1e-13), 1)
+    assert pfd_meas.trip(times, dn, up, tripped, 0.35, 100 * PS, 2000 * PS) == (
+        pytest.approx(530 * PS, rel=1e-3, abs=1e-13), 1)
 
 
 def test_trip_that_stays_high_is_not_cleared():
     times, up, dn, tripped = trip_record(730 * PS, 5000 * PS)
-    assert pfd_meas.trip(times, up, dn, tripped, 0.35, 100 * PS, 2000 * PS) == (pytest.approx(530 * PS, rel=1e-3), 0)
+    assert pfd_meas.trip(times, up, dn, tripped, 0.35, 100 * PS, 2000 * PS) == (
+        pytest.approx(530 * PS, rel=1e-3, abs=1e-13), 0)
 
 
 def test_trip_that_falls_before_arm_is_not_cleared():

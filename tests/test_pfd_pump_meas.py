@@ -15,7 +15,7 @@ def pulses(starts, width, level, stop, step=1 * PS):
 def test_window_charges_of_known_pulses():
     times, current = pulses([100 * PS, 1100 * PS], 40 * PS, 10e-6, 2000 * PS)
     charges = window_charges(times, current, [(0, 1000 * PS), (1000 * PS, 2000 * PS)])
-    assert charges == pytest.approx([0.4e-15, 0.4e-15], rel=0.03)
+    assert charges == pytest.approx([0.4e-15, 0.4e-15], rel=0.03, abs=1e-17)
 
 
 def test_window_charges_do_not_depend_on_window_edges_between_samples():
@@ -26,7 +26,7 @@ def test_window_charges_do_not_depend_on_window_edges_between_samples():
 
 def test_window_charges_keep_the_sign():
     times, current = pulses([100 * PS], 30 * PS, -20e-6, 500 * PS)
-    assert window_charges(times, current, [(0, 500 * PS)]) == pytest.approx([-0.6e-15], rel=0.04)
+    assert window_charges(times, current, [(0, 500 * PS)]) == pytest.approx([-0.6e-15], rel=0.04, abs=1e-17)
 
 
 def test_window_charges_refuse_garbled_records():
@@ -108,7 +108,7 @@ def test_filter_charges_of_a_pump_pulse_into_rp_and_cp():
         level += step * (drive - level / resistance) / capacitance
     charges = filter_charges(times, voltage, [(0.0, times[-1])], resistance, capacitance)
     assert tau < times[-1]
-    assert charges == pytest.approx([current * width], rel=0.03)
+    assert charges == pytest.approx([current * width], rel=0.03, abs=1e-17)
 
 
 def test_filter_charges_refuse_bad_input():

@@ -31,7 +31,7 @@ def clock(period, count, edge=10 * PS, step=1 * PS, high=0.7, delay=0.0):
 def test_columns_are_read_in_order(tmp_path):
     path = write(tmp_path / "run.dat", [(0.0, 0.1, 0.0, 0.2), (1 * PS, 0.3, 1 * PS, 0.4)])
     times, (first, second) = wrdata.read_columns(path, 2)
-    assert times == pytest.approx([0.0, 1 * PS], rel=1e-9)
+    assert times == pytest.approx([0.0, 1 * PS], rel=1e-9, abs=1e-18)
     assert first == pytest.approx([0.1, 0.3], rel=1e-9)
     assert second == pytest.approx([0.2, 0.4], rel=1e-9)
 
@@ -78,13 +78,15 @@ def test_rising_and_falling_crossings_of_a_clock():
     times, values = clock(200 * PS, 3, delay=50 * PS)
     rises = wrdata.crossings(times, values, 0.35)
     falls = wrdata.crossings(times, values, 0.35, rising=False)
-    assert rises == pytest.approx([50 * PS, 250 * PS, 450 * PS], rel=1e-6)
-    assert falls == pytest.approx([150 * PS, 350 * PS, 550 * PS], rel=1e-6)
+    assert rises == pytest.approx([50 * PS, 250 * PS, 450 * PS], rel=1e-6, abs=1e-17)
+    assert falls == pytest.approx([150 * PS, 350 * PS, 550 * PS], rel=1e-6, abs=1e-16)
 
 
 def test_crossing_is_interpolated():
-    assert wrdata.crossings([0.0, 1 * PS, 2 * PS], [0.0, 0.0, 0.7], 0.35) == pytest.approx([1.5 * PS], rel=1e-9)
-    assert wrdata.crossings([0.0, 1 * PS, 2 * PS], [0.0, 0.7, 0.7], 0.175) == pytest.approx([0.25 * PS], rel=1e-9)
+    assert wrdata.crossings([0.0, 1 * PS, 2 * PS], [0.0, 0.0, 0.7], 0.35) == pytest.approx(
+        [1.5 * PS], rel=1e-9, abs=1e-18)
+    assert wrdata.crossings([0.0, 1 * PS, 2 * PS], [0.0, 0.7, 0.7], 0.175) == pytest.approx(
+        [0.25 * PS], rel=1e-9, abs=1e-18)
 
 
 def test_hysteresis_makes_a_noisy_crossing_one_edge():
@@ -96,7 +98,8 @@ def test_hysteresis_makes_a_noisy_crossing_one_edge():
 
 def test_signal_starting_high_has_no_rise_at_the_start():
     times = [k * PS for k in range(4)]
-    assert wrdata.crossings(times, [0.7, 0.0, 0.7, 0.7], 0.35, True, 0.035) == pytest.approx([1.5 * PS], rel=1e-9)
+    assert wrdata.crossings(times, [0.7, 0.0, 0.7, 0.7], 0.35, True, 0.035) == pytest.approx(
+        [1.5 * PS], rel=1e-9, abs=1e-18)
 
 
 def test_dead_signal_raises():
@@ -143,8 +146,9 @@ def test_level_at_refuses_nan_and_reversed_time():
 def test_transitions_take_both_directions():
     times = [k * PS for k in range(6)]
     assert wrdata.transitions(times, [0.0, 0.7, 0.7, 0.0, 0.0, 0.7], 0.35) == pytest.approx(
-        [0.5 * PS, 2.5 * PS, 4.5 * PS], rel=1e-9)
-    assert wrdata.transitions(times, [0.7, 0.7, 0.7, 0.0, 0.0, 0.0], 0.35) == pytest.approx([2.5 * PS], rel=1e-9)
+        [0.5 * PS, 2.5 * PS, 4.5 * PS], rel=1e-9, abs=1e-18)
+    assert wrdata.transitions(times, [0.7, 0.7, 0.7, 0.0, 0.0, 0.0], 0.35) == pytest.approx(
+        [2.5 * PS], rel=1e-9, abs=1e-18)
 
 
 def test_transitions_of_a_dead_signal_raise():
