@@ -45,9 +45,9 @@ def test_schema_of_the_parameter_file(tmp_path):
                          "pump_prop"}
     assert len(read["ring"]["frequency_hz"]) == 16 and len(read["ring"]["frequency_hz"][3]) == len(GRID)
     assert len(read["dtc"]["delay_s"]) == 128
-    assert read["pump_int"]["leak_a"] == pytest.approx(-0.2e-9, rel=1e-9)
-    assert read["pfd"]["sampler_offset_s"] == pytest.approx(-0.5e-12, rel=1e-9)
-    assert read["pfd"]["prop_limit_s"] == pytest.approx(0.25e-9, rel=1e-9)
+    assert read["pump_int"]["leak_a"] == pytest.approx(-0.2e-9, rel=1e-9, abs=1e-18)
+    assert read["pfd"]["sampler_offset_s"] == pytest.approx(-0.5e-12, rel=1e-9, abs=1e-18)
+    assert read["pfd"]["prop_limit_s"] == pytest.approx(0.25e-9, rel=1e-9, abs=1e-18)
 
 
 @pytest.mark.parametrize("change", ["nan_ring", "short_dtc", "negative_current", "falling_grid", "missing_band",

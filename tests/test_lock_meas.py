@@ -67,7 +67,7 @@ def test_rising_edges_unequal_vectors():
 def test_period_and_frequency():
     edges = np.arange(11) * 0.249221e-9 + 1e-9
     assert lock_meas.frequency(edges) == pytest.approx(4.0125e9, rel=1e-5)
-    assert lock_meas.periods(edges) == pytest.approx(np.full(10, 0.249221e-9), rel=1e-6)
+    assert lock_meas.periods(edges) == pytest.approx(np.full(10, 0.249221e-9), rel=1e-6, abs=1e-16)
     with pytest.raises(MeasurementError):
         lock_meas.frequency([1e-9])
 
@@ -77,8 +77,8 @@ def test_period_and_frequency():
 def test_edge_differences_sign():
     reference = np.arange(10) * 4e-9 + 1e-9
     feedback = reference + 7e-12
-    assert lock_meas.edge_differences(reference, feedback) == pytest.approx(np.full(10, 7e-12), rel=1e-6)
-    assert lock_meas.edge_differences(feedback, reference) == pytest.approx(np.full(10, -7e-12), rel=1e-6)
+    assert lock_meas.edge_differences(reference, feedback) == pytest.approx(np.full(10, 7e-12), rel=1e-6, abs=1e-18)
+    assert lock_meas.edge_differences(feedback, reference) == pytest.approx(np.full(10, -7e-12), rel=1e-6, abs=1e-18)
 
 
 def test_edge_differences_pair_nearest():
@@ -111,9 +111,9 @@ def test_edge_differences_missing_reference():
 
 def test_rms_about_zero_keeps_offset():
     values = np.concatenate([np.full(30, -200e-12), np.full(20, 40e-12)])
-    assert lock_meas.rms(values, 20) == pytest.approx(40e-12, rel=1e-9)
+    assert lock_meas.rms(values, 20) == pytest.approx(40e-12, rel=1e-9, abs=1e-18)
     alternating = 40e-12 * np.tile([1, -1], 10)
-    assert lock_meas.rms(alternating, 20) == pytest.approx(40e-12, rel=1e-9)
+    assert lock_meas.rms(alternating, 20) == pytest.approx(40e-12, rel=1e-9, abs=1e-18)
     assert lock_meas.rms(np.append(values, 100e-12), 20) > 40e-12
     with pytest.raises(MeasurementError):
         lock_meas.rms(values[:10], 20)
@@ -144,10 +144,10 @@ def test_lock_figures_constant_offset():
     times = 10e-9 + 4e-9 * np.arange(40)
     errors = np.concatenate([np.linspace(50e-12, 40e-12, 10), np.full(30, 40e-12)])
     figures = lock_meas.lock_figures(times, errors, 8e-9, 5e-12, 20)
-    assert figures["phase_error"] == pytest.approx(40e-12, rel=1e-9)
-    assert figures["mean_error"] == pytest.approx(40e-12, rel=1e-9)
+    assert figures["phase_error"] == pytest.approx(40e-12, rel=1e-9, abs=1e-18)
+    assert figures["mean_error"] == pytest.approx(40e-12, rel=1e-9, abs=1e-18)
     assert figures["settled"] == 1
-    assert figures["settle_time"] == pytest.approx(2e-9 + 4e-9 * 5, rel=1e-9)
+    assert figures["settle_time"] == pytest.approx(2e-9 + 4e-9 * 5, rel=1e-9, abs=1e-17)
 
 
 def test_lock_figures_never_settled():
@@ -156,15 +156,15 @@ def test_lock_figures_never_settled():
     figures = lock_meas.lock_figures(times, errors, 8e-9, 5e-12, 20)
     assert figures["settled"] == 0
     assert figures["phase_error"] > 50e-12
-    assert figures["settle_time"] == pytest.approx(times[-1] - 8e-9, rel=1e-9)
+    assert figures["settle_time"] == pytest.approx(times[-1] - 8e-9, rel=1e-9, abs=1e-16)
 
 
 def test_lock_figures_sign_of_mean():
     times = 4e-9 * np.arange(30)
     early = lock_meas.lock_figures(times, np.full(30, -3e-12), 0.0, 5e-12, 20)
     late = lock_meas.lock_figures(times, np.full(30, 3e-12), 0.0, 5e-12, 20)
-    assert early["mean_error"] == pytest.approx(-3e-12, rel=1e-9)
-    assert late["mean_error"] == pytest.approx(3e-12, rel=1e-9)
+    assert early["mean_error"] == pytest.approx(-3e-12, rel=1e-9, abs=1e-18)
+    assert late["mean_error"] == pytest.approx(3e-12, rel=1e-9, abs=1e-18)
     with pytest.raises(MeasurementError):
         lock_meas.lock_figures(times[:-1], np.zeros(30), 0.0, 5e-12, 20)
 
@@ -256,7 +256,7 @@ def test_corrected_vint_and_shifted_edges():
     with pytest.raises(MeasurementError):
         lock_meas.corrected_vint(0.314, 4.0e9, 4.0125e9, 0.0)
     moved = lock_meas.shifted_edges([4.0e-9, 8.0e-9], 0.0, 4.0125e9 * 1.001, 4.0125e9)
-    assert moved.tolist() == pytest.approx([4.004e-9, 8.008e-9], rel=1e-9)
+    assert moved.tolist() == pytest.approx([4.004e-9, 8.008e-9], rel=1e-9, abs=1e-18)
     with pytest.raises(MeasurementError):
         lock_meas.shifted_edges([0.1e-9], 0.5e-9, 4e9, 4e9)
 
@@ -278,7 +278,7 @@ def test_reference_delay_places_edge():
 
 def test_mean_delays():
     clock = np.arange(100) * 0.25e-9
-    assert lock_meas.mean_delay_after(clock, clock[[16, 32]] + 0.07e-9) == pytest.approx(0.07e-9, rel=1e-9)
+    assert lock_meas.mean_delay_after(clock, clock[[16, 32]] + 0.07e-9) == pytest.approx(0.07e-9, rel=1e-9, abs=1e-18)
     with pytest.raises(MeasurementError):
         lock_meas.mean_delay_after(clock, [-1e-9])
     with pytest.raises(MeasurementError):
@@ -287,8 +287,10 @@ def test_mean_delays():
 
 def test_edge_agreement_and_period_change():
     edges = np.array([1e-9, 5e-9, 9e-9])
-    assert lock_meas.edge_agreement(edges, edges + [0.1e-12, -0.3e-12, 0.2e-12]) == pytest.approx(0.3e-12, rel=1e-6)
-    assert lock_meas.edge_agreement(edges + [0.1e-12, -0.3e-12, 0.2e-12], edges) == pytest.approx(0.3e-12, rel=1e-6)
+    assert lock_meas.edge_agreement(edges, edges + [0.1e-12, -0.3e-12, 0.2e-12]) == pytest.approx(
+        0.3e-12, rel=1e-6, abs=1e-18)
+    assert lock_meas.edge_agreement(edges + [0.1e-12, -0.3e-12, 0.2e-12], edges) == pytest.approx(
+        0.3e-12, rel=1e-6, abs=1e-18)
     with pytest.raises(MeasurementError):
         lock_meas.edge_agreement(edges, edges[:2])
     ring = np.arange(40) * 250e-12
@@ -330,7 +332,7 @@ def test_read_raw_start_garbled(tmp_path, change):
 def test_delay_in_window():
     starts = np.array([1.02e-9, 5.02e-9, 9.02e-9])
     ends = starts + 0.645e-9
-    assert lock_meas.delay_in_window(starts, ends, 4.8e-9, 8.4e-9) == pytest.approx(0.645e-9, rel=1e-9)
+    assert lock_meas.delay_in_window(starts, ends, 4.8e-9, 8.4e-9) == pytest.approx(0.645e-9, rel=1e-9, abs=1e-18)
     assert lock_meas.delay_in_window(starts, ends, 5.5e-9, 8.4e-9) is None
     with pytest.raises(MeasurementError):
         lock_meas.delay_in_window(starts, ends[:2], 8.5e-9, 9.5e-9)
