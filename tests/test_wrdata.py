@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -6,6 +7,7 @@ from pllsim import wrdata
 from pllsim.errors import MeasurementError
 
 PS = 1e-12
+CASES = Path(__file__).parent / "cases"
 
 
 def write(path, rows):
@@ -41,6 +43,30 @@ def test_signals_are_read_by_name(tmp_path):
     times, waves = wrdata.read_signals(path, ["v(ref)", "v(fb)"])
     assert waves["v(ref)"] == pytest.approx([0.1, 0.3], rel=1e-9)
     assert waves["v(fb)"] == pytest.approx([0.2, 0.4], rel=1e-9)
+
+
+def test_table_is_read_by_name():
+    vectors = wrdata.read_table(CASES / "lock_wrdata_two_clocks.txt")
+    assert list(vectors) == ["time", "v(ref_d)", "v(fb)"]
+    assert vectors["time"].size == 9
+    assert vectors["time"][-1] * 1e12 == pytest.approx(2030, abs=1e-6)
+
+
+def test_table_with_a_nan_row_raises():
+    with pytest.raises(MeasurementError, match="not finite"):
+        wrdata.read_table(CASES / "wrdata_table_nan.txt")
+
+
+@pytest.mark.parametrize("row, value", [(1, "nan"), (4, "inf"), (9, "-inf"), (9, "nan")])
+def test_table_with_a_value_not_finite_raises(tmp_path, row, value):
+    lines = (CASES / "lock_wrdata_two_clocks.txt").read_text().splitlines()
+    fields = lines[row].split()
+    fields[-1] = value
+    lines[row] = "  ".join(fields)
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not finite"):
+        wrdata.read_table(path)
 
 
 @pytest.mark.parametrize("text", [
