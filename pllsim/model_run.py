@@ -332,9 +332,10 @@ def run(folder, params: dict, case: dict, vvp=None, minutes=10) -> Result:
     arm_time_s} for a start with the sequencer bypassed, and expect_assertions or expect_refused for a run
     that must not fail on those.
     """
-    folder = Path(folder)
+    # vvp runs inside the folder, so every path handed to it must be absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = Path(vvp) if vvp else folder / "pll_model.vvp"
+    vvp = Path(vvp).resolve() if vvp else folder / "pll_model.vvp"
     if not vvp.is_file():
         vvp = build(folder)
     parameter_file = folder / "model_params.txt"

@@ -1,5 +1,7 @@
 import copy
 import json
+import os
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -122,6 +124,22 @@ def test_reference_stop_and_watchdog(tmp_path, model, arm):
     else:
         # without ARM the pump runs VINT up at 1 mV/ns until REF_D returns, 200 ns after the first lone FB edge
         assert step == pytest.approx(0.2, rel=0.03)
+
+
+@pytest.mark.parametrize("given", [True, False])
+def test_relative_folder(tmp_path, model, monkeypatch, given):
+    monkeypatch.chdir(tmp_path)
+    folder = Path("runs") / "step"
+    if given:
+        vvp = Path(os.path.relpath(model, tmp_path))
+    else:
+        folder.mkdir(parents=True)
+        shutil.copy(model, folder / "pll_model.vvp")
+        vvp = None
+    result = model_run.run(folder, PARAMS, case(0.2e-6, manual=LOCKED_START), vvp=vvp)
+    assert result.time_s.size > 20
+    assert (tmp_path / "runs" / "step" / "model_trace.txt").is_file()
+    assert result.end_s * 1e6 == pytest.approx(0.2, abs=1e-6)
 
 
 def test_runt_flagged(tmp_path, model):
