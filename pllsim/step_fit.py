@@ -12,7 +12,7 @@ def response(gain, integral, start, offset, drift, count, spill=0.0):
     """Phase error of a per-cycle type-II loop from its release, one value a reference cycle.
 
     At each edge the proportional pulse lands on Cp as one kick of gain times the error from offset, and
-    VPROP then decays with Rp·Cp. The part of a kick that has not decayed by the next edge, spill of it,
+    VPROP then decays with Rp·Cp. The fraction spill of each kick that has not decayed by the next edge
     acts in the cycles after. The integral path adds integral times the error to a correction that it
     keeps. offset is the error the loop settles to, and drift the edge shift a cycle at release, which a
     ring running fast by a fraction x of its frequency makes x times the reference period.
