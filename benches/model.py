@@ -26,20 +26,29 @@ BANDS = 16
 VINT_LOW = 0.15
 VINT_HEADROOM = 0.2
 PROP_OFFSET = 0.03
-PROP_SLOWING = 1.2
-RING_STEP = 1e-12
+# A 2 ps step moved the frequencies by 0.03 % and kappa_i and kappa_p by 0.05 % against a 1 ps run, at
+# 0.58 of the cost; at 4 ps kappa moved by 0.5 %.
+RING_STEP = 2e-12
 RING_SETTLE = 0.1e-9
 RING_LEAD_PERIODS = 1.5
 RING_PERIODS = 2
 RING_MARGIN = 1.2
 RING_STEADY = 0.01
 RING_GROUP = 4
-RING_SAMPLED = (0, 5, 10, 15)
 # first guess of the band 0 period at VMID and of the step between bands, generous for the slow corner;
 # the other points are guessed from the VMID results, and a point that needs longer runs once more
 RING_GUESS_PERIOD = 0.75e-9
 RING_BAND_RATIO = 1.09
 RING_SLOWING = 1.0
+# A run needs its guessed period 1.11 times the ring's own at least, or the point runs once more at twice the length.
+RING_GUESS_MARGIN = 1.15
+RING_OFFSET_SLOWING = 1.05
+LOCK_SPAN = 0.01
+POINT_GAP = 0.002
+VINT_STEP = 0.01
+LOCK_HALF_WIDTH = 0.005
+CHECK_VINT = 0.01
+SUPPLY_STEP = 0.02
 
 DTC_CODES = 128
 DTC_TRIM = 0
@@ -200,12 +209,15 @@ def vint_grid(corner):
     return [low, (low + mid) / 2, mid, (mid + high) / 2, high]
 
 
-def ring_lines(corner, k, band, vint, vprop):
+def ring_lines(corner, k, band, vint, vprop, supply):
+    """One ring on a supply of its own, supply volts off VDD, with its enable and band codes tied to it."""
     phases = {f"PH{i}": f"ph{k}_{i}" for i in range(8)}
-    lines = [f"Vint{k} vint{k} 0 {vint:.6g}", f"Vprop{k} vprop{k} 0 {vprop:.6g}"]
+    rail = f"vdd{k}"
+    level = "{vdd}" if supply == 0 else f"{{vdd{supply:+.6g}}}"
+    lines = [f"Vdd{k} {rail} 0 {level}", f"Vint{k} vint{k} 0 {vint:.6g}", f"Vprop{k} vprop{k} 0 {vprop:.6g}"]
     lines += instance(corner, f"ring{k}", "ring", {
-        "VDD": "vdd", "VSS": "0", "EN": "vdd", "VINT": f"vint{k}", "VPROP": f"vprop{k}",
-        **{f"BAND{i}": tie(bit) for i, bit in enumerate(bits(band, 4))}, **phases})
+        "VDD": rail, "VSS": "0", "EN": rail, "VINT": f"vint{k}", "VPROP": f"vprop{k}",
+        **{f"BAND{i}": rail if bit else "0" for i, bit in enumerate(bits(band, 4))}, **phases})
     lines += [f"Cw_ph{k}_{i} ph{k}_{i} 0 {{cwire}}" for i in range(8)]
     # drivers of kit devices stand in for the divider and output gate inputs
     lines += [f"Xdivider_load{k} vdd 0 ph{k}_0 divider_load{k} driver", f"Cw_divider_load{k} divider_load{k} 0 {{cwire}}",
@@ -214,7 +226,7 @@ def ring_lines(corner, k, band, vint, vprop):
 
 
 def ring_run(corner, name, points, longest_period):
-    """Frequency of rings at (band, VINT, VPROP) points, in one run.
+    """Frequency of rings at (band, VINT, VPROP, supply offset) points, in one run.
 
     Returns None for a ring that gave too few rises or had not settled, so that its point can be run again longer.
     """
@@ -222,8 +234,8 @@ def ring_run(corner, name, points, longest_period):
     stop = RING_SETTLE + RING_MARGIN * (RING_LEAD_PERIODS + RING_PERIODS) * longest_period
     body = ["Vdd vdd 0 {vdd}"]
     saves = []
-    for k, (band, vint, vprop) in enumerate(points):
-        body += ring_lines(corner, k, band, vint, vprop)
+    for k, point in enumerate(points):
+        body += ring_lines(corner, k, *point)
         saves += [f"v(ph{k}_0)", f"v(ph{k}_4)"]
     # Started from their operating point, runs of several rings stopped with a time step too small
     # off any breakpoint, so the rings start from zero.
@@ -267,44 +279,159 @@ def ring_frequencies(corner, pool, name, points, periods):
     raise ngspice.SimulationError(f"{name}: rings at {[points[k] for k in missing]} did not oscillate steadily")
 
 
-def ring_fits(corner, pool):
-    """Every band at VMID; bands RING_SAMPLED at the other grid points and with VPROP raised, interpolated between.
+def measure(corner, pool, name, points, estimate, measured, margin=RING_GUESS_MARGIN):
+    """Runs the points not yet in measured and adds them; run lengths come from estimate(band, vint) and margin.
 
-    Returns the grid, the frequency table by band and grid point, and kappa_p by band.
+    A point with VPROP above VPM or the supply lowered runs a little slower than its estimate.
     """
-    grid = vint_grid(corner)
-    mid = grid.index(corner.vmid)
+    points = [point for point in dict.fromkeys(points) if point not in measured]
+    periods = []
+    for band, vint, vprop, supply in points:
+        slower = margin * (RING_OFFSET_SLOWING if vprop > corner.vpm or supply < 0 else 1.0)
+        periods.append(slower / estimate(band, vint))
+    measured.update(zip(points, ring_frequencies(corner, pool, name, points, periods)))
+
+
+def vmid_estimate(corner, at_vmid):
+    """Each band's VMID frequency, slowed by up to RING_SLOWING towards the top of the VINT grid."""
+    high = corner.vdd - VINT_HEADROOM
+
+    def estimate(band, vint):
+        return at_vmid[band] / (1 + RING_SLOWING * max(0.0, (vint - corner.vmid) / (high - corner.vmid)))
+    return estimate
+
+
+def band_curves(corner, measured, bands):
+    """Each band's curve through its points at VPROP = VPM and nominal supply, the fine points given last."""
+    coarse = vint_grid(corner)
+    curves = {}
+    for band in bands:
+        points = [(vint, value) for (b, vint, vprop, supply), value in measured.items()
+                  if b == band and vprop == corner.vpm and supply == 0]
+        points.sort(key=lambda point: min(abs(point[0] - v) for v in coarse) > 1e-9)
+        curves[band] = ring_meas.band_curve(points, POINT_GAP)
+    return curves
+
+
+def lock_bands(corner, at_vmid, channels):
+    """The band the sequencer chooses for each channel, from every band at VMID."""
+    table = {"bias": {"vmid_v": corner.vmid},
+             "ring": {"vint_v": [corner.vmid], "frequency_hz": [[value] for value in at_vmid]}}
+    return {frequency: fit.choose_band(table, frequency) for frequency in channels}
+
+
+def lock_windows(curves, bands):
+    """(band, VINT) about which to measure: each channel's lock point on its band's curve, one for channels of
+    a band whose lock points lie within half LOCK_SPAN of each other."""
+    windows = []
+    for band in dict.fromkeys(bands.values()):
+        locks = sorted(ring_meas.crossing(curves[band], frequency) for frequency, chosen in bands.items()
+                       if chosen == band)
+        if locks[-1] - locks[0] < LOCK_SPAN / 2:
+            windows.append((band, float(np.mean(locks))))
+        else:
+            windows += [(band, vint) for vint in locks]
+    return windows
+
+
+def prop_gain(corner, measured, band, vint):
+    offset = PROP_OFFSET
+    return ring_meas.gain(measured[(band, vint, corner.vpm - offset, 0.0)], measured[(band, vint, corner.vpm + offset, 0.0)],
+                          corner.vpm - offset, corner.vpm + offset, measured[(band, vint, corner.vpm, 0.0)])
+
+
+def ring_fits(corner, pool, channels, every_band=True):
+    """Ring table, kappa_p and supply sensitivity from runs of every band on its own.
+
+    Every band runs at VMID and chooses the band of each channel. The bands (every band, or with every_band
+    false only the channels' bands) then run on the coarse VINT grid, and each channel's band once more
+    about the lock point that curve predicts, with VPROP either side of VPM there. kappa_p of a band with
+    no channel is taken either side of VPM at VMID. The table holds each band's monotone cubic on a grid
+    with a segment centred on every lock point. With every_band false the other bands hold their VMID
+    frequency at every point and no kappa_p.
+    """
+    vpm, vmid = corner.vpm, corner.vmid
+    mid_points = [(band, vmid, vpm, 0.0) for band in range(BANDS)]
     guess = [RING_GUESS_PERIOD * RING_BAND_RATIO ** -band for band in range(BANDS)]
-    measured = ring_frequencies(corner, pool, "ring_vmid", [(band, corner.vmid, corner.vpm) for band in range(BANDS)],
-                                guess)
+    at_vmid = ring_frequencies(corner, pool, "ring_vmid", mid_points, guess)
+    measured = dict(zip(mid_points, at_vmid))
+    bands = lock_bands(corner, at_vmid, channels)
+    used = sorted(set(bands.values()))
+    curved = list(range(BANDS)) if every_band else used
 
-    points, periods = [], []
-    for index, vint in enumerate(grid):
-        if index == mid:
-            continue
-        slower = 1 + RING_SLOWING * max(0.0, (vint - corner.vmid) / (grid[-1] - corner.vmid))
-        for band in RING_SAMPLED:
-            points.append((band, vint, corner.vpm))
-            periods.append(slower / measured[band])
-    for band in RING_SAMPLED:
-        points.append((band, corner.vmid, corner.vpm + PROP_OFFSET))
-        periods.append(PROP_SLOWING / measured[band])
-    sampled = dict(zip(points, ring_frequencies(corner, pool, "ring_grid", points, periods)))
+    points = [(band, vint, vpm, 0.0) for band in curved for vint in vint_grid(corner) if vint != vmid]
+    measure(corner, pool, "ring_grid", points, vmid_estimate(corner, at_vmid), measured, margin=1.0)
+    curves = band_curves(corner, measured, curved)
 
-    table = []
+    windows = lock_windows(curves, bands)
+    points = []
+    for band, vint in windows:
+        points += [(band, vint + offset, vpm, 0.0) for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
+        points += [(band, vint, vpm + sign * PROP_OFFSET, 0.0) for sign in (-1, 1)]
+    if every_band:
+        points += [(band, vmid, vpm + sign * PROP_OFFSET, 0.0) for band in range(BANDS) if band not in used
+                   for sign in (-1, 1)]
+        supplied = bands[RECORD_HZ] if RECORD_HZ in bands else used[0]
+        points += [(supplied, vmid, vpm, sign * SUPPLY_STEP) for sign in (-1, 1)]
+    measure(corner, pool, "ring_lock", points, lambda band, vint: float(curves[band](vint)), measured)
+    curves = band_curves(corner, measured, curved)
+
+    centres = [ring_meas.crossing(curves[band], frequency) for frequency, band in bands.items()]
+    grid = ring_meas.model_grid(VINT_LOW, corner.vdd - VINT_HEADROOM, VINT_STEP, keep=[vmid], centres=centres,
+                                half_width=LOCK_HALF_WIDTH)
+    rows = ring_meas.band_rows([curves[band] for band in curved], grid)
+    table = dict(zip(curved, rows))
+    kappa_p = []
     for band in range(BANDS):
-        row = []
-        for index, vint in enumerate(grid):
-            if index == mid:
-                row.append(measured[band])
-                continue
-            ratios = [sampled[(b, vint, corner.vpm)] / measured[b] for b in RING_SAMPLED]
-            row.append(measured[band] * float(np.interp(band, RING_SAMPLED, ratios)))
-        table.append(row)
-    gains = [(sampled[(b, corner.vmid, corner.vpm + PROP_OFFSET)] - measured[b]) / PROP_OFFSET / measured[b]
-             for b in RING_SAMPLED]
-    kappa_p = [float(np.interp(band, RING_SAMPLED, gains)) for band in range(BANDS)]
-    return grid, table, kappa_p
+        locks = [vint for chosen, vint in windows if chosen == band]
+        if locks:
+            kappa_p.append(float(np.mean([prop_gain(corner, measured, band, vint) for vint in locks])))
+        elif every_band:
+            kappa_p.append(prop_gain(corner, measured, band, vmid))
+        else:
+            kappa_p.append(0.0)
+    ring = {"vint_v": grid, "frequency_hz": [table.get(band, [at_vmid[band]] * len(grid)) for band in range(BANDS)],
+            "kappa_p_per_v": kappa_p}
+    if every_band:
+        ring["supply_per_v"] = ring_meas.gain(measured[(supplied, vmid, vpm, -SUPPLY_STEP)],
+                                              measured[(supplied, vmid, vpm, SUPPLY_STEP)],
+                                              corner.vdd - SUPPLY_STEP, corner.vdd + SUPPLY_STEP,
+                                              measured[(supplied, vmid, vpm, 0.0)])
+    return ring
+
+
+def ring_check(corner, pool, params, channels):
+    """kappa_i and kappa_p of the model against two-sided ngspice runs where the model locks at each channel.
+
+    Returns the figures to print and the worst difference in %.
+    """
+    vpm = params["bias"]["vpm_v"]
+    locks, points = {}, []
+    for frequency in channels:
+        band = fit.choose_band(params, frequency)
+        vint = fit.lock_vint(params, band, frequency)
+        locks[frequency] = (band, vint)
+        points += [(band, vint + sign * CHECK_VINT, vpm, 0.0) for sign in (-1, 1)]
+        points += [(band, vint, vpm + sign * PROP_OFFSET, 0.0) for sign in (-1, 1)]
+    measured = {}
+    measure(corner, pool, "ring_check", points, lambda band, vint: fit.frequency_at(params, band, vint), measured)
+
+    figures, pairs = [], {}
+    for frequency, (band, vint) in locks.items():
+        low, high = measured[(band, vint - CHECK_VINT, vpm, 0.0)], measured[(band, vint + CHECK_VINT, vpm, 0.0)]
+        spice_i = ring_meas.speedup_gain(low, high, vint - CHECK_VINT, vint + CHECK_VINT, (low + high) / 2)
+        low, high = measured[(band, vint, vpm - PROP_OFFSET, 0.0)], measured[(band, vint, vpm + PROP_OFFSET, 0.0)]
+        spice_p = ring_meas.gain(low, high, vpm - PROP_OFFSET, vpm + PROP_OFFSET, (low + high) / 2)
+        model_i = fit.kappa_i(params, band, vint)
+        model_p = params["ring"]["kappa_p_per_v"][band]
+        label = f"{frequency / 1e3:.0f}khz"
+        figures += [(f"kappa_i_{label}_model_per_v", model_i), (f"kappa_i_{label}_spice_per_v", spice_i),
+                    (f"kappa_p_{label}_model_per_v", model_p), (f"kappa_p_{label}_spice_per_v", spice_p)]
+        pairs[(frequency, "kappa_i")] = (model_i, spice_i)
+        pairs[(frequency, "kappa_p")] = (model_p, spice_p)
+    worst, (frequency, name) = ring_meas.worst_error_pct(pairs)
+    figures += [("ring_fit_error_pct", worst), ("ring_fit_channel_mhz", frequency / 1e6)]
+    return figures, name
 
 
 # dtc
@@ -408,26 +535,43 @@ def pump_slots():
     return slots, time
 
 
-def pump_deck(corner, ac=False):
+def bias_fit(corner):
+    """VMID and VPM of the bias block at its operating point."""
+    lines = ["* model: bias levels", f".include {corner.header}", f".include {corner.netlist}", "", "Vdd vdd 0 {vdd}"]
+    lines += instance(corner, "bias", "bias", {"VDD": "vdd", "VSS": "0", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
+                                               "VPM": "vpm", "VMID": "vmid"})
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibn", "ibp", "vpm", "vmid")]
+    # the op command in the control section, since batch mode would run a .op line a second time
+    lines += ["", ".control", "set num_threads=1", "op", "let bias_vmid = v(vmid)", "let bias_vpm = v(vpm)",
+              "print bias_vmid bias_vpm", ".endc", ".end", ""]
+    found = ngspice.values(ngspice.run("\n".join(lines), corner.folder, "bias", minutes=PUMP_MINUTES),
+                           ["bias_vmid", "bias_vpm"])
+    return {"vmid_v": found["bias_vmid"], "vpm_v": found["bias_vpm"]}
+
+
+def pump_deck(corner, levels, ac=False):
     """The filter parts from an ac run at the operating point (ac set), or else one transient that holds
-    the pumps for the bias levels and the leakage and then steps through the codes for the currents.
+    the pumps for the leakage and then steps through the codes for the currents. One integral pump runs
+    at each VINT level, the proportional pump with VPROP at VPM.
 
     Operating points at each code, as the pump bench finds them, fell back at some codes to a transient
     operating point that ran for minutes.
     """
     vdd = corner.vdd
     slots, stop = pump_slots()
-    lines = ["* model: pump currents, filter parts and bias levels", f".include {corner.header}",
+    lines = ["* model: pump currents and filter parts", f".include {corner.header}",
              f".include {corner.netlist}", "", ".options method=trap rshunt=1e12 minbreak=1e-16", "",
              "Vdd vdd 0 {vdd}"]
     lines += instance(corner, "bias", "bias", {"VDD": "vdd", "VSS": "0", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
                                                "VPM": "vpm", "VMID": "vmid"})
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibn", "ibp", "vpm", "vmid", "vint", "vprop")]
-    lines += ["", "* integral pump, vint held by a source"]
-    lines += instance(corner, "int", "pump_int", {
-        "VDD": "vdd", "VSS": "0", "UP": "int_up", "DN": "int_dn", "HOLD": "int_hold", "IBN": "ibn", "IBP": "ibp",
-        "PRESET": "0", "VMID": "vmid", "VINT": "vint", **{f"BAL{i}": f"bal{i}" for i in range(4)}})
-    lines += [f"Vint vint 0 {corner.vmid:.6g}", "", "* proportional pump, vprop held at vpm by a source"]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibn", "ibp", "vpm", "vmid", "vprop")]
+    for k, level in enumerate(levels):
+        lines += ["", f"* integral pump, vint held at {level:.4f} V by a source"]
+        lines += instance(corner, f"int{k}", "pump_int", {
+            "VDD": "vdd", "VSS": "0", "UP": "int_up", "DN": "int_dn", "HOLD": "int_hold", "IBN": "ibn", "IBP": "ibp",
+            "PRESET": "0", "VMID": "vmid", "VINT": f"vint{k}", **{f"BAL{i}": f"bal{i}" for i in range(4)}})
+        lines += [f"Cw_vint{k} vint{k} 0 {{cwire}}", f"Vint{k} vint{k} 0 {level:.6g}"]
+    lines += ["", "* proportional pump, vprop held at vpm by a source"]
     lines += instance(corner, "prop", "pump_prop", {
         "VDD": "vdd", "VSS": "0", "UP": "prop_up", "DN": "prop_dn", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
         "PRESET": "0", "VPM": "vpm", "VPROP": "vprop", "CUT": "0", "FUP": "0", "FDN": "0",
@@ -456,39 +600,40 @@ def pump_deck(corner, ac=False):
     # One analysis a deck: the ngspice runner accepts stepping warnings only ahead of the first operating
     # point found, and every analysis looks for its own.
     if ac:
-        control = [".control", "set num_threads=1", "alter Vint ac = 1", "alter Vprop ac = 1",
+        control = [".control", "set num_threads=1", "alter Vint0 ac = 1", "alter Vprop ac = 1",
                    f"ac dec {AC_POINTS} {AC_LOW} {AC_HIGH}", "let last = length(frequency) - 1",
                    "let omega = 2 * pi * real(frequency[last])",
-                   "let prop_rp = -1 / real(i(Vprop)[0])", "let int_cap = imag(-i(Vint)[last]) / omega",
+                   "let prop_rp = -1 / real(i(Vprop)[0])", "let int_cap = imag(-i(Vint0)[last]) / omega",
                    "let prop_cap = imag(-i(Vprop)[last]) / omega", "print prop_rp int_cap prop_cap"]
     else:
         control = [".control", "set num_threads=1",
                    f"tran {seconds(PUMP_STEP)} {seconds(off_grid(stop, PUMP_STEP))} 0 {seconds(PUMP_STEP)}"]
         window = f"from={seconds(PUMP_HOLD - PUMP_AVERAGE)} to={seconds(PUMP_HOLD)}"
-        control += [f"meas tran bias_vmid avg v(vmid) {window}", f"meas tran bias_vpm avg v(vpm) {window}",
-                    f"meas tran int_leak avg i(Vint) {window}"]
+        control += [f"meas tran int_leak{k} avg i(Vint{k}) {window}" for k in range(len(levels))]
         for start, code, direction in slots:
             window = f"from={seconds(start + PUMP_SLOT - PUMP_AVERAGE)} to={seconds(start + PUMP_SLOT)}"
-            control += [f"meas tran int_{direction}{code} avg i(Vint) {window}",
-                        f"meas tran prop_{direction}{code} avg i(Vprop) {window}"]
+            control += [f"meas tran int_{direction}{code}_{k} avg i(Vint{k}) {window}" for k in range(len(levels))]
+            control += [f"meas tran prop_{direction}{code} avg i(Vprop) {window}"]
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
 
-def pump_fit(corner):
-    log = ngspice.run(pump_deck(corner), corner.folder, "pump", minutes=PUMP_MINUTES)
-    log += ngspice.run(pump_deck(corner, ac=True), corner.folder, "pump_ac", minutes=PUMP_MINUTES)
-    names = ["bias_vmid", "bias_vpm", "int_leak", "int_cap", "prop_rp", "prop_cap"]
+def pump_fit(corner, levels):
+    """Integral pump currents at each VINT level, the proportional pump's with VPROP at VPM, and the filter
+    parts at the first level. Returns the integral pump's fit at each level and the proportional pump's."""
+    log = ngspice.run(pump_deck(corner, levels), corner.folder, "pump", minutes=PUMP_MINUTES)
+    log += ngspice.run(pump_deck(corner, levels[:1], ac=True), corner.folder, "pump_ac", minutes=PUMP_MINUTES)
+    names = ["int_cap", "prop_rp", "prop_cap"] + [f"int_leak{k}" for k in range(len(levels))]
     for value in range(PUMP_CODES):
-        names += [f"int_up{value}", f"int_dn{value}", f"prop_up{value}", f"prop_dn{value}"]
+        names += [f"prop_up{value}", f"prop_dn{value}"]
+        names += [f"int_{direction}{value}_{k}" for direction in ("up", "dn") for k in range(len(levels))]
     found = ngspice.values(log, names)
-    return ({"vmid_v": found["bias_vmid"], "vpm_v": found["bias_vpm"]},
-            {"up_a": [found[f"int_up{v}"] for v in range(PUMP_CODES)],
-             "down_a": [-found[f"int_dn{v}"] for v in range(PUMP_CODES)],
-             "ci_f": found["int_cap"], "leak_a": found["int_leak"]},
-            {"up_a": [found[f"prop_up{v}"] for v in range(PUMP_CODES)],
-             "down_a": [-found[f"prop_dn{v}"] for v in range(PUMP_CODES)],
-             "rp_ohm": found["prop_rp"], "cp_f": found["prop_cap"]})
+    integral = [{"up_a": [found[f"int_up{v}_{k}"] for v in range(PUMP_CODES)],
+                 "down_a": [-found[f"int_dn{v}_{k}"] for v in range(PUMP_CODES)],
+                 "ci_f": found["int_cap"], "leak_a": found[f"int_leak{k}"]} for k in range(len(levels))]
+    return integral, {"up_a": [found[f"prop_up{v}"] for v in range(PUMP_CODES)],
+                      "down_a": [-found[f"prop_dn{v}"] for v in range(PUMP_CODES)],
+                      "rp_ohm": found["prop_rp"], "cp_f": found["prop_cap"]}
 
 
 # pfd
@@ -623,16 +768,9 @@ def channel_hz(registers):
     return (registers["nint"] + registers["frac"] / 2 ** 16) * REFERENCE_HZ
 
 
-def initial_gain(params, frequency):
-    """G_INIT as software writes it, 1 / (fout LSB) with 5 fractional bits, LSB from the end codes of the table."""
-    delays = params["dtc"]["delay_s"]
-    lsb = (delays[-1] - delays[0]) / (len(delays) - 1)
-    return int(round(GAIN_ONE / (frequency * lsb)))
-
-
-def model_case(params, frequency, duration, **extra):
+def model_case(frequency, duration, **extra):
     return {"duration_s": duration, "channel": channel_registers(frequency),
-            "g_init": initial_gain(params, frequency), **extra}
+            "g_init": fit.initial_gain(frequency), **extra}
 
 
 def run_case(corner, vvp, params, name, case):
@@ -683,7 +821,7 @@ def transfer_figures(corner, vvp, params, pool, state):
     jobs = []
     for frequency in MODULATION_HZ:
         record = max(MODULATION_PERIODS / frequency, MODULATION_RECORD)
-        case = model_case(params, RECORD_HZ, MODULATION_SETTLE + record, manual=state,
+        case = model_case(RECORD_HZ, MODULATION_SETTLE + record, manual=state,
                           trace_start_s=MODULATION_SETTLE,
                           modulation={"amplitude_s": MODULATION_AMPLITUDE, "frequency_hz": frequency})
         jobs.append((frequency, pool.submit(run_case, corner, vvp, params, f"modulation_{frequency / 1e6:.2f}", case)))
@@ -730,13 +868,18 @@ def loss_figures(params, result, band):
     return flag, drift, relock, np.isfinite(flagged), np.isfinite(relocked)
 
 
-def model_figures(corner, params, pool):
-    """Runs the model and prints each group of figures as soon as its runs are in; returns bw_mhz."""
+def model_figures(corner, channel_params, pool):
+    """Runs the model and prints each group of figures as soon as its runs are in; returns bw_mhz.
+
+    Each channel runs with its own parameters, which differ in the integral pump's lock point.
+    """
     vvp = model_run.build(corner.folder / "model")
+    params = channel_params[RECORD_HZ]
     starts = {}
     for frequency in CHANNELS_HZ:
-        case = model_case(params, frequency, START_DURATION, reset_release_s=RESET_RELEASE)
-        starts[frequency] = pool.submit(run_case, corner, vvp, params, f"start_{frequency / 1e6:.4f}", case)
+        case = model_case(frequency, START_DURATION, reset_release_s=RESET_RELEASE)
+        starts[frequency] = pool.submit(run_case, corner, vvp, channel_params[frequency],
+                                        f"start_{frequency / 1e6:.4f}", case)
     results = dict(job.result() for job in starts.values())
     lock, gain_error, spur = cold_start_figures(params, results)
     lock_time, lock_channel = model_meas.worst({f / 1e6: value for f, value in lock.items()})
@@ -770,7 +913,7 @@ def model_figures(corner, params, pool):
         jobs = {}
         for phase in pending:
             stop = ready + LOSS_AFTER_LOCK + phase / LOSS_PHASES * REFERENCE_PERIOD
-            case = model_case(params, RECORD_HZ, stop + LOSS_LENGTH + window, reset_release_s=RESET_RELEASE,
+            case = model_case(RECORD_HZ, stop + LOSS_LENGTH + window, reset_release_s=RESET_RELEASE,
                               trace_start_s=stop - LOSS_TRACE_LEAD,
                               reference_stop={"start_s": stop, "length_s": LOSS_LENGTH})
             jobs[phase] = pool.submit(run_case, corner, vvp, params, f"loss_{phase}_{window * 1e6:.0f}us", case)
@@ -793,12 +936,12 @@ def model_figures(corner, params, pool):
     return bandwidth / 1e6
 
 
-def budget_figures(params):
+def budget_figures(channel_params):
     """Linear budget at each channel with the gains after calibration; the worst margin counts."""
     margins = {}
     record = None
     for frequency in CHANNELS_HZ:
-        gains = fit.loop_gains(params, frequency)
+        gains = fit.loop_gains(channel_params[frequency], frequency)
         result = budget.figures(gains)
         margins[frequency / 1e6] = result["pm_deg"]
         if frequency == RECORD_HZ:
@@ -843,21 +986,72 @@ def report_fits(params, started):
     print(f"leak_int_na = {pump_int['leak_a'] * 1e9:.4f}")
     print(f"rp_kohm = {pump_prop['rp_ohm'] / 1e3:.4f}")
     print(f"cp_ff = {pump_prop['cp_f'] * 1e15:.2f}")
+    print(f"ring_supply_per_v = {ring['supply_per_v']:.4f}")
+    print(f"ring_grid_points = {len(ring['vint_v'])}")
+    print(f"g_init = {fit.initial_gain(RECORD_HZ)}")
     print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
 
 
-def block_parameters(corner, pool, coordinator):
-    """Every block measured at the corner and fitted, written to params.json in the corner's folder."""
-    pumps = pool.submit(pump_fit, corner)
-    dtc = coordinator.submit(dtc_fit, corner, pool)
-    bias, pump_int, pump_prop = pumps.result()
+def report_check(found):
+    figures, name = found
+    for key, value in figures:
+        print(f"{key} = {value:.4f}")
+    print(f"note: the worst ring fit difference is in {name}")
+
+
+def lock_points(params, channels):
+    """Band and VINT where the model locks at each channel."""
+    points = {}
+    for frequency in channels:
+        band = fit.choose_band(params, frequency)
+        points[frequency] = (band, fit.lock_vint(params, band, frequency))
+    return points
+
+
+def fitted(corner, pool, coordinator, channels, every_band):
+    """Blocks measured at the corner, with the integral pump at the lock point of each channel's band.
+
+    Returns the parameters with the pumps at the lock point of the first channel, and the integral pump's
+    fit by band.
+    """
+    bias = bias_fit(corner)
     corner.vmid, corner.vpm = bias["vmid_v"], bias["vpm_v"]
+    dtc = coordinator.submit(dtc_fit, corner, pool)
     pfd = pool.submit(pfd_fit, corner)
     divider = pool.submit(divider_fit, corner)
-    grid, table, kappa_p = ring_fits(corner, pool)
-    params = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias,
-                            {"vint_v": grid, "frequency_hz": table, "kappa_p_per_v": kappa_p},
-                            divider.result(), dtc.result(), pfd.result(), pump_int, pump_prop)
+    ring = ring_fits(corner, pool, channels, every_band)
+    placed = {"bias": bias, "ring": ring}
+    locks = lock_points(placed, channels)
+    bands = list(dict.fromkeys(band for band, _ in locks.values()))
+    levels = [float(np.mean([vint for b, vint in locks.values() if b == band])) for band in bands]
+    integral, prop = pool.submit(pump_fit, corner, levels).result()
+    pumps = dict(zip(bands, integral))
+    params = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias, ring, divider.result(), dtc.result(),
+                            pfd.result(), pumps[locks[channels[0]][0]], prop)
+    return params, pumps
+
+
+def with_pump(params, pump_int):
+    return {**params, "pump_int": {**params["pump_int"], **pump_int}}
+
+
+def block_parameters(corner, pool, coordinator):
+    """Every block measured at the corner and fitted, written to params.json in the corner's folder, with the
+    integral pump at the lock point of the channel of record."""
+    channels = [RECORD_HZ] + [frequency for frequency in CHANNELS_HZ if frequency != RECORD_HZ]
+    params, _ = fitted(corner, pool, coordinator, channels, every_band=True)
+    fit.write(corner.folder / "params.json", params)
+    return params
+
+
+def lock_parameters(corner, pool, coordinator, frequency_hz):
+    """What a manual start at one channel needs, measured at the corner and written to params.json.
+
+    Every band runs at VMID to choose the band, and only that band is run on the VINT grid and about its
+    lock point. The other bands hold their VMID frequency at every grid point and a kappa_p of zero, and
+    there is no supply sensitivity. The pumps are taken at the lock point, the DTC at every code.
+    """
+    params, _ = fitted(corner, pool, coordinator, [frequency_hz], every_band=False)
     fit.write(corner.folder / "params.json", params)
     return params
 
@@ -866,23 +1060,31 @@ def main():
     corner = Corner(ngspice.corner())
     corner.folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
-    print(f"note: ring measured at every band at VMID and at bands {', '.join(map(str, RING_SAMPLED))} at the "
-          "other VINT points and with VPROP raised; the other bands there are interpolated in band")
-    print("note: DTC delay measured at all 128 codes, pump currents at all 16 BAL and TRIM codes")
+    print("note: ring measured in every band on its own, on the coarse VINT grid and about each channel's lock point")
+    print("note: DTC delay measured at all 128 codes, pump currents at all 16 BAL and TRIM codes, the integral "
+          "pump at the lock point of each channel's band")
+    print(f"note: G_INIT is the design value from a {fit.G_INIT_LSB * 1e12:.2f} ps LSB at every corner")
 
     # the pool runs every simulation, two at a time; the fits that wait on several of them run beside it
     with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(1) as coordinator:
-        params = block_parameters(corner, pool, coordinator)
+        channels = [RECORD_HZ] + [frequency for frequency in CHANNELS_HZ if frequency != RECORD_HZ]
+        params, pumps = fitted(corner, pool, coordinator, channels, every_band=True)
+        fit.write(corner.folder / "params.json", params)
+        check = coordinator.submit(ring_check, corner, pool, params, CHANNELS_HZ)
+        channel_params = {frequency: with_pump(params, pumps[band])
+                          for frequency, (band, _) in lock_points(params, CHANNELS_HZ).items()}
         report_fits(params, started)
-        budget_mhz = budget_figures(params)
+        budget_mhz = budget_figures(channel_params)
         print(f"bw_budget_mhz = {budget_mhz:.3f}")
 
         try:
-            bandwidth = model_figures(corner, params, pool)
+            bandwidth = model_figures(corner, channel_params, pool)
         except model_run.ModelError as failure:
             print(f"cpu_s = {cpu_seconds() - started:.1f}")
             print(f"the model did not run: {failure}", file=sys.stderr)
             return 1
+        finally:
+            report_check(check.result())
     print(f"cpu_s = {cpu_seconds() - started:.1f}")
     if abs(bandwidth - budget_mhz) > BANDWIDTH_AGREEMENT * budget_mhz:
         print(f"the model's bandwidth {bandwidth:.3f} MHz differs from the budget's {budget_mhz:.3f} MHz by more "

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -32,6 +33,11 @@ def main():
         model_run.flatten(params)
     except model_run.ModelError as failure:
         print(f"{arguments.fitted} is not a parameter file the model reads: {failure}", file=sys.stderr)
+        return 1
+    # the logic bench's supply step takes the ring's sensitivity from here
+    supply = params["ring"].get("supply_per_v")
+    if not isinstance(supply, (int, float)) or not math.isfinite(supply):
+        print(f"{arguments.fitted} has no ring.supply_per_v", file=sys.stderr)
         return 1
 
     params.pop("comment", None)

@@ -73,6 +73,8 @@ def parameters(corner, vdd, reference_hz, bias, ring, divider_delay, dtc_delays,
                       "rp_ohm": _number("pump_prop.rp_ohm", pump_prop["rp_ohm"], True),
                       "cp_f": _number("pump_prop.cp_f", pump_prop["cp_f"], True)},
     }
+    if "supply_per_v" in ring:
+        result["ring"]["supply_per_v"] = _number("ring.supply_per_v", ring["supply_per_v"])
     if any(later <= earlier for earlier, later in zip(result["dtc"]["delay_s"], result["dtc"]["delay_s"][1:])):
         raise FitError("dtc.delay_s does not rise with the code")
     return result
@@ -124,10 +126,15 @@ def lock_vint(params, band, target_hz):
 
 
 def kappa_i(params, band, vint):
-    """-(df/dVINT)/f at vint, from the grid segment that holds it."""
+    """-(df/dVINT)/f at vint, from the grid segment that holds it, as the model takes it.
+
+    A point on a grid point takes the segment below it, and the curve is flat beyond the ends.
+    """
     grid = params["ring"]["vint_v"]
     row = params["ring"]["frequency_hz"][band]
-    i = int(np.clip(np.searchsorted(grid, vint) - 1, 0, len(grid) - 2))
+    if not grid[0] < vint < grid[-1]:
+        return 0.0
+    i = int(np.searchsorted(grid, vint)) - 1
     slope = (row[i + 1] - row[i]) / (grid[i + 1] - grid[i])
     return -slope / frequency_at(params, band, vint)
 

@@ -1,5 +1,8 @@
 import math
 
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
 from pllsim.errors import MeasurementError
 
 
@@ -119,3 +122,92 @@ def span_steps(f_min, f_max, f_mid):
     """Each band's frequency span in units of its step to the band above (the top band: below)."""
     lows, highs, _, steps = _bands(f_min, f_max, f_mid)
     return [(highs[b] - lows[b]) / steps[min(b, len(steps) - 1)] for b in range(len(lows))]
+
+
+# band curves for the model's ring table
+
+def band_curve(points, gap):
+    """Monotone cubic through one band's (VINT, frequency) points, in any order.
+
+    A point within gap volts of a point given later is dropped, so that fine points near the lock window
+    replace coarse ones there instead of crowding them.
+    """
+    kept = []
+    for index, (voltage, value) in enumerate(points):
+        voltage = _finite(f"VINT of point {index}", voltage)
+        value = _finite(f"frequency of point {index}", value)
+        if value <= 0:
+            raise MeasurementError(f"point {index} has a frequency of {value:.4g} Hz")
+        kept = [point for point in kept if abs(point[0] - voltage) > gap]
+        kept.append((voltage, value))
+    if len(kept) < 3:
+        raise MeasurementError(f"{len(kept)} separate points give no band curve")
+    kept.sort()
+    voltages = np.array([point[0] for point in kept])
+    values = np.array([point[1] for point in kept])
+    return PchipInterpolator(voltages, values, extrapolate=False)
+
+
+
+def crossing(curve, target):
+    """VINT at which a band curve runs at the target frequency; the curve must cross it exactly once."""
+    target = _finite("target frequency", target)
+    roots = np.unique(np.round(curve.solve(target, extrapolate=False), 12))
+    roots = roots[np.isfinite(roots)]
+    if roots.size != 1:
+        raise MeasurementError(f"the band curve crosses {target / 1e9:.4f} GHz {roots.size} times")
+    return float(roots[0])
+
+def model_grid(low, high, step, keep=(), centres=(), half_width=0.0, limit=64):
+    """VINT points of the model's table: a uniform grid, the keep points, and a pair half_width either side
+    of every centre, so that each centre sits in the middle of its own segment.
+
+    Uniform points inside a centre's pair are left out, since they would cut that segment off centre.
+    """
+    low, high, step = _finite("low", low), _finite("high", high), _finite("step", step)
+    if not high > low or not step > 0:
+        raise MeasurementError(f"no grid from {low} to {high} V in steps of {step} V")
+    centres = [_finite("centre", centre) for centre in centres]
+    count = int(math.floor((high - low) / step + 1e-9))
+    uniform = [low + i * step for i in range(count + 1) if low + i * step < high - 1e-6] + [high]
+    points = [v for v in uniform if all(abs(v - centre) >= half_width for centre in centres)]
+    keep = [_finite("keep point", v) for v in keep]
+    if any(not low <= v <= high for v in keep):
+        raise MeasurementError("a keep point lies outside the grid")
+    points += keep
+    for centre in centres:
+        if not low + half_width <= centre <= high - half_width:
+            raise MeasurementError(f"centre {centre:.4f} V lies too near the grid ends {low:.3f} and {high:.3f} V")
+        points += [centre - half_width, centre + half_width]
+    grid = []
+    for v in sorted(points):
+        if not grid or v - grid[-1] > 1e-6:
+            grid.append(v)
+    if len(grid) > limit:
+        raise MeasurementError(f"the grid holds {len(grid)} points, more than {limit}")
+    return grid
+
+
+def band_rows(curves, grid):
+    """Each band's frequency at every grid point, from its curve; a grid point off a curve fails."""
+    rows = []
+    for band, curve in enumerate(curves):
+        row = [float(value) for value in curve(grid)]
+        if not all(math.isfinite(value) and value > 0 for value in row):
+            raise MeasurementError(f"band {band}'s curve does not cover the grid")
+        rows.append(row)
+    return rows
+
+
+def worst_error_pct(pairs):
+    """Largest |model - measured| / |measured| in %, over a dict of (model, measured) pairs, and its key."""
+    if not pairs:
+        raise MeasurementError("no pairs to compare")
+    errors = {}
+    for key, (model, measured) in pairs.items():
+        model, measured = _finite(f"model {key}", model), _finite(f"measured {key}", measured)
+        if measured == 0:
+            raise MeasurementError(f"measured {key} is zero")
+        errors[key] = abs(model - measured) / abs(measured) * 100
+    key = max(errors, key=errors.get)
+    return errors[key], key

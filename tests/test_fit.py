@@ -114,3 +114,42 @@ def test_balance_code_evens_the_integral_pump():
     params = build(example())
     # 8.6 + 0.3 * 5 = 10.1 uA against 10 uA down
     assert fit.choose_bal(params) == 5
+
+
+def test_kappa_i_follows_the_model_at_grid_points_and_ends():
+    params = build(example())
+    row = params["ring"]["frequency_hz"][7]
+    below = -(row[2] - row[1]) / (GRID[2] - GRID[1]) / row[2]
+    # on a grid point the segment below counts, as in the model
+    assert fit.kappa_i(params, 7, GRID[2]) == pytest.approx(below, rel=1e-9)
+    # the model holds the end values flat, so its slope there is zero
+    assert fit.kappa_i(params, 7, GRID[0]) == 0.0
+    assert fit.kappa_i(params, 7, GRID[-1]) == 0.0
+    assert fit.kappa_i(params, 7, 0.1) == 0.0
+
+
+def test_kappa_i_of_a_bent_curve_takes_its_own_segment():
+    values = copy.deepcopy(example())
+    values["ring"]["frequency_hz"][7] = [4.4e9, 4.2e9, 4.0e9, 3.6e9, 3.2e9]
+    params = build(values)
+    # 0.2 GHz over 86 mV above VMID's segment, 0.4 GHz over 89 mV below it
+    assert fit.kappa_i(params, 7, 0.30) == pytest.approx(0.2e9 / 0.086 / fit.frequency_at(params, 7, 0.30), rel=1e-9)
+    assert fit.kappa_i(params, 7, 0.33) == pytest.approx(0.4e9 / 0.089 / fit.frequency_at(params, 7, 0.33), rel=1e-9)
+
+
+def test_supply_sensitivity_is_carried_and_checked():
+    values = copy.deepcopy(example())
+    assert "supply_per_v" not in build(values)["ring"]
+    values["ring"]["supply_per_v"] = 1.8
+    assert build(values)["ring"]["supply_per_v"] == pytest.approx(1.8, rel=1e-12)
+    values["ring"]["supply_per_v"] = math.nan
+    with pytest.raises(fit.FitError):
+        build(values)
+
+
+def test_initial_gain_is_one_design_value():
+    # 32 / (4.0125 GHz * 3.87 ps) = 2060.7
+    assert fit.initial_gain(4.0125e9) == 2061
+    assert fit.initial_gain(3.003125e9) == round(32 / (3.003125e9 * 3.87e-12))
+    with pytest.raises(fit.FitError):
+        fit.initial_gain(0.0)

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from pllsim import ring_meas
@@ -209,3 +210,132 @@ def test_band_with_a_nan_point_fails():
     bands = [dict(BANDS[0], fast=math.nan), BANDS[1], BANDS[2]]
     with pytest.raises(MeasurementError):
         ring_meas.tuning_figures(bands, SWEEP)
+
+
+# band curves and the model's grid
+
+def line(v):
+    return 4e9 * (1 - 1.5 * (v - 0.3))
+
+
+def test_band_curve_through_a_line_is_the_line():
+    curve = ring_meas.band_curve([(v, line(v)) for v in (0.15, 0.25, 0.3, 0.35, 0.5)], 0.002)
+    assert float(curve(0.31)) == pytest.approx(line(0.31), rel=1e-9)
+    slope = float(curve.derivative()(0.31))
+    assert slope == pytest.approx(-1.5 * 4e9, rel=1e-9)
+
+
+def test_band_curve_takes_points_in_any_order():
+    points = [(v, line(v)) for v in (0.5, 0.15, 0.35, 0.3, 0.25)]
+    assert float(ring_meas.band_curve(points, 0.002)(0.4)) == pytest.approx(line(0.4), rel=1e-9)
+
+
+def test_band_curve_follows_a_bend_between_fine_points():
+    # the slope triples at 0.3 V; the fine points about 0.311 V pin the curve there
+    bend = lambda v: 4e9 - (3e9 if v < 0.3 else 9e9) * (v - 0.3)
+    coarse = [(v, bend(v)) for v in (0.15, 0.236, 0.322, 0.411, 0.5)]
+    fine = [(v, bend(v)) for v in (0.301, 0.311, 0.321)]
+    curve = ring_meas.band_curve(coarse + fine, 0.002)
+    chord = (bend(0.321) - bend(0.301)) / 0.02
+    assert float(curve.derivative()(0.311)) == pytest.approx(chord, rel=0.03)
+    # without the fine points the curve misses the local slope by far more
+    assert abs(float(ring_meas.band_curve(coarse, 0.002).derivative()(0.311)) / chord - 1) > 0.1
+
+
+def test_later_point_replaces_a_near_earlier_one():
+    points = [(v, line(v)) for v in (0.15, 0.3, 0.5)] + [(0.301, 2 * line(0.301))]
+    curve = ring_meas.band_curve(points, 0.002)
+    assert float(curve(0.301)) == pytest.approx(2 * line(0.301), rel=1e-9)
+    assert list(curve.x) == pytest.approx([0.15, 0.301, 0.5], abs=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.15, 4e9), (0.3, 3.8e9)],
+    [(0.15, 4e9), (0.3, 3.8e9), (0.3005, 3.79e9)],
+    [(0.15, 4e9), (0.3, math.nan), (0.5, 3e9)],
+    [(0.15, 4e9), (0.3, -3.8e9), (0.5, 3e9)],
+    [(0.15, 4e9), ("x", 3.8e9), (0.5, 3e9)],
+])
+def test_short_or_garbled_band_points_fail(points):
+    with pytest.raises(MeasurementError):
+        ring_meas.band_curve(points, 0.002)
+
+
+def test_crossing_of_a_known_line():
+    curve = ring_meas.band_curve([(v, line(v)) for v in (0.15, 0.3, 0.5)], 0.002)
+    assert ring_meas.crossing(curve, line(0.311)) == pytest.approx(0.311, abs=1e-9)
+    assert ring_meas.crossing(curve, line(0.2)) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_crossing_out_of_reach_fails():
+    curve = ring_meas.band_curve([(v, line(v)) for v in (0.15, 0.3, 0.5)], 0.002)
+    with pytest.raises(MeasurementError):
+        ring_meas.crossing(curve, 2 * line(0.15))
+    with pytest.raises(MeasurementError):
+        ring_meas.crossing(curve, math.nan)
+
+
+def test_model_grid_centres_each_lock_point_in_its_segment():
+    grid = ring_meas.model_grid(0.15, 0.5, 0.01, keep=[0.3224], centres=[0.3112, 0.4003], half_width=0.005)
+    assert grid[0] == pytest.approx(0.15, abs=1e-12) and grid[-1] == pytest.approx(0.5, abs=1e-12)
+    assert 0.3224 in grid
+    for centre in (0.3112, 0.4003):
+        i = int(np.searchsorted(grid, centre))
+        assert grid[i - 1] == pytest.approx(centre - 0.005, abs=1e-12)
+        assert grid[i] == pytest.approx(centre + 0.005, abs=1e-12)
+    assert all(later > earlier for earlier, later in zip(grid, grid[1:]))
+    # 36 uniform points, two of them inside the pairs, the keep point and two pairs
+    assert len(grid) == 36 - 2 + 1 + 4
+
+
+def test_model_grid_over_its_limit_fails():
+    with pytest.raises(MeasurementError):
+        ring_meas.model_grid(0.15, 0.5, 0.005, limit=64)
+    assert len(ring_meas.model_grid(0.15, 0.5, 0.01, limit=64)) == 36
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(low=0.5, high=0.15, step=0.01),
+    dict(low=0.15, high=0.5, step=0.0),
+    dict(low=0.15, high=0.5, step=0.01, centres=[0.152], half_width=0.005),
+    dict(low=0.15, high=0.5, step=0.01, keep=[0.6]),
+    dict(low=0.15, high=0.5, step=0.01, centres=[math.nan], half_width=0.005),
+])
+def test_model_grid_garbled_input_fails(arguments):
+    with pytest.raises(MeasurementError):
+        ring_meas.model_grid(**arguments)
+
+
+def test_band_rows_sample_each_curve():
+    curves = [ring_meas.band_curve([(v, scale * line(v)) for v in (0.15, 0.3, 0.5)], 0.002) for scale in (1, 2)]
+    rows = ring_meas.band_rows(curves, [0.15, 0.2, 0.5])
+    assert rows[0] == pytest.approx([line(0.15), line(0.2), line(0.5)], rel=1e-9)
+    assert rows[1] == pytest.approx([2 * line(0.15), 2 * line(0.2), 2 * line(0.5)], rel=1e-9)
+
+
+def test_band_rows_off_the_curve_fail():
+    curve = ring_meas.band_curve([(v, line(v)) for v in (0.2, 0.3, 0.5)], 0.002)
+    with pytest.raises(MeasurementError):
+        ring_meas.band_rows([curve], [0.15, 0.3])
+
+
+def test_worst_error_of_known_pairs():
+    pairs = {"a": (1.03, 1.0), "b": (0.9, 1.0)}
+    assert ring_meas.worst_error_pct(pairs) == (pytest.approx(10.0, rel=1e-9), "b")
+
+
+def test_worst_error_picks_the_worst_in_either_order():
+    assert ring_meas.worst_error_pct({"a": (1.2, 1.0), "b": (1.05, 1.0)})[1] == "a"
+    assert ring_meas.worst_error_pct({"a": (1.05, 1.0), "b": (1.2, 1.0)})[1] == "b"
+
+
+def test_worst_error_is_relative_to_the_measured_value():
+    # model 2 against ngspice 1 is 100 %, not 50 %
+    assert ring_meas.worst_error_pct({"a": (2.0, 1.0)})[0] == pytest.approx(100.0, rel=1e-9)
+    assert ring_meas.worst_error_pct({"a": (-0.9, -0.8)})[0] == pytest.approx(12.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("pairs", [{}, {"a": (1.0, 0.0)}, {"a": (math.nan, 1.0)}, {"a": (1.0, "x")}])
+def test_worst_error_garbled_input_fails(pairs):
+    with pytest.raises(MeasurementError):
+        ring_meas.worst_error_pct(pairs)
