@@ -152,6 +152,7 @@ module pll_logic #(
         .closed_loop(monitor_closed_loop),
         .counting(monitor_counting),
         .armed(arm),
+        .band(band),
         .toggle(toggle),
         .ref_lost(ref_lost)
     );

@@ -84,9 +84,12 @@ module ref_window (
     end
 
     // pump switches high while REF is high
-    // the enables change on the falling edge, while REF is low, so the gated outputs cannot glitch
-    assign force_up = drive_up_ref && ref_clk;
-    assign force_down = drive_down_ref && ref_clk;
+    // The enables change on the falling edge, while REF is low, so the gated outputs cannot glitch. A
+    // reference that stops high never brings that edge, so the sequencer's own drive also gates the
+    // switch and releases it once the loss is flagged. It rises before and falls after the
+    // reference-side enable in every count, so it never shortens a pulse.
+    assign force_up = drive_up_ref && ref_clk && drive_up;
+    assign force_down = drive_down_ref && ref_clk && drive_down;
 
     // state into FB
     logic [1:0] open_sync;

@@ -90,9 +90,10 @@ module pll_seq_tb #(
         return PROPORTIONAL_GAIN * (TRIM_STEP ** (trim_code - 8));
     endfunction
 
+    // a stopped reference keeps its level
     always begin
         #2 if (ref_running) ref_clk = 1'b1;
-        #2 ref_clk = 1'b0;
+        #2 if (ref_running) ref_clk = 1'b0;
     end
 
     // PFD watchdog stand-in
@@ -212,10 +213,33 @@ module pll_seq_tb #(
         expect_true($sformatf("state %0d reached", wanted), dut.state_code == wanted);
     endtask
 
-    task automatic stop_reference(int length_ns);
-        ref_running = 1'b0;
+    realtime lost_at;
+
+    always @(posedge ref_lost)
+        lost_at = $realtime;
+
+    // the stop starts with a missing REF edge, and the flag must follow within 8 reference periods
+    // of the missing fall; a reference that stops high must not leave a pump switch forced
+    task automatic stop_reference(int length_ns, bit high = 1'b0);
+        realtime first_missing;
+        int      stopped_in;
+        lost_at = -1.0;
+        if (high) begin
+            @(posedge ref_clk);
+            #1 ref_running = 1'b0;
+            first_missing = $realtime + 1.0;
+        end else begin
+            @(negedge ref_clk);
+            #1 ref_running = 1'b0;
+            first_missing = $realtime + 3.0;
+        end
+        stopped_in = dut.state_code;
         #(length_ns);
         expect_true("loss of reference flagged", ref_lost);
+        expect_true($sformatf("loss flagged within 8 reference periods in state %0d (%0.1f ns)", stopped_in,
+                              lost_at - first_missing),
+                    lost_at > first_missing && lost_at - first_missing <= 32.0);
+        expect_true("no pump switch forced while held", !force_up && !force_down);
         ref_running = 1'b1;
     endtask
 
@@ -270,7 +294,7 @@ module pll_seq_tb #(
         expect_true("integral pump held and PFD cut for the count", hold && cut && !arm);
         if (STOP_IN == STOP_GAIN) begin
             #3000;
-            stop_reference(1000);
+            stop_reference(1000, 1'b1);
         end
         wait_state(LOCKING, 40000);
         expect_true($sformatf("trim %0d is the nearest %0d", trim, expected_trim), trim == expected_trim);

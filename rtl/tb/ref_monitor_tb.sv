@@ -9,6 +9,7 @@ module ref_monitor_tb;
     logic closed_loop = 1'b0;
     logic counting = 1'b0;
     logic armed = 1'b1;
+    logic [3:0] band = 4'd8;
     logic toggle;
     logic ref_lost;
 
@@ -92,6 +93,34 @@ module ref_monitor_tb;
                     returned_at - restart >= 30.0 * 4 && returned_at - restart <= 36.0 * 4);
     endtask
 
+    // a stop while counting, at a phase that moves from stop to stop
+    real count_periods[] = '{1.15, 1.5, 2.0, 2.67, 3.0, 3.7, 4.0, 4.4, 5.0, 5.5, 6.0};
+    real band_periods[] = '{6.15, 5.3, 4.6, 4.0, 3.7};
+    real worst_count_periods = 0.0;
+
+    task automatic stop_in_count(string what, int changed_band = -1, real changed_period = 0.0);
+        realtime first_missing;
+        lost_at = -1.0;
+        @(negedge ref_clk);
+        #($urandom_range(3900, 100) / 1000.0);
+        if (changed_band >= 0) begin
+            band = 4'(changed_band);
+            fb_period = changed_period;
+            #($urandom_range(24000, 0) / 1000.0);
+        end
+        @(negedge ref_clk);
+        #1 ref_running = 1'b0;
+        first_missing = last_fall + 4.0;
+        #200;
+        expect_true($sformatf("loss within 8 reference periods %s (%0.1f ns)", what, lost_at - first_missing),
+                    lost_at > 0.0 && lost_at - first_missing <= 32.0 && lost_at - first_missing > 4.0);
+        if ((lost_at - first_missing) / 4.0 > worst_count_periods)
+            worst_count_periods = (lost_at - first_missing) / 4.0;
+        ref_running = 1'b1;
+        #800;
+        expect_true($sformatf("return flagged %s", what), !ref_lost);
+    endtask
+
     initial begin
         #0.5 ref_reset_n = 1'b0;
         reset_n = 1'b0;
@@ -131,19 +160,74 @@ module ref_monitor_tb;
         armed = 1'b1;
         stop_and_return("armed in lock", 80);
 
-        // counting at 500 MHz FB, and a stop during a count
+        // counting, with FB from 3.5 to 0.67 times the reference
         closed_loop = 1'b0;
+        fb_period = count_periods[0];
+        #100;
         counting = 1'b1;
-        fb_period = 2.0;
-        run_clean("counting at 500 MHz", 2000);
-        lost_at = -1.0;
-        @(negedge ref_clk);
-        #1 ref_running = 1'b0;
-        #80;
-        expect_true("loss flagged during a count", ref_lost && lost_at > 0.0);
-        ref_running = 1'b1;
-        #200;
-        expect_true("return flagged during a count", !ref_lost);
+        foreach (count_periods[i]) begin
+            fb_period = count_periods[i];
+            run_clean($sformatf("counting with FB at %0.2f ns", fb_period), 1000);
+            repeat (6)
+                stop_in_count($sformatf("counting with FB at %0.2f ns", fb_period));
+        end
+
+        // band changes between two toggles, FB up or down by a third
+        foreach (count_periods[i]) begin
+            fb_period = count_periods[i];
+            #200;
+            lost_at = -1.0;
+            for (int k = 0; k < 30; k++) begin
+                #(101 + 13 * k);
+                fb_period = k % 2 ? count_periods[i] : count_periods[i] * 0.75;
+            end
+            expect_true($sformatf("no loss over band changes of a third from %0.2f ns", count_periods[i]),
+                        lost_at < 0.0 && !ref_lost);
+        end
+
+        // bands raised and lowered by the search, with FB following at once
+        // band 8 runs FB at 0.65 to 1.08 times the reference, four bands up is 1.52 times faster, and
+        // one band up near the channel 1.1 times
+        foreach (band_periods[i]) begin
+            fb_period = band_periods[i];
+            band = 4'd8;
+            #500;
+            lost_at = -1.0;
+            for (int k = 0; k < 20; k++) begin
+                @(negedge ref_clk);
+                #($urandom_range(3900, 100) / 1000.0);
+                band = 4'd12;
+                fb_period = band_periods[i] / 1.52;
+                #(150 + 7 * k);
+                band = 4'd8;
+                fb_period = band_periods[i];
+                #(150 + 5 * k);
+            end
+            expect_true($sformatf("no loss over raises of four bands from FB at %0.2f ns", band_periods[i]),
+                        lost_at < 0.0 && !ref_lost);
+            repeat (6) begin
+                band = 4'd8;
+                fb_period = band_periods[i];
+                #300;
+                stop_in_count($sformatf("just after four bands up from FB at %0.2f ns", band_periods[i]), 12,
+                              band_periods[i] / 1.52);
+            end
+        end
+        repeat (6) begin
+            band = 4'd11;
+            fb_period = 4.4;
+            #300;
+            stop_in_count("just after one band up near the channel", 12, 4.0);
+        end
+        repeat (6) begin
+            band = 4'd12;
+            fb_period = 4.0;
+            #300;
+            stop_in_count("just after four bands down", 8, 4.0 * 1.35);
+        end
+        band = 4'd8;
+        fb_period = 4.0;
+        #1000;
 
         // no monitoring outside the watched states
         counting = 1'b0;
@@ -154,6 +238,7 @@ module ref_monitor_tb;
         ref_running = 1'b1;
         #100;
 
+        $display("ref_monitor counting stops flagged within %0.2f reference periods", worst_count_periods);
         if (errors == 0)
             $display("ref_monitor passed %0d checks", checks);
         else
