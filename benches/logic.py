@@ -3,6 +3,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -13,6 +14,8 @@ from pllsim.logic import BuildError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params_typical.json"
 MODEL_MINUTES = 5
+# each case is one vvp process
+WORKERS = 2
 
 
 def cpu_seconds():
@@ -32,6 +35,12 @@ def summary(result, settings):
         if stop := settings.get("reference_stop"):
             periods = (result.ref_lost_time_s - stop["start_s"]) / logic_cases.REFERENCE_PERIOD
             parts.append(f"{periods:.1f} reference periods after the stop")
+    if settings.get("reference_stop"):
+        try:
+            _, shortest, longest = logic_cases.gap_periods(result)
+            parts.append(f"output periods {shortest.min() * 1e12:.1f} to {longest.max() * 1e12:.1f} ps over the stop")
+        except logic_cases.CaseError as failure:
+            parts.append(str(failure))
     if math.isfinite(result.relock_time_s):
         parts.append(f"relocked {result.relock_time_s * 1e6:.2f} us")
     parts.append(f"g {int(result.gain[-1])}, band {int(result.band[-1])}, trim {int(result.trim[-1])}, "
@@ -39,20 +48,40 @@ def summary(result, settings):
     return ", ".join(parts)
 
 
-def run_case(folder, vvp, params, case, failed):
-    """Run one case and judge it, and return its result (None for a case with nothing to run)."""
+def run_case(folder, vvp, params, case):
+    """Run one case and return its result (None for a case with nothing to run) and its misses."""
     if case.settings is None:
-        failed.append((case.name, "; ".join(case.notes)))
-        return None
+        return None, ["; ".join(case.notes)]
     result = model_run.run(folder / case.name, case.parameters(params), case.settings, vvp=vvp,
                            minutes=MODEL_MINUTES)
-    misses = case.check(result)
-    detail = "; ".join(case.notes + [summary(result, case.settings)])
-    if misses:
-        failed.append((case.name, "; ".join(misses) + f" ({detail})"))
-    else:
-        print(f"note: {case.name} passed ({detail})", flush=True)
-    return result
+    return result, case.check(result)
+
+
+def run_cases(folder, vvp, params, listed, failed, broken):
+    """Run the cases side by side and judge them in list order, and return their results by name."""
+    def attempt(case):
+        try:
+            return run_case(folder, vvp, params, case), None
+        except (model_run.ModelError, logic_cases.CaseError) as failure:
+            return (None, None), failure
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for case, ((result, misses), failure) in zip(listed, pool.map(attempt, listed)):
+            if failure is not None:
+                broken.append(case.name)
+                failed.append((case.name, f"the run failed: {failure}"))
+                continue
+            results[case.name] = result
+            if result is None:
+                failed.append((case.name, misses[0]))
+                continue
+            detail = "; ".join(case.notes + [summary(result, case.settings)])
+            if misses:
+                failed.append((case.name, "; ".join(misses) + f" ({detail})"))
+            else:
+                print(f"note: {case.name} passed ({detail})", flush=True)
+    return results
 
 
 def main():
@@ -67,37 +96,25 @@ def main():
     try:
         params = json.loads(source.read_text())
         print(f"note: block parameters from {source}: {params.get('comment', 'no comment key')}")
-        vvp = model_run.build(folder / "model")
-    except (OSError, ValueError, model_run.ModelError) as failure:
+        vvp = rtl_run.build_model(folder / "model")
+    except (OSError, ValueError, BuildError) as failure:
         print(f"the model was not built: {failure}", file=sys.stderr)
         return 1
 
     failed = []
     broken = []
-    record = None
     listed = logic_cases.cases(params)
-    for case in listed:
-        try:
-            result = run_case(folder, vvp, params, case, failed)
-        except (model_run.ModelError, logic_cases.CaseError) as failure:
-            broken.append(case.name)
-            failed.append((case.name, f"the run failed: {failure}"))
-            continue
-        if case.name == logic_cases.start_name(logic_cases.RECORD_HZ):
-            record = result
+    results = run_cases(folder, vvp, params, listed, failed, broken)
 
     # the stops are aimed at the states of the undisturbed cold start at the channel of record
+    record = results.get(logic_cases.start_name(logic_cases.RECORD_HZ))
     if record is None:
         broken.append("stop cases")
         failed.append(("stop_in_every_state", "no cold start at the channel of record to aim them from"))
     else:
-        for case in logic_cases.stop_cases(params, record):
-            listed.append(case)
-            try:
-                run_case(folder, vvp, params, case, failed)
-            except (model_run.ModelError, logic_cases.CaseError) as failure:
-                broken.append(case.name)
-                failed.append((case.name, f"the run failed: {failure}"))
+        stops = logic_cases.stop_cases(params, record)
+        listed += stops
+        run_cases(folder, vvp, params, stops, failed, broken)
 
     unknown = None
     try:

@@ -8,6 +8,8 @@ from typing import Callable, Optional
 
 import numpy as np
 
+from pllsim import fit
+
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_TOP = ROOT / "rtl" / "pll_logic.sv"
 
@@ -39,6 +41,7 @@ RECORD_HZ = 4.0125e9
 INTEGER_HZ = 4.0e9
 
 START_DURATION = 40e-6
+LOCK_LIMIT = 40e-6
 REFUSED_AFTER = 4e-6
 BAND_REGISTER = 6
 FREQUENCY_TOLERANCE = 1e-5
@@ -55,6 +58,17 @@ BAL_DRIFT_LIMIT = 1
 STOP_LENGTH = 10e-6
 STOP_INTO_STATE = 1e-6
 RELOCK_LIMIT = 40e-6
+# The gain count drives the proportional pump on purpose, and a reference that stops high keeps its switch
+# on until the sequencer holds. The hold there is judged from the flag plus two FB cycles for the release
+# and 5 Rp Cp (15 ns) for VPROP to settle from up to Ip Rp away.
+COUNTED_GAIN = (GAIN_COUNT, GAIN_TRIM)
+COUNT_RELEASE = 6 * REFERENCE_PERIOD
+
+# G_INIT off by the corners' LSB spread, on a channel far from an integer
+OFFSET_START_HZ = 4.1e9
+OFFSET_STARTS = (0.15, -0.15)
+# long enough to see a calibration that ends after the lock-time limit
+OFFSET_DURATION = 48e-6
 
 # calibration out of reach
 # an LSB at 0.4 of the table's needs a g past the 12-bit register at every channel, and a 40 ps sampler
@@ -65,10 +79,8 @@ FAR_SAMPLER_OFFSET = 40e-12
 # an integer lock point sits on one side of a 2 ps sampler offset, so SIGN stays constant
 INTEGER_SAMPLER_OFFSET = 2e-12
 
-# the ring has no supply fit yet, so a 20 mV fall of VDD uses the estimate of a 4.6 % frequency drop
-# with Ci and Cp to ground
+# a 20 mV fall of VDD at the ring's fitted sensitivity, with Ci and Cp to ground
 SUPPLY_STEP_V = -0.02
-SUPPLY_SENSITIVITY_PER_V = 2.3
 SUPPLY_TIME = 30e-6
 SUPPLY_AFTER = 15e-6
 
@@ -120,13 +132,6 @@ def _delays(params):
     if delays.size < 2 or not np.all(np.isfinite(delays)) or delays[-1] <= delays[0]:
         raise CaseError("the DTC table must hold rising finite delays")
     return delays
-
-
-def gain_init(params, frequency_hz):
-    """G_INIT as software writes it, 1 / (fout LSB), with the LSB taken from the table's end codes."""
-    delays = _delays(params)
-    lsb = (delays[-1] - delays[0]) / (delays.size - 1)
-    return min(GAIN_LIMIT, int(round(GAIN_ONE / (frequency_hz * lsb))))
 
 
 def ideal_gain(params, frequency_hz):
@@ -216,6 +221,41 @@ def _rows_after(columns, time_s):
     return np.nonzero(columns["time_s"] > time_s)[0]
 
 
+def gap_periods(result):
+    """Start, shortest and longest output period of each reference period of a stop, from the model's log.
+
+    output_period_monitor prints them, because the trace has no row while the reference is away.
+    """
+    rows = []
+    for line in getattr(result, "log", "").splitlines():
+        words = line.split()
+        if not words or words[0] != "output_periods":
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise CaseError(f"garbled output period line: {line}") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values) or not 0 < values[1] <= values[2]:
+            raise CaseError(f"garbled output period line: {line}")
+        rows.append(values)
+    if not rows:
+        raise CaseError("the run printed no output period over the stop")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise CaseError("the output period lines do not rise in time")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def worst_hold(periods, held_hz, after_s=-math.inf):
+    """Largest relative move of a single output period's frequency from held_hz, with its sign."""
+    start, shortest, longest = periods
+    judged = start >= after_s
+    if not np.any(judged):
+        raise CaseError("no output period over the judged part of the stop")
+    moves = np.concatenate([1 / (shortest[judged] * held_hz) - 1, 1 / (longest[judged] * held_hz) - 1])
+    return float(moves[np.argmax(np.abs(moves))])
+
+
 def _settled(columns, misses):
     """The final locked stretch, or a miss when the run does not end locked in LOCKED."""
     rows = _final_stretch(columns)
@@ -263,6 +303,17 @@ def check_cold_start(result, target_hz, ideal):
     return [miss for miss in misses if miss]
 
 
+def check_calibrated_in_time(result, target_hz, ideal, limit_s=LOCK_LIMIT):
+    """A cold start from an offset G_INIT: calibrated and locked by limit_s, with g within 5 % of its ideal."""
+    misses = check_cold_start(result, target_hz, ideal)
+    done = _event_times(result, "cal_done", 1)
+    if not done:
+        misses.append("calibration never done")
+    elif done[0] > limit_s:
+        misses.append(f"calibration done at {done[0] * 1e6:.2f} us, after {limit_s * 1e6:.0f} us")
+    return misses
+
+
 def check_integer(result, target_hz, g_init, sampler_offset_s):
     """Lock on an integer channel with a constant SIGN, without calibration and with g left at G_INIT."""
     columns = _columns(result)
@@ -304,7 +355,10 @@ def check_reference_stop(result, stopped_state, start_s, length_s, target_hz, ba
     """Loss flagged, band, g and BAL frozen, output held, then a relock without a new band search.
 
     gain is the g expected after the return where the stop does not freeze it (a scale in flight finishes),
-    else g must stay at its value before the stop.
+    else g must stay at its value before the stop. The hold is judged on every single output period of the
+    gap: against the last cycle's frequency in a band count, against the channel from the flag on in the gain
+    count once the forced pump has settled, and against the mean before the stop in a closed-loop state that
+    was locked.
     """
     columns = _columns(result)
     misses = []
@@ -321,7 +375,7 @@ def check_reference_stop(result, stopped_state, start_s, length_s, target_hz, ba
     lost = _event_times(result, "ref_lost", 1, after=start_s - REFERENCE_PERIOD)
     if not lost or lost[0] > end_s:
         misses.append("loss of reference not flagged")
-    elif stopped_state in CLOSED_LOOP and lost[0] - start_s > LOSS_PERIODS * REFERENCE_PERIOD:
+    elif lost[0] - start_s > LOSS_PERIODS * REFERENCE_PERIOD:
         misses.append(f"loss flagged {(lost[0] - start_s) / REFERENCE_PERIOD:.1f} reference periods after the stop")
     if np.any(columns["ref_lost"][before]):
         misses.append("loss flagged before the stop")
@@ -338,11 +392,20 @@ def check_reference_stop(result, stopped_state, start_s, length_s, target_hz, ba
         misses.append(f"g moved from {held_gain:.0f} to {int(columns['gain'][first])} while held")
     if abs(columns["bal"][first] - columns["bal"][last]) > BAL_DRIFT_LIMIT:
         misses.append(f"BAL moved from {int(columns['bal'][last])} to {int(columns['bal'][first])} while held")
-    if columns["locked"][last] and stopped_state in CLOSED_LOOP:
-        held_hz = columns["frequency_hz"][first]
-        running_hz = average_frequency(columns, before[-BEFORE_ROWS:])
-        if abs(held_hz / running_hz - 1) > HOLD_TOLERANCE:
-            misses.append(f"output moved {100 * (held_hz / running_hz - 1):+.2f} % while held")
+
+    held_hz = None
+    judged_from = start_s
+    if stopped_state == BAND_COUNT:
+        held_hz = columns["frequency_hz"][last]
+    elif stopped_state in COUNTED_GAIN:
+        held_hz = target_hz
+        judged_from = lost[0] + COUNT_RELEASE if lost else end_s
+    elif stopped_state in CLOSED_LOOP and columns["locked"][last]:
+        held_hz = average_frequency(columns, before[-BEFORE_ROWS:])
+    if held_hz is not None and judged_from < end_s:
+        move = worst_hold(gap_periods(result), held_hz, judged_from)
+        if abs(move) > HOLD_TOLERANCE:
+            misses.append(f"an output period moved {100 * move:+.2f} % from {held_hz / 1e9:.6f} GHz while held")
 
     if stopped_state != BAND_COUNT and np.any(columns["state"][after] == BAND_COUNT):
         misses.append("a new band search after the return")
@@ -414,8 +477,21 @@ def start_name(frequency_hz):
 
 
 def _start(params, frequency_hz, duration_s=START_DURATION, **extra):
-    return {"channel": channel_registers(frequency_hz), "g_init": gain_init(params, frequency_hz),
-            "duration_s": duration_s, **extra}
+    """A cold start at a channel with G_INIT as written at design."""
+    channel = channel_registers(frequency_hz)
+    return {"channel": channel, "g_init": fit.initial_gain(channel_hz(channel)), "duration_s": duration_s, **extra}
+
+
+def supply_sensitivity(params):
+    """The ring's fractional frequency change per volt of supply, or None where the fit holds no usable one."""
+    value = params.get("ring", {}).get("supply_per_v")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        return None
+    return float(value)
+
+
+def offset_name(offset):
+    return f"g_init_{'plus' if offset > 0 else 'minus'}_{abs(offset) * 100:.0f}_percent"
 
 
 def _short_lsb(params):
@@ -465,12 +541,28 @@ def cases(params):
                        adjust=_sampler_offset(FAR_SAMPLER_OFFSET),
                        notes=[f"sampler offset {FAR_SAMPLER_OFFSET * 1e12:.0f} ps"]))
 
-    supply = {"time_s": SUPPLY_TIME, "step_v": SUPPLY_STEP_V, "sensitivity_per_v": SUPPLY_SENSITIVITY_PER_V}
-    settings = _start(params, RECORD_HZ, SUPPLY_TIME + SUPPLY_AFTER, supply_step=supply)
-    listed.append(Case("supply_step", settings,
-                       functools.partial(check_supply_step, target_hz=channel_hz(settings["channel"]),
-                                         step_time_s=SUPPLY_TIME),
-                       notes=[f"{SUPPLY_STEP_V * 1e3:+.0f} mV at {SUPPLY_SENSITIVITY_PER_V} /V (estimate)"]))
+    for offset in OFFSET_STARTS:
+        settings = _start(params, OFFSET_START_HZ, OFFSET_DURATION)
+        nominal = settings["g_init"]
+        settings["g_init"] = min(GAIN_LIMIT, int(round(nominal * (1 + offset))))
+        target = channel_hz(settings["channel"])
+        listed.append(Case(offset_name(offset), settings,
+                           functools.partial(check_calibrated_in_time, target_hz=target,
+                                             ideal=ideal_gain(params, target)),
+                           notes=[f"{OFFSET_START_HZ / 1e6:.0f} MHz, G_INIT {settings['g_init']} for {nominal}"]))
+
+    sensitivity = supply_sensitivity(params)
+    if sensitivity is None:
+        listed.append(Case("supply_step", None, None,
+                           notes=[f"ring.supply_per_v is missing or unusable ({params.get('ring', {}).get('supply_per_v')!r}), "
+                                  "so the supply step has no sensitivity"]))
+    else:
+        supply = {"time_s": SUPPLY_TIME, "step_v": SUPPLY_STEP_V, "sensitivity_per_v": sensitivity}
+        settings = _start(params, RECORD_HZ, SUPPLY_TIME + SUPPLY_AFTER, supply_step=supply)
+        listed.append(Case("supply_step", settings,
+                           functools.partial(check_supply_step, target_hz=channel_hz(settings["channel"]),
+                                             step_time_s=SUPPLY_TIME),
+                           notes=[f"{SUPPLY_STEP_V * 1e3:+.0f} mV at {sensitivity:.3f} /V"]))
 
     kept = reset_channel()
     settings = _start(params, RECORD_HZ, expect_refused=True)

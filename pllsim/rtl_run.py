@@ -2,6 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from pllsim import model_run
 from pllsim.logic import BuildError, compile_vvp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -9,6 +10,7 @@ RTL = ROOT / "rtl"
 MODULES = ("mash1", "dtc_lms", "lock_detect", "ref_monitor", "ref_window", "pll_regs", "pll_seq", "pll_logic")
 SOURCES = [RTL / f"{name}.sv" for name in MODULES]
 RESET_BENCH = RTL / "tb" / "pll_logic_reset_tb.sv"
+PERIOD_MONITOR = RTL / "tb" / "output_period_monitor.sv"
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
 
@@ -45,3 +47,20 @@ def reset_unknowns(folder, parameters=None, sources=None, timeout=120):
     if len(found) != 1:
         raise RunError(f"expected one unknown_outputs line, found {len(found)}:\n{text}")
     return int(found[0])
+
+
+def build_model(folder, monitor=PERIOD_MONITOR):
+    """Compile pll_model around pll_logic with the output period monitor as a second top level."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [model_run.MODEL / name for name in model_run.BLOCKS] + model_run.logic_sources() + [Path(monitor)]
+    missing = [str(source) for source in sources if not source.is_file()]
+    if missing:
+        raise BuildError(f"missing sources: {', '.join(missing)}")
+    output = folder / "pll_model.vvp"
+    command = ["iverilog", "-g2012", "-s", "pll_model", "-s", "output_period_monitor", "-o", str(output)]
+    command += [str(source) for source in sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not output.is_file():
+        raise BuildError(f"iverilog failed on the model:\n{done.stdout}{done.stderr}")
+    return output.resolve()

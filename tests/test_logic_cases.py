@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pllsim import fit
 from pllsim import logic_cases as cases
 from pllsim.logic_cases import CaseError
 from pllsim.model_run import FLAGS, Result
@@ -62,7 +63,14 @@ def test_ideal_gain_of_a_linear_table():
     params = {"dtc": {"delay_s": [60e-12 + 4e-12 * code for code in range(128)]}}
     # 250 ps at 4 ps a code is 62.5 codes, 2000 in 1/32 code
     assert cases.ideal_gain(params, 4e9) == pytest.approx(2000, rel=1e-9)
-    assert cases.gain_init(params, 4e9) == 2000
+
+
+def test_start_takes_the_design_g_init():
+    # 32 / (4.0125 GHz * 3.87 ps) = 2060.8, whatever the table's own LSB
+    assert cases._start(PARAMS, 4.0125e9)["g_init"] == 2061
+    longer = {"dtc": {"delay_s": [60e-12 + 5.5e-12 * code for code in range(128)]}}
+    assert cases._start(longer, 4.0125e9)["g_init"] == 2061
+    assert cases._start(PARAMS, 3.003125e9)["g_init"] == fit.initial_gain(3.003125e9) == 2753
 
 
 def test_ideal_gain_follows_the_slope_in_use():
@@ -179,8 +187,23 @@ STOP_AFTER = 200
 STOP_LENGTH = 10e-6
 
 
-def stopped(lost_periods, held_frequency_hz=CHANNEL_HZ, band_search=False, after_band=11):
-    before = [(cases.IDLE, 10, 0), (cases.LOCKING, 20, 0), (cases.LOCKED, STOP_AFTER - 30, 1)]
+def period_lines(start, length, frequency_hz=CHANNEL_HZ, moved=()):
+    """One output_periods line a reference period of the gap, with (slot, relative move) pairs applied."""
+    slots = int(round(length / PERIOD))
+    shortest = np.full(slots, 1 / frequency_hz)
+    longest = shortest.copy()
+    for slot, move in moved:
+        if move > 0:
+            shortest[slot] = 1 / (frequency_hz * (1 + move))
+        else:
+            longest[slot] = 1 / (frequency_hz * (1 + move))
+    return "\n".join(f"output_periods {start + k * PERIOD:.9e} {shortest[k]:.6e} {longest[k]:.6e}"
+                     for k in range(slots))
+
+
+def stopped(lost_periods, held_frequency_hz=CHANNEL_HZ, band_search=False, after_band=11, state=cases.LOCKED,
+            moved=()):
+    before = [(cases.IDLE, 10, 0), (cases.LOCKING, 20, 0), (state, STOP_AFTER - 30, int(state in cases.CLOSED_LOOP))]
     after = [(cases.HOLD, 40, 0), (cases.LOCKING, 20, 0), (cases.LOCKED, 200, 1)]
     if band_search:
         after.insert(1, (cases.BAND_COUNT, 30, 0))
@@ -193,6 +216,7 @@ def stopped(lost_periods, held_frequency_hz=CHANNEL_HZ, band_search=False, after
     result.events += [("ref_lost", 1, lost), ("locked", 0, lost), ("ref_lost", 0, returned),
                       ("locked", 1, result.time_s[STOP_AFTER + 60])]
     result.flags["ref_lost"][STOP_AFTER:STOP_AFTER + 35] = 1
+    result.log = "event ref_lost 1 0\n" + period_lines(start, STOP_LENGTH, held_frequency_hz, moved) + "\ndone\n"
     return result, start
 
 
@@ -220,6 +244,64 @@ def test_stop_never_flagged_fails():
 def test_stop_output_drifting_fails(drift):
     result, start = stopped(lost_periods=6.5, held_frequency_hz=CHANNEL_HZ * (1 + drift))
     assert any("while held" in miss for miss in check_stop(result, start))
+
+
+@pytest.mark.parametrize("move, passes", [(-0.025, False), (0.025, False), (-0.015, True), (0.015, True)])
+def test_stop_hold_judged_on_the_worst_single_period(move, passes):
+    # one reference period of the gap holds a period off, while the mean over the gap stays on the channel
+    result, start = stopped(lost_periods=6.5, moved=[(1200, move)])
+    misses = check_stop(result, start)
+    assert (misses == []) == passes, misses
+    if not passes:
+        assert any(f"{100 * move:+.2f} %" in miss for miss in misses), misses
+
+
+def test_worst_hold_picks_the_larger_move_in_either_order():
+    start = np.array([0.0, 4e-9])
+    slow_first = (start, np.array([1 / 4.04e9, 1 / 4.0e9]), np.array([1 / 3.9e9, 1 / 4.0e9]))
+    fast_first = (start, np.array([1 / 4.0e9, 1 / 4.12e9]), np.array([1 / 4.0e9, 1 / 3.98e9]))
+    assert cases.worst_hold(slow_first, 4e9) == pytest.approx(-0.025, rel=1e-9)
+    assert cases.worst_hold(fast_first, 4e9) == pytest.approx(0.03, rel=1e-9)
+    assert cases.worst_hold(slow_first, 4e9, after_s=2e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("lines", ["", "output_periods 1e-6 2.5e-10", "output_periods 1e-6 2.5e-10 nan",
+                                   "output_periods 1e-6 2.6e-10 2.5e-10",
+                                   "output_periods 2e-6 2.5e-10 2.5e-10\noutput_periods 1e-6 2.5e-10 2.5e-10"])
+def test_garbled_period_lines_raise(lines):
+    result, start = stopped(lost_periods=6.5)
+    result.log = lines
+    with pytest.raises(CaseError):
+        check_stop(result, start)
+
+
+@pytest.mark.parametrize("state", [cases.BAND_COUNT, cases.GAIN_COUNT, cases.GAIN_TRIM, cases.LOCKING])
+def test_stop_flagged_late_fails_in_every_state(state):
+    result, start = stopped(lost_periods=9, state=state)
+    assert any("9.0 reference periods after the stop" in miss for miss in check_stop(result, start, state=state))
+    result, start = stopped(lost_periods=7.5, state=state)
+    assert check_stop(result, start, state=state) == []
+
+
+def test_stop_in_a_band_count_holds_the_trial_band():
+    result, start = stopped(lost_periods=6.5, state=cases.BAND_COUNT)
+    result.frequency_hz[:STOP_AFTER] = CHANNEL_HZ * 0.9
+    # the last cycle's frequency is the one held, not the channel
+    result.log = period_lines(start, STOP_LENGTH, CHANNEL_HZ * 0.9)
+    assert check_stop(result, start, state=cases.BAND_COUNT) == []
+    result.log = period_lines(start, STOP_LENGTH, CHANNEL_HZ)
+    assert any("while held" in miss for miss in check_stop(result, start, state=cases.BAND_COUNT))
+
+
+@pytest.mark.parametrize("state", [cases.GAIN_COUNT, cases.GAIN_TRIM])
+def test_stop_in_a_gain_count_is_held_once_released(state):
+    # the forced proportional pump may move the output until 6 periods after the flag at 6.5, not later
+    result, start = stopped(lost_periods=6.5, state=state, moved=[(2, -0.19), (11, 0.078)])
+    assert check_stop(result, start, state=state) == []
+    result, start = stopped(lost_periods=6.5, state=state, moved=[(14, 0.078)])
+    assert any("+7.80 %" in miss for miss in check_stop(result, start, state=state))
+    result, start = stopped(lost_periods=6.5, state=state, moved=[(2400, -0.021)])
+    assert any("-2.10 %" in miss for miss in check_stop(result, start, state=state))
 
 
 def test_stop_with_a_new_band_search_fails():
@@ -273,6 +355,66 @@ def test_stop_cases_cover_every_state():
 
 
 # supply step
+
+# calibration from an offset G_INIT
+
+def calibrated_at(done_s):
+    result = cold_start()
+    result.events.append(("cal_done", 1, done_s))
+    return result
+
+
+@pytest.mark.parametrize("done_s, passes", [(39.9e-6, True), (40.1e-6, False)])
+def test_calibration_time_against_the_limit(done_s, passes):
+    misses = cases.check_calibrated_in_time(calibrated_at(done_s), CHANNEL_HZ, ideal=2061)
+    assert (misses == []) == passes, misses
+
+
+def test_calibration_never_done_fails():
+    misses = cases.check_calibrated_in_time(cold_start(), CHANNEL_HZ, ideal=2061)
+    assert any("calibration never done" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("gain", [2061 * 1.06, 2061 * 0.94])
+def test_calibration_in_time_to_the_wrong_gain_fails(gain):
+    result = calibrated_at(30e-6)
+    result.gain[:] = round(gain)
+    assert any("g settled" in miss for miss in cases.check_calibrated_in_time(result, CHANNEL_HZ, ideal=2061))
+
+
+def test_offset_starts():
+    listed = {case.name: case for case in cases.cases(PARAMS)}
+    nominal = fit.initial_gain(cases.channel_hz({"nint": 16, "frac": 26214}))
+    assert nominal == 2017
+    for name, gain in (("g_init_plus_15_percent", 2320), ("g_init_minus_15_percent", 1714)):
+        settings = listed[name].settings
+        assert settings["channel"] == {"nint": 16, "frac": 26214}
+        assert settings["g_init"] == gain
+        assert settings["duration_s"] > cases.LOCK_LIMIT
+
+
+# supply step
+
+def with_supply(value):
+    params = json.loads(json.dumps(PARAMS))
+    if value is not None:
+        params["ring"]["supply_per_v"] = value
+    return {case.name: case for case in cases.cases(params)}["supply_step"]
+
+
+def test_supply_step_takes_the_ring_fit():
+    for value in (1.7, 3.1):
+        case = with_supply(value)
+        assert case.settings["supply_step"]["sensitivity_per_v"] == value
+        assert case.settings["supply_step"]["step_v"] == cases.SUPPLY_STEP_V
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "2.3", -1.5, 0.0, True])
+def test_supply_step_without_a_usable_fit_is_a_listed_failure(value):
+    case = with_supply(value)
+    assert case.settings is None and case.check is None
+    assert "supply_per_v" in case.notes[0]
+
 
 def test_supply_step_relocked_passes():
     result = cold_start()
@@ -341,6 +483,7 @@ def test_garbled_result_raises(kind):
 def test_case_list():
     listed = cases.cases(PARAMS)
     names = [case.name for case in listed]
+    assert "g_init_plus_15_percent" in names and "g_init_minus_15_percent" in names and "supply_step" in names
     assert names[:5] == ["start_3003.1250_mhz", "start_3012.5000_mhz", "start_4000.6250_mhz", "start_4012.5000_mhz",
                          "start_4487.5000_mhz"]
     assert len(set(names)) == len(names)

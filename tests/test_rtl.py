@@ -2,9 +2,10 @@ import json
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from pllsim import rtl_run, synth_stat
+from pllsim import logic_cases, rtl_run, synth_stat
 from pllsim.logic import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,6 +110,33 @@ def test_reset_unknowns_refuses_a_bad_channel(tmp_path):
 def test_reset_unknowns_needs_its_sources(tmp_path):
     with pytest.raises(BuildError):
         rtl_run.reset_unknowns(tmp_path, sources=[tmp_path / "nothing.sv"])
+
+
+def test_model_builds_with_the_period_monitor(tmp_path):
+    assert rtl_run.build_model(tmp_path).is_file()
+    with pytest.raises(BuildError):
+        rtl_run.build_model(tmp_path / "other", monitor=tmp_path / "nothing.sv")
+
+
+def test_period_monitor_known_answer(tmp_path):
+    output = tmp_path / "monitor.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "pll_model", "-s", "output_period_monitor", "-o", str(output),
+                            str(ROOT / "tests" / "cases" / "output_period_stub.sv"), str(rtl_run.PERIOD_MONITOR)],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    done = subprocess.run(["vvp", "-n", str(output)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    class Log:
+        log = done.stdout
+
+    start, shortest, longest = logic_cases.gap_periods(Log)
+    # one line a reference period of the 40 ns stop, in ps
+    assert np.allclose(start * 1e9, 100 + 4 * np.arange(10), atol=1e-6)
+    assert np.allclose(shortest[:4] * 1e12, 250, atol=0.01) and np.allclose(longest[:4] * 1e12, 250, atol=0.01)
+    # the slot from 116 ns holds periods from both sides of the step at 118.5 ns, and 1 / 4.08 GHz is 245.10 ps
+    assert shortest[4] * 1e12 == pytest.approx(245.10, abs=0.01) and longest[4] * 1e12 == pytest.approx(250, abs=0.01)
+    assert np.allclose(shortest[5:] * 1e12, 245.10, atol=0.01) and np.allclose(longest[5:] * 1e12, 245.10, atol=0.01)
 
 
 @pytest.mark.parametrize("nint, frac, gain", [(16, 3277, 2071), (12, 819, 2760), (18, 0, 1846), (13, 65535, 4095)])
