@@ -29,6 +29,8 @@ STEP = 1e-12
 # FB and REF_D within 0.5 ps and the ring period within 0.05 % of a 1 ps run: 2.5 ps held with trap at
 # 0.22 ps, 0.09 ps and 0.036 %, while 3 ps gave 0.56 ps and 0.057 % and gear at 3 ps 0.23 %
 LOOP_STEP = 2.5e-12
+# a release run that stops with a time step too small is repeated once at this maximum step
+REPEAT_STEP = 2.4e-12
 # stop times sit this far off the step grid, since a stop time on it aborts with a time step too small
 OFF_GRID = 0.35
 EDGE = 25e-12
@@ -45,9 +47,12 @@ FREQUENCY_START = 1.5e-9
 RELEASE_CYCLE = 3
 BIAS_TOLERANCE = 0.01
 SETTLE_BAND = 5e-12
+# the release frequency error that the step fit holds must agree with the held run's within this
+RELEASE_AGREEMENT = 20e-6
+RELEASE_WINDOW = 6e-9
 LAST_CYCLES = 20
 # cycles after release, for the rms of the last 20 once settled and a step fit of 40 or more
-SETTLE_CYCLES = 42
+SETTLE_CYCLES = 40
 
 FIT_VOLTS = 0.04
 RING_NS = 4
@@ -61,6 +66,8 @@ RP_VOLTS = 0.02
 
 # static DTC trim of the lock runs, LSB first
 DTC_TRIM = (0, 0)
+# outputs of the PFD's phase flops, each with its complement ending in b
+PFD_FLOPS = ("qu", "qd")
 
 
 @dataclass
@@ -70,14 +77,13 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    # design levels until the bias block's own are known
+    vmid: float = None
+    vpm: float = None
 
-    @property
-    def vmid(self):
-        return 0.46 * self.vdd
-
-    @property
-    def vpm(self):
-        return 0.5 * self.vdd
+    def __post_init__(self):
+        self.vmid = 0.46 * self.vdd if self.vmid is None else self.vmid
+        self.vpm = 0.5 * self.vdd if self.vpm is None else self.vpm
 
 
 @dataclass
@@ -122,8 +128,9 @@ def seconds(value):
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU seconds of this bench and of every simulation it has finished."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def off_grid(stop, step):
@@ -365,6 +372,9 @@ def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP
         # with ARM on its own node the operating point diverges in the watchdog during source stepping,
         # so the kill latch is given its cleared state, the one it takes while ARM is low
         start += f" v(xcore.xpfd.kill)=0 v(xcore.xpfd.killb)={seconds(corner.vdd)}"
+        # the phase flops settle half-way between their states at the operating point, so both start cleared
+        start += "".join(f" v(xcore.xpfd.{flop})=0 v(xcore.xpfd.{flop}b)={seconds(corner.vdd)}"
+                         for flop in PFD_FLOPS)
     body += ["", start]
     # the held run's starting point as the guess, because the loop's own operating point converges only by luck
     # once its .ic values differ
@@ -451,7 +461,8 @@ def check_bias(corner, vectors, time, bias, prefix):
     return figures
 
 
-HELD_NODES = ("v(vint)", "v(vprop)", "v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.xpfd.kill)", "v(xcore.xpfd.killb)")
+HELD_NODES = ("v(vint)", "v(vprop)", "v(xcore.ph0)", "v(xcore.ph4)", "v(xcore.xpfd.kill)", "v(xcore.xpfd.killb)",
+              *(f"v(xcore.xpfd.{flop}{end})" for flop in PFD_FLOPS for end in ("", "b")))
 
 
 def start_guess(path):
@@ -470,13 +481,41 @@ def ring_edges(vectors, corner, start, end):
     return ring[(ring > start) & (ring < end)]
 
 
+def release_run(corner, loop, tag, stop, reference_delay, release, nodeset, prefix):
+    """The released run, repeated once from the same held state at REPEAT_STEP where it stops with a time step
+    too small. Returns the run and its CPU seconds with any repeat, and prints the count of repeats.
+
+    A Newton solve that runs away leaves the kit's compiled devices at its last iterate, which ngspice does not
+    reset on a retry, so a shorter step at that point never recovers and another maximum step is tried instead.
+    """
+    start = cpu_seconds()
+    try:
+        vectors, _ = run_loop(corner, loop, tag, stop, reference_delay, release, nodeset=nodeset)
+        report(prefix, {"release_repeats": 0})
+        return vectors, cpu_seconds() - start
+    except ngspice.SimulationError:
+        log = corner.folder / f"{tag}.log"
+        stopped = lock_meas.transient_abort(log.read_text()) if log.is_file() else None
+        if stopped is None:
+            raise
+        print(f"note: {prefix}the release run stopped {stopped * 1e9:.3f} ns in with a time step too small at "
+              f"a {LOOP_STEP * 1e12:g} ps maximum step, so it is repeated from the same held state at "
+              f"{REPEAT_STEP * 1e12:g} ps", flush=True)
+    report(prefix, {"release_repeats": 1})
+    vectors, _ = run_loop(corner, loop, f"{tag}_repeat", stop, reference_delay, release, step=REPEAT_STEP,
+                          nodeset=nodeset)
+    return vectors, cpu_seconds() - start
+
+
 def released(corner, loop, tag, cycles, bias, prefix):
     """A held run that sets VINT and the placement, then the loop released with REF_D START_ERROR ahead of FB
-    for the given number of reference cycles. Returns the run, the release time and frequency error, and the
-    errors from release on.
+    for the given number of reference cycles. Returns the run, the release time and the frequency error to
+    hold (None where the two figures of it disagree), and the errors from release on.
     """
-    held, held_cpu = run_loop(corner, loop, f"{tag}_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
-                              snapshot=f"{tag}_hold.raw")
+    start = cpu_seconds()
+    held, _ = run_loop(corner, loop, f"{tag}_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
+                       snapshot=f"{tag}_hold.raw")
+    held_cpu = cpu_seconds() - start
     nodeset = start_guess(corner.folder / f"{tag}_hold.raw")
     held_ring = edges(held, "xcore.ph0", corner)
     held_frequency = lock_meas.frequency(ring_edges(held, corner, FREQUENCY_START, np.inf))
@@ -485,32 +524,60 @@ def released(corner, loop, tag, cycles, bias, prefix):
     feedback = lock_meas.shifted_edges(edges(held, "fb", corner), held_ring[0], held_frequency, TARGET)
     report(prefix, {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
                     "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
-                    "hold_cpu_s_per_ns": held_cpu / HOLD_NS})
+                    "hold_cpu_s": held_cpu, "hold_cpu_s_per_ns": held_cpu / HOLD_NS})
 
     reference_delay, release = placement(corner, loop, feedback, held, RELEASE_CYCLE, START_ERROR)
+    # The ring's frequency error at release is read over the last RELEASE_WINDOW before it, in the release run
+    # and in the held run moved by the VINT correction, since the ring can still be settling from its start.
+    window = max(FREQUENCY_START, release - RELEASE_WINDOW), release
+    held_window = lock_meas.frequency_error(ring_edges(held, corner, *window), TARGET)
+    predicted = lock_meas.corrected_error(held_window, TARGET - held_frequency, TARGET)
+
     stop = release + (cycles + 1) * REFERENCE_PERIOD
-    vectors, spent = run_loop(corner, loop, tag, stop, reference_delay, release, nodeset=nodeset)
+    vectors, spent = release_run(corner, loop, tag, stop, reference_delay, release, nodeset, prefix)
     simulated = vectors["time"][-1]
-    report(prefix, {"cpu_s_per_ns": spent / (simulated * 1e9), "sim_cpu_s": held_cpu + spent,
-                    "release_ns": release * 1e9, "run_ns": simulated * 1e9})
+    report(prefix, {"release_cpu_s": spent, "cpu_s_per_ns": spent / (simulated * 1e9),
+                    "sim_cpu_s": held_cpu + spent, "release_ns": release * 1e9, "run_ns": simulated * 1e9})
     report(prefix, check_bias(corner, vectors, release, bias, prefix))
-    release_error = lock_meas.frequency_error(ring_edges(vectors, corner, FREQUENCY_START, release), TARGET)
+    measured = lock_meas.frequency_error(ring_edges(vectors, corner, *window), TARGET)
     reference, errors = phase_errors(vectors, corner, release)
-    report(prefix, {"release_frequency_error_ppm": release_error * 1e6, "start_error_ps": errors[0] * 1e12})
-    return vectors, release, release_error, reference, errors
+    held_error = lock_meas.release_drift(measured, predicted, RELEASE_AGREEMENT)
+    report(prefix, {"release_frequency_error_ppm": measured * 1e6, "release_frequency_predicted_ppm": predicted * 1e6,
+                    "release_frequency_held": int(held_error is not None), "start_error_ps": errors[0] * 1e12})
+    if held_error is None:
+        print(f"note: {prefix}the release run's frequency error ({measured * 1e6:.1f} ppm) and the held run's "
+              f"after its VINT correction ({predicted * 1e6:.1f} ppm) differ by more than "
+              f"{RELEASE_AGREEMENT * 1e6:g} ppm, so the transistor step fit frees it", flush=True)
+    return vectors, release, held_error, reference, errors
 
 
-def step_fits(result, errors, release_error, prefix):
-    """Free and held-frequency step fits; a fit that fails is kept as a failure, raised after every print."""
-    for name, held in (("fit_", None), ("fit_held_", release_error)):
+def filter_time(params):
+    """Rp*Cp of the proportional path, fitted at the corner."""
+    pump = params["pump_prop"]
+    return pump["rp_ohm"] * pump["cp_f"]
+
+
+def step_fits(result, errors, release_error, filtered, prefix):
+    """The free step fit, and the fit that holds the release frequency error where there is one to hold.
+
+    result["fit"] is the held fit, or the free one where nothing is held. A fit that fails is kept as a
+    failure, raised after every print.
+    """
+    fits = [("fit_", None)]
+    if release_error is not None:
+        fits.append(("fit_held_", release_error))
+    for name, held in fits:
         try:
-            result[name] = step_fit.fit(errors, REFERENCE_PERIOD, held)
+            result[name] = step_fit.fit(errors, REFERENCE_PERIOD, held, filter_time=filtered)
             report(prefix, fit_figures(name, result[name]))
         except MeasurementError as failure:
             result["failures"].append(f"{prefix}{name.rstrip('_')}: {failure}")
+    chosen = fits[-1][0]
+    if chosen in result:
+        result["fit"] = result[chosen]
 
 
-def settling_run(corner, loop, bias):
+def settling_run(corner, loop, bias, filtered):
     """The whole settle from the phase step: the lock figures, the count, the first correction and the step fits.
 
     Figures are printed as they are found, whether or not the loop settled. A missing edge or an abort raises.
@@ -526,7 +593,7 @@ def settling_run(corner, loop, bias):
                 "count_ok_cycles": right, "count_cycles": int(counts.size), "first_correction_ps": shrink * 1e12,
                 "watchdog_trips": int(np.count_nonzero(kill > release))})
     result = {"failures": [], "response": errors[:SETTLE_CYCLES]}
-    step_fits(result, result["response"], release_error, "")
+    step_fits(result, result["response"], release_error, filtered, "")
     if right != counts.size:
         result["failures"].append(f"the loop counted {counts.size - right} of {counts.size} cycles wrong")
     if not shrink > 0:
@@ -563,13 +630,14 @@ def load_model_bench():
     return bench
 
 
-def block_parameters(told, folder):
-    """The model bench's block measurements and fits at this corner, in a folder of their own."""
+def lock_parameters(told, folder):
+    """The model bench's measurements and fits at this corner of what a manual start at the channel needs, in a
+    folder of their own."""
     bench = load_model_bench()
     fits = bench.Corner({**told, "dir": folder})
     folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(bench.WORKERS) as pool, ThreadPoolExecutor(1) as coordinator:
-        return bench.block_parameters(fits, pool, coordinator)
+        return bench.lock_parameters(fits, pool, coordinator, TARGET)
 
 
 def presets(corner, loop, params):
@@ -626,23 +694,29 @@ def main():
     corner.folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
 
-    params = block_parameters(told, corner.folder / "fits")
+    params = lock_parameters(told, corner.folder / "fits")
     report("", {"fit_cpu_s": cpu_seconds() - start})
+    # VPROP starts at the bias block's VPM, where the idle proportional path holds it: from half supply it
+    # settled through Rp*Cp during the held run and moved the ring by 200 to 300 ppm at fast
+    corner.vmid, corner.vpm = params["bias"]["vmid_v"], params["bias"]["vpm_v"]
     loop = Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
+    preset_start = cpu_seconds()
     figures, bias = presets(corner, loop, params)
-    report("", figures)
+    report("", {**figures, "preset_cpu_s": cpu_seconds() - preset_start})
     if arguments.standins:
         loop = standin_loop(corner, loop)
     else:
         loop.cosim = cosim_lines(corner, loop, corner.folder)
-    result = settling_run(corner, loop, bias)
+    result = settling_run(corner, loop, bias, filter_time(params))
 
-    # both fits hold their own frequency error, since a free fit follows the residual pattern
-    if "fit_held_" in result:
+    # the model is released from its own lock, so its fit holds a frequency error of zero
+    if "fit" in result:
+        model_start = cpu_seconds()
         response = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
-        model_fit = step_fit.fit(response, REFERENCE_PERIOD, 0.0)
+        model_fit = step_fit.fit(response, REFERENCE_PERIOD, 0.0, filter_time=filter_time(params))
         report("model_", fit_figures("fit_", model_fit))
-        report("", {"step_error_pct": step_fit.step_error(result["fit_held_"], model_fit)})
+        report("", {"step_error_pct": step_fit.step_error(result["fit"], model_fit),
+                    "model_cpu_s": cpu_seconds() - model_start})
     report("", {"cpu_s": cpu_seconds() - start})
     if result["failures"]:
         raise MeasurementError("; ".join(result["failures"]))

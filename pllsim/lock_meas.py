@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from pllsim.errors import MeasurementError
@@ -273,3 +275,44 @@ def delay_in_window(starts, ends, low, high):
     if after.size == 0:
         raise MeasurementError(f"the start edge at {inside[0]:.4e} s has no end edge after it")
     return float(after[0] - inside[0])
+
+
+ABORT = re.compile(r"(?i)timestep too small(?P<rest>[^\n]*)")
+ABORT_TIME = re.compile(r"(?i)^\W*time\s*=\s*(?P<time>[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*,")
+
+
+def transient_abort(log):
+    """Time (s) at which an ngspice transient stopped with a time step too small, or None for a log without one.
+
+    An abort whose line gives no readable time raises, since the run cannot be told apart from a crash.
+    """
+    found = ABORT.search(log)
+    if found is None:
+        return None
+    time = ABORT_TIME.match(found.group("rest"))
+    if time is None:
+        raise MeasurementError(f"the abort line '{found.group(0).strip()}' gives no time")
+    value = float(time.group("time"))
+    if not np.isfinite(value) or value < 0:
+        raise MeasurementError(f"the abort line gives a time of {value}")
+    return value
+
+
+def release_drift(measured, predicted, tolerance):
+    """The release frequency error for a step fit to hold, or None where the fit must free it.
+
+    measured comes from the ring edges before release in the release run, and predicted from the held run
+    moved by its own VINT correction. Only a figure that both give within tolerance is held.
+    """
+    if not np.all(np.isfinite([measured, predicted, tolerance])) or not tolerance > 0:
+        raise MeasurementError("the release frequency errors and their tolerance must be finite")
+    if abs(measured - predicted) > tolerance:
+        return None
+    return float(measured)
+
+
+def corrected_error(window_error, frequency_change, target):
+    """Frequency error (fraction) of a window of the held run after the ring moves by frequency_change (Hz)."""
+    if not np.all(np.isfinite([window_error, frequency_change, target])) or not target > 0:
+        raise MeasurementError("the held run's window error, change and target must be finite")
+    return float((1 + window_error) + frequency_change / target - 1)

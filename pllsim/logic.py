@@ -58,8 +58,12 @@ def input_bridge(name, node, digital, vdd):
             f"rise_delay={seconds(BRIDGE_DELAY)} fall_delay={seconds(BRIDGE_DELAY)}"]
 
 
-def output_stage(prefix, digital, nodes, vdd, supply, ground):
-    """dac_bridges and kit-device drivers (DRIVER, which the deck includes) from digital nets to analog nodes."""
+def output_stage(prefix, digital, nodes, vdd, supply, ground, cells=None):
+    """dac_bridges and kit-device drivers (from DRIVER, which the deck includes) from digital nets to analog nodes.
+
+    cells names the driver subcircuit of each node, "driver" where not given.
+    """
+    cells = cells or {}
     model = f"{prefix}_dac"
     lines = [f".model {model} dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} "
              f"input_load=1e-15 t_rise={seconds(EDGE)} t_fall={seconds(EDGE)}"]
@@ -67,7 +71,7 @@ def output_stage(prefix, digital, nodes, vdd, supply, ground):
         lines.append(f"A{prefix}_{node} [{net}] [{prefix}_{node}_a] {model}")
         lines.append(f"R{prefix}_{node} {prefix}_{node}_a {prefix}_{node}_b {SOURCE_RESISTANCE}")
         lines.append(f"Cw_{prefix}_{node} {prefix}_{node}_b {ground} {{cwire}}")
-        lines.append(f"X{prefix}_{node} {supply} {ground} {prefix}_{node}_b {node} driver")
+        lines.append(f"X{prefix}_{node} {supply} {ground} {prefix}_{node}_b {node} {cells.get(node, 'driver')}")
     return lines
 
 
@@ -167,5 +171,7 @@ def cosim_lines(vvp, fb, reset, ref, sign, trip, p_nodes, code_nodes, vdd, ck=No
     for net, node in inputs.items():
         lines += input_bridge(net, node, f"{net}_d", vdd)
     lines += [f"Acosim [{' '.join(f'{net}_d' for net in inputs)}] [{' '.join(outputs)}] lock_cosim", *model]
-    lines += output_stage("cosim", outputs[::-1], nodes, vdd, supply, ground)
+    # P and CODE leave through the logic's own output cells and routes
+    cells = {node: "logic_output" for node in p_nodes + code_nodes}
+    lines += output_stage("cosim", outputs[::-1], nodes, vdd, supply, ground, cells)
     return lines

@@ -338,3 +338,58 @@ def test_delay_in_window():
         lock_meas.delay_in_window(starts, ends[:2], 8.5e-9, 9.5e-9)
     with pytest.raises(MeasurementError):
         lock_meas.delay_in_window(starts, ends, 8.4e-9, 4.8e-9)
+
+
+# release run abort
+
+def test_transient_abort_time():
+    log = (CASES / "lock_release_abort.log").read_text()
+    assert lock_meas.transient_abort(log) * 1e9 == pytest.approx(31.9, abs=0.05)
+
+
+def test_transient_abort_absent():
+    log = (CASES / "lock_release_abort.log").read_text()
+    clean = "\n".join(line for line in log.splitlines() if "too small" not in line.lower())
+    assert lock_meas.transient_abort(clean) is None
+    assert lock_meas.transient_abort("") is None
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = garbled, timestep = 1e-24",
+                                  "doAnalyses: TRAN:  Timestep too small",
+                                  "doAnalyses: TRAN:  Timestep too small; time = -3e-08, timestep = 1e-24"])
+def test_transient_abort_garbled(line):
+    with pytest.raises(MeasurementError):
+        lock_meas.transient_abort(f"Initial Transient Solution\n{line}\nrun simulation(s) aborted\n")
+
+
+# release frequency error
+
+def test_release_drift_held_where_figures_agree():
+    held = lock_meas.release_drift(12e-6, 3e-6, 20e-6)
+    assert held * 1e6 == pytest.approx(12, abs=1e-9)
+    assert lock_meas.release_drift(-4e-6, 9e-6, 20e-6) * 1e6 == pytest.approx(-4, abs=1e-9)
+
+
+@pytest.mark.parametrize("measured, predicted", [(-85.6e-6, 0.0), (0.0, -85.6e-6), (15e-6, -15e-6), (-15e-6, 15e-6),
+                                                 (41e-6, 20e-6)])
+def test_release_drift_freed_where_figures_differ(measured, predicted):
+    assert lock_meas.release_drift(measured, predicted, 20e-6) is None
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 0.0, 20e-6), (0.0, float("inf"), 20e-6), (0.0, 0.0, 0.0),
+                                    (0.0, 0.0, -20e-6)])
+def test_release_drift_garbled(values):
+    with pytest.raises(MeasurementError):
+        lock_meas.release_drift(*values)
+
+
+def test_corrected_error():
+    target = 4.0125e9
+    # a correction that moves the whole held run onto target leaves a window's own difference
+    assert lock_meas.corrected_error(55.9e-6, -55.9e-6 * target, target) * 1e6 == pytest.approx(0, abs=1e-6)
+    assert lock_meas.corrected_error(100e-6, -50e-6 * target, target) * 1e6 == pytest.approx(50, abs=1e-6)
+    assert lock_meas.corrected_error(-20e-6, 30e-6 * target, target) * 1e6 == pytest.approx(10, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        lock_meas.corrected_error(float("nan"), 0.0, target)
+    with pytest.raises(MeasurementError):
+        lock_meas.corrected_error(0.0, 0.0, 0.0)

@@ -12,8 +12,9 @@ VINT = 0.3142
 GAIN = 2061
 TRIM = 8
 
+# the first REF_D edge comes near 1.05 ns and the first FB edge near 3.84 ns, so the runs stop soon after
 REFERENCE_DELAY = 0.2e-9
-STOP = 5.4e-9
+STOP = 4.0e-9
 EDGE_LIMIT = 0.5e-12
 PERIOD_LIMIT = 5e-4
 
@@ -40,7 +41,7 @@ def test_loop_step_against_one_picosecond(tmp_path):
 
     # the ring leaves the operating point at a phase that the step moves, so FB is timed from the ring edge
     # that clocks it, and the ring by its period
-    assert fine["fb"].size >= 1 and fine["xcore.ref_d"].size >= 2
+    assert fine["fb"].size >= 1 and fine["xcore.ref_d"].size >= 1
     divider = [lock_meas.delays_after(run["xcore.ph0"], run["fb"]) for run in (fine, chosen)]
     assert lock_meas.edge_agreement(*divider) < EDGE_LIMIT
     assert lock_meas.edge_agreement(fine["xcore.ref_d"], chosen["xcore.ref_d"]) < EDGE_LIMIT

@@ -77,7 +77,7 @@ def test_cosim_lines_order(cosim_builds):
     assert outputs == logic_outputs
     nodes = P_NODES + CODE_NODES
     assert [words[4] for words in drivers] == nodes
-    assert all(words == [f"Xcosim_{node}", "VDD", "VSS", f"cosim_{node}_b", node, "driver"]
+    assert all(words == [f"Xcosim_{node}", "VDD", "VSS", f"cosim_{node}_b", node, "logic_output"]
                for words, node in zip(drivers, nodes))
     assert any(line.startswith("Aread_reset [RESET_N] [read_reset_d]") for line in lines)
     model = next(line for line in lines if line.startswith(".model lock_cosim "))
@@ -88,6 +88,7 @@ def test_cosim_lines_order(cosim_builds):
     assert inputs == [f"read_p{i}_d" for i in range(4, -1, -1)] + ["read_ck_d"] + logic_inputs
     assert outputs == ["cosim_fb_out"] + logic_outputs
     assert [words[4] for words in drivers] == nodes + ["FB"]
+    assert [words[5] for words in drivers] == ["logic_output"] * len(nodes) + ["driver"]
     assert any(line.startswith("Aread_p3 [P3] [read_p3_d]") for line in lines)
     assert any(line.startswith("Aread_ck [CK] [read_ck_d]") for line in lines)
 
@@ -158,7 +159,6 @@ def cosim_deck(tmp_path, models):
         "Cw_sign SIGN VSS {cwire}",
         "Rtrip TRIP VSS 300",
         "Cw_trip TRIP VSS {cwire}",
-        *[f"Cw_{node.lower()} {node} VSS {{cwire}}" for node in P_NODES + CODE_NODES],
         *lines,
         ".options method=trap klu minbreak=1e-16",
         f".tran 1p {stop:.7g} 0 2p",
