@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import typical
 from pllsim import lock_meas, wrdata
 from pllsim.errors import MeasurementError
 
@@ -393,3 +394,57 @@ def test_corrected_error():
         lock_meas.corrected_error(float("nan"), 0.0, target)
     with pytest.raises(MeasurementError):
         lock_meas.corrected_error(0.0, 0.0, 0.0)
+
+
+# release run repeated after an abort
+
+def repeat_bench(tmp_path, outcomes):
+    """The lock bench with run_loop replaced: each call takes the next outcome, an abort log or a result."""
+    bench = typical.load_bench("lock")
+    corner = bench.Corner("typical", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    calls = []
+
+    def run_loop(corner, loop, name, stop, reference_delay, release, step=bench.LOOP_STEP, nodeset=None):
+        calls.append((name, step))
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, str):
+            (tmp_path / f"{name}.log").write_text(outcome)
+            raise bench.ngspice.SimulationError(f"ngspice reported an abort; see {name}.log")
+        return outcome, 1.0
+
+    bench.run_loop = run_loop
+    return bench, corner, calls
+
+
+def test_release_repeated_once_after_abort(tmp_path, capsys):
+    abort = (CASES / "lock_release_abort.log").read_text()
+    bench, corner, calls = repeat_bench(tmp_path, [abort, {"time": np.array([0.0, 1e-9])}])
+    vectors, _ = bench.release_run(corner, None, "settle", 40e-9, 1e-9, 14e-9, {}, "")
+    assert vectors["time"][-1] == pytest.approx(1e-9, abs=1e-18)
+    assert calls == [("settle", bench.LOOP_STEP), ("settle_repeat", bench.REPEAT_STEP)]
+    assert bench.REPEAT_STEP != bench.LOOP_STEP
+    printed = capsys.readouterr().out
+    assert "release_repeats = 1" in printed
+    assert any(line.startswith("note:") and "31.914 ns" in line for line in printed.splitlines())
+
+
+def test_release_not_repeated_when_clean(tmp_path, capsys):
+    bench, corner, calls = repeat_bench(tmp_path, [{"time": np.array([0.0, 1e-9])}])
+    bench.release_run(corner, None, "settle", 40e-9, 1e-9, 14e-9, {}, "")
+    assert calls == [("settle", bench.LOOP_STEP)]
+    assert "release_repeats = 0" in capsys.readouterr().out
+
+
+def test_release_second_abort_fails(tmp_path):
+    abort = (CASES / "lock_release_abort.log").read_text()
+    bench, corner, calls = repeat_bench(tmp_path, [abort, abort])
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.release_run(corner, None, "settle", 40e-9, 1e-9, 14e-9, {}, "")
+    assert len(calls) == 2
+
+
+def test_release_other_failure_not_repeated(tmp_path):
+    bench, corner, calls = repeat_bench(tmp_path, ["Error: no such vector v(fb)\n"])
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.release_run(corner, None, "settle", 40e-9, 1e-9, 14e-9, {}, "")
+    assert len(calls) == 1
