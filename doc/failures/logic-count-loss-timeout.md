@@ -18,6 +18,8 @@ The counting timeout is the widest of the last two toggle intervals, counted in 
 | gain count | 22.1 periods | 6.0 periods |
 | gain trim | 16.9 periods | 5.9 periods |
 
+Both columns come from the logic bench on the same typical fit. On the later fit that adds the ring's supply sensitivity, the three stops are flagged after 5.0, 5.2 and 4.7 periods.
+
 ## Verification
 
 `ref_monitor_tb` counts with FB from 3.5 to 0.67 times the reference and stops the reference six times at each rate, moves FB by a third between two toggles, raises the band by four steps with FB 1.52 times faster from band 8 at 0.65 to 1.08 times the reference, and stops the reference within 24 ns after a raise of four bands, a raise of one band near the channel and a fall of four bands. Every stop is flagged within 6.9 periods and no loss is flagged with the reference running. A run of the same testbench with ten times as many stops and raises gave 7.0 periods at worst. The fixed timeout misses 90 of its checks. `pll_seq_tb` requires its band-count and gain-count stops to be flagged within 8 periods, which the fixed timeout missed at 14.5 and 15.3 periods.

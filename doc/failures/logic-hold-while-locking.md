@@ -1,10 +1,10 @@
 # Output while the reference stops during locking
 
-The logic bench's output period monitor shows that a reference stop in the locking state of a cold start moves single output periods from 246.8 to 326.9 ps (the channel's is 249.2 ps, so up to 24 % slow), while the mean over the 10 µs stop is 6.3 % slow.
+The logic bench's output period monitor shows that a reference stop in the locking state of a cold start moves single output periods from 247.0 to 314.2 ps on the typical fit, where the channel's period is 249.2 ps, so the output runs up to 21 % slow. The mean frequency over the stop hides most of this.
 
 ## Cause
 
-ARM is low while locking, so the PFD's watchdog does not stop the pumps, and both run unwatched for the 5.6 reference periods until loss is flagged (see the note on the reference stop while locking). VPROP moves by about Ip·Rp in that time and then relaxes to VPM, and VINT keeps the step that the integral pump made.
+ARM is low while locking, so the PFD's watchdog does not stop the pumps, and both run unwatched for the 4 to 6 reference periods until loss is flagged (see the note on the reference stop while locking). VPROP moves by about Ip·Rp in that time and then relaxes to VPM, and VINT keeps the step that the integral pump made.
 
 ## Status
 
