@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import budget, fit, lock_meas, model_meas, model_run, ngspice, pfd_meas, ring_meas, wrdata  # noqa: E402
+from pllsim import (budget, fit, lock_meas, model_meas, model_run, ngspice, pfd_meas, pfd_pump_meas,  # noqa: E402
+                    ring_meas, wrdata)
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "benches" / "driver.sp"
@@ -26,9 +27,9 @@ BANDS = 16
 VINT_LOW = 0.15
 VINT_HEADROOM = 0.2
 PROP_OFFSET = 0.03
-# A 2 ps step moved the frequencies by 0.03 % and kappa_i and kappa_p by 0.05 % against a 1 ps run, at
-# 0.58 of the cost; at 4 ps kappa moved by 0.5 %.
-RING_STEP = 2e-12
+# A 3 ps step moved the frequencies by 0.07 % and kappa_i and kappa_p by 0.12 % against a 1 ps run, at
+# less than half the cost; at 4 ps kappa moved by 0.5 %.
+RING_STEP = 3e-12
 RING_SETTLE = 0.1e-9
 RING_LEAD_PERIODS = 1.5
 RING_PERIODS = 2
@@ -76,6 +77,10 @@ AC_HIGH = 1e8
 AC_POINTS = 1
 
 PFD_STEP = 2e-12
+PULSE_START = 0.5e-9
+PULSE_PERIOD = 1e-9
+PULSE_SPAN = 5e-12
+PULSE_OFFSETS = (0.0, -PULSE_SPAN, PULSE_SPAN)
 PFD_START = 1e-9
 # FB against REF_D, alternating early and late so that a cycle that carries state into the next shows
 SIGN_OFFSETS = (-8e-12, 6e-12, -5e-12, 3e-12, -3e-12, 1.5e-12, -1.5e-12, 0.0)
@@ -321,13 +326,13 @@ def lock_bands(corner, at_vmid, channels):
 
 
 def lock_windows(curves, bands):
-    """(band, VINT) about which to measure: each channel's lock point on its band's curve, one for channels of
-    a band whose lock points lie within half LOCK_SPAN of each other."""
+    """(band, VINT) about which to measure: each channel's lock point on its band's curve, or one at their mean
+    for channels of a band whose lock points lie within LOCK_SPAN of each other."""
     windows = []
     for band in dict.fromkeys(bands.values()):
         locks = sorted(ring_meas.crossing(curves[band], frequency) for frequency, chosen in bands.items()
                        if chosen == band)
-        if locks[-1] - locks[0] < LOCK_SPAN / 2:
+        if locks[-1] - locks[0] < LOCK_SPAN:
             windows.append((band, float(np.mean(locks))))
         else:
             windows += [(band, vint) for vint in locks]
@@ -345,8 +350,8 @@ def ring_fits(corner, pool, channels, every_band=True):
 
     Every band runs at VMID and chooses the band of each channel. The bands (every band, or with every_band
     false only the channels' bands) then run on the coarse VINT grid, and each channel's band once more
-    about the lock point that curve predicts, with VPROP either side of VPM there. kappa_p of a band with
-    no channel is taken either side of VPM at VMID. The table holds each band's monotone cubic on a grid
+    about the lock point that curve predicts, with VPROP either side of VPM at each of those VINT points.
+    kappa_p of a band with no channel is taken either side of VPM at VMID. The table holds each band's monotone cubic on a grid
     with a segment centred on every lock point. With every_band false the other bands hold their VMID
     frequency at every point and no kappa_p.
     """
@@ -366,8 +371,8 @@ def ring_fits(corner, pool, channels, every_band=True):
     windows = lock_windows(curves, bands)
     points = []
     for band, vint in windows:
-        points += [(band, vint + offset, vpm, 0.0) for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
-        points += [(band, vint, vpm + sign * PROP_OFFSET, 0.0) for sign in (-1, 1)]
+        for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN):
+            points += [(band, vint + offset, vpm + sign * PROP_OFFSET, 0.0) for sign in (-1, 0, 1)]
     if every_band:
         points += [(band, vmid, vpm + sign * PROP_OFFSET, 0.0) for band in range(BANDS) if band not in used
                    for sign in (-1, 1)]
@@ -376,16 +381,20 @@ def ring_fits(corner, pool, channels, every_band=True):
     measure(corner, pool, "ring_lock", points, lambda band, vint: float(curves[band](vint)), measured)
     curves = band_curves(corner, measured, curved)
 
-    centres = [ring_meas.crossing(curves[band], frequency) for frequency, band in bands.items()]
-    grid = ring_meas.model_grid(VINT_LOW, corner.vdd - VINT_HEADROOM, VINT_STEP, keep=[vmid], centres=centres,
-                                half_width=LOCK_HALF_WIDTH)
+    centres = {frequency: ring_meas.crossing(curves[band], frequency) for frequency, band in bands.items()}
+    grid = ring_meas.model_grid(VINT_LOW, corner.vdd - VINT_HEADROOM, VINT_STEP, keep=[vmid],
+                                centres=list(centres.values()), half_width=LOCK_HALF_WIDTH)
     rows = ring_meas.band_rows([curves[band] for band in curved], grid)
     table = dict(zip(curved, rows))
+    # kappa_p moves by about 1 % a millivolt of VINT, so each window's value is taken at the lock points
+    # themselves, and a band with two channels takes the mean of the two
     kappa_p = []
     for band in range(BANDS):
-        locks = [vint for chosen, vint in windows if chosen == band]
+        locks = [centres[frequency] for frequency, chosen in bands.items() if chosen == band]
         if locks:
-            kappa_p.append(float(np.mean([prop_gain(corner, measured, band, vint) for vint in locks])))
+            gains = [(vint + offset, prop_gain(corner, measured, band, vint + offset))
+                     for chosen, vint in windows if chosen == band for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
+            kappa_p.append(float(np.mean([ring_meas.value_at(gains, vint) for vint in locks])))
         elif every_band:
             kappa_p.append(prop_gain(corner, measured, band, vmid))
         else:
@@ -634,6 +643,70 @@ def pump_fit(corner, levels):
     return integral, {"up_a": [found[f"prop_up{v}"] for v in range(PUMP_CODES)],
                       "down_a": [-found[f"prop_dn{v}"] for v in range(PUMP_CODES)],
                       "rp_ohm": found["prop_rp"], "cp_f": found["prop_cap"]}
+
+
+def pulse_run(corner, name, vint, bal, trim, rp, cp):
+    """Both pumps driven by the PFD from REF_D and FB edges PULSE_PERIOD apart at the FB offsets PULSE_OFFSETS,
+    the first a warm-up, with VINT held at vint by a source and VPROP on the proportional pump's own Rp and
+    Cp, as in the loop. The cycle is shorter than the reference's, because the pumps are idle between pulses.
+
+    Returns the integral pump's charge into VINT and the proportional pump's into its filter in each cycle
+    after the first.
+    """
+    vdd = corner.vdd
+    reference = [PULSE_START + k * PULSE_PERIOD for k in range(len(PULSE_OFFSETS))]
+    feedback = [edge + offset for edge, offset in zip(reference, PULSE_OFFSETS)]
+
+    def pulses(edges):
+        times, levels = [0.0], [0]
+        for edge in edges:
+            times += [edge, edge + PULSE_PERIOD / 2]
+            levels += [1, 0]
+        return levels, times
+
+    body = ["Vdd vdd 0 {vdd}"]
+    body += instance(corner, "bias", "bias", {"VDD": "vdd", "VSS": "0", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
+                                              "VPM": "vpm", "VMID": "vmid"})
+    body += driven("refd", "refd", *pulses(reference), vdd)
+    body += driven("fb", "fb", *pulses(feedback), vdd)
+    body += driven("arm", "arm", [0, 1], [0.0, PULSE_START / 2], vdd)
+    body += instance(corner, "pfd", "pfd", {"VDD": "vdd", "VSS": "0", "REF_D": "refd", "FB": "fb", "ARM": "arm",
+                                            "UP": "up", "DN": "dn", "UPP": "upp", "DNP": "dnp"})
+    # the PFD's DN drives the pumps' UP and its UP their DN, as in pll_core
+    body += instance(corner, "int", "pump_int", {
+        "VDD": "vdd", "VSS": "0", "UP": "dn", "DN": "up", "HOLD": "0", "IBN": "ibn", "IBP": "ibp", "PRESET": "0",
+        "VMID": "vmid", "VINT": "vint", **{f"BAL{i}": tie(bit) for i, bit in enumerate(bits(bal, 4))}})
+    body += instance(corner, "prop", "pump_prop", {
+        "VDD": "vdd", "VSS": "0", "UP": "dnp", "DN": "upp", "EN": "vdd", "IBN": "ibn", "IBP": "ibp", "PRESET": "0",
+        "VPM": "vpm", "VPROP": "vprop", "CUT": "0", "FUP": "0", "FDN": "0",
+        **{f"TRIM{i}": tie(bit) for i, bit in enumerate(bits(trim, 4))}})
+    body += [f"Vint vint 0 {vint:.6g}"]
+    body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibn", "ibp", "vpm", "vmid", "vint", "vprop", "up", "dn",
+                                                       "upp", "dnp")]
+    stop = reference[-1] + PULSE_PERIOD
+    saves = ["i(Vint)", "v(vprop)", "v(vpm)"]
+    vectors = transient(corner, f"model: pumps from the pfd, {len(PULSE_OFFSETS)} cycles", body, stop, PFD_STEP,
+                        saves, name, start="")
+    time = vectors["time"].tolist()
+    windows = [(edge - PULSE_PERIOD / 4, edge + 3 * PULSE_PERIOD / 4) for edge in reference[1:]]
+    across = (vectors["v(vprop)"] - vectors["v(vpm)"]).tolist()
+    return (pfd_pump_meas.window_charges(time, vectors["i(vint)"].tolist(), windows),
+            pfd_pump_meas.filter_charges(time, across, windows, rp, cp))
+
+
+def pulse_pumps(corner, band, vint, bal, trim, pump_int, pump_prop, reset_delay):
+    """Both pumps' tables scaled to the currents that give the PFD-driven charges at the lock point, with FB
+    PULSE_SPAN late and early. The integral pump's own leakage over a cycle is taken off its charges first,
+    because the model adds it on its own."""
+    integral, prop = pulse_run(corner, f"pulse_band{band}", vint, bal, trim, pump_prop["rp_ohm"], pump_prop["cp_f"])
+    leak = pump_int["leak_a"] * PULSE_PERIOD
+    charge = dict(zip(PULSE_OFFSETS[1:], zip(integral, prop)))
+    late, early = charge[PULSE_SPAN], charge[-PULSE_SPAN]
+    up, down = fit.pulse_currents(late[0] - leak, early[0] - leak, PULSE_SPAN, reset_delay)
+    prop_up, prop_down = fit.pulse_currents(late[1], early[1], PULSE_SPAN, reset_delay)
+    return (fit.scaled_pump(pump_int, bal, up, down), fit.scaled_pump(pump_prop, trim, prop_up, prop_down),
+            {"late_int_ac": (late[0] - leak) * 1e18, "early_int_ac": (early[0] - leak) * 1e18,
+             "late_prop_ac": late[1] * 1e18, "early_prop_ac": early[1] * 1e18})
 
 
 # pfd
@@ -992,6 +1065,17 @@ def report_fits(params, started):
     print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
 
 
+def report_pulses(pumps):
+    for band, (pump_int, pump_prop, charges) in pumps.items():
+        for key, value in charges.items():
+            print(f"pulse_band{band:02d}_{key} = {value:.3f}")
+        span = PULSE_SPAN * 1e12
+        ratio = (charges["early_int_ac"] - charges["late_int_ac"]) / (2 * span) * 1e-18 / pump_int["ci_f"] * 1e6
+        print(f"pulse_band{band:02d}_int_uv_per_ps = {ratio:.4f}")
+        print(f"pulse_band{band:02d}_prop_ua = "
+              f"{(charges['early_prop_ac'] - charges['late_prop_ac']) / (2 * span) :.4f}")
+
+
 def report_check(found):
     figures, name = found
     for key, value in figures:
@@ -1009,10 +1093,10 @@ def lock_points(params, channels):
 
 
 def fitted(corner, pool, coordinator, channels, every_band):
-    """Blocks measured at the corner, with the integral pump at the lock point of each channel's band.
+    """Blocks measured at the corner, with both pumps taken from PFD-driven runs at each lock band's lock point.
 
-    Returns the parameters with the pumps at the lock point of the first channel, and the integral pump's
-    fit by band.
+    Returns the parameters with the pumps at the lock point of the first channel, the pumps by band, and the
+    figures of the PFD-driven runs by band.
     """
     bias = bias_fit(corner)
     corner.vmid, corner.vpm = bias["vmid_v"], bias["vpm_v"]
@@ -1020,19 +1104,25 @@ def fitted(corner, pool, coordinator, channels, every_band):
     pfd = pool.submit(pfd_fit, corner)
     divider = pool.submit(divider_fit, corner)
     ring = ring_fits(corner, pool, channels, every_band)
-    placed = {"bias": bias, "ring": ring}
-    locks = lock_points(placed, channels)
-    bands = list(dict.fromkeys(band for band, _ in locks.values()))
-    levels = [float(np.mean([vint for b, vint in locks.values() if b == band])) for band in bands]
-    integral, prop = pool.submit(pump_fit, corner, levels).result()
-    pumps = dict(zip(bands, integral))
-    params = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias, ring, divider.result(), dtc.result(),
-                            pfd.result(), pumps[locks[channels[0]][0]], prop)
+    locks = lock_points({"bias": bias, "ring": ring}, channels)
+    integral, prop = pool.submit(pump_fit, corner, [locks[channels[0]][1]]).result()
+    steady = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias, ring, divider.result(), dtc.result(),
+                            pfd.result(), integral[0], prop)
+
+    bal = fit.choose_bal(steady)
+    jobs = {}
+    for band in dict.fromkeys(band for band, _ in locks.values()):
+        vint = float(np.mean([vint for chosen, vint in locks.values() if chosen == band]))
+        jobs[band] = pool.submit(pulse_pumps, corner, band, vint, bal, fit.choose_trim(steady, band),
+                                 steady["pump_int"], steady["pump_prop"], steady["pfd"]["reset_delay_s"])
+    pumps = {band: job.result() for band, job in jobs.items()}
+    first = pumps[locks[channels[0]][0]]
+    params = {**steady, "pump_int": first[0], "pump_prop": first[1]}
     return params, pumps
 
 
-def with_pump(params, pump_int):
-    return {**params, "pump_int": {**params["pump_int"], **pump_int}}
+def with_pumps(params, pumps):
+    return {**params, "pump_int": pumps[0], "pump_prop": pumps[1]}
 
 
 def block_parameters(corner, pool, coordinator):
@@ -1061,8 +1151,8 @@ def main():
     corner.folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
     print("note: ring measured in every band on its own, on the coarse VINT grid and about each channel's lock point")
-    print("note: DTC delay measured at all 128 codes, pump currents at all 16 BAL and TRIM codes, the integral "
-          "pump at the lock point of each channel's band")
+    print("note: DTC delay measured at all 128 codes, pump currents at all 16 BAL and TRIM codes, scaled to "
+          "PFD-driven runs at the lock point of each channel's band")
     print(f"note: G_INIT is the design value from a {fit.G_INIT_LSB * 1e12:.2f} ps LSB at every corner")
 
     # the pool runs every simulation, two at a time; the fits that wait on several of them run beside it
@@ -1071,8 +1161,9 @@ def main():
         params, pumps = fitted(corner, pool, coordinator, channels, every_band=True)
         fit.write(corner.folder / "params.json", params)
         check = coordinator.submit(ring_check, corner, pool, params, CHANNELS_HZ)
-        channel_params = {frequency: with_pump(params, pumps[band])
+        channel_params = {frequency: with_pumps(params, pumps[band])
                           for frequency, (band, _) in lock_points(params, CHANNELS_HZ).items()}
+        report_pulses(pumps)
         report_fits(params, started)
         budget_mhz = budget_figures(channel_params)
         print(f"bw_budget_mhz = {budget_mhz:.3f}")

@@ -87,6 +87,30 @@ def initial_gain(frequency_hz):
     return min(GAIN_LIMIT, int(round(GAIN_ONE / (frequency_hz * G_INIT_LSB))))
 
 
+
+def pulse_currents(late_c, early_c, offset_s, reset_delay_s):
+    """A pump's UP and DN currents that give the charges of one PFD-driven cycle with FB late and early by offset_s.
+
+    The pump's own UP runs for the reset delay when FB is late and for offset plus reset delay when FB is
+    early, and its DN the other way round, as the model's PFD has them, so the pair reproduces both charges.
+    """
+    late, early = _number("late charge", late_c), _number("early charge", early_c)
+    offset, reset = _number("offset", offset_s, True), _number("reset delay", reset_delay_s, True)
+    span = offset * (offset + 2 * reset)
+    up = (-reset * late + (offset + reset) * early) / span
+    down = (-(offset + reset) * late + reset * early) / span
+    if not (up > 0 and down > 0):
+        raise FitError(f"charges of {late:.4g} C late and {early:.4g} C early give no positive pump currents")
+    return up, down
+
+
+def scaled_pump(pump, code, up_a, down_a):
+    """The pump's tables scaled at every code by the ratio of the given currents to its own at one code."""
+    up_ratio = _number("up current", up_a, True) / pump["up_a"][code]
+    down_ratio = _number("down current", down_a, True) / pump["down_a"][code]
+    return {**pump, "up_a": [current * up_ratio for current in pump["up_a"]],
+            "down_a": [current * down_ratio for current in pump["down_a"]]}
+
 def write(path, params):
     Path(path).write_text(json.dumps(params, indent=1) + "\n")
 

@@ -158,27 +158,50 @@ def crossing(curve, target):
         raise MeasurementError(f"the band curve crosses {target / 1e9:.4f} GHz {roots.size} times")
     return float(roots[0])
 
-def model_grid(low, high, step, keep=(), centres=(), half_width=0.0, limit=64):
-    """VINT points of the model's table: a uniform grid, the keep points, and a pair half_width either side
-    of every centre, so that each centre sits in the middle of its own segment.
 
-    Uniform points inside a centre's pair are left out, since they would cut that segment off centre.
+def value_at(points, voltage):
+    """A smooth quantity at voltage from (voltage, value) points about it: the line through two points, or
+    the least-squares quadratic through three or more. The voltage must lie within the points' span."""
+    voltage = _finite("voltage", voltage)
+    pairs = sorted((_finite(f"voltage of point {i}", v), _finite(f"value of point {i}", y))
+                   for i, (v, y) in enumerate(points))
+    if len(pairs) < 2 or any(later[0] - earlier[0] <= 0 for earlier, later in zip(pairs, pairs[1:])):
+        raise MeasurementError("two points at least, at separate voltages, are needed")
+    if not pairs[0][0] <= voltage <= pairs[-1][0]:
+        raise MeasurementError(f"{voltage:.4f} V lies outside the points, {pairs[0][0]:.4f} to {pairs[-1][0]:.4f} V")
+    voltages, values = np.array(pairs).T
+    centre = float(np.mean(voltages))
+    fitted = np.polyfit(voltages - centre, values, min(2, len(pairs) - 1))
+    return float(np.polyval(fitted, voltage - centre))
+
+def model_grid(low, high, step, keep=(), centres=(), half_width=0.0, limit=64):
+    """VINT points of the model's table: a uniform grid, the keep points, and a pair either side of every
+    centre, so that each centre sits in the middle of its own segment.
+
+    A pair lies half_width from its centre, or half way to the nearest other centre where that is closer.
+    Uniform and keep points inside a centre's pair are left out, since they would cut that segment off centre.
     """
     low, high, step = _finite("low", low), _finite("high", high), _finite("step", step)
     if not high > low or not step > 0:
         raise MeasurementError(f"no grid from {low} to {high} V in steps of {step} V")
-    centres = [_finite("centre", centre) for centre in centres]
+    centres = sorted(_finite("centre", centre) for centre in centres)
+    widths = []
+    for i, centre in enumerate(centres):
+        gaps = [abs(centre - other) / 2 for j, other in enumerate(centres) if j != i]
+        widths.append(min([half_width] + gaps))
+        if not widths[-1] > 1e-6:
+            raise MeasurementError(f"two centres lie at {centre:.4f} V")
+        if not low + widths[-1] <= centre <= high - widths[-1]:
+            raise MeasurementError(f"centre {centre:.4f} V lies too near the grid ends {low:.3f} and {high:.3f} V")
     count = int(math.floor((high - low) / step + 1e-9))
     uniform = [low + i * step for i in range(count + 1) if low + i * step < high - 1e-6] + [high]
-    points = [v for v in uniform if all(abs(v - centre) >= half_width for centre in centres)]
     keep = [_finite("keep point", v) for v in keep]
     if any(not low <= v <= high for v in keep):
         raise MeasurementError("a keep point lies outside the grid")
-    points += keep
-    for centre in centres:
-        if not low + half_width <= centre <= high - half_width:
-            raise MeasurementError(f"centre {centre:.4f} V lies too near the grid ends {low:.3f} and {high:.3f} V")
-        points += [centre - half_width, centre + half_width]
+    points = [v for v in uniform + keep
+              if all(abs(v - centre) >= width - 1e-9 for centre, width in zip(centres, widths))]
+    for centre, width in zip(centres, widths):
+        points += [centre - width, centre + width]
     grid = []
     for v in sorted(points):
         if not grid or v - grid[-1] > 1e-6:

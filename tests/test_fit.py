@@ -153,3 +153,42 @@ def test_initial_gain_is_one_design_value():
     assert fit.initial_gain(3.003125e9) == round(32 / (3.003125e9 * 3.87e-12))
     with pytest.raises(fit.FitError):
         fit.initial_gain(0.0)
+
+
+def charges(up, down, offset, reset):
+    # pump UP runs for the reset delay with FB late, for offset plus reset delay with FB early
+    return up * reset - down * (offset + reset), up * (offset + reset) - down * reset
+
+
+def test_pulse_currents_recover_known_currents():
+    late, early = charges(10.3e-6, 9.9e-6, 5e-12, 39e-12)
+    up, down = fit.pulse_currents(late, early, 5e-12, 39e-12)
+    assert up * 1e6 == pytest.approx(10.3, rel=1e-9)
+    assert down * 1e6 == pytest.approx(9.9, rel=1e-9)
+
+
+def test_pulse_currents_tell_up_from_down():
+    late, early = charges(20e-6, 10e-6, 20e-12, 40e-12)
+    assert fit.pulse_currents(late, early, 20e-12, 40e-12) == (pytest.approx(20e-6, rel=1e-9),
+                                                              pytest.approx(10e-6, rel=1e-9))
+    late, early = charges(10e-6, 20e-6, 20e-12, 40e-12)
+    assert fit.pulse_currents(late, early, 20e-12, 40e-12) == (pytest.approx(10e-6, rel=1e-9),
+                                                              pytest.approx(20e-6, rel=1e-9))
+
+
+@pytest.mark.parametrize("arguments", [(50e-18, -50e-18, 5e-12, 39e-12), (math.nan, 50e-18, 5e-12, 39e-12),
+                                       (-50e-18, 50e-18, 0.0, 39e-12), (-50e-18, 50e-18, 5e-12, "x")])
+def test_pulse_currents_of_a_swapped_or_garbled_run_fail(arguments):
+    with pytest.raises(fit.FitError):
+        fit.pulse_currents(*arguments)
+
+
+def test_scaled_pump_keeps_the_code_steps():
+    pump = {"up_a": [1e-6 * (code + 1) for code in range(16)], "down_a": [2e-6] * 16, "ci_f": 10e-12}
+    scaled = fit.scaled_pump(pump, 3, 8e-6, 1e-6)
+    assert scaled["up_a"][3] == pytest.approx(8e-6, rel=1e-12)
+    assert scaled["up_a"][7] == pytest.approx(16e-6, rel=1e-12)
+    assert scaled["down_a"] == pytest.approx([1e-6] * 16, rel=1e-12)
+    assert scaled["ci_f"] == 10e-12 and pump["up_a"][3] == pytest.approx(4e-6, rel=1e-12)
+    with pytest.raises(fit.FitError):
+        fit.scaled_pump(pump, 3, -8e-6, 1e-6)

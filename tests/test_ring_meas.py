@@ -288,6 +288,22 @@ def test_model_grid_centres_each_lock_point_in_its_segment():
     assert len(grid) == 36 - 2 + 1 + 4
 
 
+def test_model_grid_centres_two_near_lock_points_each_in_its_own_segment():
+    grid = ring_meas.model_grid(0.15, 0.5, 0.01, centres=[0.3162, 0.3143], half_width=0.005)
+    for centre in (0.3143, 0.3162):
+        i = int(np.searchsorted(grid, centre))
+        assert grid[i] - centre == pytest.approx(centre - grid[i - 1], abs=1e-9)
+        assert grid[i] - grid[i - 1] == pytest.approx(0.0019, abs=1e-9)
+    assert all(later > earlier for earlier, later in zip(grid, grid[1:]))
+
+
+def test_model_grid_drops_a_keep_point_inside_a_pair():
+    grid = ring_meas.model_grid(0.15, 0.5, 0.01, keep=[0.3224], centres=[0.3214], half_width=0.005)
+    assert 0.3224 not in grid
+    i = int(np.searchsorted(grid, 0.3214))
+    assert grid[i - 1] == pytest.approx(0.3164, abs=1e-12) and grid[i] == pytest.approx(0.3264, abs=1e-12)
+
+
 def test_model_grid_over_its_limit_fails():
     with pytest.raises(MeasurementError):
         ring_meas.model_grid(0.15, 0.5, 0.005, limit=64)
@@ -300,6 +316,7 @@ def test_model_grid_over_its_limit_fails():
     dict(low=0.15, high=0.5, step=0.01, centres=[0.152], half_width=0.005),
     dict(low=0.15, high=0.5, step=0.01, keep=[0.6]),
     dict(low=0.15, high=0.5, step=0.01, centres=[math.nan], half_width=0.005),
+    dict(low=0.15, high=0.5, step=0.01, centres=[0.3, 0.3], half_width=0.005),
 ])
 def test_model_grid_garbled_input_fails(arguments):
     with pytest.raises(MeasurementError):
@@ -339,3 +356,26 @@ def test_worst_error_is_relative_to_the_measured_value():
 def test_worst_error_garbled_input_fails(pairs):
     with pytest.raises(MeasurementError):
         ring_meas.worst_error_pct(pairs)
+
+
+def test_value_at_of_a_known_quadratic():
+    bend = lambda v: -0.8 - 11 * (v - 0.31) - 40 * (v - 0.31) ** 2
+    points = [(v, bend(v)) for v in (0.30, 0.31, 0.32)]
+    assert ring_meas.value_at(points, 0.3135) == pytest.approx(bend(0.3135), rel=1e-9)
+    assert ring_meas.value_at(points[::-1], 0.3011) == pytest.approx(bend(0.3011), rel=1e-9)
+
+
+def test_value_at_between_two_points_is_the_line():
+    assert ring_meas.value_at([(0.30, -0.8), (0.32, -1.0)], 0.305) == pytest.approx(-0.85, rel=1e-9)
+
+
+def test_value_at_outside_the_points_fails():
+    with pytest.raises(MeasurementError):
+        ring_meas.value_at([(0.30, -0.8), (0.32, -1.0)], 0.33)
+
+
+@pytest.mark.parametrize("points", [[(0.30, -0.8)], [(0.30, -0.8), (0.30, -0.9)], [(0.30, math.nan), (0.32, -1.0)],
+                                    [(0.30, -0.8), ("x", -1.0)]])
+def test_value_at_garbled_points_fail(points):
+    with pytest.raises(MeasurementError):
+        ring_meas.value_at(points, 0.30)
