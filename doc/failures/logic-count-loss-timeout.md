@@ -18,7 +18,7 @@ The counting timeout is the widest of the last two toggle intervals, counted in 
 | gain count | 22.1 periods | 6.0 periods |
 | gain trim | 16.9 periods | 5.9 periods |
 
-Both columns come from the logic bench on the same typical fit. On the later fit that adds the ring's supply sensitivity, the three stops are flagged after 5.0, 5.2 and 4.7 periods.
+Both columns come from the logic bench on the same typical fit. The refits of the typical parameters that followed gave 5.0, 5.2 to 5.7 and 4.2 to 4.7 periods.
 
 ## Verification
 

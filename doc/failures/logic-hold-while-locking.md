@@ -1,6 +1,6 @@
 # Output while the reference stops during locking
 
-The logic bench's output period monitor shows that a reference stop in the locking state of a cold start moves single output periods from 247.0 to 314.2 ps on the typical fit, where the channel's period is 249.2 ps, so the output runs up to 21 % slow. The mean frequency over the stop hides most of this.
+The logic bench's output period monitor shows that a reference stop in the locking state of a cold start moves single output periods from 247.0 to 317.4 ps on the typical fit, where the channel's period is 249.2 ps, so the output runs up to about 21 % slow. The mean frequency over the stop hides most of this.
 
 ## Cause
 
