@@ -9,3 +9,5 @@ The same deck at a 2.4 ps maximum step stopped earlier, at 15.99 ns, in the same
 The logic drives P and CODE from INVx1_ASAP7_75t_R cells (3 RVT fins) over a routed net. Loop decks now drive those pins through `logic_output` in `benches/driver.sp`, a kit-device copy of that output stage with its wire load. With only that change, the same held state and placement ran to 40 ns at 2.5 ps and to 33 ns at 2.4 ps, past both abort points. The edge stays fast (CODE still falls about 400 mV in one step), so these runs show that the abort went away, not that every step is now safe. The PFD's phase flops also start cleared (`.ic` on qu, qub, qd and qdb), where the operating point left them at 0.38 V between states.
 
 Where the circuit is sound, a runaway of this kind is the simulator's alone, and this change does not prove that no other step can run away. The lock bench therefore repeats a release run that stops with a time step too small once, from the same held state at a 2.4 ps maximum step. It prints `release_repeats` and a note with the time of the abort, and a second abort fails the bench.
+
+With these changes the lock bench at fast ran its whole 178 ns release run without a repeat (`release_repeats = 0`), with a phase error of 3.42 ps rms over the last 20 of 40 cycles and every division cycle counted right.
