@@ -27,9 +27,11 @@ BANDS = 16
 VINT_LOW = 0.15
 VINT_HEADROOM = 0.2
 PROP_OFFSET = 0.03
-# A 3 ps step moved the frequencies by 0.07 % and kappa_i and kappa_p by 0.12 % against a 1 ps run, at
-# less than half the cost; at 4 ps kappa moved by 0.5 %.
-RING_STEP = 3e-12
+# A 2.5 ps step moved the frequencies by 0.04 % and kappa_i and kappa_p by 0.01 % against a 1 ps run, at about
+# half the cost. At 3 ps a run of four rings at the fast corner stopped with a time step too small as the rings
+# started, so a run that stops is repeated once at RING_RETRY_STEP.
+RING_STEP = 2.5e-12
+RING_RETRY_STEP = 1e-12
 RING_SETTLE = 0.1e-9
 RING_LEAD_PERIODS = 1.5
 RING_PERIODS = 2
@@ -244,7 +246,12 @@ def ring_run(corner, name, points, longest_period):
         saves += [f"v(ph{k}_0)", f"v(ph{k}_4)"]
     # Started from their operating point, runs of several rings stopped with a time step too small
     # off any breakpoint, so the rings start from zero.
-    vectors = transient(corner, f"model: ring frequencies, {len(points)} points", body, stop, RING_STEP, saves, name)
+    title = f"model: ring frequencies, {len(points)} points"
+    try:
+        vectors = transient(corner, title, body, stop, RING_STEP, saves, name)
+    except ngspice.SimulationError as failure:
+        sys.stdout.write(f"note: {name} ran again at a {RING_RETRY_STEP * 1e12:g} ps step after {failure}\n")
+        vectors = transient(corner, title, body, stop, RING_RETRY_STEP, saves, f"{name}_retry")
     result = []
     for k in range(len(points)):
         difference = vectors[f"v(ph{k}_0)"] - vectors[f"v(ph{k}_4)"]
