@@ -40,6 +40,8 @@ START_ERROR = 50e-12
 # pll_logic leaves reset on the second FB edge, and its code follows the modulator from the third on, so the
 # loop is released after that edge and the held run holds the FB edge that the release is placed against
 HOLD_NS = 17.5
+# steps of the default-solver run that finds the held run's operating point where KLU does not
+START_STEPS = 8
 HOLD_REFERENCE_DELAY = 1e-9
 START_IGNORE = 0.5e-9
 # the ring's frequency is read from here on in held runs, after the start from the operating point
@@ -332,7 +334,8 @@ def control_source(name, node, rise, fall):
             f"Cw_{name}_in {name}_in VSS {{cwire}}", f"X{name} VDD VSS {name}_in {node} driver"]
 
 
-def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP, nodeset=None, snapshot=None):
+def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP, nodeset=None, snapshot=None,
+              solver="klu"):
     ports = ["VDD", "VSS", "REF", "FB", "SIGN", "CLKOUT", "VINT", "VPROP"]
     ports += [f"P{i}" for i in range(5)] + [f"CODE{i}" for i in range(7)]
     ports += [tie(bit) for bit in bits(loop.band, 4)] + [tie(bit) for bit in DTC_TRIM]
@@ -387,7 +390,7 @@ def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP
         saves.append("v(xcore.xpfd.kill)")
     saves += [f"v(p{i})" for i in range(5)] + [f"v(code{i})" for i in range(7)]
     return deck(corner, f"lock: closed loop, stand-ins {', '.join(loop.standins) or 'none'}", body, stop, saves,
-                f"{name}.txt", standins=loop.standins, solver="klu", step=step, start="", snapshot=snapshot)
+                f"{name}.txt", standins=loop.standins, solver=solver, step=step, start="", snapshot=snapshot)
 
 
 def bus(vectors, prefix, width, times, corner):
@@ -418,8 +421,8 @@ def phase_errors(vectors, corner, start):
 
 
 def run_loop(corner, loop, name, stop, reference_delay, release, minutes=100, step=LOOP_STEP, nodeset=None,
-             snapshot=None):
-    text = loop_deck(corner, loop, name, stop, reference_delay, release, step, nodeset, snapshot)
+             snapshot=None, solver="klu"):
+    text = loop_deck(corner, loop, name, stop, reference_delay, release, step, nodeset, snapshot, solver)
     return simulate(corner, name, text, expected_standins=loop.standins, minutes=minutes)
 
 
@@ -507,14 +510,40 @@ def release_run(corner, loop, tag, stop, reference_delay, release, nodeset, pref
     return vectors, cpu_seconds() - start
 
 
+def held_run(corner, loop, tag, prefix):
+    """The held run, started once more from a guess where KLU finds no operating point.
+
+    At slow with BAL at 8 every stepping method failed under KLU, while the default solver found the same
+    loop's operating point at once, and KLU then started from it as a guess. The guess comes from a run of a
+    few steps with the default solver, because that solver crawls through long loop runs.
+    """
+    name = f"{tag}_hold"
+    try:
+        held, _ = run_loop(corner, loop, name, HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6, snapshot=f"{name}.raw")
+        report(prefix, {"hold_start_repeats": 0})
+        return held
+    except ngspice.SimulationError:
+        log = corner.folder / f"{name}.log"
+        if not (log.is_file() and lock_meas.start_failed(log.read_text())):
+            raise
+    print(f"note: {prefix}the held run found no operating point under KLU, so it starts again from the default "
+          f"solver's operating point", flush=True)
+    report(prefix, {"hold_start_repeats": 1})
+    run_loop(corner, loop, f"{tag}_start", START_STEPS * LOOP_STEP, HOLD_REFERENCE_DELAY, 1e-6,
+             snapshot=f"{tag}_start.raw", solver="")
+    guess = start_guess(corner.folder / f"{tag}_start.raw")
+    held, _ = run_loop(corner, loop, name, HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6, nodeset=guess,
+                       snapshot=f"{name}.raw")
+    return held
+
+
 def released(corner, loop, tag, cycles, bias, prefix):
     """A held run that sets VINT and the placement, then the loop released with REF_D START_ERROR ahead of FB
     for the given number of reference cycles. Returns the run, the release time and the frequency error to
     hold (None where the two figures of it disagree), and the errors from release on.
     """
     start = cpu_seconds()
-    held, _ = run_loop(corner, loop, f"{tag}_hold", HOLD_NS * 1e-9, HOLD_REFERENCE_DELAY, 1e-6,
-                       snapshot=f"{tag}_hold.raw")
+    held = held_run(corner, loop, tag, prefix)
     held_cpu = cpu_seconds() - start
     nodeset = start_guess(corner.folder / f"{tag}_hold.raw")
     held_ring = edges(held, "xcore.ph0", corner)

@@ -298,6 +298,16 @@ def transient_abort(log):
     return value
 
 
+START_FAILED = re.compile(r"(?i)timestep too small;\s*initial timepoint")
+
+
+def start_failed(log):
+    """True where an ngspice transient found no operating point to start from."""
+    if not isinstance(log, str):
+        raise MeasurementError("the ngspice log is not text")
+    return START_FAILED.search(log) is not None
+
+
 def release_drift(measured, predicted, tolerance):
     """The release frequency error for a step fit to hold, or None where the fit must free it.
 

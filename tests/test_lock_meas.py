@@ -363,6 +363,25 @@ def test_transient_abort_garbled(line):
         lock_meas.transient_abort(f"Initial Transient Solution\n{line}\nrun simulation(s) aborted\n")
 
 
+# held run start
+
+def test_start_failed_on_the_initial_timepoint():
+    log = ("Warning: source stepping failed\n\nNo. of Data Rows : 0\n"
+           "doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.\n\n"
+           "run simulation(s) aborted\n")
+    assert lock_meas.start_failed(log)
+
+
+def test_start_failed_not_on_a_later_abort():
+    assert not lock_meas.start_failed((CASES / "lock_release_abort.log").read_text())
+    assert not lock_meas.start_failed("Initial Transient Solution\n")
+
+
+def test_start_failed_needs_text():
+    with pytest.raises(MeasurementError):
+        lock_meas.start_failed(None)
+
+
 # release frequency error
 
 def test_release_drift_held_where_figures_agree():
