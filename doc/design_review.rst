@@ -207,3 +207,100 @@ The first landing was read again as a design review, with short confirming runs 
      - false failure of lock_corners at slow
      - TRIM preset from the pump bench's Ip·Rp and the ring's proportional gain, and the release VINT from the held run's frequency.
      - The lock bench presets the band, TRIM and BAL from the block fits at its corner (TRIM from the fitted Ip·Rp and the ring run's kappa_p, ``preset_k`` 0.156 to 0.159) and sets the release VINT from the held run's frequency, and prints the remaining error.
+
+Review of the calibrated loop
+-----------------------------
+
+The landings that brought the logic, the real-number model and the lock bench at every corner were read again as a design review, with a short transistor run, fine ring runs, planted bugs in the measurement code, the model and the logic, a reproduction of the abort at fast and timing runs. The figures below come from the working runs of 2026-12-21 (``signoff sim`` of one bench at one corner) unless the README's CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-34
+     - The model's ring curve had five VINT points, measured at bands 0, 5, 10 and 15 and scaled to the others, with a one-sided kappa_p at VMID. At the typical lock point the model's kappa_i was 1.12 /V against 1.56 /V from a two-sided ngspice run.
+     - model_agreement, bandwidth, phase margin
+     - Every band measured on its own on a coarse VINT grid with points about each channel's lock point, the model's table centred on the lock points, kappa_p two-sided at the lock point.
+     - The model bench runs two-sided ngspice points at the lock point of each of its channels and prints ``ring_fit_error_pct``, the worst difference of the model's kappa_i and kappa_p from them, held by the project row ``ring_fit`` at 3 % (1.67, 1.38 and 1.35 % at typical, slow and fast). ``tests/test_fit.py`` and ``tests/test_ring_meas.py`` check the table and the two-sided slopes.
+   * - DR-35
+     - The model took both pumps' currents at VINT = VMID and VPROP = VPM. Driven by the PFD at the lock point the integral pump moves VINT 1.03 to 1.12 uV per ps against the model's 1.00, and its zero crossing moves by 1.5 ps.
+     - model_agreement
+     - The model's pump tables are scaled at every code to PFD-driven runs at each lock band's lock point, 5 ps either side of zero.
+     - Model bench (``doc/failures/model-pump-lock-point.md``). Open: on transistors the gain count runs on long forced pulses that carry the DC currents, so the counted K is about 9 % below the loop's own K in band 11 at typical, while the model's count sees the pulse currents.
+   * - DR-36
+     - The step fit's loop had no proportional filter, while Rp·Cp is 3 ns against a 4 ns period, so the fit overstated the integral strength 1.2 to 1.3 times.
+     - model_agreement
+     - The fit carries exp(−T/(Rp·Cp)) of each kick into the following cycles, with the corner's fitted Rp·Cp.
+     - ``tests/test_step_fit.py`` fits responses of a charge-pump loop stepped in time at 1 ps outside the fit, for 10 and 40 cycles, and fails a late integral path, a factor of 2, a swapped sign and a missing or wrong spill.
+   * - DR-37
+     - At slow the fit held a release frequency error of −85.6 ppm, while the held run and its VINT correction implied about zero.
+     - model_agreement at slow
+     - VPROP starts at the bias block's own VPM, the release error is read over the last 6 ns before release in both runs, and the fit holds it only where they agree within 20 ppm.
+     - The lock bench prints both figures and a note when the fit frees the error (``tests/test_lock_meas.py``, ``doc/failures/lock-release-drift.md``).
+   * - DR-38
+     - G_INIT was written from each corner's own fitted LSB, so a dead LMS passed 17 of 19 logic cases and the model rows could not fail.
+     - dtc_gain_error and lock_time cannot fail
+     - G_INIT from one design LSB (3.87 ps, the typical corner's) at every corner. The logic bench also starts from G_INIT +15 % and −15 % at 4.1 GHz.
+     - Model bench rows from the fixed G_INIT at every corner (dtc_gain_error 0.89, 1.84 and 0.33 %, lock_time 21.7 µs). Logic bench cases ``g_init_plus_15_percent`` and ``g_init_minus_15_percent`` (calibrated at 21.1 µs). The logic fault ``tests/faults/lms_dead.patch`` fails three logic cases.
+   * - DR-39
+     - With the reference stopped in the band-count, gain-count and gain-trim states, loss was flagged after 14.7, 22.1 and 16.9 reference periods.
+     - lor_flag in three states
+     - The counting timeout is the widest of the last two toggle intervals in FB cycles and half as much again, two cycles longer while a raised band settles.
+     - ``ref_monitor_tb``, ``pll_seq_tb`` and the logic bench, which stops the reference in every state and judges 8 periods in each (5.0, 5.7 and 4.2 periods) and the hold on single output periods (``doc/failures/logic-count-loss-timeout.md``).
+   * - DR-40
+     - Absolute tolerances of 1e-12 on values in seconds and coulombs, step-fit tests that only round-trip, and no test of the PFD model's limiter or SIGN timing.
+     - untrue figures
+     - Explicit absolute tolerances, a step-fit test against an independent response, NaN rows raise, tests of the PFD model.
+     - 85 assert sites carry an explicit tolerance, and a factor of 2 now fails at every one. ``tests/test_pfd_model.py`` fails crossed limiters and a SIGN retimed late. ``tests/test_wrdata.py`` covers non-finite rows, and ``tests/test_model_run.py`` a relative run folder.
+   * - DR-41
+     - At fast the release run stopped 31.9 ns in with a time step too small as CODE switched into the DTC, and every retry was singular.
+     - lock_corners and model_agreement have no value at fast
+     - P and CODE reach the blocks through ``logic_output``, a kit-device copy of the logic's INVx1 output stage with its wire load. The PFD's phase flops start cleared. A release run that stops is repeated once at a 2.4 ps step, and a second stop fails the bench.
+     - Lock bench at fast (``release_repeats`` printed, ``tests/test_lock_meas.py``, ``doc/failures/lock-fast-abort.md``).
+   * - DR-42
+     - The lock bench took about 63 CPU minutes a corner, 10 to 14 of them in refitting every block.
+     - lock bench past 30 CPU minutes a corner
+     - Fits from ``lock_parameters`` (the chosen band's curve only), 40 cycles after release, the CPU of each part printed.
+     - Lock bench CPU in the README. Open: the bench still takes 64 to 70 CPU minutes a corner, three quarters of it in the release run (``doc/failures/lock-bench-cpu.md``).
+
+Five findings concern rows that later work builds. They stay open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-43
+     - VPM noise lands on the proportional header through Rp and Cp, about 3.2 ps of a 3.6 to 4.1 ps estimate at slow, and the unused VPM_LO and VPM_HI buffers draw about 70 µA.
+     - jitter margin
+     - About 10 pF on tap_pm, the unused buffers' current spent on a quieter VPM buffer, optionally a filter before the Rp and Cp return.
+     - Jitter budget by source. Open.
+   * - DR-44
+     - The DTC's one-fin threshold inverter on a slow RC ramp gives 2.3 ps an edge at typical and about 3.4 at slow, where one .noise point gives 0.72 ps.
+     - jitter
+     - Integrate the stage's noise over the ramp, trip lower on the ramp or use a larger first stage.
+     - Jitter budget by source. Open.
+   * - DR-45
+     - With doubled wire loads the divider's highest working frequency at typical falls from 12 to 13 GHz to 9 to 10 GHz.
+     - divider margin at 0.3 fF
+     - Wider x stack and output stages, or tailb decoded ahead.
+     - Divider bench at slow and fast with cwire = 0.3 fF. Open.
+   * - DR-46
+     - The reference spur is estimated at −61 to −56 dBc, near the edge error of a 2.5 ps step.
+     - untrue reference_spur
+     - The spur bench shows its own floor with the pumps held and removes the settling trend.
+     - Spur bench prints its floor. Open.
+   * - DR-47
+     - In the band search FB runs at the trial band's frequency over N, up to 416 MHz at typical and 873 MHz at fast with VINT at its low end, against a 250 MHz constraint.
+     - logic function during band search
+     - Constrain the flow at the highest FB the sequencer can produce, or keep FB within the constraint by design, and state the highest FB in the datasheet.
+     - Flow bench slack at the stated clock. Open.
