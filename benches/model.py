@@ -187,11 +187,28 @@ def transient(corner, title, body, stop, step, saves, name, options="", start="u
     lines += body
     # breakpoints closer than minbreak are merged, because the default lets the time grid fall
     # short of a source edge by 1e-21 s and abort there
-    lines += ["", f".options method=trap minbreak=1e-16 {options}".rstrip(),
-              f".tran {seconds(step)} {seconds(off_grid(stop, step))} 0 {seconds(step)} {start}".rstrip(),
-              "", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saves)}", ".endc", ".end", ""]
-    ngspice.run("\n".join(lines), corner.folder, name)
+    head = list(lines)
+
+    def deck(chosen):
+        return "\n".join(head + ["", f".options method=trap minbreak=1e-16 {chosen}".rstrip(),
+                                 f".tran {seconds(step)} {seconds(off_grid(stop, step))} 0 {seconds(step)} {start}".rstrip(),
+                                 "", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
+                                 "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saves)}",
+                                 ".endc", ".end", ""])
+
+    try:
+        ngspice.run(deck(options), corner.folder, name)
+    except ngspice.SimulationError:
+        # The blocks' operating point converges only through gmin stepping, and which solver finds it
+        # depends on the bias levels, so a run that starts from it is repeated once with the other solver.
+        log = corner.folder / f"{name}.log"
+        if start or not (log.is_file() and lock_meas.start_failed(log.read_text())):
+            raise
+        words = options.split()
+        other = " ".join(word for word in words if word != "klu") if "klu" in words else f"{options} klu".strip()
+        solver = "KLU" if "klu" in other.split() else "the default solver"
+        print(f"note: {name} found no operating point, so it runs once more with {solver}", flush=True)
+        ngspice.run(deck(other), corner.folder, name)
     return wrdata.read_table(corner.folder / f"{name}.txt")
 
 

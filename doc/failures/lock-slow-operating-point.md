@@ -5,3 +5,5 @@ A lock bench run at slow stopped before its first time point: under KLU dynamic 
 The loop's operating point converges only through gmin stepping, so which codes fail depends on the path that stepping takes. The circuit was not changed for it.
 
 The lock bench now repeats a held run that finds no operating point once. A run of 8 steps with the default solver writes its starting point, and the held run starts again under KLU with that point as `.nodeset`, since the default solver crawls through long loop runs. The bench prints `hold_start_repeats` and a note. A second failure fails the bench.
+
+The same happened in the lock bench's fits at fast: the PFD-driven pump run of band 6 found no operating point with the default solver at a lock VINT of 0.32175 V, and found it at 0.32296 V, while the deck at 0.32175 V started at once under KLU or with another gmin. A block run that starts from its operating point and finds none is now repeated once with the other solver, with a note.
