@@ -60,14 +60,14 @@ The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop a
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, and `ngspice` 45, Icarus Verilog 13, Yosys with its built-in read_slang, `stdbuf` from coreutils, Python 3 with the packages of `requirements.txt`, and the ASAP7 kit under `$PDK_ROOT` (with its standard-cell libraries, read from `$FLOW_HOME/platforms/asap7/lib` or the kit). Only a run of `signoff run signoff/pll.toml` that ends in SIGNOFF PASS is signed off. Until then every open row, part and case stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this machine, and `ngspice` 45, Icarus Verilog 13, Yosys with its built-in read_slang, `stdbuf` from coreutils, Python 3 with the packages of `requirements.txt`, and the ASAP7 kit under `$PDK_ROOT` (with its standard-cell libraries, read from `$FLOW_HOME/platforms/asap7/lib` or the kit). These must already be on the machine, because `.ci/run` installs only `make`, `rsync` and the Python packages. Only a run of `signoff run signoff/pll.toml` that ends in SIGNOFF PASS is signed off. Until then every open row, part and case stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN.
 
 On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages, builds the logic, and runs the block fits and the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`, about 65 CPU minutes) |
-| `make test` | installs the Python packages, builds the logic, and runs the tests (`pytest`), which `.ci/run` calls before `signoff run` |
+| `make lock` | installs the Python packages, builds the logic, and runs the lock bench's fits and the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`, about 64 CPU minutes). It exits non-zero while a row that it prints is missed, which model_agreement is at present |
+| `make test` | installs the Python packages, builds the logic, and runs the tests (`pytest`), which `.ci/run` runs beside `signoff run` |
 
 `make build` compiles the logic for Icarus and synthesises `pll_logic` with Yosys onto the kit's RVT cells, failing on a latch or a cell outside the kit. `make benches` runs every block bench at the three corners. `make params-typical` runs the model bench at typical and writes its fit to `model/params_typical.json`, the block parameters of the logic bench.
 

@@ -36,7 +36,9 @@ midrate-fabric-synth synthesizes 3.0 to 4.5 GHz from a 250 MHz reference with a 
 
 `pll_logic` runs on FB, with a divide-by-4 toggle and a window counter on the falling edge of REF and a register port on its rising edge. The same top is synthesised, placed in the real-number model and wrapped for d_cosim (`pll_logic_cosim`). It synthesises with Yosys onto the kit's RVT cells in `make build`, which fails on a latch or a cell outside the kit.
 
-From reset the sequencer searches the band by counting FB over 128 reference cycles with VINT and VPROP preset (four binary steps, then the next band up, keeping the nearer), locks with the DTC at G_INIT, counts the loop gain K with the integral pump held and the proportional pump driven by FUP and then FDN for 512 reference cycles each, sets TRIM, counts again at the chosen code and corrects it by one code, relocks, and calibrates the DTC gain by sign-LMS. Within 1/16 of an integer channel it calibrates 1/8 away and scales g by the ratio of the output periods. ARM is high only in the calibrate and locked states. While ARM is high, the PFD ends every proportional pump pulse 0.25 ns after it starts and leaves the integral pulse whole, and a watchdog trip (the `trip` input, from the PFD's TRIP) seen over 2 reference toggles makes the sequencer lower ARM, relock and re-arm. A reference that stops is flagged after 5 FB cycles without a toggle of the reference monitor while ARM is high, and after 3 while it is low, because the unwatched pumps then slow FB.
+From reset the sequencer searches the band by counting FB over 128 reference cycles with VINT and VPROP preset (four binary steps, then the next band up, keeping the nearer), locks with the DTC at G_INIT, counts the loop gain K with the integral pump held and the proportional pump driven by FUP and then FDN for 512 reference cycles each, sets TRIM, counts again at the chosen code and corrects it by one code, relocks, and calibrates the DTC gain by sign-LMS. Within 1/16 of an integer channel it calibrates 1/8 away and scales g by the ratio of the output periods. ARM is high only in the calibrate and locked states. While ARM is high, the PFD ends every proportional pump pulse 0.25 ns after it starts and leaves the integral pulse whole, and a watchdog trip (the `trip` input, from the PFD's TRIP) seen over 2 reference toggles makes the sequencer lower ARM, relock and re-arm. A reference that stops is flagged after 5 FB cycles without a toggle of the reference monitor while ARM is high, and after 3 while it is low, because the unwatched pumps then slow FB. In the counting states FB runs at the trial band's own frequency, so the timeout there is the wider of the last two toggle intervals counted in FB cycles and half as much again, two cycles longer until three toggles have been seen after the band is raised. While the reference is stopped the proportional pump's forced switch is also gated by the sequencer's own drive, because a reference that stops high would otherwise leave it on.
+
+G_INIT is written from one design LSB of 3.87 ps (the typical corner's) as round(32 / (fout · 3.87 ps)), the same at every corner, so the LMS moves g over the corner's own LSB (2.7 to 5.5 ps).
 
 | Address | Register | Contents |
 |---|---|---|
