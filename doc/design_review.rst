@@ -226,7 +226,7 @@ The landings that brought the logic, the real-number model and the lock bench at
      - The model's ring curve had five VINT points, measured at bands 0, 5, 10 and 15 and scaled to the others, with a one-sided kappa_p at VMID. At the typical lock point the model's kappa_i was 1.12 /V against 1.56 /V from a two-sided ngspice run.
      - model_agreement, bandwidth, phase margin
      - Every band measured on its own on a coarse VINT grid with points about each channel's lock point, the model's table centred on the lock points, kappa_p two-sided at the lock point.
-     - The model bench runs two-sided ngspice points at the lock point of each of its channels and prints ``ring_fit_error_pct``, the worst difference of the model's kappa_i and kappa_p from them, held by the project row ``ring_fit`` at 3 % (1.67, 1.38 and 1.35 % at typical, slow and fast). ``tests/test_fit.py`` and ``tests/test_ring_meas.py`` check the table and the two-sided slopes.
+     - The model bench runs two-sided ngspice points at the lock point of each of its channels and prints ``ring_fit_error_pct``, the worst difference of the model's kappa_i and kappa_p from them, held by the project row ``ring_fit`` at 3 % (1.28, 1.38 and 1.35 % at typical, slow and fast in the CI run). ``tests/test_fit.py`` and ``tests/test_ring_meas.py`` check the table and the two-sided slopes.
    * - DR-35
      - The model took both pumps' currents at VINT = VMID and VPROP = VPM. Driven by the PFD at the lock point the integral pump moves VINT 1.03 to 1.12 uV per ps against the model's 1.00, and its zero crossing moves by 1.5 ps.
      - model_agreement
@@ -246,12 +246,12 @@ The landings that brought the logic, the real-number model and the lock bench at
      - G_INIT was written from each corner's own fitted LSB, so a dead LMS passed 17 of 19 logic cases and the model rows could not fail.
      - dtc_gain_error and lock_time cannot fail
      - G_INIT from one design LSB (3.87 ps, the typical corner's) at every corner. The logic bench also starts from G_INIT +15 % and −15 % at 4.1 GHz.
-     - Model bench rows from the fixed G_INIT at every corner (dtc_gain_error 0.89, 1.84 and 0.33 %, lock_time 21.7 µs). Logic bench cases ``g_init_plus_15_percent`` and ``g_init_minus_15_percent`` (calibrated at 21.1 µs). The logic fault ``tests/faults/lms_dead.patch`` fails three logic cases.
+     - Model bench rows from the fixed G_INIT at every corner (CI run: dtc_gain_error 0.77, 1.98 and 0.33 %, lock_time 21.7 µs). Logic bench cases ``g_init_plus_15_percent`` and ``g_init_minus_15_percent`` (calibrated at 21.1 µs). The logic fault ``tests/faults/lms_dead.patch`` fails three logic cases.
    * - DR-39
      - With the reference stopped in the band-count, gain-count and gain-trim states, loss was flagged after 14.7, 22.1 and 16.9 reference periods.
      - lor_flag in three states
      - The counting timeout is the widest of the last two toggle intervals in FB cycles and half as much again, two cycles longer while a raised band settles.
-     - ``ref_monitor_tb``, ``pll_seq_tb`` and the logic bench, which stops the reference in every state and judges 8 periods in each (5.0, 5.7 and 4.2 periods) and the hold on single output periods (``doc/failures/logic-count-loss-timeout.md``).
+     - ``ref_monitor_tb``, ``pll_seq_tb`` and the logic bench, which stops the reference in every state and judges 8 periods in each (5.0, 5.8 and 3.2 periods in the CI run) and the hold on single output periods (``doc/failures/logic-count-loss-timeout.md``).
    * - DR-40
      - Absolute tolerances of 1e-12 on values in seconds and coulombs, step-fit tests that only round-trip, and no test of the PFD model's limiter or SIGN timing.
      - untrue figures
@@ -266,7 +266,7 @@ The landings that brought the logic, the real-number model and the lock bench at
      - The lock bench took about 63 CPU minutes a corner, 10 to 14 of them in refitting every block.
      - lock bench past 30 CPU minutes a corner
      - Fits from ``lock_parameters`` (the chosen band's curve only), 40 cycles after release, the CPU of each part printed.
-     - Lock bench CPU in the README. Open: the bench still takes 64 to 70 CPU minutes a corner, three quarters of it in the release run (``doc/failures/lock-bench-cpu.md``).
+     - Lock bench CPU in the README. Open: the bench still takes 62 to 67 CPU minutes a corner in the CI run, three quarters of it in the release run (``doc/failures/lock-bench-cpu.md``).
 
 Five findings concern rows that later work builds. They stay open and stand in ``signoff/pending``.
 
