@@ -21,17 +21,18 @@ Every row of the specification with a bench is listed with its figure at each co
 | band_overlap (band steps) | at least 0.25 | 1.90 | 0.98 | 2.40 | schematic, CI | met |
 | dtc_range (ps) | at least 333 | 491.6 | 698.9 | 343.8 | schematic, CI | met |
 | divider_ratios (ratios divided wrongly) | 0 | 0 | 0 | 0 | schematic, CI | met |
-| lock_typical, phase error over the last 20 cycles (ps) | at most 10 | 3.84 | | | schematic, CI | met |
-| lock_corners, the same at every corner (ps) | at most 10 | 3.84 | 7.05 | no value | schematic, CI | open: the fast run aborted |
-| model_agreement, step response (%) | at most 20 | 44.3 | 53.3 | no value | model and schematic, CI | open |
-| lock_time, reset to lock with calibration (µs) | at most 40 | 21.73 | 21.74 | 21.71 | model, CI | met |
-| bandwidth (MHz) | 8 to 12 | 8.62 | 9.01 | 8.50 | model, CI | met |
-| phase_margin (°) | at least 50 | 68.0 | 66.4 | 52.9 | model, CI | met |
-| dtc_gain_error (% of a period) | within ±5 | 0.35 | 0.40 | 0.40 | model, CI | met |
-| lor_flag (reference periods) | at most 8 | 6.70 | 6.72 | 6.61 | model, CI | met |
-| lor_hold, output drift (%) | at most 2 | 0.032 | 0.055 | 0.052 | model, CI | met |
-| lor_relock (µs) | at most 40 | 0.66 | 0.66 | 0.68 | model, CI | met |
-| fractional_spur, stretch (dBc) | at most −40 | −46.3 | −35.2 | −49.5 | model, CI | stretch, missed at slow |
+| lock_typical, phase error over the last 20 cycles (ps) | at most 10 | 6.38 | | | schematic, CI | met |
+| lock_corners, the same at every corner (ps) | at most 10 | 6.38 | 4.26 | 7.67 | schematic, CI | met |
+| model_agreement, step response (%) | at most 20 | 15.2 | 134.2 | 14.5 | model and schematic, CI | open, three recorded attempts and this one |
+| lock_time, reset to lock with calibration (µs) | at most 40 | 21.73 | 21.76 | 21.72 | model, CI | met |
+| bandwidth (MHz) | 8 to 12 | 9.28 | 8.63 | 9.11 | model, CI | met |
+| phase_margin (°) | at least 50 | 62.3 | 62.7 | 58.8 | model, CI | met |
+| dtc_gain_error (% of a period) | within ±5 | 0.77 | 1.98 | 0.33 | model, CI | met |
+| lor_flag (reference periods) | at most 8 | 6.69 | 6.77 | 6.64 | model, CI | met |
+| lor_hold, output drift (%) | at most 2 | 0.109 | 0.079 | 0.102 | model, CI | met |
+| lor_relock (µs) | at most 40 | 0.66 | 0.66 | 0.66 | model, CI | met |
+| fractional_spur, stretch (dBc) | at most −40 | −46.9 | −35.6 | −50.8 | model, CI | stretch, missed at slow |
+| ring_fit, project row (%) | at most 3 | 1.28 | 1.38 | 1.35 | model and schematic, CI | met |
 | logic_bench (failing cases) | 0 | 0 | | | RTL and model, CI | met |
 | logic_reset (unknown output bits) | 0 | 0 | | | RTL, CI | met |
 | pump_bal_reach, project row (sigma) | at least 3.5 | 4.96 | | | schematic, CI | met |
@@ -40,23 +41,25 @@ Every row of the specification with a bench is listed with its figure at each co
 
 | Run | What was run |
 |---|---|
-| CI | `signoff run signoff/pll.toml` of `.ci/run` on a clean clone of e4298d2 with an empty HOME and the locked files beside it, 2026-12-21 (4447 s of wall time, SIGNOFF OPEN) |
+| CI | `signoff run signoff/pll.toml` of `.ci/run` on a clean clone of 18d3009 with an empty HOME and the locked files beside it, 2026-12-21 (4760 s of wall time, 23,063 CPU s, SIGNOFF OPEN) |
 
-The lock figures come from one run of the whole loop with every block as transistors and the logic top (`pll_logic_cosim`, in manual mode) in Icarus through d_cosim, at 4.0125 GHz (N = 16 + 3277/65536). The lock bench first measures and fits every block at its own corner as the model bench does, and takes its presets from those fits: the band nearest the channel at VMID, the proportional pump's TRIM code whose K = Ip·Rp·κp lies nearest 0.157 (κp from a ring run in that band), BAL from the integral pump's currents, and the DTC gain from the DTC's delays. It starts the loop from its operating point with both pumps held, runs 17.5 ns so that the logic's code follows the modulator, sets the release VINT from the held loop's measured frequency, and releases the loop with REF_D 50 ps ahead of FB and ARM high. The run ends 42 reference cycles after release. The phase error is the rms about zero of the REF_D-to-FB edge difference over the last 20 reference cycles. K and the integral strength are fitted to the 42 errors after release, with the release frequency error held at its measured value, and to the model's response to the same step from the same presets. `step_error_pct` is the larger of the two differences in % of the transistor figure. At typical and slow every division cycle after release counted right, IBN and IBP at release equalled the bias block's own operating point, and the watchdog never tripped. The transistor loop's integral strength (0.0102 and 0.0121 a cycle) is about twice the model's (0.0057), which sets model_agreement, while K agrees within 6 % at typical and 21 % at slow. At fast the release run aborted 31.9 ns in with a time step too small after singular-matrix warnings at the PFD's flop output, at the 2.5 ps step, so lock_corners and model_agreement have no value there. A scratch run of the same deck at a 2 ps step passed 40 ns.
+The lock figures come from one run of the whole loop with every block as transistors and the logic top (`pll_logic_cosim`, in manual mode) in Icarus through d_cosim, at 4.0125 GHz (N = 16 + 3277/65536). The lock bench measures at its own corner only what its presets and the model's step need (`lock_parameters` of the model bench: every band at VMID to choose the band, that band's curve, the pumps at the lock point, the DTC at every code, the PFD and divider delays), and takes its presets from those fits: the band nearest the channel at VMID, the proportional pump's TRIM code whose K = Ip·Rp·κp lies nearest 0.157 (κp from a ring run in that band), BAL from the integral pump's currents, and the DTC gain from the DTC's delays. P and CODE reach the blocks through a kit-device copy of the logic's INVx1 output stage. The loop starts from its operating point with both pumps held, VPROP at the bias block's VPM and the PFD's flops cleared, runs 17.5 ns so that the logic's code follows the modulator, sets the release VINT from the held loop's measured frequency, and releases the loop with REF_D 50 ps ahead of FB and ARM high. The run ends 40 reference cycles after release. The phase error is the rms about zero of the REF_D-to-FB edge difference over the last 20 reference cycles. K and the integral strength are fitted to the 40 errors after release, with the Rp·Cp spill of the proportional path in the fit's loop, and to the model's response to the same step from the same presets. The release frequency error is held in the transistor fit only where the release run and the held run agree on it within 20 ppm. `step_error_pct` is the larger of the two differences in % of the transistor figure. A release run that stops with a time step too small is repeated once at a 2.4 ps step, and a held run that finds no operating point under KLU starts again from the default solver's, each with a note.
 
-The model bench measures every block at its corner (the ring at every band at VMID and at four bands elsewhere, the DTC at all 128 codes, both pumps at every BAL and TRIM code, the PFD's reset delay, sampler offset, watchdog and proportional pulse limit, the divider's delay, the bias levels), writes the model's parameters, works out the linear budget, and runs the model with the logic from reset at the five channels of the plan, with eleven reference modulation frequencies from 1 to 30 MHz, and with the reference stopped for 10 µs at eight phases of the reference cycle. The bandwidth is the −3 dB point of the model's reference-to-output phase transfer and must agree with the budget within 10 % (9.21, 9.58 and 9.02 MHz). Lock time is set by the LMS calibration, which ends about 21.7 µs after reset at every channel.
+In the CI run the phase error over the last 20 cycles was 6.38, 4.26 and 7.67 ps at typical, slow and fast, with a mean of -5.88, -3.57 and -7.38 ps. Over the 40 cycles after release the transistor loop gave K and an integral strength a cycle of 0.139 / 0.0083, 0.179 / 0.0080 and 0.124 / 0.0081, against the model's 0.151 / 0.0070, 0.162 / -0.0028 and 0.142 / 0.0075, so `step_error_pct` was 15.2, 134.2 and 14.5 %. The figure is set by the integral strength at typical, the integral strength at slow, K at fast. Release repeats were 0, 0, 0, and held-run restarts 0, 0, 0 (typical, slow, fast). Division cycles counted right after release: 40 of 40, 40 of 40, 40 of 40, and watchdog trips: 0, 0, 0.
+
+The model bench measures every block at its corner (the ring in every band on its own, on a coarse VINT grid and about each channel's lock point, with κp two-sided at the lock points; the DTC at all 128 codes; both pumps at every BAL and TRIM code, scaled to PFD-driven runs at each lock band's lock point; the PFD's reset delay, sampler offset, watchdog and proportional pulse limit; the divider's delay; the bias levels), writes the model's parameters, works out the linear budget, and runs the model with the logic from reset at the five channels of the plan, with eleven reference modulation frequencies from 1 to 30 MHz, and with the reference stopped for 10 µs at eight phases of the reference cycle. G_INIT is the design value from a 3.87 ps LSB at every corner, so the LMS moves g over the corner's own LSB. The model's ring table puts each lock point in the middle of its own segment, and `ring_fit_error_pct` is the worst difference of the model's κi and κp from two-sided ngspice runs at the lock points (±10 mV in VINT, ±30 mV in VPROP). The bandwidth is the −3 dB point of the model's reference-to-output phase transfer and must agree with the budget within 10 % (9.70, 9.34 and 9.65 MHz). With the ring measured band by band the model's κi at 4.0125 GHz rose from 1.12 to 1.57 /V at typical, the phase margin fell from 68.0° to 62.3° and the bandwidth rose from 8.62 to 9.28 MHz. Lock time is set by the LMS calibration, which ends about 21.7 µs after reset at every channel and corner.
 
 ## Simulation time
 
-| Corner | Lock bench, CPU s a simulated ns (held, released) | Lock bench, CPU min (block fits) | Model bench, CPU min | Divider bench, CPU min |
+| Corner | Lock bench, CPU s a simulated ns (held, released) | Lock bench, CPU min (fits) | Model bench, CPU min (fits) | Logic bench, CPU min |
 |---|---|---|---|---|
-| typical | 16.8, 14.8 | 62.8 (10.4) | 13.1 | 4.6 |
-| slow | 17.1, 13.9 | 63.1 (13.1) | 15.8 | 5.6 |
-| fast | 15.9, aborted | aborted (13.8) | 16.5 | 5.4 |
+| typical | 18.0, 15.6 | 62.4 (9.1) | 19.4 (15.0) | 8.0 |
+| slow | 18.0, 15.1 | 62.1 (10.0) | 22.2 (18.0) | |
+| fast | 18.1, 15.5 | 67.2 (14.1) | 22.8 (18.4) | |
 
-The figures are from the CI run, where every bench shared the machine, with d_cosim in every loop deck. The lock bench runs the model bench's block measurements and fits again at its corner, because its model comparison needs them, then 17.5 ns of the held loop and 186 ns after release. It takes about twice the 30 CPU minutes a corner that the specification allows a one-run lock. The two-run form was built and run, and was no cheaper (`doc/failures/lock-two-run.md`, case DR-32 in `signoff/pending`). CI took 4447 s of wall time on 8 cores and 18,358 CPU s, of which the tests took 5.4 minutes on all cores. On a machine with two cores CI would need more than its limit of 120 minutes.
+The figures are from the CI run, where every bench shared the machine, with d_cosim in every loop deck. The release run of 13.8 ns held and 40 cycles is about three quarters of the lock bench, and the fits most of the rest, chiefly the DTC at all 128 codes. The bench takes about twice the 30 CPU minutes a corner that the specification allows a one-run lock. The two-run form was built and run, and was no cheaper (`doc/failures/lock-two-run.md`, `doc/failures/lock-bench-cpu.md`, case DR-32 in `signoff/pending`). CI took 4760 s of wall time on 8 cores and 23,063 CPU s, with the tests beside the sign-off run. On a machine with two cores it would need about 190 minutes against its limit of 120 (case ci_two_cores in `signoff/pending`).
 
-The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop at a 2.5 ps and a 1 ps maximum step. At 2.5 ps, FB edges (timed from the ring edge that clocks them) agreed within 0.22 ps and REF_D edges within 0.09 ps, and the ring period was 0.036 % longer. A 3 ps step gave FB edges 0.56 ps off and a 0.057 % longer period and fails both criteria. The divider bench runs the ring with its loop loads for 3.5 ns at a 1 ps step, then clocks the divider from a source of the ring's measured PH0 swing, edges and period at a 3 ps step. At 3 ps its FB delays agreed within 0.41 ps at typical and 0.43 ps at fast with a 1.5 ps run, and `tests/test_divider_step.py` repeats the typical comparison with a short schedule.
+The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop to its first REF_D edge (4 ns) at a 2.5 ps and a 1 ps maximum step, and fails where FB or REF_D edges differ by more than 0.5 ps or the ring period by more than 0.05 %. In the comparison that chose the step (the same check over a 17.5 ns held run, before it was shortened, on 2026-12-21), at 2.5 ps FB edges (timed from the ring edge that clocks them) agreed within 0.22 ps and REF_D edges within 0.09 ps, and the ring period was 0.036 % longer. A 3 ps step gave FB edges 0.56 ps off and a 0.057 % longer period and fails both criteria. The divider bench runs the ring with its loop loads for 3.5 ns at a 1 ps step, then clocks the divider from a source of the ring's measured PH0 swing, edges and period at a 3 ps step. At 3 ps its FB delays agreed within 0.41 ps at typical and 0.43 ps at fast with a 1.5 ps run, and `tests/test_divider_step.py` repeats the typical comparison with a short schedule.
 
 ## Sign-off
 

@@ -100,28 +100,26 @@ Ring, DTC and divider figures are from the CI run of the README, and PFD figures
 
 ## Closed loop on transistors
 
-The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It measures and fits every block at its corner as the model bench does and takes its presets from those fits, starts the loop from its operating point with both pumps held, runs 17.5 ns, sets the release VINT from the held loop's frequency, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 42 reference cycles after release. Figures are from the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (the CI run of the README), schematic. At fast the release run aborted 31.9 ns in with a time step too small, so only the presets stand there.
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It fits at its corner what its presets and the model's step need, starts the loop from its operating point with both pumps held, runs 17.5 ns, sets the release VINT from the held loop's frequency, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 40 reference cycles after release. Figures are from the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (the CI run of the README), schematic.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band, and its ring frequency at VMID (GHz) | 11, 3.962 | 14, 4.050 | 6, 3.920 |
-| preset VINT, and release VINT (V) | 0.31433, 0.31430 | 0.31342, 0.31347 | 0.32224, 0.32205 |
-| ring gain at the preset, integral / proportional (GHz/V) | −6.32 / −3.60 | −5.08 / −2.62 | −5.34 / −3.35 |
-| proportional pump Ip (µA) and Rp (kΩ) at the preset TRIM | 17.67, 10.00 | 20.91, 11.50 | 21.86, 8.50 |
-| preset TRIM and K = Ip·Rp·κp, preset BAL | 4, 0.159, 8 | 12, 0.157, 8 | 4, 0.155, 8 |
+| band, preset TRIM, K = Ip·Rp·κp, preset BAL | 11, 2, 0.158, 7 | 14, 10, 0.158, 9 | 6, 2, 0.161, 6 |
+| preset VINT, and release VINT (V) | 0.31424, 0.31428 | 0.31377, 0.31352 | 0.32202, 0.32203 |
 | DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.503, 45.28 | 2.707, 92.09 |
-| held frequency error, and at release (ppm) | −46.6, 1.2 | 55.9, −85.6 | −250.8, no run |
-| IBN / IBP at release, equal to the bias block alone (V) | 0.2895 / 0.3372 | 0.2755 / 0.3359 | no run |
-| start error, FB after REF_D (ps) | 49.9 | 50.1 | no run |
-| first correction (ps) | 6.79 | 8.57 | no run |
-| phase error, last 20 cycles, rms about zero (ps) | 3.84 | 7.05 | no run |
-| mean error, last 20 cycles (ps) | −3.09 | −6.66 | no run |
-| division cycles counted right after release | 42 of 42 | 42 of 42 | no run |
-| watchdog trips | 0 | 0 | no run |
-| fitted K and integral strength a cycle, transistors | 0.156, 0.0102 | 0.197, 0.0121 | no run |
-| fitted K and integral strength a cycle, model | 0.165, 0.0057 | 0.155, 0.0057 | no run |
+| held frequency error, and at release measured / predicted (ppm) | 72.7, 12.7 / 10.6 | -313.6, 198.2 / 203.8 | 7.0, -48.8 / -42.8 |
+| start error, FB after REF_D (ps) | 50.2 | 49.9 | 50.0 |
+| first correction (ps) | 6.20 | 7.65 | 6.89 |
+| phase error, last 20 cycles, rms about zero (ps) | 6.38 | 4.26 | 7.67 |
+| mean error, last 20 cycles (ps) | -5.88 | -3.57 | -7.38 |
+| division cycles counted right after release | 40 of 40 | 40 of 40 | 40 of 40 |
+| watchdog trips, release repeats, held-run restarts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| fitted K and integral strength a cycle, transistors | 0.139 / 0.0083 | 0.179 / 0.0080 | 0.124 / 0.0081 |
+| fitted K and integral strength a cycle, model | 0.151 / 0.0070 | 0.162 / -0.0028 | 0.142 / 0.0075 |
+| step_error_pct | 15.2 | 134.2 | 14.5 |
+| CPU min: fits, presets, held run, release run, whole bench | 9.1, 1.8, 5.3, 46.2, 62.4 | 10.0, 1.8, 5.2, 45.0, 62.1 | 14.1, 2.0, 5.3, 45.8, 67.2 |
 
-The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 42 reference cycles after release, with the static offset free and the frequency error held at the measured release error (zero for the model). The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on. An earlier release gave a first correction of 17 to 18 ps, 12.5 ps of which was a fractional step that the DTC had not yet cancelled.
+The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 40 reference cycles after release, with the Rp·Cp spill of the proportional path in the fit's loop and the static offset free. The transistor fit holds the release frequency error where the release run and the held run agree on it within 20 ppm, and the model's fit holds zero. The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on.
 
 ## Loop model
 
@@ -131,17 +129,19 @@ The `model` bench fits every block at its corner and runs the model with the log
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| K, integral gain κi (/V), proportional gain κp (/V) at 4.0125 GHz after the gain count | 0.158, 1.12, 0.94 | 0.159, 1.48, 0.63 | 0.154, 0.99, 0.91 |
-| reset to lock with calibration done, worst channel (µs) | 21.73 | 21.74 | 21.71 |
-| bandwidth from the phase transfer, and from the budget (MHz) | 8.62, 9.21 | 9.01, 9.58 | 8.50, 9.02 |
-| phase margin, worst channel (°) | 68.0 | 66.4 | 52.9 |
-| residual DTC gain error, worst channel (% of a period) | 0.35 | 0.40 | 0.40 |
-| reference stopped 10 µs: flagged after (reference periods) | 6.70 | 6.72 | 6.61 |
-| reference stopped 10 µs: largest output drift (%) | 0.032 | 0.055 | 0.052 |
-| reference stopped 10 µs: relock after its return (µs) | 0.66 | 0.66 | 0.68 |
-| worst fractional spur (dBc) | −46.3 | −35.2 | −49.5 |
+| K, integral gain κi (/V), proportional gain κp (/V) at 4.0125 GHz after the gain count | 0.156, 1.57, 0.85 | 0.155, 1.27, 0.71 | 0.158, 1.32, 0.72 |
+| ring fit, worst difference of κi and κp from two-sided ngspice runs at the lock points (%) | 1.28 | 1.38 | 1.35 |
+| ring supply sensitivity, band of 4.0125 GHz at VMID (/V) | 3.42 | 2.77 | 3.20 |
+| reset to lock with calibration done, worst channel (µs) | 21.73 | 21.76 | 21.72 |
+| bandwidth from the phase transfer, and from the budget (MHz) | 9.28, 9.70 | 8.63, 9.34 | 9.11, 9.65 |
+| phase margin, worst channel (°) | 62.3 | 62.7 | 58.8 |
+| residual DTC gain error from the fixed G_INIT, worst channel (% of a period) | 0.77 | 1.98 | 0.33 |
+| reference stopped 10 µs: flagged after (reference periods) | 6.69 | 6.77 | 6.64 |
+| reference stopped 10 µs: largest output drift (%) | 0.109 | 0.079 | 0.102 |
+| reference stopped 10 µs: relock after its return (µs) | 0.66 | 0.66 | 0.66 |
+| worst fractional spur (dBc) | −46.9 | −35.6 | −50.8 |
 
-The phase margin at fast comes from the 3.003125 GHz channel, where the lock point falls on a steep segment of the ring fit's five-point VINT grid (67.2° at 4.0125 GHz).
+The worst phase margin now comes from the 4.4875 GHz channel at every corner. Before the ring was measured band by band (CI run of e4298d2, five VINT points at four bands, the other bands scaled), the model's κi at 4.0125 GHz was 1.12, 1.48 and 0.99 /V, the bandwidth 8.62, 9.01 and 8.50 MHz and the worst phase margin 68.0°, 66.4° and 52.9° at typical, slow and fast. The logic bench (21 cases, typical fit) starts two cases from G_INIT +15 % and −15 % at 4.1 GHz, which calibrate to g = 2016 against an ideal 2017.9 within 21.1 µs, and stops the reference in every sequencer state, where loss is flagged after 3.2 to 6.7 reference periods (CI run).
 
 ## Targets of the plan that are missed
 
@@ -151,7 +151,7 @@ The phase margin at fast comes from the 3.003125 GHz channel, where the lock poi
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
 | PFD reset delay of 30 to 50 ps | 54.0 ps at slow | all transistor delay, which spreads about 1.8 to 1 over the corners, and the proportional pulse limiter loads the flop outputs |
 | integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow | 1.2 % at VMID at typical, 1.7 % at slow |
-| whole-loop simulation speed | 14 to 17 CPU s a simulated ns at a 2.5 ps step in the CI run, so the lock bench with its block fits and 42 cycles after release takes about 63 CPU minutes a corner against 30 | see `doc/failures/loop-speed.md` and `doc/failures/lock-two-run.md` |
+| whole-loop simulation speed | about 15 to 16 CPU s a simulated ns at a 2.5 ps step in the CI run, so the lock bench takes 62.4, 62.1, 67.2 CPU minutes at typical, slow and fast against 30 | see `doc/failures/loop-speed.md`, `doc/failures/lock-two-run.md` and `doc/failures/lock-bench-cpu.md` |
 
 ## Not reported yet
 
