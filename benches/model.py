@@ -212,6 +212,15 @@ def transient(corner, title, body, stop, step, saves, name, options="", start="u
     return wrdata.read_table(corner.folder / f"{name}.txt")
 
 
+def half_duty(edges, period):
+    """Levels and times of pulses that rise at each edge and fall half a period later."""
+    times, levels = [0.0], [0]
+    for edge in edges:
+        times += [edge, edge + period / 2]
+        levels += [1, 0]
+    return levels, times
+
+
 def driven(label, node, levels, times, vdd):
     """A bench source through its source resistance and a kit-device driver into node."""
     points = [(0.0, levels[0])]
@@ -681,18 +690,11 @@ def pulse_run(corner, name, vint, bal, trim, rp, cp):
     reference = [PULSE_START + k * PULSE_PERIOD for k in range(len(PULSE_OFFSETS))]
     feedback = [edge + offset for edge, offset in zip(reference, PULSE_OFFSETS)]
 
-    def pulses(edges):
-        times, levels = [0.0], [0]
-        for edge in edges:
-            times += [edge, edge + PULSE_PERIOD / 2]
-            levels += [1, 0]
-        return levels, times
-
     body = ["Vdd vdd 0 {vdd}"]
     body += instance(corner, "bias", "bias", {"VDD": "vdd", "VSS": "0", "EN": "vdd", "IBN": "ibn", "IBP": "ibp",
                                               "VPM": "vpm", "VMID": "vmid"})
-    body += driven("refd", "refd", *pulses(reference), vdd)
-    body += driven("fb", "fb", *pulses(feedback), vdd)
+    body += driven("refd", "refd", *half_duty(reference, PULSE_PERIOD), vdd)
+    body += driven("fb", "fb", *half_duty(feedback, PULSE_PERIOD), vdd)
     body += driven("arm", "arm", [0, 1], [0.0, PULSE_START / 2], vdd)
     body += instance(corner, "pfd", "pfd", {"VDD": "vdd", "VSS": "0", "REF_D": "refd", "FB": "fb", "ARM": "arm",
                                             "UP": "up", "DN": "dn", "UPP": "upp", "DNP": "dnp"})
@@ -751,16 +753,9 @@ def pfd_run(corner, name, offsets, watchdog):
         stop = reference[-1] + REFERENCE_PERIOD
     arm = ([0, 1], [0.0, feedback[-1] - REFERENCE_PERIOD / 2]) if watchdog else ([0], [0.0])
 
-    def pulses(edges):
-        times, levels = [0.0], [0]
-        for edge in edges:
-            times += [edge, edge + REFERENCE_PERIOD / 2]
-            levels += [1, 0]
-        return levels, times
-
     body = ["Vdd vdd 0 {vdd}"]
-    body += driven("refd", "refd", *pulses(reference), vdd)
-    body += driven("fb", "fb", *pulses(feedback), vdd)
+    body += driven("refd", "refd", *half_duty(reference, REFERENCE_PERIOD), vdd)
+    body += driven("fb", "fb", *half_duty(feedback, REFERENCE_PERIOD), vdd)
     body += driven("arm", "arm", *arm, vdd)
     body += instance(corner, "pfd", "pfd", {"VDD": "vdd", "VSS": "0", "REF_D": "refd", "FB": "fb", "ARM": "arm",
                                             "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "SIGN": "sign",
