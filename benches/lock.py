@@ -56,14 +56,14 @@ LAST_CYCLES = 20
 # cycles after release, for the rms of the last 20 once settled and a step fit of 40 or more
 SETTLE_CYCLES = 40
 
-FIT_VOLTS = 0.04
-RING_NS = 4
-RING_START_NS = 1.2
-RING_RISES = 4
 
 K_TARGET = 0.157
-# the model locks from its manual start for this long before its phase step
-MODEL_STEP_TIME = 1e-6
+# The model locks from its manual start for this long before its phase step. At slow its slow pole lies near
+# 0.97 a cycle, and 1 us after the start its error still walked 17 ppm.
+MODEL_STEP_TIME = 3e-6
+# the lock check before the step: two halves of two modulator cycles each, and the drift allowed
+MODEL_LOCK_CYCLES = 80
+MODEL_LOCK_PPM = 1.0
 RP_VOLTS = 0.02
 
 # static DTC trim of the lock runs, LSB first
@@ -177,55 +177,6 @@ def edges(vectors, node, corner):
     """Rising edges at half supply, leaving out the first half nanosecond, where every node leaves zero."""
     found = lock_meas.rising_edges(vectors["time"], vectors[f"v({node})"], 0.5 * corner.vdd)
     return found[found > START_IGNORE]
-
-
-# ring runs
-
-def ring_deck(corner, name, points):
-    """Ring instances, each at its own band, VINT and VPROP, loaded like the core."""
-    body = [f"Vdd VDD VSS {{vdd}}", "Vss VSS 0 0"]
-    ratio = " ".join(tie(bit) for bit in bits(NINT, 5))
-    saves = []
-    for k, (band, vint, vprop) in enumerate(points):
-        band_nodes = " ".join(tie(bit) for bit in bits(band, 4))
-        phases = " ".join(f"ph{k}_{i}" for i in range(8))
-        body += [f"Vint{k} vint{k} VSS {seconds(vint)}", f"Vprop{k} vprop{k} VSS {seconds(vprop)}",
-                 f"Xring{k} VDD VSS VDD vint{k} vprop{k} {band_nodes} {phases} ring"]
-        body += [f"Cw{k}_{i} ph{k}_{i} VSS {{cwire}}" for i in range(8)]
-        body += [f"Xmmd{k} VDD VSS ph{k}_0 {ratio} fb{k} mmd", f"Cw{k}_fb fb{k} VSS {{cwire}}",
-                 f"Xclkout{k} VDD VSS ph{k}_4 VDD out{k} clkout", f"Cw{k}_out out{k} VSS {{cwire}}",
-                 f"Cload{k} out{k} VSS {{20f*cscale}}"]
-        saves.append(f"v(ph{k}_0)")
-    # the loop's own step, since the held run corrects VINT for what the ring fit leaves
-    return deck(corner, f"lock: ring frequencies, {len(points)} points", body, RING_NS * 1e-9, saves, f"{name}.txt",
-                step=LOOP_STEP)
-
-
-def ring_frequencies(corner, name, points):
-    """Frequency of each ring over the whole cycles after its start-up."""
-    vectors, _ = simulate(corner, name, ring_deck(corner, name, points))
-    result = []
-    for k in range(len(points)):
-        rises = edges(vectors, f"ph{k}_0", corner)
-        rises = rises[rises > RING_START_NS * 1e-9]
-        if rises.size < RING_RISES:
-            raise MeasurementError(f"{name}: ring {k} gave {rises.size} rising edges after its start-up")
-        result.append(lock_meas.frequency(rises))
-    return result
-
-
-def fit_ring(corner, band):
-    """Frequency against VINT (quadratic) and VPROP (linear) about VMID and VPM in one band.
-
-    The stand-in takes the VINT slope at the lock point, since the loop moves VINT by millivolts.
-    """
-    offsets = [-FIT_VOLTS, 0.0, FIT_VOLTS]
-    points = [(band, corner.vmid + offset, corner.vpm) for offset in offsets]
-    points += [(band, corner.vmid, corner.vpm - FIT_VOLTS), (band, corner.vmid, corner.vpm + FIT_VOLTS)]
-    frequencies = ring_frequencies(corner, "ring_fit", points)
-    offset, gain_int, gain_prop = lock_meas.ring_fit(offsets, frequencies[:3], FIT_VOLTS, frequencies[3:], TARGET,
-                                                     3 * FIT_VOLTS)
-    return RingFit(band, corner.vmid + offset, TARGET, gain_int, gain_prop, corner.vpm), frequencies[1]
 
 
 # proportional pump and bias operating point
@@ -537,6 +488,16 @@ def held_run(corner, loop, tag, prefix):
     return held
 
 
+def release_window(release):
+    return max(FREQUENCY_START, release - RELEASE_WINDOW), release
+
+
+def release_vint(loop, ring, release):
+    """VINT that puts the held ring on TARGET over the window before release, and its frequency there."""
+    frequency = lock_meas.window_frequency(ring, *release_window(release))
+    return lock_meas.corrected_vint(loop.vint, frequency, TARGET, loop.ring.gain_int), frequency
+
+
 def released(corner, loop, tag, cycles, bias, prefix):
     """A held run that sets VINT and the placement, then the loop released with REF_D START_ERROR ahead of FB
     for the given number of reference cycles. Returns the run, the release time and the frequency error to
@@ -547,20 +508,28 @@ def released(corner, loop, tag, cycles, bias, prefix):
     held_cpu = cpu_seconds() - start
     nodeset = start_guess(corner.folder / f"{tag}_hold.raw")
     held_ring = edges(held, "xcore.ph0", corner)
+    held_feedback = edges(held, "fb", corner)
     held_frequency = lock_meas.frequency(ring_edges(held, corner, FREQUENCY_START, np.inf))
+
+    # The ring still settles from its start through the held run, so VINT is corrected from its frequency over
+    # the last RELEASE_WINDOW before release, the window whose error the release run is checked on. The
+    # release lies half a cycle after an FB edge, so a correction of some hundred ppm leaves its window
+    # unchanged.
+    _, release = placement(corner, loop, held_feedback, held, RELEASE_CYCLE, START_ERROR)
     preset_vint = loop.vint
-    loop.vint = lock_meas.corrected_vint(loop.vint, held_frequency, TARGET, loop.ring.gain_int)
-    feedback = lock_meas.shifted_edges(edges(held, "fb", corner), held_ring[0], held_frequency, TARGET)
+    loop.vint, window_frequency = release_vint(loop, held_ring, release)
+    # FB edges move by the whole run's mean frequency over the new one
+    shifted = held_frequency + TARGET - window_frequency
+    feedback = lock_meas.shifted_edges(held_feedback, held_ring[0], held_frequency, shifted)
     report(prefix, {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
+                    "hold_window_error_ppm": (window_frequency / TARGET - 1) * 1e6,
                     "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
                     "hold_cpu_s": held_cpu, "hold_cpu_s_per_ns": held_cpu / HOLD_NS})
 
     reference_delay, release = placement(corner, loop, feedback, held, RELEASE_CYCLE, START_ERROR)
-    # The ring's frequency error at release is read over the last RELEASE_WINDOW before it, in the release run
-    # and in the held run moved by the VINT correction, since the ring can still be settling from its start.
-    window = max(FREQUENCY_START, release - RELEASE_WINDOW), release
-    held_window = lock_meas.frequency_error(ring_edges(held, corner, *window), TARGET)
-    predicted = lock_meas.corrected_error(held_window, TARGET - held_frequency, TARGET)
+    window = release_window(release)
+    held_window = lock_meas.window_frequency(held_ring, *window) / TARGET - 1
+    predicted = lock_meas.corrected_error(held_window, TARGET - window_frequency, TARGET)
 
     stop = release + (cycles + 1) * REFERENCE_PERIOD
     vectors, spent = release_run(corner, loop, tag, stop, reference_delay, release, nodeset, prefix)
@@ -631,19 +600,35 @@ def settling_run(corner, loop, bias, filtered):
 
 
 def model_step(corner, loop, params, cycles, start_error):
-    """The real-number model from a manual start at the bench's presets, given the same phase step once locked.
+    """The real-number model's response to the phase step at the bench's codes, stepped from its own lock.
 
+    The model starts at the lock VINT of its own ring table, not at the transistor run's VINT, and must be
+    locked within MODEL_LOCK_PPM before the step. It runs again without the step, and the response is the
+    difference of the two runs with the static error before the step added. The DTC's rounding pattern is
+    the same in both runs and drops out, so the fit sees the loop's own response.
     A positive phase step delays the model's reference, so REF_D ahead of FB is a negative step.
     """
-    case = {"channel": {"nint": NINT, "frac": FRAC}, "g_init": loop.gain,
-            "duration_s": MODEL_STEP_TIME + (cycles + 2) * REFERENCE_PERIOD,
-            "trace_start_s": MODEL_STEP_TIME - 2 * REFERENCE_PERIOD,
-            "phase_step_s": -start_error, "phase_step_time_s": MODEL_STEP_TIME,
-            "manual": {"band": loop.band, "vint": loop.vint, "vprop": corner.vpm, "trim": loop.trim,
-                       "bal": loop.bal, "g": loop.gain, "arm_time_s": 0.5 * MODEL_STEP_TIME}}
-    found = model_run.run(corner.folder / "model", params, case)
-    after = found.time_s >= MODEL_STEP_TIME
-    return found.error_s[after][:cycles]
+    vint = fit.lock_vint(params, loop.band, TARGET)
+    runs = []
+    for step in (-start_error, 0.0):
+        case = {"channel": {"nint": NINT, "frac": FRAC}, "g_init": loop.gain,
+                "duration_s": MODEL_STEP_TIME + (cycles + 2) * REFERENCE_PERIOD,
+                "trace_start_s": MODEL_STEP_TIME - (MODEL_LOCK_CYCLES + 2) * REFERENCE_PERIOD,
+                "phase_step_s": step, "phase_step_time_s": MODEL_STEP_TIME,
+                "manual": {"band": loop.band, "vint": vint, "vprop": corner.vpm, "trim": loop.trim,
+                           "bal": loop.bal, "g": loop.gain, "arm_time_s": 0.5 * MODEL_STEP_TIME}}
+        runs.append(model_run.run(corner.folder / "model", params, case))
+    stepped, unstepped = runs
+
+    static, drift = model_run.lock_state(stepped.time_s, stepped.error_s, MODEL_STEP_TIME, MODEL_LOCK_CYCLES)
+    # FB walks early while the ring runs fast
+    frequency_error = -drift / REFERENCE_PERIOD
+    report("model_", {"start_vint": vint, "static_error_ps": static * 1e12,
+                      "lock_frequency_ppm": frequency_error * 1e6})
+    if abs(frequency_error) > MODEL_LOCK_PPM * 1e-6:
+        raise MeasurementError(f"the model drifts {frequency_error * 1e6:.3g} ppm before its phase step, so it "
+                               f"is not locked")
+    return static + model_run.step_response(stepped, unstepped, MODEL_STEP_TIME, cycles)
 
 
 def fit_figures(prefix, found):
@@ -669,13 +654,25 @@ def lock_parameters(told, folder):
         return bench.lock_parameters(fits, pool, coordinator, TARGET)
 
 
+def ring_preset(params, band, vpm):
+    """VINT and the ring's gains at the lock point of the band, from the model's own table, whose runs had
+    the loop's divider and output gate on the ring."""
+    vint = fit.lock_vint(params, band, TARGET)
+    gain_int = -fit.kappa_i(params, band, vint) * TARGET
+    gain_prop = params["ring"]["kappa_p_per_v"][band] * TARGET
+    if gain_int == 0 or gain_prop == 0:
+        raise MeasurementError(f"band {band} has no VINT or VPROP gain at {vint:.4f} V in the fitted table")
+    return RingFit(band, vint, TARGET, gain_int, gain_prop, vpm)
+
+
 def presets(corner, loop, params):
-    """Band from the fitted ring table, VINT and the ring's gains from a ring run in that band, TRIM from the
-    fitted pump currents and this kappa_p, BAL from the fitted integral pump, DTC gain from the fitted delays.
+    """Band, VINT and the ring's gains from the fitted ring table, TRIM from the fitted pump currents and
+    this kappa_p, BAL from the fitted integral pump, DTC gain from the fitted delays.
     Returns the figures and the bias lines' operating point.
     """
     band = fit.choose_band(params, TARGET)
-    ring, centre = fit_ring(corner, band)
+    ring = ring_preset(params, band, corner.vpm)
+    centre = fit.frequency_at(params, band, corner.vmid)
     loop.band, loop.vint, loop.ring = band, ring.vint, ring
     loop.trim, preset_k, current, resistance = choose_trim(params, ring.gain_prop)
     loop.bal = fit.choose_bal(params)

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pllsim import (budget, fit, lock_meas, model_meas, model_run, ngspice, pfd_meas, pfd_pump_meas,  # noqa: E402
-                    ring_meas, wrdata)
+                    ring_meas, rtl_run, wrdata)
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "benches" / "driver.sp"
@@ -66,6 +66,9 @@ DTC_REPEAT = 0.05
 # longest delay to wait for, from the slow corner's t0 and LSB with margin
 DTC_BASE = 1.2e-9
 DTC_SLOPE = 5.5e-12
+# every bit alone, its complement, and code 63 either side of the middle carry
+DTC_LOCK_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 64, 95, 111, 119, 123, 125, 126, 127)
+DTC_LOCK_RESIDUAL = 0.3e-12
 
 PUMP_CODES = 16
 PUMP_NOMINAL = 8
@@ -252,10 +255,22 @@ def ring_lines(corner, k, band, vint, vprop, supply):
         "VDD": rail, "VSS": "0", "EN": rail, "VINT": f"vint{k}", "VPROP": f"vprop{k}",
         **{f"BAND{i}": rail if bit else "0" for i, bit in enumerate(bits(band, 4))}, **phases})
     lines += [f"Cw_ph{k}_{i} ph{k}_{i} 0 {{cwire}}" for i in range(8)]
+    if getattr(corner, "loop_loads", False):
+        return lines + loop_loads(corner, k, rail)
     # drivers of kit devices stand in for the divider and output gate inputs
     lines += [f"Xdivider_load{k} vdd 0 ph{k}_0 divider_load{k} driver", f"Cw_divider_load{k} divider_load{k} 0 {{cwire}}",
               f"Xgate_load{k} vdd 0 ph{k}_4 gate_load{k} driver", f"Cw_gate_load{k} gate_load{k} 0 {{cwire}}"]
     return lines
+
+
+def loop_loads(corner, k, rail):
+    """The divider at DIVIDER_RATIO and the output gate with its load on a ring's phases, as pll_core has them."""
+    lines = instance(corner, f"mmd{k}", "mmd", {
+        "VDD": rail, "VSS": "0", "CK": f"ph{k}_0", "FB": f"fb{k}",
+        **{f"P{i}": rail if bit else "0" for i, bit in enumerate(bits(DIVIDER_RATIO, 5))}})
+    lines += instance(corner, f"clkout{k}", "clkout", {"VDD": rail, "VSS": "0", "CK": f"ph{k}_4", "EN": rail,
+                                                       "OUT": f"out{k}"})
+    return lines + [f"Cw_fb{k} fb{k} 0 {{cwire}}", f"Cw_out{k} out{k} 0 {{cwire}}", f"Cload{k} out{k} 0 {{20f*cscale}}"]
 
 
 def ring_run(corner, name, points, longest_period):
@@ -442,6 +457,45 @@ def ring_fits(corner, pool, channels, every_band=True):
     return ring
 
 
+def lock_ring_fits(corner, pool, channels):
+    """Ring table and kappa_p of the channels' bands with the loop's divider and output gate on the ring.
+
+    Every band runs at VMID with the driver loads to choose the bands. The chosen bands then run with the
+    loop's loads at VMID, on the coarse VINT grid and about each lock point, so that the presets and the
+    model take the ring that the loop has. The other bands hold their VMID frequency and a kappa_p of zero.
+    """
+    vpm, vmid = corner.vpm, corner.vmid
+    mid_points = [(band, vmid, vpm, 0.0) for band in range(BANDS)]
+    guess = [RING_GUESS_PERIOD * RING_BAND_RATIO ** -band for band in range(BANDS)]
+    at_vmid = ring_frequencies(corner, pool, "ring_vmid", mid_points, guess)
+    bands = lock_bands(corner, at_vmid, channels)
+    used = sorted(set(bands.values()))
+
+    corner.loop_loads = True
+    measured = {}
+    points = [(band, vint, vpm, 0.0) for band in used for vint in vint_grid(corner)]
+    measure(corner, pool, "ring_grid", points, vmid_estimate(corner, at_vmid), measured, margin=1.0)
+    curves = band_curves(corner, measured, used)
+    windows = lock_windows(curves, bands)
+    points = [(band, vint + offset, vpm + sign * PROP_OFFSET, 0.0) for band, vint in windows
+              for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN) for sign in (-1, 0, 1)]
+    measure(corner, pool, "ring_lock", points, lambda band, vint: float(curves[band](vint)), measured)
+    curves = band_curves(corner, measured, used)
+
+    centres = {frequency: ring_meas.crossing(curves[band], frequency) for frequency, band in bands.items()}
+    grid = ring_meas.model_grid(VINT_LOW, corner.vdd - VINT_HEADROOM, VINT_STEP, keep=[vmid],
+                                centres=list(centres.values()), half_width=LOCK_HALF_WIDTH)
+    table = dict(zip(used, ring_meas.band_rows([curves[band] for band in used], grid)))
+    kappa_p = []
+    for band in range(BANDS):
+        locks = [centres[frequency] for frequency, chosen in bands.items() if chosen == band]
+        gains = [(vint + offset, prop_gain(corner, measured, band, vint + offset))
+                 for chosen, vint in windows if chosen == band for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
+        kappa_p.append(float(np.mean([ring_meas.value_at(gains, vint) for vint in locks])) if locks else 0.0)
+    return {"vint_v": grid, "frequency_hz": [table.get(band, [at_vmid[band]] * len(grid)) for band in range(BANDS)],
+            "kappa_p_per_v": kappa_p}
+
+
 def ring_check(corner, pool, params, channels):
     """kappa_i and kappa_p of the model against two-sided ngspice runs where the model locks at each channel.
 
@@ -562,6 +616,29 @@ def dtc_fit(corner, pool):
         raise ngspice.SimulationError(f"the code range spans {(high - low) * 1e12:.2f} ps in the first run and "
                                       f"{(delays[-1] - delays[0]) * 1e12:.2f} ps in the code runs")
     return delays
+
+
+def dtc_lock_fit(corner, pool):
+    """The table from DTC_LOCK_CODES, the lower and upper half in runs side by side, through a bit-weight fit.
+
+    Against the 128 codes of the model bench's run at typical, the fit's table lies within 0.066 ps of every
+    code (0.023 ps rms), well inside the 0.8 ps that the 5 ps step moves each delay.
+    """
+    codes = sorted(DTC_LOCK_CODES)
+    halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
+    jobs = [pool.submit(dtc_group, corner, f"dtc_lock{index}", half) for index, half in enumerate(halves)]
+    results = [job.result() for job in jobs]
+    if klu_stopped.is_set():
+        # the step moves every delay, so both halves are made with the same solver
+        results = [dtc_group(corner, f"dtc_lock{index}", half) if klu else (delays, klu)
+                   for index, (half, (delays, klu)) in enumerate(zip(halves, results))]
+        print(f"note: a dtc run stopped under KLU, so both dtc runs were made with the default solver "
+              f"at a {DTC_STEP / 2 * 1e12:g} ps step")
+    delays = results[0][0] + results[1][0]
+    table, residual = lock_meas.binary_delays(codes, delays, DTC_CODES)
+    if residual > DTC_LOCK_RESIDUAL:
+        raise ngspice.SimulationError(f"the dtc's bit-weight fit leaves {residual * 1e12:.3f} ps at a measured code")
+    return table.tolist()
 
 
 # pumps and bias
@@ -927,8 +1004,9 @@ def transfer_figures(corner, vvp, params, pool, state):
     return model_meas.bandwidth_hz(MODULATION_HZ, magnitudes)
 
 
-def loss_figures(params, result, band):
-    """Flag delay in reference periods, largest drift in % and relock time in s of one loss-of-reference run."""
+def loss_figures(result):
+    """Flag delay in reference periods, largest single-period drift in % (sign kept) and relock time in s of one
+    loss-of-reference run."""
     events = result.events
     stopped = model_meas.first_event(events, "reference_stopped", 1)
     returned = model_meas.first_event(events, "reference_stopped", 0, after=stopped)
@@ -941,19 +1019,7 @@ def loss_figures(params, result, band):
     if np.count_nonzero(before) < DRIFT_CYCLES:
         raise model_meas.MeasurementError("too few reference cycles ahead of the stop")
     f_before = float(np.mean(result.frequency_hz[before][-DRIFT_CYCLES:]))
-    vint_before = float(np.mean(result.vint_v[before][-DRIFT_CYCLES:]))
-    vprop_before = float(np.mean(result.vprop_v[before][-DRIFT_CYCLES:]))
-    first_back = np.nonzero(result.time_s > returned)[0]
-    if first_back.size == 0:
-        raise model_meas.MeasurementError("no reference cycle after the return")
-    row = first_back[0]
-    # The trace has no row while REF is stopped. Its first row after the return holds the mean frequency
-    # over the gap and VINT at its end; the end frequency follows from the ring table, with VPROP back at VPM.
-    kappa_p = params["ring"]["kappa_p_per_v"][band]
-    vpm = params["bias"]["vpm_v"]
-    at_end = f_before * fit.frequency_at(params, band, float(result.vint_v[row])) / (
-        fit.frequency_at(params, band, vint_before) * (1 + kappa_p * (vprop_before - vpm)))
-    drift = model_meas.drift_pct(f_before, [float(result.frequency_hz[row]), at_end])
+    drift = model_meas.hold_drift_pct(*result.output_periods, 1 / f_before, stopped, returned, REFERENCE_PERIOD)
 
     relocked = model_meas.relock_time(events, returned)
     relock = (relocked if np.isfinite(relocked) else result.end_s) - returned
@@ -998,7 +1064,9 @@ def model_figures(corner, channel_params, pool):
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
 
     # Every phase runs first with a short window after the return; a phase that has not relocked in it
-    # runs again with the whole window, so that a slow relock is still measured.
+    # runs again with the whole window, so that a slow relock is still measured. These runs carry the logic
+    # bench's output period monitor, because the trace has no row while the reference is away.
+    loss_vvp = rtl_run.build_model(corner.folder / "model" / "period_monitor")
     flags, drifts, relocks = {}, {}, {}
     pending = list(range(LOSS_PHASES))
     for window in (LOSS_SHORT_WINDOW, LOSS_RELOCK_WINDOW):
@@ -1008,19 +1076,20 @@ def model_figures(corner, channel_params, pool):
             case = model_case(RECORD_HZ, stop + LOSS_LENGTH + window, reset_release_s=RESET_RELEASE,
                               trace_start_s=stop - LOSS_TRACE_LEAD,
                               reference_stop={"start_s": stop, "length_s": LOSS_LENGTH})
-            jobs[phase] = pool.submit(run_case, corner, vvp, params, f"loss_{phase}_{window * 1e6:.0f}us", case)
+            jobs[phase] = pool.submit(run_case, corner, loss_vvp, params, f"loss_{phase}_{window * 1e6:.0f}us", case)
         pending = []
         for phase, job in jobs.items():
-            flags[phase], drifts[phase], relocks[phase], flagged, relocked = loss_figures(params, job.result()[1],
-                                                                                          state["band"])
+            flags[phase], drifts[phase], relocks[phase], flagged, relocked = loss_figures(job.result()[1])
             if not flagged:
                 print(f"lor_not_flagged_phase{phase} = 1")
             if not relocked:
                 pending.append(phase)
     for phase in pending:
         print(f"lor_not_relocked_phase{phase} = 1")
+    for phase, drift in sorted(drifts.items()):
+        print(f"lor_drift_phase{phase}_pct = {drift:.4f}")
     print(f"lor_flag_periods = {model_meas.worst(flags)[0]:.2f}")
-    print(f"lor_drift_pct = {model_meas.worst(drifts)[0]:.4f}")
+    print(f"lor_drift_pct = {model_meas.worst({phase: abs(drift) for phase, drift in drifts.items()})[0]:.4f}")
     print(f"lor_relock_us = {model_meas.worst(relocks)[0] * 1e6:.3f}")
 
     if not gain_error:
@@ -1111,7 +1180,7 @@ def lock_points(params, channels):
     return points
 
 
-def fitted(corner, pool, coordinator, channels, every_band):
+def fitted(corner, pool, coordinator, channels, every_band, dtc_table=dtc_fit, ring_table=None):
     """Blocks measured at the corner, with both pumps taken from PFD-driven runs at each lock band's lock point.
 
     Returns the parameters with the pumps at the lock point of the first channel, the pumps by band, and the
@@ -1119,10 +1188,10 @@ def fitted(corner, pool, coordinator, channels, every_band):
     """
     bias = bias_fit(corner)
     corner.vmid, corner.vpm = bias["vmid_v"], bias["vpm_v"]
-    dtc = coordinator.submit(dtc_fit, corner, pool)
+    dtc = coordinator.submit(dtc_table, corner, pool)
     pfd = pool.submit(pfd_fit, corner)
     divider = pool.submit(divider_fit, corner)
-    ring = ring_fits(corner, pool, channels, every_band)
+    ring = ring_fits(corner, pool, channels, every_band) if ring_table is None else ring_table(corner, pool, channels)
     locks = lock_points({"bias": bias, "ring": ring}, channels)
     integral, prop = pool.submit(pump_fit, corner, [locks[channels[0]][1]]).result()
     steady = fit.parameters(corner.name, corner.vdd, REFERENCE_HZ, bias, ring, divider.result(), dtc.result(),
@@ -1158,9 +1227,12 @@ def lock_parameters(corner, pool, coordinator, frequency_hz):
 
     Every band runs at VMID to choose the band, and only that band is run on the VINT grid and about its
     lock point. The other bands hold their VMID frequency at every grid point and a kappa_p of zero, and
-    there is no supply sensitivity. The pumps are taken at the lock point, the DTC at every code.
+    there is no supply sensitivity. That band runs with the divider and output gate of the loop on the ring,
+    so the presets and the model take the same ring as the loop. The pumps are taken at the lock point, and
+    the DTC table from DTC_LOCK_CODES.
     """
-    params, _ = fitted(corner, pool, coordinator, [frequency_hz], every_band=False)
+    params, _ = fitted(corner, pool, coordinator, [frequency_hz], every_band=False, dtc_table=dtc_lock_fit,
+                       ring_table=lock_ring_fits)
     fit.write(corner.folder / "params.json", params)
     return params
 

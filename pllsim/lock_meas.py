@@ -326,3 +326,41 @@ def corrected_error(window_error, frequency_change, target):
     if not np.all(np.isfinite([window_error, frequency_change, target])) or not target > 0:
         raise MeasurementError("the held run's window error, change and target must be finite")
     return float((1 + window_error) + frequency_change / target - 1)
+
+
+def window_frequency(edges, low, high):
+    """Mean frequency of the edges between low and high, which must hold two edges or more."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite([low, high])) or not low < high:
+        raise MeasurementError("the frequency window must open before it closes")
+    inside = edges[(edges > low) & (edges < high)]
+    if inside.size < 2:
+        raise MeasurementError(f"{inside.size} edges lie between {low:.4e} and {high:.4e} s")
+    return frequency(inside)
+
+
+def binary_delays(codes, delays, count, order=3):
+    """Delay at every code 0 to count - 1 from a few measured codes, as a sum of binary bit weights and a
+    smooth bow in the code of the given order, fitted by least squares.
+
+    The measured codes must set every bit alone and leave more points than terms, so that each weight is
+    its own figure. Returns the table and the largest residual at the measured codes.
+    """
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    width = int(count - 1).bit_length()
+    if codes.shape != delays.shape or np.unique(codes).size != codes.size:
+        raise MeasurementError("codes and delays must be equal vectors of distinct codes")
+    if not np.all(np.isfinite(delays)) or codes.min() < 0 or codes.max() >= count:
+        raise MeasurementError("a delay is not finite or a code lies outside the range")
+
+    def terms(values):
+        columns = [np.ones(values.size)] + [((values >> bit) & 1).astype(float) for bit in range(width)]
+        return np.column_stack(columns + [(values / (count - 1)) ** power for power in range(2, order + 1)])
+
+    matrix = terms(codes)
+    if codes.size <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError(f"codes {codes.tolist()} do not set each of {width} bits apart with points to spare")
+    weights, *_ = np.linalg.lstsq(matrix, delays, rcond=None)
+    residual = float(np.max(np.abs(matrix @ weights - delays)))
+    return terms(np.arange(count)) @ weights, residual

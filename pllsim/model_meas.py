@@ -5,6 +5,9 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 
+SLOT_TOLERANCE = 1e-12
+
+
 class MeasurementError(ValueError):
     pass
 
@@ -179,13 +182,36 @@ def bandwidth_hz(frequencies, magnitudes):
 
 # loss of reference
 
-def drift_pct(before_hz, during_hz):
-    """Largest relative departure of the output frequency from its value before the stop, in %."""
-    before = _finite("frequency before the stop", before_hz, positive=True)
-    during = np.asarray(during_hz, dtype=float)
-    if during.size == 0 or not np.all(np.isfinite(during)):
-        raise MeasurementError("the frequencies during the stop must be finite, one at least")
-    return float(100 * np.max(np.abs(during - before)) / before)
+def hold_drift_pct(starts, shortest, longest, before_period, first_missing, returned, slot):
+    """Largest frequency move of a single output period over a reference stop, in % of the frequency before
+    it, sign kept (positive for a period shorter than before_period).
+
+    Each entry holds the shortest and longest period ending in one slot from its start. Every slot that
+    overlaps the stop, from the first missing reference edge to the return, is judged, and the judged slots
+    must follow each other and reach to within one slot of either end.
+    """
+    starts, shortest = _series(starts, shortest, least=1)
+    longest = _series(starts, longest, least=1)[1]
+    before = _finite("output period before the stop", before_period, positive=True)
+    first = _finite("first missing edge", first_missing)
+    back = _finite("return", returned)
+    slot = _finite("slot", slot, positive=True)
+    if back <= first:
+        raise MeasurementError(f"the return {back:.6g} s does not follow the first missing edge {first:.6g} s")
+    if np.any(shortest <= 0) or np.any(longest < shortest):
+        raise MeasurementError("each slot needs 0 < shortest <= longest")
+
+    judged = (starts + slot > first) & (starts < back)
+    if not np.any(judged):
+        raise MeasurementError("no output period over the stop")
+    covered = starts[judged]
+    if np.any(np.abs(np.diff(covered) - slot) > SLOT_TOLERANCE):
+        raise MeasurementError("a slot is missing from the output periods over the stop")
+    if covered[0] > first + SLOT_TOLERANCE or covered[-1] + 2 * slot < back - SLOT_TOLERANCE:
+        raise MeasurementError(f"the output periods cover {covered[0]:.6g} s to {covered[-1] + slot:.6g} s, "
+                               f"not the stop from {first:.6g} s to {back:.6g} s")
+    moves = [before / np.min(shortest[judged]) - 1, before / np.max(longest[judged]) - 1]
+    return float(100 * max(moves, key=abs))
 
 
 # fractional spur

@@ -64,6 +64,7 @@ class Result:
     return_time_s: float = math.nan
     relock_time_s: float = math.nan
     log: str = field(default="", repr=False)
+    output_periods: tuple = field(default_factory=lambda: (np.empty(0),) * 3, repr=False)
 
     def event_times(self, name, value):
         return [time for event, level, time in self.events if event == name and level == value]
@@ -317,6 +318,25 @@ def read_log(text, duration_s):
     return events, assertion_lines, end_s
 
 
+def read_periods(text):
+    """Slot start, shortest and longest output period of each output_periods line that output_period_monitor
+    prints over a reference stop; empty arrays when there is none."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "output_periods":
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise ModelError(f"model printed a garbled output period line: {line}") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise ModelError(f"model printed a garbled output period line: {line}")
+        rows.append(values)
+    table = np.array(rows, dtype=float).reshape(-1, 3)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
 def _first(events, name, value, after=-math.inf):
     times = [time for event, level, time in events if event == name and level == value and time > after]
     return times[0] if times else math.nan
@@ -364,6 +384,7 @@ def run(folder, params: dict, case: dict, vvp=None, minutes=10) -> Result:
     if refused and not case.get("expect_refused", False):
         raise ModelError(f"pll_logic refused a register write at {refused[0]:.4e} s")
     trace = read_trace(trace_file)
+    periods = read_periods(text)
 
     lost = _first(events, "ref_lost", 1)
     returned = _first(events, "ref_lost", 0, after=lost) if math.isfinite(lost) else math.nan
@@ -371,4 +392,4 @@ def run(folder, params: dict, case: dict, vvp=None, minutes=10) -> Result:
                   end_s=end_s, lock_time_s=_first(events, "locked", 1), cal_done_time_s=_first(events, "cal_done", 1),
                   ref_lost_time_s=lost, return_time_s=returned,
                   relock_time_s=_first(events, "locked", 1, after=returned) if math.isfinite(returned) else math.nan,
-                  log=text)
+                  log=text, output_periods=periods)

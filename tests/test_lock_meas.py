@@ -415,6 +415,77 @@ def test_corrected_error():
         lock_meas.corrected_error(0.0, 0.0, 0.0)
 
 
+def settling_ring(vint, lock_vint, gain, start_error, settle_time, stop):
+    """Rising edges of a ring that runs start_error fast at its start and settles with settle_time onto the
+    frequency that VINT sets through gain (Hz/V)."""
+    target = 4.0125e9 * 1.0000002
+    settled = target + gain * (vint - lock_vint)
+    time = np.arange(0.0, stop, 0.1e-12)
+    phase = settled * (time + start_error * settle_time * (1 - np.exp(-time / settle_time)))
+    return np.interp(np.arange(1, np.floor(phase[-1])), phase, time)
+
+
+def test_window_frequency():
+    edges = np.arange(41) / 4e9
+    assert lock_meas.window_frequency(edges, 1e-9, 9e-9) == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        lock_meas.window_frequency(edges, 2.01e-9, 2.2e-9)
+    with pytest.raises(MeasurementError):
+        lock_meas.window_frequency(edges, 5e-9, 1e-9)
+
+
+def test_release_vint_from_the_window_of_a_settling_ring():
+    bench = typical.load_bench("lock")
+    target, gain, lock_vint, release = bench.TARGET, -6.0e9, 0.3142, 13.8e-9
+    preset = lock_vint + 0.5e-3
+    ring = bench.RingFit(11, preset, target, gain, -3.4e9, 0.35)
+    loop = bench.Loop(standins=[], band=11, vint=preset, vprop=0.35, gain=2061, ring=ring)
+    held = settling_ring(preset, lock_vint, gain, 2e-3, 2.5e-9, 20e-9)
+    window = bench.release_window(release)
+    assert window[0] == pytest.approx(release - bench.RELEASE_WINDOW, abs=1e-15)
+
+    vint, frequency = bench.release_vint(loop, held, release)
+    assert frequency == pytest.approx(lock_meas.window_frequency(held, *window), rel=1e-12)
+    released = settling_ring(vint, lock_vint, gain, 2e-3, 2.5e-9, 20e-9)
+    assert lock_meas.window_frequency(released, *window) / target - 1 == pytest.approx(0, abs=2e-6)
+
+    # the whole held run's mean still holds part of the start, and misses the window by far more
+    whole = lock_meas.frequency(held[held > bench.FREQUENCY_START])
+    missed = settling_ring(lock_meas.corrected_vint(preset, whole, target, gain), lock_vint, gain, 2e-3, 2.5e-9,
+                           20e-9)
+    assert lock_meas.window_frequency(missed, *window) / target - 1 < -100e-6
+
+
+def test_binary_delays_known_table():
+    weights = np.array([3.77, 7.63, 15.45, 31.1, 62.3, 124.4, 249.2]) * 1e-12
+    codes = np.arange(128)
+    exact = 577e-12 + sum(((codes >> bit) & 1) * weight for bit, weight in enumerate(weights))
+    exact += 2.0e-12 * (codes / 127) ** 2 - 1.5e-12 * (codes / 127) ** 3
+    chosen = [0, 1, 2, 4, 8, 16, 32, 63, 64, 95, 111, 119, 123, 125, 126, 127]
+    table, residual = lock_meas.binary_delays(chosen, exact[chosen], 128)
+    assert np.max(np.abs(table - exact)) * 1e12 == pytest.approx(0, abs=1e-6)
+    assert residual * 1e12 == pytest.approx(0, abs=1e-6)
+    # the order of the codes given does not matter
+    table, _ = lock_meas.binary_delays(chosen[::-1], exact[chosen[::-1]], 128)
+    assert (table[64] - table[63]) * 1e12 == pytest.approx((exact[64] - exact[63]) * 1e12, abs=1e-6)
+
+
+def test_binary_delays_refuses_what_it_cannot_fit():
+    codes = np.arange(0, 128, 8)
+    with pytest.raises(MeasurementError):
+        lock_meas.binary_delays(codes, 577e-12 + 3.87e-12 * codes, 128)
+    chosen = [0, 1, 2, 4, 8, 16, 32, 63, 64, 95, 111, 119, 123, 125, 126, 127]
+    delays = 577e-12 + 3.87e-12 * np.array(chosen, dtype=float)
+    with pytest.raises(MeasurementError):
+        lock_meas.binary_delays(chosen[:10], delays[:10], 128)
+    with pytest.raises(MeasurementError):
+        lock_meas.binary_delays(chosen, np.r_[delays[:-1], np.nan], 128)
+    with pytest.raises(MeasurementError):
+        lock_meas.binary_delays(chosen[:-1] + [126], delays, 128)
+    with pytest.raises(MeasurementError):
+        lock_meas.binary_delays(chosen[:-1] + [128], delays, 128)
+
+
 # release run repeated after an abort
 
 def repeat_bench(tmp_path, outcomes):

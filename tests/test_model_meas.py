@@ -119,10 +119,79 @@ def test_dtc_gain_error_of_a_linear_table():
         model_meas.dtc_gain_error_pct(delays, 200, OUTPUT)
 
 
-def test_drift():
-    assert model_meas.drift_pct(4e9, [4.01e9, 3.96e9]) == pytest.approx(1.0, rel=1e-9)
+def stop_periods(moved=(), slots=2500, start=10e-6):
+    """Output periods of 250 ps over a 10 us stop in slots of one reference period, with (slot, shortest,
+    longest) entries replaced."""
+    starts = start + PERIOD * np.arange(slots)
+    shortest = np.full(slots, 250e-12)
+    longest = np.full(slots, 250e-12)
+    for slot, short, long in moved:
+        shortest[slot], longest[slot] = short, long
+    return starts, shortest, longest
+
+
+# the stop begins 1.1 ns into the first slot, and REF returns 1.3 ns after the last one
+FIRST_MISSING = 10e-6 + 1.1e-9
+RETURNED = 20e-6 + 1.3e-9
+
+
+def hold_drift(periods, before=250e-12, first=FIRST_MISSING, returned=RETURNED):
+    return model_meas.hold_drift_pct(*periods, before, first, returned, PERIOD)
+
+
+def test_hold_drift_of_a_known_period():
+    # 255 ps against 250 ps is 1.9608 % slow and 245 ps is 2.0408 % fast
+    assert hold_drift(stop_periods([(7, 249e-12, 255e-12)])) == pytest.approx(-1.9608, abs=1e-4)
+    assert hold_drift(stop_periods([(1800, 245e-12, 250.5e-12)])) == pytest.approx(2.0408, abs=1e-4)
+    assert hold_drift(stop_periods()) == pytest.approx(0.0, abs=1e-9)
+    assert hold_drift(stop_periods(), before=251e-12) == pytest.approx(0.4, abs=1e-4)
+
+
+@pytest.mark.parametrize("early, late, expected", [
+    ((3, 248e-12, 250e-12), (900, 250e-12, 254e-12), -1.5748),
+    ((3, 246e-12, 250e-12), (900, 250e-12, 252e-12), 1.6260),
+    ((3, 250e-12, 254e-12), (900, 248e-12, 250e-12), -1.5748),
+    ((3, 250e-12, 252e-12), (900, 246e-12, 250e-12), 1.6260),
+])
+def test_hold_drift_takes_the_worst_sign_in_both_orders(early, late, expected):
+    assert hold_drift(stop_periods([early, late])) == pytest.approx(expected, abs=1e-4)
+
+
+def test_hold_drift_judges_the_slots_that_overlap_the_stop():
+    # a slot that ends before the first missing edge, or starts after the return, is not judged
+    periods = stop_periods([(0, 240e-12, 260e-12), (2502, 240e-12, 260e-12)], slots=2503, start=10e-6 - PERIOD)
+    assert hold_drift(periods) == pytest.approx(0.0, abs=1e-9)
+    periods = stop_periods([(1, 249e-12, 252e-12)], slots=2503, start=10e-6 - PERIOD)
+    assert hold_drift(periods) == pytest.approx(-0.7937, abs=1e-4)
+
+
+@pytest.mark.parametrize("bad", ["empty", "nan", "short", "order", "gap", "late_start", "early_end", "period",
+                                 "returned", "unequal"])
+def test_hold_drift_garbled_input_raises(bad):
+    starts, shortest, longest = stop_periods()
+    before, first, returned = 250e-12, FIRST_MISSING, RETURNED
+    if bad == "empty":
+        starts, shortest, longest = [], [], []
+    elif bad == "nan":
+        longest[40] = math.nan
+    elif bad == "short":
+        shortest[40] = 0.0
+    elif bad == "order":
+        shortest[40], longest[40] = 251e-12, 249e-12
+    elif bad == "gap":
+        starts, shortest, longest = np.delete(starts, 40), np.delete(shortest, 40), np.delete(longest, 40)
+    elif bad == "late_start":
+        first = 10e-6 - 1e-9
+    elif bad == "early_end":
+        returned = 20e-6 + PERIOD + 1e-9
+    elif bad == "period":
+        before = math.nan
+    elif bad == "returned":
+        returned = first
+    elif bad == "unequal":
+        longest = longest[:-1]
     with pytest.raises(model_meas.MeasurementError):
-        model_meas.drift_pct(4e9, [])
+        model_meas.hold_drift_pct(starts, shortest, longest, before, first, returned, PERIOD)
 
 
 def spur_record(amplitude, offset, count=8192):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllsim import model_run
+from pllsim import model_run, rtl_run
 from pllsim.model_run import ModelError
 
 CASES = Path(__file__).parent / "cases"
@@ -124,6 +124,40 @@ def test_reference_stop_and_watchdog(tmp_path, model, arm):
     else:
         # without ARM the pump runs VINT up at 1 mV/ns until REF_D returns, 200 ns after the first lone FB edge
         assert step == pytest.approx(0.2, rel=0.03)
+
+
+def test_output_periods_over_a_stop(tmp_path):
+    model = rtl_run.build_model(tmp_path / "build")
+    start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
+    stop = {"start_s": 0.2011e-6, "length_s": 0.1e-6}
+    result = model_run.run(tmp_path / "run", open_loop(), case(0.4e-6, manual=start, reference_stop=stop), vvp=model)
+    starts, shortest, longest = result.output_periods
+    # one slot a reference period of the stop, each holding periods of the free-running 3.96 GHz
+    assert starts * 1e9 == pytest.approx(201.1 + 4 * np.arange(25), abs=1e-6)
+    assert shortest * 1e12 == pytest.approx(np.full(25, 1e12 / BAND_11_HZ), abs=0.01)
+    assert longest * 1e12 == pytest.approx(np.full(25, 1e12 / BAND_11_HZ), abs=0.01)
+
+
+def test_no_output_periods_without_a_stop(tmp_path, model):
+    start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
+    result = model_run.run(tmp_path, open_loop(), case(0.1e-6, manual=start), vvp=model)
+    assert all(column.size == 0 for column in result.output_periods)
+
+
+def test_output_period_lines_read():
+    text = ("event locked 1 1.0e-06\noutput_periods 2.0e-06 2.49e-10 2.51e-10\n"
+            "output_periods 2.004e-06 2.5e-10 2.5e-10\n")
+    starts, shortest, longest = model_run.read_periods(text)
+    assert starts * 1e6 == pytest.approx([2.0, 2.004], abs=1e-9)
+    assert shortest * 1e12 == pytest.approx([249, 250], abs=1e-6)
+    assert longest * 1e12 == pytest.approx([251, 250], abs=1e-6)
+
+
+@pytest.mark.parametrize("line", ["output_periods 2.0e-06 2.49e-10", "output_periods 2.0e-06 2.49e-10 nan",
+                                  "output_periods 2.0e-06 2.49e-10 2.5e-10 1", "output_periods 2.0e-06 x 2.5e-10"])
+def test_garbled_output_period_line_raises(line):
+    with pytest.raises(ModelError, match="output period"):
+        model_run.read_periods(f"event locked 1 1.0e-06\n{line}\n")
 
 
 @pytest.mark.parametrize("given", [True, False])
