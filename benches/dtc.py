@@ -17,6 +17,11 @@ LOW_CODE = 4
 HIGH_CODE = 71
 STEPS = 3
 STEP_AFTER = 100e-12
+# Against a 1 ps run at typical (2026-12-21) a 2.5 ps step moved the range by 0.10 ps, the delay at code 0 by
+# 0.03 ps and the LSB by 0.02 %, at 40 % of the CPU time. A run that stops with a time step too small is
+# repeated once at the fine step.
+STEP = 2.5e-12
+FINE_STEP = 1e-12
 
 
 def bits(value, width):
@@ -44,7 +49,7 @@ def driven(name, source):
     ]
 
 
-def deck(corner, title, codes, trims, times, stop, control):
+def deck(corner, title, codes, trims, times, stop, control, step):
     vdd = corner["vdd"]
     reference = f"pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD})"
     lines = [
@@ -80,8 +85,19 @@ def deck(corner, title, codes, trims, times, stop, control):
         lines += driven(f"code{i}", pwl([bits(code, 7)[i] for code in codes], times, vdd))
     for i in range(2):
         lines += driven(f"trim{i}", pwl([bits(trim, 2)[i] for trim in trims], times, vdd))
-    lines += ["", ".control", "set num_threads=1", f"tran 1p {stop:.5e} 0 1p"] + control + [".endc", ".end", ""]
+    lines += ["", ".control", "set num_threads=1", f"tran {step:.4g} {stop:.5e} 0 {step:.4g}"] + control
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def simulate(corner, name, *settings):
+    try:
+        return ngspice.run(deck(corner, *settings, STEP), corner["dir"], name)
+    except ngspice.SimulationError as failure:
+        if "too small" not in str(failure):
+            raise
+        print(f"note: {name} ran again at a {FINE_STEP * 1e12:g} ps step after {failure}", flush=True)
+        return ngspice.run(deck(corner, *settings, FINE_STEP), corner["dir"], f"{name}_fine")
 
 
 def cycle_start(k):
@@ -105,8 +121,7 @@ def sweep(corner):
         f"meas tran supply_current avg i(vdtc) from={cycle_start(0):.5e} to={cycle_start(len(SWEEP)):.5e}",
         f"wrdata {data} " + " ".join(signals),
     ]
-    log = ngspice.run(deck(corner, "code and trim sweep", codes, trims, times, stop, control), corner["dir"],
-                      "dtc_sweep")
+    log = simulate(corner, "dtc_sweep", "code and trim sweep", codes, trims, times, stop, control)
     current = ngspice.values(log, ["supply_current"])["supply_current"]
     time, waves = read_signals(data, signals)
     reference = edges(time, waves["v(ref)"], half)
@@ -128,8 +143,7 @@ def steps(corner, reference_edge, code_delay, delay_of):
     data = corner["dir"] / "dtc_steps.dat"
     signals = ["v(ref)", "v(refd)", "v(code6)"]
     control = [f"wrdata {data} " + " ".join(signals)]
-    ngspice.run(deck(corner, "code steps after REF_D", codes, [0] * len(codes), times, stop, control),
-                corner["dir"], "dtc_steps")
+    simulate(corner, "dtc_steps", "code steps after REF_D", codes, [0] * len(codes), times, stop, control)
     time, waves = read_signals(data, signals)
     reference = edges(time, waves["v(ref)"], half)
     output = edges(time, waves["v(refd)"], half)
