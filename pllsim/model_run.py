@@ -288,6 +288,43 @@ def read_trace(path):
     return columns
 
 
+def lock_state(time_s, error_s, before_s, cycles):
+    """Static error and drift a cycle of a locked run over its last cycles rows before before_s.
+
+    The drift is the change between the means of the two halves, over half the rows. With each half a whole
+    number of the modulator's cycles, the DTC's rounding pattern leaves both means alike.
+    """
+    time_s, error_s = np.asarray(time_s, dtype=float), np.asarray(error_s, dtype=float)
+    if cycles < 2 or cycles % 2:
+        raise ModelError(f"a lock check needs an even number of cycles, not {cycles}")
+    rows = np.nonzero(time_s < before_s)[0][-cycles:]
+    if rows.size < cycles:
+        raise ModelError(f"the trace holds {rows.size} rows before {before_s:.4e} s, not {cycles}")
+    errors = error_s[rows]
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("an error before the step is not finite")
+    half = cycles // 2
+    return float(np.mean(errors)), float((np.mean(errors[half:]) - np.mean(errors[:half])) / half)
+
+
+def step_response(stepped, unstepped, step_time_s, cycles):
+    """Errors of the stepped run less those of the same run without the step, for cycles rows from the first
+    REF_D edge at or after step_time_s.
+
+    The two runs must agree row for row before the step to 1 fs, since they differ only in the step.
+    """
+    before = int(np.count_nonzero(stepped.time_s < step_time_s))
+    if int(np.count_nonzero(unstepped.time_s < step_time_s)) != before:
+        raise ModelError("the runs with and without the step hold different rows before it")
+    if before == 0:
+        raise ModelError(f"the trace holds no row before the step at {step_time_s:.4e} s")
+    if stepped.error_s.size < before + cycles or unstepped.error_s.size < before + cycles:
+        raise ModelError(f"a run holds fewer than {cycles} rows after the step")
+    if np.max(np.abs(stepped.error_s[:before] - unstepped.error_s[:before])) > 1e-15:
+        raise ModelError("the runs with and without the step differ before it")
+    return stepped.error_s[before:before + cycles] - unstepped.error_s[before:before + cycles]
+
+
 def read_log(text, duration_s):
     """Events, assertion lines and the end time from the model's standard output."""
     events = []

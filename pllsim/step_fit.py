@@ -63,6 +63,12 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0):
     With all four free the fit is poorly conditioned, because the two slow poles of the loop, the offset
     and the drift can together follow a residual pattern of a picosecond. Hold a measured frequency error
     where there is one.
+
+    The integral strength is bounded at zero. Over 40 cycles a loop with a negative integral strength, whose
+    slow mode grows away from an offset of 10 to 20 ps, follows the tail of the true response about as
+    closely as the true loop does, and a residual pattern of 3 ps peak to peak (the DTC's rounding over the
+    modulator's cycle) tips the fit into that minimum at about half of its phases. A fit that ends on either
+    bound raises.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < MINIMUM_CYCLES:
@@ -93,14 +99,17 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0):
     best = None
     for gain in (0.05, 0.15, 0.4):
         for integral in (0.001, 0.01):
-            found = least_squares(residuals, [gain, integral], bounds=([0.0, -0.2], [1.5, 0.5]),
+            found = least_squares(residuals, [gain, integral], bounds=([0.0, 0.0], [1.5, 0.5]),
                                   x_scale=[0.1, 0.01], xtol=1e-12, ftol=1e-12, gtol=1e-12)
             if best is None or found.cost < best.cost:
                 best = found
     gain, integral = best.x
     (start, offset, drift), left = _linear_part(gain, integral, scaled, drift, spill)
-    if not 0 < gain < 1.5:
+    if best.active_mask[0] or not 0 < gain < 1.5:
         raise MeasurementError(f"the fitted K of {gain:.4g} lies at a bound, so the response is not a loop's")
+    if best.active_mask[1] or not 0 < integral < 0.5:
+        raise MeasurementError(f"the fitted integral strength of {integral:.4g} a cycle lies at a bound, so the "
+                               f"response is not a type-II loop's")
     return {"k": float(gain), "ki": float(integral), "start": start * 1e-12, "offset": offset * 1e-12,
             "frequency_error": drift * 1e-12 / reference_period,
             "residual_rms": float(np.sqrt(np.mean(left ** 2))) * 1e-12, "cycles": int(errors.size)}

@@ -2,12 +2,13 @@ import copy
 import json
 import os
 import shutil
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pllsim import model_run, rtl_run
+from pllsim import model_run, rtl_run, step_fit
 from pllsim.model_run import ModelError
 
 CASES = Path(__file__).parent / "cases"
@@ -274,3 +275,59 @@ def test_timed_write_refused_once(tmp_path, model):
 def test_bad_write_raises(tmp_path, write):
     with pytest.raises(ModelError):
         model_run.register_writes(case(1e-6, writes=[write]))
+
+
+def traced(errors, period=4e-9):
+    return types.SimpleNamespace(time_s=period * np.arange(len(errors)), error_s=np.asarray(errors, dtype=float))
+
+
+def test_lock_state_takes_static_error_and_drift():
+    cycles = np.arange(200)
+    # sawtooth of the modulator's 20-cycle pattern on 2 ps, walking 5 fs a cycle, and a jump after 160 rows
+    errors = 2e-12 + 1.5e-12 * ((cycles % 20) / 10 - 1) + 5e-15 * (cycles - 120)
+    errors[160:] += 30e-12
+    static, drift = model_run.lock_state(4e-9 * cycles, errors, 160 * 4e-9, 80)
+    assert drift * 1e15 == pytest.approx(5, abs=1e-6)
+    assert static * 1e12 == pytest.approx(2 - 0.075 - 0.0025, abs=1e-6)
+    _, falling = model_run.lock_state(4e-9 * cycles, -errors, 160 * 4e-9, 80)
+    assert falling * 1e15 == pytest.approx(-5, abs=1e-6)
+
+
+@pytest.mark.parametrize("cycles, before, value", [(79, 160, 0.0), (80, 60, 0.0), (80, 160, np.nan)])
+def test_lock_state_refuses_bad_input(cycles, before, value):
+    errors = np.zeros(200)
+    errors[150] = value
+    with pytest.raises(ModelError):
+        model_run.lock_state(4e-9 * np.arange(200), errors, before * 4e-9, cycles)
+
+
+def test_step_response_is_the_difference_of_the_runs():
+    pattern = 1e-12 * np.sin(np.arange(60))
+    response = 50e-12 * 0.8 ** np.arange(40)
+    stepped = traced(np.r_[pattern[:20], pattern[20:] + response])
+    found = model_run.step_response(stepped, traced(pattern), 20 * 4e-9, 40)
+    assert found * 1e12 == pytest.approx(response * 1e12, abs=1e-9)
+
+
+@pytest.mark.parametrize("unstepped", [np.r_[np.zeros(19), 1e-14, np.zeros(40)], np.zeros(59), np.zeros(50)])
+def test_step_response_refuses_runs_that_differ(unstepped):
+    stepped = traced(np.r_[np.zeros(20), np.ones(40) * 1e-12])
+    with pytest.raises(ModelError):
+        model_run.step_response(stepped, traced(unstepped), 20 * 4e-9, 40)
+
+
+def test_step_response_drops_the_rounding_pattern(tmp_path, model):
+    runs = [model_run.run(tmp_path, PARAMS, case(1.8e-6, channel={"nint": 16, "frac": 3277}, manual=LOCKED_START,
+                                                 phase_step_s=step, phase_step_time_s=1.6e-6, trace_start_s=1.2e-6),
+                          vvp=model) for step in (-50e-12, 0.0)]
+    static, drift = model_run.lock_state(runs[0].time_s, runs[0].error_s, 1.6e-6, 80)
+    # leakage of -2 nA against 10 uA pulses leaves FB 0.8 ps early
+    assert static * 1e12 == pytest.approx(-0.8, abs=0.1)
+    assert abs(drift) < 1e-15
+    response = model_run.step_response(runs[0], runs[1], 1.6e-6, 40)
+    assert response[0] * 1e12 == pytest.approx(50, abs=0.01)
+    filter_time = PARAMS["pump_prop"]["rp_ohm"] * PARAMS["pump_prop"]["cp_f"]
+    clean = step_fit.fit(static + response, 4e-9, 0.0, filter_time=filter_time)
+    raw = step_fit.fit(runs[0].error_s[runs[0].time_s >= 1.6e-6][:40], 4e-9, 0.0, filter_time=filter_time)
+    assert clean["residual_rms"] * 1e12 < 0.1 < 0.5 < raw["residual_rms"] * 1e12
+    assert clean["offset"] * 1e12 == pytest.approx(-0.8, abs=0.1)

@@ -61,6 +61,13 @@ def synthetic(gain, integral, count, offset=0.0, frequency_error=0.0, start=50e-
     return step_fit.response(gain, integral, start, offset, frequency_error * PERIOD, count)
 
 
+def rounding_pattern(count, phase, gain=45.28, lsb=3.3e-12):
+    """REF_D error of a DTC whose code is the rounded gain * (1 - acc), over the modulator's cycle at frac 0.05."""
+    acc = (phase + np.arange(count) * 3277 / 2**16) % 1.0
+    ideal = gain * (1 - acc)
+    return (np.round(ideal) - ideal) * lsb
+
+
 @pytest.mark.parametrize("count, integral_tolerance", [(10, 0.08), (40, 0.02)])
 @pytest.mark.parametrize("start", [30e-12, -30e-12])
 @pytest.mark.parametrize("gain, integral", [(0.157, 0.0045), (0.12, 0.003), (0.2, 0.009)])
@@ -94,6 +101,24 @@ def test_spill_left_out_overstates_integral():
     errors = simulated(0.157, 0.0045, 40, start=50e-12)
     assert step_fit.fit(errors, PERIOD, 0.0)["ki"] > 1.1 * 0.0045
     assert step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME)["ki"] == pytest.approx(0.0045, rel=0.02)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.9])
+def test_rounding_pattern_leaves_integral_strength_positive(phase):
+    # at these phases an integral strength free to go negative fitted -0.0023 a cycle and an offset of -14 to -15 ps
+    errors = simulated(0.165, 0.004, 40, start=50e-12) + rounding_pattern(40, phase)
+    found = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME)
+    assert found["k"] == pytest.approx(0.165, rel=0.03)
+    assert found["ki"] == pytest.approx(0.004, rel=0.15)
+    assert found["offset"] * 1e12 == pytest.approx(0, abs=1)
+
+
+def test_integral_strength_at_its_bound_raises():
+    # FB walking early by 0.3 ps a cycle with the frequency error held at zero fits only a negative integral
+    cycles = np.arange(40)
+    errors = 30e-12 * 0.85 ** cycles - 0.3e-12 * cycles
+    with pytest.raises(MeasurementError, match="integral strength"):
+        step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME)
 
 
 @pytest.mark.parametrize("count", [10, 40])
