@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -12,6 +13,14 @@ EDGE = 20
 MARGIN = 1.3
 KAPPA_STEP = 0.02
 PROP_STEP = 0.04
+# Against a 1 ps run at typical (2026-12-21), a 2.5 ps step in every band moved f_high by -0.21 % (51 steps a
+# cycle) and f_low by +0.08 %. Each band therefore takes the largest step, in half picoseconds up to 2.5 ps,
+# that gives 100 steps a cycle at the fastest point the band above measured, and the top band takes 1 ps.
+# That gave f_high and the overlap of the 1 ps run, f_low 0.08 % higher and kappa_i and kappa_p within 0.4 %,
+# at 53 % of the CPU time. A run that stops with a time step too small is repeated once at 1 ps.
+STEP = 2.5
+FINE_STEP = 1.0
+STEPS_PER_CYCLE = 100
 
 corner = ngspice.corner()
 vdd = corner["vdd"]
@@ -56,7 +65,15 @@ def waveform(segments, column):
     return " ".join(f"{t}p {v:.6g}" for t, v in pairs)
 
 
-def deck(band, segments):
+def step_for(guess):
+    """Maximum step in ps for a band whose fastest point has the shortest period in guess (s)."""
+    if guess is None:
+        return FINE_STEP
+    size = math.floor(min(guess.values()) * 1e12 / STEPS_PER_CYCLE * 2) / 2
+    return min(STEP, max(FINE_STEP, size))
+
+
+def deck(band, segments, step):
     stop = max(end for _, _, end in segments.values())
     levels = "\n".join(f"vband{b} band{b}_src 0 {vdd if band >> b & 1 else 0}\n"
                        f"rband{b} band{b}_src band{b} {{1k*rscale}}" for b in range(4))
@@ -100,7 +117,7 @@ cw_buffer buffer_in 0 {{cwire}}
 
 .control
 set num_threads=1
-tran 1p {stop + 0.7}p 0 1p
+tran {step}p {stop + 0.7}p 0 {step}p
 let d = v(ph0) - v(ph4)
 {body}
 .endc
@@ -108,9 +125,17 @@ let d = v(ph0) - v(ph4)
 """
 
 
-def measure(band, guess):
+def measure(band, guess, measured):
     segments = schedule(guess)
-    log = ngspice.run(deck(band, segments), corner["dir"], f"ring_band{band:02d}")
+    run = f"ring_band{band:02d}"
+    step = step_for(measured)
+    try:
+        log = ngspice.run(deck(band, segments, step), corner["dir"], run)
+    except ngspice.SimulationError as failure:
+        if "too small" not in str(failure) or step == FINE_STEP:
+            raise
+        print(f"note: {run} ran again at a {FINE_STEP:g} ps step after {failure}", flush=True)
+        log = ngspice.run(deck(band, segments, FINE_STEP), corner["dir"], f"{run}_fine")
     names = [f"{name}_t{k}" for name in segments for k in range(CYCLES.get(name, 1) + 1)]
     found = ngspice.values(log, names + ["mid_supply"])
     result = {}
@@ -126,10 +151,11 @@ def measure(band, guess):
 # the top band first, then each band's windows sized from the band above
 guess = {name: 0.5e-9 for name, _, _ in POINTS}
 guess["slow"] = 1.0e-9
+measured = None
 bands = [None] * BANDS
 for band in reversed(range(BANDS)):
-    bands[band] = measure(band, guess)
-    guess = {name: 1 / bands[band][name] for name, _, _ in POINTS}
+    bands[band] = measure(band, guess, measured)
+    guess = measured = {name: 1 / bands[band][name] for name, _, _ in POINTS}
 
 tuning = ring_meas.tuning_figures(bands, SWEEP)
 print(f"f_low_ghz = {tuning['f_low'] / 1e9:.4f}")
