@@ -37,8 +37,10 @@ def bits(value, width):
 
 def dc_deck(corner, title, levels, vint, vprop_offset=OFFSET):
     vdd = corner["vdd"]
+    # KLU: the default solver takes about 500 Newton iterations on these operating points, and its leakage
+    # currents sit up to 20 pA off KLU's, which do not move when vntol and abstol are made 100 times tighter
     lines = [f"* pump bench: {title}", f".include {corner['header']}", f".include {corner['netlist']}"] + [
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         "* supplies",
         "vsupply vdd 0 {vdd}",
