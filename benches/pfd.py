@@ -23,6 +23,12 @@ LIMIT_ARMED = 5
 TRIPPING = 0.5e-9
 LIMIT_SKEW = 20e-12
 SIGNALS = ["ref_d", "fb", "arm", "up", "dn", "upp", "dnp", "trip", "sign", "qn"]
+# Against a 1 ps run at typical (2026-12-21), a 2 ps step moved the sampler offset by 0.03 ps, the reset delay
+# and pulse widths by at most 0.05 ps and the proportional limit spread by 0.06 ps, left the watchdog, trip
+# and limit times as they were, and took half the CPU time. A run that stops with a time step too small is
+# repeated once at the fine step.
+STEP = 2e-12
+FINE_STEP = 1e-12
 
 DECK = """* pfd bench: {name}
 .include {header}
@@ -94,7 +100,7 @@ cw_qn qn 0 {{cwire}}
 
 * KLU: the sparse solver needs many more iterations a step on the extracted kit cells
 .options method=trap klu minbreak=1e-16
-.tran 1p {stop} 0 1p uic
+.tran {step} {stop} 0 {step} uic
 .control
 set num_threads=1
 run
@@ -115,13 +121,23 @@ def feedback_source(offsets):
 
 
 def simulate(corner, name, offsets, stop, ref_count=0, arm="0 0 1n 0"):
-    deck = DECK.format(
-        name=name, header=corner["header"], netlist=corner["netlist"], driver=DRIVER, edge=EDGE, period=PERIOD,
-        ref_delay=f"{START - EDGE / 2:.6e}", ref_width=f"{PERIOD / 2 - EDGE:.6e}", ref_count=ref_count or "",
-        fb=feedback_source(offsets), arm=arm, ohms=SOURCE_OHMS, stop=f"{stop + 0.7e-12:.6e}",
-        vectors=" ".join(f"v({signal})" for signal in SIGNALS))
-    ngspice.run(deck, corner["dir"], name)
-    return read_signals(corner["dir"] / f"{name}.txt", SIGNALS)
+    def deck(run, step):
+        return DECK.format(
+            name=run, header=corner["header"], netlist=corner["netlist"], driver=DRIVER, edge=EDGE, period=PERIOD,
+            ref_delay=f"{START - EDGE / 2:.6e}", ref_width=f"{PERIOD / 2 - EDGE:.6e}", ref_count=ref_count or "",
+            fb=feedback_source(offsets), arm=arm, ohms=SOURCE_OHMS, stop=f"{stop + 0.7e-12:.6e}", step=f"{step:.4g}",
+            vectors=" ".join(f"v({signal})" for signal in SIGNALS))
+
+    run = name
+    try:
+        ngspice.run(deck(run, STEP), corner["dir"], run)
+    except ngspice.SimulationError as failure:
+        if "too small" not in str(failure):
+            raise
+        print(f"note: {name} ran again at a {FINE_STEP * 1e12:g} ps step after {failure}", flush=True)
+        run = f"{name}_fine"
+        ngspice.run(deck(run, FINE_STEP), corner["dir"], run)
+    return read_signals(corner["dir"] / f"{run}.txt", SIGNALS)
 
 
 def settled_edges(times, values, threshold, rising=True):
