@@ -10,7 +10,8 @@ from pllsim.pfd_pump_meas import cycle_changes, filter_charges, zero_crossing  #
 from pllsim.wrdata import read_columns  # noqa: E402
 
 DRIVER = ROOT / "benches" / "driver.sp"
-OFFSETS_PS = (-20, -5, 0, 5, 20)
+# -20 ps brackets the proportional pump's null, and the cycles at -5, 0 and 5 ps the integral pump's
+OFFSETS_PS = (-20, -5, 0, 5)
 PERIOD = 4e-9
 FB_WIDTH = 250e-12
 EDGE = 25e-12
@@ -21,6 +22,8 @@ PRESET_END = 1e-9
 WARM_CYCLES = 1
 MIDDLE = 8
 BAND = 8
+# Against 1 ps runs (2026-12-21), a 1.5 ps step moved zero_crossing_ps by +0.08 ps at typical and -0.17 ps at
+# fast, and 2.5 ps by +0.20 ps at typical, so the run stays at 1 ps.
 STEP = 1e-12
 LEAD = 1.75e-9
 QUIET = 0.25e-9
