@@ -29,6 +29,11 @@ SEED = 7
 RAMP = 50e-12
 PH4_HIGH = 0.42
 PH4_EDGE = 60e-12
+# Against a 1 ps run at typical (2026-12-21), the output gate's runs at a 2 ps step counted the same pulses and
+# runts and moved its power by 0.09 %, at 65 % of the CPU time. A run that stops with a time step too small is
+# repeated once at the fine step.
+STEP = 2e-12
+FINE_STEP = 1e-12
 
 
 def bits(value, width):
@@ -153,7 +158,7 @@ def edge_pwl(levels, times, vdd):
     return "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
 
 
-def clkout_deck(corner, title, period, enable, stop, control):
+def clkout_deck(corner, title, period, enable, stop, control, step):
     """The clock swings as the ring's ph4 does, the lowest of its 0.42 to 0.58 V, and enable comes through a kit buffer."""
     lines = [
         f"* pump bench: {title}",
@@ -183,9 +188,20 @@ def clkout_deck(corner, title, period, enable, stop, control):
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("ck", "en_gate", "en", "out")]
     # the kit buffers defeat the operating point at the fast corner, so the run starts from zero
     # with the supplies ramped, and the first nanosecond is a warm-up
-    # the stop sits off the 1 ps step grid, since a stop on it can abort with a time step too small
-    lines += ["", ".control", "set num_threads=1", f"tran 1p {stop + OFF_GRID:.6e} 0 1p uic"] + control + [".endc", ".end"]
+    # the stop sits off the step grid, since a stop on it can abort with a time step too small
+    lines += ["", ".control", "set num_threads=1", f"tran {step:.4g} {stop + OFF_GRID:.6e} 0 {step:.4g} uic"]
+    lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def clkout_run(corner, name, *settings):
+    try:
+        return ngspice.run(clkout_deck(corner, *settings, STEP), corner["dir"], name)
+    except ngspice.SimulationError as failure:
+        if "too small" not in str(failure):
+            raise
+        print(f"note: {name} ran again at a {FINE_STEP * 1e12:g} ps step after {failure}", flush=True)
+        return ngspice.run(clkout_deck(corner, *settings, FINE_STEP), corner["dir"], f"{name}_fine")
 
 
 def toggle_times():
@@ -202,9 +218,8 @@ def clkout_figures(corner):
     enable = edge_pwl(levels, [0.0] + times, vdd)
     stop = times[-1] + TOGGLE_SPACING
     wave = folder / "clkout_glitch.txt"
-    deck = clkout_deck(corner, "clkout gate against enable toggles", GLITCH_PERIOD, enable, stop,
-                       [f"wrdata {wave} v(out)"])
-    ngspice.run(deck, folder, "clkout_glitch")
+    clkout_run(corner, "clkout_glitch", "clkout gate against enable toggles", GLITCH_PERIOD, enable, stop,
+               [f"wrdata {wave} v(out)"])
     record, (out,) = read_columns(wave, 1)
     full, runts = pulses(record, out, vdd, 0.6 * GLITCH_PERIOD / 2)
 
@@ -216,11 +231,10 @@ def clkout_figures(corner):
 
     power_start, power_stop = 2e-9, 8e-9
     wave = folder / "clkout_power.txt"
-    deck = clkout_deck(corner, "clkout power", POWER_PERIOD, f"dc {vdd}", power_stop,
-                       [f"meas tran supply avg i(vclk) from={power_start} to={power_stop}",
-                        f"let clkout_power_mw = -supply * {vdd} * 1e3", "print clkout_power_mw",
-                        f"wrdata {wave} v(out)"])
-    log = ngspice.run(deck, folder, "clkout_power")
+    log = clkout_run(corner, "clkout_power", "clkout power", POWER_PERIOD, f"dc {vdd}", power_stop,
+                     [f"meas tran supply avg i(vclk) from={power_start} to={power_stop}",
+                      f"let clkout_power_mw = -supply * {vdd} * 1e3", "print clkout_power_mw",
+                      f"wrdata {wave} v(out)"])
     power = ngspice.values(log, ["clkout_power_mw"])["clkout_power_mw"]
     record, (out,) = read_columns(wave, 1)
     start = next(i for i, t in enumerate(record) if t >= power_start)
