@@ -171,18 +171,11 @@ class Timer:
         return log
 
 
-def measure(corner, show, step=STEP, ring_step=RING_STEP, sweep=SWEEP, alternate=ALTERNATE):
-    """Run the ring, placing and ratio runs and pass each figure to show(name, value) as soon as it is known.
-
-    Returns the P settling delays for the window check.
-    """
-    vdd = corner["vdd"]
+def ring_clock(corner, show, ring_step=RING_STEP, timer=None):
+    """Ring run with the divider and its loads; returns the clock's shape for the ratio runs."""
     folder = Path(corner["dir"])
-    schedule = [*sweep, *alternate]
-    pins = [f"v(p{i})" for i in range(5)]
-    names = ["v(ph0)", "v(fb)"] + pins
     cell_ports(corner["netlist"])
-    timer = Timer()
+    timer = timer or Timer()
 
     # ring run: the ring clocks the divider at the first ratio, with every load of the loop
     ring_stop = SETTLED + RING_TIME
@@ -190,15 +183,36 @@ def measure(corner, show, step=STEP, ring_step=RING_STEP, sweep=SWEEP, alternate
                    ["wrdata ring.txt v(ph0)"]), folder, "ring")
     times, ring = read_signals(folder / "ring.txt", ["v(ph0)"])
     clock = divider_meas.clock_shape(times, ring["v(ph0)"], SETTLED)
-    period = clock["period"]
     if abs(clock["drift"]) > SETTLED_DRIFT:
         raise ngspice.SimulationError(f"the ring's period moved by {clock['drift']:.2e} of itself in the ring run, "
                                       f"so it had not settled {SETTLED:.3g} s after power-up")
-    show("f_clk_ghz", 1 / period / 1e9)
+    show("f_clk_ghz", 1 / clock["period"] / 1e9)
     show("clk_low_v", clock["low"])
     show("clk_high_v", clock["high"])
     show("clk_rise_ps", clock["rise"] * 1e12)
     show("clk_fall_ps", clock["fall"] * 1e12)
+    return clock
+
+
+def measure(corner, show, step=STEP, ring_step=RING_STEP, sweep=SWEEP, alternate=ALTERNATE):
+    """Run the ring, placing and ratio runs and pass each figure to show(name, value) as soon as it is known.
+
+    Returns the P settling delays for the window check.
+    """
+    timer = Timer()
+    clock = ring_clock(corner, show, ring_step, timer)
+    return divide(corner, show, clock, step, sweep, alternate, timer)
+
+
+def divide(corner, show, clock, step=STEP, sweep=SWEEP, alternate=ALTERNATE, timer=None):
+    """Placing and ratio runs clocked by a source of the ring's shape; returns the P settling delays."""
+    vdd = corner["vdd"]
+    folder = Path(corner["dir"])
+    schedule = [*sweep, *alternate]
+    pins = [f"v(p{i})" for i in range(5)]
+    names = ["v(ph0)", "v(fb)"] + pins
+    period = clock["period"]
+    timer = timer or Timer()
 
     # placing run: the FB edge the steps are placed from
     placing_stop = CLOCK_DELAY + PLACING_CYCLES * period

@@ -1,10 +1,12 @@
 import typical
 
-# a short schedule with the largest ratio step and one alternation
-SWEEP = [11, 20]
+# the largest ratio step, from the first ratio to 20, and one alternation
+SWEEP = [20]
 ALTERNATE = [16, 17]
 EDGE_LIMIT = 0.5e-12
-PERIOD_LIMIT = 5e-4
+# PH0 of the divider bench's ring run at typical (2026-12-21), band 15 with VINT at 0.15 V
+CLOCK = {"period": 126.857e-12, "low": -0.0056, "high": 0.6107, "rise": 20.71e-12, "fall": 16.49e-12,
+         "duty": 0.4825}
 
 
 def typical_corner(bench, folder):
@@ -14,22 +16,20 @@ def typical_corner(bench, folder):
     return {"name": "typical", "vdd": 0.7, "temp": 25.0, "header": header, "netlist": netlist, "dir": folder}
 
 
-def figures(bench, folder, share):
-    found = {}
-    delays = bench.measure(typical_corner(bench, folder), found.__setitem__, step=bench.STEP * share,
-                           ring_step=bench.RING_STEP * share, sweep=SWEEP, alternate=ALTERNATE)
-    found["p_delays"] = delays
-    return found
-
-
 def test_divider_steps_against_half_steps(tmp_path):
     bench = typical.load_bench("divider")
-    fine = figures(bench, tmp_path / "fine", 0.5)
-    chosen = figures(bench, tmp_path / "chosen", 1.0)
 
-    for run in (fine, chosen):
-        assert run["ratio_errors"] == 0
-        bench.divider_meas.check_window(run["p_delays"], *bench.P_WINDOW)
-    assert abs(chosen["f_clk_ghz"] / fine["f_clk_ghz"] - 1) < PERIOD_LIMIT
-    for name in ("clk_rise_ps", "clk_fall_ps", "fb_delay_ps", "p_delay_ps"):
-        assert abs(chosen[name] - fine[name]) * 1e-12 < EDGE_LIMIT, name
+    # The ring run is the 1 ps reference that every step comparison is judged against, so the ratio runs
+    # here take a source of its measured clock at the bench's step and at half of it.
+    assert bench.RING_STEP <= 1e-12
+    runs = {}
+    for name, share in (("fine", 0.5), ("chosen", 1.0)):
+        found = {}
+        delays = bench.divide(typical_corner(bench, tmp_path / name), found.__setitem__, CLOCK,
+                              step=bench.STEP * share, sweep=SWEEP, alternate=ALTERNATE)
+        assert found["ratio_errors"] == 0, name
+        bench.divider_meas.check_window(delays, *bench.P_WINDOW)
+        runs[name] = found
+
+    for figure in ("fb_delay_ps", "p_delay_ps"):
+        assert abs(runs["chosen"][figure] - runs["fine"][figure]) * 1e-12 < EDGE_LIMIT, figure
