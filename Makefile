@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: setup build test lock benches signoff params-typical clean
+.PHONY: setup build test lock benches signoff params-typical review clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -46,6 +46,14 @@ benches: setup build
 params-typical: setup build
 	signoff sim $(CONFIG) model --corner typical
 	$(PYTHON) benches/params_typical.py
+
+# design review cases on the model, a sweep of about an hour on two cores outside CI, with the mismatch
+# seeds measured first at typical
+REVIEW_MISMATCH := build/runs/review-pump_mismatch-typical
+
+review: setup
+	signoff sim $(CONFIG) pump_mismatch --corner typical --out $(REVIEW_MISMATCH)
+	$(PYTHON) benches/review.py $(REVIEW_MISMATCH)/spec/pump_mismatch/typical
 
 signoff: setup build
 	signoff run $(CONFIG)
