@@ -1,8 +1,13 @@
 import argparse
 import importlib.util
+import os
+import queue
 import re
 import resource
+import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -52,6 +57,19 @@ SETTLE_BAND = 5e-12
 # the release frequency error that the step fit holds must agree with the held run's within this
 RELEASE_AGREEMENT = 20e-6
 RELEASE_WINDOW = 6e-9
+# The carried run pauses after the FB edge before the release cycle, once the logic has set P and CODE for the
+# next cycle, then gives VINT its correction as a charge on the charge source and places the release.
+FIRST_PAUSE = 10e-9
+# P and CODE of a cycle are read this long after the FB edge that opens it
+CODE_SET = 1.5e-9
+PAUSE_AFTER = 1.6e-9
+PAUSE_LATEST = 1.75e-9
+CHARGE_SOURCE = "Ivint"
+CHARGE_DELAY = 10e-12
+CHARGE_FLAT = 75e-12
+# the ring's frequency after the charge is read from this long after it to the first REF_D edge after release
+CHARGE_SETTLE = 0.1e-9
+PLACEMENT_TOLERANCE = 5e-12
 LAST_CYCLES = 20
 # cycles after release, for the rms of the last 20 once settled and a step fit of 40 or more
 SETTLE_CYCLES = 40
@@ -139,11 +157,13 @@ def off_grid(stop, step):
     return (np.floor(stop / step) + OFF_GRID) * step
 
 
-def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=STEP, start="uic", snapshot=None):
+def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=STEP, start="uic", snapshot=None,
+         control=True):
     """A transient deck around the corner's header and netlist; stand-ins are included first so they win.
 
     start is "uic" for a run from zero, or "" for a run from the operating point, whose .ic values then hold.
-    snapshot names a binary raw file of every vector, written after the run.
+    snapshot names a binary raw file of every vector, written after the run. Without control the deck holds
+    no control section, for a session that runs it command by command.
     """
     lines = [f"* {title}", f".include {corner.header}"]
     lines += [f".include {STANDINS / f'{block}_standin.sp'}" for block in standins]
@@ -153,8 +173,10 @@ def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=ST
     # whose 0.35 nA moves VINT by less than 10 uV in a run. Breakpoints closer than minbreak are merged, because
     # the default of 10 delmin lets the time grid fall short of a source edge by 1e-21 s and abort there.
     lines += ["", f".options method=trap rshunt=1e9 minbreak=1e-16 {solver}".rstrip(),
-              f".tran {seconds(step)} {seconds(off_grid(stop, step))} 0 {seconds(step)} {start}".rstrip(),
-              "", ".control", "set num_threads=1", "save all" if snapshot else f"save {' '.join(saves)}", "run",
+              f".tran {seconds(step)} {seconds(off_grid(stop, step))} 0 {seconds(step)} {start}".rstrip()]
+    if not control:
+        return "\n".join(lines + [".end", ""])
+    lines += ["", ".control", "set num_threads=1", "save all" if snapshot else f"save {' '.join(saves)}", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(saves)}"]
     if snapshot:
         lines += ["set filetype=binary", f"write {snapshot}"]
@@ -286,7 +308,7 @@ def control_source(name, node, rise, fall):
 
 
 def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP, nodeset=None, snapshot=None,
-              solver="klu"):
+              solver="klu", carried=False):
     ports = ["VDD", "VSS", "REF", "FB", "SIGN", "CLKOUT", "VINT", "VPROP"]
     ports += [f"P{i}" for i in range(5)] + [f"CODE{i}" for i in range(7)]
     ports += [tie(bit) for bit in bits(loop.band, 4)] + [tie(bit) for bit in DTC_TRIM]
@@ -314,6 +336,9 @@ def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP
             *control_source("arm", "ARM", release, None),
             "",
             "* logic"]
+    if carried:
+        # idle until the session gives it the charge that moves VINT onto its release value
+        body[-1:-1] = ["* VINT correction of the carried run", f"{CHARGE_SOURCE} 0 VINT pwl(0 0 1 0)", ""]
     body += loop.cosim
     if loop.ring is not None and "ring" in loop.standins:
         body += ["", *(f".param {key}={seconds(value)}" for key, value in loop.ring.parameters().items())]
@@ -335,13 +360,17 @@ def loop_deck(corner, loop, name, stop, reference_delay, release, step=LOOP_STEP
     if nodeset:
         entries = [f"v({node})={seconds(value)}" for node, value in nodeset.items()]
         body += [f".nodeset {' '.join(entries[i:i + 8])}" for i in range(0, len(entries), 8)]
+    return deck(corner, f"lock: closed loop, stand-ins {', '.join(loop.standins) or 'none'}", body, stop,
+                loop_saves(loop), f"{name}.txt", standins=loop.standins, solver=solver, step=step, start="",
+                snapshot=snapshot, control=not carried)
+
+
+def loop_saves(loop):
     saves = ["v(ref)", "v(xcore.ref_d)", "v(fb)", "v(xcore.ph0)", "v(vint)", "v(vprop)", "v(hold)", "v(arm)",
              "v(xcore.ibn)", "v(xcore.ibp)"]
     if "pfd" not in loop.standins:
         saves.append("v(xcore.xpfd.kill)")
-    saves += [f"v(p{i})" for i in range(5)] + [f"v(code{i})" for i in range(7)]
-    return deck(corner, f"lock: closed loop, stand-ins {', '.join(loop.standins) or 'none'}", body, stop, saves,
-                f"{name}.txt", standins=loop.standins, solver=solver, step=step, start="", snapshot=snapshot)
+    return saves + [f"v(p{i})" for i in range(5)] + [f"v(code{i})" for i in range(7)]
 
 
 def bus(vectors, prefix, width, times, corner):
@@ -549,6 +578,248 @@ def released(corner, loop, tag, cycles, bias, prefix):
     return vectors, release, held_error, reference, errors
 
 
+# carried run
+
+class CarryError(RuntimeError):
+    """The held run cannot be carried on into the release, so the two runs are made apart."""
+
+
+PAUSE = re.compile(r"(?im)^\s*\d+\s*:\s*condition met: stop\s+when time >[^\n]*\n(?:\s*\n)*doAnalyses:[^\n]*\n"
+                   r"(?:\s*\n)*(?:run )?simulation interrupted[^\n]*$")
+
+
+class Session:
+    """ngspice reading commands from a pipe, so that a run can be paused, read, altered and resumed."""
+
+    def __init__(self, folder, name, minutes):
+        self.log = Path(folder) / f"{name}.log"
+        self.deadline = time.monotonic() + minutes * 60
+        self.lines, self.marks = [], 0
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.output = queue.Queue()
+        threading.Thread(target=self.read, daemon=True).start()
+
+    def read(self):
+        for line in self.process.stdout:
+            self.output.put(line)
+        self.output.put(None)
+
+    def send(self, *commands):
+        """Run the commands and return what they printed; a time-out or an ngspice that ends raises."""
+        self.marks += 1
+        mark = f"@@lock_mark{self.marks}"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise ngspice.SimulationError(f"ngspice has ended; see {self.log}") from None
+        printed = []
+        while True:
+            try:
+                line = self.output.get(timeout=max(1.0, self.deadline - time.monotonic()))
+            except queue.Empty:
+                self.close()
+                raise ngspice.SimulationError(f"{self.log} had not finished in time") from None
+            if line is None:
+                self.close()
+                raise ngspice.SimulationError(f"ngspice ended early; see {self.log}")
+            self.lines.append(line)
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        self.log.write_text("".join(self.lines))
+        return "".join(printed)
+
+    def check(self, printed):
+        """Raise on an abort or error in what a run printed, its pauses left out."""
+        ngspice.check(PAUSE.sub("", printed), self.log)
+
+    def cpu(self):
+        """CPU seconds that the running ngspice has used so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.write_text("".join(self.lines))
+
+
+def source_values(values):
+    return "[ " + " ".join(f"{value:.10g}" for value in values) + " ]"
+
+
+def release_alters(corner, release, reference_delay, charge_start, current):
+    """alter commands that release the pumps and arm the watchdog at release, move the reference source to its
+    placement, and drive the charge pulse into VINT."""
+    vdd, rise = corner.vdd, release + EDGE
+    pulse = [0, vdd, reference_delay, EDGE, EDGE, REFERENCE_PERIOD / 2 - EDGE, REFERENCE_PERIOD]
+    charge = [0, 0, charge_start, 0, charge_start + EDGE, current, charge_start + EDGE + CHARGE_FLAT, current,
+              charge_start + 2 * EDGE + CHARGE_FLAT, 0]
+    return [f"alter @vhold[pwl] = {source_values([0, vdd, release, vdd, rise, 0])}",
+            f"alter @vpen[pwl] = {source_values([0, 0, release, 0, rise, vdd])}",
+            f"alter @varm[pwl] = {source_values([0, 0, release, 0, rise, vdd])}",
+            f"alter @vref[pulse] = {source_values(pulse)}",
+            f"alter @{CHARGE_SOURCE.lower()}[pwl] = {source_values(charge)}"]
+
+
+def clock_edge(ring, edge):
+    """Index of the ring edge that clocked a divider output edge, the last one before it."""
+    index = int(np.searchsorted(ring, edge)) - 1
+    if index < 0:
+        raise CarryError(f"no ring edge comes before the FB edge at {edge:.4e} s")
+    return index
+
+
+def carried_placement(corner, loop, held, table, pause):
+    """Release time, reference source delay and the figures of the held part, from a held record that ends at
+    pause, after the FB edge before the release cycle.
+
+    The FB edge of the release cycle is predicted from the ring edge that clocked the FB edge before it, the P
+    that the logic set for that cycle and the ring on TARGET once VINT is corrected. The DTC delay is the
+    table's at the code for the release cycle, moved by the difference of the DTC's own delay in the held run
+    from the table one cycle before.
+    """
+    ring = edges(held, "xcore.ph0", corner)
+    feedback = edges(held, "fb", corner)
+    feedback = feedback[feedback > FREQUENCY_START]
+    if feedback.size != RELEASE_CYCLE:
+        raise CarryError(f"the held part has {feedback.size} FB edges after its start, not {RELEASE_CYCLE}")
+    last = feedback[-1]
+    if not CODE_SET + 2 * LOOP_STEP <= pause - last <= PAUSE_LATEST:
+        raise CarryError(f"the pause came {(pause - last) * 1e9:.3f} ns after the last FB edge")
+    release = last + 0.5 * REFERENCE_PERIOD
+    ratio = int(bus(held, "p", 5, last + CODE_SET, corner)[0])
+    code = int(bus(held, "code", 7, last + CODE_SET, corner)[0])
+    clock = clock_edge(ring, last)
+    following = lock_meas.predicted_edge(ring, clock, ratio, TARGET) + (last - ring[clock])
+
+    reference = edges(held, "ref", corner)
+    buffer = reference[0] - HOLD_REFERENCE_DELAY
+    measured = lock_meas.delay_in_window(reference, edges(held, "xcore.ref_d", corner), feedback[-2] + 0.6e-9,
+                                         last + 0.2e-9)
+    before = int(bus(held, "code", 7, feedback[-2] + CODE_SET, corner)[0])
+    offset = 0.0 if measured is None else measured - table[before]
+    delay = lock_meas.reference_delay(following, START_ERROR, table[code] + offset, buffer, REFERENCE_PERIOD,
+                                      0.3e-9)
+    # an alter that raises REF would give the DTC and the PFD an edge of its own before the release
+    if lock_meas.pulse_high(pause, delay, REFERENCE_PERIOD, EDGE) and \
+            not lock_meas.pulse_high(pause, HOLD_REFERENCE_DELAY, REFERENCE_PERIOD, EDGE):
+        raise CarryError("moving the reference source at the pause would raise REF")
+    return release, delay, following
+
+
+def carried(corner, loop, params, tag, cycles, bias, prefix):
+    """The held run carried on into the release in one ngspice session, as released() returns it.
+
+    The session pauses twice: first to find the FB edge before the release cycle, then PAUSE_AFTER that edge.
+    VINT is corrected from the ring over the window before the pause by a charge of Ci times the change, and
+    the pumps, watchdog and reference source are altered in place for the release. Raises CarryError where a
+    step cannot be taken, before the release.
+    """
+    name = f"{tag}_carried"
+    start = cpu_seconds()
+    table = np.asarray(params["dtc"]["delay_s"], dtype=float)
+    capacitance = params["pump_int"]["ci_f"]
+    limit = HOLD_NS * 1e-9 + (cycles + 1) * REFERENCE_PERIOD
+    text = loop_deck(corner, loop, name, limit, HOLD_REFERENCE_DELAY, 1e-6, carried=True)
+    (corner.folder / f"{name}.sp").write_text(text)
+    saves = " ".join(loop_saves(loop))
+    session = Session(corner.folder, name, minutes=100)
+    try:
+        printed = session.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"source {name}.sp",
+                               f"save {saves}", f"stop when time > {seconds(FIRST_PAUSE)}", "run",
+                               f"wrdata {name}_first.txt {saves}")
+        if lock_meas.start_failed(printed):
+            raise CarryError("the held part found no operating point under KLU")
+        session.check(printed)
+        first = wrdata.read_table(corner.folder / f"{name}_first.txt")
+        ring = edges(first, "xcore.ph0", corner)
+        feedback = edges(first, "fb", corner)
+        feedback = feedback[feedback > FREQUENCY_START]
+        if feedback.size != RELEASE_CYCLE - 1 or feedback[-1] + CODE_SET > FIRST_PAUSE:
+            raise CarryError(f"the first pause found {feedback.size} FB edges after the start")
+        ratio = int(bus(first, "p", 5, feedback[-1] + CODE_SET, corner)[0])
+        clock = clock_edge(ring, feedback[-1])
+        frequency = lock_meas.frequency(ring[ring > FREQUENCY_START])
+        expected = lock_meas.predicted_edge(ring, clock, ratio, frequency) + (feedback[-1] - ring[clock])
+        pause = off_grid(expected + PAUSE_AFTER, LOOP_STEP)
+
+        printed = session.send("delete all", f"stop when time > {seconds(pause)}", "resume",
+                               f"wrdata {name}_held.txt {saves}")
+        session.check(printed)
+        held = wrdata.read_table(corner.folder / f"{name}_held.txt")
+        held_cpu = cpu_seconds() - start + session.cpu()
+        pause = held["time"][-1]
+        held_ring = edges(held, "xcore.ph0", corner)
+        held_frequency = lock_meas.frequency(held_ring[held_ring > FREQUENCY_START])
+        window = max(FREQUENCY_START, pause - RELEASE_WINDOW), pause
+        window_frequency = lock_meas.window_frequency(held_ring, *window)
+        preset_vint = loop.vint
+        loop.vint = lock_meas.corrected_vint(preset_vint, window_frequency, TARGET, loop.ring.gain_int)
+        release, reference_delay, following = carried_placement(corner, loop, held, table, pause)
+        stop = release + (cycles + 1) * REFERENCE_PERIOD
+        if stop > limit:
+            raise CarryError(f"the release at {release * 1e9:.3f} ns leaves the run short of its stop")
+        charge_start = pause + CHARGE_DELAY
+        current = capacitance * (loop.vint - preset_vint) / (CHARGE_FLAT + EDGE)
+        report(prefix, {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
+                        "hold_window_error_ppm": (window_frequency / TARGET - 1) * 1e6,
+                        "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
+                        "hold_cpu_s": held_cpu, "hold_cpu_s_per_ns": held_cpu / (pause * 1e9)})
+
+        printed = session.send("delete all", *release_alters(corner, release, reference_delay, charge_start, current),
+                               f"stop when time > {seconds(stop)}", "resume", f"wrdata {name}.txt {saves}")
+        try:
+            session.check(printed)
+        except ngspice.SimulationError:
+            stopped = lock_meas.transient_abort(printed)
+            if stopped is None:
+                raise
+            raise CarryError(f"the carried run stopped {stopped * 1e9:.3f} ns in with a time step too small") \
+                from None
+        vectors = wrdata.read_table(corner.folder / f"{name}.txt")
+    finally:
+        session.close()
+    spent = cpu_seconds() - start - held_cpu
+    simulated = vectors["time"][-1]
+    report(prefix, {"release_repeats": 0, "release_cpu_s": spent, "cpu_s_per_ns": spent / ((simulated - pause) * 1e9),
+                    "sim_cpu_s": held_cpu + spent, "release_ns": release * 1e9, "run_ns": simulated * 1e9})
+    report(prefix, check_bias(corner, vectors, release, bias, prefix))
+    charge_end = charge_start + 2 * EDGE + CHARGE_FLAT
+    step = np.interp([pause, charge_end + CHARGE_SETTLE], vectors["time"], vectors["v(vint)"])
+
+    # The held window's error moved by the VINT step that the charge made is the figure to hold. It is checked
+    # on the ring cycles from the charge to the first REF_D edge after release, where the pumps start. Those
+    # eight or so cycles spread by some ten ppm from one division cycle to the next, so they only check it.
+    reference, errors = phase_errors(vectors, corner, release)
+    measured = lock_meas.frequency_error(ring_edges(vectors, corner, charge_end + CHARGE_SETTLE, reference[0]),
+                                         TARGET)
+    predicted = lock_meas.corrected_error(window_frequency / TARGET - 1, loop.ring.gain_int * (step[1] - step[0]),
+                                          TARGET)
+    held_error = None if lock_meas.release_drift(measured, predicted, RELEASE_AGREEMENT) is None else predicted
+    report(prefix, {"release_vint_step_mv": (step[1] - step[0]) * 1e3,
+                    "release_frequency_error_ppm": measured * 1e6, "release_frequency_predicted_ppm": predicted * 1e6,
+                    "release_frequency_held": int(held_error is not None), "start_error_ps": errors[0] * 1e12,
+                    "predicted_fb_error_ps": (edges(vectors, "fb", corner)[edges(vectors, "fb", corner) > release][0]
+                                              - following) * 1e12})
+    if abs(errors[0] - START_ERROR) > PLACEMENT_TOLERANCE:
+        print(f"note: {prefix}the carried run starts {errors[0] * 1e12:.1f} ps from its aim of "
+              f"{START_ERROR * 1e12:g} ps, since its placement predicts the release cycle", flush=True)
+    if held_error is None:
+        print(f"note: {prefix}the ring's frequency error after the charge ({measured * 1e6:.1f} ppm) and the held "
+              f"run's after its VINT step ({predicted * 1e6:.1f} ppm) differ by more than "
+              f"{RELEASE_AGREEMENT * 1e6:g} ppm, so the transistor step fit frees it", flush=True)
+    return vectors, release, held_error, reference, errors
+
+
 def filter_time(params):
     """Rp*Cp of the proportional path, fitted at the corner."""
     pump = params["pump_prop"]
@@ -575,12 +846,25 @@ def step_fits(result, errors, release_error, filtered, prefix):
         result["fit"] = result[chosen]
 
 
-def settling_run(corner, loop, bias, filtered):
+def settling_run(corner, loop, params, bias, filtered):
     """The whole settle from the phase step: the lock figures, the count, the first correction and the step fits.
 
     Figures are printed as they are found, whether or not the loop settled. A missing edge or an abort raises.
+    The held run is carried on into the release where it can be, and run apart where it cannot.
     """
-    vectors, release, release_error, reference, errors = released(corner, loop, "settle", SETTLE_CYCLES, bias, "")
+    found = None
+    if not loop.standins:
+        preset_vint = loop.vint
+        try:
+            found = carried(corner, loop, params, "settle", SETTLE_CYCLES, bias, "")
+            report("", {"carried": 1})
+        except CarryError as failure:
+            print(f"note: {failure}, so the held and release runs are made apart", flush=True)
+            loop.vint = preset_vint
+    if found is None:
+        report("", {"carried": 0})
+        found = released(corner, loop, "settle", SETTLE_CYCLES, bias, "")
+    vectors, release, release_error, reference, errors = found
     counts, right = cycle_check(vectors, corner, release)
     lock = lock_meas.lock_figures(reference, errors, release, SETTLE_BAND, LAST_CYCLES)
     kill = edges(vectors, "xcore.xpfd.kill", corner)
@@ -733,7 +1017,7 @@ def main():
         loop = standin_loop(corner, loop)
     else:
         loop.cosim = cosim_lines(corner, loop, corner.folder)
-    result = settling_run(corner, loop, bias, filter_time(params))
+    result = settling_run(corner, loop, params, bias, filter_time(params))
 
     # the model is released from its own lock, so its fit holds a frequency error of zero
     if "fit" in result:

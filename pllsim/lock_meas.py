@@ -364,3 +364,25 @@ def binary_delays(codes, delays, count, order=3):
     weights, *_ = np.linalg.lstsq(matrix, delays, rcond=None)
     residual = float(np.max(np.abs(matrix @ weights - delays)))
     return terms(np.arange(count)) @ weights, residual
+
+
+def predicted_edge(ring, clock, cycles, frequency):
+    """Time of the ring edge cycles after edge number clock, with the ring at frequency after its last edge."""
+    ring = np.asarray(ring, dtype=float)
+    if ring.size == 0 or not 0 <= clock < ring.size or cycles < 0 or not frequency > 0:
+        raise MeasurementError("a predicted edge needs a known clock edge, a count and a positive frequency")
+    target = clock + cycles
+    if target < ring.size:
+        return float(ring[target])
+    return float(ring[-1] + (target - ring.size + 1) / frequency)
+
+
+def pulse_high(time, delay, period, edge):
+    """Whether a pulse source that rises at delay, stays high for half a period less one edge and repeats each
+    period is past half its swing at time."""
+    if not period > 0 or not 0 <= edge < period / 2:
+        raise MeasurementError("the pulse's period and edge do not fit")
+    if time < delay:
+        return False
+    phase = (time - delay) % period
+    return edge / 2 <= phase < period / 2 + edge / 2

@@ -486,6 +486,80 @@ def test_binary_delays_refuses_what_it_cannot_fit():
         lock_meas.binary_delays(chosen[:-1] + [128], delays, 128)
 
 
+
+# carried run
+
+def test_predicted_edge():
+    ring = 1e-9 + np.arange(10) * 250e-12
+    assert lock_meas.predicted_edge(ring, 2, 5, 4e9) * 1e12 == pytest.approx(ring[7] * 1e12, abs=1e-9)
+    # past the record the ring runs at the given frequency from its last edge
+    assert lock_meas.predicted_edge(ring, 8, 16, 4.0125e9) * 1e12 == pytest.approx(
+        (ring[-1] + 15 / 4.0125e9) * 1e12, abs=1e-6)
+    for clock, cycles, frequency in [(10, 1, 4e9), (-1, 1, 4e9), (2, -1, 4e9), (2, 16, 0.0)]:
+        with pytest.raises(MeasurementError):
+            lock_meas.predicted_edge(ring, clock, cycles, frequency)
+
+
+def test_pulse_high():
+    # pulse(0 vdd 1n 25p 25p 1.975n 4n) crosses half its swing at 1.0125 ns and 3.0125 ns
+    assert not lock_meas.pulse_high(1.01e-9, 1e-9, 4e-9, 25e-12)
+    assert lock_meas.pulse_high(1.02e-9, 1e-9, 4e-9, 25e-12)
+    assert lock_meas.pulse_high(3.01e-9, 1e-9, 4e-9, 25e-12)
+    assert not lock_meas.pulse_high(3.02e-9, 1e-9, 4e-9, 25e-12)
+    assert lock_meas.pulse_high(13.5e-9, 1e-9, 4e-9, 25e-12)
+    assert not lock_meas.pulse_high(0.5e-9, 1e-9, 4e-9, 25e-12)
+    with pytest.raises(MeasurementError):
+        lock_meas.pulse_high(1e-9, 0.0, 4e-9, 2.5e-9)
+
+
+PAUSED = """16: condition met: stop  when time > 2e-09
+doAnalyses: Too many iterations without convergence
+
+run simulation interrupted
+"""
+
+
+def test_pause_is_not_an_abort(tmp_path):
+    bench = typical.load_bench("lock")
+    session = bench.Session.__new__(bench.Session)
+    session.log = tmp_path / "carried.log"
+    session.check("Initial Transient Solution\n" + PAUSED + "No. of Data Rows : 12\n")
+    with pytest.raises(bench.ngspice.SimulationError):
+        session.check(PAUSED + "doAnalyses: TRAN:  Timestep too small; time = 3.1e-08, timestep = 1.25e-22\n")
+    with pytest.raises(bench.ngspice.SimulationError):
+        session.check("doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n")
+
+
+def test_session_pauses_alters_and_resumes(tmp_path):
+    bench = typical.load_bench("lock")
+    (tmp_path / "rc.sp").write_text("* rc\nV1 a 0 pwl(0 0 1n 0 1.01n 1)\nR1 a b 1k\nC1 b 0 1p\nI1 0 b pwl(0 0 1 0)\n"
+                                    ".options minbreak=1e-16\n.tran 10p 10.0035n 0 10p\n.end\n")
+    session = bench.Session(tmp_path, "rc", minutes=2)
+    try:
+        printed = session.send("set wr_singlescale", "set wr_vecnames", "source rc.sp", "stop when time > 2n", "run",
+                               "wrdata first.txt v(a) v(b)")
+        session.check(printed)
+        assert session.cpu() >= 0
+        # V1 falls at 4 ns, and 1 mA for 100 ps puts 0.1 pC into C1 at 3 ns
+        printed = session.send("delete all", "alter @v1[pwl] = [ 0 0 1n 0 1.01n 1 4n 1 4.01n 0 ]",
+                               "alter @i1[pwl] = [ 0 0 3n 0 3.001n 1e-3 3.1n 1e-3 3.101n 0 ]",
+                               "stop when time > 6n", "resume", "wrdata whole.txt v(a) v(b)")
+        session.check(printed)
+    finally:
+        session.close()
+    first = wrdata.read_table(tmp_path / "first.txt")
+    whole = wrdata.read_table(tmp_path / "whole.txt")
+    assert first["time"][-1] == pytest.approx(2e-9, abs=20e-12)
+    assert whole["time"][-1] == pytest.approx(6e-9, abs=20e-12)
+    assert np.interp(3.5e-9, whole["time"], whole["v(a)"]) == pytest.approx(1.0, abs=1e-6)
+    assert np.interp(5e-9, whole["time"], whole["v(a)"]) == pytest.approx(0.0, abs=1e-6)
+    # the charge steps b by 0.1 V on top of the RC charging
+    before, after = np.interp([2.99e-9, 3.11e-9], whole["time"], whole["v(b)"])
+    charging = (1 - np.exp(-2.1)) - (1 - np.exp(-1.98))
+    assert after - before == pytest.approx(0.1 * np.exp(-0.05) + charging, abs=0.01)
+    assert "condition met" in (tmp_path / "rc.log").read_text()
+
+
 # release run repeated after an abort
 
 def repeat_bench(tmp_path, outcomes):
