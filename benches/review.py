@@ -26,6 +26,7 @@ START_DURATION = LOCK_LIMIT + 2e-6
 # cold starts across one band step
 SPREAD_CORNERS = ("slow", "fast")
 SPREAD_CHANNELS = 16
+OUTPUT_HZ = (3.0e9, 4.5e9)
 HALF_STEP = 0.5
 
 # one long outage, stopped this long after release, where every corner has locked
@@ -172,8 +173,11 @@ def spread_reviews(bench, params):
     for corner in SPREAD_CORNERS:
         chosen = params[corner]
         vmid = chosen["bias"]["vmid_v"]
-        band = fit.choose_band(chosen, bench.RECORD_HZ)
-        low, high = fit.frequency_at(chosen, band, vmid), fit.frequency_at(chosen, band + 1, vmid)
+        # the step that holds the channel of record, kept inside the output range, because the
+        # register block refuses a channel outside it
+        band = review_meas.band_below(chosen, bench.RECORD_HZ)
+        low = max(fit.frequency_at(chosen, band, vmid), OUTPUT_HZ[0])
+        high = min(fit.frequency_at(chosen, band + 1, vmid), OUTPUT_HZ[1])
         for channel in review_meas.spread_channels(low, high, SPREAD_CHANNELS):
             case = bench.model_case(channel, START_DURATION, reset_release_s=bench.RESET_RELEASE)
             name = f"{bench.channel_hz(case['channel']) / 1e6:.3f}mhz"

@@ -42,6 +42,16 @@ def spread_channels(low_hz, high_hz, count):
     return [low + (i + 0.5) / count * (high - low) for i in range(int(count))]
 
 
+def band_below(params, target_hz):
+    """The highest band whose frequency at VMID lies at or below the target, with a band above it."""
+    target = _number("target frequency", target_hz, True)
+    vmid = params["bias"]["vmid_v"]
+    below = [band for band in range(BANDS) if fit.frequency_at(params, band, vmid) <= target]
+    if not below or below[-1] == BANDS - 1:
+        raise MeasurementError(f"no band step at VMID holds {target / 1e9:.6f} GHz")
+    return below[-1]
+
+
 def band_offset_steps(params, band, target_hz):
     """Signed distance of the target from the band's frequency at VMID, in units of the step to the adjacent
     band on the target's side, both at VMID. Positive when the target lies above the band's VMID frequency."""

@@ -21,7 +21,7 @@ def test_spread_channels_lie_across_one_band_step_at_each_corner():
     vmid = TYPICAL["bias"]["vmid_v"]
     low, high = fit.frequency_at(TYPICAL, band, vmid), fit.frequency_at(TYPICAL, band + 1, vmid)
     channels = [bench.channel_hz(item.case["channel"]) for item in reviews if item.corner == "slow"]
-    assert low < min(channels) and max(channels) < high
+    assert low < min(channels) < bench.RECORD_HZ < max(channels) < min(high, 4.5e9)
     assert len(set(channels)) == review.SPREAD_CHANNELS
 
 

@@ -28,6 +28,16 @@ def test_spread_channels_refuse_a_bad_span(low, high, count):
         review_meas.spread_channels(low, high, count)
 
 
+def test_band_below_the_target():
+    params = ring_params()
+    assert review_meas.band_below(params, 3e9 * 1.05 ** 8 * 1.01) == 8
+    assert review_meas.band_below(params, 3e9 * 1.05 ** 8 * 0.99) == 7
+    with pytest.raises(MeasurementError):
+        review_meas.band_below(params, 2.9e9)
+    with pytest.raises(MeasurementError):
+        review_meas.band_below(params, 7e9)
+
+
 def test_band_offset_in_steps_on_either_side():
     params = ring_params()
     here = 3e9 * 1.05 ** 8
