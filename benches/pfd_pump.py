@@ -10,8 +10,8 @@ from pllsim.pfd_pump_meas import cycle_changes, filter_charges, zero_crossing  #
 from pllsim.wrdata import read_columns  # noqa: E402
 
 DRIVER = ROOT / "benches" / "driver.sp"
-# -20 ps brackets the proportional pump's null, and the cycles at -5, 0 and 5 ps the integral pump's
-OFFSETS_PS = (-20, -5, 0, 5)
+# -20 ps brackets the proportional pump's null; +20 ps keeps a figure printed for an integral null past +5 ps
+OFFSETS_PS = (-20, -5, 0, 5, 20)
 PERIOD = 4e-9
 FB_WIDTH = 250e-12
 EDGE = 25e-12
