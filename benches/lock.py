@@ -67,7 +67,7 @@ PAUSE_LATEST = 1.75e-9
 CHARGE_SOURCE = "Ivint"
 CHARGE_DELAY = 10e-12
 CHARGE_FLAT = 75e-12
-# the ring's frequency after the charge is read from this long after it to the first REF_D edge after release
+# VINT after the charge is read this long after it
 CHARGE_SETTLE = 0.1e-9
 PLACEMENT_TOLERANCE = 5e-12
 LAST_CYCLES = 20
@@ -716,6 +716,34 @@ def carried_placement(corner, loop, held, table, pause):
     return release, delay, following
 
 
+def carried_start(corner, loop, tag, name, limit, saves, prefix):
+    """The session run to FIRST_PAUSE, started once more from the default solver's operating point as a guess
+    where KLU finds none, as the held run is. Returns the session and what the run printed."""
+    guess = None
+    for attempt in (0, 1):
+        (corner.folder / f"{name}.sp").write_text(loop_deck(corner, loop, name, limit, HOLD_REFERENCE_DELAY, 1e-6,
+                                                            nodeset=guess, carried=True))
+        session = Session(corner.folder, name, minutes=100)
+        try:
+            printed = session.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                   f"source {name}.sp", f"save {saves}", f"stop when time > {seconds(FIRST_PAUSE)}",
+                                   "run", f"wrdata {name}_first.txt {saves}")
+        except BaseException:
+            session.close()
+            raise
+        if not lock_meas.start_failed(printed):
+            report(prefix, {"hold_start_repeats": attempt})
+            return session, printed
+        session.close()
+        if attempt:
+            raise CarryError("the held part found no operating point under KLU from the default solver's either")
+        print(f"note: {prefix}the held part found no operating point under KLU, so it starts again from the "
+              f"default solver's operating point", flush=True)
+        run_loop(corner, loop, f"{tag}_start", START_STEPS * LOOP_STEP, HOLD_REFERENCE_DELAY, 1e-6,
+                 snapshot=f"{tag}_start.raw", solver="")
+        guess = start_guess(corner.folder / f"{tag}_start.raw")
+
+
 def carried(corner, loop, params, tag, cycles, bias, prefix):
     """The held run carried on into the release in one ngspice session, as released() returns it.
 
@@ -729,16 +757,9 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
     table = np.asarray(params["dtc"]["delay_s"], dtype=float)
     capacitance = params["pump_int"]["ci_f"]
     limit = HOLD_NS * 1e-9 + (cycles + 1) * REFERENCE_PERIOD
-    text = loop_deck(corner, loop, name, limit, HOLD_REFERENCE_DELAY, 1e-6, carried=True)
-    (corner.folder / f"{name}.sp").write_text(text)
     saves = " ".join(loop_saves(loop))
-    session = Session(corner.folder, name, minutes=100)
+    session, printed = carried_start(corner, loop, tag, name, limit, saves, prefix)
     try:
-        printed = session.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"source {name}.sp",
-                               f"save {saves}", f"stop when time > {seconds(FIRST_PAUSE)}", "run",
-                               f"wrdata {name}_first.txt {saves}")
-        if lock_meas.start_failed(printed):
-            raise CarryError("the held part found no operating point under KLU")
         session.check(printed)
         first = wrdata.read_table(corner.folder / f"{name}_first.txt")
         ring = edges(first, "xcore.ph0", corner)
@@ -796,17 +817,15 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
     charge_end = charge_start + 2 * EDGE + CHARGE_FLAT
     step = np.interp([pause, charge_end + CHARGE_SETTLE], vectors["time"], vectors["v(vint)"])
 
-    # The held window's error moved by the VINT step that the charge made is the figure to hold. It is checked
-    # on the ring cycles from the charge to the first REF_D edge after release, where the pumps start. Those
-    # eight or so cycles spread by some ten ppm from one division cycle to the next, so they only check it.
+    # The held window's error moved by the VINT step that the charge made is the figure to hold, where that
+    # step agrees with the one asked within RELEASE_AGREEMENT of ring frequency. Less than a ring period lies
+    # between the charge and the release, so the ring cannot check it on its own.
     reference, errors = phase_errors(vectors, corner, release)
-    measured = lock_meas.frequency_error(ring_edges(vectors, corner, charge_end + CHARGE_SETTLE, reference[0]),
-                                         TARGET)
-    predicted = lock_meas.corrected_error(window_frequency / TARGET - 1, loop.ring.gain_int * (step[1] - step[0]),
-                                          TARGET)
-    held_error = None if lock_meas.release_drift(measured, predicted, RELEASE_AGREEMENT) is None else predicted
-    report(prefix, {"release_vint_step_mv": (step[1] - step[0]) * 1e3,
-                    "release_frequency_error_ppm": measured * 1e6, "release_frequency_predicted_ppm": predicted * 1e6,
+    made, asked = (loop.ring.gain_int * change / TARGET for change in (step[1] - step[0], loop.vint - preset_vint))
+    predicted = lock_meas.corrected_error(window_frequency / TARGET - 1, made * TARGET, TARGET)
+    held_error = None if lock_meas.release_drift(made, asked, RELEASE_AGREEMENT) is None else predicted
+    report(prefix, {"release_vint_step_mv": (step[1] - step[0]) * 1e3, "release_frequency_change_ppm": made * 1e6,
+                    "release_frequency_asked_ppm": asked * 1e6, "release_frequency_error_ppm": predicted * 1e6,
                     "release_frequency_held": int(held_error is not None), "start_error_ps": errors[0] * 1e12,
                     "predicted_fb_error_ps": (edges(vectors, "fb", corner)[edges(vectors, "fb", corner) > release][0]
                                               - following) * 1e12})
@@ -814,9 +833,8 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
         print(f"note: {prefix}the carried run starts {errors[0] * 1e12:.1f} ps from its aim of "
               f"{START_ERROR * 1e12:g} ps, since its placement predicts the release cycle", flush=True)
     if held_error is None:
-        print(f"note: {prefix}the ring's frequency error after the charge ({measured * 1e6:.1f} ppm) and the held "
-              f"run's after its VINT step ({predicted * 1e6:.1f} ppm) differ by more than "
-              f"{RELEASE_AGREEMENT * 1e6:g} ppm, so the transistor step fit frees it", flush=True)
+        print(f"note: {prefix}the charge moved the ring by {made * 1e6:.1f} ppm against {asked * 1e6:.1f} ppm asked, "
+              f"so the transistor step fit frees the release frequency error", flush=True)
     return vectors, release, held_error, reference, errors
 
 
