@@ -35,8 +35,8 @@ OUTAGE_START = 50e-6
 OUTAGE_LEAD = 1e-6
 RELOCK_LIMIT = 40e-6
 FLAG_PERIODS = 8
-# a millisecond of model time takes about ten CPU minutes, past the model bench's limit on a run
-OUTAGE_MINUTES = 60
+# a millisecond of model time takes two to three CPU minutes
+OUTAGE_MINUTES = 15
 # The pump bench's hold leakage is 0.43 nA at typical and 1.86 nA at slow. The worst case is the pump's
 # 5 nA bound at 105 C, 2.7 times the slow corner's figure.
 LEAKS_A = (0.43e-9, 5e-9)
@@ -272,15 +272,20 @@ def line(review):
 
 def summary(reviews):
     """Worst figure of each review row over its cases that ran."""
+    largest, signed = model_meas.worst, model_meas.worst_signed
+
+    def bandwidth(values):
+        return review_meas.nearest_limit(values, *BANDWIDTH_MHZ)
+
     worst = {}
-    for row, key, signed in (("DR-8", "offset_steps", True), ("DR-8", "lock_us", False),
-                             ("DR-15", "relock_us", False), ("DR-15", "held_move_pct", True),
-                             ("DR-23", "k_error_pct", True), ("DR-29", "k_error_pct", True),
-                             ("DR-30", "k_error_pct", True), ("DR-30", "bw_mhz", False)):
+    for row, key, pick in (("DR-8", "offset_steps", signed), ("DR-8", "lock_us", largest),
+                           ("DR-15", "relock_us", largest), ("DR-15", "held_move_pct", signed),
+                           ("DR-15", "flag_periods", largest), ("DR-23", "k_error_pct", signed),
+                           ("DR-29", "k_error_pct", signed), ("DR-30", "k_error_pct", signed),
+                           ("DR-30", "bw_mhz", bandwidth)):
         values = {f"{review.corner} {review.name}": review.figures[key] for review in reviews
                   if review.row == row and key in review.figures and math.isfinite(review.figures[key])}
         if values:
-            pick = model_meas.worst_signed if signed else model_meas.worst
             worst[f"{row} {key}"] = pick(values)
     return worst
 

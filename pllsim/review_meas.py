@@ -68,6 +68,20 @@ def band_offset_steps(params, band, target_hz):
     return (target - here) / step
 
 
+# worst of several cases
+
+def nearest_limit(values, low, high):
+    """The value with the least margin to either limit, and its key, from a dict of figures."""
+    low, high = _number("low limit", low), _number("high limit", high)
+    if not low < high:
+        raise MeasurementError(f"the limits {low} and {high} do not rise")
+    checked = {key: _number(f"figure of {key}", value) for key, value in dict(values).items()}
+    if not checked:
+        raise MeasurementError("no figure to pick the worst from")
+    key = min(checked, key=lambda name: min(checked[name] - low, high - checked[name]))
+    return checked[key], key
+
+
 # proportional gain
 
 def landed_gain(params, band, trim, target=fit.TARGET_GAIN):

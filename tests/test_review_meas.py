@@ -93,6 +93,18 @@ def test_extreme_seeds_in_both_orders(order):
         review_meas.extreme_seeds({})
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_limit_in_both_orders(order):
+    values = dict(list({"a": 8.6, "b": 11.2, "c": 10.0}.items())[::order])
+    assert review_meas.nearest_limit(values, 8.0, 12.0) == (8.6, "a")
+    values = dict(list({"a": 8.9, "b": 11.2}.items())[::order])
+    assert review_meas.nearest_limit(values, 8.0, 12.0) == (11.2, "b")
+    with pytest.raises(MeasurementError):
+        review_meas.nearest_limit({"a": math.nan}, 8.0, 12.0)
+    with pytest.raises(MeasurementError):
+        review_meas.nearest_limit({"a": 9.0}, 12.0, 8.0)
+
+
 def write_run(folder, rows, nominal="ip_rp_nominal_v = 0.2\n"):
     (folder / "pump_mismatch.csv").write_text("seed,devices,up_ua,down_ua,updn_ratio,bal_code,ip_rp_v,trim_code\n"
                                               + "".join(rows))
