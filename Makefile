@@ -47,7 +47,7 @@ params-typical: setup build
 	signoff sim $(CONFIG) model --corner typical
 	$(PYTHON) benches/params_typical.py
 
-# design review cases on the model, a sweep of about an hour on two cores outside CI, with the mismatch
+# design review cases on the model, a sweep of about 25 minutes on two cores outside CI, with the mismatch
 # seeds measured first at typical
 REVIEW_MISMATCH := build/runs/review-pump_mismatch-typical
 
