@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A short gain count at VMID knows the proportional gain only to about 10 %, so K lands up to 29 % off.
      - bandwidth
      - Count after phase lock with the integral pump held, at VPM -/+ 80 mV over 1024 cycles, 4-bit geometric trim.
-     - The sequencer counts K with the proportional pump driven by FUP and FDN (DR-29) and sets a 16-step TRIM (``pll_seq_tb``). The model bench's cold starts land K at 0.155 to 0.159. The count at the kappa_p and quantisation extremes is not run as its own case.
+     - The sequencer counts K with the proportional pump driven by FUP and FDN (DR-29) and sets a 16-step TRIM (``pll_seq_tb``). The model bench's cold starts land K at 0.155 to 0.159. ``make review`` runs the count at the kappa_p, Ip and Rp extremes (K within −1.7 to +2.5 % of its target at typical, see DR-23).
    * - DR-4
      - The DTC LSB scales with rscale times cscale, so a 3.5 ps LSB spans only 321 ps at the fast corner.
      - dtc_range at fast
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A binary band search can leave the target a full step above the band, so VINT rails for some channels.
      - lock_time, lor_relock
      - Bands span several steps and the search also counts the next band up.
-     - Band search counts the next band up and keeps the nearer (``pll_seq_tb``). The logic bench and the model bench cold-start the five channels of the plan. The sweep of 16 channels across one band step is not run.
+     - Band search counts the next band up and keeps the nearer (``pll_seq_tb``). The logic bench and the model bench cold-start the five channels of the plan. ``make review`` cold-starts 16 channels spread across the band step that holds 4.0125 GHz at slow and at fast: all 32 lock by 21.73 µs, the worst lock point 0.469 of a step below VMID (slow, 3754.959 MHz, band 14).
    * - DR-9
      - On an integer channel SIGN is constant, so a lock condition on a toggling SIGN never holds.
      - logic_bench
@@ -101,7 +101,7 @@ A second reading of the plan, by hand and without simulation, found four more ca
      - The loss timeout of ref_monitor (4 FB cycles without a toggle) equals the normal toggle interval, so one interval of 5 during relock, or a frequency 26 % high after a long outage with leakage, is taken as a loss and the loop freezes for good.
      - relock blocked
      - ref_monitor uses a toggle every 2 reference cycles and flags loss after 5 FB cycles without one, which still meets the 8-period flag limit.
-     - ``ref_monitor`` uses a toggle every 2 reference cycles and a 5-cycle timeout (``ref_monitor_tb`` with FB 26 % high and 20 % low). The 1 ms model outage is not run.
+     - ``ref_monitor`` uses a toggle every 2 reference cycles and a 5-cycle timeout (``ref_monitor_tb`` with FB 26 % high and 20 % low). ``make review`` stops the reference for 1 ms in the model at typical with the integral capacitor leaking 0.43 nA (the pump bench's hold leakage) and 5 nA (the switches' bound at 105 °C) of each sign, and every run relocks after the return. The model's ring is flat beyond its fitted VINT range, so a railed VINT moves the output by +13.3 % or −39.1 %, not by the transistor ring's figure (``doc/failures/review-int-pump-rail.md``, where the model's integral pump stuck short of the VDD rail).
    * - DR-16
      - A reference stop during a gain-count or band-search window is not flagged, because ref_monitor acts only in closed-loop states. The count then reads about 2600 instead of 130, TRIM goes to x0.7 and the bandwidth settles near 7.5 MHz, or a wrong band is kept.
      - bandwidth, band choice
@@ -111,7 +111,7 @@ A second reading of the plan, by hand and without simulation, found four more ca
      - At the first missing reference edge DN also drives the proportional pump for 0.5 ns before the watchdog acts, which moves the output by 2.4 % at typical and 3.2 % at fast for several output periods. An average over one FB cycle hides it (2.0 %).
      - lor_hold
      - While ARM is high each proportional pulse ends after 0.25 ns, without latching. The drift is measured on single output periods from the first missing edge.
-     - The PFD gives the proportional pump its own commands UPP and DNP. While ARM is high each ends 0.25 ns after it starts, timed by an RC on a MOS gate that is emptied after every pulse, so nothing latches. The integral pump keeps the full pulse and the watchdog. The pfd bench measures 0.249, 0.269 and 0.243 ns at typical, slow and fast, and with ARM low the copies follow the full pulse within 2.9 ps. At the first missing reference edge the VPROP step falls from 25.9 to 13.2 mV at typical (a scratch deck of the bias, PFD and pumps). Open: the model's drift is not yet measured on single output periods.
+     - The PFD gives the proportional pump its own commands UPP and DNP. While ARM is high each ends 0.25 ns after it starts, timed by an RC on a MOS gate that is emptied after every pulse, so nothing latches. The integral pump keeps the full pulse and the watchdog. The pfd bench measures 0.249, 0.269 and 0.243 ns at typical, slow and fast, and with ARM low the copies follow the full pulse within 2.9 ps. At the first missing reference edge the VPROP step falls from 25.9 to 13.2 mV at typical (a scratch deck of the bias, PFD and pumps). The model bench reads ``lor_drift_pct`` on single output periods from the stop to the return (``output_period_monitor``, ``tests/test_model_meas.py``): 1.17, 0.93 and 1.52 % at typical, slow and fast in working runs of 2026-12-21, set by the first output period after the limited DN pulse.
 
 Review of the first loop
 ------------------------
@@ -156,7 +156,7 @@ The first landing was read again as a design review, with short confirming runs 
      - One PRESET net drives both pumps, so the gain count ties VINT to VMID and misses Ip.
      - bandwidth
      - Separate preset inputs, and a count of K itself.
-     - The two pumps have their own preset inputs, and the model bench's gain count lands K at 0.155 to 0.159 at every corner. The count at the K, span and Ip extremes is not run as its own case.
+     - The two pumps have their own preset inputs, and the model bench's gain count lands K at 0.155 to 0.159 at every corner. ``make review`` runs the count with kappa_p ×0.8 and ×1.2, Ip ×0.86 and ×1.14 and Rp ×0.85 and ×1.15 at typical, and K lands within −2.3 to +2.5 % of its target. TRIM reaches code 0 at kappa_p ×1.2 and Rp ×1.15, so little room is left downward.
    * - DR-24
      - The integral pump's UP and DN paths switch in different orders and deliver unequal charge a pulse.
      - dtc_gain_error
@@ -186,12 +186,12 @@ The first landing was read again as a design review, with short confirming runs 
      - With only the integral pump held the loop stays closed through the proportional path, so the gain count reads zero.
      - bandwidth
      - PFD cut off both pumps during the count, and the proportional pump's own switches driven for half of each cycle.
-     - ``pll_seq`` cuts the PFD off the proportional pump, holds the integral pump, lowers ARM and masks loss of lock during the count (``pll_seq_tb``). The model bench's cold starts count K at every corner. Mismatch seeds are not run through the model.
+     - ``pll_seq`` cuts the PFD off the proportional pump, holds the integral pump, lowers ARM and masks loss of lock during the count (``pll_seq_tb``). The model bench's cold starts count K at every corner. ``make review`` applies the 20 seeds of the pump_mismatch bench to the model's pumps (integral UP by each seed's UP/DN ratio, both proportional currents by its Ip·Rp), and the count lands K within −2.35 % (oak) to +1.72 % at typical.
    * - DR-30
      - One count and an open-loop TRIM move land K only within 4.5 % before leg mismatch.
      - bandwidth at slow
      - Count again at the chosen code and correct by one code, TRIM legs from unit instances.
-     - The second count at the chosen code and the one-code correction are built (``pll_seq_tb``), and the TRIM legs are unit instances. The worst seed at slow is not run through the model.
+     - The second count at the chosen code and the one-code correction are built (``pll_seq_tb``), and the TRIM legs are unit instances. ``make review`` runs the seeds of lowest and highest Ip·Rp (cedar and spruce) at slow: K −1.22 and +0.65 %, bandwidth 8.61 and 8.66 MHz after trim.
    * - DR-31
      - The agreement figure as the largest raw difference of two step responses measures start conditions.
      - untrue model_agreement

@@ -83,10 +83,16 @@ module pump_int_model (
         // stop at the rails
         rail_id++;
         if (slope > 0.0)
-            rail_due <= #((vdd_v - value) / slope * 1e9) rail_id;
+            rail_due <= #(rail_delay((vdd_v - value) / slope * 1e9)) rail_id;
         else if (slope < 0.0)
-            rail_due <= #(value / -slope * 1e9) rail_id;
+            rail_due <= #(rail_delay(value / -slope * 1e9)) rail_id;
     endtask
+
+    // A delay rounded to the 1 fs precision can land a node just short of a rail, and a remainder that
+    // rounds to zero would then reschedule the update at the same time for ever, so it waits one step.
+    function automatic real rail_delay(real delay_ns);
+        return delay_ns < 1e-6 ? 1e-6 : delay_ns;
+    endfunction
 
     initial
         load();

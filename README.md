@@ -59,7 +59,7 @@ The model bench measures every block at its corner (the ring in every band on it
 
 The figures are from the CI run, where every bench shared the machine, with d_cosim in every loop deck. The release run of 13.8 ns held and 40 cycles is about three quarters of the lock bench, and the fits most of the rest, chiefly the DTC at all 128 codes. The bench takes about twice the 30 CPU minutes a corner that the specification allows a one-run lock. The two-run form was built and run, and was no cheaper (`doc/failures/lock-two-run.md`, `doc/failures/lock-bench-cpu.md`, case DR-32 in `signoff/pending`). CI took 4760 s of wall time on 8 cores and 23,063 CPU s, with the tests beside the sign-off run. On a machine with two cores it would need about 190 minutes against its limit of 120 (case ci_two_cores in `signoff/pending`).
 
-The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop to its first REF_D edge (4 ns) at a 2.5 ps and a 1 ps maximum step, and fails where FB or REF_D edges differ by more than 0.5 ps or the ring period by more than 0.05 %. In the comparison that chose the step (the same check over a 17.5 ns held run, before it was shortened, on 2026-12-21), at 2.5 ps FB edges (timed from the ring edge that clocks them) agreed within 0.22 ps and REF_D edges within 0.09 ps, and the ring period was 0.036 % longer. A 3 ps step gave FB edges 0.56 ps off and a 0.057 % longer period and fails both criteria. The divider bench runs the ring with its loop loads for 3.5 ns at a 1 ps step, then clocks the divider from a source of the ring's measured PH0 swing, edges and period at a 3 ps step. At 3 ps its FB delays agreed within 0.41 ps at typical and 0.43 ps at fast with a 1.5 ps run, and `tests/test_divider_step.py` repeats the typical comparison with a short schedule.
+The step check of the loop deck (`tests/test_lock_step.py`) runs the held loop to its first REF_D edge (4 ns) at a 2.5 ps and a 1 ps maximum step, and fails where FB or REF_D edges differ by more than 0.5 ps or the ring period by more than 0.05 %. In the comparison that chose the step (the same check over a 17.5 ns held run, before it was shortened, on 2026-12-21), at 2.5 ps FB edges (timed from the ring edge that clocks them) agreed within 0.22 ps and REF_D edges within 0.09 ps, and the ring period was 0.036 % longer. A 3 ps step gave FB edges 0.56 ps off and a 0.057 % longer period and fails both criteria. The divider bench runs the ring with its loop loads for 2.5 ns at a 1 ps step and reads its clock over the last 1 ns, then clocks the divider from a source of the ring's measured PH0 swing, edges and period at a 3 ps step. At 3 ps its FB delays agreed within 0.41 ps at typical and 0.43 ps at fast with a 1.5 ps run. `tests/test_divider_step.py` repeats the typical comparison with a short schedule from a source of the ring's typical clock (the divider bench's ring run of 2026-12-21), and fails where the ring's own step is over 1 ps.
 
 ## Sign-off
 

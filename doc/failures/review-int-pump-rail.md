@@ -8,11 +8,11 @@
 
 ## Fix
 
-The rail update must be scheduled at least one precision step (1e-6 ns) ahead. The next update then finds VINT at or past the rail, clamps it and stops the slope. The change belongs in `model/pump_int_model.sv` and has not been made there. Built from a copy of the model with this change, the same case ran through in 1.5 CPU minutes.
+The rail update must be scheduled at least one precision step (1e-6 ns) ahead. The next update then finds VINT at or past the rail, clamps it and stops the slope. `model/pump_int_model.sv` now waits at least one step before the rail update. With it, the same case ran through in 1.5 CPU minutes, and `python3 benches/review.py --rows DR-15` passed all four outages (working run of 2026-12-21).
 
 | Case (typical, 1 ms outage) | VINT at the return | Output held against the channel | Loss flag cleared | Relocked after the return |
 |---|---|---|---|---|
 | 5 nA towards VDD, model as committed | not reached | | | run stuck at 820 µs |
-| 5 nA towards VDD, rail update at least 1 fs ahead | 0.700 V | −39.1 % | 35.8 periods | 1.26 µs |
+| 5 nA towards VDD, rail update at least 1 fs ahead (as committed now) | 0.700 V | −39.1 % | 35.8 periods | 1.26 µs |
 
 Note that the model's ring frequency is flat beyond its fitted VINT range (0.15 to 0.5 V). A VINT at a rail therefore gives the frequency at the end of that range, +13.3 % at 0 V and −39.1 % at VDD, and not the transistor ring's frequency at that voltage.
