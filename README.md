@@ -72,7 +72,7 @@ On a fresh machine two commands do all the set-up and the work:
 | `make lock` | installs the Python packages, builds the logic, and runs the lock bench's fits and the whole loop at the typical corner (`signoff sim signoff/pll.toml lock --corner typical`, about 64 CPU minutes). It exits non-zero while a row that it prints is missed, which model_agreement is at present |
 | `make test` | installs the Python packages, builds the logic, and runs the tests (`pytest`), which `.ci/run` runs beside `signoff run` |
 
-`make build` compiles the logic for Icarus and synthesises `pll_logic` with Yosys onto the kit's RVT cells, failing on a latch or a cell outside the kit. `make benches` runs every block bench at the three corners. `make params-typical` runs the model bench at typical and writes its fit to `model/params_typical.json`, the block parameters of the logic bench.
+`make build` compiles the logic for Icarus and synthesises `pll_logic` with Yosys onto the kit's RVT cells, failing on a latch or a cell outside the kit. `make benches` runs every block bench at the three corners. `make params-typical` runs the model bench at typical and writes its fit to `model/params_typical.json`, the block parameters of the logic bench. `make review` runs the design review's open model cases (16 channels across a band step at slow and fast, a 1 ms outage with the integral capacitor leaking either way, the gain count at the K extremes and at the pump mismatch seeds, and the extreme seeds at slow) on the block parameters in `model/params_typical.json`, `model/params_slow.json` and `model/params_fast.json`, which `benches/params_typical.py --corner` writes from the model bench's fit at each corner. It is not part of CI, and its figures stand in `doc/design_review.rst`.
 
 ## Layout of the repository
 
