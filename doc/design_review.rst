@@ -196,7 +196,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The agreement figure as the largest raw difference of two step responses measures start conditions.
      - untrue model_agreement
      - K, integral strength, static offset and release frequency error fitted to each response.
-     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Over 42 cycles K agrees within 6 % at typical and 21 % at slow, and the transistor loop's integral strength is about twice the model's (44.3 and 53.3 %, open as model_agreement).
+     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Over 42 cycles K agrees within 6 % at typical and 21 % at slow, and the transistor loop's integral strength is about twice the model's (44.3 and 53.3 %, open as model_agreement). At slow the model's own fit later read a negative integral strength, a second minimum of the fit about a large offset that the DTC's rounding pattern chose (``doc/failures/model-step-slow.md``). The fit now bounds the integral strength at zero and fails a fit that ends on a bound, and the model's response is the difference of runs with and without the step, from the model's own lock (``tests/test_step_fit.py``, ``tests/test_model_run.py``). The transistor loop's integral strength stays above the model's (open as model_agreement).
    * - DR-32
      - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
      - CPU time
@@ -241,7 +241,7 @@ The landings that brought the logic, the real-number model and the lock bench at
      - At slow the fit held a release frequency error of −85.6 ppm, while the held run and its VINT correction implied about zero.
      - model_agreement at slow
      - VPROP starts at the bias block's own VPM, the release error is read over the last 6 ns before release in both runs, and the fit holds it only where they agree within 20 ppm.
-     - The lock bench prints both figures and a note when the fit frees the error (``tests/test_lock_meas.py``, ``doc/failures/lock-release-drift.md``).
+     - The lock bench prints both figures and a note when the fit frees the error (``tests/test_lock_meas.py``, ``doc/failures/lock-release-drift.md``). The VINT correction itself is now taken from the same 6 ns window before release, not from the whole held run, which at slow read −399 ppm against the window's −196 ppm while the ring still settled (``tests/test_lock_meas.py`` with a settling ring).
    * - DR-38
      - G_INIT was written from each corner's own fitted LSB, so a dead LMS passed 17 of 19 logic cases and the model rows could not fail.
      - dtc_gain_error and lock_time cannot fail
@@ -266,7 +266,7 @@ The landings that brought the logic, the real-number model and the lock bench at
      - The lock bench took about 63 CPU minutes a corner, 10 to 14 of them in refitting every block.
      - lock bench past 30 CPU minutes a corner
      - Fits from ``lock_parameters`` (the chosen band's curve only), 40 cycles after release, the CPU of each part printed.
-     - Lock bench CPU in the README. Open: the bench still takes 62 to 67 CPU minutes a corner in the CI run, three quarters of it in the release run (``doc/failures/lock-bench-cpu.md``).
+     - Lock bench CPU in the README. The lock band's ring runs once with the loop's loads and serves both the model and the presets, the DTC runs at 16 codes, the PFD's fit at a 1 ns period, and the held part is carried on into the release in one ngspice session instead of being run twice, which took the bench at typical from 3711 to 3232 CPU s (``doc/failures/lock-bench-cpu.md``). Open: the release run of 164 ns is three quarters of the bench, which stays past 30 CPU minutes a corner.
 
 Five findings concern rows that later work builds. They stay open and stand in ``signoff/pending``.
 

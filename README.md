@@ -43,7 +43,7 @@ Every row of the specification with a bench is listed with its figure at each co
 |---|---|
 | CI | `signoff run signoff/pll.toml` of `.ci/run` on a clean clone of 18d3009 with an empty HOME and the locked files beside it, 2026-12-21 (4760 s of wall time, 23,063 CPU s, SIGNOFF OPEN) |
 
-The lock figures come from one run of the whole loop with every block as transistors and the logic top (`pll_logic_cosim`, in manual mode) in Icarus through d_cosim, at 4.0125 GHz (N = 16 + 3277/65536). The lock bench measures at its own corner only what its presets and the model's step need (`lock_parameters` of the model bench: every band at VMID to choose the band, that band's curve, the pumps at the lock point, the DTC at every code, the PFD and divider delays), and takes its presets from those fits: the band nearest the channel at VMID, the proportional pump's TRIM code whose K = Ip·Rp·κp lies nearest 0.157 (κp from a ring run in that band), BAL from the integral pump's currents, and the DTC gain from the DTC's delays. P and CODE reach the blocks through a kit-device copy of the logic's INVx1 output stage. The loop starts from its operating point with both pumps held, VPROP at the bias block's VPM and the PFD's flops cleared, runs 17.5 ns so that the logic's code follows the modulator, sets the release VINT from the held loop's measured frequency, and releases the loop with REF_D 50 ps ahead of FB and ARM high. The run ends 40 reference cycles after release. The phase error is the rms about zero of the REF_D-to-FB edge difference over the last 20 reference cycles. K and the integral strength are fitted to the 40 errors after release, with the Rp·Cp spill of the proportional path in the fit's loop, and to the model's response to the same step from the same presets. The release frequency error is held in the transistor fit only where the release run and the held run agree on it within 20 ppm. `step_error_pct` is the larger of the two differences in % of the transistor figure. A release run that stops with a time step too small is repeated once at a 2.4 ps step, and a held run that finds no operating point under KLU starts again from the default solver's, each with a note.
+The lock figures come from one run of the whole loop with every block as transistors and the logic top (`pll_logic_cosim`, in manual mode) in Icarus through d_cosim, at 4.0125 GHz (N = 16 + 3277/65536). The lock bench measures at its own corner only what its presets and the model's step need (`lock_parameters` of the model bench): every band at VMID to choose the band, then that band on the VINT grid and about its lock point with the loop's own divider and output gate on the ring, the pumps at every code and at the lock point, the DTC at 16 codes (each bit alone, the complements, 63 and 64) with the table of 128 codes fitted as one weight a bit and a cubic bow, and the PFD and divider delays. Against the model bench's run of all 128 codes at typical the DTC table lies within 0.066 ps at every code. The presets come from those fits: the band nearest the channel at VMID, the lock VINT, κi and κp from that band's table, the proportional pump's TRIM code whose K = Ip·Rp·κp lies nearest 0.157, BAL from the integral pump's currents, and the DTC gain from the DTC's delays. P and CODE reach the blocks through a kit-device copy of the logic's INVx1 output stage. The loop starts from its operating point with both pumps held, VPROP at the bias block's VPM and the PFD's flops cleared, and runs in one ngspice session fed through a pipe. The session pauses after the second FB edge to place the release, and again 1.6 ns after the third, once the logic has set P and CODE for the release cycle. There VINT is corrected from the ring's frequency over the 6 ns before the pause, by a charge of Ci times the change from a bench current source on VINT that is idle except for 100 ps while both pumps are held, the reference source, HOLD, PEN and ARM are altered in place, and the run resumes with REF_D 50 ps ahead of FB and ARM high. The run ends 40 reference cycles after release. The phase error is the rms about zero of the REF_D-to-FB edge difference over the last 20 reference cycles. K and the integral strength are fitted to the 40 errors after release, with the Rp·Cp spill of the proportional path in the fit's loop and the integral strength bounded at zero, and to the model's response to the same step. The model runs from the same presets at its own lock VINT, locks for 3 µs (a drift of over 1 ppm across the 80 cycles before the step fails the bench), and its response is the difference of runs with and without the step, so that the DTC's rounding pattern drops out of its fit. The release frequency error is held in the transistor fit only where the release run and the held window, moved by the VINT step measured in the run, agree within 20 ppm. `step_error_pct` is the larger of the two differences in % of the transistor figure. Where the session cannot pause before the release cycle, or the run stops with a time step too small, the held and release runs are made apart as before (a release run repeated once at a 2.4 ps step), and a start that finds no operating point under KLU begins again from the default solver's, each with a note.
 
 In the CI run the phase error over the last 20 cycles was 6.38, 4.26 and 7.67 ps at typical, slow and fast, with a mean of -5.88, -3.57 and -7.38 ps. Over the 40 cycles after release the transistor loop gave K and an integral strength a cycle of 0.139 / 0.0083, 0.179 / 0.0080 and 0.124 / 0.0081, against the model's 0.151 / 0.0070, 0.162 / -0.0028 and 0.142 / 0.0075, so `step_error_pct` was 15.2, 134.2 and 14.5 %. The figure is set by the integral strength at typical, the integral strength at slow, K at fast. Release repeats were 0, 0, 0, and held-run restarts 0, 0, 0 (typical, slow, fast). Division cycles counted right after release: 40 of 40, 40 of 40, 40 of 40, and watchdog trips: 0, 0, 0.
 
