@@ -717,31 +717,27 @@ def carried_placement(corner, loop, held, table, pause):
 
 
 def carried_start(corner, loop, tag, name, limit, saves, prefix):
-    """The session run to FIRST_PAUSE, started once more from the default solver's operating point as a guess
-    where KLU finds none, as the held run is. Returns the session and what the run printed."""
-    guess = None
-    for attempt in (0, 1):
-        (corner.folder / f"{name}.sp").write_text(loop_deck(corner, loop, name, limit, HOLD_REFERENCE_DELAY, 1e-6,
-                                                            nodeset=guess, carried=True))
-        session = Session(corner.folder, name, minutes=100)
-        try:
-            printed = session.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                                   f"source {name}.sp", f"save {saves}", f"stop when time > {seconds(FIRST_PAUSE)}",
-                                   "run", f"wrdata {name}_first.txt {saves}")
-        except BaseException:
-            session.close()
-            raise
-        if not lock_meas.start_failed(printed):
-            report(prefix, {"hold_start_repeats": attempt})
-            return session, printed
+    """The session run to FIRST_PAUSE. Returns the session and what the run printed.
+
+    Where KLU finds no operating point the session is given up and the held and release runs are made apart.
+    At slow the session started from the default solver's operating point released a loop that tripped the
+    watchdog and never corrected (CI run of 61aeed9), while the runs made apart lock from that start.
+    """
+    (corner.folder / f"{name}.sp").write_text(loop_deck(corner, loop, name, limit, HOLD_REFERENCE_DELAY, 1e-6,
+                                                        carried=True))
+    session = Session(corner.folder, name, minutes=100)
+    try:
+        printed = session.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                               f"source {name}.sp", f"save {saves}", f"stop when time > {seconds(FIRST_PAUSE)}",
+                               "run", f"wrdata {name}_first.txt {saves}")
+    except BaseException:
         session.close()
-        if attempt:
-            raise CarryError("the held part found no operating point under KLU from the default solver's either")
-        print(f"note: {prefix}the held part found no operating point under KLU, so it starts again from the "
-              f"default solver's operating point", flush=True)
-        run_loop(corner, loop, f"{tag}_start", START_STEPS * LOOP_STEP, HOLD_REFERENCE_DELAY, 1e-6,
-                 snapshot=f"{tag}_start.raw", solver="")
-        guess = start_guess(corner.folder / f"{tag}_start.raw")
+        raise
+    if lock_meas.start_failed(printed):
+        session.close()
+        raise CarryError("the held part found no operating point under KLU")
+    report(prefix, {"hold_start_repeats": 0})
+    return session, printed
 
 
 def carried(corner, loop, params, tag, cycles, bias, prefix):
