@@ -59,7 +59,7 @@ A write is refused, and changes nothing, when the channel lies outside N = 12 to
 
 ## Results by block
 
-Ring, DTC and divider figures are from the CI run of the README, and PFD figures from `signoff sim signoff/pll.toml pfd --corner C` at each corner on 2026-12-21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters, the divider's P through the logic's drivers with FB on the PFD and PH4 on the output gate). Pump figures at typical are from `signoff sim signoff/pll.toml pump --corner typical` on 2026-12-21 after the last change of the pumps, and the slow and fast pump currents are from operating-point runs of the same pumps, not from the pump bench. Bias and output gate figures are from the pump bench of 2026-12-21 before that change, which left them as they were. The pump_mismatch bench (20 named seeds at typical, CI run) gives a sigma of 6.6 % on the integral pump's UP/DN ratio and 3.9 % on Ip·Rp, which BAL covers to 4.96 sigma and TRIM to 7.31 sigma. The pfd_pump bench, with the PFD driving both pumps and the ring on VINT and VPROP, finds the integral pump's net charge zero at a REF_D-to-FB offset of +0.17, −0.18 and +0.65 ps at typical, slow and fast (CI run). Ip·Rp at slow and fast is the nominal-trim current of those runs times the fitted Rp of the lock bench.
+Ring, DTC and divider figures are from the CI run of 18d3009 (at a 1 ps step; the benches now run the ring per band at up to 2.5 ps, the DTC at 2.5 ps and the PFD at 2 ps, which moved no delay by more than 0.1 ps and no gain by more than 0.4 % at typical), and PFD figures from `signoff sim signoff/pll.toml pfd --corner C` at each corner on 2026-12-21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters, the divider's P through the logic's drivers with FB on the PFD and PH4 on the output gate). Pump figures at typical are from `signoff sim signoff/pll.toml pump --corner typical` on 2026-12-21 after the last change of the pumps, and the slow and fast pump currents are from operating-point runs of the same pumps, not from the pump bench. Bias and output gate figures are from the pump bench of 2026-12-21 before that change, which left them as they were. The pump_mismatch bench (20 named seeds at typical, CI run of 18d3009) gives a sigma of 6.6 % on the integral pump's UP/DN ratio and 3.9 % on Ip·Rp, which BAL covers to 4.96 sigma and TRIM to 7.31 sigma. The pfd_pump bench, with the PFD driving both pumps and the ring on VINT and VPROP, finds the integral pump's net charge zero at a REF_D-to-FB offset of +0.17, −0.18 and +0.65 ps at typical, slow and fast (CI run of 18d3009). Ip·Rp at slow and fast is the nominal-trim current of those runs times the fitted Rp of the lock bench.
 
 | Block | Figure | typical | slow | fast |
 |---|---|---|---|---|
@@ -100,32 +100,33 @@ Ring, DTC and divider figures are from the CI run of the README, and PFD figures
 
 ## Closed loop on transistors
 
-The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It fits at its corner what its presets and the model's step need, starts the loop from its operating point with both pumps held, runs 17.5 ns, sets the release VINT from the held loop's frequency, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 40 reference cycles after release. Figures are from the `signoff run` of `.ci/run` on a clean clone on 2026-12-21 (the CI run of the README), schematic.
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It fits at its corner what its presets and the model's step need, starts the loop from its operating point with both pumps held, and carries the held part on into the release in one ngspice session: it pauses after the third FB edge, corrects VINT from the ring's frequency over the 6 ns before the pause, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 40 reference cycles after release. Where KLU finds no operating point for the held part, the held and release runs are made apart. Typical and fast are from the `signoff run` of `.ci/run` on a clean clone of 61aeed9 on 2026-12-21 (the CI run of the README), slow from the lockfit run of the README, with the held and release runs apart, all schematic.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band, preset TRIM, K = Ip·Rp·κp, preset BAL | 11, 2, 0.158, 7 | 14, 10, 0.158, 9 | 6, 2, 0.161, 6 |
-| preset VINT, and release VINT (V) | 0.31424, 0.31428 | 0.31377, 0.31352 | 0.32202, 0.32203 |
-| DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.503, 45.28 | 2.707, 92.09 |
-| held frequency error, and at release measured / predicted (ppm) | 72.7, 12.7 / 10.6 | -313.6, 198.2 / 203.8 | 7.0, -48.8 / -42.8 |
-| start error, FB after REF_D (ps) | 50.2 | 49.9 | 50.0 |
-| first correction (ps) | 6.20 | 7.65 | 6.89 |
-| phase error, last 20 cycles, rms about zero (ps) | 6.38 | 4.26 | 7.67 |
-| mean error, last 20 cycles (ps) | -5.88 | -3.57 | -7.38 |
+| band, preset TRIM, K = Ip·Rp·κp, preset BAL | 11, 3, 0.154, 7 | 14, 8, 0.153, 8 | 6, 5, 0.155, 6 |
+| preset VINT, and release VINT (V) | 0.31416, 0.31429 | 0.31382, 0.31367 | 0.32169, 0.32199 |
+| DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.503, 45.28 | 2.706, 92.09 |
+| held frequency error over the whole held part, and over the 6 ns before release (ppm) | 191.2, 209.9 | −398.6, not printed | 461.0, 395.6 |
+| release frequency error held in the fit (ppm) | 1.97 | −3.48 | −0.42 |
+| start error, FB after REF_D (ps) | 49.5 | 49.9 | 49.8 |
+| first correction (ps) | 6.12 | 6.38 | 7.71 |
+| phase error, last 20 cycles, rms about zero (ps) | 5.84 | 3.43 | 6.89 |
+| mean error, last 20 cycles (ps) | −5.33 | −2.90 | −6.56 |
 | division cycles counted right after release | 40 of 40 | 40 of 40 | 40 of 40 |
-| watchdog trips, release repeats, held-run restarts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| fitted K and integral strength a cycle, transistors | 0.139 / 0.0083 | 0.179 / 0.0080 | 0.124 / 0.0081 |
-| fitted K and integral strength a cycle, model | 0.151 / 0.0070 | 0.162 / -0.0028 | 0.142 / 0.0075 |
-| step_error_pct | 15.2 | 134.2 | 14.5 |
-| CPU min: fits, presets, held run, release run, whole bench | 9.1, 1.8, 5.3, 46.2, 62.4 | 10.0, 1.8, 5.2, 45.0, 62.1 | 14.1, 2.0, 5.3, 45.8, 67.2 |
+| watchdog trips, release repeats, held-part restarts | 0, 0, 0 | 0, 0, 1 | 0, 0, 0 |
+| fitted K and integral strength a cycle, transistors | 0.146 / 0.00855 | 0.165 / 0.00604 | 0.144 / 0.00846 |
+| fitted K and integral strength a cycle, model | 0.162 / 0.00668 | 0.161 / 0.00352 | 0.163 / 0.00757 |
+| step_error_pct | 21.8 | 41.7 | 13.2 |
+| CPU min: fits, held part, release, whole bench | 5.2, 3.6, 43.1, 52.0 | 57.8 (whole bench, two runs) | 5.6, 3.7, 44.2, 53.6 |
 
-The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 40 reference cycles after release, with the Rp·Cp spill of the proportional path in the fit's loop and the static offset free. The transistor fit holds the release frequency error where the release run and the held run agree on it within 20 ppm, and the model's fit holds zero. The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on.
+The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 40 reference cycles after release, with the Rp·Cp spill of the proportional path in the fit's loop, the static offset free and the integral strength bounded at zero. The transistor fit holds the release frequency error where the release run and the held window, moved by the VINT step measured in the run, agree on it within 20 ppm. The model is stepped from its own lock after 3 µs, and its response is the difference of runs with and without the step, so its fit holds zero. The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on. In the CI run itself the slow held part found no operating point under KLU, was carried on from the default solver's, tripped the watchdog at release and gave no value (`doc/failures/lock-carried-slow.md`).
 
 ## Loop model
 
 `model/pll_model.sv` runs `pll_logic` unchanged in Icarus with one real-number module for each block. The ring's phase is integrated exactly between events, with VINT linear in time and VPROP relaxing through Rp·Cp, and only FB edges are computed, so 20 µs of loop time takes about 4 CPU s. The models flag runt pulses on REF_D and FB (under 50 ps) and on UP and DN (under the PFD's reset delay), a lost DTC edge, an unknown code and a ratio outside 11 to 20, and a run that flags one fails. Verilator was tried on the same model and was slower by about 80 times with wrong edge times, so Icarus is used.
 
-The `model` bench fits every block at its corner and runs the model with the logic. Figures are from the CI run of the README, model.
+The `model` bench fits every block at its corner and runs the model with the logic. Figures are from the CI run of the README (61aeed9), model.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -137,7 +138,7 @@ The `model` bench fits every block at its corner and runs the model with the log
 | phase margin, worst channel (°) | 62.3 | 62.7 | 58.8 |
 | residual DTC gain error from the fixed G_INIT, worst channel (% of a period) | 0.77 | 1.98 | 0.33 |
 | reference stopped 10 µs: flagged after (reference periods) | 6.69 | 6.77 | 6.64 |
-| reference stopped 10 µs: largest output drift (%) | 0.109 | 0.079 | 0.102 |
+| reference stopped 10 µs: worst single output period against the period before (%) | 1.17 | 0.93 | 1.52 |
 | reference stopped 10 µs: relock after its return (µs) | 0.66 | 0.66 | 0.66 |
 | worst fractional spur (dBc) | −46.9 | −35.6 | −50.8 |
 
@@ -151,7 +152,7 @@ The worst phase margin now comes from the 4.4875 GHz channel at every corner. Be
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
 | PFD reset delay of 30 to 50 ps | 54.0 ps at slow | all transistor delay, which spreads about 1.8 to 1 over the corners, and the proportional pulse limiter loads the flop outputs |
 | integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow | 1.2 % at VMID at typical, 1.7 % at slow |
-| whole-loop simulation speed | about 15 to 16 CPU s a simulated ns at a 2.5 ps step in the CI run, so the lock bench takes 62.4, 62.1, 67.2 CPU minutes at typical, slow and fast against 30 | see `doc/failures/loop-speed.md`, `doc/failures/lock-two-run.md` and `doc/failures/lock-bench-cpu.md` |
+| whole-loop simulation speed | about 16 CPU s a simulated ns at a 2.5 ps step in the CI run of 61aeed9, so the lock bench takes 52.0, 54.1 and 53.6 CPU minutes at typical, slow and fast against 30 | see `doc/failures/loop-speed.md`, `doc/failures/lock-two-run.md` and `doc/failures/lock-bench-cpu.md` |
 
 ## Not reported yet
 
