@@ -266,7 +266,7 @@ The landings that brought the logic, the real-number model and the lock bench at
      - The lock bench took about 63 CPU minutes a corner, 10 to 14 of them in refitting every block.
      - lock bench past 30 CPU minutes a corner
      - Fits from ``lock_parameters`` (the chosen band's curve only), 40 cycles after release, the CPU of each part printed.
-     - Lock bench CPU in the README. The lock band's ring runs once with the loop's loads and serves both the model and the presets, the DTC runs at 16 codes, the PFD's fit at a 1 ns period, and the held part is carried on into the release in one ngspice session instead of being run twice, which took the bench at typical from 3711 to 3232 CPU s (``doc/failures/lock-bench-cpu.md``). Open: the release run of 164 ns is three quarters of the bench, which stays past 30 CPU minutes a corner.
+     - Lock bench CPU in the README. The lock band's ring runs once with the loop's loads and serves both the model and the presets, the DTC runs at 16 codes, the PFD's fit at a 1 ns period, and the held part is carried on into the release in one ngspice session instead of being run twice, which took the bench from 62 to 67 CPU minutes a corner to 52.0, 54.1 and 53.6 at typical, slow and fast in the CI run of 61aeed9 (``doc/failures/lock-bench-cpu.md``). A held part that finds no operating point under KLU is run apart from the release, since the session carried on from the default solver's operating point never corrected at slow (``doc/failures/lock-carried-slow.md``). Open: the release run of 164 ns is four fifths of the bench, which stays past 30 CPU minutes a corner.
 
 Five findings concern rows that later work builds. They stay open and stand in ``signoff/pending``.
 
