@@ -4,12 +4,9 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from pllsim.errors import MeasurementError
 
 SLOT_TOLERANCE = 1e-12
-
-
-class MeasurementError(ValueError):
-    pass
 
 
 def _series(times, values, least=2):

@@ -14,16 +14,6 @@ CODES = 16
 NOMINAL_LINE = re.compile(r"^\s*ip_rp_nominal_v\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def _number(name, value, positive=False):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or (positive and number <= 0):
-        raise MeasurementError(f"{name} must be {'positive and ' if positive else ''}finite, not {value!r}")
-    return number
-
-
 def _code(name, value, count):
     if isinstance(value, bool) or int(value) != value or not 0 <= int(value) < count:
         raise MeasurementError(f"{name} {value!r} is not a code from 0 to {count - 1}")
@@ -34,7 +24,7 @@ def _code(name, value, count):
 
 def spread_channels(low_hz, high_hz, count):
     """count channels at the middles of count equal slices from low_hz to high_hz."""
-    low, high = _number("low frequency", low_hz, True), _number("high frequency", high_hz, True)
+    low, high = model_meas._finite("low frequency", low_hz, True), model_meas._finite("high frequency", high_hz, True)
     if high <= low:
         raise MeasurementError(f"the span {low:.6g} to {high:.6g} Hz does not rise")
     if isinstance(count, bool) or int(count) != count or count < 1:
@@ -44,7 +34,7 @@ def spread_channels(low_hz, high_hz, count):
 
 def band_below(params, target_hz):
     """The highest band whose frequency at VMID lies at or below the target, with a band above it."""
-    target = _number("target frequency", target_hz, True)
+    target = model_meas._finite("target frequency", target_hz, True)
     vmid = params["bias"]["vmid_v"]
     below = [band for band in range(BANDS) if fit.frequency_at(params, band, vmid) <= target]
     if not below or below[-1] == BANDS - 1:
@@ -56,7 +46,7 @@ def band_offset_steps(params, band, target_hz):
     """Signed distance of the target from the band's frequency at VMID, in units of the step to the adjacent
     band on the target's side, both at VMID. Positive when the target lies above the band's VMID frequency."""
     band = _code("band", band, BANDS)
-    target = _number("target frequency", target_hz, True)
+    target = model_meas._finite("target frequency", target_hz, True)
     vmid = params["bias"]["vmid_v"]
     here = fit.frequency_at(params, band, vmid)
     neighbour = band + 1 if target >= here else band - 1
@@ -72,10 +62,10 @@ def band_offset_steps(params, band, target_hz):
 
 def nearest_limit(values, low, high):
     """The value with the least margin to either limit, and its key, from a dict of figures."""
-    low, high = _number("low limit", low), _number("high limit", high)
+    low, high = model_meas._finite("low limit", low), model_meas._finite("high limit", high)
     if not low < high:
         raise MeasurementError(f"the limits {low} and {high} do not rise")
-    checked = {key: _number(f"figure of {key}", value) for key, value in dict(values).items()}
+    checked = {key: model_meas._finite(f"figure of {key}", value) for key, value in dict(values).items()}
     if not checked:
         raise MeasurementError("no figure to pick the worst from")
     key = min(checked, key=lambda name: min(checked[name] - low, high - checked[name]))
@@ -88,7 +78,7 @@ def landed_gain(params, band, trim, target=fit.TARGET_GAIN):
     """K = Ip Rp kappa_p at the band and TRIM code a run ended with, and its error from target in %."""
     band = _code("band", band, BANDS)
     trim = _code("TRIM", trim, CODES)
-    target = _number("target gain", target, True)
+    target = model_meas._finite("target gain", target, True)
     gain = fit.proportional_gain(params, band, trim)
     if not math.isfinite(gain) or gain <= 0:
         raise MeasurementError(f"band {band} at TRIM {trim} gives K = {gain}")
@@ -99,7 +89,7 @@ def scaled(params, kappa_p=1.0, ip=1.0, rp=1.0):
     """A copy of the parameters with kappa_p of every band, both proportional pump currents and Rp scaled."""
     factors = {"kappa_p": kappa_p, "ip": ip, "rp": rp}
     for name, value in factors.items():
-        factors[name] = _number(f"{name} factor", value, True)
+        factors[name] = model_meas._finite(f"{name} factor", value, True)
     params = copy.deepcopy(params)
     ring, prop = params["ring"], params["pump_prop"]
     ring["kappa_p_per_v"] = [value * factors["kappa_p"] for value in ring["kappa_p_per_v"]]
@@ -122,7 +112,7 @@ def read_seeds(folder):
     found = NOMINAL_LINE.findall(log.read_text())
     if len(found) != 1:
         raise MeasurementError(f"{log} holds {len(found)} ip_rp_nominal_v lines, not one")
-    nominal = _number("ip_rp_nominal_v", found[0], True)
+    nominal = model_meas._finite("ip_rp_nominal_v", found[0], True)
 
     seeds = {}
     with table.open(newline="") as stream:
@@ -133,8 +123,8 @@ def read_seeds(folder):
             name = (row["seed"] or "").strip()
             if not name or name in seeds:
                 raise MeasurementError(f"{table}:{number} has an empty or repeated seed name")
-            seeds[name] = (_number(f"{table}:{number} updn_ratio", row["updn_ratio"], True),
-                           _number(f"{table}:{number} ip_rp_v", row["ip_rp_v"], True) / nominal)
+            seeds[name] = (model_meas._finite(f"{table}:{number} updn_ratio", row["updn_ratio"], True),
+                           model_meas._finite(f"{table}:{number} ip_rp_v", row["ip_rp_v"], True) / nominal)
     if not seeds:
         raise MeasurementError(f"{table} holds no seed")
     return seeds
@@ -143,7 +133,7 @@ def read_seeds(folder):
 def with_seed(params, ratio, ip_rp_scale):
     """A copy of the parameters with the integral pump's UP currents times the seed's UP/DN ratio and both
     proportional pump currents times its Ip Rp over the nominal one, at every code."""
-    ratio = _number("UP/DN ratio", ratio, True)
+    ratio = model_meas._finite("UP/DN ratio", ratio, True)
     params = scaled(params, ip=ip_rp_scale)
     params["pump_int"]["up_a"] = [value * ratio for value in params["pump_int"]["up_a"]]
     return params
@@ -153,7 +143,7 @@ def extreme_seeds(seeds):
     """Names of the seeds with the lowest and the highest Ip Rp, the first one on a tie."""
     if not seeds:
         raise MeasurementError("no seed given")
-    scales = {name: _number(f"Ip Rp of {name}", value[1], True) for name, value in seeds.items()}
+    scales = {name: model_meas._finite(f"Ip Rp of {name}", value[1], True) for name, value in seeds.items()}
     return min(scales, key=scales.get), max(scales, key=scales.get)
 
 
@@ -173,7 +163,7 @@ def outage_figures(events, period_s):
     (while the reference runs), and relocked the start of the last stretch of lock with no loss flag that
     reaches the end. clear_periods counts reference periods from the return to the clear.
     """
-    period = _number("reference period", period_s, True)
+    period = model_meas._finite("reference period", period_s, True)
     for event in events:
         if len(event) != 3 or not math.isfinite(float(event[2])):
             raise MeasurementError(f"garbled event {event!r}")
@@ -193,15 +183,15 @@ def outage_figures(events, period_s):
 def held_move_pct(params, band, vint_v, channel_hz):
     """Frequency of the band at vint_v with VPROP at rest, against the channel, in %."""
     band = _code("band", band, BANDS)
-    vint = _number("VINT", vint_v)
-    channel = _number("channel", channel_hz, True)
+    vint = model_meas._finite("VINT", vint_v)
+    channel = model_meas._finite("channel", channel_hz, True)
     return (fit.frequency_at(params, band, vint) / channel - 1) * 100
 
 
 def last_row_before(time_s, before_s):
     """Index of the last trace row before before_s."""
     time_s = np.asarray(time_s, dtype=float)
-    rows = np.nonzero(time_s < _number("time", before_s))[0]
+    rows = np.nonzero(time_s < model_meas._finite("time", before_s))[0]
     if rows.size == 0:
         raise MeasurementError(f"no trace row before {before_s:.6g} s")
     return int(rows[-1])
@@ -209,7 +199,7 @@ def last_row_before(time_s, before_s):
 
 def first_row_after(time_s, after_s):
     time_s = np.asarray(time_s, dtype=float)
-    rows = np.nonzero(time_s > _number("time", after_s))[0]
+    rows = np.nonzero(time_s > model_meas._finite("time", after_s))[0]
     if rows.size == 0:
         raise MeasurementError(f"no trace row after {after_s:.6g} s")
     return int(rows[0])
