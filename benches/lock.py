@@ -840,7 +840,7 @@ def filter_time(params):
     return pump["rp_ohm"] * pump["cp_f"]
 
 
-def step_fits(result, errors, release_error, filtered, prefix):
+def step_fits(result, errors, release_error, filtered, prefix, disturbance=None):
     """The free step fit, and the fit that holds the release frequency error where there is one to hold.
 
     result["fit"] is the held fit, or the free one where nothing is held. A fit that fails is kept as a
@@ -851,7 +851,8 @@ def step_fits(result, errors, release_error, filtered, prefix):
         fits.append(("fit_held_", release_error))
     for name, held in fits:
         try:
-            result[name] = step_fit.fit(errors, REFERENCE_PERIOD, held, filter_time=filtered)
+            result[name] = step_fit.fit(errors, REFERENCE_PERIOD, held, filter_time=filtered,
+                                         disturbance=disturbance)
             report(prefix, fit_figures(name, result[name]))
         except MeasurementError as failure:
             result["failures"].append(f"{prefix}{name.rstrip('_')}: {failure}")
@@ -889,7 +890,18 @@ def settling_run(corner, loop, params, bias, filtered):
                 "count_ok_cycles": right, "count_cycles": int(counts.size), "first_correction_ps": shrink * 1e12,
                 "watchdog_trips": int(np.count_nonzero(kill > release))})
     result = {"failures": [], "response": errors[:SETTLE_CYCLES]}
-    step_fits(result, result["response"], release_error, filtered, "")
+
+    # The DTC's rounding reaches the PFD as a 3 to 6 ps pattern over the modulator's cycle, which the model's
+    # step response leaves out by taking the difference of two runs. Its delays in this run are known, so
+    # the loop's answer to them is taken out of the transistor fit instead.
+    residuals = None
+    try:
+        residuals = lock_meas.dtc_residuals(edges(vectors, "ref", corner), reference[:SETTLE_CYCLES], 1 / TARGET,
+                                            FRAC / 2**16, REFERENCE_PERIOD)
+        report("", {"dtc_residual_ps": float(np.sqrt(np.mean(residuals ** 2))) * 1e12})
+    except MeasurementError as failure:
+        result["failures"].append(f"dtc residuals: {failure}")
+    step_fits(result, result["response"], release_error, filtered, "", residuals)
     if right != counts.size:
         result["failures"].append(f"the loop counted {counts.size - right} of {counts.size} cycles wrong")
     if not shrink > 0:

@@ -242,6 +242,30 @@ def delays_after(causes, effects):
     return effects - causes[before]
 
 
+def dtc_residuals(reference, delayed, output_period, fraction, period):
+    """What each DTC delay leaves uncancelled of the modulator's error, about its mean, one a REF_D edge.
+
+    The DTC delays REF by a fixed part less output_period times the accumulator, which grows by fraction a
+    cycle and wraps on a carry, so the delays fall by fraction * output_period a cycle and rise by the rest
+    of a period at a carry. Removing that ramp leaves the rounding of the code and the DTC's own steps, which
+    reach the PFD as a known disturbance of REF_D.
+    """
+    delays = delays_after(reference, delayed)
+    if not np.all(np.isfinite(delays)) or not (output_period > 0 and np.isfinite(output_period)):
+        raise MeasurementError("DTC delays and the output period must be finite")
+    if delays.size < 2 or np.any(delays >= period):
+        raise MeasurementError("every REF_D edge needs its own REF edge within one reference period")
+    if not 0 <= fraction < 1:
+        raise MeasurementError(f"the modulator's fraction of {fraction} lies outside [0, 1)")
+    steps = (np.diff(delays) + fraction * output_period) / output_period
+    carries = np.round(steps)
+    if np.any((carries != 0) & (carries != 1)) or np.any(np.abs(steps - carries) > 0.25):
+        raise MeasurementError("the DTC delays do not follow the modulator's accumulator")
+    cycles = np.arange(delays.size)
+    left = delays + output_period * (fraction * cycles - np.r_[0, np.cumsum(carries)])
+    return left - left.mean()
+
+
 def mean_delay_after(causes, effects):
     return float(np.mean(delays_after(causes, effects)))
 

@@ -8,7 +8,7 @@ MINIMUM_CYCLES = 8
 MINIMUM_STEP = 1e-12
 
 
-def response(gain, integral, start, offset, drift, count, spill=0.0):
+def response(gain, integral, start, offset, drift, count, spill=0.0, disturbance=None):
     """Phase error of a per-cycle type-II loop from its release, one value a reference cycle.
 
     At each edge the proportional pulse lands on Cp as one kick of gain times the error from offset, and
@@ -16,17 +16,22 @@ def response(gain, integral, start, offset, drift, count, spill=0.0):
     acts in the cycles after. The integral path adds integral times the error to a correction that it
     keeps. offset is the error the loop settles to, and drift the edge shift a cycle at release, which a
     ring running fast by a fraction x of its frequency makes x times the reference period.
+
+    disturbance moves each REF_D edge later by its value, so the error that the PFD sees is the loop's own
+    shift less it.
     """
+    disturbance = np.zeros(count) if disturbance is None else disturbance
     errors = np.empty(count)
-    error = start
+    shift = start
     kick = 0.0
     correction = drift
     for n in range(count):
+        error = shift - disturbance[n]
         errors[n] = error
         left = error - offset
         kick = spill * kick + gain * left
         correction += integral * left
-        error = error - (1.0 - spill) * kick - correction
+        shift = shift - (1.0 - spill) * kick - correction
     return errors
 
 
@@ -37,8 +42,10 @@ def _basis(gain, integral, count, spill):
                             response(gain, integral, 0.0, 0.0, 1.0, count, spill)])
 
 
-def _linear_part(gain, integral, errors, drift, spill):
+def _linear_part(gain, integral, errors, drift, spill, disturbance=None):
     basis = _basis(gain, integral, errors.size, spill)
+    if disturbance is not None:
+        errors = errors - response(gain, integral, 0.0, 0.0, 0.0, errors.size, spill, disturbance)
     if drift is None:
         solved, *_ = np.linalg.lstsq(basis, errors, rcond=None)
         return solved, errors - basis @ solved
@@ -47,7 +54,7 @@ def _linear_part(gain, integral, errors, drift, spill):
     return np.r_[solved, drift], target - basis[:, :2] @ solved
 
 
-def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0):
+def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0, disturbance=None):
     """K, integral strength, offset and release frequency error fitted to the errors after release.
 
     errors are FB minus REF_D in seconds, the first one at the first edge that the released loop acts on.
@@ -59,6 +66,9 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0):
     taken as short against it: it puts a charge Ip·e on Cp, and VPROP then decays as exp(-t / (Rp·Cp)) from
     the edge. Its whole effect on the ring phase is K·e, with K = Ip·Rp·kappa_p, and exp(-T / (Rp·Cp)) of
     it is still to come at the next edge. VPROP is taken to be at rest at release.
+
+    disturbance is a known shift of each REF_D edge (the DTC's uncancelled rounding, in seconds), which the
+    loop answers like any other error. Its response is taken out before the fit, and None leaves it out.
 
     With all four free the fit is poorly conditioned, because the two slow poles of the loop, the offset
     and the drift can together follow a residual pattern of a picosecond. Hold a measured frequency error
@@ -90,11 +100,16 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0):
     # picoseconds keep the residuals near unity
     scaled = errors * 1e12
     drift = None if frequency_error is None else float(frequency_error) * reference_period * 1e12
+    if disturbance is not None:
+        disturbance = np.asarray(disturbance, dtype=float)
+        if disturbance.shape != errors.shape or not np.all(np.isfinite(disturbance)):
+            raise MeasurementError("the disturbance must be a finite vector, one value an error")
+        disturbance = disturbance * 1e12
     if drift is not None and not np.isfinite(drift):
         raise MeasurementError("the frequency error to hold is not finite")
 
     def residuals(parameters):
-        return _linear_part(parameters[0], parameters[1], scaled, drift, spill)[1]
+        return _linear_part(parameters[0], parameters[1], scaled, drift, spill, disturbance)[1]
 
     best = None
     for gain in (0.05, 0.15, 0.4):
@@ -104,7 +119,7 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0):
             if best is None or found.cost < best.cost:
                 best = found
     gain, integral = best.x
-    (start, offset, drift), left = _linear_part(gain, integral, scaled, drift, spill)
+    (start, offset, drift), left = _linear_part(gain, integral, scaled, drift, spill, disturbance)
     if best.active_mask[0] or not 0 < gain < 1.5:
         raise MeasurementError(f"the fitted K of {gain:.4g} lies at a bound, so the response is not a loop's")
     if best.active_mask[1] or not 0 < integral < 0.5:

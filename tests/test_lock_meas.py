@@ -286,6 +286,54 @@ def test_mean_delays():
         lock_meas.mean_delay_after(clock[::-1], [5e-9])
 
 
+def dtc_edges(count, accumulator, fraction=3277 / 2**16, output=1 / 4.0125e9, lsb=3.87e-12):
+    """REF and REF_D edges of a DTC whose code is the rounded output / lsb times the accumulator."""
+    reference = 2e-9 + 4e-9 * np.arange(count)
+    phase = (accumulator + fraction * np.arange(count)) % 1.0
+    ideal = 0.8e-9 - output * phase
+    delayed = 0.8e-9 - np.round(output * phase / lsb) * lsb
+    return reference, reference + delayed, delayed - ideal
+
+
+@pytest.mark.parametrize("accumulator", [0.0, 0.37, 0.96])
+def test_dtc_residuals_recover_rounding(accumulator):
+    reference, delayed, rounding = dtc_edges(45, accumulator)
+    found = lock_meas.dtc_residuals(reference, delayed, 1 / 4.0125e9, 3277 / 2**16, 4e-9)
+    assert 3.0 < np.ptp(rounding) * 1e12 < 3.9
+    assert found * 1e12 == pytest.approx((rounding - rounding.mean()) * 1e12, abs=1e-6)
+
+
+def test_dtc_residuals_need_the_modulator_sign():
+    # delays that rise with the accumulator would add the modulator's error instead of cancelling it
+    reference, delayed, _ = dtc_edges(45, 0.2)
+    rising = reference + (2 * 0.8e-9 - (delayed - reference))
+    with pytest.raises(MeasurementError, match="accumulator"):
+        lock_meas.dtc_residuals(reference, rising, 1 / 4.0125e9, 3277 / 2**16, 4e-9)
+
+
+def test_dtc_residuals_of_an_integer_channel():
+    reference = 4e-9 * np.arange(10)
+    delayed = reference + 0.6e-9 + np.r_[0.0, 1e-12].repeat(5)
+    found = lock_meas.dtc_residuals(reference, delayed, 1 / 4e9, 0.0, 4e-9)
+    assert found * 1e12 == pytest.approx(np.r_[-0.5, 0.5].repeat(5), abs=1e-9)
+
+
+@pytest.mark.parametrize("change", ["missing reference", "late", "nan", "fraction"])
+def test_dtc_residuals_garbled(change):
+    reference, delayed, _ = dtc_edges(20, 0.3)
+    fraction = 3277 / 2**16
+    if change == "missing reference":
+        reference = reference[1:]
+    elif change == "late":
+        delayed = delayed + 3.5e-9
+    elif change == "nan":
+        delayed[4] = np.nan
+    else:
+        fraction = 1.05
+    with pytest.raises(MeasurementError):
+        lock_meas.dtc_residuals(reference, delayed, 1 / 4.0125e9, fraction, 4e-9)
+
+
 def test_edge_agreement_and_period_change():
     edges = np.array([1e-9, 5e-9, 9e-9])
     assert lock_meas.edge_agreement(edges, edges + [0.1e-12, -0.3e-12, 0.2e-12]) == pytest.approx(

@@ -11,14 +11,16 @@ FILTER_TIME = 3e-9
 
 
 def simulated(gain, integral, count, start=30e-12, offset=0.0, frequency_error=0.0, filter_time=FILTER_TIME,
-              step=1e-12):
+              step=1e-12, disturbance=None):
     """FB minus REF_D of a charge-pump loop stepped in time from before its first edge.
 
     Between the paired REF_D and FB edges the PFD drives the proportional pump into Rp parallel Cp and the
     integral pump into Ci. prop and held are kappa_p * VPROP and kappa_i * VINT, and the divided ring phase,
     in reference cycles, runs at (1 + prop + held) / T. The PFD takes REF_D offset late, which the loop
-    settles to. A step is cut at each edge, and FB's edge is placed by interpolation within its step.
+    settles to, and disturbance moves each REF_D edge on its own. A step is cut at each edge, and FB's edge
+    is placed by interpolation within its step. The errors are FB less REF_D's edge without disturbance.
     """
+    disturbance = np.zeros(count + 1) if disturbance is None else np.r_[disturbance, 0.0]
     drive_prop = gain / filter_time
     drive_held = integral / PERIOD
     time = -PERIOD / 2
@@ -38,7 +40,7 @@ def simulated(gain, integral, count, start=30e-12, offset=0.0, frequency_error=0
         # UP while REF_D leads, DN while FB leads
         sign = (references > feedbacks) - (references < feedbacks)
         length, edge = step, None
-        reference = references * PERIOD + offset
+        reference = references * PERIOD + offset + disturbance[min(references, count)]
         if reference <= time + length:
             length, edge = reference - time, "reference"
         new_prop, new_held, moved = advance(length, sign)
@@ -52,7 +54,7 @@ def simulated(gain, integral, count, start=30e-12, offset=0.0, frequency_error=0
             references += 1
         elif edge == "feedback":
             phase = float(feedbacks)
-            errors.append(time - feedbacks * PERIOD)
+            errors.append(time - feedbacks * PERIOD - disturbance[feedbacks])
             feedbacks += 1
     return np.array(errors)
 
@@ -111,6 +113,26 @@ def test_rounding_pattern_leaves_integral_strength_positive(phase):
     assert found["k"] == pytest.approx(0.165, rel=0.03)
     assert found["ki"] == pytest.approx(0.004, rel=0.15)
     assert found["offset"] * 1e12 == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.9])
+def test_rounding_through_the_loop_is_taken_out(phase):
+    pattern = rounding_pattern(40, phase)
+    errors = simulated(0.157, 0.0062, 40, start=50e-12, disturbance=pattern)
+    found = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME, disturbance=pattern)
+    assert found["k"] == pytest.approx(0.157, rel=0.01)
+    assert found["ki"] == pytest.approx(0.0062, rel=0.02)
+    assert found["residual_rms"] * 1e12 < 0.05
+    ignored = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME)
+    assert ignored["residual_rms"] > 10 * found["residual_rms"]
+    inverted = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME, disturbance=-pattern)
+    assert inverted["residual_rms"] > 10 * found["residual_rms"]
+
+
+@pytest.mark.parametrize("disturbance", [np.zeros(39), np.r_[np.zeros(39), np.nan]])
+def test_garbled_disturbance_raises(disturbance):
+    with pytest.raises(MeasurementError, match="disturbance"):
+        step_fit.fit(synthetic(0.157, 0.0062, 40), PERIOD, 0.0, disturbance=disturbance)
 
 
 def test_integral_strength_at_its_bound_raises():
