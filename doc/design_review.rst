@@ -196,7 +196,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The agreement figure as the largest raw difference of two step responses measures start conditions.
      - untrue model_agreement
      - K, integral strength, static offset and release frequency error fitted to each response.
-     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Over 42 cycles K agrees within 6 % at typical and 21 % at slow, and the transistor loop's integral strength is about twice the model's (44.3 and 53.3 %, open as model_agreement). At slow the model's own fit later read a negative integral strength, a second minimum of the fit about a large offset that the DTC's rounding pattern chose (``doc/failures/model-step-slow.md``). The fit now bounds the integral strength at zero and fails a fit that ends on a bound, and the model's response is the difference of runs with and without the step, from the model's own lock (``tests/test_step_fit.py``, ``tests/test_model_run.py``). The transistor loop's integral strength stays above the model's (open as model_agreement).
+     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Over 42 cycles K agrees within 6 % at typical and 21 % at slow, and the transistor loop's integral strength is about twice the model's (44.3 and 53.3 %, open as model_agreement). At slow the model's own fit later read a negative integral strength, a second minimum of the fit about a large offset that the DTC's rounding pattern chose (``doc/failures/model-step-slow.md``). The fit now bounds the integral strength at zero and fails a fit that ends on a bound, and the model's response is the difference of runs with and without the step, from the model's own lock (``tests/test_step_fit.py``, ``tests/test_model_run.py``). The DTC's rounding, measured in the release run from REF to REF_D, is taken out of the transistor fit as a known disturbance of REF_D (``lock_meas.dtc_residuals``, ``tests/test_lock_meas.py``, and a continuous-time loop with the rounding on REF_D in ``tests/test_step_fit.py``), which cuts the fit's residual from 0.8 to 1.8 ps to 0.13 to 0.29 ps (``doc/failures/step-fit-dtc-rounding.md``). The transistor loop's fitted integral strength stays above the model's, although its VINT path alone has the model's strength within 10 % (open as model_agreement).
    * - DR-32
      - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
      - CPU time

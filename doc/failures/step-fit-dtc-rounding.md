@@ -14,4 +14,12 @@ Refitting the stored runs with the bench's own functions gave the figures below 
 | slow | 1.79 | 0.29 | 0.1620 | 0.00615 | 0.1614 | 0.00352 | 42.7 |
 | fast | 0.79 | 0.13 | 0.1423 | 0.00857 | 0.1626 | 0.00757 | 14.2 |
 
-The fitted gains moved by less than 3 %, so the rounding was not the cause of the gap in integral strength. The same runs show where the gap is not. VINT moved by 1.01 µV per ps of error a cycle at typical and 0.73 µV at slow, and the ring's frequency in the loop followed VINT at −6.24 GHz/V at typical (−6.26 GHz/V in the bench's ring run) and VPROP at −3.30 GHz/V (−3.36). Through VINT alone the loop would have an integral strength of about 0.0063 at typical and 0.0037 at slow, close to the model's, while the fit of the same run gives 0.0084 and 0.0062. The rest of the integral action of the transistor loop has not been located. With the release frequency error freed the fits find −218 ppm at typical and −229 ppm at fast with a residual of 0.09 ps, and VPROP's mean over the last 80 ns sits 0.23 and 0.29 mV above its held value, only part of which is the proportional answer to the error of −1 to −8 ps there. A DC shift of the proportional path at release, which the held frequency error leaves out, is the first candidate to measure.
+The fitted gains moved by less than 3 %, so the rounding was not the cause of the gap in integral strength. The same runs were read further to find where the gap is not.
+
+- The DTC's delay in the loop is a function of its code alone. Against a straight line in the code it leaves 0.12 to 0.14 ps rms, and that remainder repeats exactly with the modulator's 20 cycles, so no loop state reaches the DTC.
+- VINT moved by 1.01 µV per ps of error a cycle at typical and 0.73 µV at slow, linear in the error, with a rise of 3.5 and 2.7 µV a cycle at zero error. The integral path's null therefore lies near +3.5 ps, where the model's loop settles at 0.2 ps with the same BAL and TRIM.
+- The ring's frequency in the loop, read over windows of eight ring cycles, followed VINT at −6.24 GHz/V (−6.26 GHz/V in the bench's ring run) and VPROP at −3.30 GHz/V (−3.36) with 10 ppm rms left, at typical.
+- VPM is stiff. A kick of 0.83 fC into the proportional filter moves VPM by 0.21 mV at most, VPM recovers within 2 ns, and VPROP's area after the kick is 1.2 % (typical) and 2.1 % (slow) above that of the same filter on an ideal VPM (a deck of the bias block and the filter alone). VPROP decays after each kick with 3.28 ns at typical and 4.20 ns at slow, against Rp·Cp of 3.02 and 3.99 ns.
+- Split by path over each FB cycle, from the run's own VINT and VPROP and the ring's gains, the integral path changes the error by 0.0046 and 0.0014 of the errors of that cycle and the one before at typical (0.0060 in all), and by 0.0039 at slow, within 10 % of the model's 0.0067 and 0.0035.
+
+So the transistor loop's integral path has the model's strength, while the step fit of its phase error reads 25 to 75 % more. The fit's loop has one offset for both paths and a release frequency error held at the ring's own figure. On transistors the two nulls differ (the integral path's near +3.5 ps), and the proportional pump's own static charge, absent while it is held off, shifts VPROP at release. With the frequency error freed the fits find −218 ppm at typical and −229 ppm at fast (residual 0.09 ps, stable from 20 cycles on at typical), but then read an integral strength of 0.0103 and 0.0106. A fit that gives each path its own offset is poorly conditioned, because the proportional offset acts as a frequency error. Matching the transistor and model responses therefore needs either a model whose pumps carry the transistor pumps' static charge at the preset codes, or a comparison of the two loops' paths as split above; neither is built yet.
