@@ -17,7 +17,7 @@ Refitting the stored runs with the bench's own functions gave the figures below 
 The fitted gains moved by less than 3 %, so the rounding was not the cause of the gap in integral strength. The same runs were read further to find where the gap is not.
 
 - The DTC's delay in the loop is a function of its code alone. Against a straight line in the code it leaves 0.12 to 0.14 ps rms, and that remainder repeats exactly with the modulator's 20 cycles, so no loop state reaches the DTC.
-- VINT moved by 1.01 µV per ps of error a cycle at typical and 0.73 µV at slow, linear in the error, with a rise of 3.5 and 2.7 µV a cycle at zero error. The integral path's null therefore lies near +3.5 ps, where the model's loop settles at 0.2 ps with the same BAL and TRIM.
+- VINT moved by 1.01 µV per ps of error a cycle at typical and 0.73 µV at slow, linear in the error, with a rise of 3.5 and 2.7 µV a cycle at zero error. The integral path's null therefore lies near +3.5 ps (35 aC a cycle at zero error on 10 pF at typical). The lock bench's own PFD-driven pump run at the lock point gives UP and DN of 10.81 and 10.76 µA at BAL 7, which is 1.9 aC a cycle at zero error, and the model's loop with them settles at 0.2 ps. The held part shows no such rise, so it comes with the pump pulses in the loop and not with leakage.
 - The ring's frequency in the loop, read over windows of eight ring cycles, followed VINT at −6.24 GHz/V (−6.26 GHz/V in the bench's ring run) and VPROP at −3.30 GHz/V (−3.36) with 10 ppm rms left, at typical.
 - VPM is stiff. A kick of 0.83 fC into the proportional filter moves VPM by 0.21 mV at most, VPM recovers within 2 ns, and VPROP's area after the kick is 1.2 % (typical) and 2.1 % (slow) above that of the same filter on an ideal VPM (a deck of the bias block and the filter alone). VPROP decays after each kick with 3.28 ns at typical and 4.20 ns at slow, against Rp·Cp of 3.02 and 3.99 ns.
 - Split by path over each FB cycle, from the run's own VINT and VPROP and the ring's gains, the integral path changes the error by 0.0046 and 0.0014 of the errors of that cycle and the one before at typical (0.0060 in all), and by 0.0039 at slow, within 10 % of the model's 0.0067 and 0.0035.
