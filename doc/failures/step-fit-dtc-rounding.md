@@ -22,4 +22,8 @@ The fitted gains moved by less than 3 %, so the rounding was not the cause of th
 - VPM is stiff. A kick of 0.83 fC into the proportional filter moves VPM by 0.21 mV at most, VPM recovers within 2 ns, and VPROP's area after the kick is 1.2 % (typical) and 2.1 % (slow) above that of the same filter on an ideal VPM (a deck of the bias block and the filter alone). VPROP decays after each kick with 3.28 ns at typical and 4.20 ns at slow, against Rp·Cp of 3.02 and 3.99 ns.
 - Split by path over each FB cycle, from the run's own VINT and VPROP and the ring's gains, the integral path changes the error by 0.0046 and 0.0014 of the errors of that cycle and the one before at typical (0.0060 in all), and by 0.0039 at slow, within 10 % of the model's 0.0067 and 0.0035.
 
-So the transistor loop's integral path has the model's strength, while the step fit of its phase error reads 25 to 75 % more. The fit's loop has one offset for both paths and a release frequency error held at the ring's own figure. On transistors the two nulls differ (the integral path's near +3.5 ps), and the proportional pump's own static charge, absent while it is held off, shifts VPROP at release. With the frequency error freed the fits find −218 ppm at typical and −229 ppm at fast (residual 0.09 ps, stable from 20 cycles on at typical), but then read an integral strength of 0.0103 and 0.0106. A fit that gives each path its own offset is poorly conditioned, because the proportional offset acts as a frequency error. Matching the transistor and model responses therefore needs either a model whose pumps carry the transistor pumps' static charge at the preset codes, or a comparison of the two loops' paths as split above; neither is built yet.
+- With the integral pump held through the release (HOLD kept high, a scratch copy of the lock bench at typical, `/tmp` run of 2026-12-22, schematic), the loop settled at −4.18 ps mean (4.35 ps rms over the last 20 cycles), every cycle counted right, and the fit held at the release frequency error found no integral strength (it ended on its bound at zero). Freed, it read K 0.146 and an integral strength of 0.0004. The proportional path alone therefore carries no integral action, and its null in the loop lies near −4.2 ps, about 7.7 ps from the integral path's.
+
+So the transistor loop's integral path has the model's strength, while the step fit of its phase error reads 25 to 75 % more. The fit's loop has one offset for both paths and a release frequency error held at the ring's own figure. On transistors the two nulls lie about 7.7 ps apart (integral near +3.5 ps, proportional near −4.2 ps at typical), so once the integral path pulls the error to its null the proportional pump delivers a steady kick of about 1.1 ps a cycle, which VINT must take up. The single-offset fit reads that slow take-up as extra integral strength. The model's loop has both nulls within a fraction of a picosecond of each other, since its pumps are scaled to PFD-driven runs whose integral null lies at −0.2 ps. With the frequency error freed the transistor fits find −218 ppm at typical and −229 ppm at fast (residual 0.09 ps) and read an integral strength of 0.0103 and 0.0106, and a fit that gives each path its own offset is poorly conditioned, because the proportional offset acts as a frequency error.
+
+The next step is the pumps' nulls: the PFD-driven runs that the model is scaled on must give the nulls that the loop shows, with REF_D from the DTC and FB from the divider's output stage as in the loop, and the proportional pump's null must reach the model. Until then model_agreement stays open with these figures.
