@@ -24,6 +24,6 @@ The fitted gains moved by less than 3 %, so the rounding was not the cause of th
 
 - With the integral pump held through the release (HOLD kept high, a scratch copy of the lock bench at typical, `/tmp` run of 2026-12-22, schematic), the loop settled at −4.18 ps mean (4.35 ps rms over the last 20 cycles), every cycle counted right, and the fit held at the release frequency error found no integral strength (it ended on its bound at zero). Freed, it read K 0.146 and an integral strength of 0.0004. The proportional path alone therefore carries no integral action, and its null in the loop lies near −4.2 ps, about 7.7 ps from the integral path's.
 
-So the transistor loop's integral path has the model's strength, while the step fit of its phase error reads 25 to 75 % more. The fit's loop has one offset for both paths and a release frequency error held at the ring's own figure. On transistors the two nulls lie about 7.7 ps apart (integral near +3.5 ps, proportional near −4.2 ps at typical), so once the integral path pulls the error to its null the proportional pump delivers a steady kick of about 1.1 ps a cycle, which VINT must take up. The single-offset fit reads that slow take-up as extra integral strength. The model's loop has both nulls within a fraction of a picosecond of each other, since its pumps are scaled to PFD-driven runs whose integral null lies at −0.2 ps. With the frequency error freed the transistor fits find −218 ppm at typical and −229 ppm at fast (residual 0.09 ps) and read an integral strength of 0.0103 and 0.0106, and a fit that gives each path its own offset is poorly conditioned, because the proportional offset acts as a frequency error.
+So the transistor loop's integral path has the model's strength, while the step fit of its phase error reads 25 to 75 % more. The two pumps' nulls lie about 7.7 ps apart in the loop (integral near +3.5 ps, proportional near −4.2 ps at typical). The PFD-driven runs show the same split: the pfd_pump bench gives −6.83 ps for the proportional pump against +0.17 ps for the integral pump at BAL and TRIM 8 (`build/runs/me-pfd_pump-typical`, 2026-12-22), and the model bench's runs at the lock point −5.9 ps against +1.7 ps, which the model's pumps carry. The model is stepped from its own lock, where VINT has already taken up the proportional pump's steady kick at the integral null. The transistor loop is released from a held part with the proportional pump off, so that kick, about K times 7.7 ps or 1.1 ps a cycle, starts at release and acts as a release frequency error of some hundreds of ppm that the held figure (the ring's own, 2 ppm) leaves out. Freed, the transistor fits find −218 ppm at typical and −229 ppm at fast (residual 0.09 ps), but then read an integral strength of 0.0103 and 0.0106, which the split by path does not support either, so that reading is not settled.
 
-The next step is the pumps' nulls: the PFD-driven runs that the model is scaled on must give the nulls that the loop shows, with REF_D from the DTC and FB from the divider's output stage as in the loop, and the proportional pump's null must reach the model. Until then model_agreement stays open with these figures.
+The next step is a release that matches the model's: the held part run with the proportional pump on (PEN high and the integral pump held), so that VPROP carries its steady kick before the step, or a release frequency error that includes the kick from the two nulls measured at the corner. Until then model_agreement stays open with these figures.
