@@ -178,4 +178,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        status = main()
+    finally:
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    sys.exit(status)

@@ -163,4 +163,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

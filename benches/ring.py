@@ -171,3 +171,4 @@ for b, result in enumerate(bands):
     print(f"kappa_p_band{b:02d} = {kappa_p:.3f}")
     print(f"span_steps_band{b:02d} = {tuning['spans'][b]:.2f}")
 print(f"power_mw = {bands[BANDS - 1]['power_mw']:.3f}")
+print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

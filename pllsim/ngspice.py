@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -78,3 +79,12 @@ def values(text, names):
     if missing:
         raise SimulationError(f"the log has no value for {', '.join(missing)}")
     return {name: found[name.lower()] for name in names}
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from pllsim import ngspice
@@ -119,3 +122,11 @@ def test_check_finds_aborts(text):
 def test_exit_code_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("bad deck\nr1 a 0\n.end\n", tmp_path, "bad")
+
+
+def test_cpu_seconds_count_a_waited_child():
+    before = ngspice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = ngspice.cpu_seconds() - before
+    assert 0.25 < spent < 1.5
