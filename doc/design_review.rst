@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A 300 ns whole-loop run needs about 30 minutes a corner, so CI could pass its time.
      - CI time
      - 20 ns of the whole loop timed at each corner first, and the lock run sized from it.
-     - Held 20 ns runs and the lock bench's own CPU time at each corner in the README, and CI wall time printed by ``.ci/run``. The one-run lock bench takes about 51 CPU minutes a corner and the two-run form is not built (DR-32).
+     - Held 20 ns runs and the lock bench's own CPU time at each corner in the README, and CI wall time printed by ``.ci/run``. The one-run lock bench takes 49.7 to 56.1 CPU minutes a corner, and neither two-run form built so far is cheaper (DR-32).
 
 Second reading
 --------------
@@ -201,7 +201,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
      - CPU time
      - A short hold and 42 cycles after release, enough for the lock figure and a step fit, and the two-run form where it would save the time.
-     - CPU s a simulated ns at each corner with d_cosim in the README. The two-run form was built and run: with the ring and divider as stand-ins the loop still cost 12 to 15 CPU s a simulated ns, because the PFD, pumps, DTC and bias hold three quarters of the devices, and d_cosim hit Icarus time reversals at typical. The one-run form serves at every corner. Open: the lock bench takes more than 30 CPU minutes a corner.
+     - CPU s a simulated ns at each corner with d_cosim in the README. The two-run form was built and run: with the ring and divider as stand-ins the loop still cost 12 to 15 CPU s a simulated ns, because the PFD, pumps, DTC and bias hold three quarters of the devices, and d_cosim hit Icarus time reversals at typical. A settling run with the ring as a digital oscillator and no ring-frequency node then aborted at 5 ps and above at the transistor PFD's input edges and cost 6.8 to 8.9 CPU s a simulated ns at 3 and 2.5 ps (``doc/failures/lock-two-run.md``). The one-run form serves at every corner. Open: the lock bench takes 49.7 to 56.1 CPU minutes a corner in the CI run of ad97c92.
    * - DR-33
      - At slow with TRIM at its middle code the loop is still 5 ps off after 200 ns.
      - false failure of lock_corners at slow

@@ -100,14 +100,14 @@ Ring, DTC and divider figures are from the CI run of 18d3009 (at a 1 ps step; th
 
 ## Closed loop on transistors
 
-The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It fits at its corner what its presets and the model's step need, starts the loop from its operating point with both pumps held, and carries the held part on into the release in one ngspice session: it pauses after the third FB edge, corrects VINT from the ring's frequency over the 6 ns before the pause, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 40 reference cycles after release. Where KLU finds no operating point for the held part, the held and release runs are made apart. Typical and fast are from the `signoff run` of `.ci/run` on a clean clone of 61aeed9 on 2026-12-21 (the CI run of the README), slow from the lockfit run of the README, with the held and release runs apart, all schematic.
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It fits at its corner what its presets and the model's step need, starts the loop from its operating point with both pumps held, and carries the held part on into the release in one ngspice session: it pauses after the third FB edge, corrects VINT from the ring's frequency over the 6 ns before the pause, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 40 reference cycles after release. Where KLU finds no operating point for the held part, the held and release runs are made apart. Every corner is from the `signoff run` of `.ci/run` on a clean clone of ad97c92 on 2026-12-22 (the CI run of the README), schematic. At slow the held and release runs were made apart.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | band, preset TRIM, K = Ip·Rp·κp, preset BAL | 11, 3, 0.154, 7 | 14, 8, 0.153, 8 | 6, 5, 0.155, 6 |
 | preset VINT, and release VINT (V) | 0.31416, 0.31429 | 0.31382, 0.31367 | 0.32169, 0.32199 |
 | DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.503, 45.28 | 2.706, 92.09 |
-| held frequency error over the whole held part, and over the 6 ns before release (ppm) | 191.2, 209.9 | −398.6, not printed | 461.0, 395.6 |
+| held frequency error over the whole held part, and over the 6 ns before release (ppm) | 191.2, 209.9 | −398.6, −195.7 | 461.0, 395.6 |
 | release frequency error held in the fit (ppm) | 1.97 | −3.48 | −0.42 |
 | start error, FB after REF_D (ps) | 49.5 | 49.9 | 49.8 |
 | first correction (ps) | 6.12 | 6.38 | 7.71 |
@@ -115,18 +115,20 @@ The `lock` bench runs the whole loop at 4.0125 GHz with every block as transisto
 | mean error, last 20 cycles (ps) | −5.33 | −2.90 | −6.56 |
 | division cycles counted right after release | 40 of 40 | 40 of 40 | 40 of 40 |
 | watchdog trips, release repeats, held-part restarts | 0, 0, 0 | 0, 0, 1 | 0, 0, 0 |
-| fitted K and integral strength a cycle, transistors | 0.146 / 0.00855 | 0.165 / 0.00604 | 0.144 / 0.00846 |
+| DTC rounding at REF_D, rms (ps) | 1.07 | 1.64 | 0.76 |
+| fitted K and integral strength a cycle, transistors, rounding taken out | 0.148 / 0.00835 | 0.162 / 0.00615 | 0.142 / 0.00857 |
+| residual of the transistor fit, rms (ps) | 0.14 | 0.29 | 0.13 |
 | fitted K and integral strength a cycle, model | 0.162 / 0.00668 | 0.161 / 0.00352 | 0.163 / 0.00757 |
-| step_error_pct | 21.8 | 41.7 | 13.2 |
-| CPU min: fits, held part, release, whole bench | 5.2, 3.6, 43.1, 52.0 | 57.8 (whole bench, two runs) | 5.6, 3.7, 44.2, 53.6 |
+| step_error_pct | 19.99 | 42.7 | 14.2 |
+| CPU min: fits, held part, release, whole bench | 5.1, 3.4, 41.1, 49.7 | 5.9, 5.8, 43.3, 56.1 (held and release runs apart) | 5.7, 3.4, 42.0, 51.2 |
 
-The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 40 reference cycles after release, with the Rp·Cp spill of the proportional path in the fit's loop, the static offset free and the integral strength bounded at zero. The transistor fit holds the release frequency error where the release run and the held window, moved by the VINT step measured in the run, agree on it within 20 ppm. The model is stepped from its own lock after 3 µs, and its response is the difference of runs with and without the step, so its fit holds zero. The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on. In the CI run itself the slow held part found no operating point under KLU, was carried on from the default solver's, tripped the watchdog at release and gave no value (`doc/failures/lock-carried-slow.md`).
+The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 40 reference cycles after release, with the Rp·Cp spill of the proportional path in the fit's loop, the static offset free and the integral strength bounded at zero. The transistor fit holds the release frequency error where the release run and the held window, moved by the VINT step measured in the run, agree on it within 20 ppm. The model is stepped from its own lock after 3 µs, and its response is the difference of runs with and without the step, so its fit holds zero. The transistor fit takes out the loop's answer to the DTC's rounding, measured in the release run as each REF-to-REF_D delay less the modulator's ramp (`doc/failures/step-fit-dtc-rounding.md`). The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on. In the CI run of 61aeed9 the slow held part found no operating point under KLU, was carried on from the default solver's, tripped the watchdog at release and gave no value (`doc/failures/lock-carried-slow.md`), so such a held part is now run apart from the release.
 
 ## Loop model
 
 `model/pll_model.sv` runs `pll_logic` unchanged in Icarus with one real-number module for each block. The ring's phase is integrated exactly between events, with VINT linear in time and VPROP relaxing through Rp·Cp, and only FB edges are computed, so 20 µs of loop time takes about 4 CPU s. The models flag runt pulses on REF_D and FB (under 50 ps) and on UP and DN (under the PFD's reset delay), a lost DTC edge, an unknown code and a ratio outside 11 to 20, and a run that flags one fails. Verilator was tried on the same model and was slower by about 80 times with wrong edge times, so Icarus is used.
 
-The `model` bench fits every block at its corner and runs the model with the logic. Figures are from the CI run of the README (61aeed9), model.
+The `model` bench fits every block at its corner and runs the model with the logic. Figures are from the CI run of the README (ad97c92), model.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -152,7 +154,7 @@ The worst phase margin now comes from the 4.4875 GHz channel at every corner. Be
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
 | PFD reset delay of 30 to 50 ps | 54.0 ps at slow | all transistor delay, which spreads about 1.8 to 1 over the corners, and the proportional pulse limiter loads the flop outputs |
 | integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow | 1.2 % at VMID at typical, 1.7 % at slow |
-| whole-loop simulation speed | about 16 CPU s a simulated ns at a 2.5 ps step in the CI run of 61aeed9, so the lock bench takes 52.0, 54.1 and 53.6 CPU minutes at typical, slow and fast against 30 | see `doc/failures/loop-speed.md`, `doc/failures/lock-two-run.md` and `doc/failures/lock-bench-cpu.md` |
+| whole-loop simulation speed | about 15 CPU s a simulated ns at a 2.5 ps step in the CI run of ad97c92, so the lock bench takes 49.7, 56.1 and 51.2 CPU minutes at typical, slow and fast against 30 | see `doc/failures/loop-speed.md`, `doc/failures/lock-two-run.md` and `doc/failures/lock-bench-cpu.md` |
 
 ## Not reported yet
 

@@ -14,6 +14,8 @@ Refitting the stored runs with the bench's own functions gave the figures below 
 | slow | 1.79 | 0.29 | 0.1620 | 0.00615 | 0.1614 | 0.00352 | 42.7 |
 | fast | 0.79 | 0.13 | 0.1423 | 0.00857 | 0.1626 | 0.00757 | 14.2 |
 
+The lock bench with the change gave the same figures in the CI run of ad97c92 (2026-12-22), with the DTC's rounding at REF_D 1.07, 1.64 and 0.76 ps rms.
+
 The fitted gains moved by less than 3 %, so the rounding was not the cause of the gap in integral strength. The same runs were read further to find where the gap is not.
 
 - The DTC's delay in the loop is a function of its code alone. Against a straight line in the code it leaves 0.12 to 0.14 ps rms, and that remainder repeats exactly with the modulator's 20 cycles, so no loop state reaches the DTC.
