@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -46,11 +45,6 @@ def seconds(value):
 
 def off_grid(stop, step):
     return (int(stop / step) + 1 + OFF_GRID) * step
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def cell_ports(netlist):
@@ -166,9 +160,9 @@ class Timer:
         self.cpu = 0.0
 
     def run(self, text, folder, name):
-        started = cpu_seconds()
+        started = ngspice.cpu_seconds()
         log = ngspice.run(text, folder, name)
-        self.cpu += cpu_seconds() - started
+        self.cpu += ngspice.cpu_seconds() - started
         return log
 
 

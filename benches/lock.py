@@ -3,7 +3,6 @@ import importlib.util
 import os
 import queue
 import re
-import resource
 import subprocess
 import sys
 import threading
@@ -147,12 +146,6 @@ def seconds(value):
     return f"{value:.10g}"
 
 
-def cpu_seconds():
-    """CPU seconds of this bench and of every simulation it has finished."""
-    return sum(usage.ru_utime + usage.ru_stime
-               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
 def off_grid(stop, step):
     return (np.floor(stop / step) + OFF_GRID) * step
 
@@ -186,9 +179,9 @@ def deck(corner, title, body, stop, saves, data, standins=(), solver="", step=ST
 
 def simulate(corner, name, text, expected_standins=(), minutes=100):
     """Run a deck and check that exactly the expected blocks were replaced by stand-ins."""
-    start = cpu_seconds()
+    start = ngspice.cpu_seconds()
     log = ngspice.run(text, corner.folder, name, minutes=minutes)
-    spent = cpu_seconds() - start
+    spent = ngspice.cpu_seconds() - start
     replaced = set(re.findall(r"redefinition of \.subckt (\w+), ignored", log, flags=re.I))
     if replaced != {block.lower() for block in expected_standins}:
         raise ngspice.SimulationError(f"{name}: stand-ins {sorted(replaced)} replaced blocks, expected {sorted(expected_standins)}")
@@ -471,11 +464,11 @@ def release_run(corner, loop, tag, stop, reference_delay, release, nodeset, pref
     A Newton solve that runs away leaves the kit's compiled devices at its last iterate, which ngspice does not
     reset on a retry, so a shorter step at that point never recovers and another maximum step is tried instead.
     """
-    start = cpu_seconds()
+    start = ngspice.cpu_seconds()
     try:
         vectors, _ = run_loop(corner, loop, tag, stop, reference_delay, release, nodeset=nodeset)
         report(prefix, {"release_repeats": 0})
-        return vectors, cpu_seconds() - start
+        return vectors, ngspice.cpu_seconds() - start
     except ngspice.SimulationError:
         log = corner.folder / f"{tag}.log"
         stopped = lock_meas.transient_abort(log.read_text()) if log.is_file() else None
@@ -487,7 +480,7 @@ def release_run(corner, loop, tag, stop, reference_delay, release, nodeset, pref
     report(prefix, {"release_repeats": 1})
     vectors, _ = run_loop(corner, loop, f"{tag}_repeat", stop, reference_delay, release, step=REPEAT_STEP,
                           nodeset=nodeset)
-    return vectors, cpu_seconds() - start
+    return vectors, ngspice.cpu_seconds() - start
 
 
 def held_run(corner, loop, tag, prefix):
@@ -532,9 +525,9 @@ def released(corner, loop, tag, cycles, bias, prefix):
     for the given number of reference cycles. Returns the run, the release time and the frequency error to
     hold (None where the two figures of it disagree), and the errors from release on.
     """
-    start = cpu_seconds()
+    start = ngspice.cpu_seconds()
     held = held_run(corner, loop, tag, prefix)
-    held_cpu = cpu_seconds() - start
+    held_cpu = ngspice.cpu_seconds() - start
     nodeset = start_guess(corner.folder / f"{tag}_hold.raw")
     held_ring = edges(held, "xcore.ph0", corner)
     held_feedback = edges(held, "fb", corner)
@@ -749,7 +742,7 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
     step cannot be taken, before the release.
     """
     name = f"{tag}_carried"
-    start = cpu_seconds()
+    start = ngspice.cpu_seconds()
     table = np.asarray(params["dtc"]["delay_s"], dtype=float)
     capacitance = params["pump_int"]["ci_f"]
     limit = HOLD_NS * 1e-9 + (cycles + 1) * REFERENCE_PERIOD
@@ -773,7 +766,7 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
                                f"wrdata {name}_held.txt {saves}")
         session.check(printed)
         held = wrdata.read_table(corner.folder / f"{name}_held.txt")
-        held_cpu = cpu_seconds() - start + session.cpu()
+        held_cpu = ngspice.cpu_seconds() - start + session.cpu()
         pause = held["time"][-1]
         held_ring = edges(held, "xcore.ph0", corner)
         held_frequency = lock_meas.frequency(held_ring[held_ring > FREQUENCY_START])
@@ -805,7 +798,7 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
         vectors = wrdata.read_table(corner.folder / f"{name}.txt")
     finally:
         session.close()
-    spent = cpu_seconds() - start - held_cpu
+    spent = ngspice.cpu_seconds() - start - held_cpu
     simulated = vectors["time"][-1]
     report(prefix, {"release_repeats": 0, "release_cpu_s": spent, "cpu_s_per_ns": spent / ((simulated - pause) * 1e9),
                     "sim_cpu_s": held_cpu + spent, "release_ns": release * 1e9, "run_ns": simulated * 1e9})
@@ -1028,17 +1021,17 @@ def main():
     told = ngspice.corner()
     corner = Corner(told["name"], told["vdd"], told["header"], told["netlist"], told["dir"])
     corner.folder.mkdir(parents=True, exist_ok=True)
-    start = cpu_seconds()
+    start = ngspice.cpu_seconds()
 
     params = lock_parameters(told, corner.folder / "fits")
-    report("", {"fit_cpu_s": cpu_seconds() - start})
+    report("", {"fit_cpu_s": ngspice.cpu_seconds() - start})
     # VPROP starts at the bias block's VPM, where the idle proportional path holds it: from half supply it
     # settled through Rp*Cp during the held run and moved the ring by 200 to 300 ppm at fast
     corner.vmid, corner.vpm = params["bias"]["vmid_v"], params["bias"]["vpm_v"]
     loop = Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
-    preset_start = cpu_seconds()
+    preset_start = ngspice.cpu_seconds()
     figures, bias = presets(corner, loop, params)
-    report("", {**figures, "preset_cpu_s": cpu_seconds() - preset_start})
+    report("", {**figures, "preset_cpu_s": ngspice.cpu_seconds() - preset_start})
     if arguments.standins:
         loop = standin_loop(corner, loop)
     else:
@@ -1047,13 +1040,13 @@ def main():
 
     # the model is released from its own lock, so its fit holds a frequency error of zero
     if "fit" in result:
-        model_start = cpu_seconds()
+        model_start = ngspice.cpu_seconds()
         response = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
         model_fit = step_fit.fit(response, REFERENCE_PERIOD, 0.0, filter_time=filter_time(params))
         report("model_", fit_figures("fit_", model_fit))
         report("", {"step_error_pct": step_fit.step_error(result["fit"], model_fit),
-                    "model_cpu_s": cpu_seconds() - model_start})
-    report("", {"cpu_s": cpu_seconds() - start})
+                    "model_cpu_s": ngspice.cpu_seconds() - model_start})
+    report("", {"cpu_s": ngspice.cpu_seconds() - start})
     if result["failures"]:
         raise MeasurementError("; ".join(result["failures"]))
 

@@ -1,14 +1,13 @@
 import json
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import logic_cases, model_run, rtl_run  # noqa: E402
+from pllsim import logic_cases, model_run, ngspice, rtl_run  # noqa: E402
 from pllsim.logic import BuildError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,12 +15,6 @@ PARAMS = ROOT / "model" / "params_typical.json"
 MODEL_MINUTES = 5
 # each case is one vvp process
 WORKERS = 2
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def summary(result, settings):
@@ -85,7 +78,7 @@ def run_cases(folder, vvp, params, listed, failed, broken):
 
 
 def main():
-    started = cpu_seconds()
+    started = ngspice.cpu_seconds()
     if "SIGNOFF_DIR" not in os.environ:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
@@ -129,7 +122,7 @@ def main():
     print(f"failures = {len(failed)}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds() - started:.1f}")
     if broken:
         print(f"runs that failed: {', '.join(broken)}", file=sys.stderr)
         return 1

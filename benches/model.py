@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -179,11 +178,6 @@ def seconds(value):
 
 def off_grid(stop, step):
     return (np.floor(stop / step) + OFF_GRID) * step
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def transient(corner, title, body, stop, step, saves, name, options="", start="uic"):
@@ -1159,7 +1153,7 @@ def report_fits(params, started):
     print(f"ring_supply_per_v = {ring['supply_per_v']:.4f}")
     print(f"ring_grid_points = {len(ring['vint_v'])}")
     print(f"g_init = {fit.initial_gain(RECORD_HZ)}")
-    print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"fit_cpu_s = {ngspice.cpu_seconds() - started:.1f}")
 
 
 def report_pulses(pumps):
@@ -1249,7 +1243,7 @@ def lock_parameters(corner, pool, coordinator, frequency_hz):
 def main():
     corner = Corner(ngspice.corner())
     corner.folder.mkdir(parents=True, exist_ok=True)
-    started = cpu_seconds()
+    started = ngspice.cpu_seconds()
     print("note: ring measured in every band on its own, on the coarse VINT grid and about each channel's lock point")
     print("note: DTC delay measured at all 128 codes, pump currents at all 16 BAL and TRIM codes, scaled to "
           "PFD-driven runs at the lock point of each channel's band")
@@ -1271,12 +1265,12 @@ def main():
         try:
             bandwidth = model_figures(corner, channel_params, pool)
         except model_run.ModelError as failure:
-            print(f"cpu_s = {cpu_seconds() - started:.1f}")
+            print(f"cpu_s = {ngspice.cpu_seconds() - started:.1f}")
             print(f"the model did not run: {failure}", file=sys.stderr)
             return 1
         finally:
             report_check(check.result())
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds() - started:.1f}")
     if abs(bandwidth - budget_mhz) > BANDWIDTH_AGREEMENT * budget_mhz:
         print(f"the model's bandwidth {bandwidth:.3f} MHz differs from the budget's {budget_mhz:.3f} MHz by more "
               f"than {BANDWIDTH_AGREEMENT:.0%}", file=sys.stderr)

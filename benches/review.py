@@ -2,7 +2,6 @@ import argparse
 import importlib.util
 import json
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -11,7 +10,7 @@ from typing import Callable
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import fit, logic_cases, model_meas, model_run, review_meas  # noqa: E402
+from pllsim import fit, logic_cases, model_meas, model_run, ngspice, review_meas  # noqa: E402
 from pllsim.errors import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,12 +70,6 @@ class Place:
 
     def __init__(self, folder):
         self.folder = Path(folder)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def load_model_bench():
@@ -298,7 +291,7 @@ def main():
     parser.add_argument("--rows", default="DR-8,DR-15,DR-23,DR-29,DR-30")
     arguments = parser.parse_args()
     rows = set(arguments.rows.split(","))
-    started = cpu_seconds()
+    started = ngspice.cpu_seconds()
 
     bench = load_model_bench()
     try:
@@ -331,7 +324,7 @@ def main():
     print(f"cases = {len(reviews)}")
     print(f"misses = {len(missed)}")
     print(f"failed_runs = {len(failed)}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds() - started:.1f}")
     return 1 if missed or failed or not reviews else 0
 
 
