@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: setup build test lock benches signoff params-typical review clean
+.PHONY: setup build test lock benches bench wire-loads crossings plots area signoff params-typical review clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -54,6 +54,78 @@ REVIEW_MISMATCH := build/runs/review-pump_mismatch-typical
 review: setup
 	signoff sim $(CONFIG) pump_mismatch --corner typical --out $(REVIEW_MISMATCH)
 	$(PYTHON) benches/review.py $(REVIEW_MISMATCH)/spec/pump_mismatch/typical
+
+# one bench at one corner, with AT='cwire=3e-16' or AT='temp=0 vdd=0.665' for its conditions
+BENCH ?= ring
+CORNER ?= typical
+AT ?=
+JOBS ?= 8
+LIMITS := signoff/pll.limits.toml
+at_flags = $(foreach one,$(1),--at $(one))
+
+bench: setup build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(call at_flags,$(AT)) --out build/runs/$(BENCH)-$(CORNER)
+
+# every bench with a row figure at the corner's own wire load and at the doubled load of the layout step;
+# lock runs at typical alone for its cost, and pump_mismatch and logic have one corner
+WIRE_LOADS := default doubled
+WIRE_AT_default :=
+WIRE_AT_doubled := cwire=3e-16
+WIRE_CORNERED := ring dtc divider model pfd_pump
+WIRE_TYPICAL := lock pump_mismatch logic
+WIRE_RUNS := $(foreach load,$(WIRE_LOADS),$(foreach bench,$(WIRE_CORNERED),$(foreach corner,typical slow fast,$(load)/$(bench)-$(corner))) \
+  $(foreach bench,$(WIRE_TYPICAL),$(load)/$(bench)-typical))
+
+wire-loads: setup build
+	$(MAKE) -j$(JOBS) $(WIRE_RUNS:%=build/wire-loads/%/spec/values.csv)
+	$(PYTHON) tools/wire_load_table.py --limits $(LIMITS) --config $(CONFIG) \
+	  --default build/wire-loads/default --doubled build/wire-loads/doubled > build/wire-loads/table.md.part
+	mv build/wire-loads/table.md.part build/wire-loads/table.md
+	cat build/wire-loads/table.md
+
+# a missed row still leaves its figure, so the exit code goes to the run's log and the table judges the values
+build/wire-loads/%/spec/values.csv:
+	mkdir -p $(dir $(@D:/spec=))
+	run=$(*F); bench=$${run%-*}; corner=$${run##*-}; \
+	signoff sim $(CONFIG) $$bench --corner $$corner $(call at_flags,$(WIRE_AT_$(*D))) --out build/wire-loads/$* \
+	  > build/wire-loads/$*.log 2>&1 || echo "signoff sim exited $$? for $*" >> build/wire-loads/$*.log
+	test -f $@
+
+# the shortest bench of each block where the ranges cross: slow and cold, slow and cold at the low supply,
+# fast and hot at the low supply, and each extreme with the other's passives
+CROSSING_BENCHES := ring dtc divider pfd pump
+CROSSINGS := slow-cold slow-cold-low fast-hot-low fast-slow-passives slow-fast-passives
+corner_value = $(shell $(PYTHON) -c "import tomllib; corners = {one['name']: one | one.get('params', {}) for one in tomllib.load(open('$(LIMITS)', 'rb'))['corner']}; print(corners['$(1)']['$(2)'])")
+CROSSING_slow-cold = --corner slow --at temp=$(call corner_value,fast,temp)
+CROSSING_slow-cold-low = --corner slow --at temp=$(call corner_value,fast,temp) --at vdd=$(call corner_value,slow,vdd)
+CROSSING_fast-hot-low = --corner fast --at temp=$(call corner_value,slow,temp) --at vdd=$(call corner_value,slow,vdd)
+CROSSING_fast-slow-passives = --corner fast --at rscale=$(call corner_value,slow,rscale) --at cscale=$(call corner_value,slow,cscale)
+CROSSING_slow-fast-passives = --corner slow --at rscale=$(call corner_value,fast,rscale) --at cscale=$(call corner_value,fast,cscale)
+
+crossings: setup build
+	$(MAKE) -j$(JOBS) $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(crossing)/%/spec/values.csv))
+
+build/crossings/%/spec/values.csv:
+	mkdir -p $(dir $(@D:/spec=))
+	signoff sim $(CONFIG) $(*F) $(CROSSING_$(*D)) --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1 || echo "signoff sim exited $$? for $*" >> build/crossings/$*.log
+	test -f $@
+
+# the lock transient from the lock bench's run at typical
+LOCK_RUN ?= build/runs/lock-typical
+PLOTS := build/plots
+
+plots: setup
+	test -f $(LOCK_RUN)/spec/lock/typical/phase_error.csv || $(MAKE) bench BENCH=lock CORNER=typical
+	mkdir -p $(PLOTS)
+	$(PYTHON) doc/plots/lock_transient.py $(LOCK_RUN)/spec/lock/typical/phase_error.csv $(PLOTS)/lock_transient.png
+
+# area estimate of every block from its netlist and of the logic from synthesis
+area: setup build
+	mkdir -p build/area
+	$(PYTHON) tools/area.py --stat build/synth/pll_logic_stat.json spice/*.sp > build/area/area.md.part
+	mv build/area/area.md.part build/area/area.md
+	cat build/area/area.md
 
 signoff: setup build
 	signoff run $(CONFIG)
