@@ -97,3 +97,10 @@ def test_doubled_runs_at_the_default_load_fail(tmp_path):
     write_run(tmp_path / "doubled", "pfd_pump-typical", ["pfd_pump_zero,typical,0.2,ps,schematic"])
     with pytest.raises(wire_load_table.TableError, match="default cwire"):
         lines_of(tmp_path / "default", tmp_path / "doubled")
+
+
+def test_no_loss_is_said_as_such(tmp_path, capsys):
+    write_run(tmp_path / "default", "pfd_pump-typical", ["pfd_pump_zero,typical,0.9,ps,schematic"])
+    write_run(tmp_path / "doubled", "pfd_pump-typical", ["pfd_pump_zero,typical cwire=3e-16,0.5,ps,schematic"])
+    assert wire_load_table.main(arguments(tmp_path / "doubled", tmp_path / "default")) == 0
+    assert "No row loses margin. The least gain is that of pfd_pump_zero at typical, 0.1 of its span." in capsys.readouterr().out

@@ -172,9 +172,12 @@ def table(lines, base_cwire, doubled_cwire):
                     f"{limit.margin(line.before):.4g} | {limit.margin(line.after):.4g} | {line.after - line.before:+.4g} | "
                     f"{line.loss:+.4g}{' of span' if limit.low is not None and limit.high is not None else ''} |")
     most = max(lines, key=lambda line: line.loss)
-    text += ["", RULE, "",
-             f"The row that loses most margin is {most.limit.name} at {most.corner}, "
-             f"{most.loss:.4g}{' of its span' if most.limit.low is not None and most.limit.high is not None else ' ' + most.limit.unit}."]
+    amount = f"{abs(most.loss):.4g}" + (" of its span" if most.limit.low is not None and most.limit.high is not None else f" {most.limit.unit}")
+    if most.loss > 0:
+        verdict = f"The row that loses most margin is {most.limit.name} at {most.corner}, {amount}."
+    else:
+        verdict = f"No row loses margin. The least gain is that of {most.limit.name} at {most.corner}, {amount}."
+    text += ["", RULE, "", verdict]
     return "\n".join(text) + "\n"
 
 
