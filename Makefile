@@ -77,13 +77,14 @@ WIRE_RUNS := $(foreach load,$(WIRE_LOADS),$(foreach bench,$(WIRE_CORNERED),$(for
   $(foreach bench,$(WIRE_TYPICAL),$(load)/$(bench)-typical))
 
 wire-loads: setup build
-	$(MAKE) -j$(JOBS) $(WIRE_RUNS:%=build/wire-loads/%/spec/values.csv)
+	$(MAKE) -k -j$(JOBS) $(WIRE_RUNS:%=build/wire-loads/%/spec/values.csv)
 	$(PYTHON) tools/wire_load_table.py --limits $(LIMITS) --config $(CONFIG) \
 	  --default build/wire-loads/default --doubled build/wire-loads/doubled > build/wire-loads/table.md.part
 	mv build/wire-loads/table.md.part build/wire-loads/table.md
 	cat build/wire-loads/table.md
 
-# a missed row still leaves its figure, so the exit code goes to the run's log and the table judges the values
+# a missed row still leaves its figure, so the exit code goes to the run's log and the table judges the values;
+# -k makes every other run when one leaves no values.csv, and the table is then not written
 build/wire-loads/%/spec/values.csv:
 	mkdir -p $(dir $(@D:/spec=))
 	run=$(*F); bench=$${run%-*}; corner=$${run##*-}; \
@@ -103,7 +104,7 @@ CROSSING_fast-slow-passives = --corner fast --at rscale=$(call corner_value,slow
 CROSSING_slow-fast-passives = --corner slow --at rscale=$(call corner_value,fast,rscale) --at cscale=$(call corner_value,fast,cscale)
 
 crossings: setup build
-	$(MAKE) -j$(JOBS) $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(crossing)/%/spec/values.csv))
+	$(MAKE) -k -j$(JOBS) $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(crossing)/%/spec/values.csv))
 
 build/crossings/%/spec/values.csv:
 	mkdir -p $(dir $(@D:/spec=))
