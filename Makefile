@@ -92,13 +92,12 @@ build/wire-loads/%/spec/values.csv:
 	  > build/wire-loads/$*.log 2>&1 || echo "signoff sim exited $$? for $*" >> build/wire-loads/$*.log
 	test -f $@
 
-# the shortest bench of each block where the ranges cross: slow and cold, slow and cold at the low supply,
+# the shortest bench of each block where the ranges cross: slow and cold (its supply is already the low one),
 # fast and hot at the low supply, and each extreme with the other's passives
 CROSSING_BENCHES := ring dtc divider pfd pump
-CROSSINGS := slow-cold slow-cold-low fast-hot-low fast-slow-passives slow-fast-passives
+CROSSINGS := slow-cold fast-hot-low fast-slow-passives slow-fast-passives
 corner_value = $(shell $(PYTHON) -c "import tomllib; corners = {one['name']: one | one.get('params', {}) for one in tomllib.load(open('$(LIMITS)', 'rb'))['corner']}; print(corners['$(1)']['$(2)'])")
 CROSSING_slow-cold = --corner slow --at temp=$(call corner_value,fast,temp)
-CROSSING_slow-cold-low = --corner slow --at temp=$(call corner_value,fast,temp) --at vdd=$(call corner_value,slow,vdd)
 CROSSING_fast-hot-low = --corner fast --at temp=$(call corner_value,slow,temp) --at vdd=$(call corner_value,slow,vdd)
 CROSSING_fast-slow-passives = --corner fast --at rscale=$(call corner_value,slow,rscale) --at cscale=$(call corner_value,slow,cscale)
 CROSSING_slow-fast-passives = --corner slow --at rscale=$(call corner_value,fast,rscale) --at cscale=$(call corner_value,fast,cscale)
