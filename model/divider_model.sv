@@ -2,6 +2,8 @@
 
 module divider_model (
     input  logic [4:0] ratio,
+    input  logic       sync,
+    input  logic       ref_d,
     input  int         ticks,
     output real        phase_target,
     output logic       fb,
@@ -17,6 +19,9 @@ module divider_model (
     bit  rise_next = 0;
     real rise_s = -1.0;
     real fall_s = -1.0;
+    bit  holding = 0;
+    bit  restart = 0;
+    int  held_edges = 0;
 
     function automatic real now_s();
         return $realtime * 1e-9;
@@ -36,10 +41,25 @@ module divider_model (
         phase_target = modulus / 2;
     end
 
-    // P is read at mid-cycle, after the logic has updated it on the rising edge
+    // P and SYNC are read at mid-cycle, after the logic has updated them on the rising edge
+    // While held, the divider counts ring cycles one at a time without an edge. The first REF_D edge of the
+    // hold clears a PFD state left by an unpaired FB edge, and the first ring edge after the second
+    // restarts the divider with FB's rising edge, so that the PFD pairs that edge with REF_D.
     always @(ticks) begin
-        if (rise_next) begin
-            rise_phase = phase_target;
+        real here;
+        here = phase_target;
+        if (holding) begin
+            if (restart) begin
+                holding = 0;
+                restart = 0;
+                rise_phase = here;
+                fb <= #(delay_s * 1e9) 1'b1;
+                phase_target = rise_phase + modulus / 2;
+            end else begin
+                phase_target = here + 1;
+            end
+        end else if (rise_next) begin
+            rise_phase = here;
             fb <= #(delay_s * 1e9) 1'b1;
             phase_target = rise_phase + modulus / 2;
             rise_next = 0;
@@ -52,10 +72,24 @@ module divider_model (
             end else begin
                 modulus = ratio;
             end
-            phase_target = rise_phase + modulus;
-            rise_next = 1;
+            if (sync === 1'b1) begin
+                holding = 1;
+                restart = 0;
+                held_edges = 0;
+                phase_target = here + 1;
+            end else begin
+                phase_target = rise_phase + modulus;
+                rise_next = 1;
+            end
         end
     end
+
+    always @(posedge ref_d)
+        if (holding) begin
+            held_edges++;
+            if (held_edges == 2)
+                restart = 1;
+        end
 
     // runt check
     always @(posedge fb) begin

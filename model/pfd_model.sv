@@ -173,6 +173,7 @@ module pfd_model (
         sign = sampled;
 
     // runt check on the pump commands
+    // a pulse that the watchdog cuts is meant to be short, so only pulses ended by the reset are checked
     always @(posedge up)
         up_rise_s = now_s();
 
@@ -180,13 +181,13 @@ module pfd_model (
         dn_rise_s = now_s();
 
     always @(negedge up)
-        if (now_s() - up_rise_s < reset_delay_s - 1e-12) begin
+        if (!tripped && now_s() - up_rise_s < reset_delay_s - 1e-12) begin
             $display("assertion UP pulse %.4e s under the reset delay at %.6e", now_s() - up_rise_s, now_s());
             assertions++;
         end
 
     always @(negedge dn)
-        if (now_s() - dn_rise_s < reset_delay_s - 1e-12) begin
+        if (!tripped && now_s() - dn_rise_s < reset_delay_s - 1e-12) begin
             $display("assertion DN pulse %.4e s under the reset delay at %.6e", now_s() - dn_rise_s, now_s());
             assertions++;
         end

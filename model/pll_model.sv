@@ -40,6 +40,7 @@ module pll_model;
     logic [3:0] trim;
     logic       enable;
     logic       arm;
+    logic       sync;
     logic       hold;
     logic       prop_enable;
     logic       preset_int;
@@ -51,6 +52,8 @@ module pll_model;
     logic       locked;
     logic       ref_lost;
     logic       cal_done;
+    logic       cal_failed;
+    logic       trim_rail;
     logic       cal_stalled;
     logic       gain_saturated;
     logic       bal_saturated;
@@ -98,6 +101,7 @@ module pll_model;
         .trim(trim),
         .enable(enable),
         .arm(arm),
+        .sync(sync),
         .hold(hold),
         .prop_enable(prop_enable),
         .preset_int(preset_int),
@@ -109,6 +113,8 @@ module pll_model;
         .locked(locked),
         .ref_lost(ref_lost),
         .cal_done(cal_done),
+        .cal_failed(cal_failed),
+        .trim_rail(trim_rail),
         .cal_stalled(cal_stalled),
         .gain_saturated(gain_saturated),
         .bal_saturated(bal_saturated),
@@ -195,6 +201,8 @@ module pll_model;
 
     divider_model divider (
         .ratio(ratio),
+        .sync(sync),
+        .ref_d(ref_d),
         .ticks(ticks),
         .phase_target(phase_target),
         .fb(fb),
@@ -337,6 +345,11 @@ module pll_model;
     always @(gain_saturated) report("gain_saturated", gain_saturated);
     always @(bal_saturated)  report("bal_saturated", bal_saturated);
     always @(reg_refused)    report("reg_refused", reg_refused);
+    always @(cal_failed)     report("cal_failed", cal_failed);
+    always @(trim_rail)      report("trim_rail", trim_rail);
+    always @(out_enable)     report("out_enable", out_enable);
+    always @(arm)            report("arm", arm);
+    always @(sync)           report("sync", sync);
 
     // trace, one line a reference cycle
     // A line is written half a reference period after REF_D rises, not on its fall, because a reference that

@@ -28,6 +28,7 @@ module pll_logic #(
     output logic [3:0]  trim,
     output logic        enable,
     output logic        arm,
+    output logic        sync,
     output logic        hold,
     output logic        prop_enable,
     output logic        preset_int,
@@ -39,6 +40,8 @@ module pll_logic #(
     output logic        locked,
     output logic        ref_lost,
     output logic        cal_done,
+    output logic        cal_failed,
+    output logic        trim_rail,
     output logic        cal_stalled,
     output logic        gain_saturated,
     output logic        bal_saturated,
@@ -93,6 +96,7 @@ module pll_logic #(
     logic [15:0] status;
     logic [11:0] gain;
     logic [11:0] gain_difference;
+    logic [3:0]  refused_address;
 
     pll_regs #(
         .RESET_NINT(RESET_NINT),
@@ -113,6 +117,7 @@ module pll_logic #(
         .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata),
         .reg_refused(reg_refused),
+        .refused_address(refused_address),
         .status(status),
         .gain(gain),
         .codes({bal, trim, band}),
@@ -131,6 +136,36 @@ module pll_logic #(
         .dtc_trim(dtc_trim),
         .manual_controls(manual_controls)
     );
+
+    // manual codes into FB
+    // BAND, TRIM, BAL and MANUAL may change in manual mode while FB runs, so each FB copy takes only a
+    // value that two successive FB edges have seen alike, and a load that lands on a register write
+    // is never torn.
+    localparam int CODE_BITS = 18;
+    localparam logic [CODE_BITS-1:0] RESET_CODES = {RESET_MANUAL_CONTROLS, 4'(RESET_BAL), 4'(RESET_TRIM),
+                                                     4'(RESET_BAND)};
+
+    logic [CODE_BITS-1:0] codes_first;
+    logic [CODE_BITS-1:0] codes_second;
+    logic [CODE_BITS-1:0] codes_held;
+    logic [3:0]           band_code;
+    logic [3:0]           trim_code;
+    logic [3:0]           bal_code;
+    logic [5:0]           manual_code;
+
+    always_ff @(posedge fb or negedge fb_reset_n)
+        if (!fb_reset_n) begin
+            codes_first  <= RESET_CODES;
+            codes_second <= RESET_CODES;
+            codes_held   <= RESET_CODES;
+        end else begin
+            codes_first  <= {manual_controls, bal_register, trim_register, band_register};
+            codes_second <= codes_first;
+            if (codes_first == codes_second)
+                codes_held <= codes_second;
+        end
+
+    assign {manual_code, bal_code, trim_code, band_code} = codes_held;
 
     // reference monitor and count window
     logic       toggle;
@@ -175,6 +210,8 @@ module pll_logic #(
 
     // sequencer
     logic [3:0]  state_code;
+    logic [4:0]  channel_integer;
+    logic [15:0] channel_fraction;
     logic [15:0] modulator_frac;
     logic        gain_load;
     logic        gain_update;
@@ -190,6 +227,8 @@ module pll_logic #(
     logic        stall_clear;
 
     pll_seq #(
+        .RESET_NINT(RESET_NINT),
+        .RESET_FRAC(RESET_FRAC),
         .RESET_BAND(RESET_BAND),
         .RESET_TRIM(RESET_TRIM),
         .RESET_MANUAL(RESET_MANUAL),
@@ -202,9 +241,9 @@ module pll_logic #(
         .nint(nint),
         .frac(frac),
         .overrides(overrides),
-        .band_register(band_register),
-        .trim_register(trim_register),
-        .manual_controls(manual_controls),
+        .band_register(band_code),
+        .trim_register(trim_code),
+        .manual_controls(manual_code),
         .locked(locked),
         .ref_lost(ref_lost),
         .trip(trip),
@@ -212,7 +251,12 @@ module pll_logic #(
         .window_open(window_open),
         .window_done(window_done),
         .scale_done(scale_done),
+        .gain_saturated(gain_saturated),
+        .bal_saturated(bal_saturated),
+        .cal_stalled(cal_stalled),
         .state_code(state_code),
+        .channel_integer(channel_integer),
+        .channel_fraction(channel_fraction),
         .band(band),
         .trim(trim),
         .modulator_frac(modulator_frac),
@@ -227,8 +271,11 @@ module pll_logic #(
         .preset_prop(preset_prop),
         .cut(cut),
         .arm(arm),
+        .sync(sync),
         .out_enable(out_enable),
         .cal_done(cal_done),
+        .cal_failed(cal_failed),
+        .trim_rail(trim_rail),
         .gain_load(gain_load),
         .gain_update(gain_update),
         .bal_load(bal_load),
@@ -268,7 +315,7 @@ module pll_logic #(
     mash1 #(.NINT(RESET_NINT), .FRAC(RESET_FRAC)) modulator (
         .clock(fb),
         .reset_n(fb_reset_n),
-        .nint(nint),
+        .nint(channel_integer),
         .frac(modulator_frac),
         .accumulator(accumulator),
         .accumulator_next(accumulator_next),
@@ -286,7 +333,7 @@ module pll_logic #(
         .gain_init(gain_init),
         .gain_update(gain_update),
         .bal_load(bal_load),
-        .bal_init(bal_register),
+        .bal_init(bal_code),
         .bal_update(bal_update),
         .scale_start(scale_start),
         .scale_numerator(scale_numerator),
@@ -301,8 +348,8 @@ module pll_logic #(
         .code_clamped(code_clamped)
     );
 
-    assign status = {3'd0, coarse, state_code, code_clamped, 1'b0, bal_saturated, gain_saturated,
-                     cal_stalled, cal_done, ref_lost, locked};
+    assign status = {1'b0, trim_rail, cal_failed, coarse, state_code, code_clamped, 1'b0, bal_saturated,
+                     gain_saturated, cal_stalled, cal_done, ref_lost, locked};
 
 `ifndef SYNTHESIS
     always @(posedge fb)

@@ -19,6 +19,7 @@ module pll_regs #(
     input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata,
     output logic        reg_refused,
+    output logic [3:0]  refused_address,
     input  logic [15:0] status,
     input  logic [11:0] gain,
     input  logic [11:0] codes,
@@ -53,6 +54,8 @@ module pll_regs #(
     localparam logic [3:0] GAIN = 4'd12;
     localparam logic [3:0] CODES = 4'd13;
     localparam logic [3:0] GAIN_COUNT = 4'd14;
+    localparam logic [3:0] REFUSED = 4'd15;
+    localparam int STATUS_REFUSED = 6;
 
     if (!((RESET_NINT >= 12 && RESET_NINT <= 17) || (RESET_NINT == 18 && RESET_FRAC == 0)))
         $error("pll_regs: reset channel outside 3.0..4.5 GHz");
@@ -77,20 +80,28 @@ module pll_regs #(
     endfunction
 
     logic accepted;
+    logic going;
+    logic going_up;
 
-    // the channel and G_INIT reach the FB domain without a synchroniser, so they are refused while
-    // the sequencer runs
+    // The FB domain reads the channel, G_INIT, LMS and OVERRIDE without a synchroniser, so they are refused
+    // while the loop runs. BAND, TRIM, BAL and MANUAL are refused while the sequencer runs, and in manual
+    // mode they reach FB through a filter that passes only a value seen alike on two FB edges. The channel
+    // is checked as one pair when START or MANUAL rises.
+    assign going = start || manual;
+    assign going_up = !going && (reg_wdata[1] || reg_wdata[2]);
+
     always_comb begin
         case (reg_address)
-            CONTROL:          accepted = fits(reg_wdata, 3);
-            CHANNEL_INTEGER:  accepted = !start && channel_ok(reg_wdata, frac);
-            CHANNEL_FRACTION: accepted = !start && channel_ok({11'd0, nint}, reg_wdata);
-            GAIN_INIT:        accepted = !start && fits(reg_wdata, 12);
-            LMS:              accepted = fits(reg_wdata, 2);
-            OVERRIDE:         accepted = fits(reg_wdata, 3);
-            BAND, TRIM, BAL:  accepted = fits(reg_wdata, 4);
+            CONTROL:          accepted = fits(reg_wdata, 3) && !(going_up && !channel_ok({11'd0, nint}, frac));
+            CHANNEL_INTEGER:  accepted = !going && fits(reg_wdata, 5);
+            CHANNEL_FRACTION: accepted = !going;
+            GAIN_INIT:        accepted = !going && fits(reg_wdata, 12);
+            LMS:              accepted = !going && fits(reg_wdata, 2);
+            OVERRIDE:         accepted = !going && fits(reg_wdata, 3);
+            BAND, TRIM, BAL:  accepted = !start && fits(reg_wdata, 4);
             DTC_TRIM:         accepted = fits(reg_wdata, 2);
-            MANUAL:           accepted = fits(reg_wdata, 6);
+            MANUAL:           accepted = !start && fits(reg_wdata, 6);
+            STATUS:           accepted = 1'b1;
             default:          accepted = 1'b0;
         endcase
     end
@@ -112,8 +123,16 @@ module pll_regs #(
             dtc_trim        <= 2'(RESET_DTC_TRIM);
             manual_controls <= RESET_MANUAL_CONTROLS;
             reg_refused     <= 1'b0;
+            refused_address <= '0;
         end else if (reg_write) begin
-            reg_refused <= !accepted;
+            // the first refused address is kept until software writes a one to the flag's STATUS bit
+            if (!accepted && !reg_refused) begin
+                reg_refused     <= 1'b1;
+                refused_address <= reg_address;
+            end else if (accepted && reg_address == STATUS && reg_wdata[STATUS_REFUSED]) begin
+                reg_refused     <= 1'b0;
+                refused_address <= '0;
+            end
             if (accepted)
                 case (reg_address)
                     CONTROL:          {manual, start, enable} <= reg_wdata[2:0];
@@ -167,6 +186,7 @@ module pll_regs #(
                 GAIN:             reg_rdata <= {4'd0, observed[27:16]};
                 CODES:            reg_rdata <= {4'd0, observed[39:28]};
                 GAIN_COUNT:       reg_rdata <= {4'd0, observed[51:40]};
+                REFUSED:          reg_rdata <= {12'd0, refused_address};
                 default:          reg_rdata <= '0;
             endcase
     end
@@ -174,8 +194,8 @@ module pll_regs #(
 `ifndef SYNTHESIS
     always @(posedge ref_clk)
         if (reset_n) begin
-            assert (channel_ok({11'd0, nint}, frac))
-            else $error("pll_regs: channel %0d + %0d/65536 accepted out of range", nint, frac);
+            assert (!going || channel_ok({11'd0, nint}, frac))
+            else $error("pll_regs: channel %0d + %0d/65536 running out of range", nint, frac);
             assert ((^{reg_write, reg_address}) !== 1'bx)
             else $error("pll_regs: unknown register strobe or address");
         end

@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
 module pll_seq #(
+    parameter int RESET_NINT = 16,
+    parameter int RESET_FRAC = 3277,
     parameter int RESET_BAND = 8,
     parameter int RESET_TRIM = 8,
     parameter int RESET_MANUAL = 0,
@@ -13,7 +15,9 @@ module pll_seq #(
     parameter int GAIN_TARGET_LOW = 20108,
     parameter int GAIN_TARGET_HIGH = 21059,
     parameter int CALIBRATION_UPDATES = 2048,
-    parameter int TRIP_TOGGLES = 2
+    parameter int TRIP_TOGGLES = 2,
+    // 1000 toggles of the divided reference are 8 us
+    parameter int LOCKING_TOGGLES = 1000
 ) (
     input  logic        clock,
     input  logic        reset_n,
@@ -32,7 +36,12 @@ module pll_seq #(
     input  logic        window_open,
     input  logic        window_done,
     input  logic        scale_done,
+    input  logic        gain_saturated,
+    input  logic        bal_saturated,
+    input  logic        cal_stalled,
     output logic [3:0]  state_code,
+    output logic [4:0]  channel_integer,
+    output logic [15:0] channel_fraction,
     output logic [3:0]  band,
     output logic [3:0]  trim,
     output logic [15:0] modulator_frac,
@@ -47,8 +56,11 @@ module pll_seq #(
     output logic        preset_prop,
     output logic        cut,
     output logic        arm,
+    output logic        sync,
     output logic        out_enable,
     output logic        cal_done,
+    output logic        cal_failed,
+    output logic        trim_rail,
     output logic        gain_load,
     output logic        gain_update,
     output logic        bal_load,
@@ -79,6 +91,8 @@ module pll_seq #(
         $error("pll_seq: RESET_MANUAL must be 0 or 1");
     if (TRIP_TOGGLES < 2 || TRIP_TOGGLES > 7)
         $error("pll_seq: TRIP_TOGGLES outside 2..7");
+    if (LOCKING_TOGGLES < 16 || LOCKING_TOGGLES > 1023)
+        $error("pll_seq: LOCKING_TOGGLES outside 16..1023");
 
     // a logic reset in manual mode must not preset a loop that a deck starts in lock, so the
     // controls reset straight to the manual ones
@@ -94,7 +108,8 @@ module pll_seq #(
         SCALE      = 4'd6,
         LOCKED     = 4'd7,
         HOLD       = 4'd8,
-        MANUAL     = 4'd9
+        MANUAL     = 4'd9,
+        REALIGN    = 4'd10
     } sequence_state_t;
 
     localparam int OVERRIDE_BAND = 0;
@@ -123,6 +138,30 @@ module pll_seq #(
 
     assign running = start_sync[1];
     assign manual_mode = manual_sync[1];
+
+    // channel into FB
+    // The register block accepts a channel only while stopped and checks the pair when START or MANUAL
+    // rises, so the pair is copied once, when that rise has passed the synchroniser and both halves are
+    // steady.
+    logic        going_last;
+    logic [4:0]  nint_held;
+    logic [15:0] frac_held;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            going_last <= MANUAL_START;
+            nint_held  <= 5'(RESET_NINT);
+            frac_held  <= 16'(RESET_FRAC);
+        end else begin
+            going_last <= running || manual_mode;
+            if ((running || manual_mode) && !going_last) begin
+                nint_held <= nint;
+                frac_held <= frac;
+            end
+        end
+
+    assign channel_integer = nint_held;
+    assign channel_fraction = frac_held;
 
     // watchdog trip
     // A stopped reference also trips the watchdog, and its last toggle can still come through the
@@ -158,9 +197,9 @@ module pll_seq #(
     logic        at_channel;
     logic [15:0] calibration_frac;
 
-    assign calibration_frac = frac < 16'd32768 ? frac + CALIBRATION_OFFSET : frac - CALIBRATION_OFFSET;
-    assign scale_numerator = {nint, calibration_frac};
-    assign scale_denominator = {nint, frac};
+    assign calibration_frac = frac_held < 16'd32768 ? frac_held + CALIBRATION_OFFSET : frac_held - CALIBRATION_OFFSET;
+    assign scale_numerator = {nint_held, calibration_frac};
+    assign scale_denominator = {nint_held, frac_held};
 
     // FB count over one window
     logic [10:0] count;
@@ -191,8 +230,8 @@ module pll_seq #(
     endfunction
 
     // count * Nint - 128 * N, in units of 1/512 count
-    assign distance = $signed({1'b0, 27'(count) * 27'(nint) * 27'd512})
-                      - $signed({7'd0, nint, 16'd0}) - $signed({12'd0, frac});
+    assign distance = $signed({1'b0, 27'(count) * 27'(nint_held) * 27'd512})
+                      - $signed({7'd0, nint_held, 16'd0}) - $signed({12'd0, frac_held});
     assign passed = distance <= 0;
 
     // gain count
@@ -214,6 +253,14 @@ module pll_seq #(
     // calibration
     logic [11:0] calibration_count;
     logic        scale_requested;
+    logic        rail_seen;
+
+    // relock
+    logic [1:0]  realign_step;
+    logic [9:0]  locking_toggles;
+    logic        locking_expired;
+
+    assign locking_expired = locking_toggles == 10'(LOCKING_TOGGLES);
 
     task automatic begin_locking(input sequence_state_t next);
         state        <= LOCKING;
@@ -221,8 +268,28 @@ module pll_seq #(
         lock_restart <= 1'b1;
     endtask
 
+    // With the output gate open every relock runs armed, after the divider has been realigned to REF_D.
+    task automatic relock(input sequence_state_t next);
+        if (out_enable) begin
+            state        <= REALIGN;
+            resume       <= next;
+            realign_step <= '0;
+        end else begin
+            begin_locking(next);
+        end
+    endtask
+
+    task automatic begin_search();
+        state             <= BAND_COUNT;
+        band_result       <= '0;
+        band_trial        <= 4'd8;
+        band_step         <= '0;
+        low_valid         <= 1'b0;
+        last_failed       <= 1'b0;
+    endtask
+
     task automatic after_gain();
-        if (frac == 16'd0)
+        if (frac_held == 16'd0)
             begin_locking(LOCKED);
         else
             begin_locking(CALIBRATE);
@@ -265,10 +332,23 @@ module pll_seq #(
             lock_restart      <= 1'b0;
             out_enable        <= MANUAL_START && RESET_MANUAL_CONTROLS[5];
             cal_done          <= 1'b0;
+            cal_failed        <= 1'b0;
+            trim_rail         <= 1'b0;
+            rail_seen         <= 1'b0;
             arm               <= MANUAL_START && RESET_MANUAL_CONTROLS[0];
+            sync              <= 1'b0;
+            realign_step      <= '0;
+            locking_toggles   <= '0;
         end else begin
             lock_restart <= 1'b0;
             scale_start  <= 1'b0;
+            sync         <= 1'b0;
+
+            // relock time-out, over every round of one relock
+            if (state != LOCKING && state != REALIGN)
+                locking_toggles <= '0;
+            else if (toggle != toggle_last && !locking_expired)
+                locking_toggles <= locking_toggles + 10'd1;
 
             // window handshake
             if (!window_request) begin
@@ -284,7 +364,7 @@ module pll_seq #(
                 state          <= IDLE;
                 window_request <= 1'b0;
             end else if (ref_lost && (state == BAND_COUNT || state == LOCKING || state == GAIN_COUNT || state == GAIN_TRIM
-                                    || state == CALIBRATE || state == LOCKED)) begin
+                                    || state == CALIBRATE || state == LOCKED || state == REALIGN)) begin
                 // a count in flight is dropped and repeated after the return
                 held           <= state;
                 state          <= HOLD;
@@ -297,25 +377,23 @@ module pll_seq #(
                         cal_done        <= 1'b0;
                         arm             <= 1'b0;
                         at_channel      <= 1'b0;
+                        cal_failed      <= 1'b0;
+                        trim_rail       <= 1'b0;
+                        rail_seen       <= 1'b0;
                         trim_code       <= trim_register;
-                        near_integer    <= frac != 16'd0 && (frac < NEAR_LOW || frac > NEAR_HIGH);
+                        near_integer    <= frac_held != 16'd0 && (frac_held < NEAR_LOW || frac_held > NEAR_HIGH);
                         calibration_count <= '0;
                         scale_requested <= 1'b0;
                         gain_pass       <= 1'b0;
                         gain_window     <= 1'b0;
                         if (manual_mode) begin
                             state <= MANUAL;
-                        end else if (running && !window_done) begin
-                            if (overrides[OVERRIDE_BAND]) begin
+                        end else if (running && going_last && !window_done) begin
+                            // going_last waits one cycle for the channel copy
+                            if (overrides[OVERRIDE_BAND])
                                 finish_search(band_register);
-                            end else begin
-                                state       <= BAND_COUNT;
-                                band_result <= '0;
-                                band_trial  <= 4'd8;
-                                band_step   <= '0;
-                                low_valid   <= 1'b0;
-                                last_failed <= 1'b0;
-                            end
+                            else
+                                begin_search();
                         end
                     end
 
@@ -355,9 +433,46 @@ module pll_seq #(
                     end
 
                     LOCKING: begin
-                        arm <= 1'b0;
-                        if (locked && !lock_restart)
+                        if (!out_enable)
+                            arm <= 1'b0;
+                        if (locking_expired) begin
+                            // a relock that does not lock searches the bands again with the gate closed
+                            out_enable        <= 1'b0;
+                            cal_done          <= 1'b0;
+                            arm               <= 1'b0;
+                            at_channel        <= 1'b0;
+                            calibration_count <= '0;
+                            scale_requested   <= 1'b0;
+                            gain_pass         <= 1'b0;
+                            gain_window       <= 1'b0;
+                            if (overrides[OVERRIDE_BAND])
+                                finish_search(band_register);
+                            else
+                                begin_search();
+                        end else if (out_enable && tripped) begin
+                            state        <= REALIGN;
+                            realign_step <= '0;
+                        end else if (locked && !lock_restart) begin
                             state <= resume;
+                        end
+                    end
+
+                    // HOLD rises and PEN falls on the first step, and they return one cycle after the last.
+                    // ARM is low for the second step only, which clears the watchdog's latch. SYNC holds the
+                    // divider until REF_D restarts it, so the last step is clocked by the realigned FB edge.
+                    REALIGN: begin
+                        realign_step <= realign_step + 2'd1;
+                        case (realign_step)
+                            2'd0: ;
+                            2'd1: begin
+                                arm  <= 1'b0;
+                                sync <= 1'b1;
+                            end
+                            default: begin
+                                arm <= 1'b1;
+                                begin_locking(resume);
+                            end
+                        endcase
                     end
 
                     GAIN_COUNT: begin
@@ -380,6 +495,9 @@ module pll_seq #(
                     end
 
                     GAIN_TRIM: begin
+                        if ((scaled < 20'(GAIN_TARGET_LOW) && trim_code == 4'd15)
+                            || (scaled > 20'(GAIN_TARGET_HIGH) && trim_code == 4'd0))
+                            trim_rail <= 1'b1;
                         if (scaled < 20'(GAIN_TARGET_LOW) && trim_code != 4'd15) begin
                             trim_code <= trim_code + 4'd1;
                             scaled    <= scaled + 20'(scaled_raise >> 11);
@@ -405,9 +523,14 @@ module pll_seq #(
 
                     CALIBRATE: begin
                         arm <= 1'b1;
+                        if (locked && (gain_saturated || bal_saturated))
+                            rail_seen <= 1'b1;
                         if (!locked || tripped) begin
-                            begin_locking(CALIBRATE);
+                            relock(CALIBRATE);
                         end else if (calibration_count == 12'(CALIBRATION_UPDATES - 1)) begin
+                            // a rail met on the way or a SIGN that stopped fails the calibration for good
+                            if (rail_seen || gain_saturated || bal_saturated || cal_stalled)
+                                cal_failed <= 1'b1;
                             if (near_integer && !at_channel)
                                 state <= SCALE;
                             else
@@ -430,9 +553,9 @@ module pll_seq #(
                     LOCKED: begin
                         arm        <= 1'b1;
                         out_enable <= 1'b1;
-                        cal_done   <= 1'b1;
+                        cal_done   <= !cal_failed && !trim_rail;
                         if (!locked || tripped)
-                            begin_locking(LOCKED);
+                            relock(LOCKED);
                     end
 
                     HOLD: begin
@@ -441,10 +564,10 @@ module pll_seq #(
                                 state <= BAND_COUNT;
                             else if (held == GAIN_COUNT || held == GAIN_TRIM)
                                 state <= GAIN_COUNT;
-                            else if (held == LOCKING)
-                                begin_locking(resume);
+                            else if (held == LOCKING || held == REALIGN)
+                                relock(resume);
                             else
-                                begin_locking(held);
+                                relock(held);
                         end
                     end
 
@@ -475,7 +598,7 @@ module pll_seq #(
 
     assign search_outputs = state == IDLE || state == BAND_COUNT || (state == HOLD && held == BAND_COUNT);
     assign gain_outputs = state == GAIN_COUNT || state == GAIN_TRIM || (state == HOLD && (held == GAIN_COUNT || held == GAIN_TRIM));
-    assign open_outputs = state == HOLD && !search_outputs && !gain_outputs;
+    assign open_outputs = (state == HOLD && !search_outputs && !gain_outputs) || state == REALIGN;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -510,20 +633,21 @@ module pll_seq #(
 
     assign settle_cycles = state == BAND_COUNT ? 5'(BAND_SETTLE) : 5'(GAIN_SETTLE);
     assign window_cycles = state == BAND_COUNT ? 10'(BAND_WINDOW) : 10'(GAIN_WINDOW);
-    assign modulator_frac = state == MANUAL ? frac
+    assign modulator_frac = state == MANUAL ? frac_held
                             : search_outputs ? 16'd0
-                            : near_integer && !at_channel ? calibration_frac : frac;
+                            : near_integer && !at_channel ? calibration_frac : frac_held;
 
     // loop controls
     assign gain_load = state == IDLE || state == MANUAL;
     assign gain_update = state == CALIBRATE && locked;
     assign bal_load = state == IDLE || state == MANUAL || overrides[OVERRIDE_BAL];
     assign bal_update = gain_update;
-    assign lock_mask = gain_outputs || state == HOLD;
+    assign lock_mask = gain_outputs || state == HOLD || state == REALIGN;
     assign calibrating = state == CALIBRATE;
     assign stall_clear = state == IDLE || state == BAND_COUNT;
     assign monitor_counting = (search_outputs && state != IDLE) || gain_outputs;
-    assign monitor_closed_loop = state == LOCKING || state == CALIBRATE || state == SCALE || state == LOCKED || open_outputs;
+    assign monitor_closed_loop = state == LOCKING || state == CALIBRATE || state == SCALE || state == LOCKED
+                                 || open_outputs;
 
 `ifndef SYNTHESIS
     always @(posedge clock)
@@ -534,6 +658,8 @@ module pll_seq #(
             else $error("pll_seq: pump forced while the PFD drives it");
             assert (!(arm && cut))
             else $error("pll_seq: ARM high during the gain count");
+            assert (state == MANUAL || !(out_enable && !arm && !(hold && !prop_enable)))
+            else $error("pll_seq: the loop runs unarmed with the output gate open");
         end
 `endif
 

@@ -39,6 +39,7 @@ module pll_logic #(
     output logic [3:0]  trim,
     output logic        enable,
     output logic        arm,
+    output logic        sync,
     output logic        hold,
     output logic        prop_enable,
     output logic        preset_int,
@@ -50,6 +51,8 @@ module pll_logic #(
     output logic        locked,
     output logic        ref_lost,
     output logic        cal_done,
+    output logic        cal_failed,
+    output logic        trim_rail,
     output logic        cal_stalled,
     output logic        gain_saturated,
     output logic        bal_saturated,
@@ -90,7 +93,8 @@ module pll_logic #(
     assign bal = 4'(RESET_BAL);
     assign trim = 4'(RESET_TRIM);
     assign {enable, prop_enable, out_enable} = 3'b111;
-    assign {arm, hold, preset_int, preset_prop, cut, force_up, force_down} = '0;
-    assign {locked, ref_lost, cal_done, cal_stalled, gain_saturated, bal_saturated, reg_refused} = '0;
+    assign {arm, sync, hold, preset_int, preset_prop, cut, force_up, force_down} = '0;
+    assign {locked, ref_lost, cal_done, cal_failed, trim_rail, cal_stalled, gain_saturated, bal_saturated,
+            reg_refused} = '0;
 
 endmodule
