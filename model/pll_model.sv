@@ -6,6 +6,9 @@
 `ifndef MODEL_STATE
 `define MODEL_STATE core.state_code
 `endif
+`ifndef MODEL_REFUSED_ADDRESS
+`define MODEL_REFUSED_ADDRESS core.refused_address
+`endif
 
 module pll_model;
 
@@ -19,6 +22,8 @@ module pll_model;
     real modulation_frequency_hz;
     real stop_start_s;
     real stop_length_s;
+    real second_stop_start_s;
+    real second_stop_length_s;
     real supply_time_s;
     real supply_step_v;
     real supply_sensitivity_per_v;
@@ -235,6 +240,8 @@ module pll_model;
         modulation_frequency_hz  = model_params::get_or("case.modulation_frequency_hz", 0.0);
         stop_start_s             = model_params::get_or("case.stop_start_s", -1.0);
         stop_length_s            = model_params::get_or("case.stop_length_s", 0.0);
+        second_stop_start_s      = model_params::get_or("case.second_stop_start_s", -1.0);
+        second_stop_length_s     = model_params::get_or("case.second_stop_length_s", 0.0);
         supply_time_s            = model_params::get_or("case.supply_time_s", -1.0);
         supply_step_v            = model_params::get_or("case.supply_step_v", 0.0);
         supply_sensitivity_per_v = model_params::get_or("case.supply_sensitivity_per_v", 0.0);
@@ -249,7 +256,9 @@ module pll_model;
     endfunction
 
     function automatic bit reference_stopped(real nominal_s);
-        return stop_length_s > 0.0 && nominal_s >= stop_start_s && nominal_s < stop_start_s + stop_length_s;
+        return (stop_length_s > 0.0 && nominal_s >= stop_start_s && nominal_s < stop_start_s + stop_length_s)
+               || (second_stop_length_s > 0.0 && nominal_s >= second_stop_start_s
+                   && nominal_s < second_stop_start_s + second_stop_length_s);
     endfunction
 
     // a stopped reference keeps its level, and it resumes with the first grid edge that changes it
@@ -350,6 +359,12 @@ module pll_model;
     always @(out_enable)     report("out_enable", out_enable);
     always @(arm)            report("arm", arm);
     always @(sync)           report("sync", sync);
+    always @(hold)           report("hold", hold);
+    always @(prop_enable)    report("prop_enable", prop_enable);
+
+    always @(`MODEL_REFUSED_ADDRESS)
+        if (!$isunknown(`MODEL_REFUSED_ADDRESS))
+            $display("event refused_address %0d %.9e", `MODEL_REFUSED_ADDRESS, now_s());
 
     // trace, one line a reference cycle
     // A line is written half a reference period after REF_D rises, not on its fall, because a reference that

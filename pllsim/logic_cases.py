@@ -1,5 +1,6 @@
 import copy
 import functools
+import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -30,9 +31,10 @@ SCALE = 6
 LOCKED = 7
 HOLD = 8
 MANUAL = 9
+REALIGN = 10
 STATE_NAMES = {IDLE: "idle", BAND_COUNT: "band_count", LOCKING: "locking", GAIN_COUNT: "gain_count",
                GAIN_TRIM: "gain_trim", CALIBRATE: "calibrate", SCALE: "scale", LOCKED: "locked", HOLD: "hold",
-               MANUAL: "manual"}
+               MANUAL: "manual", REALIGN: "realign"}
 CLOSED_LOOP = (LOCKING, CALIBRATE, SCALE, LOCKED)
 STOPPED_STATES = (BAND_COUNT, LOCKING, GAIN_COUNT, GAIN_TRIM, CALIBRATE, SCALE, LOCKED)
 
@@ -85,6 +87,44 @@ SUPPLY_TIME = 30e-6
 SUPPLY_AFTER = 15e-6
 
 REFUSED_NINT = 19
+
+# register map of pll_logic
+CONTROL_REGISTER = 0
+NINT_REGISTER = 1
+FRAC_REGISTER = 2
+GAIN_REGISTER = 3
+LMS_REGISTER = 4
+DTC_TRIM_REGISTER = 9
+STATUS_REGISTER = 11
+STATUS_REFUSED = 1 << 6
+CONTROL_STOP = 0x1
+CONTROL_START = 0x3
+
+# disturbances after lock, at the channel of record, where the cold start has calibrated
+DISTURB_TIME = 25e-6
+PHASE_STEP = 1e-9
+# a stop this long after a trip or a supply step finds the relock in progress
+STOP_AFTER_TRIP = 74e-9
+SETTLE_AFTER = 10e-6
+# a stop during the relock after a return, and one during the return itself
+STOP_INTO_RELOCK = 300e-9
+STOP_INTO_RETURN = 64e-9
+
+# a write while the sequencer calibrates
+RUNNING_WRITE_TIME = 15e-6
+REGISTER_WRITE_TIME = 25e-6
+WRITE_SPACING = 100e-9
+REGISTER_DURATION = 27e-6
+RESTART_TIME = 1e-6
+
+# ARM may be low with the gate open only while HOLD is high and PEN is low
+LOOP_SIGNALS = ("out_enable", "arm", "hold", "prop_enable")
+
+# the committed corner parameters for cold starts beside the typical ones
+CORNER_PARAMS = {corner: ROOT / "model" / f"params_{corner}.json" for corner in ("slow", "fast")}
+
+# the proportional pump at half current needs twice the TRIM's top factor
+HALF_CURRENT = 0.5
 
 
 class CaseError(ValueError):
@@ -246,6 +286,82 @@ def gap_periods(result):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
+def gate_slots(result):
+    """Start of each reference period that output_period_monitor judged, and whether the output gate was open."""
+    rows = []
+    for line in getattr(result, "log", "").splitlines():
+        words = line.split()
+        if not words or words[0] != "output_gate":
+            continue
+        try:
+            start, gate = float(words[1]), int(words[2])
+        except (ValueError, IndexError):
+            raise CaseError(f"garbled output gate line: {line}") from None
+        if len(words) != 3 or not math.isfinite(start) or gate not in (0, 1):
+            raise CaseError(f"garbled output gate line: {line}")
+        rows.append((start, gate))
+    if not rows:
+        raise CaseError("the run printed no output gate line")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1].astype(int)
+
+
+def gate_open_slots(result):
+    start, gate = gate_slots(result)
+    return start[gate == 1]
+
+
+def worst_outside(periods, low_hz, high_hz, slots):
+    """Largest relative move of a single output period's frequency outside low_hz to high_hz, with its sign,
+    over the slots whose start times are given; zero when every period lies inside."""
+    if not low_hz <= high_hz:
+        raise CaseError(f"an empty frequency band {low_hz} to {high_hz}")
+    start, shortest, longest = periods
+    judged = np.isin(np.round(start, 13), np.round(np.asarray(slots, dtype=float), 13))
+    if not np.any(judged):
+        return 0.0
+    frequencies = np.concatenate([1 / shortest[judged], 1 / longest[judged]])
+    moves = np.where(frequencies > high_hz, frequencies / high_hz - 1,
+                     np.where(frequencies < low_hz, frequencies / low_hz - 1, 0.0))
+    return float(moves[np.argmax(np.abs(moves))])
+
+
+def unarmed_running(result):
+    """Times at which the loop ran with ARM low and the output gate open, from the model's events."""
+    levels = {name: None for name in LOOP_SIGNALS}
+    changes = sorted((time, name, value) for name, value, time in result.events if name in LOOP_SIGNALS)
+    if not changes:
+        raise CaseError("the run reported none of the loop controls")
+    found = []
+    index = 0
+    while index < len(changes):
+        time = changes[index][0]
+        while index < len(changes) and changes[index][0] == time:
+            levels[changes[index][1]] = changes[index][2]
+            index += 1
+        if None in levels.values():
+            continue
+        if levels["out_enable"] and not levels["arm"] and (not levels["hold"] or levels["prop_enable"]):
+            found.append(time)
+    return found
+
+
+def _band_miss(result, low_hz, high_hz, slots, what):
+    move = worst_outside(gap_periods(result), low_hz * (1 - HOLD_TOLERANCE), high_hz * (1 + HOLD_TOLERANCE), slots)
+    if move:
+        return (f"an output period moved {100 * move:+.2f} % past {low_hz / 1e9:.6f} to {high_hz / 1e9:.6f} GHz "
+                f"and 2 % {what}")
+    return None
+
+
+def _armed_misses(result):
+    misses = []
+    unarmed = unarmed_running(result)
+    if unarmed:
+        misses.append(f"the loop ran unarmed with the gate open at {unarmed[0] * 1e6:.4f} us")
+    return misses
+
+
 def worst_hold(periods, held_hz, after_s=-math.inf):
     """Largest relative move of a single output period's frequency from held_hz, with its sign."""
     start, shortest, longest = periods
@@ -336,13 +452,22 @@ def check_integer(result, target_hz, g_init, sampler_offset_s):
     return [miss for miss in misses if miss]
 
 
-def check_calibration_fails(result, target_hz):
-    """A calibration that cannot reach its gain: a saturation or stall flag, and the loop still locked."""
+def _last_event(result, name):
+    levels = [value for event, value, _ in result.events if event == name]
+    if not levels:
+        raise CaseError(f"the run reported no {name} event")
+    return levels[-1]
+
+
+def check_calibration_fails(result, target_hz, failure="cal_failed"):
+    """A calibration or gain count that cannot reach its target: the failure bit set and cal_done withheld at
+    the end, and the loop still locked on the channel."""
     columns = _columns(result)
     misses = []
-    raised = [name for name in ("gain_saturated", "bal_saturated", "cal_stalled") if np.any(columns[name])]
-    if not raised:
-        misses.append("no saturation or stall flag raised")
+    if _last_event(result, failure) != 1:
+        misses.append(f"{failure} not set at the end")
+    if columns["cal_done"][-1]:
+        misses.append("cal_done set at the end")
     rows = _settled(columns, misses)
     if rows is not None:
         misses.append(_frequency_miss(columns, rows, target_hz))
@@ -403,9 +528,19 @@ def check_reference_stop(result, stopped_state, start_s, length_s, target_hz, ba
     elif stopped_state in CLOSED_LOOP and columns["locked"][last]:
         held_hz = average_frequency(columns, before[-BEFORE_ROWS:])
     if held_hz is not None and judged_from < end_s:
-        move = worst_hold(gap_periods(result), held_hz, judged_from)
+        periods = gap_periods(result)
+        stopped = periods[0] < end_s
+        move = worst_hold(tuple(column[stopped] for column in periods), held_hz, judged_from)
         if abs(move) > HOLD_TOLERANCE:
             misses.append(f"an output period moved {100 * move:+.2f} % from {held_hz / 1e9:.6f} GHz while held")
+
+    # with the gate open, from the stop through the relock
+    misses += _armed_misses(result)
+    opened = gate_open_slots(result)
+    if opened.size:
+        before_hz = average_frequency(columns, before[-BEFORE_ROWS:])
+        misses.append(_band_miss(result, min(before_hz, target_hz), max(before_hz, target_hz), opened,
+                                 "with the gate open"))
 
     if stopped_state != BAND_COUNT and np.any(columns["state"][after] == BAND_COUNT):
         misses.append("a new band search after the return")
@@ -439,15 +574,130 @@ def check_supply_step(result, target_hz, step_time_s):
     return [miss for miss in misses if miss]
 
 
-def check_refused(result, kept_hz):
-    """A refused channel write: the flag raised, and the loop locked on the channel it had."""
+def _refused_address(result, after_s=-math.inf):
+    addresses = [(time, value) for name, value, time in result.events if name == "refused_address" and time > after_s]
+    return addresses
+
+
+def check_refused_start(result, refused_after_s=0.0):
+    """A START with a channel pair out of range: refused with the address of CONTROL, the flag kept to the end,
+    and the sequencer idle from the refusal on."""
     columns = _columns(result)
     misses = []
-    if not _event_times(result, "reg_refused", 1) and not np.any(columns["reg_refused"]):
-        misses.append("the write was not refused")
+    refused = _event_times(result, "reg_refused", 1, after=refused_after_s)
+    if not refused:
+        return ["the start was not refused"]
+    if not columns["reg_refused"][-1]:
+        misses.append("the refused flag cleared by itself")
+    addresses = _refused_address(result, refused[0] - REFERENCE_PERIOD)
+    if not addresses or addresses[0][1] != CONTROL_REGISTER:
+        misses.append(f"refused address {addresses[0][1] if addresses else 'unset'}, not {CONTROL_REGISTER}")
+    after = _rows_after(columns, refused[0] + 4 * REFERENCE_PERIOD)
+    if after.size == 0 or np.any(columns["state"][after] != IDLE):
+        misses.append("the sequencer left idle after the refused start")
+    if np.any(columns["locked"][after]):
+        misses.append("locked after the refused start")
+    return misses
+
+
+def check_channel_pair(result, target_hz):
+    """A channel written integer first while stopped and then started: never refused, locked on the channel."""
+    columns = _columns(result)
+    misses = []
+    if _event_times(result, "reg_refused", 1):
+        misses.append("a write of the channel was refused")
     rows = _settled(columns, misses)
     if rows is not None:
-        misses.append(_frequency_miss(columns, rows, kept_hz))
+        misses.append(_frequency_miss(columns, rows, target_hz))
+    return [miss for miss in misses if miss]
+
+
+def check_refused_kept(result, target_hz, first_s, address, clear_s):
+    """A refused write and then other writes while locked: the flag and the first refused address kept until
+    STATUS clears them, and lock, band and channel kept."""
+    columns = _columns(result)
+    misses = []
+    raised = _event_times(result, "reg_refused", 1, after=first_s - REFERENCE_PERIOD)
+    cleared = _event_times(result, "reg_refused", 0, after=first_s)
+    if not raised:
+        return ["the write was not refused"]
+    if not cleared or cleared[0] < clear_s:
+        misses.append(f"the flag cleared at {cleared[0] * 1e6:.3f} us, before STATUS was written" if cleared
+                      else "the flag was not cleared by STATUS")
+    kept = [value for time, value in _refused_address(result, raised[0] - REFERENCE_PERIOD)
+            if time < clear_s]
+    if kept != [address]:
+        misses.append(f"refused addresses {kept}, not {address} kept")
+    before, after = _rows_before(columns, first_s), _rows_after(columns, first_s)
+    if before.size == 0 or after.size == 0:
+        raise CaseError("the run holds no cycle on one side of the writes")
+    if np.any(columns["band"][after] != columns["band"][before[-1]]):
+        misses.append("the band changed after the writes")
+    if np.any(columns["locked"][after] != 1):
+        misses.append("lock lost after the writes")
+    rows = _settled(columns, misses)
+    if rows is not None:
+        misses.append(_frequency_miss(columns, rows, target_hz))
+    return [miss for miss in misses if miss]
+
+
+def check_refused_while_running(result, target_hz, ideal, write_s, address):
+    """A field that FB logic uses, written while the sequencer calibrates: refused with its address, and the
+    calibration as without the write."""
+    misses = check_cold_start(result, target_hz, ideal)
+    raised = _event_times(result, "reg_refused", 1, after=write_s - REFERENCE_PERIOD)
+    if not raised:
+        misses.append("the write was not refused")
+    kept = [value for _, value in _refused_address(result, write_s - REFERENCE_PERIOD)]
+    if kept[:1] != [address]:
+        misses.append(f"refused address {kept[:1]}, not {address}")
+    return misses
+
+
+def check_disturbed(result, target_hz, disturbed_s, settled_s, band_hz, stops=()):
+    """A phase step, supply step or reference stop after lock: the relock armed, without a band search and
+    with cal_done kept, every output period with the gate open inside band_hz and 2 %, held within 2 % of
+    the frequency before each stop while it lasts, and lock on the channel at the end."""
+    columns = _columns(result)
+    misses = []
+    before = _rows_before(columns, disturbed_s)
+    if before.size < BEFORE_ROWS or columns["state"][before[-1]] != LOCKED or not columns["locked"][before[-1]]:
+        misses.append("not locked in state locked when disturbed")
+    after = _rows_after(columns, disturbed_s)
+    if np.any(columns["state"][after] == BAND_COUNT):
+        misses.append("a new band search after the disturbance")
+    if not np.any(np.isin(columns["state"][after], (REALIGN, HOLD))):
+        misses.append("the sequencer neither realigned nor held")
+    misses += _armed_misses(result)
+
+    periods = gap_periods(result)
+    opened = gate_open_slots(result)
+    if opened.size == 0:
+        misses.append("the gate was never open after the disturbance")
+    low_hz, high_hz = min(band_hz), max(band_hz)
+    for start_s, length_s in stops:
+        held = _rows_before(columns, start_s)[-BEFORE_ROWS:]
+        held_hz = average_frequency(columns, held)
+        low_hz, high_hz = min(low_hz, held_hz), max(high_hz, held_hz)
+        inside = (periods[0] >= start_s) & (periods[0] < start_s + length_s)
+        if np.any(inside):
+            move = worst_hold(tuple(column[inside] for column in periods), held_hz)
+            if abs(move) > HOLD_TOLERANCE:
+                misses.append(f"an output period moved {100 * move:+.2f} % from {held_hz / 1e9:.6f} GHz during "
+                              f"the stop at {start_s * 1e6:.3f} us")
+        lost = _event_times(result, "ref_lost", 1, after=start_s - REFERENCE_PERIOD)
+        if not lost or lost[0] - start_s > LOSS_PERIODS * REFERENCE_PERIOD:
+            misses.append(f"loss of the stop at {start_s * 1e6:.3f} us not flagged within {LOSS_PERIODS} periods")
+    misses.append(_band_miss(result, low_hz, high_hz, opened, "with the gate open"))
+
+    relocked = _event_times(result, "locked", 1, after=settled_s)
+    if not relocked or relocked[0] - settled_s > RELOCK_LIMIT:
+        misses.append(f"no relock within {RELOCK_LIMIT * 1e6:.0f} us")
+    rows = _settled(columns, misses)
+    if rows is not None:
+        misses.append(_frequency_miss(columns, rows, target_hz))
+    if not columns["cal_done"][-1]:
+        misses.append("cal_done not set at the end")
     return [miss for miss in misses if miss]
 
 
@@ -507,6 +757,128 @@ def _sampler_offset(offset_s):
     return adjust
 
 
+def _half_current(params):
+    for name in ("up_a", "down_a"):
+        params["pump_prop"][name] = [HALF_CURRENT * value for value in params["pump_prop"][name]]
+    return params
+
+
+def _replace(replacement, params):
+    return copy.deepcopy(replacement)
+
+
+def disturbance_cases(params):
+    """A phase step, a supply step and reference stops after lock at the channel of record, each relocking armed."""
+    listed = []
+    settings = _start(params, RECORD_HZ)
+    target = channel_hz(settings["channel"])
+    sensitivity = supply_sensitivity(params)
+    supply = None
+    stepped_hz = target
+    if sensitivity is not None:
+        supply = {"time_s": DISTURB_TIME, "step_v": SUPPLY_STEP_V, "sensitivity_per_v": sensitivity}
+        stepped_hz = target * (1 + sensitivity * SUPPLY_STEP_V)
+    stop_s = DISTURB_TIME + STOP_AFTER_TRIP
+    returned_s = DISTURB_TIME + STOP_LENGTH
+
+    def add(name, extra, settled_s, band_hz, stops=(), note=""):
+        case = dict(settings, **extra)
+        case["duration_s"] = settled_s + SETTLE_AFTER
+        listed.append(Case(name, case,
+                           functools.partial(check_disturbed, target_hz=target, disturbed_s=DISTURB_TIME,
+                                             settled_s=settled_s, band_hz=band_hz, stops=stops),
+                           notes=[note] if note else []))
+
+    step = {"phase_step_s": PHASE_STEP, "phase_step_time_s": DISTURB_TIME}
+    add("phase_step_after_lock", step, DISTURB_TIME, (target,),
+        note=f"{PHASE_STEP * 1e9:.0f} ns reference phase step at {DISTURB_TIME * 1e6:.0f} us")
+    add("stop_after_lock", {"reference_stop": {"start_s": DISTURB_TIME, "length_s": STOP_LENGTH}}, returned_s,
+        (target,), stops=((DISTURB_TIME, STOP_LENGTH),), note=f"{STOP_LENGTH * 1e6:.0f} us stop in lock")
+    add("stop_after_trip", dict(step, reference_stop={"start_s": stop_s, "length_s": STOP_LENGTH}),
+        stop_s + STOP_LENGTH, (target,), stops=((stop_s, STOP_LENGTH),),
+        note=f"stop {STOP_AFTER_TRIP * 1e9:.0f} ns after a {PHASE_STEP * 1e9:.0f} ns phase step")
+
+    first = {"start_s": DISTURB_TIME, "length_s": STOP_LENGTH}
+    for name, offset_s in (("stop_during_relock", STOP_INTO_RELOCK), ("stop_during_return", STOP_INTO_RETURN)):
+        second_s = returned_s + offset_s
+        add(name, {"reference_stop": dict(first, second_start_s=second_s, second_length_s=STOP_LENGTH)},
+            second_s + STOP_LENGTH, (target,), stops=((DISTURB_TIME, STOP_LENGTH), (second_s, STOP_LENGTH)),
+            note=f"second stop {offset_s * 1e9:.0f} ns after the return")
+
+    if supply is None:
+        for name in ("supply_step", "stop_after_supply_step"):
+            listed.append(Case(name, None, None,
+                               notes=[f"ring.supply_per_v is missing or unusable "
+                                      f"({params.get('ring', {}).get('supply_per_v')!r}), so the supply step has "
+                                      "no sensitivity"]))
+    else:
+        note = f"{SUPPLY_STEP_V * 1e3:+.0f} mV at {sensitivity:.3f} /V"
+        add("supply_step", {"supply_step": supply}, DISTURB_TIME, (target, stepped_hz), note=note)
+        add("stop_after_supply_step", {"supply_step": supply,
+                                       "reference_stop": {"start_s": stop_s, "length_s": STOP_LENGTH}},
+            stop_s + STOP_LENGTH, (target, stepped_hz), stops=((stop_s, STOP_LENGTH),),
+            note=f"stop {STOP_AFTER_TRIP * 1e9:.0f} ns after {note}")
+    return listed
+
+
+def register_cases(params):
+    """Register writes: a channel pair, refused writes and their flag, and a field written while running."""
+    listed = []
+    record = _start(params, RECORD_HZ, expect_refused=True)
+    target = channel_hz(record["channel"])
+
+    kept = reset_channel()
+    settings = _start(params, RECORD_HZ, 6e-6, expect_refused=True)
+    settings["channel"] = {"nint": REFUSED_NINT, "frac": kept["frac"]}
+    listed.append(Case(f"refused_channel_{REFUSED_NINT}", settings, check_refused_start,
+                       notes=[f"NINT {REFUSED_NINT} with FRAC {kept['frac']}"]))
+
+    # stopped, then the integer half of an out-of-range pair, then START
+    settings = _start(params, RECORD_HZ, 6e-6, expect_refused=True)
+    settings["writes"] = [[CONTROL_REGISTER, CONTROL_STOP, RESTART_TIME],
+                          [NINT_REGISTER, 18, RESTART_TIME + WRITE_SPACING],
+                          [CONTROL_REGISTER, CONTROL_START, RESTART_TIME + 2 * WRITE_SPACING]]
+    listed.append(Case("refused_pair_at_start", settings,
+                       functools.partial(check_refused_start, refused_after_s=RESTART_TIME),
+                       notes=[f"NINT 18 with FRAC {settings['channel']['frac']}"]))
+
+    # NINT before FRAC, which an order-sensitive check would refuse
+    integer = channel_registers(INTEGER_HZ)
+    settings = _start(params, RECORD_HZ, RESTART_TIME + START_DURATION, expect_refused=True)
+    settings["writes"] = [[CONTROL_REGISTER, CONTROL_STOP, RESTART_TIME],
+                          [NINT_REGISTER, integer["nint"], RESTART_TIME + WRITE_SPACING],
+                          [FRAC_REGISTER, integer["frac"], RESTART_TIME + 2 * WRITE_SPACING],
+                          [GAIN_REGISTER, fit.initial_gain(INTEGER_HZ), RESTART_TIME + 3 * WRITE_SPACING],
+                          [CONTROL_REGISTER, CONTROL_START, RESTART_TIME + 4 * WRITE_SPACING]]
+    listed.append(Case("nint_written_first", settings, functools.partial(check_channel_pair, target_hz=INTEGER_HZ),
+                       notes=["4.0 GHz written NINT first"]))
+
+    # a refused write, a second refused one, an accepted one, then the flag cleared
+    settings = dict(record, duration_s=REGISTER_DURATION)
+    clear_s = REGISTER_WRITE_TIME + 3 * WRITE_SPACING
+    settings["writes"] = [[BAND_REGISTER, 1 << 4, REGISTER_WRITE_TIME],
+                          [LMS_REGISTER, 2, REGISTER_WRITE_TIME + WRITE_SPACING],
+                          [DTC_TRIM_REGISTER, 0, REGISTER_WRITE_TIME + 2 * WRITE_SPACING],
+                          [STATUS_REGISTER, STATUS_REFUSED, clear_s]]
+    listed.append(Case("write_after_refused", settings,
+                       functools.partial(check_refused_kept, target_hz=target, first_s=REGISTER_WRITE_TIME,
+                                         address=BAND_REGISTER, clear_s=clear_s)))
+
+    settings = dict(record, writes=[[LMS_REGISTER, 3, RUNNING_WRITE_TIME]])
+    listed.append(Case("lms_written_while_running", settings,
+                       functools.partial(check_refused_while_running, target_hz=target,
+                                         ideal=ideal_gain(params, target), write_s=RUNNING_WRITE_TIME,
+                                         address=LMS_REGISTER),
+                       notes=[f"LMS 3 at {RUNNING_WRITE_TIME * 1e6:.0f} us"]))
+
+    settings = _start(params, RECORD_HZ, START_DURATION + REFUSED_AFTER, expect_refused=True,
+                      writes=[[BAND_REGISTER, 1 << 4, START_DURATION]])
+    listed.append(Case("refused_band_after_lock", settings,
+                       functools.partial(check_refused_after_lock, kept_hz=channel_hz(settings["channel"]),
+                                         write_time_s=START_DURATION)))
+    return listed
+
+
 def cases(params):
     """Every case that needs no earlier result: cold starts, special channels, failures and a supply step."""
     listed = []
@@ -551,30 +923,27 @@ def cases(params):
                                              ideal=ideal_gain(params, target)),
                            notes=[f"{OFFSET_START_HZ / 1e6:.0f} MHz, G_INIT {settings['g_init']} for {nominal}"]))
 
-    sensitivity = supply_sensitivity(params)
-    if sensitivity is None:
-        listed.append(Case("supply_step", None, None,
-                           notes=[f"ring.supply_per_v is missing or unusable ({params.get('ring', {}).get('supply_per_v')!r}), "
-                                  "so the supply step has no sensitivity"]))
-    else:
-        supply = {"time_s": SUPPLY_TIME, "step_v": SUPPLY_STEP_V, "sensitivity_per_v": sensitivity}
-        settings = _start(params, RECORD_HZ, SUPPLY_TIME + SUPPLY_AFTER, supply_step=supply)
-        listed.append(Case("supply_step", settings,
-                           functools.partial(check_supply_step, target_hz=channel_hz(settings["channel"]),
-                                             step_time_s=SUPPLY_TIME),
-                           notes=[f"{SUPPLY_STEP_V * 1e3:+.0f} mV at {sensitivity:.3f} /V"]))
+    listed.append(Case("prop_pump_half_current", _start(params, RECORD_HZ),
+                       functools.partial(check_calibration_fails, target_hz=channel_hz(channel_registers(RECORD_HZ)),
+                                         failure="trim_rail"),
+                       adjust=_half_current, notes=[f"proportional pump currents scaled by {HALF_CURRENT}"]))
 
-    kept = reset_channel()
-    settings = _start(params, RECORD_HZ, expect_refused=True)
-    settings["channel"] = {"nint": REFUSED_NINT, "frac": kept["frac"]}
-    listed.append(Case(f"refused_nint_{REFUSED_NINT}", settings,
-                       functools.partial(check_refused, kept_hz=channel_hz(kept))))
+    for corner, path in CORNER_PARAMS.items():
+        try:
+            corner_params = json.loads(path.read_text())
+            settings = _start(corner_params, RECORD_HZ)
+            target = channel_hz(settings["channel"])
+            ideal = ideal_gain(corner_params, target)
+        except (OSError, ValueError, KeyError) as failure:
+            listed.append(Case(f"start_{corner}", None, None, notes=[f"{path.name} is not usable: {failure}"]))
+            continue
+        listed.append(Case(f"start_{corner}", settings,
+                           functools.partial(check_cold_start, target_hz=target, ideal=ideal),
+                           adjust=functools.partial(_replace, corner_params),
+                           notes=[f"parameters of {path.name}"]))
 
-    settings = _start(params, RECORD_HZ, START_DURATION + REFUSED_AFTER, expect_refused=True,
-                      writes=[[BAND_REGISTER, 1 << 4, START_DURATION]])
-    listed.append(Case("refused_band_after_lock", settings,
-                       functools.partial(check_refused_after_lock, kept_hz=channel_hz(settings["channel"]),
-                                         write_time_s=START_DURATION)))
+    listed += disturbance_cases(params)
+    listed += register_cases(params)
     return listed
 
 

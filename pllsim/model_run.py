@@ -148,6 +148,9 @@ def case_values(params, case):
     if stop := case.get("reference_stop"):
         values["case.stop_start_s"] = _number(stop["start_s"], "reference_stop start_s")
         values["case.stop_length_s"] = _number(stop["length_s"], "reference_stop length_s")
+        if "second_start_s" in stop:
+            values["case.second_stop_start_s"] = _number(stop["second_start_s"], "reference_stop second_start_s")
+            values["case.second_stop_length_s"] = _number(stop["second_length_s"], "reference_stop second_length_s")
     if supply := case.get("supply_step"):
         values["case.supply_time_s"] = _number(supply["time_s"], "supply_step time_s")
         values["case.supply_step_v"] = _number(supply["step_v"], "supply_step step_v")
@@ -384,7 +387,7 @@ def run(folder, params: dict, case: dict, vvp=None, minutes=10) -> Result:
 
     case holds channel {nint, frac}, g_init (register value, 5 fractional bits) and duration_s, and may hold
     trace_start_s, reference_hz, phase_step_s with phase_step_time_s, modulation {amplitude_s, frequency_hz},
-    reference_stop {start_s, length_s}, supply_step {time_s, step_v, sensitivity_per_v} (a step of
+    reference_stop {start_s, length_s, and second_start_s with second_length_s for a second stop}, supply_step {time_s, step_v, sensitivity_per_v} (a step of
     sensitivity_per_v * step_v in the relative ring frequency), manual {band, vint, vprop, trim, bal, g,
     arm_time_s} for a start with the sequencer bypassed, and expect_assertions or expect_refused for a run
     that must not fail on those.

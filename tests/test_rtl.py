@@ -131,8 +131,9 @@ def test_period_monitor_known_answer(tmp_path):
         log = done.stdout
 
     start, shortest, longest = logic_cases.gap_periods(Log)
-    # one line a reference period of the 40 ns stop, in ps
-    assert np.allclose(start * 1e9, 100 + 4 * np.arange(10), atol=1e-6)
+    # one line a reference period from the stop until the stub ends at 200 ns, in ps, with the gate open
+    assert np.allclose(start * 1e9, 100 + 4 * np.arange(start.size), atol=1e-6) and start.size == 24
+    assert logic_cases.gate_open_slots(Log).tolist() == (100e-9 + 4e-9 * np.arange(24)).round(15).tolist()
     assert np.allclose(shortest[:4] * 1e12, 250, atol=0.01) and np.allclose(longest[:4] * 1e12, 250, atol=0.01)
     # the slot from 116 ns holds periods from both sides of the step at 118.5 ns, and 1 / 4.08 GHz is 245.10 ps
     assert shortest[4] * 1e12 == pytest.approx(245.10, abs=0.01) and longest[4] * 1e12 == pytest.approx(250, abs=0.01)

@@ -93,6 +93,9 @@ module pll_logic #(
     assign bal = 4'(RESET_BAL);
     assign trim = 4'(RESET_TRIM);
     assign {enable, prop_enable, out_enable} = 3'b111;
+    logic [3:0] refused_address;
+
+    assign refused_address = '0;
     assign {arm, sync, hold, preset_int, preset_prop, cut, force_up, force_down} = '0;
     assign {locked, ref_lost, cal_done, cal_failed, trim_rail, cal_stalled, gain_saturated, bal_saturated,
             reg_refused} = '0;

@@ -25,6 +25,7 @@ module pll_logic_reset_tb #(
     logic [3:0]  trim;
     logic        enable;
     logic        arm;
+    logic        sync;
     logic        hold;
     logic        prop_enable;
     logic        preset_int;
@@ -36,6 +37,8 @@ module pll_logic_reset_tb #(
     logic        locked;
     logic        ref_lost;
     logic        cal_done;
+    logic        cal_failed;
+    logic        trim_rail;
     logic        cal_stalled;
     logic        gain_saturated;
     logic        bal_saturated;
@@ -56,14 +59,14 @@ module pll_logic_reset_tb #(
         forever #1.95 fb = !fb;
     end
 
-    localparam int WIDTH = 59;
+    localparam int WIDTH = 62;
 
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown = '0;
 
-    assign outputs = {reg_rdata, ratio, code, dtc_trim, band, bal, trim, enable, arm, hold, prop_enable,
+    assign outputs = {reg_rdata, ratio, code, dtc_trim, band, bal, trim, enable, arm, sync, hold, prop_enable,
                       preset_int, preset_prop, cut, force_up, force_down, out_enable, locked, ref_lost,
-                      cal_done, cal_stalled, gain_saturated, bal_saturated, reg_refused};
+                      cal_done, cal_failed, trim_rail, cal_stalled, gain_saturated, bal_saturated, reg_refused};
 
     task automatic inspect(string when);
         for (int i = 0; i < WIDTH; i++)
@@ -74,11 +77,21 @@ module pll_logic_reset_tb #(
             end
     endtask
 
+    // every change of any output is inspected from the first check in reset to the end
+    bit watching = 0;
+    string phase = "in reset at power-up";
+
+    always @(outputs)
+        if (watching)
+            inspect(phase);
+
     int count;
 
     initial begin
         #20 inspect("in reset at power-up");
+        watching = 1;
         #1 rst_n = 1'b1;
+        phase = "after the first release";
         #0.1 inspect("at release");
         #40 inspect("10 cycles after release");
 
@@ -90,8 +103,10 @@ module pll_logic_reset_tb #(
         @(negedge ref_clk);
         reg_write = 1'b0;
         #2000 rst_n = 1'b0;
+        phase = "in reset mid-run";
         #20 inspect("in reset mid-run");
         #1 rst_n = 1'b1;
+        phase = "after the second release";
         #0.1 inspect("at the second release");
         #40 inspect("10 cycles after the second release");
         #400 inspect("100 cycles after the second release");

@@ -6,7 +6,14 @@ module pll_model;
 
     real stop_start_s = 100e-9;
     real stop_length_s = 40e-9;
+    real second_stop_start_s = -1.0;
+    real second_stop_length_s = 0.0;
+    real supply_time_s = -1.0;
+    real phase_step_s = 0.0;
+    real phase_step_time_s = 0.0;
     real reference_hz = 250e6;
+    logic locked = 1'b0;
+    logic out_enable = 1'b1;
 
     ring_stub ring ();
 
