@@ -658,7 +658,8 @@ module pll_seq #(
             else $error("pll_seq: pump forced while the PFD drives it");
             assert (!(arm && cut))
             else $error("pll_seq: ARM high during the gain count");
-            assert (state == MANUAL || !(out_enable && !arm && !(hold && !prop_enable)))
+            // manual mode sets the controls itself, and IDLE closes the gate on its first edge
+            assert (state == MANUAL || state == IDLE || !(out_enable && !arm && !(hold && !prop_enable)))
             else $error("pll_seq: the loop runs unarmed with the output gate open");
         end
 `endif

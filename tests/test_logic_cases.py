@@ -164,20 +164,31 @@ def test_integer_gain_moved_fails():
 
 # calibration out of reach
 
+def failed_calibration(locked=True, failed=1, done=False, name="cal_failed"):
+    result = cold_start(locked=locked, gain=4095, events=[(name, 0, 0.0), (name, failed, 20e-6)])
+    result.flags["cal_done"][:] = int(done)
+    return result
+
+
 def test_failed_calibration_flagged_and_locked_passes():
-    result = cold_start(gain=4095)
-    result.flags["gain_saturated"][-150:] = 1
-    assert cases.check_calibration_fails(result, CHANNEL_HZ) == []
+    assert cases.check_calibration_fails(failed_calibration(), CHANNEL_HZ) == []
+    assert cases.check_calibration_fails(failed_calibration(name="trim_rail"), CHANNEL_HZ, failure="trim_rail") == []
 
 
-def test_failed_calibration_without_a_flag_fails():
-    misses = cases.check_calibration_fails(cold_start(gain=4095), CHANNEL_HZ)
-    assert any("no saturation or stall flag" in miss for miss in misses)
+def test_failed_calibration_without_the_bit_fails():
+    misses = cases.check_calibration_fails(failed_calibration(failed=0), CHANNEL_HZ)
+    assert any("cal_failed not set" in miss for miss in misses)
+    with pytest.raises(CaseError):
+        cases.check_calibration_fails(failed_calibration(name="trim_rail"), CHANNEL_HZ)
+
+
+def test_failed_calibration_that_reads_as_done_fails():
+    misses = cases.check_calibration_fails(failed_calibration(done=True), CHANNEL_HZ)
+    assert any("cal_done set" in miss for miss in misses)
 
 
 def test_failed_calibration_that_loses_lock_fails():
-    result = cold_start(locked=False)
-    result.flags["cal_stalled"][-150:] = 1
+    result = failed_calibration(locked=False)
     assert any("not locked" in miss for miss in cases.check_calibration_fails(result, CHANNEL_HZ))
 
 
@@ -187,8 +198,9 @@ STOP_AFTER = 200
 STOP_LENGTH = 10e-6
 
 
-def period_lines(start, length, frequency_hz=CHANNEL_HZ, moved=()):
-    """One output_periods line a reference period of the gap, with (slot, relative move) pairs applied."""
+def period_lines(start, length, frequency_hz=CHANNEL_HZ, moved=(), gate=1):
+    """One output_periods line and one output_gate line a reference period of the gap, with (slot, relative
+    move) pairs applied."""
     slots = int(round(length / PERIOD))
     shortest = np.full(slots, 1 / frequency_hz)
     longest = shortest.copy()
@@ -197,8 +209,11 @@ def period_lines(start, length, frequency_hz=CHANNEL_HZ, moved=()):
             shortest[slot] = 1 / (frequency_hz * (1 + move))
         else:
             longest[slot] = 1 / (frequency_hz * (1 + move))
-    return "\n".join(f"output_periods {start + k * PERIOD:.9e} {shortest[k]:.6e} {longest[k]:.6e}"
-                     for k in range(slots))
+    return "\n".join(f"output_periods {start + k * PERIOD:.9e} {shortest[k]:.6e} {longest[k]:.6e}\n"
+                     f"output_gate {start + k * PERIOD:.9e} {gate}" for k in range(slots))
+
+
+ARMED = [("out_enable", 1, 0.0), ("arm", 1, 0.0), ("hold", 0, 0.0), ("prop_enable", 1, 0.0)]
 
 
 def stopped(lost_periods, held_frequency_hz=CHANNEL_HZ, band_search=False, after_band=11, state=cases.LOCKED,
@@ -214,9 +229,11 @@ def stopped(lost_periods, held_frequency_hz=CHANNEL_HZ, band_search=False, after
     lost = start + lost_periods * PERIOD
     returned = result.time_s[STOP_AFTER + 35]
     result.events += [("ref_lost", 1, lost), ("locked", 0, lost), ("ref_lost", 0, returned),
-                      ("locked", 1, result.time_s[STOP_AFTER + 60])]
+                      ("locked", 1, result.time_s[STOP_AFTER + 60])] + ARMED
     result.flags["ref_lost"][STOP_AFTER:STOP_AFTER + 35] = 1
-    result.log = "event ref_lost 1 0\n" + period_lines(start, STOP_LENGTH, held_frequency_hz, moved) + "\ndone\n"
+    gate = int(state == cases.LOCKED)
+    result.log = ("event ref_lost 1 0\n" + period_lines(start, STOP_LENGTH, held_frequency_hz, moved, gate)
+                  + "\ndone\n")
     return result, start
 
 
@@ -287,9 +304,9 @@ def test_stop_in_a_band_count_holds_the_trial_band():
     result, start = stopped(lost_periods=6.5, state=cases.BAND_COUNT)
     result.frequency_hz[:STOP_AFTER] = CHANNEL_HZ * 0.9
     # the last cycle's frequency is the one held, not the channel
-    result.log = period_lines(start, STOP_LENGTH, CHANNEL_HZ * 0.9)
+    result.log = period_lines(start, STOP_LENGTH, CHANNEL_HZ * 0.9, gate=0)
     assert check_stop(result, start, state=cases.BAND_COUNT) == []
-    result.log = period_lines(start, STOP_LENGTH, CHANNEL_HZ)
+    result.log = period_lines(start, STOP_LENGTH, CHANNEL_HZ, gate=0)
     assert any("while held" in miss for miss in check_stop(result, start, state=cases.BAND_COUNT))
 
 
@@ -428,20 +445,136 @@ def test_supply_step_unlocked_at_the_end_fails():
     assert any("not locked" in miss for miss in cases.check_supply_step(result, CHANNEL_HZ, result.time_s[300]))
 
 
-# refused write
+# register writes
 
-def test_refused_write_that_kept_the_channel_passes():
-    result = cold_start(events=[("reg_refused", 1, 4.2e-8), ("reg_refused", 0, 4.6e-8)])
-    assert cases.check_refused(result, CHANNEL_HZ) == []
+def idle_after(refused_s, address=0, cleared=False, state=cases.IDLE):
+    result = synthetic([(cases.IDLE, 10, 0), (state, 300, 0)])
+    result.events += [("reg_refused", 1, refused_s), ("refused_address", address, refused_s)]
+    if cleared:
+        result.events.append(("reg_refused", 0, refused_s + 1e-7))
+    else:
+        result.flags["reg_refused"][:] = 1
+    return result
 
 
-def test_refused_write_that_changed_the_channel_fails():
-    result = cold_start(frequency_hz=19.05 * 250e6, events=[("reg_refused", 1, 4.2e-8)])
-    assert any("channel" in miss for miss in cases.check_refused(result, CHANNEL_HZ))
+def test_refused_start_that_stays_idle_passes():
+    assert cases.check_refused_start(idle_after(1.01e-6)) == []
 
 
-def test_write_not_refused_fails():
-    assert any("not refused" in miss for miss in cases.check_refused(cold_start(), CHANNEL_HZ))
+@pytest.mark.parametrize("address, cleared, state, expected", [(1, False, cases.IDLE, "refused address 1"),
+                                                                (0, True, cases.IDLE, "cleared by itself"),
+                                                                (0, False, cases.BAND_COUNT, "left idle")])
+def test_refused_start_misses(address, cleared, state, expected):
+    misses = cases.check_refused_start(idle_after(1.01e-6, address, cleared, state))
+    assert any(expected in miss for miss in misses), misses
+
+
+def test_start_never_refused_fails():
+    assert cases.check_refused_start(cold_start()) == ["the start was not refused"]
+
+
+def test_channel_pair_locked_without_refusal_passes():
+    assert cases.check_channel_pair(cold_start(), CHANNEL_HZ) == []
+    refused = cold_start(events=[("reg_refused", 1, 1.1e-6)])
+    assert any("refused" in miss for miss in cases.check_channel_pair(refused, CHANNEL_HZ))
+    assert any("channel" in miss for miss in cases.check_channel_pair(cold_start(frequency_hz=4e9), CHANNEL_HZ))
+
+
+def kept(addresses, cleared_s):
+    result = cold_start()
+    write = result.time_s[300]
+    result.events += [("reg_refused", 1, write + PERIOD), ("reg_refused", 0, cleared_s)]
+    result.events += [("refused_address", address, write + PERIOD * (1 + k)) for k, address in enumerate(addresses)]
+    return result, write
+
+
+def test_refused_flag_and_address_kept_until_cleared_passes():
+    result, write = kept([6], 0)
+    clear = write + 3e-7
+    result.events[-2] = ("reg_refused", 0, clear + PERIOD)
+    assert cases.check_refused_kept(result, CHANNEL_HZ, write, 6, clear) == []
+
+
+def test_refused_address_overwritten_or_flag_cleared_early_fails():
+    result, write = kept([6, 4], 0)
+    clear = write + 3e-7
+    result.events[-3] = ("reg_refused", 0, clear + PERIOD)
+    assert any("refused addresses [6, 4]" in miss for miss in cases.check_refused_kept(result, CHANNEL_HZ, write, 6, clear))
+    result, write = kept([6], write_early := 0)
+    result.events[-2] = ("reg_refused", 0, write + 2 * PERIOD)
+    assert any("before STATUS" in miss for miss in cases.check_refused_kept(result, CHANNEL_HZ, write, 6, write + 3e-7))
+
+
+def test_field_refused_while_running_keeps_the_calibration():
+    result = cold_start(events=[("reg_refused", 1, 15e-6), ("refused_address", 4, 15e-6)])
+    assert cases.check_refused_while_running(result, CHANNEL_HZ, 2061, 15e-6 - PERIOD, 4) == []
+    result = cold_start(events=[("reg_refused", 1, 15e-6), ("refused_address", 6, 15e-6)])
+    assert any("not 4" in miss for miss in cases.check_refused_while_running(result, CHANNEL_HZ, 2061, 15e-6, 4))
+
+
+# relock judgement
+
+def test_worst_outside_known_answer_in_either_order():
+    start = np.array([0.0, 4e-9, 8e-9])
+    periods = (start, np.array([1 / 4.0e9, 1 / 4.2e9, 1 / 4.0e9]), np.array([1 / 3.5e9, 1 / 4.0e9, 1 / 4.0e9]))
+    # 4.2 GHz is 5 % over 4.0 and 3.5 GHz 12.5 % under 4.0, in either slot order
+    assert cases.worst_outside(periods, 4e9, 4e9, start) == pytest.approx(-0.125, rel=1e-9)
+    assert cases.worst_outside(periods, 4e9, 4e9, start[1:]) == pytest.approx(0.05, rel=1e-9)
+    assert cases.worst_outside(periods, 3.5e9, 4.2e9, start) == 0.0
+    with pytest.raises(CaseError):
+        cases.worst_outside(periods, 4.2e9, 4e9, start)
+
+
+def test_gate_lines_garbled_or_missing_raise():
+    class Log:
+        log = "output_gate 1e-6 1\noutput_gate 1.004e-6 0"
+    assert cases.gate_open_slots(Log).tolist() == [1e-6]
+    for text in ("", "output_gate 1e-6 2", "output_gate 1e-6", "output_gate x 1"):
+        Log.log = text
+        with pytest.raises(CaseError):
+            cases.gate_slots(Log)
+
+
+def test_unarmed_running_only_with_the_loop_enabled():
+    class Run:
+        events = ARMED + [("hold", 1, 1.0), ("prop_enable", 0, 1.0), ("arm", 0, 2.0), ("arm", 1, 3.0),
+                          ("hold", 0, 4.0), ("prop_enable", 1, 4.0), ("arm", 0, 5.0)]
+    assert cases.unarmed_running(Run) == [5.0]
+    Run.events = [("locked", 1, 0.0)]
+    with pytest.raises(CaseError):
+        cases.unarmed_running(Run)
+
+
+def disturbed(move=0.0, band_search=False, unarmed=False):
+    result = synthetic([(cases.IDLE, 10, 0), (cases.LOCKED, 200, 1), (cases.REALIGN, 3, 0), (cases.LOCKING, 40, 0),
+                        (cases.LOCKED, 200, 1)] if not band_search else
+                       [(cases.IDLE, 10, 0), (cases.LOCKED, 200, 1), (cases.BAND_COUNT, 43, 0),
+                        (cases.LOCKED, 200, 1)])
+    result.flags["cal_done"][:] = 1
+    step = result.time_s[210] - 1e-10
+    result.events += ARMED + [("locked", 0, step + 1e-8), ("locked", 1, result.time_s[253])]
+    if unarmed:
+        result.events.append(("arm", 0, step + 2e-8))
+    result.log = period_lines(step, 50 * PERIOD, moved=[(5, move)] if move else ())
+    return result, step
+
+
+def test_disturbance_relocked_armed_passes():
+    result, step = disturbed()
+    assert cases.check_disturbed(result, CHANNEL_HZ, step, step, (CHANNEL_HZ,)) == []
+
+
+@pytest.mark.parametrize("kind, expected", [("move", "-17.76 % past 4.012500"), ("band", "band search"), ("unarmed", "unarmed")])
+def test_disturbance_misses(kind, expected):
+    result, step = disturbed(move=-0.194 if kind == "move" else 0.0, band_search=kind == "band",
+                             unarmed=kind == "unarmed")
+    misses = cases.check_disturbed(result, CHANNEL_HZ, step, step, (CHANNEL_HZ,))
+    assert any(expected in miss for miss in misses), misses
+
+
+def test_disturbance_band_widens_to_the_stepped_frequency():
+    result, step = disturbed(move=-0.06)
+    assert cases.check_disturbed(result, CHANNEL_HZ, step, step, (CHANNEL_HZ, CHANNEL_HZ * 0.94)) == []
 
 
 # garbled results
@@ -474,7 +607,7 @@ def garbled(kind):
 def test_garbled_result_raises(kind):
     result = garbled(kind)
     for check in (lambda: cases.check_cold_start(result, CHANNEL_HZ, ideal=2061),
-                  lambda: cases.check_refused(result, CHANNEL_HZ),
+                  lambda: cases.check_channel_pair(result, CHANNEL_HZ),
                   lambda: cases.check_calibration_fails(result, CHANNEL_HZ)):
         with pytest.raises(CaseError):
             check()
@@ -487,7 +620,7 @@ def test_case_list():
     assert names[:5] == ["start_3003.1250_mhz", "start_3012.5000_mhz", "start_4000.6250_mhz", "start_4012.5000_mhz",
                          "start_4487.5000_mhz"]
     assert len(set(names)) == len(names)
-    refused = listed[names.index("refused_nint_19")]
+    refused = listed[names.index("refused_channel_19")]
     assert refused.settings["channel"] == {"nint": 19, "frac": 3277} and refused.settings["expect_refused"]
     short = listed[names.index("calibration_out_of_reach")]
     adjusted = short.parameters(PARAMS)

@@ -133,7 +133,10 @@ def test_output_periods_over_a_stop(tmp_path):
     stop = {"start_s": 0.2011e-6, "length_s": 0.1e-6}
     result = model_run.run(tmp_path / "run", open_loop(), case(0.4e-6, manual=start, reference_stop=stop), vvp=model)
     starts, shortest, longest = result.output_periods
-    # one slot a reference period of the stop, each holding periods of the free-running 3.96 GHz
+    # one slot a reference period from the stop, each holding periods of the free-running 3.96 GHz, until the
+    # run ends unlocked
+    starts, shortest, longest = starts[:25], shortest[:25], longest[:25]
+    assert result.output_periods[0].size == 49
     assert starts * 1e9 == pytest.approx(201.1 + 4 * np.arange(25), abs=1e-6)
     assert shortest * 1e12 == pytest.approx(np.full(25, 1e12 / BAND_11_HZ), abs=0.01)
     assert longest * 1e12 == pytest.approx(np.full(25, 1e12 / BAND_11_HZ), abs=0.01)

@@ -9,6 +9,7 @@ module pll_regs_tb;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
     logic        reg_refused;
+    logic [3:0]  refused_address;
     logic [15:0] status = 16'h0a05;
     logic [11:0] gain = 12'd2071;
     logic [11:0] codes = 12'h8a7;
@@ -74,13 +75,23 @@ module pll_regs_tb;
         end
     endtask
 
+    // a write of the refused bit to STATUS clears the flag and the kept address
+    task automatic clear();
+        write(11, 16'h0040);
+        expect_equal("flag cleared", reg_refused, 0);
+        expect_equal("address cleared", refused_address, 0);
+    endtask
+
     task automatic refused(string what, int address, int data);
+        clear();
         take(1'b1);
         write(address, data);
         expect_equal({what, " refused"}, reg_refused, 1);
+        expect_equal({what, " address kept"}, refused_address, address);
         take(1'b0);
         for (int address = 0; address < 11; address++)
             expect_equal($sformatf("%s leaves register %0d", what, address), now[address], snapshot[address]);
+        clear();
     endtask
 
     task automatic accepted(string what, int address, int data);
@@ -98,24 +109,26 @@ module pll_regs_tb;
         expect_equal("reset gain", gain_init, 2071);
         expect_equal("reset enable", enable, 0);
 
-        // channels inside 3.0..4.5 GHz
-        accepted("channel 12", 1, 12);
-        accepted("channel 12 + 1/80", 2, 819);
-        accepted("channel 17 + frac", 1, 17);
-        accepted("channel 17.95", 2, 62259);
-        accepted("channel 16", 2, 0);
-        accepted("channel 18", 1, 18);
-
-        // channels outside
-        refused("fraction above 4.5 GHz", 2, 1);
-        accepted("channel 17", 1, 17);
-        accepted("channel 17 + 1/2", 2, 32768);
-        refused("integer 18 with a fraction", 1, 18);
-        refused("integer 19", 1, 19);
-        refused("integer 11", 1, 11);
-        refused("integer 0", 1, 0);
-        refused("integer 31", 1, 31);
+        // each half of the channel is accepted alone while stopped, whatever the other half holds
+        accepted("integer 18 with a fraction", 1, 18);
+        accepted("fraction with integer 18", 2, 819);
+        accepted("integer 31", 1, 31);
+        accepted("integer 12", 1, 12);
         refused("integer with high bits", 1, 16'h0110);
+
+        // the pair is checked at START and at MANUAL
+        accepted("integer 18", 1, 18);
+        refused("start with 18 + 819/65536", 0, 3);
+        refused("manual with 18 + 819/65536", 0, 5);
+        expect_equal("not started", start, 0);
+        accepted("integer 11", 1, 11);
+        accepted("fraction 0", 2, 0);
+        refused("start with 11", 0, 3);
+        accepted("integer 19", 1, 19);
+        refused("start with 19", 0, 3);
+        accepted("integer 17", 1, 17);
+        accepted("fraction 62259", 2, 62259);
+        accepted("enable alone", 0, 1);
 
         // codes out of range
         refused("gain of 13 bits", 3, 4096);
@@ -128,26 +141,44 @@ module pll_regs_tb;
         refused("override bit 3", 5, 8);
         refused("control bit 3", 0, 8);
         refused("manual bit 6", 10, 64);
-        refused("status is read-only", 11, 0);
-        refused("unused address", 15, 0);
+        refused("gain read-only", 12, 0);
+        refused("refused address read-only", 15, 0);
         accepted("band 15", 6, 15);
+        accepted("mu mode 2", 4, 2);
         accepted("dtc trim 3", 9, 3);
-        accepted("control", 0, 3);
+        accepted("start with 17.95", 0, 3);
         expect_equal("enable", enable, 1);
         expect_equal("start", start, 1);
 
-        // channel and gain are static while the sequencer runs
+        // fields that FB logic reads are refused while the sequencer runs
         refused("fraction while running", 2, 100);
         refused("integer while running", 1, 13);
         refused("gain while running", 3, 100);
-        accepted("band while running", 6, 9);
+        refused("mu mode while running", 4, 3);
+        refused("override while running", 5, 1);
+        refused("band while running", 6, 9);
+        refused("trim while running", 7, 9);
+        refused("bal while running", 8, 9);
+        refused("manual while running", 10, 1);
+        accepted("dtc trim while running", 9, 2);
+
+        // the first refused address stays, with the flag, until STATUS clears them
+        write(4, 1);
+        write(9, 1);
+        write(6, 1);
+        expect_equal("flag kept after an accepted write", reg_refused, 1);
+        expect_equal("first address kept", refused_address, 4);
+        read(15, value);
+        expect_equal("refused address read", value, 4);
+        write(11, 16'h0000);
+        expect_equal("STATUS without the bit leaves the flag", reg_refused, 1);
 
         // status through the synchroniser
         read(11, value);
-        expect_equal("status", value, 16'h0a05 & ~16'h0040);
-        refused("a refused write shows in status", 1, 19);
+        expect_equal("status", value, (16'h0a05 & ~16'h0040) | 16'h0040);
+        clear();
         read(11, value);
-        expect_equal("refused flag in status", value[6], 1);
+        expect_equal("status after clearing", value, 16'h0a05 & ~16'h0040);
         read(12, value);
         expect_equal("gain read", value, 2071);
         read(13, value);
@@ -155,8 +186,14 @@ module pll_regs_tb;
         read(14, value);
         expect_equal("gain count read", value, 80);
 
+        // manual mode takes the codes but not the channel or the gain
         accepted("control stopped", 0, 1);
         accepted("fraction while stopped", 2, 100);
+        accepted("manual", 0, 5);
+        accepted("band in manual mode", 6, 3);
+        accepted("manual controls in manual mode", 10, 17);
+        refused("gain in manual mode", 3, 100);
+        refused("fraction in manual mode", 2, 200);
 
         if (errors == 0)
             $display("pll_regs passed %0d checks", checks);

@@ -19,6 +19,7 @@ module pll_seq_tb #(
     localparam int SCALE = 6;
     localparam int LOCKED = 7;
     localparam int HOLD = 8;
+    localparam int REALIGN = 10;
 
     localparam int STOP_NONE = 0;
     localparam int STOP_BAND = 1;
@@ -41,6 +42,7 @@ module pll_seq_tb #(
     logic [3:0]  trim;
     logic        enable;
     logic        arm;
+    logic        sync;
     logic        hold;
     logic        prop_enable;
     logic        preset_int;
@@ -52,6 +54,8 @@ module pll_seq_tb #(
     logic        locked;
     logic        ref_lost;
     logic        cal_done;
+    logic        cal_failed;
+    logic        trim_rail;
     logic        cal_stalled;
     logic        gain_saturated;
     logic        bal_saturated;
@@ -302,7 +306,10 @@ module pll_seq_tb #(
 
         wait_state(LOCKED, 40000);
         #20;
-        expect_true("calibration done and output on", cal_done && out_enable && arm && locked);
+        if (SIGN_STUCK && FRAC != 0)
+            expect_true("calibration failed, not done, and output on", cal_failed && !cal_done && out_enable && arm && locked);
+        else
+            expect_true("calibration done and output on", cal_done && !cal_failed && out_enable && arm && locked);
         calibrated = dut.lms.gain / 32.0;
         true_gain = 4000.0 / channel / LSB_PS;
         $display("pll_seq figures: band %0d, trim %0d, bal %0d, g %0.3f against %0.3f codes", band, trim, bal,
@@ -355,6 +362,7 @@ module pll_seq_tb #(
         wait_state(LOCKED, 5000);
         expect_true("band and g frozen over the outage", band == band_locked && dut.lms.gain == gain_locked);
         want(HOLD);
+        want(REALIGN);
         want(LOCKING);
         want(LOCKED);
         expect_states("through a loss of reference");
@@ -363,10 +371,11 @@ module pll_seq_tb #(
         #500;
         slip = 1'b1;
         #100;
-        expect_true("ARM low for the relock", !arm);
+        expect_true("ARM high for the relock with the gate open", arm && out_enable);
         wait_state(LOCKED, 5000);
         #20;
         expect_true("ARM high again in lock", arm && locked);
+        want(REALIGN);
         want(LOCKING);
         want(LOCKED);
         expect_states("through a loss of lock");
@@ -385,6 +394,7 @@ module pll_seq_tb #(
         wait_state(LOCKED, 5000);
         #20;
         expect_true("ARM high again in lock after the trip", arm && locked && !trip);
+        want(REALIGN);
         want(LOCKING);
         want(LOCKED);
         expect_states("through a watchdog trip");
