@@ -22,6 +22,7 @@ module divider_model (
     bit  holding = 0;
     bit  restart = 0;
     int  held_edges = 0;
+    int  held_cycles = 0;
 
     function automatic real now_s();
         return $realtime * 1e-9;
@@ -44,12 +45,15 @@ module divider_model (
     // P and SYNC are read at mid-cycle, after the logic has updated them on the rising edge
     // While held, the divider counts ring cycles one at a time without an edge. The first REF_D edge of the
     // hold clears a PFD state left by an unpaired FB edge, and the first ring edge after the second
-    // restarts the divider with FB's rising edge, so that the PFD pairs that edge with REF_D.
+    // restarts the divider with FB's rising edge, so that the PFD pairs that edge with REF_D. Two REF_D edges
+    // come within two division cycles of the hold, so a hold that lasts two cycles and two ring cycles more
+    // ends by itself, which keeps FB and the logic running when the reference stops during the hold.
     always @(ticks) begin
         real here;
         here = phase_target;
         if (holding) begin
-            if (restart) begin
+            held_cycles++;
+            if (restart || held_cycles >= 2 * modulus + 2) begin
                 holding = 0;
                 restart = 0;
                 rise_phase = here;
@@ -76,6 +80,7 @@ module divider_model (
                 holding = 1;
                 restart = 0;
                 held_edges = 0;
+                held_cycles = 0;
                 phase_target = here + 1;
             end else begin
                 phase_target = rise_phase + modulus;

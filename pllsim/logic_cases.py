@@ -575,8 +575,16 @@ def check_supply_step(result, target_hz, step_time_s):
 
 
 def _refused_address(result, after_s=-math.inf):
-    addresses = [(time, value) for name, value, time in result.events if name == "refused_address" and time > after_s]
-    return addresses
+    """(time, address) of each refused address the run reported after after_s, led by the one it held then."""
+    reported = sorted((time, value) for name, value, time in result.events if name == "refused_address")
+    held = [(after_s, value) for time, value in reported if time <= after_s][-1:]
+    return held + [(time, value) for time, value in reported if time > after_s]
+
+
+def _flag_at(result, name, time_s):
+    levels = [value for event, value, time in sorted(result.events, key=lambda event: event[2])
+              if event == name and time <= time_s]
+    return levels[-1] if levels else 0
 
 
 def check_refused_start(result, refused_after_s=0.0):
@@ -589,9 +597,9 @@ def check_refused_start(result, refused_after_s=0.0):
         return ["the start was not refused"]
     if not columns["reg_refused"][-1]:
         misses.append("the refused flag cleared by itself")
-    addresses = _refused_address(result, refused[0] - REFERENCE_PERIOD)
-    if not addresses or addresses[0][1] != CONTROL_REGISTER:
-        misses.append(f"refused address {addresses[0][1] if addresses else 'unset'}, not {CONTROL_REGISTER}")
+    latest = _refused_address(result, refused[0] + REFERENCE_PERIOD)
+    if not latest or latest[0][1] != CONTROL_REGISTER:
+        misses.append(f"refused address {latest[0][1] if latest else 'unset'}, not {CONTROL_REGISTER}")
     after = _rows_after(columns, refused[0] + 4 * REFERENCE_PERIOD)
     if after.size == 0 or np.any(columns["state"][after] != IDLE):
         misses.append("the sequencer left idle after the refused start")
@@ -624,8 +632,7 @@ def check_refused_kept(result, target_hz, first_s, address, clear_s):
     if not cleared or cleared[0] < clear_s:
         misses.append(f"the flag cleared at {cleared[0] * 1e6:.3f} us, before STATUS was written" if cleared
                       else "the flag was not cleared by STATUS")
-    kept = [value for time, value in _refused_address(result, raised[0] - REFERENCE_PERIOD)
-            if time < clear_s]
+    kept = [value for time, value in _refused_address(result, raised[0] + REFERENCE_PERIOD) if time < clear_s]
     if kept != [address]:
         misses.append(f"refused addresses {kept}, not {address} kept")
     before, after = _rows_before(columns, first_s), _rows_after(columns, first_s)
@@ -648,7 +655,7 @@ def check_refused_while_running(result, target_hz, ideal, write_s, address):
     raised = _event_times(result, "reg_refused", 1, after=write_s - REFERENCE_PERIOD)
     if not raised:
         misses.append("the write was not refused")
-    kept = [value for _, value in _refused_address(result, write_s - REFERENCE_PERIOD)]
+    kept = [value for _, value in _refused_address(result, raised[0] + REFERENCE_PERIOD)] if raised else []
     if kept[:1] != [address]:
         misses.append(f"refused address {kept[:1]}, not {address}")
     return misses
@@ -685,7 +692,9 @@ def check_disturbed(result, target_hz, disturbed_s, settled_s, band_hz, stops=()
             if abs(move) > HOLD_TOLERANCE:
                 misses.append(f"an output period moved {100 * move:+.2f} % from {held_hz / 1e9:.6f} GHz during "
                               f"the stop at {start_s * 1e6:.3f} us")
-        lost = _event_times(result, "ref_lost", 1, after=start_s - REFERENCE_PERIOD)
+        # a stop during the return finds the flag still set
+        lost = [start_s] if _flag_at(result, "ref_lost", start_s) else []
+        lost = lost or _event_times(result, "ref_lost", 1, after=start_s - REFERENCE_PERIOD)
         if not lost or lost[0] - start_s > LOSS_PERIODS * REFERENCE_PERIOD:
             misses.append(f"loss of the stop at {start_s * 1e6:.3f} us not flagged within {LOSS_PERIODS} periods")
     misses.append(_band_miss(result, low_hz, high_hz, opened, "with the gate open"))
@@ -828,7 +837,9 @@ def register_cases(params):
     target = channel_hz(record["channel"])
 
     kept = reset_channel()
-    settings = _start(params, RECORD_HZ, 6e-6, expect_refused=True)
+    # the refused START leaves the ring off, so ENABLE alone follows for a trace
+    settings = _start(params, RECORD_HZ, 6e-6, expect_refused=True,
+                      writes=[[CONTROL_REGISTER, CONTROL_STOP, RESTART_TIME]])
     settings["channel"] = {"nint": REFUSED_NINT, "frac": kept["frac"]}
     listed.append(Case(f"refused_channel_{REFUSED_NINT}", settings, check_refused_start,
                        notes=[f"NINT {REFUSED_NINT} with FRAC {kept['frac']}"]))
