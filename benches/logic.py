@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pllsim import logic_cases, model_run, ngspice, rtl_run  # noqa: E402
@@ -34,6 +36,20 @@ def summary(result, settings):
             parts.append(f"output periods {shortest.min() * 1e12:.1f} to {longest.max() * 1e12:.1f} ps over the stop")
         except logic_cases.CaseError as failure:
             parts.append(str(failure))
+    if settings.get("supply_step") or settings.get("phase_step_s"):
+        try:
+            periods = logic_cases.gap_periods(result)
+            opened = logic_cases.gate_open_slots(result)
+            judged = np.isin(np.round(periods[0], 13), np.round(opened, 13))
+            if np.any(judged):
+                parts.append(f"output periods {periods[1][judged].min() * 1e12:.1f} to "
+                             f"{periods[2][judged].max() * 1e12:.1f} ps with the gate open")
+        except logic_cases.CaseError as failure:
+            parts.append(str(failure))
+        disturbed = settings.get("phase_step_time_s", settings.get("supply_step", {}).get("time_s"))
+        relocked = [time for name, value, time in result.events if name == "locked" and value == 1 and time > disturbed]
+        if relocked and not settings.get("reference_stop"):
+            parts.append(f"relocked {(relocked[0] - disturbed) * 1e6:.2f} us after the disturbance")
     if math.isfinite(result.relock_time_s):
         parts.append(f"relocked {result.relock_time_s * 1e6:.2f} us")
     parts.append(f"g {int(result.gain[-1])}, band {int(result.band[-1])}, trim {int(result.trim[-1])}, "

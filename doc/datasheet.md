@@ -36,7 +36,11 @@ midrate-fabric-synth synthesizes 3.0 to 4.5 GHz from a 250 MHz reference with a 
 
 `pll_logic` runs on FB, with a divide-by-4 toggle and a window counter on the falling edge of REF and a register port on its rising edge. The same top is synthesised, placed in the real-number model and wrapped for d_cosim (`pll_logic_cosim`). It synthesises with Yosys onto the kit's RVT cells in `make build`, which fails on a latch or a cell outside the kit.
 
-From reset the sequencer searches the band by counting FB over 128 reference cycles with VINT and VPROP preset (four binary steps, then the next band up, keeping the nearer), locks with the DTC at G_INIT, counts the loop gain K with the integral pump held and the proportional pump driven by FUP and then FDN for 512 reference cycles each, sets TRIM, counts again at the chosen code and corrects it by one code, relocks, and calibrates the DTC gain by sign-LMS. Within 1/16 of an integer channel it calibrates 1/8 away and scales g by the ratio of the output periods. ARM is high only in the calibrate and locked states. While ARM is high, the PFD ends every proportional pump pulse 0.25 ns after it starts and leaves the integral pulse whole, and a watchdog trip (the `trip` input, from the PFD's TRIP) seen over 2 reference toggles makes the sequencer lower ARM, relock and re-arm. A reference that stops is flagged after 5 FB cycles without a toggle of the reference monitor while ARM is high, and after 3 while it is low, because the unwatched pumps then slow FB. In the counting states FB runs at the trial band's own frequency, so the timeout there is the wider of the last two toggle intervals counted in FB cycles and half as much again, two cycles longer until three toggles have been seen after the band is raised. While the reference is stopped the proportional pump's forced switch is also gated by the sequencer's own drive, because a reference that stops high would otherwise leave it on.
+From reset the sequencer searches the band by counting FB over 128 reference cycles with VINT and VPROP preset (four binary steps, then the next band up, keeping the nearer), locks with the DTC at G_INIT, counts the loop gain K with the integral pump held and the proportional pump driven by FUP and then FDN for 512 reference cycles each, sets TRIM, counts again at the chosen code and corrects it by one code, relocks, and calibrates the DTC gain by sign-LMS. Within 1/16 of an integer channel it calibrates 1/8 away and scales g by the ratio of the output periods. Until the output gate first opens, ARM is high only in the calibrate and locked states. While ARM is high, the PFD ends every proportional pump pulse 0.25 ns after it starts and leaves the integral pulse whole, and a watchdog trip (the `trip` input, from the PFD's TRIP) seen over 2 reference toggles makes the sequencer relock.
+
+Once the gate is open, every relock (after a loss of lock, a watchdog trip or a return of the reference) runs armed. The sequencer first raises HOLD and lowers PEN, then lowers ARM for one FB cycle to clear the watchdog's latch while raising SYNC, which holds the divider. The divider restarts with an FB edge just after the second REF_D edge of the hold, because the first one clears a PFD state that an unpaired FB edge may have left. If no second REF_D edge comes within two division cycles, the divider restarts by itself, so that a reference that stops during the hold is still flagged. ARM rises on the restarted FB edge, and HOLD and PEN return one cycle later. A trip during the relock repeats these steps. A relock that has not locked after 8 µs closes the gate and searches the bands again, and the gate stays closed until the sequencer reaches the locked state again.
+
+A calibration that meets a rail of g or BAL, or ends with SIGN stalled, sets the sticky calibration-failed bit, and a gain count that ends with TRIM at code 0 or 15 outside its target sets the sticky trim-at-rail bit. Either bit withholds cal_done, while the loop still locks and the gate opens. Both bits clear only when the sequencer returns to idle. A reference that stops is flagged after 5 FB cycles without a toggle of the reference monitor while ARM is high, and after 3 while it is low, because the unwatched pumps then slow FB. In the counting states FB runs at the trial band's own frequency, so the timeout there is the wider of the last two toggle intervals counted in FB cycles and half as much again, two cycles longer until three toggles have been seen after the band is raised. While the reference is stopped the proportional pump's forced switch is also gated by the sequencer's own drive, because a reference that stops high would otherwise leave it on.
 
 G_INIT is written from one design LSB of 3.87 ps (the typical corner's) as round(32 / (fout · 3.87 ps)), the same at every corner, so the LMS moves g over the corner's own LSB (2.7 to 5.5 ps).
 
@@ -50,12 +54,13 @@ G_INIT is written from one design LSB of 3.87 ps (the typical corner's) as round
 | 5 | OVERRIDE | bit 0 band, bit 1 trim, bit 2 balance |
 | 6 to 9 | BAND, TRIM, BAL, DTC_TRIM | override values |
 | 10 | MANUAL | bit 0 ARM, 1 HOLD, 2 PRESET_INT, 3 PRESET_PROP, 4 PEN, 5 OEN, reset value 0x30 |
-| 11 | STATUS | bit 0 locked, 1 reference lost, 2 calibration done, 3 calibration stalled, 4 gain at a rail, 5 BAL at a rail, 6 write refused, 7 code clamped, 11:8 state, 12 coarse step |
+| 11 | STATUS | bit 0 locked, 1 reference lost, 2 calibration done, 3 calibration stalled, 4 gain at a rail, 5 BAL at a rail, 6 write refused, 7 code clamped, 11:8 state, 12 coarse step, 13 calibration failed, 14 trim at a rail; writing 1 to bit 6 clears the refused flag and address |
 | 12 | GAIN | present g |
 | 13 | CODES | present band, trim and balance |
 | 14 | COUNT | last gain-count difference |
+| 15 | REFUSED | address of the first refused write since the flag was last cleared |
 
-A write is refused, and changes nothing, when the channel lies outside N = 12 to 18, a value is wider than its field, a reserved bit is set, the address is read-only or unused, or the channel or G_INIT is written while start is set. The sequencer's state codes are 0 idle, 1 band count, 2 locking, 3 gain count, 4 gain trim, 5 calibrate, 6 scale, 7 locked, 8 hold and 9 manual.
+A write is refused, and changes nothing, when a value is wider than its field, a reserved bit is set, the address is read-only or unused, or the field is one that the FB logic reads while running. NINT, FRAC, G_INIT, MU and OVERRIDE are refused while start or manual is set. BAND, TRIM, BAL and MANUAL are refused while start is set, and in manual mode they reach the FB logic through a filter that passes a value only when two successive FB edges have seen it alike. Each half of the channel is accepted alone while stopped, and the pair is checked when a CONTROL write raises start or manual: a channel outside N = 12 to 18 refuses that write. The FB logic copies the channel once, after start or manual has passed its synchroniser. A refused write sets the refused flag and keeps its address in REFUSED, and later writes, accepted or refused, change neither until software writes 1 to STATUS bit 6. The sequencer's state codes are 0 idle, 1 band count, 2 locking, 3 gain count, 4 gain trim, 5 calibrate, 6 scale, 7 locked, 8 hold, 9 manual and 10 realign.
 
 ## Results by block
 
@@ -144,7 +149,7 @@ The `model` bench fits every block at its corner and runs the model with the log
 | reference stopped 10 µs: relock after its return (µs) | 0.66 | 0.66 | 0.66 |
 | worst fractional spur (dBc) | −46.9 | −35.6 | −50.8 |
 
-The worst phase margin now comes from the 4.4875 GHz channel at every corner. Before the ring was measured band by band (CI run of e4298d2, five VINT points at four bands, the other bands scaled), the model's κi at 4.0125 GHz was 1.12, 1.48 and 0.99 /V, the bandwidth 8.62, 9.01 and 8.50 MHz and the worst phase margin 68.0°, 66.4° and 52.9° at typical, slow and fast. The logic bench (21 cases, typical fit) starts two cases from G_INIT +15 % and −15 % at 4.1 GHz, which calibrate to g = 2016 against an ideal 2017.9 within 21.1 µs, and stops the reference in every sequencer state, where loss is flagged after 3.2 to 6.7 reference periods (CI run).
+The worst phase margin now comes from the 4.4875 GHz channel at every corner. Before the ring was measured band by band (CI run of e4298d2, five VINT points at four bands, the other bands scaled), the model's κi at 4.0125 GHz was 1.12, 1.48 and 0.99 /V, the bandwidth 8.62, 9.01 and 8.50 MHz and the worst phase margin 68.0°, 66.4° and 52.9° at typical, slow and fast. The logic bench (34 cases on the typical fit and two cold starts on the slow and fast fits, `signoff sim signoff/pll.toml logic` on 2026-12-22, model) starts two cases from G_INIT +15 % and −15 % at 4.1 GHz, which calibrate to g = 2016 against an ideal 2017.9 within 21.1 µs, and stops the reference in every sequencer state, where loss is flagged after 3.2 to 7.2 reference periods. After lock at 4.0125 GHz (249.2 ps) it relocks armed from a 1 ns reference phase step in 0.58 µs with every output period between 248.2 and 252.2 ps, and from a 20 mV supply step in 3.79 µs with periods between 247.5 ps and the stepped ring's 267.6 ps. Over 10 µs stops after lock, after a trip, during the return and during the relock after a return, every single output period stays between 245.4 and 252.2 ps while the gate is open. The out-of-reach calibrations and a proportional pump at half current end locked with cal_done 0 and the calibration-failed or trim-at-rail bit set.
 
 ## Targets of the plan that are missed
 
