@@ -6,6 +6,9 @@
 `ifndef MODEL_STATE
 `define MODEL_STATE core.state_code
 `endif
+`ifndef MODEL_REFUSED_ADDRESS
+`define MODEL_REFUSED_ADDRESS core.refused_address
+`endif
 
 module pll_model;
 
@@ -19,6 +22,8 @@ module pll_model;
     real modulation_frequency_hz;
     real stop_start_s;
     real stop_length_s;
+    real second_stop_start_s;
+    real second_stop_length_s;
     real supply_time_s;
     real supply_step_v;
     real supply_sensitivity_per_v;
@@ -40,6 +45,7 @@ module pll_model;
     logic [3:0] trim;
     logic       enable;
     logic       arm;
+    logic       sync;
     logic       hold;
     logic       prop_enable;
     logic       preset_int;
@@ -51,6 +57,8 @@ module pll_model;
     logic       locked;
     logic       ref_lost;
     logic       cal_done;
+    logic       cal_failed;
+    logic       trim_rail;
     logic       cal_stalled;
     logic       gain_saturated;
     logic       bal_saturated;
@@ -98,6 +106,7 @@ module pll_model;
         .trim(trim),
         .enable(enable),
         .arm(arm),
+        .sync(sync),
         .hold(hold),
         .prop_enable(prop_enable),
         .preset_int(preset_int),
@@ -109,6 +118,8 @@ module pll_model;
         .locked(locked),
         .ref_lost(ref_lost),
         .cal_done(cal_done),
+        .cal_failed(cal_failed),
+        .trim_rail(trim_rail),
         .cal_stalled(cal_stalled),
         .gain_saturated(gain_saturated),
         .bal_saturated(bal_saturated),
@@ -195,6 +206,8 @@ module pll_model;
 
     divider_model divider (
         .ratio(ratio),
+        .sync(sync),
+        .ref_d(ref_d),
         .ticks(ticks),
         .phase_target(phase_target),
         .fb(fb),
@@ -227,6 +240,8 @@ module pll_model;
         modulation_frequency_hz  = model_params::get_or("case.modulation_frequency_hz", 0.0);
         stop_start_s             = model_params::get_or("case.stop_start_s", -1.0);
         stop_length_s            = model_params::get_or("case.stop_length_s", 0.0);
+        second_stop_start_s      = model_params::get_or("case.second_stop_start_s", -1.0);
+        second_stop_length_s     = model_params::get_or("case.second_stop_length_s", 0.0);
         supply_time_s            = model_params::get_or("case.supply_time_s", -1.0);
         supply_step_v            = model_params::get_or("case.supply_step_v", 0.0);
         supply_sensitivity_per_v = model_params::get_or("case.supply_sensitivity_per_v", 0.0);
@@ -241,7 +256,9 @@ module pll_model;
     endfunction
 
     function automatic bit reference_stopped(real nominal_s);
-        return stop_length_s > 0.0 && nominal_s >= stop_start_s && nominal_s < stop_start_s + stop_length_s;
+        return (stop_length_s > 0.0 && nominal_s >= stop_start_s && nominal_s < stop_start_s + stop_length_s)
+               || (second_stop_length_s > 0.0 && nominal_s >= second_stop_start_s
+                   && nominal_s < second_stop_start_s + second_stop_length_s);
     endfunction
 
     // a stopped reference keeps its level, and it resumes with the first grid edge that changes it
@@ -337,6 +354,17 @@ module pll_model;
     always @(gain_saturated) report("gain_saturated", gain_saturated);
     always @(bal_saturated)  report("bal_saturated", bal_saturated);
     always @(reg_refused)    report("reg_refused", reg_refused);
+    always @(cal_failed)     report("cal_failed", cal_failed);
+    always @(trim_rail)      report("trim_rail", trim_rail);
+    always @(out_enable)     report("out_enable", out_enable);
+    always @(arm)            report("arm", arm);
+    always @(sync)           report("sync", sync);
+    always @(hold)           report("hold", hold);
+    always @(prop_enable)    report("prop_enable", prop_enable);
+
+    always @(`MODEL_REFUSED_ADDRESS)
+        if (!$isunknown(`MODEL_REFUSED_ADDRESS))
+            $display("event refused_address %0d %.9e", `MODEL_REFUSED_ADDRESS, now_s());
 
     // trace, one line a reference cycle
     // A line is written half a reference period after REF_D rises, not on its fall, because a reference that
