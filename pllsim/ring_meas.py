@@ -234,3 +234,45 @@ def worst_error_pct(pairs):
         errors[key] = abs(model - measured) / abs(measured) * 100
     key = max(errors, key=errors.get)
     return errors[key], key
+
+
+def read_points(text, names, cycles):
+    """Each band's window and crossing times by control point, from the deck's listing of 'band = N' and then
+    'name = number' lines. names lists the control points, cycles the ones measured over more than one cycle.
+
+    Returns {band: {point: {"begin", "end", "crossings", "vint"}}}; vint is present where the listing has it.
+    A band that lacks a window end or a crossing, a value that is no number, or a band listed twice raises.
+    """
+    bands, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip().lower().split(".")[-1]
+        if not equals or not name:
+            raise MeasurementError(f"line {number} is not 'name = number': {line!r}")
+        if name == "band":
+            current = int(_finite(f"band on line {number}", value))
+            if current in bands:
+                raise MeasurementError(f"band {current} is listed twice")
+            bands[current] = {}
+            continue
+        if current is None:
+            raise MeasurementError(f"line {number} comes before the first band")
+        bands[current][name] = _finite(f"{name} on line {number}", value)
+    if not bands:
+        raise MeasurementError("the listing holds no band")
+    points = {}
+    for band, found in bands.items():
+        points[band] = {}
+        for point in names:
+            keys = ["begin", "end"] + [f"t{k}" for k in range(cycles.get(point, 1) + 1)]
+            missing = [key for key in keys if f"{point}_{key}" not in found]
+            if missing:
+                raise MeasurementError(f"band {band} has no {point}_{missing[0]}")
+            entry = {"begin": found[f"{point}_begin"], "end": found[f"{point}_end"],
+                     "crossings": [found[f"{point}_{key}"] for key in keys[2:]]}
+            if f"{point}_vint" in found:
+                entry["vint"] = found[f"{point}_vint"]
+            points[band][point] = entry
+    return points

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -379,3 +380,41 @@ def test_value_at_outside_the_points_fails():
 def test_value_at_garbled_points_fail(points):
     with pytest.raises(MeasurementError):
         ring_meas.value_at(points, 0.30)
+
+
+# listing of the ring deck
+
+def _listing():
+    return (Path(__file__).parent / "cases" / "ring_points_good.txt").read_text()
+
+
+def test_read_points_of_known_listing():
+    points = ring_meas.read_points(_listing(), ["mid", "slow"], {"mid": 2})
+    assert sorted(points) == [0, 1]
+    assert points[1]["mid"]["crossings"] == pytest.approx([1.10e-9, 1.35e-9, 1.60e-9])
+    assert points[1]["slow"]["vint"] == pytest.approx(0.5)
+    assert points[0]["slow"]["crossings"] == pytest.approx([2.3e-9, 2.7e-9])
+    assert "vint" not in points[0]["mid"]
+    mid = points[1]["mid"]
+    assert ring_meas.frequency(mid["crossings"], mid["end"], mid["begin"]) == pytest.approx(4e9, rel=1e-9)
+    assert ring_meas.frequency(points[0]["mid"]["crossings"]) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_read_points_missing_crossing_fails():
+    text = _listing().replace("mid_t2 = 1.5e-09\n", "")
+    with pytest.raises(MeasurementError, match="mid_t2"):
+        ring_meas.read_points(text, ["mid", "slow"], {"mid": 2})
+
+
+def test_read_points_garbled_value_fails():
+    with pytest.raises(MeasurementError):
+        ring_meas.read_points(_listing().replace("1.35e-09", "1.35e-0x"), ["mid", "slow"], {"mid": 2})
+    with pytest.raises(MeasurementError):
+        ring_meas.read_points(_listing().replace("slow_t0 = 2.3e-09", "slow_t0 2.3e-09"), ["mid", "slow"], {"mid": 2})
+
+
+def test_read_points_band_twice_or_none_fails():
+    with pytest.raises(MeasurementError, match="twice"):
+        ring_meas.read_points(_listing().replace("band = 0", "band = 1"), ["mid", "slow"], {"mid": 2})
+    with pytest.raises(MeasurementError):
+        ring_meas.read_points("* nothing\n", ["mid"], {"mid": 2})
