@@ -213,7 +213,6 @@ meas tran code_delay3 trig v(code0_source) val=$&half cross=4 targ v(code0) val=
 meas tran code_delay4 trig v(code0_source) val=$&half cross=5 targ v(code0) val=$&half cross=5
 meas tran code_delay5 trig v(code0_source) val=$&half cross=6 targ v(code0) val=$&half cross=6
 meas tran code_delay6 trig v(code0_source) val=$&half cross=7 targ v(code0) val=$&half cross=7
-rusage time
 wrdata dtc_sweep.dat v(ref) v(refd) v(code0_source) v(code0)
 
 let t0_ps = sweep_delay0*1e12
@@ -258,7 +257,7 @@ foreach k 4 5 6 7 8 9 10
 end
 reset
 tran 2.5p 14.5007n 0 2.5p
-rusage time
 wrdata dtc_steps.dat v(ref) v(refd) v(code6)
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

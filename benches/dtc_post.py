@@ -1,6 +1,5 @@
 import csv
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -48,9 +47,3 @@ refd_edges = [start + delay for start, delay in zip(reference, step_delays)]
 spacing = dtc_meas.follow_delays(refd_edges[:len(STEP_CODES) - 1], transitions(time, code6, half))
 print(f"code_step_after_refd_ps = {min(spacing) * 1e12:.1f}")
 print(f"step_delay_error_ps = {dtc_meas.step_errors(step_delays, STEP_CODES, delay_of) * 1e12:.2f}")
-
-# ngspice gives each run's analysis time in CPU seconds after it
-times = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", (folder / "run.log").read_text())
-if len(times) != 2:
-    raise MeasurementError(f"the log gives the analysis time of {len(times)} runs, not 2")
-print(f"cpu_s = {sum(map(float, times)):.1f}")

@@ -170,7 +170,6 @@ foreach tag 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
   meas tran prop_down_vprop find v(vprop) at=$&prop_down_begin
   let supply = -v(vdd)*i(vdd)
   meas tran mid_power avg supply from=mid_t0 to=mid_t2
-  rusage time
 
   * figures of the band
   let f_mid = 2/(mid_t2 - mid_t0)
@@ -212,5 +211,6 @@ foreach tag 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
   end
   let code = code - 1
 end
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

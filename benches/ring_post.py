@@ -1,6 +1,5 @@
 import csv
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -40,9 +39,3 @@ with open(folder / "tuning.csv", "w", newline="") as table:
     for band in range(16):
         for name in sorted(SWEEP, key=lambda name: listing[band][name]["vint"]):
             writer.writerow([band, f"{listing[band][name]['vint']:.6g}", f"{bands[band][name]:.8e}"])
-
-# ngspice gives each band's analysis time in CPU seconds after its run
-times = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", (folder / "run.log").read_text())
-if len(times) < 16:
-    raise ring_meas.MeasurementError(f"the log gives the analysis time of {len(times)} runs, not 16")
-print(f"cpu_s = {sum(map(float, times[:16])):.1f}")
