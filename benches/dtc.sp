@@ -3,7 +3,9 @@
 .options method=trap minbreak=1e-16
 
 * Codes and trims take the values c(k) and r(k) from the edges ta(k) to tb(k), about 0.5 ns after the
-* reference falls, during reset. The sweep holds codes 0 to 127 at trim 0, then 0 and 127 at trim 3.
+* reference falls, during reset. The sweep holds nine codes from 0 to 127 at trim 0, then codes 0 and 127
+* at trim 3. Every pin's source has its corners at every edge, also where its bit stays, so that the
+* breakpoints are those of the edges alone.
 .param c0=0 c1=4 c2=16 c3=32 c4=63 c5=64 c6=71 c7=100 c8=127 c9=0 c10=127
 .param r0=0 r1=0 r2=0 r3=0 r4=0 r5=0 r6=0 r7=0 r8=0 r9=3 r10=3
 .param ta1=2.9875n ta2=6.9875n ta3=10.9875n ta4=14.9875n ta5=18.9875n ta6=22.9875n ta7=26.9875n ta8=30.9875n ta9=34.9875n ta10=38.9875n

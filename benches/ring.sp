@@ -63,7 +63,9 @@ cw_buffer buffer_in 0 {cwire}
 set num_threads=1
 set numdgt=10
 save v(ph0) v(ph4) v(vint) v(vprop) i(vdd)
-echo "* ring points: crossing times and windows in seconds, VINT and VPROP in volts" > ring_points.txt
+echo "* ring points: crossing times and windows in seconds, VINT in volts" > ring_points.txt
+
+* Vectors made before the first run stay in the constant plot, where every band's run finds them.
 
 * guessed periods in ps of mid, int_up, int_down, prop_up, prop_down, fast and slow
 let period = vector(7)*0 + 500
