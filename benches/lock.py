@@ -72,6 +72,8 @@ PLACEMENT_TOLERANCE = 5e-12
 LAST_CYCLES = 20
 # cycles after release, for the rms of the last 20 once settled and a step fit of 40 or more
 SETTLE_CYCLES = 40
+# the step fits span these many cycles after release, and model_agreement takes the worse
+FIT_CYCLES = (30, 40)
 
 
 K_TARGET = 0.157
@@ -515,8 +517,9 @@ def release_window(release):
 
 
 def release_vint(loop, ring, release):
-    """VINT that puts the held ring on TARGET over the window before release, and its frequency there."""
-    frequency = lock_meas.window_frequency(ring, *release_window(release))
+    """VINT that puts the held ring on TARGET at release, and its frequency there, from the trend of its
+    frequency across the window before release."""
+    frequency, _ = lock_meas.frequency_trend(ring, *release_window(release), release)
     return lock_meas.corrected_vint(loop.vint, frequency, TARGET, loop.ring.gain_int), frequency
 
 
@@ -533,10 +536,10 @@ def released(corner, loop, tag, cycles, bias, prefix):
     held_feedback = edges(held, "fb", corner)
     held_frequency = lock_meas.frequency(ring_edges(held, corner, FREQUENCY_START, np.inf))
 
-    # The ring still settles from its start through the held run, so VINT is corrected from its frequency over
-    # the last RELEASE_WINDOW before release, the window whose error the release run is checked on. The
-    # release lies half a cycle after an FB edge, so a correction of some hundred ppm leaves its window
-    # unchanged.
+    # The ring still settles from its start through the held run, so VINT is corrected from the trend of its
+    # frequency over the last RELEASE_WINDOW before release, the window whose error the release run is
+    # checked on. The release lies half a cycle after an FB edge, so a correction of some hundred ppm leaves
+    # its window unchanged.
     _, release = placement(corner, loop, held_feedback, held, RELEASE_CYCLE, START_ERROR)
     preset_vint = loop.vint
     loop.vint, window_frequency = release_vint(loop, held_ring, release)
@@ -550,8 +553,8 @@ def released(corner, loop, tag, cycles, bias, prefix):
 
     reference_delay, release = placement(corner, loop, feedback, held, RELEASE_CYCLE, START_ERROR)
     window = release_window(release)
-    held_window = lock_meas.window_frequency(held_ring, *window) / TARGET - 1
-    predicted = lock_meas.corrected_error(held_window, TARGET - window_frequency, TARGET)
+    held_trend, held_slope = lock_meas.frequency_trend(held_ring, *window, release)
+    predicted = lock_meas.corrected_error(held_trend / TARGET - 1, TARGET - window_frequency, TARGET)
 
     stop = release + (cycles + 1) * REFERENCE_PERIOD
     vectors, spent = release_run(corner, loop, tag, stop, reference_delay, release, nodeset, prefix)
@@ -559,10 +562,13 @@ def released(corner, loop, tag, cycles, bias, prefix):
     report(prefix, {"release_cpu_s": spent, "cpu_s_per_ns": spent / (simulated * 1e9),
                     "sim_cpu_s": held_cpu + spent, "release_ns": release * 1e9, "run_ns": simulated * 1e9})
     report(prefix, check_bias(corner, vectors, release, bias, prefix))
-    measured = lock_meas.frequency_error(ring_edges(vectors, corner, *window), TARGET)
+    frequency, slope = lock_meas.frequency_trend(edges(vectors, "xcore.ph0", corner), *window, release)
+    measured = frequency / TARGET - 1
     reference, errors = phase_errors(vectors, corner, release)
     held_error = lock_meas.release_drift(measured, predicted, RELEASE_AGREEMENT)
     report(prefix, {"release_frequency_error_ppm": measured * 1e6, "release_frequency_predicted_ppm": predicted * 1e6,
+                    "release_frequency_slope_ppm_per_ns": slope / TARGET * 1e-3,
+                    "hold_frequency_slope_ppm_per_ns": held_slope / TARGET * 1e-3,
                     "release_frequency_held": int(held_error is not None), "start_error_ps": errors[0] * 1e12})
     if held_error is None:
         print(f"note: {prefix}the release run's frequency error ({measured * 1e6:.1f} ppm) and the held run's "
@@ -770,11 +776,12 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
         pause = held["time"][-1]
         held_ring = edges(held, "xcore.ph0", corner)
         held_frequency = lock_meas.frequency(held_ring[held_ring > FREQUENCY_START])
+        # the ring's frequency at release, from its trend across the held window that ends at the pause
+        release, reference_delay, following = carried_placement(corner, loop, held, table, pause)
         window = max(FREQUENCY_START, pause - RELEASE_WINDOW), pause
-        window_frequency = lock_meas.window_frequency(held_ring, *window)
+        window_frequency, window_slope = lock_meas.frequency_trend(held_ring, *window, release)
         preset_vint = loop.vint
         loop.vint = lock_meas.corrected_vint(preset_vint, window_frequency, TARGET, loop.ring.gain_int)
-        release, reference_delay, following = carried_placement(corner, loop, held, table, pause)
         stop = release + (cycles + 1) * REFERENCE_PERIOD
         if stop > limit:
             raise CarryError(f"the release at {release * 1e9:.3f} ns leaves the run short of its stop")
@@ -782,6 +789,7 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
         current = capacitance * (loop.vint - preset_vint) / (CHARGE_FLAT + EDGE)
         report(prefix, {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
                         "hold_window_error_ppm": (window_frequency / TARGET - 1) * 1e6,
+                        "hold_frequency_slope_ppm_per_ns": window_slope / TARGET * 1e-3,
                         "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
                         "hold_cpu_s": held_cpu, "hold_cpu_s_per_ns": held_cpu / (pause * 1e9)})
 
@@ -806,9 +814,9 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
     charge_end = charge_start + 2 * EDGE + CHARGE_FLAT
     step = np.interp([pause, charge_end + CHARGE_SETTLE], vectors["time"], vectors["v(vint)"])
 
-    # The held window's error moved by the VINT step that the charge made is the figure to hold, where that
-    # step agrees with the one asked within RELEASE_AGREEMENT of ring frequency. Less than a ring period lies
-    # between the charge and the release, so the ring cannot check it on its own.
+    # The held trend's error at release moved by the VINT step that the charge made is the figure to hold,
+    # where that step agrees with the one asked within RELEASE_AGREEMENT of ring frequency. Less than a ring
+    # period lies between the charge and the release, so the ring cannot check it on its own.
     reference, errors = phase_errors(vectors, corner, release)
     made, asked = (loop.ring.gain_int * change / TARGET for change in (step[1] - step[0], loop.vint - preset_vint))
     predicted = lock_meas.corrected_error(window_frequency / TARGET - 1, made * TARGET, TARGET)
@@ -834,24 +842,31 @@ def filter_time(params):
 
 
 def step_fits(result, errors, release_error, filtered, prefix, disturbance=None):
-    """The free step fit, and the fit that holds the release frequency error where there is one to hold.
+    """The free step fit and the fit that holds the release frequency error where there is one to hold, each
+    over the first FIT_CYCLES cycles after release.
 
-    result["fit"] is the held fit, or the free one where nothing is held. A fit that fails is kept as a
-    failure, raised after every print.
+    result["fits"][cycles] is the held fit, or the free one where nothing is held. A fit that fails is kept
+    as a failure, raised after every print.
     """
-    fits = [("fit_", None)]
-    if release_error is not None:
-        fits.append(("fit_held_", release_error))
-    for name, held in fits:
-        try:
-            result[name] = step_fit.fit(errors, REFERENCE_PERIOD, held, filter_time=filtered,
-                                         disturbance=disturbance)
-            report(prefix, fit_figures(name, result[name]))
-        except MeasurementError as failure:
-            result["failures"].append(f"{prefix}{name.rstrip('_')}: {failure}")
-    chosen = fits[-1][0]
-    if chosen in result:
-        result["fit"] = result[chosen]
+    result["fits"] = {}
+    for cycles in FIT_CYCLES:
+        if len(errors) < cycles:
+            result["failures"].append(f"{prefix}the run gave {len(errors)} errors after release, not {cycles}")
+            continue
+        shift = None if disturbance is None else disturbance[:cycles]
+        fits = [(f"fit_{cycles}_", None)]
+        if release_error is not None:
+            fits.append((f"fit_held_{cycles}_", release_error))
+        for name, held in fits:
+            try:
+                found = step_fit.fit(errors[:cycles], REFERENCE_PERIOD, held, filter_time=filtered,
+                                     disturbance=shift)
+            except MeasurementError as failure:
+                result["failures"].append(f"{prefix}{name.rstrip('_')}: {failure}")
+                continue
+            report(prefix, fit_figures(name, found))
+            if name == fits[-1][0]:
+                result["fits"][cycles] = found
 
 
 def settling_run(corner, loop, params, bias, filtered):
@@ -882,7 +897,7 @@ def settling_run(corner, loop, params, bias, filtered):
                 "settled": lock["settled"], "settle_ns": lock["settle_time"] * 1e9,
                 "count_ok_cycles": right, "count_cycles": int(counts.size), "first_correction_ps": shrink * 1e12,
                 "watchdog_trips": int(np.count_nonzero(kill > release))})
-    result = {"failures": [], "response": errors[:SETTLE_CYCLES]}
+    result = {"failures": [], "response": errors[:SETTLE_CYCLES], "times": reference[:SETTLE_CYCLES] - release}
 
     # The DTC's rounding reaches the PFD as a 3 to 6 ps pattern over the modulator's cycle, which the model's
     # step response leaves out by taking the difference of two runs. Its delays in this run are known, so
@@ -910,6 +925,7 @@ def model_step(corner, loop, params, cycles, start_error):
     difference of the two runs with the static error before the step added. The DTC's rounding pattern is
     the same in both runs and drops out, so the fit sees the loop's own response.
     A positive phase step delays the model's reference, so REF_D ahead of FB is a negative step.
+    Returns the response and the static error that it settles to.
     """
     vint = fit.lock_vint(params, loop.band, TARGET)
     runs = []
@@ -931,7 +947,33 @@ def model_step(corner, loop, params, cycles, start_error):
     if abs(frequency_error) > MODEL_LOCK_PPM * 1e-6:
         raise MeasurementError(f"the model drifts {frequency_error * 1e6:.3g} ppm before its phase step, so it "
                                f"is not locked")
-    return static + model_run.step_response(stepped, unstepped, MODEL_STEP_TIME, cycles)
+    return static + model_run.step_response(stepped, unstepped, MODEL_STEP_TIME, cycles), static
+
+
+def model_fits(result, response, static, filtered):
+    """The model's step fits over FIT_CYCLES and their differences from the transistor fits.
+
+    The model is released from its own lock, so its fit holds a frequency error of zero and the static error
+    that it had before the step. step_error_pct is the larger of the differences, printed only where every
+    span has one.
+    """
+    differences = {}
+    for cycles in FIT_CYCLES:
+        if len(response) < cycles:
+            result["failures"].append(f"the model gave {len(response)} errors after its step, not {cycles}")
+            continue
+        try:
+            found = step_fit.fit(response[:cycles], REFERENCE_PERIOD, 0.0, filter_time=filtered, offset=static)
+        except MeasurementError as failure:
+            result["failures"].append(f"model fit_{cycles}: {failure}")
+            continue
+        report("model_", fit_figures(f"fit_{cycles}_", found))
+        if cycles in result["fits"]:
+            differences[cycles] = step_fit.step_error(result["fits"][cycles], found)
+            report("", {f"step_error_{cycles}_pct": differences[cycles]})
+    if len(differences) == len(FIT_CYCLES):
+        report("", {"step_error_pct": max(differences.values())})
+    return differences
 
 
 def fit_figures(prefix, found):
@@ -1038,14 +1080,11 @@ def main():
         loop.cosim = cosim_lines(corner, loop, corner.folder)
     result = settling_run(corner, loop, params, bias, filter_time(params))
 
-    # the model is released from its own lock, so its fit holds a frequency error of zero
-    if "fit" in result:
+    if result["fits"]:
         model_start = ngspice.cpu_seconds()
-        response = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
-        model_fit = step_fit.fit(response, REFERENCE_PERIOD, 0.0, filter_time=filter_time(params))
-        report("model_", fit_figures("fit_", model_fit))
-        report("", {"step_error_pct": step_fit.step_error(result["fit"], model_fit),
-                    "model_cpu_s": ngspice.cpu_seconds() - model_start})
+        response, static = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
+        model_fits(result, response, static, filter_time(params))
+        report("", {"model_cpu_s": ngspice.cpu_seconds() - model_start})
     report("", {"cpu_s": ngspice.cpu_seconds() - start})
     if result["failures"]:
         raise MeasurementError("; ".join(result["failures"]))

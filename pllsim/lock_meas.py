@@ -363,6 +363,33 @@ def window_frequency(edges, low, high):
     return frequency(inside)
 
 
+TREND_EDGES = 8
+
+
+def frequency_trend(edges, low, high, at):
+    """Frequency of the edges at time at, and its slope in Hz/s, from a line through their frequency across
+    the window from low to high.
+
+    The edge count is fitted as a quadratic in time, whose slope is the frequency. A ring that still moves
+    across the window is then read where it is at at, not at the window's mean. at may lie past high by up
+    to the window's length.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite([low, high, at])) or not low < high:
+        raise MeasurementError("the trend window must open before it closes, at a finite time")
+    if not low <= at <= high + (high - low):
+        raise MeasurementError(f"the trend is read at {at:.4e} s, outside its window or its length after it")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("the edges must be finite and rise in time")
+    inside = edges[(edges > low) & (edges < high)]
+    if inside.size < TREND_EDGES:
+        raise MeasurementError(f"{inside.size} edges lie between {low:.4e} and {high:.4e} s, need {TREND_EDGES}")
+    # nanoseconds from at keep the fit well conditioned
+    offsets = (inside - at) * 1e9
+    curvature, speed, _ = np.polyfit(offsets, np.arange(inside.size), 2)
+    return float(speed * 1e9), float(2 * curvature * 1e18)
+
+
 def binary_delays(codes, delays, count, order=3):
     """Delay at every code 0 to count - 1 from a few measured codes, as a sum of binary bit weights and a
     smooth bow in the code of the given order, fitted by least squares.

@@ -42,25 +42,41 @@ def _basis(gain, integral, count, spill):
                             response(gain, integral, 0.0, 0.0, 1.0, count, spill)])
 
 
-def _linear_part(gain, integral, errors, drift, spill, disturbance=None):
+def _linear_part(gain, integral, errors, held, spill, disturbance=None):
+    """Start, offset and drift solved by least squares for one gain and integral strength, those given in held
+    (offset and drift, None where free) kept, and the residual left."""
     basis = _basis(gain, integral, errors.size, spill)
     if disturbance is not None:
         errors = errors - response(gain, integral, 0.0, 0.0, 0.0, errors.size, spill, disturbance)
-    if drift is None:
-        solved, *_ = np.linalg.lstsq(basis, errors, rcond=None)
-        return solved, errors - basis @ solved
-    target = errors - drift * basis[:, 2]
-    solved, *_ = np.linalg.lstsq(basis[:, :2], target, rcond=None)
-    return np.r_[solved, drift], target - basis[:, :2] @ solved
+    values = [None, *held]
+    target = errors - sum(value * basis[:, i] for i, value in enumerate(values) if value is not None)
+    free = [i for i, value in enumerate(values) if value is None]
+    solved, *_ = np.linalg.lstsq(basis[:, free], target, rcond=None)
+    for i, value in zip(free, solved):
+        values[i] = value
+    return np.array(values), target - basis[:, free] @ solved
 
 
-def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0, disturbance=None):
+def _held(name, value, scale):
+    """A figure for the fit to hold, scaled, or None where it is free."""
+    if value is None:
+        return None
+    try:
+        value = float(value) * scale
+    except (TypeError, ValueError):
+        raise MeasurementError(f"the {name} to hold, {value!r}, is not a number") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"the {name} to hold is not finite")
+    return value
+
+
+def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0, disturbance=None, offset=None):
     """K, integral strength, offset and release frequency error fitted to the errors after release.
 
     errors are FB minus REF_D in seconds, the first one at the first edge that the released loop acts on.
     Start, offset and drift enter linearly and are solved for each gain and integral strength, so only
-    those two are searched. The frequency error is positive when the ring runs fast. A frequency error
-    given is held instead of fitted.
+    those two are searched. The frequency error is positive when the ring runs fast. A frequency error or
+    offset (seconds) given is held instead of fitted.
 
     filter_time is Rp·Cp of the proportional path, and zero leaves the filter out. The pulse at an edge is
     taken as short against it: it puts a charge Ip·e on Cp, and VPROP then decays as exp(-t / (Rp·Cp)) from
@@ -72,7 +88,7 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0, di
 
     With all four free the fit is poorly conditioned, because the two slow poles of the loop, the offset
     and the drift can together follow a residual pattern of a picosecond. Hold a measured frequency error
-    where there is one.
+    and a known static error where there are.
 
     The integral strength is bounded at zero. Over 40 cycles a loop with a negative integral strength, whose
     slow mode grows away from an offset of 10 to 20 ps, follows the tail of the true response about as
@@ -99,17 +115,16 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0, di
 
     # picoseconds keep the residuals near unity
     scaled = errors * 1e12
-    drift = None if frequency_error is None else float(frequency_error) * reference_period * 1e12
+    drift = _held("frequency error", frequency_error, reference_period * 1e12)
+    settled = _held("offset", offset, 1e12)
     if disturbance is not None:
         disturbance = np.asarray(disturbance, dtype=float)
         if disturbance.shape != errors.shape or not np.all(np.isfinite(disturbance)):
             raise MeasurementError("the disturbance must be a finite vector, one value an error")
         disturbance = disturbance * 1e12
-    if drift is not None and not np.isfinite(drift):
-        raise MeasurementError("the frequency error to hold is not finite")
 
     def residuals(parameters):
-        return _linear_part(parameters[0], parameters[1], scaled, drift, spill, disturbance)[1]
+        return _linear_part(parameters[0], parameters[1], scaled, (settled, drift), spill, disturbance)[1]
 
     best = None
     for gain in (0.05, 0.15, 0.4):
@@ -119,7 +134,7 @@ def fit(errors, reference_period=4e-9, frequency_error=None, filter_time=0.0, di
             if best is None or found.cost < best.cost:
                 best = found
     gain, integral = best.x
-    (start, offset, drift), left = _linear_part(gain, integral, scaled, drift, spill, disturbance)
+    (start, offset, drift), left = _linear_part(gain, integral, scaled, (settled, drift), spill, disturbance)
     if best.active_mask[0] or not 0 < gain < 1.5:
         raise MeasurementError(f"the fitted K of {gain:.4g} lies at a bound, so the response is not a loop's")
     if best.active_mask[1] or not 0 < integral < 0.5:

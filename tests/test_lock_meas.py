@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import typical
-from pllsim import lock_meas, wrdata
+from pllsim import lock_meas, step_fit, wrdata
 from pllsim.errors import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -482,6 +482,49 @@ def test_window_frequency():
         lock_meas.window_frequency(edges, 5e-9, 1e-9)
 
 
+def ramping_ring(frequency, slope, start, stop):
+    """Rising edges of a ring whose frequency is frequency at start and moves by slope (Hz/s) from there."""
+    count = np.arange(1, int(frequency * (stop - start)))
+    # the time at which the phase f t + s t^2 / 2 reaches each count
+    return start + 2 * count / (frequency + np.sqrt(frequency ** 2 + 2 * slope * count))
+
+
+@pytest.mark.parametrize("change", [50e-6, -80e-6])
+def test_frequency_trend_known_slope(change):
+    target, low, high = 4.0125e9, 8e-9, 14e-9
+    slope = change * target / (high - low)
+    edges = ramping_ring(target, slope, 1e-9, 16e-9)
+    frequency, found = lock_meas.frequency_trend(edges, low, high, high)
+    assert found == pytest.approx(slope, rel=0.01)
+    assert frequency / (target + slope * (high - 1e-9)) - 1 == pytest.approx(0, abs=0.2e-6)
+    # read later, the trend follows the ramp on, and the window's mean misses its end by half the change
+    later, _ = lock_meas.frequency_trend(edges, low, high, high + 0.4e-9)
+    assert later / (target + slope * (high + 0.4e-9 - 1e-9)) - 1 == pytest.approx(0, abs=0.2e-6)
+    mean = lock_meas.window_frequency(edges, low, high)
+    assert (frequency - mean) / target == pytest.approx(change / 2, rel=0.05)
+
+
+def test_frequency_trend_of_a_steady_ring():
+    edges = 1e-9 + np.arange(80) / 4.0125e9
+    frequency, slope = lock_meas.frequency_trend(edges, 5e-9, 15e-9, 15e-9)
+    assert frequency == pytest.approx(4.0125e9, rel=1e-9)
+    assert abs(slope) < 1e6
+
+
+@pytest.mark.parametrize("edges, window", [
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 6.5e-9, 6.5e-9)),
+    (np.r_[1e-9 + np.arange(40) / 4e9, np.nan], (5e-9, 9e-9, 9e-9)),
+    (np.r_[1e-9 + np.arange(40) / 4e9, 2e-9], (5e-9, 9e-9, 9e-9)),
+    (1e-9 + np.arange(80) / 4e9, (9e-9, 5e-9, 9e-9)),
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 9e-9, 4e-9)),
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 9e-9, 14e-9)),
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 9e-9, float("nan"))),
+])
+def test_frequency_trend_missing_or_garbled_data_raises(edges, window):
+    with pytest.raises(MeasurementError):
+        lock_meas.frequency_trend(edges, *window)
+
+
 def test_release_vint_from_the_window_of_a_settling_ring():
     bench = typical.load_bench("lock")
     target, gain, lock_vint, release = bench.TARGET, -6.0e9, 0.3142, 13.8e-9
@@ -493,15 +536,20 @@ def test_release_vint_from_the_window_of_a_settling_ring():
     assert window[0] == pytest.approx(release - bench.RELEASE_WINDOW, abs=1e-15)
 
     vint, frequency = bench.release_vint(loop, held, release)
-    assert frequency == pytest.approx(lock_meas.window_frequency(held, *window), rel=1e-12)
+    assert frequency == pytest.approx(lock_meas.frequency_trend(held, *window, release)[0], rel=1e-12)
     released = settling_ring(vint, lock_vint, gain, 2e-3, 2.5e-9, 20e-9)
-    assert lock_meas.window_frequency(released, *window) / target - 1 == pytest.approx(0, abs=2e-6)
+    assert lock_meas.frequency_trend(released, *window, release)[0] / target - 1 == pytest.approx(0, abs=2e-6)
+
+    # the window's mean still holds the ring's settling, and leaves it 36 ppm slow at release
+    averaged = settling_ring(lock_meas.corrected_vint(preset, lock_meas.window_frequency(held, *window), target,
+                                                      gain), lock_vint, gain, 2e-3, 2.5e-9, 20e-9)
+    assert lock_meas.frequency_trend(averaged, *window, release)[0] / target - 1 < -20e-6
 
     # the whole held run's mean still holds part of the start, and misses the window by far more
     whole = lock_meas.frequency(held[held > bench.FREQUENCY_START])
     missed = settling_ring(lock_meas.corrected_vint(preset, whole, target, gain), lock_vint, gain, 2e-3, 2.5e-9,
                            20e-9)
-    assert lock_meas.window_frequency(missed, *window) / target - 1 < -100e-6
+    assert lock_meas.frequency_trend(missed, *window, release)[0] / target - 1 < -100e-6
 
 
 def test_binary_delays_known_table():
@@ -660,3 +708,63 @@ def test_release_other_failure_not_repeated(tmp_path):
     with pytest.raises(bench.ngspice.SimulationError):
         bench.release_run(corner, None, "settle", 40e-9, 1e-9, 14e-9, {}, "")
     assert len(calls) == 1
+
+
+# step fits over 30 and 40 cycles
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_step_fits_over_both_spans(capsys):
+    bench = typical.load_bench("lock")
+    errors = step_fit.response(0.15, 0.006, 50e-12, -2e-12, 1e-4 * bench.REFERENCE_PERIOD, 40)
+    result = {"failures": []}
+    bench.step_fits(result, errors, 1e-4, 0.0, "")
+    figures = printed_figures(capsys.readouterr().out)
+    assert result["failures"] == []
+    assert sorted(result["fits"]) == [30, 40]
+    for cycles in (30, 40):
+        assert result["fits"][cycles]["cycles"] == cycles
+        assert result["fits"][cycles]["frequency_error"] == pytest.approx(1e-4, rel=1e-9)
+        assert figures[f"fit_held_{cycles}_k"] == pytest.approx(0.15, rel=1e-3)
+        assert figures[f"fit_{cycles}_ki"] == pytest.approx(0.006, rel=1e-3)
+
+
+def test_step_fits_short_of_a_span_fail(capsys):
+    bench = typical.load_bench("lock")
+    result = {"failures": []}
+    bench.step_fits(result, step_fit.response(0.15, 0.006, 50e-12, 0.0, 0.0, 35), None, 0.0, "")
+    assert sorted(result["fits"]) == [30]
+    assert any("not 40" in failure for failure in result["failures"])
+
+
+@pytest.mark.parametrize("off", [30, 40])
+def test_model_agreement_takes_the_worse_span(capsys, off):
+    bench = typical.load_bench("lock")
+    static = 1.5e-12
+    response = step_fit.response(0.16, 0.0066, -50e-12, static, 0.0, 40)
+    right = {"k": 0.16, "ki": 0.0066}
+    result = {"failures": [], "fits": {30: dict(right), 40: dict(right)}}
+    result["fits"][off] = {"k": 0.15, "ki": 0.006}
+    differences = bench.model_fits(result, response, static, 0.0)
+    figures = printed_figures(capsys.readouterr().out)
+    assert result["failures"] == []
+    assert differences[off] == pytest.approx(10.0, rel=1e-3)
+    assert differences[70 - off] == pytest.approx(0.0, abs=0.01)
+    assert figures["step_error_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert figures[f"model_fit_{off}_offset_ps"] == pytest.approx(1.5, rel=1e-9)
+
+
+def test_model_agreement_needs_every_span(capsys):
+    bench = typical.load_bench("lock")
+    response = step_fit.response(0.16, 0.0066, -50e-12, 0.0, 0.0, 40)
+    result = {"failures": [], "fits": {40: {"k": 0.16, "ki": 0.0066}}}
+    bench.model_fits(result, response, 0.0, 0.0)
+    figures = printed_figures(capsys.readouterr().out)
+    assert "step_error_40_pct" in figures and "step_error_pct" not in figures
+
+    result = {"failures": [], "fits": {30: {"k": 0.16, "ki": 0.0066}, 40: {"k": 0.16, "ki": 0.0066}}}
+    bench.model_fits(result, response[:35], 0.0, 0.0)
+    assert "step_error_pct" not in printed_figures(capsys.readouterr().out)
+    assert any("not 40" in failure for failure in result["failures"])

@@ -99,6 +99,34 @@ def test_offset_of_filtered_loop(count):
     assert found["offset"] * 1e12 == pytest.approx(10, abs=0.3)
 
 
+@pytest.mark.parametrize("count", [30, 40])
+def test_held_offset_is_used(count):
+    errors = simulated(0.157, 0.0045, count, start=40e-12, offset=10e-12)
+    held = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME, offset=10e-12)
+    assert held["k"] == pytest.approx(0.157, rel=0.01)
+    assert held["ki"] == pytest.approx(0.0045, rel=0.03)
+    assert held["offset"] == pytest.approx(10e-12, rel=1e-12)
+    assert held["frequency_error"] == 0.0
+    # held 2 ps off, the fit follows the loop far worse, and held with its sign swapped it finds no loop
+    near = step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME, offset=12e-12)
+    assert near["residual_rms"] > 100 * held["residual_rms"]
+    with pytest.raises(MeasurementError, match="bound"):
+        step_fit.fit(errors, PERIOD, 0.0, filter_time=FILTER_TIME, offset=-10e-12)
+
+
+def test_held_offset_with_free_frequency_error():
+    errors = simulated(0.157, 0.0045, 40, start=40e-12, offset=-6e-12, frequency_error=1e-4)
+    found = step_fit.fit(errors, PERIOD, filter_time=FILTER_TIME, offset=-6e-12)
+    assert found["k"] == pytest.approx(0.157, rel=0.02)
+    assert found["frequency_error"] == pytest.approx(1e-4, rel=0.1)
+
+
+@pytest.mark.parametrize("offset", [float("nan"), float("inf"), "3p"])
+def test_garbled_held_offset_raises(offset):
+    with pytest.raises(MeasurementError, match="offset"):
+        step_fit.fit(synthetic(0.157, 0.0062, 40), PERIOD, 0.0, offset=offset)
+
+
 def test_spill_left_out_overstates_integral():
     errors = simulated(0.157, 0.0045, 40, start=50e-12)
     assert step_fit.fit(errors, PERIOD, 0.0)["ki"] > 1.1 * 0.0045
