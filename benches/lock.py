@@ -976,6 +976,27 @@ def model_fits(result, response, static, filtered):
     return differences
 
 
+def write_phase_errors(path, times, transistor, model=None):
+    """phase_error.csv: the transistor loop's and the model's phase error at each reference cycle after
+    release, the model's cells empty where it did not run. times are the transistor's REF_D edges from
+    release."""
+    times = np.asarray(times, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if times.ndim != 1 or times.shape != transistor.shape or times.size == 0:
+        raise MeasurementError("the phase errors need one REF_D time an error")
+    if model is not None:
+        model = np.asarray(model, dtype=float)
+        if model.ndim != 1 or model.size < times.size:
+            raise MeasurementError(f"the model gave {model.size} errors for {times.size} cycles")
+    if not np.all(np.isfinite(np.r_[times, transistor, [] if model is None else model[:times.size]])):
+        raise MeasurementError("a phase error or its time is not finite")
+    lines = ["cycle,time_ns,transistor_ps,model_ps"]
+    for cycle in range(times.size):
+        shown = "" if model is None else f"{model[cycle] * 1e12:.4f}"
+        lines.append(f"{cycle + 1},{times[cycle] * 1e9:.4f},{transistor[cycle] * 1e12:.4f},{shown}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def fit_figures(prefix, found):
     return {f"{prefix}k": found["k"], f"{prefix}ki": found["ki"], f"{prefix}offset_ps": found["offset"] * 1e12,
             f"{prefix}frequency_ppm": found["frequency_error"] * 1e6,
@@ -1079,10 +1100,13 @@ def main():
     else:
         loop.cosim = cosim_lines(corner, loop, corner.folder)
     result = settling_run(corner, loop, params, bias, filter_time(params))
+    plot = corner.folder / "phase_error.csv"
+    write_phase_errors(plot, result["times"], result["response"])
 
     if result["fits"]:
         model_start = ngspice.cpu_seconds()
         response, static = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
+        write_phase_errors(plot, result["times"], result["response"], response)
         model_fits(result, response, static, filter_time(params))
         report("", {"model_cpu_s": ngspice.cpu_seconds() - model_start})
     report("", {"cpu_s": ngspice.cpu_seconds() - start})

@@ -768,3 +768,26 @@ def test_model_agreement_needs_every_span(capsys):
     bench.model_fits(result, response[:35], 0.0, 0.0)
     assert "step_error_pct" not in printed_figures(capsys.readouterr().out)
     assert any("not 40" in failure for failure in result["failures"])
+
+
+def test_phase_error_file(tmp_path):
+    bench = typical.load_bench("lock")
+    times = 4e-9 * np.arange(1, 4) - 1.5e-9
+    path = tmp_path / "phase_error.csv"
+    bench.write_phase_errors(path, times, [50e-12, -20e-12, 3.25e-12], [48e-12, -19e-12, 3e-12, 0.5e-12])
+    assert path.read_text().splitlines() == ["cycle,time_ns,transistor_ps,model_ps", "1,2.5000,50.0000,48.0000",
+                                             "2,6.5000,-20.0000,-19.0000", "3,10.5000,3.2500,3.0000"]
+    bench.write_phase_errors(path, times[:1], [50e-12])
+    assert path.read_text().splitlines()[1] == "1,2.5000,50.0000,"
+
+
+@pytest.mark.parametrize("times, transistor, model", [
+    ([1e-9, 5e-9], [50e-12], None),
+    ([1e-9, 5e-9], [50e-12, 20e-12], [50e-12]),
+    ([1e-9, 5e-9], [50e-12, np.nan], None),
+    ([], [], None),
+])
+def test_phase_error_file_garbled(tmp_path, times, transistor, model):
+    bench = typical.load_bench("lock")
+    with pytest.raises(MeasurementError):
+        bench.write_phase_errors(tmp_path / "phase_error.csv", times, transistor, model)
