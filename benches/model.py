@@ -84,7 +84,10 @@ PFD_STEP = 2e-12
 PULSE_START = 0.5e-9
 PULSE_PERIOD = 1e-9
 PULSE_SPAN = 5e-12
-PULSE_OFFSETS = (0.0, -PULSE_SPAN, PULSE_SPAN)
+# The proportional pump's charge is taken over the errors that the lock bench's phase step covers, in
+# alternating signs so that VPROP stays near VPM. The first cycle is a warm-up.
+PROP_SPANS = (5e-12, 10e-12, 20e-12, 35e-12, 50e-12)
+PULSE_OFFSETS = (0.0, 0.0, *(offset for span in PROP_SPANS for offset in (-span, span)))
 PFD_START = 1e-9
 # FB against REF_D, alternating early and late so that a cycle that carries state into the next shows
 SIGN_OFFSETS = (-8e-12, 6e-12, -5e-12, 3e-12, -3e-12, 1.5e-12, -1.5e-12, 0.0)
@@ -793,18 +796,25 @@ def pulse_run(corner, name, vint, bal, trim, rp, cp):
 
 
 def pulse_pumps(corner, band, vint, bal, trim, pump_int, pump_prop, reset_delay):
-    """Both pumps' tables scaled to the currents that give the PFD-driven charges at the lock point, with FB
-    PULSE_SPAN late and early. The integral pump's own leakage over a cycle is taken off its charges first,
-    because the model adds it on its own."""
+    """Both pumps at the lock point from PFD-driven runs: the tables scaled to the currents that give the
+    charges with FB PULSE_SPAN late and early, and the proportional pump's charge against pulse width over
+    PULSE_OFFSETS. The integral pump's own leakage over a cycle is taken off its charges first, because the
+    model adds it on its own."""
     integral, prop = pulse_run(corner, f"pulse_band{band}", vint, bal, trim, pump_prop["rp_ohm"], pump_prop["cp_f"])
     leak = pump_int["leak_a"] * PULSE_PERIOD
     charge = dict(zip(PULSE_OFFSETS[1:], zip(integral, prop)))
     late, early = charge[PULSE_SPAN], charge[-PULSE_SPAN]
     up, down = fit.pulse_currents(late[0] - leak, early[0] - leak, PULSE_SPAN, reset_delay)
     prop_up, prop_down = fit.pulse_currents(late[1], early[1], PULSE_SPAN, reset_delay)
-    return (fit.scaled_pump(pump_int, bal, up, down), fit.scaled_pump(pump_prop, trim, prop_up, prop_down),
-            {"late_int_ac": (late[0] - leak) * 1e18, "early_int_ac": (early[0] - leak) * 1e18,
-             "late_prop_ac": late[1] * 1e18, "early_prop_ac": early[1] * 1e18})
+    widths, charges = model_meas.pulse_charge_table(list(charge), [pair[1] for pair in charge.values()])
+    prop_pump = {**fit.scaled_pump(pump_prop, trim, prop_up, prop_down), "pulse_width_s": widths,
+                 "pulse_charge_c": charges, "pulse_trim": trim}
+    figures = {"late_int_ac": (late[0] - leak) * 1e18, "early_int_ac": (early[0] - leak) * 1e18,
+               "late_prop_ac": late[1] * 1e18, "early_prop_ac": early[1] * 1e18}
+    for offset, (_, value) in charge.items():
+        side = "zero" if offset == 0 else f"{'late' if offset > 0 else 'early'}{abs(offset) * 1e12:.0f}ps"
+        figures[f"prop_{side}_ac"] = value * 1e18
+    return fit.scaled_pump(pump_int, bal, up, down), prop_pump, figures
 
 
 # pfd
@@ -1165,6 +1175,11 @@ def report_pulses(pumps):
         print(f"pulse_band{band:02d}_int_uv_per_ps = {ratio:.4f}")
         print(f"pulse_band{band:02d}_prop_ua = "
               f"{(charges['early_prop_ac'] - charges['late_prop_ac']) / (2 * span) :.4f}")
+        # the proportional pump's charge against the error, as the incremental current over each span
+        for width in PROP_SPANS:
+            label = f"{width * 1e12:.0f}ps"
+            current = (charges[f"prop_early{label}_ac"] - charges[f"prop_late{label}_ac"]) / (2 * width * 1e12)
+            print(f"pulse_band{band:02d}_prop_{label}_ua = {current:.4f}")
 
 
 def report_check(found):

@@ -21,7 +21,15 @@ module pump_prop_model (
     real down_a[16];
     real rp_ohm;
     real cp_f;
+    real width_s[32];
+    real charge_c[32];
+    int  points = 0;
+    int  table_code;
     bit  loaded = 0;
+    real up_since = -1.0;
+    real down_since = -1.0;
+    real up_width = 0.0;
+    real down_width = 0.0;
     real release_v = -1.0;
     logic preset_before = 1'b0;
 
@@ -38,6 +46,13 @@ module pump_prop_model (
         end
         rp_ohm = model_params::get("pump_prop.rp_ohm");
         cp_f   = model_params::get("pump_prop.cp_f");
+        points = model_params::size("pump_prop.pulse_width_s");
+        for (int i = 0; i < points; i++) begin
+            width_s[i]  = model_params::get("pump_prop.pulse_width_s", i);
+            charge_c[i] = model_params::get("pump_prop.pulse_charge_c", i);
+        end
+        if (points > 0)
+            table_code = int'(model_params::get("pump_prop.pulse_trim"));
         vprop_time   = 0.0;
         vprop        = model_params::get("pump_prop.start_v");
         vprop_target = vprop;
@@ -46,12 +61,43 @@ module pump_prop_model (
         loaded = 1;
     endtask
 
+    // charge of the PFD-driven runs at a difference of UP and DN widths, linear between their points
+    function automatic real measured_charge(real difference);
+        int i;
+        i = 0;
+        while (i < points - 2 && difference > width_s[i + 1])
+            i++;
+        return charge_c[i] + (charge_c[i + 1] - charge_c[i]) * (difference - width_s[i]) / (width_s[i + 1] - width_s[i]);
+    endfunction
+
+    // A pulse pair leaves on Cp the charge that the PFD-driven runs gave at its width difference, scaled to the
+    // code's currents. The code's currents flow while the switches are on, and the rest is added when the pair
+    // ends. Beyond the runs' widths the rest at the nearest end holds, so longer pulses add the currents alone.
+    function automatic real remainder(int code);
+        real difference;
+        real shorter;
+        real scale;
+        real delivered;
+        if (points == 0)
+            return 0.0;
+        difference = up_width - down_width;
+        difference = difference < width_s[0] ? width_s[0]
+                     : (difference > width_s[points - 1] ? width_s[points - 1] : difference);
+        shorter = up_width < down_width ? up_width : down_width;
+        scale = (up_a[code] + down_a[code]) / (up_a[table_code] + down_a[table_code]);
+        delivered = up_a[code] * (shorter + (difference > 0.0 ? difference : 0.0))
+                    - down_a[code] * (shorter + (difference < 0.0 ? -difference : 0.0));
+        return scale * measured_charge(difference) - delivered;
+    endfunction
+
     // the node relaxes from vprop towards vprop_target with vprop_tau, from vprop_time on
     task automatic update();
         real value;
         real current;
         logic drive_up;
         logic drive_down;
+        bit  up_on;
+        bit  down_on;
         int  code;
         load();
         value = vprop;
@@ -72,6 +118,27 @@ module pump_prop_model (
                 current += up_a[code];
             if (drive_down === 1'b1)
                 current -= down_a[code];
+        end
+
+        // widths of the pair's pulses while they carry current
+        up_on   = bias_ready === 1'b1 && enable === 1'b1 && drive_up === 1'b1;
+        down_on = bias_ready === 1'b1 && enable === 1'b1 && drive_down === 1'b1;
+        if (up_since >= 0.0 && !up_on) begin
+            up_width += now_s() - up_since;
+            up_since = -1.0;
+        end
+        if (down_since >= 0.0 && !down_on) begin
+            down_width += now_s() - down_since;
+            down_since = -1.0;
+        end
+        if (up_on && up_since < 0.0)
+            up_since = now_s();
+        if (down_on && down_since < 0.0)
+            down_since = now_s();
+        if (!up_on && !down_on && (up_width > 0.0 || down_width > 0.0)) begin
+            value += remainder(code) / cp_f;
+            up_width = 0.0;
+            down_width = 0.0;
         end
 
         vprop_time = now_s();

@@ -266,3 +266,29 @@ def _flat_top(count):
     n = np.arange(count)
     coefficients = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
     return sum((-1) ** k * a * np.cos(2 * np.pi * k * n / (count - 1)) for k, a in enumerate(coefficients))
+
+
+def pulse_charge_table(offsets, charges):
+    """The proportional pump's net charge a cycle against the width of its UP pulse less its DN pulse, from
+    PFD-driven cycles at FB offsets from REF_D.
+
+    The PFD's DN drives the pump's UP, so the width difference is minus the offset. Returns the differences
+    ascending and their charges. The charge must rise with the difference at every step, as the pump's sign
+    has it.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 3:
+        raise MeasurementError("a charge table needs three offsets or more, one charge each")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(charges)):
+        raise MeasurementError("an offset or charge of the table is not finite")
+    widths = 0.0 - offsets
+    order = np.argsort(widths)
+    widths, charges = widths[order], charges[order]
+    if np.any(np.diff(widths) <= 0):
+        raise MeasurementError("the table's offsets must differ")
+    if not (widths[0] < 0 < widths[-1]):
+        raise MeasurementError("the table must hold offsets of both signs")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasurementError("the pump's charge does not rise with its UP width at every step")
+    return widths.tolist(), charges.tolist()

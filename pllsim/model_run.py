@@ -35,6 +35,9 @@ POSITIVE = ["reference_hz", "vdd_v", "divider.delay_s", "pfd.reset_delay_s", "pf
             "pump_int.ci_f", "pump_prop.rp_ohm", "pump_prop.cp_f", "dtc.delay_s"]
 # down_a is the current a pump draws from its node while its own DN is high
 CURRENTS = ["pump_int.up_a", "pump_int.down_a", "pump_prop.up_a", "pump_prop.down_a"]
+# the proportional pump's charge against pulse width, from the model bench's PFD-driven runs, where it has them
+PULSE_TABLE = ("pump_prop.pulse_width_s", "pump_prop.pulse_charge_c")
+PULSE_POINTS = 32
 
 
 class ModelError(RuntimeError):
@@ -125,7 +128,31 @@ def flatten(params):
     for name in CURRENTS:
         if any(value < 0 for value in flat[name]):
             raise ModelError(f"parameter {name} holds a negative current")
+    flat.update(pulse_table(params))
     return flat
+
+
+def pulse_table(params):
+    """The proportional pump's charge table and the TRIM code it was measured at, or nothing where the
+    parameters hold none."""
+    pump = params.get("pump_prop", {})
+    given = [key.split(".")[1] in pump for key in PULSE_TABLE]
+    if not any(given) and "pulse_trim" not in pump:
+        return {}
+    if not all(given) or "pulse_trim" not in pump:
+        raise ModelError("the proportional pump's pulse table needs its widths, charges and TRIM code")
+    widths, charges = (pump[key.split(".")[1]] for key in PULSE_TABLE)
+    if not isinstance(widths, (list, tuple)) or not isinstance(charges, (list, tuple)) or \
+            not 2 <= len(widths) <= PULSE_POINTS or len(charges) != len(widths):
+        raise ModelError(f"the pulse table must hold 2 to {PULSE_POINTS} widths with one charge each")
+    widths = [_number(value, "pump_prop.pulse_width_s") for value in widths]
+    charges = [_number(value, "pump_prop.pulse_charge_c") for value in charges]
+    if any(later <= earlier for earlier, later in zip(widths, widths[1:])):
+        raise ModelError("parameter pump_prop.pulse_width_s must ascend")
+    trim = _number(pump["pulse_trim"], "pump_prop.pulse_trim")
+    if trim != int(trim) or not 0 <= trim < 16:
+        raise ModelError(f"parameter pump_prop.pulse_trim of {trim} is not a TRIM code")
+    return {PULSE_TABLE[0]: widths, PULSE_TABLE[1]: charges, "pump_prop.pulse_trim": [trim]}
 
 
 def case_values(params, case):

@@ -254,3 +254,27 @@ def test_edge_deviations_garbled_raise():
         model_meas.edge_deviations(np.arange(100)[::-1] * PERIOD, OUTPUT)
     with pytest.raises(model_meas.MeasurementError):
         model_meas.edge_deviations([], OUTPUT)
+
+
+def test_pulse_charge_table_known_pump():
+    # 20 uA UP against 18 uA DN with a 40 ps reset delay, FB late making the PFD's UP and so the pump's DN long
+    offsets = [0.0, -5e-12, 5e-12, -50e-12, 50e-12]
+    charges = [20e-6 * (40e-12 + max(-offset, 0)) - 18e-6 * (40e-12 + max(offset, 0)) for offset in offsets]
+    widths, table = model_meas.pulse_charge_table(offsets, charges)
+    assert widths == pytest.approx([-50e-12, -5e-12, 0.0, 5e-12, 50e-12], abs=1e-24)
+    assert table[2] == pytest.approx(80e-18, rel=1e-9)
+    assert (table[-1] - table[2]) / 50e-12 == pytest.approx(20e-6, rel=1e-9)
+    assert (table[2] - table[0]) / 50e-12 == pytest.approx(18e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([0.0, -5e-12, 5e-12], [0.0, -1e-16, 1e-16]),
+    ([0.0, 5e-12, 10e-12], [0.0, -1e-16, -2e-16]),
+    ([0.0, -5e-12, -5e-12, 5e-12], [0.0, 1e-16, 1e-16, -1e-16]),
+    ([0.0, -5e-12, 5e-12], [0.0, float("nan"), -1e-16]),
+    ([-5e-12, 5e-12], [1e-16, -1e-16]),
+    ([0.0, -5e-12, 5e-12], [0.0, 1e-16]),
+])
+def test_pulse_charge_table_garbled(offsets, charges):
+    with pytest.raises(model_meas.MeasurementError):
+        model_meas.pulse_charge_table(offsets, charges)

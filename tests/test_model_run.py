@@ -331,3 +331,56 @@ def test_step_response_drops_the_rounding_pattern(tmp_path, model):
     raw = step_fit.fit(runs[0].error_s[runs[0].time_s >= 1.6e-6][:40], 4e-9, 0.0, filter_time=filter_time)
     assert clean["residual_rms"] * 1e12 < 0.1 < 0.5 < raw["residual_rms"] * 1e12
     assert clean["offset"] * 1e12 == pytest.approx(-0.8, abs=0.1)
+
+
+# proportional pump's charge against pulse width
+
+def pulse_table(scale, code=8, widths=(-50e-12, -20e-12, -5e-12, 0.0, 5e-12, 20e-12, 50e-12)):
+    """A charge table that is scale times what the code's currents deliver with the PFD's reset delay."""
+    pump, reset = PARAMS["pump_prop"], PARAMS["pfd"]["reset_delay_s"]
+    charges = [scale * (pump["up_a"][code] * (reset + max(width, 0.0)) - pump["down_a"][code] * (reset + max(-width, 0.0)))
+               for width in widths]
+    return {"pulse_width_s": list(widths), "pulse_charge_c": charges, "pulse_trim": code}
+
+
+def stepped_fit(tmp_path, model, params):
+    runs = [model_run.run(tmp_path, params, case(1.8e-6, channel={"nint": 16, "frac": 3277}, manual=LOCKED_START,
+                                                 phase_step_s=step, phase_step_time_s=1.6e-6, trace_start_s=1.2e-6),
+                          vvp=model) for step in (-30e-12, 0.0)]
+    static, _ = model_run.lock_state(runs[0].time_s, runs[0].error_s, 1.6e-6, 80)
+    response = model_run.step_response(runs[0], runs[1], 1.6e-6, 40)
+    filter_time = params["pump_prop"]["rp_ohm"] * params["pump_prop"]["cp_f"]
+    return step_fit.fit(static + response, 4e-9, 0.0, filter_time=filter_time, offset=static)
+
+
+def test_pulse_table_sets_the_proportional_charge(tmp_path, model):
+    plain = stepped_fit(tmp_path, model, PARAMS)
+    same = copy.deepcopy(PARAMS)
+    same["pump_prop"].update(pulse_table(1.0))
+    assert stepped_fit(tmp_path, model, same)["k"] == pytest.approx(plain["k"], rel=1e-4)
+    # at another code the table scales with the code's currents
+    other = copy.deepcopy(PARAMS)
+    other["pump_prop"].update(pulse_table(1.0, code=4))
+    assert stepped_fit(tmp_path, model, other)["k"] == pytest.approx(plain["k"], rel=1e-4)
+    lower = copy.deepcopy(PARAMS)
+    lower["pump_prop"].update(pulse_table(0.8))
+    assert stepped_fit(tmp_path, model, lower)["k"] == pytest.approx(0.8 * plain["k"], rel=0.01)
+
+
+@pytest.mark.parametrize("change", [
+    {"pulse_trim": None},
+    {"pulse_width_s": [5e-12, 0.0, -5e-12]},
+    {"pulse_charge_c": [0.0]},
+    {"pulse_trim": 16},
+    {"pulse_charge_c": [0.0, float("nan"), 0.0, 0.0, 0.0, 0.0, 0.0]},
+])
+def test_garbled_pulse_table_refused(tmp_path, change):
+    params = copy.deepcopy(PARAMS)
+    params["pump_prop"].update(pulse_table(1.0))
+    params["pump_prop"].update(change)
+    if change.get("pulse_trim", 0) is None:
+        del params["pump_prop"]["pulse_trim"]
+    if "pulse_width_s" in change:
+        params["pump_prop"]["pulse_charge_c"] = [0.0] * 3
+    with pytest.raises(ModelError):
+        model_run.flatten(params)
