@@ -1,5 +1,6 @@
 import argparse
 import importlib.util
+import json
 import os
 import queue
 import re
@@ -897,6 +898,16 @@ def settling_run(corner, loop, params, bias, filtered):
                 "settled": lock["settled"], "settle_ns": lock["settle_time"] * 1e9,
                 "count_ok_cycles": right, "count_cycles": int(counts.size), "first_correction_ps": shrink * 1e12,
                 "watchdog_trips": int(np.count_nonzero(kill > release))})
+    result = response_fits(corner, vectors, release, release_error, reference, errors, filtered)
+    if right != counts.size:
+        result["failures"].append(f"the loop counted {counts.size - right} of {counts.size} cycles wrong")
+    if not shrink > 0:
+        result["failures"].append(f"the first correction moved the error by {-shrink * 1e12:.3g} ps away from zero")
+    return result
+
+
+def response_fits(corner, vectors, release, release_error, reference, errors, filtered):
+    """The transistor step fits of a release run, with the DTC's rounding in the run taken out."""
     result = {"failures": [], "response": errors[:SETTLE_CYCLES], "times": reference[:SETTLE_CYCLES] - release}
 
     # The DTC's rounding reaches the PFD as a 3 to 6 ps pattern over the modulator's cycle, which the model's
@@ -910,10 +921,6 @@ def settling_run(corner, loop, params, bias, filtered):
     except MeasurementError as failure:
         result["failures"].append(f"dtc residuals: {failure}")
     step_fits(result, result["response"], release_error, filtered, "", residuals)
-    if right != counts.size:
-        result["failures"].append(f"the loop counted {counts.size - right} of {counts.size} cycles wrong")
-    if not shrink > 0:
-        result["failures"].append(f"the first correction moved the error by {-shrink * 1e12:.3g} ps away from zero")
     return result
 
 
@@ -997,6 +1004,18 @@ def write_phase_errors(path, times, transistor, model=None):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def comparison(corner, loop, params, result):
+    """phase_error.csv, and the model's step and fits against the transistor fits where there are any."""
+    plot = corner.folder / "phase_error.csv"
+    write_phase_errors(plot, result["times"], result["response"])
+    if result["fits"]:
+        model_start = ngspice.cpu_seconds()
+        response, static = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
+        write_phase_errors(plot, result["times"], result["response"], response)
+        model_fits(result, response, static, filter_time(params))
+        report("", {"model_cpu_s": ngspice.cpu_seconds() - model_start})
+
+
 def fit_figures(prefix, found):
     return {f"{prefix}k": found["k"], f"{prefix}ki": found["ki"], f"{prefix}offset_ps": found["offset"] * 1e12,
             f"{prefix}frequency_ppm": found["frequency_error"] * 1e6,
@@ -1036,13 +1055,19 @@ def presets(corner, loop, params):
     this kappa_p, BAL from the fitted integral pump, DTC gain from the fitted delays.
     Returns the figures and the bias lines' operating point.
     """
+    figures = preset_codes(corner, loop, params)
+    bias = pump_point(corner, [loop.trim], "bias_point", resistance=False)["bias"]
+    return figures, bias
+
+
+def preset_codes(corner, loop, params):
+    """The presets of the loop from the fits alone, and their figures."""
     band = fit.choose_band(params, TARGET)
     ring = ring_preset(params, band, corner.vpm)
     centre = fit.frequency_at(params, band, corner.vmid)
     loop.band, loop.vint, loop.ring = band, ring.vint, ring
     loop.trim, preset_k, current, resistance = choose_trim(params, ring.gain_prop)
     loop.bal = fit.choose_bal(params)
-    bias = pump_point(corner, [loop.trim], "bias_point", resistance=False)["bias"]
 
     delays = np.asarray(params["dtc"]["delay_s"])
     codes = np.arange(delays.size)
@@ -1055,7 +1080,7 @@ def presets(corner, loop, params):
                "prop_rp_kohm": resistance / 1e3, "prop_ip_ua": current * 1e6,
                "preset_trim": loop.trim, "preset_k": preset_k, "preset_bal": loop.bal,
                "dtc_lsb_ps": lsb * 1e12, "dtc_t0_ps": delays[0] * 1e12, "gain_codes": loop.gain / 32}
-    return figures, bias
+    return figures
 
 
 def report(prefix, figures):
@@ -1075,11 +1100,103 @@ def standin_loop(corner, loop):
     return fitted
 
 
+# refit of a stored run
+
+def printed_figures(text):
+    """The figures that a run of this bench printed, by name."""
+    figures = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+|nan|inf)\s*", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def stored(folder, name):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasurementError(f"the stored run has no {path}")
+    return wrdata.read_table(path)
+
+
+def stored_release_error(corner, loop, printed, folder, release):
+    """The release frequency error to hold, as the bench now judges it, from a stored run's held part."""
+    window = release_window(release)
+    if printed.get("carried") == 1:
+        held = stored(folder, "settle_carried_held.txt")
+        pause = held["time"][-1]
+        window = max(FREQUENCY_START, pause - RELEASE_WINDOW), pause
+        made = printed["release_frequency_change_ppm"] * 1e-6
+        asked = printed["release_frequency_asked_ppm"] * 1e-6
+        trend, slope = lock_meas.frequency_trend(edges(held, "xcore.ph0", corner), *window, release)
+        predicted = lock_meas.corrected_error(trend / TARGET - 1, made * TARGET, TARGET)
+        held_error = None if lock_meas.release_drift(made, asked, RELEASE_AGREEMENT) is None else predicted
+        report("", {"release_frequency_error_ppm": predicted * 1e6, "hold_frequency_slope_ppm_per_ns":
+                    slope / TARGET * 1e-3, "release_frequency_held": int(held_error is not None)})
+        return held_error
+    held = stored(folder, "settle_hold.txt")
+    released_run = stored(folder, "settle_repeat.txt" if printed.get("release_repeats") == 1 else "settle.txt")
+    change = loop.ring.gain_int * printed["release_vint_change_mv"] * 1e-3
+    trend, held_slope = lock_meas.frequency_trend(edges(held, "xcore.ph0", corner), *window, release)
+    predicted = lock_meas.corrected_error(trend / TARGET - 1, change, TARGET)
+    frequency, slope = lock_meas.frequency_trend(edges(released_run, "xcore.ph0", corner), *window, release)
+    held_error = lock_meas.release_drift(frequency / TARGET - 1, predicted, RELEASE_AGREEMENT)
+    report("", {"release_frequency_error_ppm": (frequency / TARGET - 1) * 1e6,
+                "release_frequency_predicted_ppm": predicted * 1e6,
+                "release_frequency_slope_ppm_per_ns": slope / TARGET * 1e-3,
+                "hold_frequency_slope_ppm_per_ns": held_slope / TARGET * 1e-3,
+                "release_frequency_held": int(held_error is not None)})
+    return held_error
+
+
+def refit(folder, out):
+    """The step fits and the model's comparison of a stored run of this bench, made again in out.
+
+    The run's folder must hold its printed figures (command.log), the fits of its corner (fits/params.json)
+    and its waveforms. The presets are found again from the fits and must match the printed ones.
+    """
+    folder, out = Path(folder), Path(out)
+    for needed in ("command.log", "fits/params.json"):
+        if not (folder / needed).is_file():
+            raise MeasurementError(f"the stored run has no {folder / needed}")
+    printed = printed_figures((folder / "command.log").read_text())
+    params = json.loads((folder / "fits" / "params.json").read_text())
+    out.mkdir(parents=True, exist_ok=True)
+    corner = Corner(params["corner"], params["vdd_v"], None, None, out, params["bias"]["vmid_v"],
+                    params["bias"]["vpm_v"])
+    loop = Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
+    figures = preset_codes(corner, loop, params)
+    for key in ("band", "preset_trim", "preset_bal", "gain_codes"):
+        if key not in printed or abs(printed[key] - figures[key]) > 1e-6 * max(1.0, abs(figures[key])):
+            raise MeasurementError(f"the fits give {key} {figures[key]:.6g}, the run printed {printed.get(key)}")
+    if "release_ns" not in printed or "carried" not in printed:
+        raise MeasurementError("the stored run printed no release time")
+    release = printed["release_ns"] * 1e-9
+    if printed["carried"] == 1:
+        vectors = stored(folder, "settle_carried.txt")
+    else:
+        vectors = stored(folder, "settle_repeat.txt" if printed.get("release_repeats") == 1 else "settle.txt")
+    release_error = stored_release_error(corner, loop, printed, folder, release)
+    reference, errors = phase_errors(vectors, corner, release)
+    result = response_fits(corner, vectors, release, release_error, reference, errors, filter_time(params))
+    comparison(corner, loop, params, result)
+    if result["failures"]:
+        raise MeasurementError("; ".join(result["failures"]))
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed loop lock at 4.0125 GHz against the model")
     parser.add_argument("--standins", action="store_true",
                         help="run the loop with the ring and divider as stand-ins fitted at this corner")
+    parser.add_argument("--refit", type=Path, metavar="RUN",
+                        help="fit a stored run of this bench again, from its folder, without simulating it")
+    parser.add_argument("--out", type=Path, help="folder for a refit's model runs and phase_error.csv")
     arguments = parser.parse_args()
+    if arguments.refit:
+        if arguments.out is None:
+            parser.error("--refit needs --out")
+        refit(arguments.refit, arguments.out)
+        return
 
     told = ngspice.corner()
     corner = Corner(told["name"], told["vdd"], told["header"], told["netlist"], told["dir"])
@@ -1100,15 +1217,7 @@ def main():
     else:
         loop.cosim = cosim_lines(corner, loop, corner.folder)
     result = settling_run(corner, loop, params, bias, filter_time(params))
-    plot = corner.folder / "phase_error.csv"
-    write_phase_errors(plot, result["times"], result["response"])
-
-    if result["fits"]:
-        model_start = ngspice.cpu_seconds()
-        response, static = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
-        write_phase_errors(plot, result["times"], result["response"], response)
-        model_fits(result, response, static, filter_time(params))
-        report("", {"model_cpu_s": ngspice.cpu_seconds() - model_start})
+    comparison(corner, loop, params, result)
     report("", {"cpu_s": ngspice.cpu_seconds() - start})
     if result["failures"]:
         raise MeasurementError("; ".join(result["failures"]))

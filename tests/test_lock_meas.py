@@ -791,3 +791,22 @@ def test_phase_error_file_garbled(tmp_path, times, transistor, model):
     bench = typical.load_bench("lock")
     with pytest.raises(MeasurementError):
         bench.write_phase_errors(tmp_path / "phase_error.csv", times, transistor, model)
+
+
+def test_printed_figures_of_a_stored_run():
+    bench = typical.load_bench("lock")
+    text = "note: a note = 3\nrelease_ns = 14.7937\ncarried = 1\nfit_40_k = -1.5e-01\nstep_error_pct = nan\n"
+    assert bench.printed_figures(text) == pytest.approx({"release_ns": 14.7937, "carried": 1.0, "fit_40_k": -0.15,
+                                                        "step_error_pct": float("nan")}, nan_ok=True)
+
+
+def test_refit_of_a_run_without_its_files_fails(tmp_path):
+    bench = typical.load_bench("lock")
+    with pytest.raises(MeasurementError, match="command.log"):
+        bench.refit(tmp_path / "run", tmp_path / "out")
+    (tmp_path / "run" / "fits").mkdir(parents=True)
+    (tmp_path / "run" / "command.log").write_text("release_ns = 14.79\ncarried = 1\n")
+    (tmp_path / "run" / "fits" / "params.json").write_text((typical.ROOT / "tests" / "cases" / "model_typical.json")
+                                                           .read_text())
+    with pytest.raises(MeasurementError, match="band"):
+        bench.refit(tmp_path / "run", tmp_path / "out")
