@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import numpy as np
@@ -810,3 +811,58 @@ def test_refit_of_a_run_without_its_files_fails(tmp_path):
                                                            .read_text())
     with pytest.raises(MeasurementError, match="band"):
         bench.refit(tmp_path / "run", tmp_path / "out")
+
+
+def stored_waves(path, signals, stop, vdd=0.7):
+    """A wrdata table of rising edges as 10 ps ramps, 100 ps high, on one time grid."""
+    kept = {name: edges[edges < stop - 0.2e-9] for name, edges in signals.items()}
+    shape = np.array([-5e-12, 5e-12, 100e-12, 105e-12])
+    times = np.unique(np.r_[0.0, stop, *[(edges[:, None] + shape).ravel() for edges in kept.values()]])
+    columns = [np.interp(times, (edges[:, None] + shape).ravel(), np.tile([0.0, vdd, vdd, 0.0], edges.size),
+                         left=0.0, right=0.0) for edges in kept.values()]
+    rows = [" time " + " ".join(kept)] + [" ".join(f"{value:.12e}" for value in row)
+                                          for row in np.column_stack([times, *columns])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_refit_of_a_stored_carried_run(tmp_path, capsys):
+    bench = typical.load_bench("lock")
+    run = tmp_path / "run"
+    (run / "fits").mkdir(parents=True)
+    params = json.loads((typical.ROOT / "model" / "params_typical.json").read_text())
+    (run / "fits" / "params.json").write_text(json.dumps(params))
+    corner = bench.Corner("typical", 0.7, None, None, run, params["bias"]["vmid_v"], params["bias"]["vpm_v"])
+    loop = bench.Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
+    presets = bench.preset_codes(corner, loop, params)
+    period, target, release = bench.REFERENCE_PERIOD, bench.TARGET, 14.2e-9
+
+    # the ring speeds up by 20 ppm in 10 ns through the held part, so at release it runs 37.4 ppm fast, and the
+    # charge adds 10 ppm
+    ring = ramping_ring(target * (1 + 10e-6), 20e-6 * target / 10e-9, 0.5e-9, release + 45 * period)
+    accumulator = (0.3 + np.arange(47) * bench.FRAC / 2**16) % 1.0
+    ideal = 0.6e-9 + (1 - accumulator) / target
+    delays = 0.6e-9 + 3.87e-12 * np.round((ideal - 0.6e-9) / 3.87e-12)
+    reference = release - 0.3e-9 + period * np.arange(-3, 44)
+    delayed = reference + delays
+    rounding = (delays - ideal)[3:]
+    spill = np.exp(-period / bench.filter_time(params))
+    errors = step_fit.response(0.15, 0.007, 50e-12, -3e-12, 47.4e-6 * period, 44, spill,
+                               rounding - rounding[:40].mean())
+    feedback = np.r_[delayed[:3] + 40e-12, delayed[3:] + errors]
+    stored_waves(run / "settle_carried_held.txt", {"v(xcore.ph0)": ring}, release - 0.4e-9)
+    stored_waves(run / "settle_carried.txt", {"v(ref)": reference, "v(xcore.ref_d)": delayed, "v(fb)": feedback,
+                                              "v(xcore.ph0)": ring}, release + 44 * period)
+    printed = "".join(f"{key} = {value:.6g}\n" for key, value in presets.items())
+    (run / "command.log").write_text(printed + f"carried = 1\nrelease_ns = {release * 1e9:.6g}\n"
+                                     "release_frequency_change_ppm = 10\nrelease_frequency_asked_ppm = 12\n")
+
+    bench.refit(run, tmp_path / "out")
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["release_frequency_error_ppm"] == pytest.approx(47.4, abs=0.1)
+    for cycles in (30, 40):
+        assert figures[f"fit_held_{cycles}_k"] == pytest.approx(0.15, rel=1e-3)
+        assert figures[f"fit_held_{cycles}_ki"] == pytest.approx(0.007, rel=1e-3)
+        assert figures[f"fit_held_{cycles}_offset_ps"] == pytest.approx(-3, abs=0.01)
+    assert figures["step_error_pct"] == max(figures["step_error_30_pct"], figures["step_error_40_pct"])
+    lines = (tmp_path / "out" / "phase_error.csv").read_text().splitlines()
+    assert len(lines) == 41 and float(lines[1].split(",")[2]) == pytest.approx(errors[0] * 1e12, abs=1e-3)
