@@ -67,7 +67,8 @@ module pump_prop_model (
         i = 0;
         while (i < points - 2 && difference > width_s[i + 1])
             i++;
-        return charge_c[i] + (charge_c[i + 1] - charge_c[i]) * (difference - width_s[i]) / (width_s[i + 1] - width_s[i]);
+        return charge_c[i] + (charge_c[i + 1] - charge_c[i]) * (difference - width_s[i])
+               / (width_s[i + 1] - width_s[i]);
     endfunction
 
     // A pulse pair leaves on Cp the charge that the PFD-driven runs gave at its width difference, scaled to the
@@ -120,9 +121,9 @@ module pump_prop_model (
                 current -= down_a[code];
         end
 
-        // widths of the pair's pulses while they carry current
-        up_on   = bias_ready === 1'b1 && enable === 1'b1 && drive_up === 1'b1;
-        down_on = bias_ready === 1'b1 && enable === 1'b1 && drive_down === 1'b1;
+        // widths of the PFD's pulses while they carry current, forced pulses left out
+        up_on   = bias_ready === 1'b1 && enable === 1'b1 && cut !== 1'b1 && up === 1'b1;
+        down_on = bias_ready === 1'b1 && enable === 1'b1 && cut !== 1'b1 && dn === 1'b1;
         if (up_since >= 0.0 && !up_on) begin
             up_width += now_s() - up_since;
             up_since = -1.0;
