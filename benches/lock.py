@@ -1,5 +1,6 @@
 import argparse
 import importlib.util
+import json
 import os
 import queue
 import re
@@ -72,6 +73,8 @@ PLACEMENT_TOLERANCE = 5e-12
 LAST_CYCLES = 20
 # cycles after release, for the rms of the last 20 once settled and a step fit of 40 or more
 SETTLE_CYCLES = 40
+# the step fits span these many cycles after release, and model_agreement takes the worse
+FIT_CYCLES = (30, 40)
 
 
 K_TARGET = 0.157
@@ -515,8 +518,9 @@ def release_window(release):
 
 
 def release_vint(loop, ring, release):
-    """VINT that puts the held ring on TARGET over the window before release, and its frequency there."""
-    frequency = lock_meas.window_frequency(ring, *release_window(release))
+    """VINT that puts the held ring on TARGET at release, and its frequency there, from the trend of its
+    frequency across the window before release."""
+    frequency, _ = lock_meas.frequency_trend(ring, *release_window(release), release)
     return lock_meas.corrected_vint(loop.vint, frequency, TARGET, loop.ring.gain_int), frequency
 
 
@@ -533,10 +537,10 @@ def released(corner, loop, tag, cycles, bias, prefix):
     held_feedback = edges(held, "fb", corner)
     held_frequency = lock_meas.frequency(ring_edges(held, corner, FREQUENCY_START, np.inf))
 
-    # The ring still settles from its start through the held run, so VINT is corrected from its frequency over
-    # the last RELEASE_WINDOW before release, the window whose error the release run is checked on. The
-    # release lies half a cycle after an FB edge, so a correction of some hundred ppm leaves its window
-    # unchanged.
+    # The ring still settles from its start through the held run, so VINT is corrected from the trend of its
+    # frequency over the last RELEASE_WINDOW before release, the window whose error the release run is
+    # checked on. The release lies half a cycle after an FB edge, so a correction of some hundred ppm leaves
+    # its window unchanged.
     _, release = placement(corner, loop, held_feedback, held, RELEASE_CYCLE, START_ERROR)
     preset_vint = loop.vint
     loop.vint, window_frequency = release_vint(loop, held_ring, release)
@@ -550,8 +554,8 @@ def released(corner, loop, tag, cycles, bias, prefix):
 
     reference_delay, release = placement(corner, loop, feedback, held, RELEASE_CYCLE, START_ERROR)
     window = release_window(release)
-    held_window = lock_meas.window_frequency(held_ring, *window) / TARGET - 1
-    predicted = lock_meas.corrected_error(held_window, TARGET - window_frequency, TARGET)
+    held_trend, held_slope = lock_meas.frequency_trend(held_ring, *window, release)
+    predicted = lock_meas.corrected_error(held_trend / TARGET - 1, TARGET - window_frequency, TARGET)
 
     stop = release + (cycles + 1) * REFERENCE_PERIOD
     vectors, spent = release_run(corner, loop, tag, stop, reference_delay, release, nodeset, prefix)
@@ -559,10 +563,13 @@ def released(corner, loop, tag, cycles, bias, prefix):
     report(prefix, {"release_cpu_s": spent, "cpu_s_per_ns": spent / (simulated * 1e9),
                     "sim_cpu_s": held_cpu + spent, "release_ns": release * 1e9, "run_ns": simulated * 1e9})
     report(prefix, check_bias(corner, vectors, release, bias, prefix))
-    measured = lock_meas.frequency_error(ring_edges(vectors, corner, *window), TARGET)
+    frequency, slope = lock_meas.frequency_trend(edges(vectors, "xcore.ph0", corner), *window, release)
+    measured = frequency / TARGET - 1
     reference, errors = phase_errors(vectors, corner, release)
     held_error = lock_meas.release_drift(measured, predicted, RELEASE_AGREEMENT)
     report(prefix, {"release_frequency_error_ppm": measured * 1e6, "release_frequency_predicted_ppm": predicted * 1e6,
+                    "release_frequency_slope_ppm_per_ns": slope / TARGET * 1e-3,
+                    "hold_frequency_slope_ppm_per_ns": held_slope / TARGET * 1e-3,
                     "release_frequency_held": int(held_error is not None), "start_error_ps": errors[0] * 1e12})
     if held_error is None:
         print(f"note: {prefix}the release run's frequency error ({measured * 1e6:.1f} ppm) and the held run's "
@@ -770,11 +777,12 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
         pause = held["time"][-1]
         held_ring = edges(held, "xcore.ph0", corner)
         held_frequency = lock_meas.frequency(held_ring[held_ring > FREQUENCY_START])
+        # the ring's frequency at release, from its trend across the held window that ends at the pause
+        release, reference_delay, following = carried_placement(corner, loop, held, table, pause)
         window = max(FREQUENCY_START, pause - RELEASE_WINDOW), pause
-        window_frequency = lock_meas.window_frequency(held_ring, *window)
+        window_frequency, window_slope = lock_meas.frequency_trend(held_ring, *window, release)
         preset_vint = loop.vint
         loop.vint = lock_meas.corrected_vint(preset_vint, window_frequency, TARGET, loop.ring.gain_int)
-        release, reference_delay, following = carried_placement(corner, loop, held, table, pause)
         stop = release + (cycles + 1) * REFERENCE_PERIOD
         if stop > limit:
             raise CarryError(f"the release at {release * 1e9:.3f} ns leaves the run short of its stop")
@@ -782,6 +790,7 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
         current = capacitance * (loop.vint - preset_vint) / (CHARGE_FLAT + EDGE)
         report(prefix, {"hold_frequency_error_ppm": (held_frequency / TARGET - 1) * 1e6,
                         "hold_window_error_ppm": (window_frequency / TARGET - 1) * 1e6,
+                        "hold_frequency_slope_ppm_per_ns": window_slope / TARGET * 1e-3,
                         "release_vint": loop.vint, "release_vint_change_mv": (loop.vint - preset_vint) * 1e3,
                         "hold_cpu_s": held_cpu, "hold_cpu_s_per_ns": held_cpu / (pause * 1e9)})
 
@@ -806,9 +815,9 @@ def carried(corner, loop, params, tag, cycles, bias, prefix):
     charge_end = charge_start + 2 * EDGE + CHARGE_FLAT
     step = np.interp([pause, charge_end + CHARGE_SETTLE], vectors["time"], vectors["v(vint)"])
 
-    # The held window's error moved by the VINT step that the charge made is the figure to hold, where that
-    # step agrees with the one asked within RELEASE_AGREEMENT of ring frequency. Less than a ring period lies
-    # between the charge and the release, so the ring cannot check it on its own.
+    # The held trend's error at release moved by the VINT step that the charge made is the figure to hold,
+    # where that step agrees with the one asked within RELEASE_AGREEMENT of ring frequency. Less than a ring
+    # period lies between the charge and the release, so the ring cannot check it on its own.
     reference, errors = phase_errors(vectors, corner, release)
     made, asked = (loop.ring.gain_int * change / TARGET for change in (step[1] - step[0], loop.vint - preset_vint))
     predicted = lock_meas.corrected_error(window_frequency / TARGET - 1, made * TARGET, TARGET)
@@ -834,24 +843,31 @@ def filter_time(params):
 
 
 def step_fits(result, errors, release_error, filtered, prefix, disturbance=None):
-    """The free step fit, and the fit that holds the release frequency error where there is one to hold.
+    """The free step fit and the fit that holds the release frequency error where there is one to hold, each
+    over the first FIT_CYCLES cycles after release.
 
-    result["fit"] is the held fit, or the free one where nothing is held. A fit that fails is kept as a
-    failure, raised after every print.
+    result["fits"][cycles] is the held fit, or the free one where nothing is held. A fit that fails is kept
+    as a failure, raised after every print.
     """
-    fits = [("fit_", None)]
-    if release_error is not None:
-        fits.append(("fit_held_", release_error))
-    for name, held in fits:
-        try:
-            result[name] = step_fit.fit(errors, REFERENCE_PERIOD, held, filter_time=filtered,
-                                         disturbance=disturbance)
-            report(prefix, fit_figures(name, result[name]))
-        except MeasurementError as failure:
-            result["failures"].append(f"{prefix}{name.rstrip('_')}: {failure}")
-    chosen = fits[-1][0]
-    if chosen in result:
-        result["fit"] = result[chosen]
+    result["fits"] = {}
+    for cycles in FIT_CYCLES:
+        if len(errors) < cycles:
+            result["failures"].append(f"{prefix}the run gave {len(errors)} errors after release, not {cycles}")
+            continue
+        shift = None if disturbance is None else disturbance[:cycles]
+        fits = [(f"fit_{cycles}_", None)]
+        if release_error is not None:
+            fits.append((f"fit_held_{cycles}_", release_error))
+        for name, held in fits:
+            try:
+                found = step_fit.fit(errors[:cycles], REFERENCE_PERIOD, held, filter_time=filtered,
+                                     disturbance=shift)
+            except MeasurementError as failure:
+                result["failures"].append(f"{prefix}{name.rstrip('_')}: {failure}")
+                continue
+            report(prefix, fit_figures(name, found))
+            if name == fits[-1][0]:
+                result["fits"][cycles] = found
 
 
 def settling_run(corner, loop, params, bias, filtered):
@@ -882,7 +898,17 @@ def settling_run(corner, loop, params, bias, filtered):
                 "settled": lock["settled"], "settle_ns": lock["settle_time"] * 1e9,
                 "count_ok_cycles": right, "count_cycles": int(counts.size), "first_correction_ps": shrink * 1e12,
                 "watchdog_trips": int(np.count_nonzero(kill > release))})
-    result = {"failures": [], "response": errors[:SETTLE_CYCLES]}
+    result = response_fits(corner, vectors, release, release_error, reference, errors, filtered)
+    if right != counts.size:
+        result["failures"].append(f"the loop counted {counts.size - right} of {counts.size} cycles wrong")
+    if not shrink > 0:
+        result["failures"].append(f"the first correction moved the error by {-shrink * 1e12:.3g} ps away from zero")
+    return result
+
+
+def response_fits(corner, vectors, release, release_error, reference, errors, filtered):
+    """The transistor step fits of a release run, with the DTC's rounding in the run taken out."""
+    result = {"failures": [], "response": errors[:SETTLE_CYCLES], "times": reference[:SETTLE_CYCLES] - release}
 
     # The DTC's rounding reaches the PFD as a 3 to 6 ps pattern over the modulator's cycle, which the model's
     # step response leaves out by taking the difference of two runs. Its delays in this run are known, so
@@ -895,10 +921,6 @@ def settling_run(corner, loop, params, bias, filtered):
     except MeasurementError as failure:
         result["failures"].append(f"dtc residuals: {failure}")
     step_fits(result, result["response"], release_error, filtered, "", residuals)
-    if right != counts.size:
-        result["failures"].append(f"the loop counted {counts.size - right} of {counts.size} cycles wrong")
-    if not shrink > 0:
-        result["failures"].append(f"the first correction moved the error by {-shrink * 1e12:.3g} ps away from zero")
     return result
 
 
@@ -910,6 +932,7 @@ def model_step(corner, loop, params, cycles, start_error):
     difference of the two runs with the static error before the step added. The DTC's rounding pattern is
     the same in both runs and drops out, so the fit sees the loop's own response.
     A positive phase step delays the model's reference, so REF_D ahead of FB is a negative step.
+    Returns the response and the static error that it settles to.
     """
     vint = fit.lock_vint(params, loop.band, TARGET)
     runs = []
@@ -931,7 +954,66 @@ def model_step(corner, loop, params, cycles, start_error):
     if abs(frequency_error) > MODEL_LOCK_PPM * 1e-6:
         raise MeasurementError(f"the model drifts {frequency_error * 1e6:.3g} ppm before its phase step, so it "
                                f"is not locked")
-    return static + model_run.step_response(stepped, unstepped, MODEL_STEP_TIME, cycles)
+    return static + model_run.step_response(stepped, unstepped, MODEL_STEP_TIME, cycles), static
+
+
+def model_fits(result, response, static, filtered):
+    """The model's step fits over FIT_CYCLES and their differences from the transistor fits.
+
+    The model is released from its own lock, so its fit holds a frequency error of zero and the static error
+    that it had before the step. step_error_pct is the larger of the differences, printed only where every
+    span has one.
+    """
+    differences = {}
+    for cycles in FIT_CYCLES:
+        if len(response) < cycles:
+            result["failures"].append(f"the model gave {len(response)} errors after its step, not {cycles}")
+            continue
+        try:
+            found = step_fit.fit(response[:cycles], REFERENCE_PERIOD, 0.0, filter_time=filtered, offset=static)
+        except MeasurementError as failure:
+            result["failures"].append(f"model fit_{cycles}: {failure}")
+            continue
+        report("model_", fit_figures(f"fit_{cycles}_", found))
+        if cycles in result["fits"]:
+            differences[cycles] = step_fit.step_error(result["fits"][cycles], found)
+            report("", {f"step_error_{cycles}_pct": differences[cycles]})
+    if len(differences) == len(FIT_CYCLES):
+        report("", {"step_error_pct": max(differences.values())})
+    return differences
+
+
+def write_phase_errors(path, times, transistor, model=None):
+    """phase_error.csv: the transistor loop's and the model's phase error at each reference cycle after
+    release, the model's cells empty where it did not run. times are the transistor's REF_D edges from
+    release."""
+    times = np.asarray(times, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if times.ndim != 1 or times.shape != transistor.shape or times.size == 0:
+        raise MeasurementError("the phase errors need one REF_D time an error")
+    if model is not None:
+        model = np.asarray(model, dtype=float)
+        if model.ndim != 1 or model.size < times.size:
+            raise MeasurementError(f"the model gave {model.size} errors for {times.size} cycles")
+    if not np.all(np.isfinite(np.r_[times, transistor, [] if model is None else model[:times.size]])):
+        raise MeasurementError("a phase error or its time is not finite")
+    lines = ["cycle,time_ns,transistor_ps,model_ps"]
+    for cycle in range(times.size):
+        shown = "" if model is None else f"{model[cycle] * 1e12:.4f}"
+        lines.append(f"{cycle + 1},{times[cycle] * 1e9:.4f},{transistor[cycle] * 1e12:.4f},{shown}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def comparison(corner, loop, params, result):
+    """phase_error.csv, and the model's step and fits against the transistor fits where there are any."""
+    plot = corner.folder / "phase_error.csv"
+    write_phase_errors(plot, result["times"], result["response"])
+    if result["fits"]:
+        model_start = ngspice.cpu_seconds()
+        response, static = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
+        write_phase_errors(plot, result["times"], result["response"], response)
+        model_fits(result, response, static, filter_time(params))
+        report("", {"model_cpu_s": ngspice.cpu_seconds() - model_start})
 
 
 def fit_figures(prefix, found):
@@ -973,13 +1055,19 @@ def presets(corner, loop, params):
     this kappa_p, BAL from the fitted integral pump, DTC gain from the fitted delays.
     Returns the figures and the bias lines' operating point.
     """
+    figures = preset_codes(corner, loop, params)
+    bias = pump_point(corner, [loop.trim], "bias_point", resistance=False)["bias"]
+    return figures, bias
+
+
+def preset_codes(corner, loop, params):
+    """The presets of the loop from the fits alone, and their figures."""
     band = fit.choose_band(params, TARGET)
     ring = ring_preset(params, band, corner.vpm)
     centre = fit.frequency_at(params, band, corner.vmid)
     loop.band, loop.vint, loop.ring = band, ring.vint, ring
     loop.trim, preset_k, current, resistance = choose_trim(params, ring.gain_prop)
     loop.bal = fit.choose_bal(params)
-    bias = pump_point(corner, [loop.trim], "bias_point", resistance=False)["bias"]
 
     delays = np.asarray(params["dtc"]["delay_s"])
     codes = np.arange(delays.size)
@@ -992,7 +1080,7 @@ def presets(corner, loop, params):
                "prop_rp_kohm": resistance / 1e3, "prop_ip_ua": current * 1e6,
                "preset_trim": loop.trim, "preset_k": preset_k, "preset_bal": loop.bal,
                "dtc_lsb_ps": lsb * 1e12, "dtc_t0_ps": delays[0] * 1e12, "gain_codes": loop.gain / 32}
-    return figures, bias
+    return figures
 
 
 def report(prefix, figures):
@@ -1012,11 +1100,103 @@ def standin_loop(corner, loop):
     return fitted
 
 
+# refit of a stored run
+
+def printed_figures(text):
+    """The figures that a run of this bench printed, by name."""
+    figures = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+|nan|inf)\s*", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def stored(folder, name):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasurementError(f"the stored run has no {path}")
+    return wrdata.read_table(path)
+
+
+def stored_release_error(corner, loop, printed, folder, release):
+    """The release frequency error to hold, as the bench now judges it, from a stored run's held part."""
+    window = release_window(release)
+    if printed.get("carried") == 1:
+        held = stored(folder, "settle_carried_held.txt")
+        pause = held["time"][-1]
+        window = max(FREQUENCY_START, pause - RELEASE_WINDOW), pause
+        made = printed["release_frequency_change_ppm"] * 1e-6
+        asked = printed["release_frequency_asked_ppm"] * 1e-6
+        trend, slope = lock_meas.frequency_trend(edges(held, "xcore.ph0", corner), *window, release)
+        predicted = lock_meas.corrected_error(trend / TARGET - 1, made * TARGET, TARGET)
+        held_error = None if lock_meas.release_drift(made, asked, RELEASE_AGREEMENT) is None else predicted
+        report("", {"release_frequency_error_ppm": predicted * 1e6, "hold_frequency_slope_ppm_per_ns":
+                    slope / TARGET * 1e-3, "release_frequency_held": int(held_error is not None)})
+        return held_error
+    held = stored(folder, "settle_hold.txt")
+    released_run = stored(folder, "settle_repeat.txt" if printed.get("release_repeats") == 1 else "settle.txt")
+    change = loop.ring.gain_int * printed["release_vint_change_mv"] * 1e-3
+    trend, held_slope = lock_meas.frequency_trend(edges(held, "xcore.ph0", corner), *window, release)
+    predicted = lock_meas.corrected_error(trend / TARGET - 1, change, TARGET)
+    frequency, slope = lock_meas.frequency_trend(edges(released_run, "xcore.ph0", corner), *window, release)
+    held_error = lock_meas.release_drift(frequency / TARGET - 1, predicted, RELEASE_AGREEMENT)
+    report("", {"release_frequency_error_ppm": (frequency / TARGET - 1) * 1e6,
+                "release_frequency_predicted_ppm": predicted * 1e6,
+                "release_frequency_slope_ppm_per_ns": slope / TARGET * 1e-3,
+                "hold_frequency_slope_ppm_per_ns": held_slope / TARGET * 1e-3,
+                "release_frequency_held": int(held_error is not None)})
+    return held_error
+
+
+def refit(folder, out):
+    """The step fits and the model's comparison of a stored run of this bench, made again in out.
+
+    The run's folder must hold its printed figures (command.log), the fits of its corner (fits/params.json)
+    and its waveforms. The presets are found again from the fits and must match the printed ones.
+    """
+    folder, out = Path(folder), Path(out)
+    for needed in ("command.log", "fits/params.json"):
+        if not (folder / needed).is_file():
+            raise MeasurementError(f"the stored run has no {folder / needed}")
+    printed = printed_figures((folder / "command.log").read_text())
+    params = json.loads((folder / "fits" / "params.json").read_text())
+    out.mkdir(parents=True, exist_ok=True)
+    corner = Corner(params["corner"], params["vdd_v"], None, None, out, params["bias"]["vmid_v"],
+                    params["bias"]["vpm_v"])
+    loop = Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
+    figures = preset_codes(corner, loop, params)
+    for key in ("band", "preset_trim", "preset_bal", "gain_codes"):
+        if key not in printed or abs(printed[key] - figures[key]) > 1e-6 * max(1.0, abs(figures[key])):
+            raise MeasurementError(f"the fits give {key} {figures[key]:.6g}, the run printed {printed.get(key)}")
+    if "release_ns" not in printed or "carried" not in printed:
+        raise MeasurementError("the stored run printed no release time")
+    release = printed["release_ns"] * 1e-9
+    if printed["carried"] == 1:
+        vectors = stored(folder, "settle_carried.txt")
+    else:
+        vectors = stored(folder, "settle_repeat.txt" if printed.get("release_repeats") == 1 else "settle.txt")
+    release_error = stored_release_error(corner, loop, printed, folder, release)
+    reference, errors = phase_errors(vectors, corner, release)
+    result = response_fits(corner, vectors, release, release_error, reference, errors, filter_time(params))
+    comparison(corner, loop, params, result)
+    if result["failures"]:
+        raise MeasurementError("; ".join(result["failures"]))
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed loop lock at 4.0125 GHz against the model")
     parser.add_argument("--standins", action="store_true",
                         help="run the loop with the ring and divider as stand-ins fitted at this corner")
+    parser.add_argument("--refit", type=Path, metavar="RUN",
+                        help="fit a stored run of this bench again, from its folder, without simulating it")
+    parser.add_argument("--out", type=Path, help="folder for a refit's model runs and phase_error.csv")
     arguments = parser.parse_args()
+    if arguments.refit:
+        if arguments.out is None:
+            parser.error("--refit needs --out")
+        refit(arguments.refit, arguments.out)
+        return
 
     told = ngspice.corner()
     corner = Corner(told["name"], told["vdd"], told["header"], told["netlist"], told["dir"])
@@ -1037,15 +1217,7 @@ def main():
     else:
         loop.cosim = cosim_lines(corner, loop, corner.folder)
     result = settling_run(corner, loop, params, bias, filter_time(params))
-
-    # the model is released from its own lock, so its fit holds a frequency error of zero
-    if "fit" in result:
-        model_start = ngspice.cpu_seconds()
-        response = model_step(corner, loop, params, SETTLE_CYCLES, START_ERROR)
-        model_fit = step_fit.fit(response, REFERENCE_PERIOD, 0.0, filter_time=filter_time(params))
-        report("model_", fit_figures("fit_", model_fit))
-        report("", {"step_error_pct": step_fit.step_error(result["fit"], model_fit),
-                    "model_cpu_s": ngspice.cpu_seconds() - model_start})
+    comparison(corner, loop, params, result)
     report("", {"cpu_s": ngspice.cpu_seconds() - start})
     if result["failures"]:
         raise MeasurementError("; ".join(result["failures"]))

@@ -1,10 +1,11 @@
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 import typical
-from pllsim import lock_meas, wrdata
+from pllsim import lock_meas, step_fit, wrdata
 from pllsim.errors import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -482,6 +483,49 @@ def test_window_frequency():
         lock_meas.window_frequency(edges, 5e-9, 1e-9)
 
 
+def ramping_ring(frequency, slope, start, stop):
+    """Rising edges of a ring whose frequency is frequency at start and moves by slope (Hz/s) from there."""
+    count = np.arange(1, int(frequency * (stop - start)))
+    # the time at which the phase f t + s t^2 / 2 reaches each count
+    return start + 2 * count / (frequency + np.sqrt(frequency ** 2 + 2 * slope * count))
+
+
+@pytest.mark.parametrize("change", [50e-6, -80e-6])
+def test_frequency_trend_known_slope(change):
+    target, low, high = 4.0125e9, 8e-9, 14e-9
+    slope = change * target / (high - low)
+    edges = ramping_ring(target, slope, 1e-9, 16e-9)
+    frequency, found = lock_meas.frequency_trend(edges, low, high, high)
+    assert found == pytest.approx(slope, rel=0.01)
+    assert frequency / (target + slope * (high - 1e-9)) - 1 == pytest.approx(0, abs=0.2e-6)
+    # read later, the trend follows the ramp on, and the window's mean misses its end by half the change
+    later, _ = lock_meas.frequency_trend(edges, low, high, high + 0.4e-9)
+    assert later / (target + slope * (high + 0.4e-9 - 1e-9)) - 1 == pytest.approx(0, abs=0.2e-6)
+    mean = lock_meas.window_frequency(edges, low, high)
+    assert (frequency - mean) / target == pytest.approx(change / 2, rel=0.05)
+
+
+def test_frequency_trend_of_a_steady_ring():
+    edges = 1e-9 + np.arange(80) / 4.0125e9
+    frequency, slope = lock_meas.frequency_trend(edges, 5e-9, 15e-9, 15e-9)
+    assert frequency == pytest.approx(4.0125e9, rel=1e-9)
+    assert abs(slope) < 1e6
+
+
+@pytest.mark.parametrize("edges, window", [
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 6.5e-9, 6.5e-9)),
+    (np.r_[1e-9 + np.arange(40) / 4e9, np.nan], (5e-9, 9e-9, 9e-9)),
+    (np.r_[1e-9 + np.arange(40) / 4e9, 2e-9], (5e-9, 9e-9, 9e-9)),
+    (1e-9 + np.arange(80) / 4e9, (9e-9, 5e-9, 9e-9)),
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 9e-9, 4e-9)),
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 9e-9, 14e-9)),
+    (1e-9 + np.arange(80) / 4e9, (5e-9, 9e-9, float("nan"))),
+])
+def test_frequency_trend_missing_or_garbled_data_raises(edges, window):
+    with pytest.raises(MeasurementError):
+        lock_meas.frequency_trend(edges, *window)
+
+
 def test_release_vint_from_the_window_of_a_settling_ring():
     bench = typical.load_bench("lock")
     target, gain, lock_vint, release = bench.TARGET, -6.0e9, 0.3142, 13.8e-9
@@ -493,15 +537,20 @@ def test_release_vint_from_the_window_of_a_settling_ring():
     assert window[0] == pytest.approx(release - bench.RELEASE_WINDOW, abs=1e-15)
 
     vint, frequency = bench.release_vint(loop, held, release)
-    assert frequency == pytest.approx(lock_meas.window_frequency(held, *window), rel=1e-12)
+    assert frequency == pytest.approx(lock_meas.frequency_trend(held, *window, release)[0], rel=1e-12)
     released = settling_ring(vint, lock_vint, gain, 2e-3, 2.5e-9, 20e-9)
-    assert lock_meas.window_frequency(released, *window) / target - 1 == pytest.approx(0, abs=2e-6)
+    assert lock_meas.frequency_trend(released, *window, release)[0] / target - 1 == pytest.approx(0, abs=2e-6)
+
+    # the window's mean still holds the ring's settling, and leaves it 36 ppm slow at release
+    averaged = settling_ring(lock_meas.corrected_vint(preset, lock_meas.window_frequency(held, *window), target,
+                                                      gain), lock_vint, gain, 2e-3, 2.5e-9, 20e-9)
+    assert lock_meas.frequency_trend(averaged, *window, release)[0] / target - 1 < -20e-6
 
     # the whole held run's mean still holds part of the start, and misses the window by far more
     whole = lock_meas.frequency(held[held > bench.FREQUENCY_START])
     missed = settling_ring(lock_meas.corrected_vint(preset, whole, target, gain), lock_vint, gain, 2e-3, 2.5e-9,
                            20e-9)
-    assert lock_meas.window_frequency(missed, *window) / target - 1 < -100e-6
+    assert lock_meas.frequency_trend(missed, *window, release)[0] / target - 1 < -100e-6
 
 
 def test_binary_delays_known_table():
@@ -660,3 +709,160 @@ def test_release_other_failure_not_repeated(tmp_path):
     with pytest.raises(bench.ngspice.SimulationError):
         bench.release_run(corner, None, "settle", 40e-9, 1e-9, 14e-9, {}, "")
     assert len(calls) == 1
+
+
+# step fits over 30 and 40 cycles
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_step_fits_over_both_spans(capsys):
+    bench = typical.load_bench("lock")
+    errors = step_fit.response(0.15, 0.006, 50e-12, -2e-12, 1e-4 * bench.REFERENCE_PERIOD, 40)
+    result = {"failures": []}
+    bench.step_fits(result, errors, 1e-4, 0.0, "")
+    figures = printed_figures(capsys.readouterr().out)
+    assert result["failures"] == []
+    assert sorted(result["fits"]) == [30, 40]
+    for cycles in (30, 40):
+        assert result["fits"][cycles]["cycles"] == cycles
+        assert result["fits"][cycles]["frequency_error"] == pytest.approx(1e-4, rel=1e-9)
+        assert figures[f"fit_held_{cycles}_k"] == pytest.approx(0.15, rel=1e-3)
+        assert figures[f"fit_{cycles}_ki"] == pytest.approx(0.006, rel=1e-3)
+
+
+def test_step_fits_short_of_a_span_fail(capsys):
+    bench = typical.load_bench("lock")
+    result = {"failures": []}
+    bench.step_fits(result, step_fit.response(0.15, 0.006, 50e-12, 0.0, 0.0, 35), None, 0.0, "")
+    assert sorted(result["fits"]) == [30]
+    assert any("not 40" in failure for failure in result["failures"])
+
+
+@pytest.mark.parametrize("off", [30, 40])
+def test_model_agreement_takes_the_worse_span(capsys, off):
+    bench = typical.load_bench("lock")
+    static = 1.5e-12
+    response = step_fit.response(0.16, 0.0066, -50e-12, static, 0.0, 40)
+    right = {"k": 0.16, "ki": 0.0066}
+    result = {"failures": [], "fits": {30: dict(right), 40: dict(right)}}
+    result["fits"][off] = {"k": 0.15, "ki": 0.006}
+    differences = bench.model_fits(result, response, static, 0.0)
+    figures = printed_figures(capsys.readouterr().out)
+    assert result["failures"] == []
+    assert differences[off] == pytest.approx(10.0, rel=1e-3)
+    assert differences[70 - off] == pytest.approx(0.0, abs=0.01)
+    assert figures["step_error_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert figures[f"model_fit_{off}_offset_ps"] == pytest.approx(1.5, rel=1e-9)
+
+
+def test_model_agreement_needs_every_span(capsys):
+    bench = typical.load_bench("lock")
+    response = step_fit.response(0.16, 0.0066, -50e-12, 0.0, 0.0, 40)
+    result = {"failures": [], "fits": {40: {"k": 0.16, "ki": 0.0066}}}
+    bench.model_fits(result, response, 0.0, 0.0)
+    figures = printed_figures(capsys.readouterr().out)
+    assert "step_error_40_pct" in figures and "step_error_pct" not in figures
+
+    result = {"failures": [], "fits": {30: {"k": 0.16, "ki": 0.0066}, 40: {"k": 0.16, "ki": 0.0066}}}
+    bench.model_fits(result, response[:35], 0.0, 0.0)
+    assert "step_error_pct" not in printed_figures(capsys.readouterr().out)
+    assert any("not 40" in failure for failure in result["failures"])
+
+
+def test_phase_error_file(tmp_path):
+    bench = typical.load_bench("lock")
+    times = 4e-9 * np.arange(1, 4) - 1.5e-9
+    path = tmp_path / "phase_error.csv"
+    bench.write_phase_errors(path, times, [50e-12, -20e-12, 3.25e-12], [48e-12, -19e-12, 3e-12, 0.5e-12])
+    assert path.read_text().splitlines() == ["cycle,time_ns,transistor_ps,model_ps", "1,2.5000,50.0000,48.0000",
+                                             "2,6.5000,-20.0000,-19.0000", "3,10.5000,3.2500,3.0000"]
+    bench.write_phase_errors(path, times[:1], [50e-12])
+    assert path.read_text().splitlines()[1] == "1,2.5000,50.0000,"
+
+
+@pytest.mark.parametrize("times, transistor, model", [
+    ([1e-9, 5e-9], [50e-12], None),
+    ([1e-9, 5e-9], [50e-12, 20e-12], [50e-12]),
+    ([1e-9, 5e-9], [50e-12, np.nan], None),
+    ([], [], None),
+])
+def test_phase_error_file_garbled(tmp_path, times, transistor, model):
+    bench = typical.load_bench("lock")
+    with pytest.raises(MeasurementError):
+        bench.write_phase_errors(tmp_path / "phase_error.csv", times, transistor, model)
+
+
+def test_printed_figures_of_a_stored_run():
+    bench = typical.load_bench("lock")
+    text = "note: a note = 3\nrelease_ns = 14.7937\ncarried = 1\nfit_40_k = -1.5e-01\nstep_error_pct = nan\n"
+    assert bench.printed_figures(text) == pytest.approx({"release_ns": 14.7937, "carried": 1.0, "fit_40_k": -0.15,
+                                                        "step_error_pct": float("nan")}, nan_ok=True)
+
+
+def test_refit_of_a_run_without_its_files_fails(tmp_path):
+    bench = typical.load_bench("lock")
+    with pytest.raises(MeasurementError, match="command.log"):
+        bench.refit(tmp_path / "run", tmp_path / "out")
+    (tmp_path / "run" / "fits").mkdir(parents=True)
+    (tmp_path / "run" / "command.log").write_text("release_ns = 14.79\ncarried = 1\n")
+    (tmp_path / "run" / "fits" / "params.json").write_text((typical.ROOT / "tests" / "cases" / "model_typical.json")
+                                                           .read_text())
+    with pytest.raises(MeasurementError, match="band"):
+        bench.refit(tmp_path / "run", tmp_path / "out")
+
+
+def stored_waves(path, signals, stop, vdd=0.7):
+    """A wrdata table of rising edges as 10 ps ramps, 100 ps high, on one time grid."""
+    kept = {name: edges[edges < stop - 0.2e-9] for name, edges in signals.items()}
+    shape = np.array([-5e-12, 5e-12, 100e-12, 105e-12])
+    times = np.unique(np.r_[0.0, stop, *[(edges[:, None] + shape).ravel() for edges in kept.values()]])
+    columns = [np.interp(times, (edges[:, None] + shape).ravel(), np.tile([0.0, vdd, vdd, 0.0], edges.size),
+                         left=0.0, right=0.0) for edges in kept.values()]
+    rows = [" time " + " ".join(kept)] + [" ".join(f"{value:.12e}" for value in row)
+                                          for row in np.column_stack([times, *columns])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_refit_of_a_stored_carried_run(tmp_path, capsys):
+    bench = typical.load_bench("lock")
+    run = tmp_path / "run"
+    (run / "fits").mkdir(parents=True)
+    params = json.loads((typical.ROOT / "model" / "params_typical.json").read_text())
+    (run / "fits" / "params.json").write_text(json.dumps(params))
+    corner = bench.Corner("typical", 0.7, None, None, run, params["bias"]["vmid_v"], params["bias"]["vpm_v"])
+    loop = bench.Loop(standins=[], band=0, vint=corner.vmid, vprop=corner.vpm, gain=0)
+    presets = bench.preset_codes(corner, loop, params)
+    period, target, release = bench.REFERENCE_PERIOD, bench.TARGET, 14.2e-9
+
+    # the ring speeds up by 20 ppm in 10 ns through the held part, so at release it runs 37.4 ppm fast, and the
+    # charge adds 10 ppm
+    ring = ramping_ring(target * (1 + 10e-6), 20e-6 * target / 10e-9, 0.5e-9, release + 45 * period)
+    accumulator = (0.3 + np.arange(47) * bench.FRAC / 2**16) % 1.0
+    ideal = 0.6e-9 + (1 - accumulator) / target
+    delays = 0.6e-9 + 3.87e-12 * np.round((ideal - 0.6e-9) / 3.87e-12)
+    reference = release - 0.3e-9 + period * np.arange(-3, 44)
+    delayed = reference + delays
+    rounding = (delays - ideal)[3:]
+    spill = np.exp(-period / bench.filter_time(params))
+    errors = step_fit.response(0.15, 0.007, 50e-12, -3e-12, 47.4e-6 * period, 44, spill,
+                               rounding - rounding[:40].mean())
+    feedback = np.r_[delayed[:3] + 40e-12, delayed[3:] + errors]
+    stored_waves(run / "settle_carried_held.txt", {"v(xcore.ph0)": ring}, release - 0.4e-9)
+    stored_waves(run / "settle_carried.txt", {"v(ref)": reference, "v(xcore.ref_d)": delayed, "v(fb)": feedback,
+                                              "v(xcore.ph0)": ring}, release + 44 * period)
+    printed = "".join(f"{key} = {value:.6g}\n" for key, value in presets.items())
+    (run / "command.log").write_text(printed + f"carried = 1\nrelease_ns = {release * 1e9:.6g}\n"
+                                     "release_frequency_change_ppm = 10\nrelease_frequency_asked_ppm = 12\n")
+
+    bench.refit(run, tmp_path / "out")
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["release_frequency_error_ppm"] == pytest.approx(47.4, abs=0.1)
+    for cycles in (30, 40):
+        assert figures[f"fit_held_{cycles}_k"] == pytest.approx(0.15, rel=1e-3)
+        assert figures[f"fit_held_{cycles}_ki"] == pytest.approx(0.007, rel=1e-3)
+        assert figures[f"fit_held_{cycles}_offset_ps"] == pytest.approx(-3, abs=0.01)
+    assert figures["step_error_pct"] == max(figures["step_error_30_pct"], figures["step_error_40_pct"])
+    lines = (tmp_path / "out" / "phase_error.csv").read_text().splitlines()
+    assert len(lines) == 41 and float(lines[1].split(",")[2]) == pytest.approx(errors[0] * 1e12, abs=1e-3)
