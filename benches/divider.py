@@ -34,7 +34,14 @@ STEP_DELAY = 280e-12
 P_WINDOW = (0.2e-9, 0.6e-9)
 P_SETUP = 20e-12
 
-FORMATS = {"ratio_errors": "d", "f_clk_ghz": ".4f", "power_mw": ".4f", "fb_delay_ps": ".2f", "p_delay_ps": ".1f",
+# sync run: REF_D half a division cycle off the free-running FB, SYNC raised just after a REF_D edge
+SYNC_REFERENCE_OFFSET = 0.5
+SYNC_RISE = 0.1
+SYNC_HIGH = 1.5
+SYNC_STOP = 0.4
+
+FORMATS = {"ratio_errors": "d", "sync_restart_ps": ".2f", "f_clk_ghz": ".4f", "power_mw": ".4f", "fb_delay_ps": ".2f",
+           "p_delay_ps": ".1f",
            "clk_low_v": ".4f", "clk_high_v": ".4f", "clk_rise_ps": ".2f", "clk_fall_ps": ".2f", "cpu_s": ".1f",
            "cpu_s_per_ns": ".2f"}
 
@@ -107,8 +114,27 @@ def source_lines(shape):
     ]
 
 
-def deck(corner, title, stop, step, clock, times, ratios, control):
-    """The divider with its loads and P drivers, clocked by the ring when clock is None, else by a source."""
+def sync_lines(reference_start, reference_period, sync_rise, sync_fall):
+    """REF_D pulses from reference_start on and one SYNC pulse, from the logic through the bench drivers."""
+    half = logic.EDGE / 2
+    timing = " ".join(seconds(value) for value in (reference_start - half, logic.EDGE, logic.EDGE,
+                                                    reference_period / 2 - logic.EDGE, reference_period))
+    sync = " ".join(f"{seconds(time)} {level}" for time, level in (
+        (0, 0), (sync_rise - half, 0), (sync_rise + half, "{vdd}"), (sync_fall - half, "{vdd}"), (sync_fall + half, 0)))
+    lines = ["* REF_D and SYNC through the source resistance and drivers",
+             f"vref ref_source 0 pulse(0 {{vdd}} {timing})", f"vsync sync_source 0 pwl({sync})"]
+    for net in ("ref", "sync"):
+        lines += [f"r{net} {net}_source {net}_in {{{logic.SOURCE_RESISTANCE}*rscale}}",
+                  f"cw_{net}_in {net}_in 0 {{cwire}}",
+                  f"x{net} vdd 0 {net}_in {net}_pin driver", f"cw_{net}_pin {net}_pin 0 {{cwire}}"]
+    return lines
+
+
+def deck(corner, title, stop, step, clock, times, ratios, control, sync=None):
+    """The divider with its loads and P drivers, clocked by the ring when clock is None, else by a source.
+
+    sync holds the arguments of sync_lines; without it REF_D and SYNC are tied low.
+    """
     vdd = corner["vdd"]
     ports = cell_ports(corner["netlist"])
     lines = [
@@ -123,8 +149,9 @@ def deck(corner, title, stop, step, clock, times, ratios, control):
         *(ring_lines(ports) if clock is None else source_lines(clock)),
         "",
         "* divider under test on ph0, on its own supply for its current",
+        *(sync_lines(*sync) if sync else []),
         "vmmd vdd_mmd 0 {vdd}",
-        "xmmd vdd_mmd 0 ph0 p0 p1 p2 p3 p4 fb mmd",
+        f"xmmd vdd_mmd 0 ph0 p0 p1 p2 p3 p4 {'ref_pin sync_pin' if sync else '0 0'} fb mmd",
         "cw_fb fb 0 {cwire}",
         "",
         "* fb loads: the pfd and the logic's clock input",
@@ -199,8 +226,9 @@ def measure(corner, show, step=STEP, ring_step=RING_STEP, sweep=SWEEP, alternate
     return divide(corner, show, clock, step, sweep, alternate, timer)
 
 
-def divide(corner, show, clock, step=STEP, sweep=SWEEP, alternate=ALTERNATE, timer=None):
-    """Placing and ratio runs clocked by a source of the ring's shape; returns the P settling delays."""
+def divide(corner, show, clock, step=STEP, sweep=SWEEP, alternate=ALTERNATE, timer=None, sync=True):
+    """Placing, ratio and (with sync) SYNC runs clocked by a source of the ring's shape; returns the P settling
+    delays."""
     vdd = corner["vdd"]
     folder = Path(corner["dir"])
     schedule = [*sweep, *alternate]
@@ -215,6 +243,7 @@ def divide(corner, show, clock, step=STEP, sweep=SWEEP, alternate=ALTERNATE, tim
                    ["wrdata placing.txt v(fb)"]), folder, "placing")
     times, placing = read_signals(folder / "placing.txt", ["v(fb)"])
     fb_edges = rising(times, placing["v(fb)"], vdd, 0.0)
+    placing_edges = fb_edges
     if len(fb_edges) < 2:
         raise ngspice.SimulationError(f"the placing run has {len(fb_edges)} FB edges, not two at least")
 
@@ -230,6 +259,7 @@ def divide(corner, show, clock, step=STEP, sweep=SWEEP, alternate=ALTERNATE, tim
     started = timer.cpu
     log = timer.run(deck(corner, "ratio sweep and alternating ratio at the highest ring frequency", stop, step,
                          clock, step_at, ratios, control), folder, "divider")
+    ratio_cpu = timer.cpu - started
     current = ngspice.values(log, ["mmd_current"])["mmd_current"]
 
     times, waves = read_signals(folder / "waves.txt", names)
@@ -248,13 +278,39 @@ def divide(corner, show, clock, step=STEP, sweep=SWEEP, alternate=ALTERNATE, tim
     for ratio in wrong:
         print(f"ratio {ratio} counted {[counts[k] for k in swept if k < len(counts) and schedule[k] == ratio]}",
               file=sys.stderr)
-    show("cpu_s", timer.cpu)
-    show("cpu_s_per_ns", (timer.cpu - started) / (stop * 1e9))
 
     p_delays = divider_meas.settle_delays(fb_edges[:reached], divider_meas.pin_changes(times, levels, vdd / 2))
     show("fb_delay_ps", divider_meas.edge_delays(ck_edges, fb_edges[:reached]).mean() * 1e12)
     show("p_delay_ps", p_delays.mean() * 1e12)
+
+    if sync:
+        sync_restart(corner, show, clock, placing_edges, step, timer)
+    show("cpu_s", timer.cpu)
+    show("cpu_s_per_ns", ratio_cpu / (stop * 1e9))
     return p_delays
+
+
+def sync_restart(corner, show, clock, placing_edges, step=STEP, timer=None):
+    """SYNC raised mid-run; shows the first FB edge after the restart against the REF_D edge after the restart.
+
+    The run matches the placing run up to SYNC, so REF_D is placed from the placing run's second FB edge.
+    """
+    vdd = corner["vdd"]
+    folder = Path(corner["dir"])
+    timer = timer or Timer()
+    reference_period = FIRST_RATIO * clock["period"]
+    reference_start = placing_edges[1] + SYNC_REFERENCE_OFFSET * reference_period
+    sync_rise = reference_start + SYNC_RISE * reference_period
+    sync_fall = sync_rise + SYNC_HIGH * reference_period
+    stop = reference_start + (2 + SYNC_STOP) * reference_period
+    names = ["v(fb)", "v(ref_pin)"]
+    control = ["wrdata sync.txt " + " ".join(names)]
+    timer.run(deck(corner, "SYNC restart at the first ratio", stop, step, clock, [], [], control,
+                   (reference_start, reference_period, sync_rise, sync_fall)), folder, "sync")
+    times, waves = read_signals(folder / "sync.txt", names)
+    delay = divider_meas.restart_delay(rising(times, waves["v(fb)"], vdd, 0.0),
+                                       rising(times, waves["v(ref_pin)"], vdd, 0.0), sync_rise)
+    show("sync_restart_ps", delay * 1e12)
 
 
 def show(name, value):

@@ -258,7 +258,7 @@ def divider_delays(corner, vvp_folder):
     body = [f"Vdd VDD VSS {{vdd}}", "Vss VSS 0 0",
             f"Vck ck_source VSS pulse(0 {{vdd}} 0.2n {seconds(EDGE)} {seconds(EDGE)} {seconds(period / 2 - EDGE)} {seconds(period)})",
             f"Rck ck_source ck_in {{{SOURCE_OHMS}*rscale}}", f"Xck VSS VDD ck_in CK {BUFFER}", "Cw_ck CK VSS {cwire}",
-            f"Xmmd VDD VSS CK {ratio} FB mmd", "Cw_fb FB VSS {cwire}", f"Xfb_load VSS VDD FB fb_load {BUFFER}",
+            f"Xmmd VDD VSS CK {ratio} VSS VSS FB mmd", "Cw_fb FB VSS {cwire}", f"Xfb_load VSS VDD FB fb_load {BUFFER}",
             f"Xstandin_load VSS VDD FB_STANDIN standin_load {BUFFER}"]
     body += logic.divider_standin_lines(vvp, "CK", [tie(bit) for bit in bits(NINT, 5)], "FB_STANDIN", corner.vdd)
     saves = ["v(ck)", "v(fb)", "v(fb_standin)"]

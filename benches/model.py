@@ -261,7 +261,7 @@ def ring_lines(corner, k, band, vint, vprop, supply):
 def loop_loads(corner, k, rail):
     """The divider at DIVIDER_RATIO and the output gate with its load on a ring's phases, as pll_core has them."""
     lines = instance(corner, f"mmd{k}", "mmd", {
-        "VDD": rail, "VSS": "0", "CK": f"ph{k}_0", "FB": f"fb{k}",
+        "VDD": rail, "VSS": "0", "CK": f"ph{k}_0", "REF_D": "0", "SYNC": "0", "FB": f"fb{k}",
         **{f"P{i}": rail if bit else "0" for i, bit in enumerate(bits(DIVIDER_RATIO, 5))}})
     lines += instance(corner, f"clkout{k}", "clkout", {"VDD": rail, "VSS": "0", "CK": f"ph{k}_4", "EN": rail,
                                                        "OUT": f"out{k}"})
@@ -907,7 +907,7 @@ def divider_fit(corner):
             f"{seconds(period / 2 - EDGE)} {seconds(period)})",
             f"Rck ck_source ck_gate {{{SOURCE_OHMS}*rscale}}", "Cw_ck_gate ck_gate 0 {cwire}",
             "Xck vdd 0 ck_gate ck driver", "Cw_ck ck 0 {cwire}"]
-    body += instance(corner, "mmd", "mmd", {"VDD": "vdd", "VSS": "0", "CK": "ck", "FB": "fb",
+    body += instance(corner, "mmd", "mmd", {"VDD": "vdd", "VSS": "0", "CK": "ck", "REF_D": "0", "SYNC": "0", "FB": "fb",
                                             **{f"P{i}": tie(bit) for i, bit in enumerate(bits(DIVIDER_RATIO, 5))}})
     # drivers of kit devices stand in for the pfd and the logic clock on FB
     body += ["Cw_fb fb 0 {cwire}", "Xfb_pfd vdd 0 fb fb_pfd driver", "Xfb_logic vdd 0 fb fb_logic driver",

@@ -235,3 +235,31 @@ def ratio_errors(counts, schedule, sweep, alternate):
     wrong = {k for k, (count, ratio) in enumerate(zip(reached, schedule)) if count != ratio}
     ratios = {schedule[k] for k in sweep if k in wrong}
     return len(ratios) + (1 if wrong & set(alternate) else 0), sorted(ratios)
+
+
+def restart_delay(divided_edges, reference_edges, sync_rise):
+    """First divided edge after a SYNC restart, less the reference edge after the restart edge.
+
+    The divider stops at its first edge after sync_rise and restarts at the next reference edge. Raises when
+    an edge is missing, or when the divided edge after the restart comes within a reference period and a quarter
+    of the stop edge, as it does when the divider ran on instead of stopping.
+    """
+    divided = _edge_array(divided_edges, "divided")
+    reference = _edge_array(reference_edges, "reference")
+    if not math.isfinite(sync_rise):
+        raise MeasurementError("the SYNC time is not finite")
+    stops = divided[divided > sync_rise]
+    if stops.size == 0:
+        raise MeasurementError("no divided edge after SYNC")
+    restarts = reference[reference > stops[0]]
+    if restarts.size < 2:
+        raise MeasurementError("fewer than two reference edges after the stop edge")
+    after = divided[divided > restarts[0]]
+    if after.size == 0:
+        raise MeasurementError("no divided edge after the restart")
+    period = restarts[1] - restarts[0]
+    if after[0] - stops[0] < 1.25 * period:
+        raise MeasurementError(f"the divided edge {after[0] - stops[0]:.4g} s after the stop edge shows no hold")
+    if abs(after[0] - restarts[1]) > period / 2:
+        raise MeasurementError("the divided edge after the restart lies more than half a period from a reference edge")
+    return float(after[0] - restarts[1])

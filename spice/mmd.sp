@@ -1,11 +1,60 @@
 * mmd: tspc 2/3-cell multi-modulus divider, ratios 11 to 20
-.subckt mmd VDD VSS CK P0 P1 P2 P3 P4 FB
+.subckt mmd VDD VSS CK P0 P1 P2 P3 P4 REF_D SYNC FB
 
 * input buffer
 Nckin_p clkb CK VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: loads the ring phase no more than a kit inverter
 Nckin_n clkb CK VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: loads the ring phase no more than a kit inverter
-Nckdrv_p clk clkb VDD VDD pmos_rvt l=20n nfin=6 $ 6 fins: drives the three flops on clk
+Nckdrv_g ck_s enlb VDD VDD pmos_rvt l=20n nfin=16 $ 16 fins: every clk rise passes it, so twice the switching device
+Nckdrv_p clk clkb ck_s VDD pmos_rvt l=20n nfin=8 $ 8 fins: with the gate device in series, near the 6 fins it replaced
 Nckdrv_n clk clkb VSS VSS nmos_rvt l=20n nfin=6 $ 6 fins: drives the three flops on clk
+Nckhold_n clk enlb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: only holds clk low while the clock is stopped
+
+* sync: arm while SYNC is high and REF_D low, restart when REF_D then rises
+* SYNC high stops clk after the next FB edge and starts it again at the next REF_D rising edge, so the FB edge
+* after that comes one division cycle after the REF_D edge. SYNC low clears both states through static gates,
+* so a tied-low SYNC holds them at zero at any operating point.
+Nrefb_p refb REF_D VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrefb_n refb REF_D VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narm_p0 armb SYNC VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narm_p1 arm_s refb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narm_p2 armb arm arm_s VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narm_n0 armb SYNC arm_t VSS nmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narm_n1 arm_t refb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narm_n2 arm_t arm VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narmi_p arm armb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Narmi_n arm armb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrst_p0 restartb SYNC VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrst_p1 rst_s REF_D VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrst_p2 rst_s arm VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrst_p3 restartb restart rst_s VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrst_n0 restartb SYNC rst_t VSS nmos_rvt l=20n nfin=2 $ 2 fins: the restart edge sets the restart phase
+Nrst_n1 rst_t REF_D rst_u VSS nmos_rvt l=20n nfin=2 $ 2 fins: the restart edge sets the restart phase
+Nrst_n2 rst_u arm VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins: the restart edge sets the restart phase
+Nrst_n3 rst_t restart VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrsti_p restart restartb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+Nrsti_n restart restartb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: once a reference period
+
+* clock enable, low while SYNC is high, the restart has not come and fb is high
+Nen_p0 en SYNC VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: settles within a clk period
+Nen_p1 en restartb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: settles within a clk period
+Nen_p2 en fbq VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: settles within a clk period
+Nen_n0 en SYNC en_s0 VSS nmos_rvt l=20n nfin=2 $ 2 fins: settles within a clk period
+Nen_n1 en_s0 restartb en_s1 VSS nmos_rvt l=20n nfin=2 $ 2 fins: settles within a clk period
+Nen_n2 en_s1 fbq VSS VSS nmos_rvt l=20n nfin=2 $ 2 fins: settles within a clk period
+
+* enable latch, open while CK is low, so clk is stopped and started only between its pulses
+Nckc_p cki clkb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: latch clock only
+Nckc_n cki clkb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: latch clock only
+Nlat_p0 lat_a cki VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: settles within half a clk period
+Nlat_p1 enlb en lat_a VDD pmos_rvt l=20n nfin=1 $ 1 fin: settles within half a clk period
+Nlat_n1 enlb en lat_b VSS nmos_rvt l=20n nfin=1 $ 1 fin: settles within half a clk period
+Nlat_n0 lat_b clkb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: settles within half a clk period
+Nenl_p enl enlb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: keeper only
+Nenl_n enl enlb VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: keeper only
+Nkeep_p0 keep_a clkb VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: keeper only
+Nkeep_p1 enlb enl keep_a VDD pmos_rvt l=20n nfin=1 $ 1 fin: keeper only
+Nkeep_n1 enlb enl keep_b VSS nmos_rvt l=20n nfin=1 $ 1 fin: keeper only
+Nkeep_n0 keep_b cki VSS VSS nmos_rvt l=20n nfin=1 $ 1 fin: keeper only
 
 * ratio inputs
 * P3 is not read. Over ratios 11 to 20 it is the complement of P4, which selects the cell count.
@@ -198,6 +247,27 @@ Nfbo_n FB fbn VSS VSS nmos_rvt l=20n nfin=6 $ 6 fins: pfd input, logic clock pin
 * wire load
 Cw_clkb clkb VSS {cwire}
 Cw_clk clk VSS {cwire}
+Cw_ck_s ck_s VSS {cwire}
+Cw_refb refb VSS {cwire}
+Cw_armb armb VSS {cwire}
+Cw_arm_s arm_s VSS {cwire}
+Cw_arm_t arm_t VSS {cwire}
+Cw_arm arm VSS {cwire}
+Cw_restartb restartb VSS {cwire}
+Cw_rst_s rst_s VSS {cwire}
+Cw_rst_t rst_t VSS {cwire}
+Cw_rst_u rst_u VSS {cwire}
+Cw_restart restart VSS {cwire}
+Cw_en en VSS {cwire}
+Cw_en_s0 en_s0 VSS {cwire}
+Cw_en_s1 en_s1 VSS {cwire}
+Cw_cki cki VSS {cwire}
+Cw_lat_a lat_a VSS {cwire}
+Cw_lat_b lat_b VSS {cwire}
+Cw_enlb enlb VSS {cwire}
+Cw_enl enl VSS {cwire}
+Cw_keep_a keep_a VSS {cwire}
+Cw_keep_b keep_b VSS {cwire}
 Cw_p0b p0b VSS {cwire}
 Cw_p1b p1b VSS {cwire}
 Cw_p2b p2b VSS {cwire}

@@ -10,7 +10,8 @@ xpfd VDD VSS REF_D FB ARM UP UPB DN DNB SIGN UPP UPPB DNP DNPB TRIP pfd
 xpint VDD VSS DN UP HOLD BAL0 BAL1 BAL2 BAL3 IBN IBP PRESET_INT VMID VINT pump_int
 xpprop VDD VSS DNP UPP PEN PTRIM0 PTRIM1 PTRIM2 PTRIM3 IBN IBP PRESET_PROP VPM VPROP CUT FUP FDN pump_prop
 xring VDD VSS EN VINT VPROP BAND0 BAND1 BAND2 BAND3 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 ring
-xmmd VDD VSS PH0 P0 P1 P2 P3 P4 FB mmd
+* SYNC is held low until the logic drives it
+xmmd VDD VSS PH0 P0 P1 P2 P3 P4 REF_D VSS FB mmd
 xclkout VDD VSS PH4 OEN CLKOUT clkout
 
 * wire load

@@ -302,3 +302,34 @@ def test_trusted_intervals_stop_after_first_wrong():
     assert divider_meas.trusted_intervals([11, 13, 16, 17], schedule) == 2
     assert divider_meas.trusted_intervals([10, 12, 16, 17], schedule) == 1
     assert divider_meas.trusted_intervals([11, 12], schedule) == 2
+
+
+def test_restart_delay_of_a_held_divider():
+    ns = 1e-9
+    reference = [2 * ns, 3.4 * ns, 4.8 * ns, 6.2 * ns]
+    # free-running edges at 0.7 ns past each reference edge, SYNC at 2.1 ns, stop at 2.7 ns,
+    # restart at 3.4 ns and the next edge 30 ps after the reference edge at 4.8 ns
+    divided = [1.3 * ns, 2.7 * ns, 4.83 * ns, 6.23 * ns]
+    assert divider_meas.restart_delay(divided, reference, 2.1 * ns) == pytest.approx(30e-12, abs=1e-15)
+    early = [1.3 * ns, 2.7 * ns, 4.75 * ns, 6.15 * ns]
+    assert divider_meas.restart_delay(early, reference, 2.1 * ns) == pytest.approx(-50e-12, abs=1e-15)
+
+
+def test_restart_delay_refuses_a_divider_that_ran_on():
+    ns = 1e-9
+    reference = [2 * ns, 3.4 * ns, 4.8 * ns, 6.2 * ns]
+    with pytest.raises(MeasurementError):
+        divider_meas.restart_delay([1.3 * ns, 2.7 * ns, 4.1 * ns, 5.5 * ns], reference, 2.1 * ns)
+
+
+def test_restart_delay_bad():
+    ns = 1e-9
+    reference = [2 * ns, 3.4 * ns, 4.8 * ns]
+    for divided, edges, sync in (([1.3 * ns, 2.7 * ns], reference, 2.1 * ns),
+                                 ([1.3 * ns, 2.7 * ns, 4.83 * ns], reference, 5 * ns),
+                                 ([1.3 * ns, 2.7 * ns, 4.83 * ns], [2 * ns, 3.4 * ns], 2.1 * ns),
+                                 ([1.3 * ns, 2.7 * ns, 4.83 * ns], reference, float("nan")),
+                                 ([], reference, 2.1 * ns),
+                                 ([1.3 * ns, 2.7 * ns, 4.2 * ns], reference, 2.1 * ns)):
+        with pytest.raises(MeasurementError):
+            divider_meas.restart_delay(divided, edges, sync)

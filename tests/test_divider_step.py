@@ -25,7 +25,7 @@ def test_divider_steps_against_half_steps(tmp_path):
     runs = {}
     for name, share in (("fine", 0.5), ("chosen", 1.0)):
         found = {}
-        delays = bench.divide(typical_corner(bench, tmp_path / name), found.__setitem__, CLOCK,
+        delays = bench.divide(typical_corner(bench, tmp_path / name), found.__setitem__, CLOCK, sync=False,
                               step=bench.STEP * share, sweep=SWEEP, alternate=ALTERNATE)
         assert found["ratio_errors"] == 0, name
         bench.divider_meas.check_window(delays, *bench.P_WINDOW)
