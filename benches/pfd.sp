@@ -71,9 +71,11 @@ cw_qn qn 0 {cwire}
 * Each run writes its waves for benches/pfd_post.py, which holds the same offsets and times.
 * Against a 1 ps run at typical (2026-12-21), a 2 ps step moved the sampler offset by 0.03 ps, the reset
 * delay and pulse widths by at most 0.05 ps and the proportional limit spread by 0.06 ps, left the watchdog,
-* trip and limit times as they were, and took half the CPU time. The step is 1.9998 ps, not 2 ps, because
+* trip and limit times as they were, and took half the CPU time. The step is 1.9997 ps, not 2 ps, because
 * the stimulus edges lie whole numbers of 2 ps apart: equal steps then end a rounding error short of the
-* next edge, and the limit run aborted there with a time step too small (typical, 2026-12-22).
+* next edge, and the limit run aborted there with a time step too small (typical, 2026-12-22). At 1.9998 ps
+* the sweep run at fast aborted 26 ps after a reference edge, in Newton retries that ran away, and no run
+* reruns at a finer step, so the step is one at which every run passed at the three corners.
 * Stop times sit 0.7 ps off the step grid.
 .control
 set num_threads=1
@@ -137,7 +139,7 @@ while run < 4
   end
   alter @vfb[pwl] = [ $&fbwave ]
 
-  tran 1.9998p $&stop 0 1.9998p uic
+  tran 1.9997p $&stop 0 1.9997p uic
   wrdata {$name}.txt v(ref_d) v(fb) v(arm) v(up) v(dn) v(upp) v(dnp) v(trip) v(sign) v(qn)
 
   * each tran makes its plot the current one, so the loop's vectors are kept in const
