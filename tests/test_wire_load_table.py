@@ -32,21 +32,21 @@ def test_margins_and_losses_of_the_cases():
     high = lines[("output_high", "typical")]
     assert high.limit.margin(high.before) == pytest.approx(3.38)
     assert high.limit.margin(high.after) == pytest.approx(2.60)
-    assert high.loss == pytest.approx(0.78)
-    assert lines[("output_high", "slow")].loss == pytest.approx(0.369)
-    assert lines[("bandwidth", "typical")].loss == pytest.approx(0.28 / 4)
+    assert high.loss == pytest.approx(0.78 / 3.38)
+    assert lines[("output_high", "slow")].loss == pytest.approx(0.369 / 0.869)
+    assert lines[("bandwidth", "typical")].loss == pytest.approx(0.28 / 1.28)
     zero = lines[("pfd_pump_zero", "typical")]
     assert zero.limit.margin(zero.before) == pytest.approx(1.83)
     assert zero.limit.margin(zero.after) == pytest.approx(1.10)
-    assert zero.loss == pytest.approx(0.73 / 4)
+    assert zero.loss == pytest.approx(0.73 / 1.83)
 
 
 def test_table_names_the_row_that_loses_most(capsys):
     assert wire_load_table.main(arguments(CASES / "doubled")) == 0
     text = capsys.readouterr().out
-    assert "| output_high | typical | at least 4.5 | GHz | 7.88 | 7.1 | 3.38 | 2.6 | -0.78 | +0.78 |" in text
+    assert "| output_high | typical | at least 4.5 | GHz | 7.88 | 7.1 | 3.38 | 2.6 | -0.78 | +23.1 % |" in text
     assert "| At 0.15 fF | At 0.30 fF |" in text
-    assert "loses most margin is output_high at typical, 0.78 GHz" in text
+    assert "loses most margin is output_high at slow, 0.369 GHz, 42.5 % of its margin" in text
 
 
 def write_run(folder, run, lines):
@@ -103,4 +103,4 @@ def test_no_loss_is_said_as_such(tmp_path, capsys):
     write_run(tmp_path / "default", "pfd_pump-typical", ["pfd_pump_zero,typical,0.9,ps,schematic"])
     write_run(tmp_path / "doubled", "pfd_pump-typical", ["pfd_pump_zero,typical cwire=3e-16,0.5,ps,schematic"])
     assert wire_load_table.main(arguments(tmp_path / "doubled", tmp_path / "default")) == 0
-    assert "No row loses margin. The least gain is that of pfd_pump_zero at typical, 0.1 of its span." in capsys.readouterr().out
+    assert "No row loses margin. The least gain is that of pfd_pump_zero at typical, 0.4 ps, 36.4 % of its margin." in capsys.readouterr().out

@@ -12,8 +12,9 @@ CWIRE = re.compile(r"(?:^|\s)cwire=(\S+)")
 
 RULE = ("The margin is the distance from the figure to the nearer limit, positive inside. "
         "The margin lost is the margin at the corner's own wire load less the margin at the doubled load, "
-        "as a fraction of the span between min and max for a row with both, and in the row's unit for a row "
-        "with one limit. The row that loses most is the one with the largest margin lost by that measure.")
+        "as a share of the margin at the corner's own load, so that rows in different units compare. "
+        "A row with no margin at its own load that loses more counts as losing all of it. "
+        "The row that loses most is the one with the largest share lost.")
 
 
 class TableError(RuntimeError):
@@ -36,10 +37,10 @@ class Limit:
         return min(sides)
 
     def loss(self, before, after):
-        lost = self.margin(before) - self.margin(after)
-        if self.low is not None and self.high is not None:
-            return lost / (self.high - self.low)
-        return lost
+        margin, lost = self.margin(before), self.margin(before) - self.margin(after)
+        if margin > 0:
+            return lost / margin
+        return math.copysign(math.inf, lost) if lost else 0.0
 
     def text(self):
         if self.low is not None and self.high is not None:
@@ -170,9 +171,10 @@ def table(lines, base_cwire, doubled_cwire):
         limit = line.limit
         text.append(f"| {limit.name} | {line.corner} | {limit.text()} | {limit.unit} | {line.before:.5g} | {line.after:.5g} | "
                     f"{limit.margin(line.before):.4g} | {limit.margin(line.after):.4g} | {line.after - line.before:+.4g} | "
-                    f"{line.loss:+.4g}{' of span' if limit.low is not None and limit.high is not None else ''} |")
+                    f"{100 * line.loss:+.3g} % |")
     most = max(lines, key=lambda line: line.loss)
-    amount = f"{abs(most.loss):.4g}" + (" of its span" if most.limit.low is not None and most.limit.high is not None else f" {most.limit.unit}")
+    moved = abs(most.limit.margin(most.before) - most.limit.margin(most.after))
+    amount = f"{moved:.4g} {most.limit.unit}, {100 * abs(most.loss):.3g} % of its margin"
     if most.loss > 0:
         verdict = f"The row that loses most margin is {most.limit.name} at {most.corner}, {amount}."
     else:
