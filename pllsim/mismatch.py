@@ -9,6 +9,8 @@ from pllsim.errors import MeasurementError
 SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
 ENDS = re.compile(r"(?i)^\s*\.ends\b")
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+UNITS = re.compile(r"(?i)^\s*(\S+)\s+units\b(.*)$")
+GROUP = re.compile(r"(?i)^\s+of\s+([a-z][a-z0-9_]*)\b")
 
 
 def read_seeds(path):
@@ -34,36 +36,183 @@ def read_seeds(path):
     return seeds
 
 
+def _definitions(lines):
+    """Port list and body lines of every subcircuit in the netlist, by lower-case name."""
+    found, inside = {}, None
+    for line in lines:
+        if match := SUBCKT.match(line):
+            if inside:
+                raise MeasurementError(f"{match.group(1)} is defined inside {inside}")
+            inside = match.group(1).lower()
+            if inside in found:
+                raise MeasurementError(f"{inside} is defined twice")
+            found[inside] = (line.split("$", 1)[0].split()[2:], [])
+        elif ENDS.match(line):
+            inside = None
+        elif inside:
+            found[inside][1].append(line)
+    return found
+
+
+def _units(comment, where):
+    """The unit count and group name of a device comment, or None for a device that is not merged."""
+    match = UNITS.match(comment)
+    if not match:
+        return None
+    count, rest = match.groups()
+    if not count.isdigit() or int(count) < 1:
+        raise MeasurementError(f"{where} gives '{count}' units, not a whole number of one or more")
+    if re.match(r"(?i)^\s+of\b", rest):
+        group = GROUP.match(rest)
+        if not group:
+            raise MeasurementError(f"{where} names no group after 'units of'")
+        return int(count), group.group(1).lower()
+    return int(count), None
+
+
+def _instance(line, definitions, where):
+    """The unit subcircuit that an X line instances, or None when the netlist does not define it."""
+    fields = line.split("$", 1)[0].split()
+    names = [field for field in fields[1:] if "=" not in field]
+    if not names or names[-1].lower() not in definitions:
+        return None
+    if len(names) != len(fields) - 1:
+        raise MeasurementError(f"{where} passes parameters to a unit subcircuit")
+    return names[-1].lower()
+
+
+def _devices(body, definitions, path, stack):
+    """Device lines of a subcircuit body in order, with X instances of defined subcircuits flattened.
+
+    Each entry is (path, line number in the body, device name, units, group), and groups are kept
+    apart between instances by their path.
+    """
+    found = []
+    for number, line in enumerate(body):
+        where = ".".join(path)
+        if line.startswith("+"):
+            raise MeasurementError(f"a continued line in {where} cannot be given a delvtrand value")
+        if line[:1] in ("N", "n"):
+            device, _, comment = line.partition("$")
+            name = device.split()[0]
+            if "delvtrand" in device.lower():
+                raise MeasurementError(f"{name} in {where} already has a delvtrand value")
+            units = _units(comment, f"{name} in {where}")
+            count, group = units if units else (1, None)
+            if units and group is None:
+                group = f"{name.lower()} alone"
+            found.append((path, number, name, count, group))
+        elif line[:1] in ("X", "x"):
+            name = line.split()[0]
+            unit = _instance(line, definitions, f"{name} in {where}")
+            if unit is None:
+                continue
+            if unit in stack:
+                raise MeasurementError(f"{unit} instances itself through {where}")
+            found += _devices(definitions[unit][1], definitions, path + (name,), stack + (unit,))
+    return found
+
+
+def _draw(devices, generator, sigma, where):
+    """One value a device line: n times k draws for a merged group of k devices of n units, each device the mean
+    of its own n draws, taken at the position of the group's first device."""
+    members = {}
+    for device in devices:
+        path, _, name, count, group = device
+        if group is None:
+            continue
+        key = (path, group)
+        if key in members and members[key][0][3] != count:
+            raise MeasurementError(f"{name} in {where} gives {count} units, but its group {group} "
+                                   f"gives {members[key][0][3]}")
+        members.setdefault(key, []).append(device)
+    values = {}
+    for device in devices:
+        path, _, _, count, group = device
+        if group is None:
+            values[device[:2]] = float(generator.normal(0.0, sigma))
+            continue
+        group_devices = members[(path, group)]
+        if device is not group_devices[0]:
+            continue
+        draws = generator.normal(0.0, sigma, count * len(group_devices)).reshape(count, len(group_devices))
+        for member, value in zip(group_devices, draws.mean(axis=0)):
+            values[member[:2]] = float(value)
+    return values
+
+
+def _with_values(body, definitions, path, values, copies, cell):
+    """Body lines with their delvtrand values, and X lines pointed at a copy of their unit subcircuit."""
+    lines = []
+    for number, line in enumerate(body):
+        if line[:1] in ("N", "n"):
+            device = line.split("$", 1)[0].rstrip()
+            line = f"{device} delvtrand={values[(path, number)]:.6e}"
+        elif line[:1] in ("X", "x"):
+            name = line.split()[0]
+            unit = _instance(line, definitions, name)
+            if unit is not None:
+                inner = path + (name,)
+                copy = "_".join((unit, cell) + tuple(part.lower() for part in inner[1:]))
+                if copy in definitions or copy in copies:
+                    raise MeasurementError(f"the copy name {copy} is taken")
+                copies[copy] = None
+                body = _with_values(definitions[unit][1], definitions, inner, values, copies, cell)
+                copies[copy] = [f".subckt {copy} {' '.join(definitions[unit][0])}"] + body + [f".ends {copy}"]
+                fields = line.split("$", 1)[0].split()
+                line = " ".join(fields[:-1] + [copy])
+        lines.append(line)
+    return lines
+
+
 def with_threshold_mismatch(netlist, cells, seed, sigma):
     """The netlist with a delvtrand value on every device of the named subcircuits, and those values by device.
 
     Values are drawn from a normal distribution in the order in which the devices appear, so a seed
-    gives the same draw for the same netlist. Comments after '$' on a device line are dropped.
+    gives the same draw for the same netlist. A device whose comment starts with 'N units of GROUP' (or
+    'N units' alone, a group of its own) stands for N units in parallel: a group of k such devices takes
+    N times k draws at its first device, unit 0's k devices first, and each device gets the mean of its
+    N draws. So a merged netlist gets the same unit offsets as the netlist that listed each unit.
+    X instances of subcircuits defined in the netlist are drawn device by device at the X line, and each
+    instance is pointed at its own copy of the subcircuit that carries its values. Comments after '$' on
+    a drawn line are dropped.
     """
     if not sigma > 0:
         raise MeasurementError(f"sigma must be positive, not {sigma}")
     generator = numpy.random.default_rng(seed)
-    wanted = {cell.lower() for cell in cells}
-    inside = None
-    lines, drawn = [], {}
-    for line in netlist.splitlines():
+    source = netlist.splitlines()
+    definitions = _definitions(source)
+    wanted = list(dict.fromkeys(cell.lower() for cell in cells))
+    missing = [cell for cell in wanted if cell not in definitions]
+    if missing:
+        raise MeasurementError(f"no subcircuit {', '.join(missing)} in the netlist")
+
+    # draw in the order of the file
+    values, drawn, bodies, copies = {}, {}, {}, {}
+    for cell in sorted(wanted, key=list(definitions).index):
+        devices = _devices(definitions[cell][1], definitions, (cell,), (cell,))
+        if not devices:
+            raise MeasurementError(f"no device found in {cell}")
+        values.update(_draw(devices, generator, sigma, cell))
+        for path, number, name, _, _ in devices:
+            drawn[".".join(path + (name,))] = values[(path, number)]
+        bodies[cell] = _with_values(definitions[cell][1], definitions, (cell,), values, copies, cell)
+
+    # rewrite
+    lines, inside = [], None
+    for line in source:
         if match := SUBCKT.match(line):
-            inside = match.group(1).lower() if match.group(1).lower() in wanted else None
+            inside = match.group(1).lower()
+            lines.append(line)
+            if inside in bodies:
+                lines += bodies[inside]
         elif ENDS.match(line):
             inside = None
-        elif inside and line[:1] in ("N", "n"):
-            device = line.split("$", 1)[0].rstrip()
-            if "delvtrand" in device.lower():
-                raise MeasurementError(f"{device.split()[0]} in {inside} already has a delvtrand value")
-            value = float(generator.normal(0.0, sigma))
-            drawn[f"{inside}.{device.split()[0]}"] = value
-            line = f"{device} delvtrand={value:.6e}"
-        elif inside and line.startswith("+"):
-            raise MeasurementError(f"a continued line in {inside} cannot be given a delvtrand value")
-        lines.append(line)
-    missing = wanted - {key.split(".")[0] for key in drawn}
-    if missing:
-        raise MeasurementError(f"no device found in {', '.join(sorted(missing))}")
+            lines.append(line)
+        elif inside not in bodies:
+            lines.append(line)
+    for body in copies.values():
+        lines += [""] + body
     return "\n".join(lines) + "\n", drawn
 
 

@@ -183,3 +183,95 @@ def test_rebuilds_refuse_bad_input(single):
 def test_trim_steps_refuse_a_dead_code():
     with pytest.raises(MeasurementError):
         trim_steps([1.0, 0.0, 1.1, 1.2, 1.4])
+
+
+def case(name):
+    with open(f"tests/cases/mismatch_units_{name}.sp") as text:
+        return text.read()
+
+
+def test_merged_units_take_the_means_of_their_unit_draws():
+    _, flat = with_threshold_mismatch(case("flat"), ["pump"], 7, 0.01)
+    _, merged = with_threshold_mismatch(case("merged"), ["pump"], 7, 0.01)
+    assert list(merged) == ["pump.Nbias", "pump.Nmirror", "pump.Ncascode", "pump.Nsink", "pump.Nafter"]
+    assert merged["pump.Nbias"] == flat["pump.Nbias"]
+    assert merged["pump.Nmirror"] == pytest.approx(numpy.mean([flat[f"pump.Nmirror{u}"] for u in range(4)]), abs=1e-15)
+    assert merged["pump.Ncascode"] == pytest.approx(numpy.mean([flat[f"pump.Ncascode{u}"] for u in range(4)]),
+                                                    abs=1e-15)
+    assert merged["pump.Nsink"] == pytest.approx((flat["pump.Nsink0"] + flat["pump.Nsink1"]) / 2, abs=1e-15)
+    assert merged["pump.Nafter"] == flat["pump.Nafter"]
+
+
+def test_merged_units_shrink_the_spread_by_the_root_of_their_count():
+    netlist = ".subckt big A\n" + "".join(f"N{k} a a 0 0 nmos_lvt l=20n nfin=4 $ 4 units of u{k}: one fin each\n"
+                                          for k in range(4000)) + ".ends big\n"
+    _, drawn = with_threshold_mismatch(netlist, ["big"], 3, 0.01)
+    assert numpy.std(list(drawn.values())) == pytest.approx(0.005, rel=0.05)
+
+
+def test_merged_values_go_on_the_device_lines():
+    text, drawn = with_threshold_mismatch(case("merged"), ["pump"], 7, 0.01)
+    line = next(line for line in text.splitlines() if line.startswith("Ncascode"))
+    assert line == f"Ncascode OUT IN mirror_mid VDD pmos_slvt l=20n nfin=16 delvtrand={drawn['pump.Ncascode']:.6e}"
+
+
+def test_instances_are_drawn_like_the_flat_netlist():
+    _, flat = with_threshold_mismatch(case("flat"), ["pump"], 7, 0.01)
+    text, instances = with_threshold_mismatch(case("instances"), ["pump"], 7, 0.01)
+    assert list(instances.values()) == list(flat.values())
+    assert instances["pump.Xleg2.Ncascode"] == flat["pump.Ncascode2"]
+    lines = text.splitlines()
+    assert "Xleg2 VDD IN OUT pump_leg_pump_xleg2" in lines
+    start = lines.index(".subckt pump_leg_pump_xleg2 VDD IN OUT")
+    assert lines[start + 3] == (f"Ncascode OUT IN mirror_mid VDD pmos_slvt l=20n nfin=4 "
+                                f"delvtrand={flat['pump.Ncascode2']:.6e}")
+    assert lines[start + 4] == ".ends pump_leg_pump_xleg2"
+    assert "Nmirror mirror_mid IN mirror_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: mirror unit" in lines
+
+
+def test_nested_instances_are_drawn_in_order():
+    netlist = """.subckt pump_pair A
+Nleft a a 0 0 nmos_lvt l=20n nfin=1
+Nright a a 0 0 nmos_lvt l=20n nfin=1
+.ends pump_pair
+.subckt pump_leg A
+Nhead a a 0 0 nmos_lvt l=20n nfin=1
+Xpair a pump_pair
+.ends pump_leg
+.subckt pump A
+Xleg a pump_leg
+Xbuffer a b BUFx2_ASAP7_75t_R
+Ntail a a 0 0 nmos_lvt l=20n nfin=1
+.ends pump
+"""
+    text, drawn = with_threshold_mismatch(netlist, ["pump"], 5, 0.01)
+    assert list(drawn) == ["pump.Xleg.Nhead", "pump.Xleg.Xpair.Nleft", "pump.Xleg.Xpair.Nright", "pump.Ntail"]
+    assert list(drawn.values()) == pytest.approx(list(numpy.random.default_rng(5).normal(0.0, 0.01, 4)), rel=1e-9)
+    assert "Xpair a pump_pair_pump_xleg_xpair" in text.splitlines()
+    assert "Xbuffer a b BUFx2_ASAP7_75t_R" in text.splitlines()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("$ 4 units of mirror: self", "$ 0 units of mirror: self"),
+    ("$ 2 units: 1 fin", "$ 2.5 units: 1 fin"),
+    ("$ 2 units: 1 fin", "$ two units: 1 fin"),
+    ("$ 4 units of mirror: self", "$ 2 units of mirror: self"),
+    ("$ 4 units of mirror: self", "$ 4 units of: self"),
+])
+def test_garbled_unit_comments_are_refused(old, new):
+    netlist = case("merged")
+    assert old in netlist
+    with pytest.raises(MeasurementError):
+        with_threshold_mismatch(netlist.replace(old, new), ["pump"], 7, 0.01)
+
+
+def test_instances_refuse_parameters_and_loops():
+    netlist = case("instances")
+    with pytest.raises(MeasurementError):
+        with_threshold_mismatch(netlist.replace("Xleg1 VDD IN OUT pump_leg", "Xleg1 VDD IN OUT pump_leg w=2"),
+                                ["pump"], 7, 0.01)
+    with pytest.raises(MeasurementError):
+        with_threshold_mismatch(netlist.replace("Rmirror VDD", "Xself VDD IN OUT pump_leg\nRmirror VDD"),
+                                ["pump"], 7, 0.01)
+    with pytest.raises(MeasurementError):
+        with_threshold_mismatch(netlist.replace("Nmirror mirror_mid IN", "Nmirror mirror_mid\n+ IN"), ["pump"], 7, 0.01)
