@@ -16,82 +16,27 @@ Nladder ladder_foot EN VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: 2 mV drop, under 
 * servo, vdd/2 across rref sets iref
 * the amplifier drives ibp itself, so the pumps copy the very units that carry iref, and cibp is its
 * dominant pole
-* the pair is split into eight units a side and its load is degenerated to keep the offset near 5 mV
+* the pair has eight units a side and its load is degenerated to keep the offset near 5 mV
 Nservo_tail servo_tail IBN VSS VSS nmos_lvt l=40n nfin=2 $ 2 bias fins: 2.5 uA tail
-Nservo_sense0 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_sense1 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_sense2 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_sense3 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_sense4 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_sense5 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_sense6 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_sense7 servo_load rr servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref0 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref1 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref2 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref3 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref4 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref5 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref6 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Nservo_ref7 IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the pair
-Rservo_diode0 VDD servo_diode0_foot {200k*rscale}
-Nservo_diode0 servo_load servo_load servo_diode0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
-Rservo_diode1 VDD servo_diode1_foot {200k*rscale}
-Nservo_diode1 servo_load servo_load servo_diode1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
-Rservo_diode2 VDD servo_diode2_foot {200k*rscale}
-Nservo_diode2 servo_load servo_load servo_diode2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
-Rservo_diode3 VDD servo_diode3_foot {200k*rscale}
-Nservo_diode3 servo_load servo_load servo_diode3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
-Rservo_mirror0 VDD servo_mirror0_foot {200k*rscale}
-Nservo_mirror0 IBP servo_load servo_mirror0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
-Rservo_mirror1 VDD servo_mirror1_foot {200k*rscale}
-Nservo_mirror1 IBP servo_load servo_mirror1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
-Rservo_mirror2 VDD servo_mirror2_foot {200k*rscale}
-Nservo_mirror2 IBP servo_load servo_mirror2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
-Rservo_mirror3 VDD servo_mirror3_foot {200k*rscale}
-Nservo_mirror3 IBP servo_load servo_mirror3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: a quarter of the load
+Nservo_sense servo_load rr servo_tail VSS nmos_lvt l=40n nfin=8 $ 8 units of servo_sense: 1 fin each
+Nservo_ref IBP tap_pm servo_tail VSS nmos_lvt l=40n nfin=8 $ 8 units of servo_ref: 1 fin each
+Rservo_diode VDD servo_diode_foot {50k*rscale}
+Nservo_diode servo_load servo_load servo_diode_foot VDD pmos_lvt l=40n nfin=4 $ 4 units of servo_diode: 1 fin over 200k each
+Rservo_mirror VDD servo_mirror_foot {50k*rscale}
+Nservo_mirror IBP servo_load servo_mirror_foot VDD pmos_lvt l=40n nfin=4 $ 4 units of servo_mirror: 1 fin over 200k each
 
-* eight reference units into rref, 1 fin at 1.25 uA each over a degeneration resistor
-Rcopy_r0 VDD copy_r0_foot {40k*rscale}
-Ncopy_r0 copy_r0_mid IBP copy_r0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r0_top rr IBP copy_r0_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_r1 VDD copy_r1_foot {40k*rscale}
-Ncopy_r1 copy_r1_mid IBP copy_r1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r1_top rr IBP copy_r1_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_r2 VDD copy_r2_foot {40k*rscale}
-Ncopy_r2 copy_r2_mid IBP copy_r2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r2_top rr IBP copy_r2_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_r3 VDD copy_r3_foot {40k*rscale}
-Ncopy_r3 copy_r3_mid IBP copy_r3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r3_top rr IBP copy_r3_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_r4 VDD copy_r4_foot {40k*rscale}
-Ncopy_r4 copy_r4_mid IBP copy_r4_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r4_top rr IBP copy_r4_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_r5 VDD copy_r5_foot {40k*rscale}
-Ncopy_r5 copy_r5_mid IBP copy_r5_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r5_top rr IBP copy_r5_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_r6 VDD copy_r6_foot {40k*rscale}
-Ncopy_r6 copy_r6_mid IBP copy_r6_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r6_top rr IBP copy_r6_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_r7 VDD copy_r7_foot {40k*rscale}
-Ncopy_r7 copy_r7_mid IBP copy_r7_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into rref
-Ncopy_r7_top rr IBP copy_r7_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+* reference units
+* a unit is 1 fin at 1.25 uA over 40k of degeneration, self-cascoded 4 to 1 so that its current holds
+* whatever the voltage below it
+Rcopy_r VDD copy_r_foot {5k*rscale}
+Ncopy_r copy_r_mid IBP copy_r_foot VDD pmos_lvt l=40n nfin=8 $ 8 units of copy_r: into rref
+Ncopy_r_top rr IBP copy_r_mid VDD pmos_slvt l=20n nfin=32 $ 8 units of copy_r: cascode
 Rref rr VSS {35k*rscale}
 
 * ibn line
-* the copy is self-cascoded, so ibn carries iref whatever its diode voltage
-Rcopy_n0 VDD copy_n0_foot {40k*rscale}
-Ncopy_n0 copy_n0_mid IBP copy_n0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
-Ncopy_n0_top IBN IBP copy_n0_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_n1 VDD copy_n1_foot {40k*rscale}
-Ncopy_n1 copy_n1_mid IBP copy_n1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
-Ncopy_n1_top IBN IBP copy_n1_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_n2 VDD copy_n2_foot {40k*rscale}
-Ncopy_n2 copy_n2_mid IBP copy_n2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
-Ncopy_n2_top IBN IBP copy_n2_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rcopy_n3 VDD copy_n3_foot {40k*rscale}
-Ncopy_n3 copy_n3_mid IBP copy_n3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: bias unit into ibn
-Ncopy_n3_top IBN IBP copy_n3_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rcopy_n VDD copy_n_foot {10k*rscale}
+Ncopy_n copy_n_mid IBP copy_n_foot VDD pmos_lvt l=40n nfin=4 $ 4 units of copy_n: into ibn
+Ncopy_n_top IBN IBP copy_n_mid VDD pmos_slvt l=20n nfin=16 $ 4 units of copy_n: cascode
 Nibn IBN IBN VSS VSS nmos_lvt l=40n nfin=4 $ bias unit
 Cibn IBN VSS {500f*cscale}
 Cibp IBP VDD {500f*cscale}
@@ -174,36 +119,10 @@ Cw_hi_gate hi_gate VSS {cwire}
 Cw_mid_tail mid_tail VSS {cwire}
 Cw_mid_load mid_load VSS {cwire}
 Cw_mid_gate mid_gate VSS {cwire}
-Cw_copy_r0_foot copy_r0_foot VSS {cwire}
-Cw_copy_r0_mid copy_r0_mid VSS {cwire}
-Cw_copy_r1_foot copy_r1_foot VSS {cwire}
-Cw_copy_r1_mid copy_r1_mid VSS {cwire}
-Cw_copy_r2_foot copy_r2_foot VSS {cwire}
-Cw_copy_r2_mid copy_r2_mid VSS {cwire}
-Cw_copy_r3_foot copy_r3_foot VSS {cwire}
-Cw_copy_r3_mid copy_r3_mid VSS {cwire}
-Cw_copy_n0_foot copy_n0_foot VSS {cwire}
-Cw_copy_n0_mid copy_n0_mid VSS {cwire}
-Cw_copy_n1_foot copy_n1_foot VSS {cwire}
-Cw_copy_n1_mid copy_n1_mid VSS {cwire}
-Cw_copy_n2_foot copy_n2_foot VSS {cwire}
-Cw_copy_n2_mid copy_n2_mid VSS {cwire}
-Cw_copy_n3_foot copy_n3_foot VSS {cwire}
-Cw_copy_n3_mid copy_n3_mid VSS {cwire}
-Cw_copy_r4_foot copy_r4_foot VSS {cwire}
-Cw_copy_r4_mid copy_r4_mid VSS {cwire}
-Cw_copy_r5_foot copy_r5_foot VSS {cwire}
-Cw_copy_r5_mid copy_r5_mid VSS {cwire}
-Cw_copy_r6_foot copy_r6_foot VSS {cwire}
-Cw_copy_r6_mid copy_r6_mid VSS {cwire}
-Cw_copy_r7_foot copy_r7_foot VSS {cwire}
-Cw_copy_r7_mid copy_r7_mid VSS {cwire}
-Cw_servo_diode0_foot servo_diode0_foot VSS {cwire}
-Cw_servo_diode1_foot servo_diode1_foot VSS {cwire}
-Cw_servo_diode2_foot servo_diode2_foot VSS {cwire}
-Cw_servo_diode3_foot servo_diode3_foot VSS {cwire}
-Cw_servo_mirror0_foot servo_mirror0_foot VSS {cwire}
-Cw_servo_mirror1_foot servo_mirror1_foot VSS {cwire}
-Cw_servo_mirror2_foot servo_mirror2_foot VSS {cwire}
-Cw_servo_mirror3_foot servo_mirror3_foot VSS {cwire}
+Cw_copy_r_foot copy_r_foot VSS {cwire}
+Cw_copy_r_mid copy_r_mid VSS {cwire}
+Cw_copy_n_foot copy_n_foot VSS {cwire}
+Cw_copy_n_mid copy_n_mid VSS {cwire}
+Cw_servo_diode_foot servo_diode_foot VSS {cwire}
+Cw_servo_mirror_foot servo_mirror_foot VSS {cwire}
 .ends bias
