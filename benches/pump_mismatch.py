@@ -115,6 +115,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     seeds = read_seeds(SEEDS)
     netlist = Path(corner["netlist"]).read_text()
+    # signoff drops comments from the netlist it passes, so the unit counts come from the cell files
+    annotated = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
 
     log = ngspice.run(rp_deck(corner), folder, "mismatch_rp")
     probe = ngspice.values(log, ["below", "above"])
@@ -126,7 +128,7 @@ def main():
 
     results = {}
     for name, seed in seeds.items():
-        text, drawn = with_threshold_mismatch(netlist, CELLS, seed, SIGMA)
+        text, drawn = with_threshold_mismatch(netlist, CELLS, seed, SIGMA, annotated)
         path = folder / f"mismatch_{name}.spice"
         path.write_text(text)
         results[name] = measure(corner, path, name, rp)

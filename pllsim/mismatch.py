@@ -81,7 +81,18 @@ def _instance(line, definitions, where):
     return names[-1].lower()
 
 
-def _devices(body, definitions, path, stack):
+def _comments(text):
+    """Device comments of an annotated netlist, by lower-case subcircuit and device name."""
+    found = {}
+    for cell, (_, body) in _definitions(text.splitlines()).items():
+        for line in body:
+            if line[:1] in ("N", "n"):
+                device, _, comment = line.partition("$")
+                found.setdefault(cell, {})[device.split()[0].lower()] = comment
+    return found
+
+
+def _devices(body, definitions, path, stack, comments):
     """Device lines of a subcircuit body in order, with X instances of defined subcircuits flattened.
 
     Each entry is (path, line number in the body, device name, units, group), and groups are kept
@@ -97,6 +108,10 @@ def _devices(body, definitions, path, stack):
             name = device.split()[0]
             if "delvtrand" in device.lower():
                 raise MeasurementError(f"{name} in {where} already has a delvtrand value")
+            if comments is not None:
+                if name.lower() not in comments.get(stack[-1], {}):
+                    raise MeasurementError(f"{name} in {stack[-1]} is not in the annotated netlist")
+                comment = comments[stack[-1]][name.lower()]
             units = _units(comment, f"{name} in {where}")
             count, group = units if units else (1, None)
             if units and group is None:
@@ -109,7 +124,7 @@ def _devices(body, definitions, path, stack):
                 continue
             if unit in stack:
                 raise MeasurementError(f"{unit} instances itself through {where}")
-            found += _devices(definitions[unit][1], definitions, path + (name,), stack + (unit,))
+            found += _devices(definitions[unit][1], definitions, path + (name,), stack + (unit,), comments)
     return found
 
 
@@ -165,7 +180,7 @@ def _with_values(body, definitions, path, values, copies, cell):
     return lines
 
 
-def with_threshold_mismatch(netlist, cells, seed, sigma):
+def with_threshold_mismatch(netlist, cells, seed, sigma, annotated=None):
     """The netlist with a delvtrand value on every device of the named subcircuits, and those values by device.
 
     Values are drawn from a normal distribution in the order in which the devices appear, so a seed
@@ -175,13 +190,15 @@ def with_threshold_mismatch(netlist, cells, seed, sigma):
     N draws. So a merged netlist gets the same unit offsets as the netlist that listed each unit.
     X instances of subcircuits defined in the netlist are drawn device by device at the X line, and each
     instance is pointed at its own copy of the subcircuit that carries its values. Comments after '$' on
-    a drawn line are dropped.
+    a drawn line are dropped. A netlist whose comments were stripped takes the unit comments from the
+    annotated netlist, the cell files as written, where every drawn device must be found.
     """
     if not sigma > 0:
         raise MeasurementError(f"sigma must be positive, not {sigma}")
     generator = numpy.random.default_rng(seed)
     source = netlist.splitlines()
     definitions = _definitions(source)
+    comments = None if annotated is None else _comments(annotated)
     wanted = list(dict.fromkeys(cell.lower() for cell in cells))
     missing = [cell for cell in wanted if cell not in definitions]
     if missing:
@@ -190,7 +207,7 @@ def with_threshold_mismatch(netlist, cells, seed, sigma):
     # draw in the order of the file
     values, drawn, bodies, copies = {}, {}, {}, {}
     for cell in sorted(wanted, key=list(definitions).index):
-        devices = _devices(definitions[cell][1], definitions, (cell,), (cell,))
+        devices = _devices(definitions[cell][1], definitions, (cell,), (cell,), comments)
         if not devices:
             raise MeasurementError(f"no device found in {cell}")
         values.update(_draw(devices, generator, sigma, cell))

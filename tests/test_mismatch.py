@@ -275,3 +275,23 @@ def test_instances_refuse_parameters_and_loops():
                                 ["pump"], 7, 0.01)
     with pytest.raises(MeasurementError):
         with_threshold_mismatch(netlist.replace("Nmirror mirror_mid IN", "Nmirror mirror_mid\n+ IN"), ["pump"], 7, 0.01)
+
+
+def stripped(netlist):
+    return "\n".join(line.split("$", 1)[0].rstrip() for line in netlist.splitlines()) + "\n"
+
+
+@pytest.mark.parametrize("name", ["merged", "instances"])
+def test_stripped_netlists_take_their_units_from_the_annotated_one(name):
+    _, commented = with_threshold_mismatch(case(name), ["pump"], 7, 0.01)
+    _, annotated = with_threshold_mismatch(stripped(case(name)), ["pump"], 7, 0.01, annotated=case(name))
+    _, bare = with_threshold_mismatch(stripped(case(name)), ["pump"], 7, 0.01)
+    assert annotated == commented
+    if name == "merged":
+        assert bare != commented
+
+
+def test_a_device_missing_from_the_annotated_netlist_is_refused():
+    netlist = stripped(case("merged")).replace("Nafter OUT", "Nextra OUT OUT VSS VSS nmos_lvt l=20n nfin=1\nNafter OUT")
+    with pytest.raises(MeasurementError):
+        with_threshold_mismatch(netlist, ["pump"], 7, 0.01, annotated=case("merged"))
