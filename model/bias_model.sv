@@ -7,24 +7,45 @@ module bias_model (
     output real  vpm
 );
 
+    // VPM and VMID follow the precharged ladder tap after enable, about 12 ns at typical and 15 ns at
+    // slow in the schematic's start-up, so the slower of the two is used
+    localparam real RISE_NS = 15.0;
+    localparam real STEP_NS = 1.0;
+    localparam real SETTLED_NS = 10.0 * RISE_NS;
+
     real vmid_v;
     real vpm_v;
+    real enabled_ns = 0.0;
     bit  loaded = 0;
 
     task automatic update();
+        real level;
         if (!loaded) begin
             vmid_v = model_params::get("bias.vmid_v");
             vpm_v  = model_params::get("bias.vpm_v");
             loaded = 1;
         end
         ready = enable === 1'b1;
-        vmid  = ready ? vmid_v : 0.0;
-        vpm   = ready ? vpm_v : 0.0;
+        level = $realtime - enabled_ns >= SETTLED_NS ? 1.0 : 1.0 - $exp(-($realtime - enabled_ns) / RISE_NS);
+        vmid  = ready ? vmid_v * level : 0.0;
+        vpm   = ready ? vpm_v * level : 0.0;
     endtask
 
     initial update();
 
-    always @(enable)
+    always @(enable) begin
+        enabled_ns = $realtime;
         update();
+    end
+
+    // rise
+    always begin
+        @(posedge ready);
+        while (ready && $realtime - enabled_ns < SETTLED_NS) begin
+            #(STEP_NS);
+            update();
+        end
+        update();
+    end
 
 endmodule

@@ -5,6 +5,21 @@
 Nenb_p enb EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: static load only
 Nenb_n enb EN VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: static load only
 
+* precharge pulse, about 200 ns from en
+* the delay is an rc, so it follows the passive corner, and enb empties it at once so that a quick
+* restart gets the whole pulse
+Rpre_delay EN pre_delay {1000k*rscale}
+Cpre_delay pre_delay VSS {300f*cscale}
+Npre_reset pre_delay enb VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: empties 300 fF within a few ns
+Nearly_p early pre_delay VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: static load only
+Nearly_n early pre_delay VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: static load only
+Npre_b_p1 pre_b EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: drives two gates
+Npre_b_p2 pre_b early VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: drives two gates
+Npre_b_n1 pre_b EN pre_stack VSS nmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-down as strong as a pull-up
+Npre_b_n2 pre_stack early VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: stacked pull-down as strong as a pull-up
+Npre_p pre pre_b VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives the bottom switch
+Npre_n pre pre_b VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: drives the bottom switch
+
 * ladder, 2 uA at 0.7 V
 R1 VDD tap_hi {135k*rscale}
 R2 tap_hi tap_pm {40k*rscale}
@@ -12,6 +27,15 @@ R3 tap_pm tap_mid {14k*rscale}
 R4 tap_mid tap_lo {26k*rscale}
 R5 tap_lo ladder_foot {135k*rscale}
 Nladder ladder_foot EN VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: 2 mV drop, under 0.3 % of the taps
+
+* vpm tap filter, 10 pF against the ladder's 87.5k, a 180 kHz corner
+* the filter would take about 1 us to settle, so a copy of the tap with a 1k source resistance holds it
+* during the precharge pulse
+Cpm tap_pm VSS {10p*cscale}
+Npre_top pre_top pre_b VDD VDD pmos_lvt l=20n nfin=18 $ 18 fins: about as strong as the bottom switch
+Rpre_top pre_top tap_pm {2k*rscale}
+Rpre_bottom tap_pm pre_bottom {2k*rscale}
+Npre_bottom pre_bottom pre VSS VSS nmos_lvt l=20n nfin=12 $ 12 fins: drop small against 2k
 
 * servo, vdd/2 across rref sets iref
 * the amplifier drives ibp itself, so the pumps copy the very units that carry iref, and cibp is its
@@ -53,37 +77,21 @@ Noff_ibp IBP EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: holds the line against th
 
 * vpm, sinks or sources 8 uA of rp in preset
 * each buffer's decoupling capacitor is its dominant pole, so the first stage has no miller capacitor
-Nvpm_tail vpm_tail IBN VSS VSS nmos_lvt l=40n nfin=4 $ 4 bias fins: 5 uA tail
-Nvpm_ref vpm_gate tap_pm vpm_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: input pair
-Nvpm_sense vpm_load VPM vpm_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: input pair
-Nvpm_diode vpm_load vpm_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
-Nvpm_mirror vpm_gate vpm_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
+* the input pair takes 60 of the 70 uA that the vpm_lo and vpm_hi buffers drew, since its noise reaches the
+* ring through the proportional header
+Nvpm_tail vpm_tail IBN VSS VSS nmos_lvt l=40n nfin=52 $ 52 bias fins: 65 uA tail
+Nvpm_ref vpm_gate tap_pm vpm_tail VSS nmos_lvt l=40n nfin=16 $ 16 fins: input pair, 2 uA a fin
+Nvpm_sense vpm_load VPM vpm_tail VSS nmos_lvt l=40n nfin=16 $ 16 fins: input pair, 2 uA a fin
+Nvpm_diode vpm_load vpm_load VDD VDD pmos_lvt l=40n nfin=12 $ 12 fins: mirror load at the output device's gate voltage
+Nvpm_mirror vpm_gate vpm_load VDD VDD pmos_lvt l=40n nfin=12 $ 12 fins: mirror load at the output device's gate voltage
 Nvpm_source VPM vpm_gate VDD VDD pmos_lvt l=20n nfin=4 $ 4 fins: sources 30 uA with margin
 Nvpm_sink VPM IBN VSS VSS nmos_lvt l=40n nfin=12 $ 12 bias fins: 15 uA sink
 Nvpm_off vpm_gate EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: holds a gate
 Cvpm VPM VSS {4p*cscale}
 
-* vpm_lo, sinks 8 uA of rp in preset
-Nlo_tail lo_tail IBN VSS VSS nmos_lvt l=40n nfin=4 $ 4 bias fins: 5 uA tail
-Nlo_ref lo_gate tap_lo lo_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: input pair
-Nlo_sense lo_load VPM_LO lo_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: input pair
-Nlo_diode lo_load lo_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
-Nlo_mirror lo_gate lo_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
-Nlo_source VPM_LO lo_gate VDD VDD pmos_lvt l=20n nfin=8 $ 8 fins: sources 40 uA with margin
-Nlo_sink VPM_LO IBN VSS VSS nmos_lvt l=40n nfin=24 $ 24 bias fins: 30 uA, halves the droop under the preset load
-Nlo_off lo_gate EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: holds a gate
-Clo VPM_LO VSS {2p*cscale}
-
-* vpm_hi, sources 8 uA of rp in preset
-Nhi_tail hi_tail IBN VSS VSS nmos_lvt l=40n nfin=4 $ 4 bias fins: 5 uA tail
-Nhi_ref hi_gate tap_hi hi_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: input pair
-Nhi_sense hi_load VPM_HI hi_tail VSS nmos_lvt l=40n nfin=2 $ 2 fins: input pair
-Nhi_diode hi_load hi_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
-Nhi_mirror hi_gate hi_load VDD VDD pmos_lvt l=40n nfin=2 $ 2 fins: mirror load
-Nhi_source VPM_HI hi_gate VDD VDD pmos_lvt l=20n nfin=8 $ 8 fins: sources 40 uA with margin
-Nhi_sink VPM_HI IBN VSS VSS nmos_lvt l=40n nfin=24 $ 24 bias fins: 30 uA, halves the droop under the preset load
-Nhi_off hi_gate EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: holds a gate
-Chi VPM_HI VSS {2p*cscale}
+* vpm_lo and vpm_hi are no longer used, and stay as unbuffered ladder taps so that the port list holds
+Rlo tap_lo VPM_LO {100k*rscale}
+Rhi tap_hi VPM_HI {100k*rscale}
 
 * vmid, takes the integral pump's idle current and the 10 pF preset
 Nmid_tail mid_tail IBN VSS VSS nmos_lvt l=40n nfin=4 $ 4 bias fins: 5 uA tail
@@ -107,15 +115,16 @@ Cw_servo_tail servo_tail VSS {cwire}
 Cw_servo_load servo_load VSS {cwire}
 Cw_rr rr VSS {cwire}
 Cw_kick kick VSS {cwire}
+Cw_pre_delay pre_delay VSS {cwire}
+Cw_early early VSS {cwire}
+Cw_pre_b pre_b VSS {cwire}
+Cw_pre_stack pre_stack VSS {cwire}
+Cw_pre pre VSS {cwire}
+Cw_pre_top pre_top VSS {cwire}
+Cw_pre_bottom pre_bottom VSS {cwire}
 Cw_vpm_tail vpm_tail VSS {cwire}
 Cw_vpm_load vpm_load VSS {cwire}
 Cw_vpm_gate vpm_gate VSS {cwire}
-Cw_lo_tail lo_tail VSS {cwire}
-Cw_lo_load lo_load VSS {cwire}
-Cw_lo_gate lo_gate VSS {cwire}
-Cw_hi_tail hi_tail VSS {cwire}
-Cw_hi_load hi_load VSS {cwire}
-Cw_hi_gate hi_gate VSS {cwire}
 Cw_mid_tail mid_tail VSS {cwire}
 Cw_mid_load mid_load VSS {cwire}
 Cw_mid_gate mid_gate VSS {cwire}

@@ -17,6 +17,8 @@ PARAMS = json.loads((CASES / "model_typical.json").read_text())
 # band 11 runs at 3.96 GHz at VMID with VPROP at VPM in the test values
 BAND_11_HZ = 3.96e9
 MANUAL_STATE = 9
+# the bias model's VPM and VMID rise for 150 ns after enable, which these cases write at 66 ns
+SETTLED_S = 0.25e-6
 LOCKED_START = {"band": 11, "vint": 0.30724, "vprop": 0.35004, "trim": 8, "bal": 8, "g": 2048}
 
 
@@ -41,12 +43,13 @@ def open_loop():
 
 
 def manual_rows(result):
-    return np.nonzero((result.state == MANUAL_STATE) & (result.band == 11))[0]
+    """Rows of the manual state in band 11, from the time on which the bias model has settled."""
+    return np.nonzero((result.state == MANUAL_STATE) & (result.band == 11) & (result.time_s > SETTLED_S))[0]
 
 
 def test_free_running_period(tmp_path, model):
     start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
-    result = model_run.run(tmp_path, open_loop(), case(0.3e-6, manual=start), vvp=model)
+    result = model_run.run(tmp_path, open_loop(), case(0.45e-6, manual=start), vvp=model)
 
     # FB slips one FB period less one reference period every cycle
     manual = manual_rows(result)
@@ -62,7 +65,7 @@ def test_free_running_between_grid_points(tmp_path, model):
     params = open_loop()
     params["ring"]["frequency_hz"][11] = [4e9 - 1e9 * v for v in params["ring"]["vint_v"]]
     start = {"band": 11, "vint": 0.32, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
-    result = model_run.run(tmp_path, params, case(0.3e-6, manual=start), vvp=model)
+    result = model_run.run(tmp_path, params, case(0.45e-6, manual=start), vvp=model)
     manual = manual_rows(result)
     assert manual.size > 30
     assert result.frequency_hz[manual[5:]] == pytest.approx(3.68e9, rel=1e-6)
@@ -70,11 +73,11 @@ def test_free_running_between_grid_points(tmp_path, model):
 
 def test_supply_step_moves_frequency(tmp_path, model):
     start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
-    supply = {"time_s": 0.2e-6, "step_v": 0.02, "sensitivity_per_v": -0.5}
-    result = model_run.run(tmp_path, open_loop(), case(0.3e-6, manual=start, supply_step=supply), vvp=model)
+    supply = {"time_s": 0.35e-6, "step_v": 0.02, "sensitivity_per_v": -0.5}
+    result = model_run.run(tmp_path, open_loop(), case(0.45e-6, manual=start, supply_step=supply), vvp=model)
     manual = manual_rows(result)
-    before = manual[result.time_s[manual] < 0.2e-6][5:]
-    after = manual[result.time_s[manual] > 0.205e-6]
+    before = manual[result.time_s[manual] < 0.35e-6][5:]
+    after = manual[result.time_s[manual] > 0.355e-6]
     assert result.frequency_hz[before] == pytest.approx(BAND_11_HZ, rel=1e-6)
     assert result.frequency_hz[after] == pytest.approx(BAND_11_HZ * 0.99, rel=1e-6)
 
@@ -82,7 +85,7 @@ def test_supply_step_moves_frequency(tmp_path, model):
 def test_reference_modulation(tmp_path, model):
     start = {"band": 11, "vint": 0.314, "vprop": 0.35, "trim": 8, "bal": 8, "g": 2048}
     modulation = {"amplitude_s": 30e-12, "frequency_hz": 20e6}
-    result = model_run.run(tmp_path, open_loop(), case(0.3e-6, manual=start, modulation=modulation), vvp=model)
+    result = model_run.run(tmp_path, open_loop(), case(0.45e-6, manual=start, modulation=modulation), vvp=model)
     rows = manual_rows(result)[5:30]
     time = result.time_s[rows]
     # REF_D moves with the reference, so FB minus REF_D loses the modulation on top of the steady slip
