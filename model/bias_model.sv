@@ -7,8 +7,10 @@ module bias_model (
     output real  vpm
 );
 
-    // VPM and VMID follow the precharged ladder tap after enable, about 12 ns at typical and 15 ns at
-    // slow in the schematic's start-up, so the slower of the two is used
+    // VPM and VMID settle behind the precharged ladder tap after enable. Transient runs of the bias with
+    // the idle proportional pump from an operating point with EN low put them within 1 % after 62 to
+    // 81 ns (VPM) and 71 to 104 ns (VMID with its 10 pF) at typical and slow, and this time constant
+    // gets there after 69 ns.
     localparam real RISE_NS = 15.0;
     localparam real STEP_NS = 1.0;
     localparam real SETTLED_NS = 10.0 * RISE_NS;
