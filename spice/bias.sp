@@ -31,6 +31,8 @@ Nladder ladder_foot EN VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: 2 mV drop, under 
 * vpm tap filter, 10 pF against the ladder's 87.5k, a 180 kHz corner
 * the filter would take about 1 us to settle, so a copy of the tap with a 1k source resistance holds it
 * during the precharge pulse
+* the switches' leakage (45 nA out of the top one against 13 nA into the bottom one at slow) lifts the tap
+* by 3 mV there, and weaker switches would slow the precharge by as much as they cut it
 Cpm tap_pm VSS {10p*cscale}
 Npre_top pre_top pre_b VDD VDD pmos_lvt l=20n nfin=18 $ 18 fins: about as strong as the bottom switch
 Rpre_top pre_top tap_pm {2k*rscale}
