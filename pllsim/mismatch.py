@@ -172,8 +172,8 @@ def _with_values(body, definitions, path, values, copies, cell):
                 if copy in definitions or copy in copies:
                     raise MeasurementError(f"the copy name {copy} is taken")
                 copies[copy] = None
-                body = _with_values(definitions[unit][1], definitions, inner, values, copies, cell)
-                copies[copy] = [f".subckt {copy} {' '.join(definitions[unit][0])}"] + body + [f".ends {copy}"]
+                inner_lines = _with_values(definitions[unit][1], definitions, inner, values, copies, cell)
+                copies[copy] = [f".subckt {copy} {' '.join(definitions[unit][0])}"] + inner_lines + [f".ends {copy}"]
                 fields = line.split("$", 1)[0].split()
                 line = " ".join(fields[:-1] + [copy])
         lines.append(line)
