@@ -67,14 +67,16 @@ bench: setup build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(call at_flags,$(AT)) --out build/runs/$(BENCH)-$(CORNER)
 
 # every bench with a row figure at the corner's own wire load and at the doubled load of the layout step;
-# lock runs at typical alone for its cost, and pump_mismatch and logic have one corner
+# lock runs at typical alone for its cost, pump_mismatch has one corner and vprop_noise's row is at slow; the
+# logic bench runs the model on committed parameters, which no wire load reaches
 WIRE_LOADS := default doubled
 WIRE_AT_default :=
 WIRE_AT_doubled := cwire=3e-16
 WIRE_CORNERED := ring dtc divider model pfd_pump
-WIRE_TYPICAL := lock pump_mismatch logic
+WIRE_TYPICAL := lock pump_mismatch
+WIRE_SLOW := vprop_noise
 WIRE_RUNS := $(foreach load,$(WIRE_LOADS),$(foreach bench,$(WIRE_CORNERED),$(foreach corner,typical slow fast,$(load)/$(bench)-$(corner))) \
-  $(foreach bench,$(WIRE_TYPICAL),$(load)/$(bench)-typical))
+  $(foreach bench,$(WIRE_TYPICAL),$(load)/$(bench)-typical) $(foreach bench,$(WIRE_SLOW),$(load)/$(bench)-slow))
 
 wire-loads: setup build
 	$(MAKE) -k -j$(JOBS) $(WIRE_RUNS:%=build/wire-loads/%/spec/values.csv)
