@@ -169,8 +169,8 @@ Nopu3 opuy lus VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack
 Nopu4 UPPB qu VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
 Nopu5 UPPB killb VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
 Nopu6 UPPB lus VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: ends the pulse at the limit
-Nopu7 UPP UPPB VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
-Nopu8 UPP UPPB VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
+Nopu7 UPP UPPB VDD VDD pmos_rvt l=20n nfin=6 $ 6 fins: the proportional pump's 12-fin nand input and wire
+Nopu8 UPP UPPB VSS VSS nmos_rvt l=20n nfin=6 $ 6 fins: the proportional pump's 12-fin nand input and wire
 
 * proportional dn outputs
 Nopd1 DNPB qd opdx VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack, light load on the flop output
@@ -179,8 +179,8 @@ Nopd3 opdy lds VSS VSS nmos_rvt l=20n nfin=4 $ 4 fins: three-high stack
 Nopd4 DNPB qd VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
 Nopd5 DNPB killb VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: same pull-up as the integral output gate
 Nopd6 DNPB lds VDD VDD pmos_rvt l=20n nfin=2 $ 2 fins: ends the pulse at the limit
-Nopd7 DNP DNPB VDD VDD pmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
-Nopd8 DNP DNPB VSS VSS nmos_rvt l=20n nfin=3 $ 3 fins: proportional pump switch gates and wire
+Nopd7 DNP DNPB VDD VDD pmos_rvt l=20n nfin=6 $ 6 fins: the proportional pump's 12-fin nand input and wire
+Nopd8 DNP DNPB VSS VSS nmos_rvt l=20n nfin=6 $ 6 fins: the proportional pump's 12-fin nand input and wire
 
 * watchdog state for the logic
 Ntr1p tripb kill VDD VDD pmos_rvt l=20n nfin=1 $ 1 fin: light load on the latch

@@ -2,7 +2,7 @@
 .subckt pump_prop VDD VSS UP DN EN TRIM0 TRIM1 TRIM2 TRIM3 IBN IBP PRESET VPM VPROP CUT FUP FDN
 
 * static inverters
-Xcutb CUT cutb VDD VSS pump_prop_static
+Xenb EN enb VDD VSS pump_prop_static
 Npreb_p preb PRESET VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: preset gate
 Npreb_n preb PRESET VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: preset gate
 Xtrimb0 TRIM0 trimb0 VDD VSS pump_prop_static
@@ -10,34 +10,52 @@ Xtrimb1 TRIM1 trimb1 VDD VSS pump_prop_static
 Xtrimb2 TRIM2 trimb2 VDD VSS pump_prop_static
 Xtrimb3 TRIM3 trimb3 VDD VSS pump_prop_static
 
+* controls ahead of the nands
+* allow is high while EN is high and CUT low, and each forced input counts only while EN is high
+Nallow_pa allow_pull CUT VDD VDD pmos_lvt l=20n nfin=2 $ stacked, twice the single pull-up
+Nallow_pb allow enb allow_pull VDD pmos_lvt l=20n nfin=2 $ stacked, twice the single pull-up
+Nallow_na allow CUT VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: static
+Nallow_nb allow enb VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: static
+Nforce_up_nand_pa force_up_b FUP VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: one inverter
+Nforce_up_nand_pb force_up_b EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: one inverter
+Nforce_up_nand_na force_up_b FUP force_up_stack VSS nmos_lvt l=20n nfin=2 $ stacked, twice the single pull-down
+Nforce_up_nand_nb force_up_stack EN VSS VSS nmos_lvt l=20n nfin=2 $ stacked, twice the single pull-down
+Nforce_up_p force_up force_up_b VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: 12 fins of forcing gates
+Nforce_up_n force_up force_up_b VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: 12 fins of forcing gates
+Nforce_down_nand_pa force_down_b FDN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: one inverter
+Nforce_down_nand_pb force_down_b EN VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: one inverter
+Nforce_down_nand_na force_down_b FDN force_down_stack VSS nmos_lvt l=20n nfin=2 $ stacked, twice the single pull-down
+Nforce_down_nand_nb force_down_stack EN VSS VSS nmos_lvt l=20n nfin=2 $ stacked, twice the single pull-down
+Nforce_down_p force_down force_down_b VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: 12 fins of forcing gates
+Nforce_down_n force_down force_down_b VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: 12 fins of forcing gates
+
 * switch commands
-* a command is low while EN is high and either the pfd's pulse with CUT low or the forced input is high
-* each command then passes an inverter and a pass gate side by side, so both paths see the same
-* three gates
-Nup_gate_pa up_command EN VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives an inverter and a pass gate
-Nup_gate_pb up_pull UP VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
-Nup_gate_pc up_pull cutb VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
-Nup_gate_pd up_command FUP up_pull VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
-Nup_gate_na up_command EN up_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Nup_gate_nb up_stack UP up_cut VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
-Nup_gate_nc up_cut cutb VSS VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
-Nup_gate_nd up_stack FUP VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Ndown_gate_pa down_command EN VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: drives an inverter and a pass gate
-Ndown_gate_pb down_pull DN VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
-Ndown_gate_pc down_pull cutb VDD VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
-Ndown_gate_pd down_command FDN down_pull VDD pmos_lvt l=20n nfin=4 $ stacked, twice the single pull-up
-Ndown_gate_na down_command EN down_stack VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Ndown_gate_nb down_stack DN down_cut VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
-Ndown_gate_nc down_cut cutb VSS VSS nmos_lvt l=20n nfin=6 $ three high, three times the inverter
-Ndown_gate_nd down_stack FDN VSS VSS nmos_lvt l=20n nfin=4 $ stacked, twice the inverter
-Nup_inverter_p up_dump up_command VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-Nup_inverter_n up_dump up_command VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-Nup_pass_n up_command VDD up_switch VSS nmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
-Nup_pass_p up_command VSS up_switch VDD pmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
-Ndown_inverter_p down_switch down_command VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-Ndown_inverter_n down_switch down_command VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: one switch gate
-Ndown_pass_n down_command VDD down_dump VSS nmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
-Ndown_pass_p down_command VSS down_dump VDD pmos_lvt l=20n nfin=2 $ 2 fins: same delay as the inverter
+* the integral pump's switch section at twice its current: each command passes a nand of the pulse and
+* allow, then an inverter and a pass gate side by side, so both paths see the same three gates
+* a forced input pulls the command low through its own leg and opens the nand's pull-up in series
+* the dump switch moves first at both edges, because a break as the output switch opens leaves the
+* source's charge on its node for the dump, while a break as it closes is paid back through the output
+* the up path's dump gate comes from its inverter, so its pass gate is the slower one
+Nup_nand_pf up_pull force_up VDD VDD pmos_lvt l=20n nfin=8 $ 8 fins: in series, keeps most of the pull-up
+Nup_nand_pa up_command UP up_pull VDD pmos_lvt l=20n nfin=4 $ 4 fins: drives an inverter and a pass gate
+Nup_nand_pb up_command allow up_pull VDD pmos_lvt l=20n nfin=4 $ 4 fins: drives an inverter and a pass gate
+Nup_nand_na up_command UP up_stack VSS nmos_lvt l=20n nfin=8 $ stacked, twice the inverter
+Nup_nand_nb up_stack allow VSS VSS nmos_lvt l=20n nfin=8 $ stacked, twice the inverter
+Nup_force up_command force_up VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: as strong as the stack
+Ndown_nand_pf down_pull force_down VDD VDD pmos_lvt l=20n nfin=8 $ 8 fins: in series, keeps most of the pull-up
+Ndown_nand_pa down_command DN down_pull VDD pmos_lvt l=20n nfin=4 $ 4 fins: drives an inverter and a pass gate
+Ndown_nand_pb down_command allow down_pull VDD pmos_lvt l=20n nfin=4 $ 4 fins: drives an inverter and a pass gate
+Ndown_nand_na down_command DN down_stack VSS nmos_lvt l=20n nfin=8 $ stacked, twice the inverter
+Ndown_nand_nb down_stack allow VSS VSS nmos_lvt l=20n nfin=8 $ stacked, twice the inverter
+Ndown_force down_command force_down VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: as strong as the stack
+Nup_inverter_p up_dump up_command VDD VDD pmos_lvt l=20n nfin=4 $ 4 fins: one switch gate
+Nup_inverter_n up_dump up_command VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: one switch gate
+Nup_pass_n up_command VDD up_switch VSS nmos_lvt l=40n nfin=2 $ 2 fins long: slower than the inverter
+Nup_pass_p up_command VSS up_switch VDD pmos_lvt l=40n nfin=2 $ 2 fins long: slower than the inverter
+Ndown_inverter_p down_switch down_command VDD VDD pmos_lvt l=20n nfin=4 $ 4 fins: one switch gate
+Ndown_inverter_n down_switch down_command VSS VSS nmos_lvt l=20n nfin=4 $ 4 fins: one switch gate
+Ndown_pass_n down_command VDD down_dump VSS nmos_lvt l=20n nfin=4 $ 4 fins: faster than the inverter
+Ndown_pass_p down_command VSS down_dump VDD pmos_lvt l=20n nfin=4 $ 4 fins: faster than the inverter
 
 * trim bits 0 to 2, 18 units from the bias units on ibp and legs of 1, 2 and 4 units, steps of 1/18
 * three binary legs on one stage stay within 1.4 % of a geometric trim and save the two mirrors of a
@@ -94,10 +112,10 @@ Nup_leg_switch up_source trimb3 up_leg VDD pmos_slvt l=20n nfin=8 $ 8 fins: 5 mV
 
 * steering switches
 * idle current flows into vpm, which holds an open switch's source near vprop and cuts its leakage
-Nout_up VPROP up_switch up_source VDD pmos_slvt l=20n nfin=8 $ 8 fins: 28 uA down to 0.15 V
-Ndump_up VPM up_dump up_source VDD pmos_slvt l=20n nfin=8 $ 8 fins: same as the output switch
-Nout_down VPROP down_switch down_sink VSS nmos_slvt l=20n nfin=8 $ 8 fins: channel charge equal to the up switch's
-Ndump_down VPM down_dump down_sink VSS nmos_slvt l=20n nfin=8 $ 8 fins: same as the output switch
+Nout_up VPROP up_switch up_source VDD pmos_slvt l=20n nfin=16 $ 16 fins: the integral pump's at twice its current
+Ndump_up VPM up_dump up_source VDD pmos_slvt l=20n nfin=16 $ 16 fins: same as the output switch
+Nout_down VPROP down_switch down_sink VSS nmos_slvt l=20n nfin=16 $ 16 fins: channel charge equal to the up switch's
+Ndump_down VPM down_dump down_sink VSS nmos_slvt l=20n nfin=16 $ 16 fins: same as the output switch
 
 * preset to vpm
 Npreset_n VPROP PRESET VPM VSS nmos_slvt l=20n nfin=64 $ 64 fins: 100 ohm, 1 % of rp
@@ -108,22 +126,28 @@ Rp VPROP VPM {10k*rscale}
 Cp VPROP VPM {300f*cscale}
 
 * wire load
-Cw_cutb cutb VSS {cwire}
+Cw_enb enb VSS {cwire}
 Cw_preb preb VSS {cwire}
 Cw_trimb0 trimb0 VSS {cwire}
 Cw_trimb1 trimb1 VSS {cwire}
 Cw_trimb2 trimb2 VSS {cwire}
 Cw_trimb3 trimb3 VSS {cwire}
+Cw_allow allow VSS {cwire}
+Cw_allow_pull allow_pull VSS {cwire}
+Cw_force_up_b force_up_b VSS {cwire}
+Cw_force_up_stack force_up_stack VSS {cwire}
+Cw_force_up force_up VSS {cwire}
+Cw_force_down_b force_down_b VSS {cwire}
+Cw_force_down_stack force_down_stack VSS {cwire}
+Cw_force_down force_down VSS {cwire}
 Cw_up_command up_command VSS {cwire}
 Cw_up_pull up_pull VSS {cwire}
 Cw_up_stack up_stack VSS {cwire}
-Cw_up_cut up_cut VSS {cwire}
 Cw_up_switch up_switch VSS {cwire}
 Cw_up_dump up_dump VSS {cwire}
 Cw_down_command down_command VSS {cwire}
 Cw_down_pull down_pull VSS {cwire}
 Cw_down_stack down_stack VSS {cwire}
-Cw_down_cut down_cut VSS {cwire}
 Cw_down_switch down_switch VSS {cwire}
 Cw_down_dump down_dump VSS {cwire}
 Cw_up_source up_source VSS {cwire}
