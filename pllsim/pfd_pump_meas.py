@@ -69,11 +69,12 @@ def filter_charges(times, voltage, windows, resistance, capacitance):
     return [area / resistance + capacitance * step for area, step in zip(areas, steps)]
 
 
-def zero_crossing(offsets, response):
-    """Offset at which a falling response crosses zero, interpolated between the two points around it.
+def line_crossing(offsets, response):
+    """Offset at which the least-squares line through a falling response crosses zero.
 
     The response must fall as the offset grows, which is the loop's sign: a later FB edge must lower
-    VINT. A rising fit, a response on one side of zero only, or more than one crossing raises.
+    VINT. With two points the line runs through both, and a crossing beyond them is read off the same line.
+    A rising or flat line raises.
     """
     if len(offsets) != len(response) or len(offsets) < 2:
         raise MeasurementError("offsets and response must be of equal length, two points at least")
@@ -84,14 +85,8 @@ def zero_crossing(offsets, response):
     count = len(offsets)
     mean_offset = sum(offsets) / count
     mean_response = sum(response) / count
-    slope = sum((x - mean_offset) * (y - mean_response) for x, y in zip(offsets, response))
+    spread = sum((x - mean_offset) ** 2 for x in offsets)
+    slope = sum((x - mean_offset) * (y - mean_response) for x, y in zip(offsets, response)) / spread
     if not slope < 0:
         raise MeasurementError("the response does not fall with the offset, so its sign is swapped or it is dead")
-    crossings = [k for k in range(1, count) if (response[k - 1] > 0) != (response[k] > 0)]
-    if not crossings:
-        raise MeasurementError("the response never crosses zero over the offsets run")
-    if len(crossings) > 1:
-        raise MeasurementError("the response crosses zero more than once")
-    k = crossings[0]
-    before, after = response[k - 1], response[k]
-    return offsets[k - 1] + (offsets[k] - offsets[k - 1]) * before / (before - after)
+    return mean_offset - mean_response / slope

@@ -1,7 +1,7 @@
 import pytest
 
 from pllsim.errors import MeasurementError
-from pllsim.pfd_pump_meas import cycle_changes, filter_charges, window_charges, window_means, zero_crossing
+from pllsim.pfd_pump_meas import cycle_changes, filter_charges, line_crossing, window_charges, window_means
 
 PS = 1e-12
 
@@ -118,37 +118,40 @@ def test_filter_charges_refuse_bad_input():
         filter_charges([0.0, 1.0], [0.0, float("nan")], [(0.0, 1.0)], 1.0, 1.0)
 
 
-def test_zero_crossing_of_a_known_line():
+def test_line_crossing_of_a_known_line():
     offsets = [-20, -10, -5, 0, 5, 10, 20]
     response = [-2.0 * (x - 1.5) for x in offsets]
-    assert zero_crossing(offsets, response) == pytest.approx(1.5, rel=1e-9)
+    assert line_crossing(offsets, response) == pytest.approx(1.5, rel=1e-9)
     response = [-2.0 * (x + 3.25) for x in offsets]
-    assert zero_crossing(offsets, response) == pytest.approx(-3.25, rel=1e-9)
+    assert line_crossing(offsets, response) == pytest.approx(-3.25, rel=1e-9)
 
 
-def test_zero_crossing_between_uneven_points():
-    assert zero_crossing([-20, -10, 0, 20], [30.0, 10.0, -10.0, -50.0]) == pytest.approx(-5.0, rel=1e-9)
+def test_line_crossing_of_two_points_inside_and_beyond_them():
+    assert line_crossing([-5, 5], [3.0, -1.0]) == pytest.approx(2.5, rel=1e-9)
+    assert line_crossing([-5, 5], [-1.0, -3.0]) == pytest.approx(-10.0, rel=1e-9)
+    assert line_crossing([-5, 5], [9.0, 1.0]) == pytest.approx(6.25, rel=1e-9)
 
 
-def test_zero_crossing_catches_a_swapped_sign():
-    offsets = [-20, -10, 0, 10, 20]
+def test_line_crossing_averages_uneven_points():
+    offsets = [-20, -5, 0, 5, 20]
+    response = [-(x + 7.0) + bump for x, bump in zip(offsets, [0.2, -0.2, 0.0, -0.2, 0.2])]
+    assert line_crossing(offsets, response) == pytest.approx(-7.0, abs=0.05)
+
+
+def test_line_crossing_catches_a_swapped_sign():
+    offsets = [-5, 5]
     with pytest.raises(MeasurementError):
-        zero_crossing(offsets, [2.0 * x for x in offsets])
+        line_crossing(offsets, [-2.0, 2.0])
+    with pytest.raises(MeasurementError):
+        line_crossing(offsets, [1.0, 1.0])
 
 
-@pytest.mark.parametrize("response", [[5.0, 4.0, 3.0, 2.0, 1.0], [-1.0, -2.0, -3.0, -4.0, -5.0],
-                                      [0.0, 0.0, 0.0, 0.0, 0.0]])
-def test_zero_crossing_refuses_a_response_that_never_crosses(response):
+def test_line_crossing_refuses_garbled_input():
     with pytest.raises(MeasurementError):
-        zero_crossing([-20, -10, 0, 10, 20], response)
-
-
-def test_zero_crossing_refuses_garbled_input():
+        line_crossing([-20, -10, 0], [1.0, float("nan"), -1.0])
     with pytest.raises(MeasurementError):
-        zero_crossing([-20, -10, 0], [1.0, float("nan"), -1.0])
+        line_crossing([5, -5], [1.0, -1.0])
     with pytest.raises(MeasurementError):
-        zero_crossing([20, 0, -20], [1.0, 0.5, -1.0])
+        line_crossing([-20, 0], [1.0])
     with pytest.raises(MeasurementError):
-        zero_crossing([-20, 0], [1.0])
-    with pytest.raises(MeasurementError):
-        zero_crossing([-20, -10, 0, 10, 20], [10.0, -1.0, 1.0, -1.0, -10.0])
+        line_crossing([0], [1.0])
