@@ -24,6 +24,9 @@ SOURCE_OHMS = 200
 FIRST_EDGE = 2e-9
 RING_START = 0.1e-9
 PRESET_END = 1e-9
+# VINT still drifts by about 2 nA on ci in the first cycle after the preset (typical, 2026-12-22), and by a
+# quarter of that a cycle later
+WARM_CYCLES = 2
 MIDDLE = 8
 BAND = 8
 # Against 1 ps runs (2026-12-21), a 1.5 ps step moved zero_crossing_ps by +0.08 ps at typical and -0.17 ps at
@@ -64,11 +67,13 @@ def label(offset):
 
 
 def schedule(segments):
-    """(segment, offset) of every reference cycle: a cycle at zero, then one at each offset, for each segment.
+    """(segment, offset) of every reference cycle: cycles at zero, then one at each offset, for each segment.
 
-    Segment 0's first cycle warms the PFD up, and every later segment's first cycle sets its band and VINT.
+    Segment 0's cycles at zero warm the PFD up and let VINT settle after the preset, and every later
+    segment's cycle at zero sets its band and VINT.
     """
-    return [(segment, offset) for segment in range(segments) for offset in (0,) + OFFSETS_PS]
+    return [(segment, offset) for segment in range(segments)
+            for offset in (0,) * (WARM_CYCLES if segment == 0 else 1) + OFFSETS_PS]
 
 
 def edges(plan):
