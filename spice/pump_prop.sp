@@ -32,7 +32,8 @@ Nforce_down_n force_down force_down_b VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: 12
 * switch commands
 * the integral pump's switch section at twice its current: each command passes a nand of the pulse and
 * allow, then an inverter and a pass gate side by side, so both paths see the same three gates
-* a forced input pulls the command low through its own leg and opens the nand's pull-up in series
+* a forced input pulls the command low through its own leg and turns off a device in series with the
+* nand's pull-up
 * the dump switch moves first at both edges, because a break as the output switch opens leaves the
 * source's charge on its node for the dump, while a break as it closes is paid back through the output
 * the up path's dump gate comes from its inverter, so its pass gate is the slower one
