@@ -42,13 +42,13 @@ SET_START = 0.5e-9
 SET_END = 1.5e-9
 SET_OHMS = 10
 
-# ring runs that find each channel's band and lock VINT
+# ring runs that find each channel's band and lock VINT; a segment holds two periods of band 0 at slow
 BANDS = 16
 VMID_SHARE = 0.46
 VPM_SHARE = 0.5
 RING_STEP_PS = 2
 RING_START_PS = 400
-RING_SEGMENT_PS = 1600
+RING_SEGMENT_PS = 2800
 RING_SETTLE_PS = 300
 RING_PERIODS = 2
 RING_EDGE_PS = 20
