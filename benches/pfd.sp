@@ -23,12 +23,12 @@ xdut vdd 0 ref_d fb arm up upb dn dnb sign upp uppb dnp dnpb trip pfd
 * pump switch gates, the integral pump on up and dn, the proportional pump on upp and dnp
 Nup_int_p up_int up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: integral pump switch inverter
 Nup_int_n up_int up 0 0 nmos_lvt l=20n nfin=4 $ 4 fins: integral pump switch stack
-Nup_prop_p up_prop upp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
-Nup_prop_n up_prop upp 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
+Nup_prop_p up_prop upp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump nand
+Nup_prop_n up_prop upp 0 0 nmos_lvt l=20n nfin=8 $ 8 fins: proportional pump nand stack
 Ndn_int_p dn_int dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: integral pump switch inverter
 Ndn_int_n dn_int dn 0 0 nmos_lvt l=20n nfin=4 $ 4 fins: integral pump switch stack
-Ndn_prop_p dn_prop dnp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump switch stack
-Ndn_prop_n dn_prop dnp 0 0 nmos_lvt l=20n nfin=6 $ 6 fins: proportional pump switch stack
+Ndn_prop_p dn_prop dnp vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: proportional pump nand
+Ndn_prop_n dn_prop dnp 0 0 nmos_lvt l=20n nfin=8 $ 8 fins: proportional pump nand stack
 
 * watchdog state read by the logic
 Ntrip_p trip_logic trip vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the logic bridge's input driver
