@@ -41,42 +41,22 @@ Ndown_pass_p down_command VSS down_dump VDD pmos_lvt l=20n nfin=2 $ 2 fins: fast
 * up source, 5 uA fixed and bal legs of 0.625 uA steps, 10 uA at code 8
 * every unit copies a bias unit on ibp, 1 fin at 1.25 uA over 40k, and its 50 mV of degeneration
 * divides each device's threshold error by about two
-Rup_main0 VDD up_main0_foot {40k*rscale}
-Nup_main0 up_main0_mid IBP up_main0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nup_main0_top up_source IBP up_main0_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rup_main1 VDD up_main1_foot {40k*rscale}
-Nup_main1 up_main1_mid IBP up_main1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nup_main1_top up_source IBP up_main1_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rup_main2 VDD up_main2_foot {40k*rscale}
-Nup_main2 up_main2_mid IBP up_main2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nup_main2_top up_source IBP up_main2_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rup_main3 VDD up_main3_foot {40k*rscale}
-Nup_main3 up_main3_mid IBP up_main3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nup_main3_top up_source IBP up_main3_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
+* a merged group of n units has n times the fins and 40k/n
+Rup_main VDD up_main_foot {10k*rscale}
+Nup_main up_main_mid IBP up_main_foot VDD pmos_lvt l=40n nfin=4 $ 4 units of up_main: 1 fin of ibp each, 50 mV degeneration
+Nup_main_top up_source IBP up_main_mid VDD pmos_slvt l=20n nfin=32 $ 4 units of up_main: self-cascode, 8 to 1 for headroom
 Rbal_leg0 VDD bal_leg0_foot {84k*rscale}
 Nbal_leg0 bal_leg0_mid IBP bal_leg0_foot VDD pmos_lvt l=40n nfin=1 $ half a unit through its larger resistor
 Nbal_leg0_top bal_leg0 IBP bal_leg0_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rbal_leg1_0 VDD bal_leg1_0_foot {40k*rscale}
-Nbal_leg1_0 bal_leg1_0_mid IBP bal_leg1_0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nbal_leg1_0_top bal_leg1 IBP bal_leg1_0_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rbal_leg2_0 VDD bal_leg2_0_foot {40k*rscale}
-Nbal_leg2_0 bal_leg2_0_mid IBP bal_leg2_0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nbal_leg2_0_top bal_leg2 IBP bal_leg2_0_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rbal_leg2_1 VDD bal_leg2_1_foot {40k*rscale}
-Nbal_leg2_1 bal_leg2_1_mid IBP bal_leg2_1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nbal_leg2_1_top bal_leg2 IBP bal_leg2_1_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rbal_leg3_0 VDD bal_leg3_0_foot {40k*rscale}
-Nbal_leg3_0 bal_leg3_0_mid IBP bal_leg3_0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nbal_leg3_0_top bal_leg3 IBP bal_leg3_0_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rbal_leg3_1 VDD bal_leg3_1_foot {40k*rscale}
-Nbal_leg3_1 bal_leg3_1_mid IBP bal_leg3_1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nbal_leg3_1_top bal_leg3 IBP bal_leg3_1_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rbal_leg3_2 VDD bal_leg3_2_foot {40k*rscale}
-Nbal_leg3_2 bal_leg3_2_mid IBP bal_leg3_2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nbal_leg3_2_top bal_leg3 IBP bal_leg3_2_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
-Rbal_leg3_3 VDD bal_leg3_3_foot {40k*rscale}
-Nbal_leg3_3 bal_leg3_3_mid IBP bal_leg3_3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Nbal_leg3_3_top bal_leg3 IBP bal_leg3_3_mid VDD pmos_slvt l=20n nfin=8 $ self-cascode, 8 to 1 for headroom
+Rbal_leg1 VDD bal_leg1_foot {40k*rscale}
+Nbal_leg1 bal_leg1_mid IBP bal_leg1_foot VDD pmos_lvt l=40n nfin=1 $ 1 unit of bal_leg1: as up_main
+Nbal_leg1_top bal_leg1 IBP bal_leg1_mid VDD pmos_slvt l=20n nfin=8 $ 1 unit of bal_leg1: as up_main
+Rbal_leg2 VDD bal_leg2_foot {20k*rscale}
+Nbal_leg2 bal_leg2_mid IBP bal_leg2_foot VDD pmos_lvt l=40n nfin=2 $ 2 units of bal_leg2: as up_main
+Nbal_leg2_top bal_leg2 IBP bal_leg2_mid VDD pmos_slvt l=20n nfin=16 $ 2 units of bal_leg2: as up_main
+Rbal_leg3 VDD bal_leg3_foot {10k*rscale}
+Nbal_leg3 bal_leg3_mid IBP bal_leg3_foot VDD pmos_lvt l=40n nfin=4 $ 4 units of bal_leg3: as up_main
+Nbal_leg3_top bal_leg3 IBP bal_leg3_mid VDD pmos_slvt l=20n nfin=32 $ 4 units of bal_leg3: as up_main
 Nbal0 up_source balb0 bal_leg0 VDD pmos_lvt l=20n nfin=1 $ 1 fin: 10 mV at 0.6 uA
 Nbal1 up_source balb1 bal_leg1 VDD pmos_lvt l=20n nfin=1 $ 1 fin: 20 mV at 1.25 uA
 Nbal2 up_source balb2 bal_leg2 VDD pmos_lvt l=20n nfin=2 $ 2 fins: 20 mV at 2.5 uA
@@ -84,79 +64,16 @@ Nbal3 up_source balb3 bal_leg3 VDD pmos_lvt l=20n nfin=4 $ 4 fins: 20 mV at 5 uA
 
 * down sink, 10 uA from ibp into a local diode, 10 uA out
 * up and down then share the bias error, and the ratio sees only the mirrors below
-Rdown_feed0 VDD down_feed0_foot {40k*rscale}
-Ndown_feed0 down_feed0_mid IBP down_feed0_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed0_top down_bias IBP down_feed0_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_feed1 VDD down_feed1_foot {40k*rscale}
-Ndown_feed1 down_feed1_mid IBP down_feed1_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed1_top down_bias IBP down_feed1_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_feed2 VDD down_feed2_foot {40k*rscale}
-Ndown_feed2 down_feed2_mid IBP down_feed2_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed2_top down_bias IBP down_feed2_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_feed3 VDD down_feed3_foot {40k*rscale}
-Ndown_feed3 down_feed3_mid IBP down_feed3_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed3_top down_bias IBP down_feed3_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_feed4 VDD down_feed4_foot {40k*rscale}
-Ndown_feed4 down_feed4_mid IBP down_feed4_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed4_top down_bias IBP down_feed4_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_feed5 VDD down_feed5_foot {40k*rscale}
-Ndown_feed5 down_feed5_mid IBP down_feed5_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed5_top down_bias IBP down_feed5_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_feed6 VDD down_feed6_foot {40k*rscale}
-Ndown_feed6 down_feed6_mid IBP down_feed6_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed6_top down_bias IBP down_feed6_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_feed7 VDD down_feed7_foot {40k*rscale}
-Ndown_feed7 down_feed7_mid IBP down_feed7_foot VDD pmos_lvt l=40n nfin=1 $ 1 fin: unit of ibp
-Ndown_feed7_top down_bias IBP down_feed7_mid VDD pmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-* the sink has 0.15 V at the lowest vint, so its units carry 40 mV of degeneration and no more
-Rdown_diode0 down_diode0_foot VSS {32k*rscale}
-Ndown_diode0 down_diode0_mid down_bias down_diode0_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode0_top down_bias down_bias down_diode0_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_diode1 down_diode1_foot VSS {32k*rscale}
-Ndown_diode1 down_diode1_mid down_bias down_diode1_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode1_top down_bias down_bias down_diode1_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_diode2 down_diode2_foot VSS {32k*rscale}
-Ndown_diode2 down_diode2_mid down_bias down_diode2_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode2_top down_bias down_bias down_diode2_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_diode3 down_diode3_foot VSS {32k*rscale}
-Ndown_diode3 down_diode3_mid down_bias down_diode3_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode3_top down_bias down_bias down_diode3_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_diode4 down_diode4_foot VSS {32k*rscale}
-Ndown_diode4 down_diode4_mid down_bias down_diode4_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode4_top down_bias down_bias down_diode4_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_diode5 down_diode5_foot VSS {32k*rscale}
-Ndown_diode5 down_diode5_mid down_bias down_diode5_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode5_top down_bias down_bias down_diode5_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_diode6 down_diode6_foot VSS {32k*rscale}
-Ndown_diode6 down_diode6_mid down_bias down_diode6_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode6_top down_bias down_bias down_diode6_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_diode7 down_diode7_foot VSS {32k*rscale}
-Ndown_diode7 down_diode7_mid down_bias down_diode7_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_diode7_top down_bias down_bias down_diode7_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main0 down_main0_foot VSS {32k*rscale}
-Ndown_main0 down_main0_mid down_bias down_main0_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main0_top down_sink down_bias down_main0_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main1 down_main1_foot VSS {32k*rscale}
-Ndown_main1 down_main1_mid down_bias down_main1_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main1_top down_sink down_bias down_main1_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main2 down_main2_foot VSS {32k*rscale}
-Ndown_main2 down_main2_mid down_bias down_main2_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main2_top down_sink down_bias down_main2_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main3 down_main3_foot VSS {32k*rscale}
-Ndown_main3 down_main3_mid down_bias down_main3_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main3_top down_sink down_bias down_main3_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main4 down_main4_foot VSS {32k*rscale}
-Ndown_main4 down_main4_mid down_bias down_main4_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main4_top down_sink down_bias down_main4_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main5 down_main5_foot VSS {32k*rscale}
-Ndown_main5 down_main5_mid down_bias down_main5_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main5_top down_sink down_bias down_main5_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main6 down_main6_foot VSS {32k*rscale}
-Ndown_main6 down_main6_mid down_bias down_main6_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main6_top down_sink down_bias down_main6_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
-Rdown_main7 down_main7_foot VSS {32k*rscale}
-Ndown_main7 down_main7_mid down_bias down_main7_foot VSS nmos_lvt l=40n nfin=1 $ 1 fin: 1.25 uA unit
-Ndown_main7_top down_sink down_bias down_main7_mid VSS nmos_slvt l=20n nfin=4 $ self-cascode, 4 to 1
+Rdown_feed VDD down_feed_foot {5k*rscale}
+Ndown_feed down_feed_mid IBP down_feed_foot VDD pmos_lvt l=40n nfin=8 $ 8 units of down_feed: as up_main
+Ndown_feed_top down_bias IBP down_feed_mid VDD pmos_slvt l=20n nfin=32 $ 8 units of down_feed: self-cascode, 4 to 1
+* the sink has 0.15 V at the lowest vint, so its units carry 40 mV of degeneration over 32k and no more
+Rdown_diode down_diode_foot VSS {4k*rscale}
+Ndown_diode down_diode_mid down_bias down_diode_foot VSS nmos_lvt l=40n nfin=8 $ 8 units of down_diode: 1 fin at 1.25 uA each
+Ndown_diode_top down_bias down_bias down_diode_mid VSS nmos_slvt l=20n nfin=32 $ 8 units of down_diode: self-cascode, 4 to 1
+Rdown_main down_main_foot VSS {4k*rscale}
+Ndown_main down_main_mid down_bias down_main_foot VSS nmos_lvt l=40n nfin=8 $ 8 units of down_main: as down_diode
+Ndown_main_top down_sink down_bias down_main_mid VSS nmos_slvt l=20n nfin=32 $ 8 units of down_main: as down_diode
 
 * steering switches
 * idle current flows into vmid, which holds an open switch's source off the rail and cuts its leakage
@@ -190,80 +107,24 @@ Cw_down_dump down_dump VSS {cwire}
 Cw_up_source up_source VSS {cwire}
 Cw_down_bias down_bias VSS {cwire}
 Cw_down_sink down_sink VSS {cwire}
-Cw_up_main0_foot up_main0_foot VSS {cwire}
-Cw_up_main0_mid up_main0_mid VSS {cwire}
-Cw_up_main1_foot up_main1_foot VSS {cwire}
-Cw_up_main1_mid up_main1_mid VSS {cwire}
-Cw_up_main2_foot up_main2_foot VSS {cwire}
-Cw_up_main2_mid up_main2_mid VSS {cwire}
-Cw_up_main3_foot up_main3_foot VSS {cwire}
-Cw_up_main3_mid up_main3_mid VSS {cwire}
+Cw_up_main_foot up_main_foot VSS {cwire}
+Cw_up_main_mid up_main_mid VSS {cwire}
 Cw_bal_leg0_foot bal_leg0_foot VSS {cwire}
 Cw_bal_leg0_mid bal_leg0_mid VSS {cwire}
 Cw_bal_leg0 bal_leg0 VSS {cwire}
-Cw_bal_leg1_0_foot bal_leg1_0_foot VSS {cwire}
-Cw_bal_leg1_0_mid bal_leg1_0_mid VSS {cwire}
+Cw_bal_leg1_foot bal_leg1_foot VSS {cwire}
+Cw_bal_leg1_mid bal_leg1_mid VSS {cwire}
 Cw_bal_leg1 bal_leg1 VSS {cwire}
-Cw_bal_leg2_0_foot bal_leg2_0_foot VSS {cwire}
-Cw_bal_leg2_0_mid bal_leg2_0_mid VSS {cwire}
-Cw_bal_leg2_1_foot bal_leg2_1_foot VSS {cwire}
-Cw_bal_leg2_1_mid bal_leg2_1_mid VSS {cwire}
+Cw_bal_leg2_foot bal_leg2_foot VSS {cwire}
+Cw_bal_leg2_mid bal_leg2_mid VSS {cwire}
 Cw_bal_leg2 bal_leg2 VSS {cwire}
-Cw_bal_leg3_0_foot bal_leg3_0_foot VSS {cwire}
-Cw_bal_leg3_0_mid bal_leg3_0_mid VSS {cwire}
-Cw_bal_leg3_1_foot bal_leg3_1_foot VSS {cwire}
-Cw_bal_leg3_1_mid bal_leg3_1_mid VSS {cwire}
-Cw_bal_leg3_2_foot bal_leg3_2_foot VSS {cwire}
-Cw_bal_leg3_2_mid bal_leg3_2_mid VSS {cwire}
-Cw_bal_leg3_3_foot bal_leg3_3_foot VSS {cwire}
-Cw_bal_leg3_3_mid bal_leg3_3_mid VSS {cwire}
+Cw_bal_leg3_foot bal_leg3_foot VSS {cwire}
+Cw_bal_leg3_mid bal_leg3_mid VSS {cwire}
 Cw_bal_leg3 bal_leg3 VSS {cwire}
-Cw_down_feed0_foot down_feed0_foot VSS {cwire}
-Cw_down_feed0_mid down_feed0_mid VSS {cwire}
-Cw_down_feed1_foot down_feed1_foot VSS {cwire}
-Cw_down_feed1_mid down_feed1_mid VSS {cwire}
-Cw_down_feed2_foot down_feed2_foot VSS {cwire}
-Cw_down_feed2_mid down_feed2_mid VSS {cwire}
-Cw_down_feed3_foot down_feed3_foot VSS {cwire}
-Cw_down_feed3_mid down_feed3_mid VSS {cwire}
-Cw_down_feed4_foot down_feed4_foot VSS {cwire}
-Cw_down_feed4_mid down_feed4_mid VSS {cwire}
-Cw_down_feed5_foot down_feed5_foot VSS {cwire}
-Cw_down_feed5_mid down_feed5_mid VSS {cwire}
-Cw_down_feed6_foot down_feed6_foot VSS {cwire}
-Cw_down_feed6_mid down_feed6_mid VSS {cwire}
-Cw_down_feed7_foot down_feed7_foot VSS {cwire}
-Cw_down_feed7_mid down_feed7_mid VSS {cwire}
-Cw_down_diode0_foot down_diode0_foot VSS {cwire}
-Cw_down_diode0_mid down_diode0_mid VSS {cwire}
-Cw_down_diode1_foot down_diode1_foot VSS {cwire}
-Cw_down_diode1_mid down_diode1_mid VSS {cwire}
-Cw_down_diode2_foot down_diode2_foot VSS {cwire}
-Cw_down_diode2_mid down_diode2_mid VSS {cwire}
-Cw_down_diode3_foot down_diode3_foot VSS {cwire}
-Cw_down_diode3_mid down_diode3_mid VSS {cwire}
-Cw_down_diode4_foot down_diode4_foot VSS {cwire}
-Cw_down_diode4_mid down_diode4_mid VSS {cwire}
-Cw_down_diode5_foot down_diode5_foot VSS {cwire}
-Cw_down_diode5_mid down_diode5_mid VSS {cwire}
-Cw_down_diode6_foot down_diode6_foot VSS {cwire}
-Cw_down_diode6_mid down_diode6_mid VSS {cwire}
-Cw_down_diode7_foot down_diode7_foot VSS {cwire}
-Cw_down_diode7_mid down_diode7_mid VSS {cwire}
-Cw_down_main0_foot down_main0_foot VSS {cwire}
-Cw_down_main0_mid down_main0_mid VSS {cwire}
-Cw_down_main1_foot down_main1_foot VSS {cwire}
-Cw_down_main1_mid down_main1_mid VSS {cwire}
-Cw_down_main2_foot down_main2_foot VSS {cwire}
-Cw_down_main2_mid down_main2_mid VSS {cwire}
-Cw_down_main3_foot down_main3_foot VSS {cwire}
-Cw_down_main3_mid down_main3_mid VSS {cwire}
-Cw_down_main4_foot down_main4_foot VSS {cwire}
-Cw_down_main4_mid down_main4_mid VSS {cwire}
-Cw_down_main5_foot down_main5_foot VSS {cwire}
-Cw_down_main5_mid down_main5_mid VSS {cwire}
-Cw_down_main6_foot down_main6_foot VSS {cwire}
-Cw_down_main6_mid down_main6_mid VSS {cwire}
-Cw_down_main7_foot down_main7_foot VSS {cwire}
-Cw_down_main7_mid down_main7_mid VSS {cwire}
+Cw_down_feed_foot down_feed_foot VSS {cwire}
+Cw_down_feed_mid down_feed_mid VSS {cwire}
+Cw_down_diode_foot down_diode_foot VSS {cwire}
+Cw_down_diode_mid down_diode_mid VSS {cwire}
+Cw_down_main_foot down_main_foot VSS {cwire}
+Cw_down_main_mid down_main_mid VSS {cwire}
 .ends pump_int
