@@ -76,11 +76,30 @@ Ndown_main down_main_mid down_bias down_main_foot VSS nmos_lvt l=40n nfin=8 $ 8 
 Ndown_main_top down_sink down_bias down_main_mid VSS nmos_slvt l=20n nfin=32 $ 8 units of down_main: as down_diode
 
 * steering switches
-* idle current flows into vmid, which holds an open switch's source off the rail and cuts its leakage
+* idle current flows into a copy of vint, so a switch's source sits at vint whichever way it steers and
+* the null does not move with the lock point
 Nout_up VINT up_switch up_source VDD pmos_slvt l=20n nfin=8 $ 8 fins: 15 mV at 14 uA and the highest vint
-Ndump_up VMID up_dump up_source VDD pmos_slvt l=20n nfin=8 $ 8 fins: same as the output switch
+Ndump_up dump up_dump up_source VDD pmos_slvt l=20n nfin=8 $ 8 fins: same as the output switch
 Nout_down VINT down_switch down_sink VSS nmos_slvt l=20n nfin=8 $ 8 fins: channel charge equal to the up switch's
-Ndump_down VMID down_dump down_sink VSS nmos_slvt l=20n nfin=8 $ 8 fins: same as the output switch
+Ndump_down dump down_dump down_sink VSS nmos_slvt l=20n nfin=8 $ 8 fins: same as the output switch
+
+* dump follower, unity gain from vint
+* its load is the difference of the idle up and down currents, and up to 14 uA while one side pulses
+* its offset moves the null by about 0.3 ps/mV, so the pair and the load are eight units a side
+* the output device runs at the load's current density, so the two mirror drains sit at one voltage
+* the gate's capacitor is the dominant pole, and dump carries none, because any there sits near the
+* crossover and makes the loop oscillate
+Nfollower_tail follower_tail IBN VSS VSS nmos_lvt l=40n nfin=8 $ 8 bias fins: 10 uA tail
+Nfollower_sense follower_load dump follower_tail VSS nmos_slvt l=40n nfin=8 $ 8 units of follower_pair: 1 fin each, super-low vt for the lowest vint
+Nfollower_input follower_gate VINT follower_tail VSS nmos_slvt l=40n nfin=8 $ 8 units of follower_pair: as the sense side
+Rfollower_diode VDD follower_diode_foot {10k*rscale}
+Nfollower_diode follower_load follower_load follower_diode_foot VDD pmos_lvt l=40n nfin=8 $ 8 units of follower_load: 1 fin over 80k each, 50 mV degeneration
+Rfollower_mirror VDD follower_mirror_foot {10k*rscale}
+Nfollower_mirror follower_gate follower_load follower_mirror_foot VDD pmos_lvt l=40n nfin=8 $ 8 units of follower_load: as the diode
+Rfollower_source VDD follower_source_foot {2.5k*rscale}
+Nfollower_source dump follower_gate follower_source_foot VDD pmos_lvt l=40n nfin=32 $ 32 fins over 2.5k: the load's density at 20 uA
+Nfollower_sink dump IBN VSS VSS nmos_lvt l=40n nfin=16 $ 16 bias fins: 20 uA, above the largest up current
+Cfollower_gate follower_gate VDD {3p*cscale}
 
 * preset
 Npreset_n VINT PRESET VMID VSS nmos_slvt l=20n nfin=8 $ 8 fins: 700 ohm, ci in 7 ns
@@ -107,6 +126,13 @@ Cw_down_dump down_dump VSS {cwire}
 Cw_up_source up_source VSS {cwire}
 Cw_down_bias down_bias VSS {cwire}
 Cw_down_sink down_sink VSS {cwire}
+Cw_dump dump VSS {cwire}
+Cw_follower_tail follower_tail VSS {cwire}
+Cw_follower_load follower_load VSS {cwire}
+Cw_follower_gate follower_gate VSS {cwire}
+Cw_follower_diode_foot follower_diode_foot VSS {cwire}
+Cw_follower_mirror_foot follower_mirror_foot VSS {cwire}
+Cw_follower_source_foot follower_source_foot VSS {cwire}
 Cw_up_main_foot up_main_foot VSS {cwire}
 Cw_up_main_mid up_main_mid VSS {cwire}
 Cw_bal_leg0_foot bal_leg0_foot VSS {cwire}
