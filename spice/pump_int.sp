@@ -87,8 +87,8 @@ Ndump_down dump down_dump down_sink VSS nmos_slvt l=20n nfin=8 $ 8 fins: same as
 * its load is the difference of the idle up and down currents, and up to 14 uA while one side pulses
 * its offset moves the null by about 0.3 ps/mV, so the pair and the load are eight units a side
 * the output device runs at the load's current density, so the two mirror drains sit at one voltage
-* the gate's capacitor is the dominant pole, and dump carries none, because any there sits near the
-* crossover and makes the loop oscillate
+* the capacitor on dump is the dominant pole and keeps dump within 0.05 mV of vint through a 20 ps pulse,
+* because a switch's source left off vint by the other side's pulse shares its charge with vint when it closes
 Nfollower_tail follower_tail IBN VSS VSS nmos_lvt l=40n nfin=8 $ 8 bias fins: 10 uA tail
 Nfollower_sense follower_load dump follower_tail VSS nmos_slvt l=40n nfin=8 $ 8 units of follower_pair: 1 fin each, super-low vt for the lowest vint
 Nfollower_input follower_gate VINT follower_tail VSS nmos_slvt l=40n nfin=8 $ 8 units of follower_pair: as the sense side
@@ -99,7 +99,7 @@ Nfollower_mirror follower_gate follower_load follower_mirror_foot VDD pmos_lvt l
 Rfollower_source VDD follower_source_foot {2.5k*rscale}
 Nfollower_source dump follower_gate follower_source_foot VDD pmos_lvt l=40n nfin=32 $ 32 fins over 2.5k: the load's density at 20 uA
 Nfollower_sink dump IBN VSS VSS nmos_lvt l=40n nfin=16 $ 16 bias fins: 20 uA, above the largest up current
-Cfollower_gate follower_gate VDD {3p*cscale}
+Cdump dump VSS {5p*cscale}
 
 * preset
 Npreset_n VINT PRESET VMID VSS nmos_slvt l=20n nfin=8 $ 8 fins: 700 ohm, ci in 7 ns
