@@ -316,8 +316,14 @@ def main():
             print(f"dvint_uv{name}_{label(offset)} = {value:.6g}")
         for offset, value in zip(offsets, qprop):
             print(f"qprop_fc{name}_{label(offset)} = {value:.6g}")
-        print(f"zero_crossing{name}_ps = {line_crossing(offsets, dvint):.6g}")
-        print(f"prop_zero_crossing{name}_ps = {line_crossing(offsets, qprop):.6g}")
+        integral, proportional = line_crossing(offsets, dvint), line_crossing(offsets, qprop)
+        print(f"zero_crossing{name}_ps = {integral:.6g}")
+        print(f"prop_zero_crossing{name}_ps = {proportional:.6g}")
+
+        # the rows judge every value under their names, so the channels' lock points are printed there too
+        if name:
+            print(f"zero_crossing_ps = {integral:.6g}")
+            print(f"prop_zero_crossing_ps = {proportional:.6g}")
 
 
 if __name__ == "__main__":
