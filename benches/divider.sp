@@ -2,8 +2,9 @@
 .include driver.sp
 
 * The ring runs first and clocks the divider. Its measured clock then sets a source that clocks the
-* divider in the runs after it, and with ring_on at 0 the ring and output gate leave the circuit.
-.param ring_on=1
+* divider in the runs after it, and with ring_on at 0 the ring and output gate leave the circuit. The
+* REF_D and SYNC drivers enter it with sync_on at 1, for the SYNC run only.
+.param ring_on=1 sync_on=0
 .param clock_low=0 clock_high=0.7 clock_rise=25p clock_fall=25p clock_width=40p clock_period=127p
 
 * KLU: the sparse solver needs many more iterations a step on the extracted kit cells
@@ -48,13 +49,25 @@ xmmd vdd_mmd 0 ph0 p0 p1 p2 p3 p4 ref_pin sync_pin fb mmd
 xpfd vdd 0 0 fb 0 pfd_up pfd_upb pfd_dn pfd_dnb pfd_sign pfd_upp pfd_uppb pfd_dnp pfd_dnpb pfd_trip pfd
 xfb_logic vdd 0 fb fb_logic driver
 
-* REF_D and SYNC from the logic, low until the SYNC run sets them
+.if (sync_on == 1)
+
+* REF_D and SYNC from the logic, set by the SYNC run
 vref ref_source 0 pwl(0 0)
 vsync sync_source 0 pwl(0 0)
 rref ref_source ref_in {200*rscale}
 rsync sync_source sync_in {200*rscale}
 xref vdd 0 ref_in ref_pin driver
 xsync vdd 0 sync_in sync_pin driver
+cw_ref_in ref_in 0 {cwire}
+cw_sync_in sync_in 0 {cwire}
+
+.else
+
+* REF_D and SYNC held low
+vref_low ref_pin 0 0
+vsync_low sync_pin 0 0
+
+.endif
 
 * ratio from the logic, at the first ratio of 11 until the ratio run sets the steps
 vp0 p0_source 0 pwl(0 {vdd})
@@ -87,9 +100,7 @@ cw_pfd_dnp pfd_dnp 0 {cwire}
 cw_pfd_dnpb pfd_dnpb 0 {cwire}
 cw_pfd_trip pfd_trip 0 {cwire}
 cw_fb_logic fb_logic 0 {cwire}
-cw_ref_in ref_in 0 {cwire}
 cw_ref_pin ref_pin 0 {cwire}
-cw_sync_in sync_in 0 {cwire}
 cw_sync_pin sync_pin 0 {cwire}
 cw_p0_in p0_in 0 {cwire}
 cw_p1_in p1_in 0 {cwire}
@@ -122,7 +133,6 @@ let settled = 1.5n
 let count = 0
 let cycles = 0
 let found = 0
-let slot = 0
 let i = 0
 let k = 0
 let j = 0
@@ -141,7 +151,6 @@ let lows = 0
 let highs = 0
 let crossing = vector(64)
 let edges = vector(384)
-let counts = vector(6)
 let period = 0
 let rise = 0
 let fall = 0
@@ -182,83 +191,95 @@ wrdata ring.txt v(ph0)
 
 * clock shape over the whole cycles after settling, as clock_shape of pllsim/divider_meas.py measures it
 let count = length(time)
-let i = 0
-while time[i] < settled
-  let i = i + 1
-end
-let first = i
+let first = count - floor(mean(time ge settled)*count + 0.5)
 let lowest = vecmin(v(ph0)[first, count - 1])
 let highest = vecmax(v(ph0)[first, count - 1])
 let mid = (lowest + highest)/2
+
+* The window's sample pairs are marked by vector operations, so that the loops below, which the control
+* language runs slowly, do little at a pair that no crossing spans.
+let before = v(ph0)[first, count - 2]
+let after = v(ph0)[first + 1, count - 1]
+let before_time = time[first, count - 2]
+let after_time = time[first + 1, count - 1]
+let pairs = count - first - 1
+let marks = (before lt mid)*(after ge mid)
 
 * swing: the mean of each cycle's extremes between rising crossings of the mid-level
 let cycles = 0
 let lows = 0
 let highs = 0
 let started = 0
-let i = first + 1
-while i < count
-  if v(ph0)[i - 1] < mid
-    if v(ph0)[i] >= mid
-      if started > 0
-        let lows = lows + lowest
-        let highs = highs + highest
-        let cycles = cycles + 1
-      end
-      let started = 1
-      let lowest = v(ph0)[i]
-      let highest = v(ph0)[i]
+let m = 0
+while m < pairs
+  if marks[m] > 0
+    if started > 0
+      let lows = lows + vecmin(v(ph0)[started, first + m])
+      let highs = highs + vecmax(v(ph0)[started, first + m])
+      let cycles = cycles + 1
     end
+    let started = first + m + 1
   end
-  if v(ph0)[i] < lowest
-    let lowest = v(ph0)[i]
-  end
-  if v(ph0)[i] > highest
-    let highest = v(ph0)[i]
-  end
-  let i = i + 1
+  let m = m + 1
 end
 let low = lows/cycles
 let high = highs/cycles
 let swing = high - low
 
-* crossings of the 10, 50 and 90 % levels, 64 places a slot in edges: rising in slots 0 to 2,
-* falling in slots 3 to 5, their numbers in counts
-let slot = 0
-foreach share 0.1 0.5 0.9
-  let mid = low + $share*swing
-  let found = 0
-  let i = first + 1
-  while i < count
-    if v(ph0)[i - 1] < mid
-      if v(ph0)[i] >= mid
-        let edges[64*slot + found] = time[i - 1] + (mid - v(ph0)[i - 1])/(v(ph0)[i] - v(ph0)[i - 1])*(time[i] - time[i - 1])
-        let found = found + 1
-      end
+* crossings of the 10, 50 and 90 % levels, 64 places a slot in edges: rising in slots 0 to 2 and
+* falling in slots 3 to 5, with their numbers in found0 to found5
+let slope = (after_time - before_time)/(after - before + (after eq before))
+let level10 = low + 0.1*swing
+let level50 = low + 0.5*swing
+let level90 = low + 0.9*swing
+let rise10 = (before lt level10)*(after ge level10)
+let rise50 = (before lt level50)*(after ge level50)
+let rise90 = (before lt level90)*(after ge level90)
+let fall10 = (before gt level10)*(after le level10)
+let fall50 = (before gt level50)*(after le level50)
+let fall90 = (before gt level90)*(after le level90)
+let marks = rise10 + rise50 + rise90 + fall10 + fall50 + fall90
+let found0 = 0
+let found1 = 0
+let found2 = 0
+let found3 = 0
+let found4 = 0
+let found5 = 0
+let m = 0
+while m < pairs
+  if marks[m] > 0
+    if rise10[m] > 0
+      let edges[found0] = before_time[m] + (level10 - before[m])*slope[m]
+      let found0 = found0 + 1
     end
-    let i = i + 1
-  end
-  let counts[slot] = found
-  let found = 0
-  let i = first + 1
-  while i < count
-    if v(ph0)[i - 1] > mid
-      if v(ph0)[i] <= mid
-        let edges[64*(slot + 3) + found] = time[i - 1] + (mid - v(ph0)[i - 1])/(v(ph0)[i] - v(ph0)[i - 1])*(time[i] - time[i - 1])
-        let found = found + 1
-      end
+    if rise50[m] > 0
+      let edges[64 + found1] = before_time[m] + (level50 - before[m])*slope[m]
+      let found1 = found1 + 1
     end
-    let i = i + 1
+    if rise90[m] > 0
+      let edges[128 + found2] = before_time[m] + (level90 - before[m])*slope[m]
+      let found2 = found2 + 1
+    end
+    if fall10[m] > 0
+      let edges[192 + found3] = before_time[m] + (level10 - before[m])*slope[m]
+      let found3 = found3 + 1
+    end
+    if fall50[m] > 0
+      let edges[256 + found4] = before_time[m] + (level50 - before[m])*slope[m]
+      let found4 = found4 + 1
+    end
+    if fall90[m] > 0
+      let edges[320 + found5] = before_time[m] + (level90 - before[m])*slope[m]
+      let found5 = found5 + 1
+    end
   end
-  let counts[slot + 3] = found
-  let slot = slot + 1
+  let m = m + 1
 end
 
 * period over the mid-level rises after the first 10 % rise
 let cycles = 0
-let found = counts[1]
 let k = 0
-while k < found
+while k < found1
   if edges[64 + k] > edges[0]
     let crossing[cycles] = edges[64 + k]
     let cycles = cycles + 1
@@ -280,8 +301,7 @@ while k < cycles - 1
     let j = j + 1
   end
   let edge = edges[128 + j]
-  let found = counts[0]
-  let j = found - 1
+  let j = found0 - 1
   while edges[j] > first
     let j = j - 1
   end
@@ -296,8 +316,7 @@ while k < cycles - 1
     let j = j + 1
   end
   let edge = edges[192 + j]
-  let found = counts[5]
-  let j = found - 1
+  let j = found5 - 1
   while edges[320 + j] > middle
     let j = j - 1
   end
@@ -336,20 +355,21 @@ tran $&step $&stop 0 $&step uic
 wrdata placing.txt v(fb)
 let count = length(time)
 let mid = level/2
+let before = v(fb)[0, count - 2]
+let after = v(fb)[1, count - 1]
+let marks = (before lt mid)*(after ge mid)
 let cycles = 0
-let i = 1
-while i < count
-  if v(fb)[i - 1] < mid
-    if v(fb)[i] >= mid
-      let edge = time[i - 1] + (mid - v(fb)[i - 1])/(v(fb)[i] - v(fb)[i - 1])*(time[i] - time[i - 1])
-      if cycles = 1
-        let fb_second = edge
-      end
-      let fb_start = edge
-      let cycles = cycles + 1
+let m = 0
+while m < count - 1
+  if marks[m] > 0
+    let edge = time[m] + (mid - before[m])/(after[m] - before[m])*(time[m + 1] - time[m])
+    if cycles = 1
+      let fb_second = edge
     end
+    let fb_start = edge
+    let cycles = cycles + 1
   end
-  let i = i + 1
+  let m = m + 1
 end
 
 * ratio run from the same start, so its FB edges match the placing run's until the first step
@@ -408,6 +428,8 @@ wrdata waves.txt v(ph0) v(fb) v(p0) v(p1) v(p2) v(p3) v(p4)
 * SYNC run: REF_D half a division cycle off the free-running FB, placed from the placing run's second
 * FB edge, since the run matches the placing run up to SYNC, and SYNC raised just after a REF_D edge
 * for one and a half reference periods
+alterparam sync_on = 1
+reset
 let reference_period = 11*period
 let reference_start = fb_second + 0.5*reference_period
 let sync_rise = reference_start + 0.1*reference_period
@@ -439,14 +461,6 @@ let sync_wave[7] = level
 let sync_wave[8] = sync_fall + 10p
 let sync_wave[9] = 0
 alter @vsync[pwl] = [ $&sync_wave ]
-let j = 0
-foreach pin 0 1 2 3 4
-  let steps = vector(2)
-  let steps[0] = 0
-  let steps[1] = (floor(11/power[j]) - 2*floor(11/power[j]/2))*level
-  alter @vp{$pin}[pwl] = [ $&steps ]
-  let j = j + 1
-end
 let stop = reference_start + 2.4*reference_period
 let stop = (floor(stop/step) + 1.35)*step
 tran $&step $&stop 0 $&step uic
