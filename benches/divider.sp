@@ -133,7 +133,6 @@ let settled = 1.5n
 let count = 0
 let cycles = 0
 let found = 0
-let i = 0
 let k = 0
 let j = 0
 let first = 0

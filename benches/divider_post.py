@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -25,21 +24,9 @@ TIMES = ["period", "low", "high", "rise", "fall", "duty", "fb_start", "fb_second
 
 
 def named_values(path, names):
-    """The "name = number" lines of a file written by the deck; a missing or garbled name raises."""
     if not path.is_file():
         raise MeasurementError(f"{path} does not exist")
-    found = {}
-    for line in path.read_text().splitlines():
-        fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip() in names:
-            try:
-                found[fields[0].strip()] = float(fields[1])
-            except ValueError:
-                raise MeasurementError(f"{path}: {line.strip()!r} is not a number") from None
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    return found
+    return divider_meas.named_values(path.read_text(), names)
 
 
 def rising(times, wave, vdd, after):
@@ -53,10 +40,7 @@ def check_clock(folder, deck):
     if abs(clock["drift"]) > SETTLED_DRIFT:
         raise MeasurementError(f"the ring's period moved by {clock['drift']:.2e} of itself in the ring run, "
                                f"so it had not settled {SETTLED:.3g} s after power-up")
-    for name in ("period", "low", "high", "rise", "fall", "duty"):
-        if abs(deck[name] - clock[name]) > SHAPE_TOLERANCE * max(abs(clock[name]), 1.0 if name in ("low", "high")
-                                                                   else abs(clock[name])):
-            raise MeasurementError(f"the deck's clock {name} of {deck[name]:.6g} differs from {clock[name]:.6g}")
+    divider_meas.check_shape(deck, clock, SHAPE_TOLERANCE)
     divider_meas.pulse_timing(clock)
     return clock
 

@@ -263,3 +263,35 @@ def restart_delay(divided_edges, reference_edges, sync_rise):
     if abs(after[0] - restarts[1]) > period / 2:
         raise MeasurementError("the divided edge after the restart lies more than half a period from a reference edge")
     return float(after[0] - restarts[1])
+
+
+def named_values(text, names):
+    """The values of "name = number" lines in a file that a deck wrote; a missing, repeated or garbled name raises."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split("=")
+        name = fields[0].strip()
+        if name not in names:
+            continue
+        if len(fields) != 2 or name in found:
+            raise MeasurementError(f"{line.strip()!r} is garbled or repeats {name}")
+        try:
+            found[name] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{line.strip()!r} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasurementError(f"{name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def check_shape(used, measured, tolerance):
+    """Raise unless the clock shape a deck used agrees with the measured one, each figure within tolerance of
+    itself (of 1 V for the levels)."""
+    for name in ("period", "low", "high", "rise", "fall", "duty"):
+        scale = 1.0 if name in ("low", "high") else abs(measured[name])
+        if not abs(used[name] - measured[name]) <= tolerance * scale:
+            raise MeasurementError(f"the deck's clock {name} of {used[name]:.6g} differs from the measured "
+                                   f"{measured[name]:.6g}")

@@ -333,3 +333,25 @@ def test_restart_delay_bad():
                                  ([1.3 * ns, 2.7 * ns, 4.2 * ns], reference, 2.1 * ns)):
         with pytest.raises(MeasurementError):
             divider_meas.restart_delay(divided, edges, sync)
+
+
+# values a deck wrote
+
+def test_named_values_of_a_deck_file():
+    text = "period = 1.2685572516e-10\nlow = -5.632820737e-03\nother = 3\n"
+    assert divider_meas.named_values(text, ["low", "period"]) == {"period": 1.2685572516e-10, "low": -5.632820737e-03}
+
+
+@pytest.mark.parametrize("text", ["period = 1e-10\n", "period = 1e-10\nlow = x\n", "period = 1e-10\nlow = nan\n",
+                                  "period = 1e-10\nlow = 0\nlow = 1\n", ""])
+def test_named_values_bad(text):
+    with pytest.raises(MeasurementError):
+        divider_meas.named_values(text, ["period", "low"])
+
+
+def test_check_shape():
+    measured = {"period": 127e-12, "low": -0.005, "high": 0.61, "rise": 20e-12, "fall": 16e-12, "duty": 0.48}
+    divider_meas.check_shape(dict(measured, period=127e-12 * (1 + 1e-9)), measured, 1e-8)
+    for name, value in (("period", 254e-12), ("rise", 16e-12), ("fall", 20e-12), ("low", 0.005), ("duty", np.nan)):
+        with pytest.raises(MeasurementError):
+            divider_meas.check_shape(dict(measured, **{name: value}), measured, 1e-8)

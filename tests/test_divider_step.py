@@ -25,6 +25,7 @@ def short_deck(folder, share):
     header, netlist = typical.corner_files(
         folder, "".join((typical.ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
     text = (typical.ROOT / "benches" / "divider.sp").read_text()
+    assert text.count("tran 1p ") == 1, "the ring run's step must be 1 ps"
     for old, new in ((STEP, f"let step = {3 * share:g}p"),
                      (SCHEDULE, "compose schedule values " + " ".join(map(str, SWEEP + ALTERNATE))),
                      (".include driver.sp", f".include {typical.ROOT / 'benches' / 'driver.sp'}")):
