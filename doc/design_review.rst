@@ -304,3 +304,95 @@ Five findings concern rows that later work builds. They stay open and stand in `
      - High (logic function during band search)
      - Constrain the flow at the highest FB the sequencer can produce, or keep FB within the constraint by design, and state the highest FB in the datasheet.
      - Flow bench slack at the stated clock. Open.
+
+The review of the locked corners, circuits, model, logic and documents found the following. Its later findings on the parts still to be built (DR-60 to DR-64 and DR-69 to DR-71) stand with those parts in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-48
+     - The proportional pump's null sat 6.5 to 9.4 ps from the integral pump's, because its steering was the arrangement that the integral pump's dump-order fix removed. The split set the loop's static offset and a steady proportional kick of about 1.1 ps a cycle that starts at release and was fitted as integral action.
+     - High (model_agreement, lock rows)
+     - The proportional pump has the integral pump's switch section at twice its current, with EN, CUT, FUP and FDN formed ahead of the NAND2, and the PFD's proportional drivers went from 3 to 6 fins (``doc/failures/pump-prop-null.md``).
+     - Project row pfd_pump_prop_zero (±2 ps) beside pfd_pump_zero, at VMID and at the lock VINT of the 3.0 and 4.5 GHz channels at every corner. @@DR48@@
+   * - DR-49
+     - The integral pump's steering nodes idled at VMID, so its null moved by about −0.29 ps/mV of VINT − VMID, to −18.7 ps at the 4.4875 GHz channel's lock point at slow.
+     - High (BAL reach at far lock points, dtc_gain_error)
+     - The idle currents return into a unity-gain follower of VINT whose input pair and degenerated load are eight units a side, with 5 pF on the dump node as its dominant pole (``doc/failures/pump-int-vint-null.md``).
+     - pfd_pump bench at the lock VINT of the extreme channels at every corner, judged by pfd_pump_zero. @@DR49@@
+   * - DR-50
+     - At slow process, 0 °C and 0.665 V, TRIM at code 0 leaves K at 0.168 to 0.185 against 0.157, and the budget's bandwidth reaches 12.4 MHz.
+     - High (bandwidth at a crossing)
+     - A fifth TRIM bit down to about ×0.55 at the present step.
+     - Open. TRIM is still four bits (``signoff/pending``, case DR-50). @@DR50@@
+   * - DR-51
+     - ``.noise`` at slow gave VPROP 60 nV/√Hz from 1 to 50 MHz with an unfiltered ladder tap, about 3.8 ps of the 5 ps jitter row by itself.
+     - High (jitter)
+     - 10 pF on the VPM tap, precharged for about 200 ns after EN from a low-impedance copy, the unused VPM_LO and VPM_HI buffers' current spent on the VPM buffer's input pair, and the bias model given the same rise (``doc/failures/bias-precharge-leak.md``).
+     - Project row vprop_noise (at most 40 nV/√Hz at 1 MHz at slow, ``.noise`` with the default solver). @@DR51@@
+   * - DR-52
+     - After the first lock every relock ran in LOCKING with ARM low and the output gate open, so a reference stop there moved single output periods by up to −19.4 %.
+     - High (lor_hold)
+     - After the first lock every relock runs armed through a REALIGN state: HOLD rises and PEN falls, ARM is low for one FB cycle while SYNC holds the divider, and the divider restarts on REF_D before the pumps are enabled. An assertion fails if the loop runs unarmed with the gate open (``doc/failures/logic-sync-restart.md``).
+     - Logic bench: a 1 ns phase step, a 20 mV supply step and a 10 µs stop after lock, each relocking armed, and stops after a trip, after the supply step and during the relock, with the hold judged whenever the gate is open. @@DR52@@
+   * - DR-53
+     - calibration_out_of_reach and offset_out_of_reach ended in LOCKED with cal_done set, and LOCKING had no time-out.
+     - High (a failed calibration reads as done)
+     - Sticky calibration-failed and trim-at-rail status bits (STATUS bits 13 and 14) withhold cal_done, and a relock that has not locked within 8 µs closes the gate and searches the bands again.
+     - Logic bench: both failed calibrations end with cal_done 0 and the failure bit set, and a proportional pump at half current sets the trim-at-rail bit. @@DR53@@
+   * - DR-54
+     - A refused write was forgotten at the next write, so NINT = 18 refused and then FRAC = 0 accepted locked the loop at 4.000000 GHz with no flag, and fields read by FB flops were accepted while running without a synchroniser.
+     - High (wrong channel without a flag, torn register loads)
+     - The refused bit stays until software writes 1 to STATUS bit 6, and the refused address is kept at address 15. The channel is checked as one pair at START. Fields that FB logic reads are refused while running, and BAND, TRIM, BAL and MANUAL reach FB in manual mode through a filter that passes a value seen alike on two FB edges.
+     - Logic bench: NINT written before FRAC, a write after a refused one, and a field written while running. @@DR54@@
+   * - DR-55
+     - The README carried bench method and run history, and the datasheet, review table and pending list mixed figures of several runs.
+     - Medium (untrue documents)
+     - The README is the IP's front page under about 1,000 words, the bench methods moved to ``doc/lock-bench.md``, ``doc/model-bench.md`` and ``doc/simulation-time.md``, and the datasheet, this table and the pending list take their figures from the CI run that the README names.
+     - @@DR55@@
+   * - DR-56
+     - ``model_meas.bandwidth_hz`` taking the first −3 dB crossing instead of the last passed every test, because the test's response fell only once.
+     - Medium (untrue bandwidth)
+     - A test whose response dips below −3 dB and recovers before its final fall.
+     - ``tests/test_bandwidth_dip.py``, which also applies the first-crossing bug (``tests/faults/bandwidth_first_crossing.patch``) to a copy and checks that the dip case catches it.
+   * - DR-57
+     - 240 of the loop's 1,021 transistors were identical static units in parallel, and no file wrote a repeated group once.
+     - Medium (lock bench cost, style)
+     - Units that switch together are merged into one device with the summed fins and a comment ``N units of GROUP``, and the ring's stage and band slice and the proportional pump's static inverters are unit subcircuits. pump_prop went from 213 to 69 transistors before its new switch section (81 after), pump_int from 110 to 54 before its follower (61 after) and bias from 89 to 49 before the VPM change (44 after). Every pump and DTC figure agreed within 0.01 % after the merge alone (pump and dtc benches at typical, 2026-12-22).
+     - Lock bench CPU a simulated ns before and after (README). @@DR57@@
+   * - DR-58
+     - The held fit read the transistor loop's integral strength 13 to 75 % above the model's, mostly from the proportional pump's kick at release, and the model's fit left free a static offset that the bench knows.
+     - High (model_agreement)
+     - The nulls are together (DR-48). The model's fit holds its static error, the release frequency error is judged on its trend across the held window, and the bench prints the fits over 30 and 40 cycles, with step_error_pct the larger.
+     - Lock bench at every corner. @@DR58@@
+   * - DR-59
+     - K on transistors was 11 to 15 % below the model's, because the model took one current a code for every pulse width.
+     - High (model_agreement)
+     - The model bench measures the proportional pump's charge from PFD-driven runs over ±5 to ±50 ps at the lock point and prints it, and the model's proportional pump adds the measured charge beyond the code's current at the end of each pulse pair. Forced pulses carry the code's currents alone.
+     - Model bench at every corner. @@DR59@@
+   * - DR-65
+     - Sixteen geometric TRIM codes over ×0.55 to ×1.4 would make each step 6.4 % and break the sequencer's one-step window.
+     - High (bandwidth)
+     - A fifth TRIM bit at the present 2^(1/15) step, codes 0 to 20, reset code 13.
+     - Open, with DR-50.
+   * - DR-66
+     - 10 pF on the ladder tap settles in 0.6 to 1.2 µs against the band search's 100 ns, and the bias model set VMID and VPM at once.
+     - High (cold start)
+     - The tap is precharged for about 200 ns after EN, and the bias model rises with a 15 ns time constant.
+     - Scratch start-up decks at typical and slow put VPM within 1 % 62 to 81 ns after EN (2026-12-22, schematic). The model's cold starts run with the rise.
+   * - DR-67
+     - Relocking armed needs the watchdog's latch cleared and FB realigned, and mmd had no realign input.
+     - High (lor_hold, output clock)
+     - mmd has a SYNC input that stops its clock after the next FB edge and restarts it at the next REF_D rise. The model divider restarts at the second REF_D edge of the hold and ends a hold by itself after two division cycles (``doc/failures/logic-sync-restart.md``).
+     - Divider bench SYNC run (sync_restart_ps) and the logic bench's relock cases. Open: the transistor divider restarts at the first REF_D edge and has no time-out (case sync_restart).
+   * - DR-68
+     - One offset a device line would give a merged device one draw for n units, and fewer draws would reshuffle every seed.
+     - Medium (pump_bal_reach, pump_trim_reach)
+     - A merged device of n units takes the mean of its units' draws in the original order, unit-subcircuit instances are drawn one by one, and the follower's pair and load are eight units each.
+     - pump_mismatch at typical: BAL and TRIM reach 4.96 and 7.31 sigma before the merge and 4.97 and 7.52 after it (2026-12-22). @@DR68@@
