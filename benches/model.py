@@ -1263,8 +1263,8 @@ def main():
     print("note: ring measured in every band on its own, on the coarse VINT grid and about each channel's lock point")
     print("note: DTC delay measured at all 128 codes, pump currents at all 16 BAL and TRIM codes, scaled to "
           "PFD-driven runs at the lock point of each channel's band")
-    print("note: the proportional pump's charge a cycle taken against pulse width from PFD-driven runs over "
-          "5 to 50 ps of error at the same lock points")
+    print("note: the proportional pump's charge a cycle measured against pulse width from PFD-driven runs over "
+          "5 to 50 ps of error at the same lock points, printed and not used by the model")
     print(f"note: G_INIT is the design value from a {fit.G_INIT_LSB * 1e12:.2f} ps LSB at every corner")
 
     # the pool runs every simulation, two at a time; the fits that wait on several of them run beside it
