@@ -270,7 +270,9 @@ def deck(corner, plan, stop, wave, targets):
     # the run starts from the bias operating point with vint preset to vmid, because the bias needs up to
     # 100 ns to start from zero, and arm rises before the first edge, so the watchdog does not hold a
     # command left over from it
-    lines += ["", ".control", "set num_threads=1", f"tran {STEP} {stop:.6e} 0 {STEP}",
+    # the transient's own operating point fails at typical and fast since the VINT follower and the VPM
+    # precharge came in, while a separate op converges and leaves its solution as the transient's first guess
+    lines += ["", ".control", "set num_threads=1", "op", f"tran {STEP} {stop:.6e} 0 {STEP}",
               f"wrdata {wave} v(vint) v(vprop) v(vpm)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
