@@ -45,7 +45,8 @@ def dc_deck(corner, title, levels, vint, vprop_offset=OFFSET):
     # KLU: the default solver takes about 500 Newton iterations on these operating points, and its leakage
     # currents sit up to 20 pA off KLU's, which do not move when vntol and abstol are made 100 times tighter
     lines = [f"* pump bench: {title}", f".include {corner['header']}", f".include {corner['netlist']}"] + [
-        ".options method=trap klu",
+        # 1 Tohm from every node, under a pA at the supply, lets the operating point converge at the crossings
+        ".options method=trap klu rshunt=1e12",
         "",
         "* supplies",
         "vsupply vdd 0 {vdd}",
@@ -164,7 +165,7 @@ def clkout_deck(corner, title, period, enable, stop, control, step):
         f"* pump bench: {title}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        ".options method=trap minbreak=1e-16",
+        ".options method=trap minbreak=1e-16 rshunt=1e12",
         "",
         "* supplies",
         f"vsupply vdd 0 pwl(0 0 {RAMP} {{vdd}})",

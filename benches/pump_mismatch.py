@@ -33,7 +33,9 @@ def deck(corner, netlist, title, code):
         f".include {netlist}",
         "* KLU: the default solver takes about 500 Newton iterations through gmin stepping on these points, and",
         "* source stepping at code 15, where KLU takes about 130",
-        ".options klu",
+        # 1 Tohm from every node, under a pA at the supply, lets the operating point converge for seeds whose
+        # follower and precharge leave Newton no start otherwise
+        ".options klu rshunt=1e12",
         "",
         "* supplies",
         "vsupply vdd 0 {vdd}",
