@@ -17,6 +17,8 @@ DRIVER = ROOT / "benches" / "driver.sp"
 # the proportional null by 0.06 ps. Two offsets therefore give each null, and a null outside them is still
 # printed from the same line.
 OFFSETS_PS = (-5, 5)
+# VMID over VDD, the operating point's guess for vint and the follower's output
+VMID_GUESS = 0.46
 PERIOD = 4e-9
 FB_WIDTH = 250e-12
 EDGE = 25e-12
@@ -270,8 +272,10 @@ def deck(corner, plan, stop, wave, targets):
     # the run starts from the bias operating point with vint preset to vmid, because the bias needs up to
     # 100 ns to start from zero, and arm rises before the first edge, so the watchdog does not hold a
     # command left over from it
-    # the transient's own operating point fails at typical and fast since the VINT follower and the VPM
-    # precharge came in, while a separate op converges and leaves its solution as the transient's first guess
+    # the operating point needs a guess for vint and the follower's output since they came in, and the op
+    # ahead of the transient leaves its solution as the transient's first guess
+    guess = VMID_GUESS * vdd
+    lines += ["", f".nodeset v(vint)={guess:.3f} v(xint.dump)={guess:.3f}"]
     lines += ["", ".control", "set num_threads=1", "op", f"tran {STEP} {stop:.6e} 0 {STEP}",
               f"wrdata {wave} v(vint) v(vprop) v(vpm)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -299,7 +303,7 @@ def main():
     # the stop time sits off the 1 ps step grid, so the run does not abort on its last step
     stop = closing[-1] - QUIET + OFF_GRID
     wave = folder / "pfd_pump.txt"
-    ngspice.run(deck(corner, plan, stop, wave, targets), folder, "pfd_pump")
+    ngspice.run_with_start_retry(deck(corner, plan, stop, wave, targets), folder, "pfd_pump", ".options rshunt=1e12")
     times, (vint, vprop, vpm) = read_columns(wave, 3)
 
     # vint floats on ci, so its change across a cycle is the net charge of the integral pump and the ring's load

@@ -12,6 +12,8 @@ from pllsim.mismatch import with_threshold_mismatch, worst_code, worst_deviation
 
 SEEDS = ROOT / "tests" / "cases" / "mismatch_seeds.txt"
 CELLS = ("bias", "pump_int", "pump_prop")
+# VMID over VDD, the operating point's guess for the follower's output
+VMID_GUESS = 0.46
 SIGMA = 0.010
 MIDDLE = 8
 CODES = 16
@@ -33,9 +35,8 @@ def deck(corner, netlist, title, code):
         f".include {netlist}",
         "* KLU: the default solver takes about 500 Newton iterations through gmin stepping on these points, and",
         "* source stepping at code 15, where KLU takes about 130",
-        # 1 Tohm from every node, under a pA at the supply, lets the operating point converge for seeds whose
-        # follower and precharge leave Newton no start otherwise
-        ".options klu rshunt=1e12",
+        ".options klu",
+        f".nodeset v(xint_up.dump)={VMID_GUESS * vdd:.3f} v(xint_down.dump)={VMID_GUESS * vdd:.3f}",
         "",
         "* supplies",
         "vsupply vdd 0 {vdd}",
@@ -92,8 +93,8 @@ def measure(corner, netlist, name, rp):
     """Currents at code 0, at each single-bit code and at code 15, and every code rebuilt from the first five."""
     found = {}
     for code in MEASURED:
-        log = ngspice.run(deck(corner, netlist, f"{name} at code {code}", code), corner["dir"],
-                          f"mismatch_{name}_{code}")
+        log = ngspice.run_with_start_retry(deck(corner, netlist, f"{name} at code {code}", code), corner["dir"],
+                                           f"mismatch_{name}_{code}", ".options rshunt=1e12")
         values = ngspice.values(log, ["int_up", "int_down", "prop_up", "prop_down"])
         for key, value in values.items():
             if not value > 0:

@@ -57,6 +57,23 @@ def run(deck, folder, name, minutes=30):
     return text
 
 
+
+def run_with_start_retry(deck, folder, name, fallback, minutes=30):
+    """run(), and once more with the fallback line after the title when no operating point was found.
+
+    The pumps' VINT follower and the VPM precharge leave Newton without a start at some seeds and corners,
+    where a shunt or another solver finds the same operating point.
+    """
+    try:
+        return run(deck, folder, name, minutes)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if "operating point could not be simulated" not in log.read_text().lower():
+            raise
+    title, rest = deck.split("\n", 1)
+    print(f"note: {name} found no operating point, so it runs once more with '{fallback}'")
+    return run(f"{title}\n{fallback}\n{rest}", folder, f"{name}_retry", minutes)
+
 def check(text, log="the log"):
     """Raise on an abort or error in an ngspice log; ngspice can abort with exit code 0.
 
