@@ -17,8 +17,9 @@ DRIVER = ROOT / "benches" / "driver.sp"
 # the proportional null by 0.06 ps. Two offsets therefore give each null, and a null outside them is still
 # printed from the same line.
 OFFSETS_PS = (-5, 5)
-# VMID over VDD, the operating point's guess for vint and the follower's output
-VMID_GUESS = 0.46
+# guesses for vint and the follower's output over VDD, tried in turn: Newton's start at fast is so
+# sensitive that 0.46 fails where 0.463 and 0.49 converge to the same point
+VMID_GUESSES = (0.46, 0.463, 0.49, 0.43)
 PERIOD = 4e-9
 FB_WIDTH = 250e-12
 EDGE = 25e-12
@@ -205,7 +206,7 @@ def lock_points(corner):
     return locks
 
 
-def deck(corner, plan, stop, wave, targets):
+def deck(corner, plan, stop, wave, targets, guess=VMID_GUESSES[0]):
     """targets holds (band, VINT) of every segment after the first, which runs at BAND about VMID."""
     vdd = corner["vdd"]
     reference, feedback = sources(plan)
@@ -274,8 +275,7 @@ def deck(corner, plan, stop, wave, targets):
     # command left over from it
     # the operating point needs a guess for vint and the follower's output since they came in, and the op
     # ahead of the transient leaves its solution as the transient's first guess
-    guess = VMID_GUESS * vdd
-    lines += ["", f".nodeset v(vint)={guess:.3f} v(xint.dump)={guess:.3f}"]
+    lines += ["", f".nodeset v(vint)={guess * vdd:.3f} v(xint.dump)={guess * vdd:.3f}"]
     lines += ["", ".control", "set num_threads=1", "op", f"tran {STEP} {stop:.6e} 0 {STEP}",
               f"wrdata {wave} v(vint) v(vprop) v(vpm)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -303,7 +303,8 @@ def main():
     # the stop time sits off the 1 ps step grid, so the run does not abort on its last step
     stop = closing[-1] - QUIET + OFF_GRID
     wave = folder / "pfd_pump.txt"
-    ngspice.run_with_start_retry(deck(corner, plan, stop, wave, targets), folder, "pfd_pump", ".options rshunt=1e12")
+    starts = [deck(corner, plan, stop, wave, targets, guess) for guess in VMID_GUESSES]
+    ngspice.run_first_start(starts, folder, "pfd_pump")
     times, (vint, vprop, vpm) = read_columns(wave, 3)
 
     # vint floats on ci, so its change across a cycle is the net charge of the integral pump and the ring's load

@@ -93,8 +93,9 @@ def measure(corner, netlist, name, rp):
     """Currents at code 0, at each single-bit code and at code 15, and every code rebuilt from the first five."""
     found = {}
     for code in MEASURED:
-        log = ngspice.run_with_start_retry(deck(corner, netlist, f"{name} at code {code}", code), corner["dir"],
-                                           f"mismatch_{name}_{code}", ".options rshunt=1e12")
+        text = deck(corner, netlist, f"{name} at code {code}", code)
+        log = ngspice.run_first_start([text, text.replace(".options klu", ".options klu rshunt=1e12", 1)],
+                                      corner["dir"], f"mismatch_{name}_{code}")
         values = ngspice.values(log, ["int_up", "int_down", "prop_up", "prop_down"])
         for key, value in values.items():
             if not value > 0:

@@ -58,21 +58,26 @@ def run(deck, folder, name, minutes=30):
 
 
 
-def run_with_start_retry(deck, folder, name, fallback, minutes=30):
-    """run(), and once more with the fallback line after the title when no operating point was found.
+
+def run_first_start(decks, folder, name, minutes=30):
+    """run() on each deck in turn until one finds its operating point, and its log.
 
     The pumps' VINT follower and the VPM precharge leave Newton without a start at some seeds and corners,
-    where a shunt or another solver finds the same operating point.
+    and a shunt or another guess for the same nodes finds the same operating point. Any other failure ends
+    the search.
     """
-    try:
-        return run(deck, folder, name, minutes)
-    except SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if "operating point could not be simulated" not in log.read_text().lower():
-            raise
-    title, rest = deck.split("\n", 1)
-    print(f"note: {name} found no operating point, so it runs once more with '{fallback}'")
-    return run(f"{title}\n{fallback}\n{rest}", folder, f"{name}_retry", minutes)
+    if not decks:
+        raise SimulationError(f"{name}: no deck to run")
+    for attempt, deck in enumerate(decks):
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        try:
+            return run(deck, folder, label, minutes)
+        except SimulationError:
+            log = Path(folder) / f"{label}.log"
+            if "operating point could not be simulated" not in log.read_text().lower():
+                raise
+            print(f"note: {label} found no operating point")
+    raise SimulationError(f"{name}: none of {len(decks)} starts found an operating point")
 
 def check(text, log="the log"):
     """Raise on an abort or error in an ngspice log; ngspice can abort with exit code 0.

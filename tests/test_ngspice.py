@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 import sys
 
 import pytest
@@ -130,3 +131,39 @@ def test_cpu_seconds_count_a_waited_child():
                    check=True)
     spent = ngspice.cpu_seconds() - before
     assert 0.25 < spent < 1.5
+
+
+def fake_runs(monkeypatch, outcomes):
+    calls = []
+
+    def run(deck, folder, name, minutes=30):
+        calls.append(name)
+        outcome = outcomes[len(calls) - 1]
+        if outcome == "ok":
+            return f"log of {name}"
+        (Path(folder) / f"{name}.log").write_text(outcome)
+        raise ngspice.SimulationError(f"ngspice exited with 1; see {name}.log")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return calls
+
+
+def test_first_start_moves_on_only_from_a_missing_operating_point(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["Error: The operating point could not be simulated successfully.", "ok"])
+    assert ngspice.run_first_start(["a", "b"], tmp_path, "deck") == "log of deck_retry1"
+    assert calls == ["deck", "deck_retry1"]
+
+
+def test_first_start_stops_at_any_other_failure(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small", "ok"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_first_start(["a", "b"], tmp_path, "deck")
+    assert calls == ["deck"]
+
+
+def test_first_start_fails_when_no_start_converges(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["Error: The operating point could not be simulated successfully."] * 2)
+    with pytest.raises(ngspice.SimulationError, match="none of 2 starts"):
+        ngspice.run_first_start(["a", "b"], tmp_path, "deck")
+    with pytest.raises(ngspice.SimulationError, match="no deck"):
+        ngspice.run_first_start([], tmp_path, "deck")
