@@ -8,7 +8,10 @@
 .param clock_low=0 clock_high=0.7 clock_rise=25p clock_fall=25p clock_width=40p clock_period=127p
 
 * KLU: the sparse solver needs many more iterations a step on the extracted kit cells
-.options method=trap klu minbreak=1e-16
+* gear: under trap every start from zero at fast aborts 66 ps in with a time step too small at the PFD's
+* watchdog capacitor, which loads FB here; gear moved the fast figures by 0.17 % in frequency and 0.17 ps
+* in FB delay (2026-12-22)
+.options method=gear klu minbreak=1e-16
 
 vsupply vdd 0 {vdd}
 

@@ -273,10 +273,9 @@ def deck(corner, plan, stop, wave, targets, guess=VMID_GUESSES[0]):
     # the run starts from the bias operating point with vint preset to vmid, because the bias needs up to
     # 100 ns to start from zero, and arm rises before the first edge, so the watchdog does not hold a
     # command left over from it
-    # the operating point needs a guess for vint and the follower's output since they came in, and the op
-    # ahead of the transient leaves its solution as the transient's first guess
+    # the operating point needs a guess for vint and the follower's output since they came in
     lines += ["", f".nodeset v(vint)={guess * vdd:.3f} v(xint.dump)={guess * vdd:.3f}"]
-    lines += ["", ".control", "set num_threads=1", "op", f"tran {STEP} {stop:.6e} 0 {STEP}",
+    lines += ["", ".control", "set num_threads=1", f"tran {STEP} {stop:.6e} 0 {STEP}",
               f"wrdata {wave} v(vint) v(vprop) v(vpm)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -325,32 +325,32 @@ The review of the locked corners, circuits, model, logic and documents found the
      - The integral pump's steering nodes idled at VMID, so its null moved by about −0.29 ps/mV of VINT − VMID, to −18.7 ps at the 4.4875 GHz channel's lock point at slow.
      - High (BAL reach at far lock points, dtc_gain_error)
      - The idle currents return into a unity-gain follower of VINT whose input pair and degenerated load are eight units a side, with 5 pF on the dump node as its dominant pole (``doc/failures/pump-int-vint-null.md``).
-     - pfd_pump bench at the lock VINT of the extreme channels at every corner, judged by pfd_pump_zero. @@DR49@@
+     - pfd_pump bench at the lock VINT of the extreme channels at every corner, judged by pfd_pump_zero. With the follower the null moves by +0.001 ps/mV at typical and −0.007 ps/mV at slow over VMID ± 60 mV (a copy of the bench, 2026-12-22). Open at slow: at the 4.5 GHz channel's lock point (band 15, VINT 0.366 V) the integral null is −21.6 ps, where the pump's slope falls to 40 % of its value at VMID, which is not diagnosed (``signoff/pending``, pfd_pump_zero).
    * - DR-50
      - At slow process, 0 °C and 0.665 V, TRIM at code 0 leaves K at 0.168 to 0.185 against 0.157, and the budget's bandwidth reaches 12.4 MHz.
      - High (bandwidth at a crossing)
      - A fifth TRIM bit down to about ×0.55 at the present step.
-     - Open. TRIM is still four bits (``signoff/pending``, case DR-50). @@DR50@@
+     - Open. TRIM is still four bits (``signoff/pending``, case DR-50).
    * - DR-51
      - ``.noise`` at slow gave VPROP 60 nV/√Hz from 1 to 50 MHz with an unfiltered ladder tap, about 3.8 ps of the 5 ps jitter row by itself.
      - High (jitter)
      - 10 pF on the VPM tap, precharged for about 200 ns after EN from a low-impedance copy, the unused VPM_LO and VPM_HI buffers' current spent on the VPM buffer's input pair, and the bias model given the same rise (``doc/failures/bias-precharge-leak.md``).
-     - Project row vprop_noise (at most 40 nV/√Hz at 1 MHz at slow, ``.noise`` with the default solver). @@DR51@@
+     - Project row vprop_noise (at most 40 nV/√Hz at 1 MHz at slow, ``.noise`` with the default solver). ``.noise`` of VPROP at 1 MHz at slow gives 20.6 nV/√Hz against 60.8 before the change (vprop_noise bench, 2026-12-22).
    * - DR-52
      - After the first lock every relock ran in LOCKING with ARM low and the output gate open, so a reference stop there moved single output periods by up to −19.4 %.
      - High (lor_hold)
      - After the first lock every relock runs armed through a REALIGN state: HOLD rises and PEN falls, ARM is low for one FB cycle while SYNC holds the divider, and the divider restarts on REF_D before the pumps are enabled. An assertion fails if the loop runs unarmed with the gate open (``doc/failures/logic-sync-restart.md``).
-     - Logic bench: a 1 ns phase step, a 20 mV supply step and a 10 µs stop after lock, each relocking armed, and stops after a trip, after the supply step and during the relock, with the hold judged whenever the gate is open. @@DR52@@
+     - Logic bench: a 1 ns phase step, a 20 mV supply step and a 10 µs stop after lock, each relocking armed, and stops after a trip, after the supply step and during the relock, with the hold judged whenever the gate is open. All pass on the typical fit and on the slow and fast fits of the repaired circuits (logic bench, 34 cases, 2026-12-22); the relock after a 1 ns phase step took 0.58 µs and every output period stayed between 245.4 and 252.2 ps while the gate was open.
    * - DR-53
      - calibration_out_of_reach and offset_out_of_reach ended in LOCKED with cal_done set, and LOCKING had no time-out.
      - High (a failed calibration reads as done)
      - Sticky calibration-failed and trim-at-rail status bits (STATUS bits 13 and 14) withhold cal_done, and a relock that has not locked within 8 µs closes the gate and searches the bands again.
-     - Logic bench: both failed calibrations end with cal_done 0 and the failure bit set, and a proportional pump at half current sets the trim-at-rail bit. @@DR53@@
+     - Logic bench: both failed calibrations end with cal_done 0 and the failure bit set, and a proportional pump at half current sets the trim-at-rail bit. All pass. The model bench now shows the bit at work: at 4.4875 GHz at slow and at three channels at fast the gain count drives TRIM to code 0, and cal_done is withheld (lock_time in ``signoff/pending``, DR-50).
    * - DR-54
      - A refused write was forgotten at the next write, so NINT = 18 refused and then FRAC = 0 accepted locked the loop at 4.000000 GHz with no flag, and fields read by FB flops were accepted while running without a synchroniser.
      - High (wrong channel without a flag, torn register loads)
      - The refused bit stays until software writes 1 to STATUS bit 6, and the refused address is kept at address 15. The channel is checked as one pair at START. Fields that FB logic reads are refused while running, and BAND, TRIM, BAL and MANUAL reach FB in manual mode through a filter that passes a value seen alike on two FB edges.
-     - Logic bench: NINT written before FRAC, a write after a refused one, and a field written while running. @@DR54@@
+     - Logic bench: NINT written before FRAC, a write after a refused one, and a field written while running. All pass (logic bench, 2026-12-22).
    * - DR-55
      - The README carried bench method and run history, and the datasheet, review table and pending list mixed figures of several runs.
      - Medium (untrue documents)
@@ -395,4 +395,4 @@ The review of the locked corners, circuits, model, logic and documents found the
      - One offset a device line would give a merged device one draw for n units, and fewer draws would reshuffle every seed.
      - Medium (pump_bal_reach, pump_trim_reach)
      - A merged device of n units takes the mean of its units' draws in the original order, unit-subcircuit instances are drawn one by one, and the follower's pair and load are eight units each.
-     - pump_mismatch at typical: BAL and TRIM reach 4.96 and 7.31 sigma before the merge and 4.97 and 7.52 after it (2026-12-22). @@DR68@@
+     - pump_mismatch at typical: BAL and TRIM reach 4.96 and 7.31 sigma before the merge and 4.97 and 7.52 after it (2026-12-22). After the VPM change, 3.76 and 4.95 sigma (2026-12-22), both above 3.5 but lower than the merge alone gave, and not traced (``signoff/pending``, case vprop_noise_mismatch).
