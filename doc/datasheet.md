@@ -64,103 +64,180 @@ A write is refused, and changes nothing, when a value is wider than its field, a
 
 ## Results by block
 
-Ring, DTC and divider figures are from the CI run of 18d3009 (at a 1 ps step; the benches now run the ring per band at up to 2.5 ps, the DTC at 2.5 ps and the PFD at 2 ps, which moved no delay by more than 0.1 ps and no gain by more than 0.4 % at typical), and PFD figures from `signoff sim signoff/pll.toml pfd --corner C` at each corner on 2026-12-21, with each block driven and loaded as in the loop (the DTC's bias line from the bias block, the PFD's FB one VCO period wide, the ring phases loaded by the divider's and output gate's clock inverters, the divider's P through the logic's drivers with FB on the PFD and PH4 on the output gate). Pump figures at typical are from `signoff sim signoff/pll.toml pump --corner typical` on 2026-12-21 after the last change of the pumps, and the slow and fast pump currents are from operating-point runs of the same pumps, not from the pump bench. Bias and output gate figures are from the pump bench of 2026-12-21 before that change, which left them as they were. The pump_mismatch bench (20 named seeds at typical, CI run of 18d3009) gives a sigma of 6.6 % on the integral pump's UP/DN ratio and 3.9 % on Ip·Rp, which BAL covers to 4.96 sigma and TRIM to 7.31 sigma. The pfd_pump bench, with the PFD driving both pumps and the ring on VINT and VPROP, finds the integral pump's net charge zero at a REF_D-to-FB offset of +0.17, −0.18 and +0.65 ps at typical, slow and fast (CI run of 18d3009). Ip·Rp at slow and fast is the nominal-trim current of those runs times the fitted Rp of the lock bench.
+Run CI is the clean-clone CI run of @@COMMIT@@ that the README names. Run B is `signoff sim signoff/pll.toml BENCH --corner C` of the pump and pfd benches on the same netlists on 2026-12-22, since `signoff run` makes no row from them. The pfd deck ran at typical only (case bench-pfd_deck in `signoff/pending`).
 
-| Block | Figure | typical | slow | fast |
+| Block | Figure | typical | slow | fast | Run |
+|---|---|---|---|---|---|
+| ring | lowest frequency, band 0 (GHz) | 1.055 | 0.763 | 1.652 | CI |
+| ring | highest frequency, band 15 (GHz) | 7.881 | 5.369 | 10.477 | CI |
+| ring | least band overlap (band steps) | 1.89 | 0.97 | 2.40 | CI |
+| ring | power, band 15 at VMID (mW) | 1.63 | 1.04 | 2.60 | CI |
+| dtc | range, code 0 to 127 (ps) | 491.5 | 698.9 | 343.8 | CI |
+| dtc | LSB, and at trim 3 (ps) | 3.870, 4.222 | 5.504, 6.039 | 2.707, 2.949 | CI |
+| dtc | delay at code 0 (ps) | 576.9 | 812.4 | 410.0 | CI |
+| dtc | INL over 9 codes, untrimmed (LSB) | 0.12 | 0.17 | 0.10 | CI |
+| dtc | REF_D edges in every cycle with a code step 100 ps after REF_D (least, most) | 1, 1 | 1, 1 | 1, 1 | CI |
+| dtc | power (mW) | 0.151 | 0.137 | 0.156 | CI |
+| divider | ratios of 11 to 20 divided wrongly | @@DIVERR@@ | CI |
+| divider | clock frequency (GHz) and clock-to-FB delay (ps) | @@DIVDEL@@ | CI |
+| divider | FB after the REF_D edge that ends a SYNC hold (ps) | @@DIVSYNC@@ | CI |
+| pfd | sign errors, FB stepped early and late by 1 to 6 ps about the offset | 0 | | | B |
+| pfd | sampler offset, reset delay (ps) | −4.28, 39.3 | | | B |
+| pfd | UP / DN pulse width at zero offset (ps) | 40.5 / 38.1 | | | B |
+| pfd | watchdog time, trip delay, proportional pulse limit with ARM high (ns) | 0.516, 0.522, 0.249 | | | B |
+| pfd_pump | offsets of no net charge, integral and proportional pump, at VMID (ps) | @@NULLVMID@@ | CI |
+| pfd_pump | the same at the lock VINT of the 3.0 GHz channel (ps) | @@NULL3000@@ | CI |
+| pfd_pump | the same at the lock VINT of the 4.5 GHz channel (ps) | @@NULL4500@@ | CI |
+| pump_int | UP / DN current at VMID (µA) | 10.13 / 10.01 | 8.47 / 8.33 | 12.50 / 12.38 | B |
+| pump_int | UP−DN mismatch at VINT 0.15 V and at the top of its range (%) | 5.5, −2.5 | 8.6, −5.5 | 4.7, −1.9 | B |
+| pump_int | leakage on hold, ring header on VINT (nA) | 0.39 | 1.17 | 0.34 | B |
+| pump_int | BAL range, current ratio | 0.51 to 1.48 | 0.51 to 1.48 | 0.51 to 1.47 | B |
+| pump_prop | UP / DN current at nominal trim (µA) | 20.88 / 20.93 | 17.48 / 17.58 | 25.81 / 25.87 | B |
+| pump_prop | trim range | 0.693 to 1.379 | 0.700 to 1.345 | 0.692 to 1.383 | B |
+| pump_prop | Ip times Rp at nominal trim (V) | 0.209 | 0.202 | 0.220 | B |
+| bias | VPM / VMID (V) | 0.351 / 0.322 | 0.336 / 0.309 | 0.369 / 0.339 | B |
+| bias | power (µW) | 87 | 68 | 119 | B |
+| bias | VPROP noise at 1 MHz, ``.noise`` (nV/√Hz) | | @@VPROPN@@ | | CI |
+| pump_mismatch | BAL and TRIM reach over 20 seeds (sigma) | @@REACH@@ | | | CI |
+| clkout | glitches with EN toggled at random phases | 0 | 0 | 0 | B |
+| clkout | power at 4.5 GHz (mW) | 0.056 | 0.047 | 0.064 | B |
+| clkout | full pulses and runts over 6 ns at 4.5 GHz | 27, 0 | 27, 0 | 27, 0 | B |
+
+The integral pump's null at the 4.5 GHz channel's lock point at slow (band 15, VINT 0.366 V) misses the ±2 ps of its row. There the VINT change a cycle is negative with FB early and late alike, so the pump's slope falls to about 40 % of its value at VMID, which the follower of VINT alone does not explain (`signoff/pending`).
+
+@@LOOP@@
+
+@@MODEL@@
+
+## Doubled wire loads
+
+On ASAP7 nothing analog is drawn, so the layout step is the doubled wire load. `make wire-loads` runs every bench that gives a row figure with one 0.15 fF and one 0.3 fF capacitor on every local net, the lock bench at typical only. The table below comes from such runs on 2026-12-22 on the netlists of the CI run (schematic), with the divider rerun under gear. The lock and model runs of that set still used the PFD-driven charge table in the model's proportional pump, which the model bench has since dropped (case charge_table), so their model_agreement figures are those of that form.
+
+| Row | Corner | Limit | Unit | At 0.15 fF | At 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | Move | Margin lost |
+|---|---|---|---|---|---|---|---|---|---|
+| output_low | typical | at most 3 | GHz | 1.0547 | 1.0539 | 1.945 | 1.946 | -0.0008 | -0.0411 % |
+| output_low | slow | at most 3 | GHz | 0.7625 | 0.7623 | 2.237 | 2.238 | -0.0002 | -0.00894 % |
+| output_low | fast | at most 3 | GHz | 1.6523 | 1.6502 | 1.348 | 1.35 | -0.0021 | -0.156 % |
+| output_high | typical | at least 4.5 | GHz | 7.8807 | 7.7828 | 3.381 | 3.283 | -0.0979 | +2.9 % |
+| output_high | slow | at least 4.5 | GHz | 5.3694 | 5.3012 | 0.8694 | 0.8012 | -0.0682 | +7.84 % |
+| output_high | fast | at least 4.5 | GHz | 10.476 | 10.357 | 5.976 | 5.857 | -0.1199 | +2.01 % |
+| band_overlap | typical | at least 0.25 | band steps | 1.893 | 1.969 | 1.643 | 1.719 | +0.076 | -4.63 % |
+| band_overlap | slow | at least 0.25 | band steps | 0.969 | 1.016 | 0.719 | 0.766 | +0.047 | -6.54 % |
+| band_overlap | fast | at least 0.25 | band steps | 2.404 | 2.497 | 2.154 | 2.247 | +0.093 | -4.32 % |
+| dtc_range | typical | at least 333 | ps | 491.47 | 493.4 | 158.5 | 160.4 | +1.933 | -1.22 % |
+| dtc_range | slow | at least 333 | ps | 698.95 | 701.42 | 365.9 | 368.4 | +2.476 | -0.677 % |
+| dtc_range | fast | at least 333 | ps | 343.79 | 344.97 | 10.79 | 11.97 | +1.182 | -11 % |
+| divider_ratios | typical | at most 0 | ratios | 0 | 0 | 0 | 0 | +0 | +0 % |
+| divider_ratios | slow | at most 0 | ratios | 0 | 0 | 0 | 0 | +0 | +0 % |
+| divider_ratios | fast | at most 0 | ratios | 0 | 0 | 0 | 0 | +0 | +0 % |
+| lock_typical | typical | at most 10 | ps | 3.0309 | 4.1365 | 6.969 | 5.864 | +1.106 | +15.9 % |
+| lock_corners | typical | at most 10 | ps | 3.0309 | 4.1365 | 6.969 | 5.864 | +1.106 | +15.9 % |
+| model_agreement | typical | at most 20 | % | 11.801 | 8.5521 | 8.199 | 11.45 | -3.249 | -39.6 % |
+| lock_time | typical | at most 40 | us | 21.709 | 21.725 | 18.29 | 18.27 | +0.016 | +0.0875 % |
+| lock_time | slow | at most 40 | us | 50 | 21.261 | -10 | 18.74 | -28.74 | -inf % |
+| lock_time | fast | at most 40 | us | 50 | 50 | -10 | -10 | +0 | +0 % |
+| bandwidth | typical | 8 to 12 | MHz | 9.341 | 9.354 | 1.341 | 1.354 | +0.013 | -0.969 % |
+| bandwidth | slow | 8 to 12 | MHz | 8.775 | 8.655 | 0.775 | 0.655 | -0.12 | +15.5 % |
+| bandwidth | fast | 8 to 12 | MHz | 9.261 | 9.211 | 1.261 | 1.211 | -0.05 | +3.97 % |
+| phase_margin | typical | at least 50 | deg | 62.47 | 62.94 | 12.47 | 12.94 | +0.47 | -3.77 % |
+| phase_margin | slow | at least 50 | deg | 64.31 | 64.59 | 14.31 | 14.59 | +0.28 | -1.96 % |
+| phase_margin | fast | at least 50 | deg | 60.29 | 58.78 | 10.29 | 8.78 | -1.51 | +14.7 % |
+| dtc_gain_error | typical | -5 to 5 | % of period | 0.45 | 0.723 | 4.55 | 4.277 | +0.273 | +6 % |
+| dtc_gain_error | slow | -5 to 5 | % of period | 0.462 | 1.568 | 4.538 | 3.432 | +1.106 | +24.4 % |
+| dtc_gain_error | fast | -5 to 5 | % of period | -0.028 | 0.196 | 4.972 | 4.804 | +0.224 | +3.38 % |
+| lor_flag | typical | at most 8 | periods | 6.69 | 6.7 | 1.31 | 1.3 | +0.01 | +0.763 % |
+| lor_flag | slow | at most 8 | periods | 6.75 | 6.73 | 1.25 | 1.27 | -0.02 | -1.6 % |
+| lor_flag | fast | at most 8 | periods | 6.67 | 6.66 | 1.33 | 1.34 | -0.01 | -0.752 % |
+| lor_hold | typical | at most 2 | % | 1.2574 | 1.3995 | 0.7426 | 0.6005 | +0.1421 | +19.1 % |
+| lor_hold | slow | at most 2 | % | 0.9764 | 1.1596 | 1.024 | 0.8404 | +0.1832 | +17.9 % |
+| lor_hold | fast | at most 2 | % | 1.6249 | 1.7914 | 0.3751 | 0.2086 | +0.1665 | +44.4 % |
+| lor_relock | typical | at most 40 | us | 0.679 | 0.679 | 39.32 | 39.32 | +0 | +0 % |
+| lor_relock | slow | at most 40 | us | 0.679 | 0.679 | 39.32 | 39.32 | +0 | +0 % |
+| lor_relock | fast | at most 40 | us | 0.679 | 0.679 | 39.32 | 39.32 | +0 | +0 % |
+| fractional_spur | typical | at most -40 | dBc | -47.21 | -47.22 | 7.21 | 7.22 | -0.01 | -0.139 % |
+| fractional_spur | slow | at most -40 | dBc | -44.86 | -33.71 | 4.86 | -6.29 | +11.15 | +229 % |
+| fractional_spur | fast | at most -40 | dBc | -54.39 | -51.96 | 14.39 | 11.96 | +2.43 | +16.9 % |
+| pump_bal_reach | typical | at least 3.5 | sigma | 3.7619 | 3.7619 | 0.2619 | 0.2619 | +0 | +0 % |
+| pump_trim_reach | typical | at least 3.5 | sigma | 4.9471 | 4.9471 | 1.447 | 1.447 | +0 | +0 % |
+| vprop_noise | slow | at most 40 | nV/√Hz | 20.617 | 20.617 | 19.38 | 19.38 | -0.0001644 | -0.000848 % |
+| pfd_pump_zero | typical | -2 to 2 | ps | -0.64431 | -2.6444 | 1.356 | -0.6444 | -2 | +148 % |
+| pfd_pump_zero | slow | -2 to 2 | ps | -21.574 | -41.626 | -19.57 | -39.63 | -20.05 | +inf % |
+| pfd_pump_zero | fast | -2 to 2 | ps | 0.83246 | -0.54122 | 1.168 | 1.459 | -1.374 | -24.9 % |
+| pfd_pump_prop_zero | typical | -2 to 2 | ps | -0.76936 | -1.9363 | 1.231 | 0.06375 | -1.167 | +94.8 % |
+| pfd_pump_prop_zero | slow | -2 to 2 | ps | -1.7725 | -3.366 | 0.2275 | -1.366 | -1.594 | +700 % |
+| pfd_pump_prop_zero | fast | -2 to 2 | ps | 0.24758 | -0.84225 | 1.752 | 1.158 | -1.09 | +33.9 % |
+| ring_fit | typical | at most 3 | % | 1.9129 | 1.2374 | 1.087 | 1.763 | -0.6755 | -62.1 % |
+| ring_fit | slow | at most 3 | % | 1.3013 | 1.3247 | 1.699 | 1.675 | +0.0234 | +1.38 % |
+| ring_fit | fast | at most 3 | % | 1.3674 | 1.3704 | 1.633 | 1.63 | +0.003 | +0.184 % |
+
+The margin is the distance from the figure to the nearer limit, positive inside. The margin lost is the margin at the corner's own wire load less the margin at the doubled load, as a share of the margin at the corner's own load, so that rows in different units compare. A row with no margin at its own load that loses more counts as losing all of it. The row that loses most is the one with the largest share lost.
+
+The row that loses most margin is pfd_pump_zero at slow, 20.05 ps, from a figure that already misses its row at 0.15 fF. Of the rows that hold at 0.15 fF, pfd_pump_prop_zero at slow loses most (1.59 ps, seven times its margin).
+
+Rows that hold at 0.15 fF and fail at 0.3 fF:
+
+- pfd_pump_zero at typical (−2.64 ps at the 3.0 GHz channel's lock point) and pfd_pump_prop_zero at slow (−3.37 ps at the 4.5 GHz channel's). Every null moves by −1.1 to −2.0 ps when the wire loads double, because each wire capacitor slows the PFD's outputs and the pumps' switch nodes by different amounts on the UP and DN paths. No fix was tried. The nulls sit inside BAL's reach, which the sign-LMS loop uses to move them to the sampler's offset.
+- fractional_spur at slow (stretch row, −33.7 dBc), whose cause was not traced.
+
+lock_time at slow passes at 0.3 fF (21.3 µs) where it fails at 0.15 fF, because the gain count's TRIM then stops short of its rail at 4.4875 GHz.
+
+## Crossings of the ranges
+
+The block benches were run once at the crossings that the specification's ranges allow, with `make crossings` on 2026-12-22 (schematic, before the divider deck went to gear): the slow process at 0 °C (its supply is already 0.665 V), the fast process at 105 °C and 0.665 V, and each process with the other corner's passives (rscale and cscale of 1.15 at fast and 0.85 at slow).
+
+| Figure | slow, 0 °C | fast, 105 °C, 0.665 V | fast, slow passives | slow, fast passives |
 |---|---|---|---|---|
-| ring | lowest frequency, band 0 (GHz) | 1.054 | 0.762 | 1.651 |
-| ring | highest frequency, band 15 (GHz) | 7.880 | 5.369 | 10.476 |
-| ring | least band overlap (band steps) | 1.90 | 0.98 | 2.40 |
-| ring | integral gain at VMID, all bands (/V) | 1.39 to 1.75 | 1.06 to 1.30 | 1.20 to 1.63 |
-| ring | proportional gain at VPM, all bands (/V) | 0.75 to 0.94 | 0.58 to 0.71 | 0.64 to 0.87 |
-| ring | power, band 15 at VMID (mW) | 1.63 | 1.04 | 2.60 |
-| dtc | range, code 0 to 127 (ps) | 491.6 | 698.9 | 343.8 |
-| dtc | LSB (ps) | 3.871 | 5.503 | 2.707 |
-| dtc | LSB at trim 3 (ps) | 4.224 | 6.034 | 2.949 |
-| dtc | delay at code 0 (ps) | 576.9 | 812.4 | 409.8 |
-| dtc | INL over 9 codes, untrimmed (LSB) | 0.12 | 0.17 | 0.11 |
-| dtc | REF_D edges in every cycle with a code step 100 ps after REF_D (least, most) | 1, 1 | 1, 1 | 1, 1 |
-| dtc | power (mW) | 0.151 | 0.137 | 0.156 |
-| divider | ratios of 11 to 20 divided wrongly | 0 | 0 | 0 |
-| divider | at clock frequency (GHz) | 7.88 | 5.37 | 10.48 |
-| divider | clock to FB delay (ps) | 40.8 | 55.9 | 31.8 |
-| pfd | sign errors, FB stepped early and late by 1 to 6 ps about the offset, read by a kit flip-flop | 0 | 0 | 0 |
-| pfd | sampler offset (ps) | −4.31 | −6.40 | −3.04 |
-| pfd | reset delay (ps) | 39.4 | 54.0 | 31.0 |
-| pfd | UP / DN pulse width at zero offset (ps) | 40.6 / 38.2 | 55.7 / 52.4 | 31.8 / 30.1 |
-| pfd | watchdog time (ns) | 0.516 | 0.537 | 0.518 |
-| pfd | trip delay to TRIP (ns) | 0.522 | 0.545 | 0.523 |
-| pfd | proportional pulse limit with ARM high (ns) | 0.249 | 0.269 | 0.243 |
-| pump_int | UP / DN current at VMID (uA) | 10.13 / 10.01 | 8.39 / 8.25 | 12.50 / 12.38 |
-| pump_int | leakage on hold, ring header on VINT (nA) | 0.44 | 1.86 | 0.33 |
-| pump_int | BAL range, current ratio | 0.51 to 1.48 | 0.51 to 1.48 | 0.51 to 1.47 |
-| pump_prop | UP / DN current at nominal trim (uA) | 20.86 / 20.92 | 17.28 / 17.40 | 25.80 / 25.86 |
-| pump_prop | trim range | 0.693 to 1.377 | 0.697 to 1.351 | 0.693 to 1.385 |
-| pump_prop | Ip times Rp at nominal trim (V) | 0.209 | 0.200 | 0.220 |
-| bias | VPM / VMID (V) | 0.350 / 0.322 | 0.332 / 0.306 | 0.368 / 0.339 |
-| bias | power (uW) | 105 | 82 | 138 |
-| clkout | glitches with EN toggled at random phases, clocked at the PH4 swing | 0 | 0 | 0 |
-| clkout | power at 4.5 GHz (mW) | 0.055 | 0.047 | 0.064 |
-| clkout | full pulses and runts over 6 ns at 4.5 GHz | 27, 0 | 27, 0 | 27, 0 |
+| ring: band 0 lowest, band 15 highest (GHz) | 0.630, 6.160 | 1.583, 8.368 | not run (signoff) | not run (signoff) |
+| ring: least band overlap (band steps) | 2.02 | 1.50 | not run (signoff) | not run (signoff) |
+| dtc: range (ps) | 673.0 | 364.0 | not run (signoff) | not run (signoff) |
+| divider: ratios divided wrongly, clock-to-FB delay (ps) | 0, 56.2 | 0, 43.3 | aborted | 0, 59.7 |
+| pfd: sign errors, sampler offset (ps), reset delay (ps), watchdog (ns) | 0, −6.59, 49.1, 0.543 | 0, −4.34, 38.8, 0.521 | not run (signoff) | not run (signoff) |
+| pump: integral UP / DN (µA) | 8.36 / 8.26 | 11.46 / 11.29 | no operating point | 11.44 / 11.23 |
+| pump: proportional UP / DN (µA), Ip·Rp (V) | 17.19 / 17.26, 0.198 | 23.80 / 23.88, 0.203 | no operating point | 23.30 / 23.59, 0.199 |
 
-## Closed loop on transistors
+Every row that these benches give holds at the crossings that ran. signoff refuses `--at rscale` and `--at cscale` for the plain-deck benches ring, dtc and pfd, because the deck's own text does not use them although their cells do, so those passive crossings are not run (`signoff/pending`, bench-crossings_passives). The divider deck at the fast process with the slow passives aborted with a time step too small 66 ps into its first run under trap, the failure that the deck now avoids under gear, and was not run again. The pump bench there finds no operating point for its held run at the low VINT. Both are listed in `signoff/pending`. The model bench at the slow-cold-low crossing with both passive extremes waits for the fifth TRIM bit (case DR-50).
 
-The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. It fits at its corner what its presets and the model's step need, starts the loop from its operating point with both pumps held, and carries the held part on into the release in one ngspice session: it pauses after the third FB edge, corrects VINT from the ring's frequency over the 6 ns before the pause, releases the loop with REF_D 50 ps ahead of FB and ARM high, and runs 40 reference cycles after release. Where KLU finds no operating point for the held part, the held and release runs are made apart. Every corner is from the `signoff run` of `.ci/run` on a clean clone of ad97c92 on 2026-12-22 (the CI run of the README), schematic. At slow the held and release runs were made apart.
+## Area
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| band, preset TRIM, K = Ip·Rp·κp, preset BAL | 11, 3, 0.154, 7 | 14, 8, 0.153, 8 | 6, 5, 0.155, 6 |
-| preset VINT, and release VINT (V) | 0.31416, 0.31429 | 0.31382, 0.31367 | 0.32169, 0.32199 |
-| DTC LSB (ps) and preset gain (codes a period) | 3.870, 64.41 | 5.503, 45.28 | 2.706, 92.09 |
-| held frequency error over the whole held part, and over the 6 ns before release (ppm) | 191.2, 209.9 | −398.6, −195.7 | 461.0, 395.6 |
-| release frequency error held in the fit (ppm) | 1.97 | −3.48 | −0.42 |
-| start error, FB after REF_D (ps) | 49.5 | 49.9 | 49.8 |
-| first correction (ps) | 6.12 | 6.38 | 7.71 |
-| phase error, last 20 cycles, rms about zero (ps) | 5.84 | 3.43 | 6.89 |
-| mean error, last 20 cycles (ps) | −5.33 | −2.90 | −6.56 |
-| division cycles counted right after release | 40 of 40 | 40 of 40 | 40 of 40 |
-| watchdog trips, release repeats, held-part restarts | 0, 0, 0 | 0, 0, 1 | 0, 0, 0 |
-| DTC rounding at REF_D, rms (ps) | 1.07 | 1.64 | 0.76 |
-| fitted K and integral strength a cycle, transistors, rounding taken out | 0.148 / 0.00835 | 0.162 / 0.00615 | 0.142 / 0.00857 |
-| residual of the transistor fit, rms (ps) | 0.14 | 0.29 | 0.13 |
-| fitted K and integral strength a cycle, model | 0.162 / 0.00668 | 0.161 / 0.00352 | 0.163 / 0.00757 |
-| step_error_pct | 19.99 | 42.7 | 14.2 |
-| CPU min: fits, held part, release, whole bench | 5.1, 3.4, 41.1, 49.7 | 5.9, 5.8, 43.3, 56.1 (held and release runs apart) | 5.7, 3.4, 42.0, 51.2 |
+No block is drawn, so every area is an estimate (`make area`, `tools/area.py`). Transistors are counted on the kit's fin pitch and contacted gate pitch with an overhead factor, capacitors at an assumed MOM density, and the logic from its synthesis.
 
-The phase error is the rms about zero over the last 20 reference cycles. The fits are over the 40 reference cycles after release, with the Rp·Cp spill of the proportional path in the fit's loop, the static offset free and the integral strength bounded at zero. The transistor fit holds the release frequency error where the release run and the held window, moved by the VINT step measured in the run, agree on it within 20 ppm. The model is stepped from its own lock after 3 µs, and its response is the difference of runs with and without the step, so its fit holds zero. The transistor fit takes out the loop's answer to the DTC's rounding, measured in the release run as each REF-to-REF_D delay less the modulator's ramp (`doc/failures/step-fit-dtc-rounding.md`). The loop is released after the third FB edge, since the logic leaves reset on the second FB edge and its code follows the modulator from the third on. In the CI run of 61aeed9 the slow held part found no operating point under KLU, was carried on from the default solver's, tripped the watchdog at release and gave no value (`doc/failures/lock-carried-slow.md`), so such a held part is now run apart from the release.
+| Block | Transistors | Fins | Fin-gate sites | Transistor area (µm², estimate) | Capacitors (pF) | Capacitor area (µm², estimate) | Area (µm², estimate) |
+|---|---|---|---|---|---|---|---|
+| bias | 44 | 325 | 532 | 1.55 | 17.300 | 8650.00 | 8651.6 |
+| clkout | 28 | 82 | 82 | 0.24 | 0.000 | 0.00 | 0.2 |
+| dtc | 89 | 535 | 583 | 1.70 | 2.001 | 1000.30 | 1002.0 |
+| mmd | 215 | 344 | 344 | 1.00 | 0.000 | 0.00 | 1.0 |
+| pfd | 177 | 404 | 460 | 1.34 | 0.000 | 0.00 | 1.3 |
+| pump_int | 61 | 420 | 546 | 1.59 | 15.000 | 7500.00 | 7501.6 |
+| pump_prop | 81 | 773 | 860 | 2.51 | 0.300 | 150.00 | 152.5 |
+| ring | 76 | 4910 | 7636 | 22.27 | 1.616 | 808.00 | 830.3 |
+| logic (synthesised) | 6660 cells | | | | | | 1313.9 |
+| **total** | 771 | 7793 | 11043 | 32.20 | 36.217 | 18108.30 | **19454** |
 
-## Loop model
+A transistor takes one fin pitch of 27 nm for each fin and one contacted gate pitch of 54 nm for each 20 nm of gate length, so a 40 nm device is two gates in series (ASAP7 PDK Design Rule Manual, section 3.3 FIN Design Rules, Table 3.3.1, FIN.S.1, and section 3.4 GATE Design Rules, Table 3.4.1, GATE.S.1 and GATE.W.1). The transistor area is that footprint times an assumed overhead factor of 2 for diffusion breaks, wells, taps and local routing. Each ideal capacitor is taken as a MOM capacitor at an assumed 2 fF/µm². No source found for the kit gives a MOM density: the design rule manual gives the widths and spaces of the metals (M1 to M3 at 18 nm, section 3.12, Table 3.12.1) but no capacitance. The 421 wire-load capacitors (cwire) stand for routing and are left out. The 44 ideal resistors (3.64 MΩ in all) are left out, since the kit has no resistor device to size them by. The logic is the cell area of the synthesis report (919.74 µm² of 6660 cells) over an assumed placement utilisation of 70%. pll_core only instances the blocks and is not counted again.
 
-`model/pll_model.sv` runs `pll_logic` unchanged in Icarus with one real-number module for each block. The ring's phase is integrated exactly between events, with VINT linear in time and VPROP relaxing through Rp·Cp, and only FB edges are computed, so 20 µs of loop time takes about 4 CPU s. The models flag runt pulses on REF_D and FB (under 50 ps) and on UP and DN (under the PFD's reset delay), a lost DTC edge, an unknown code and a ratio outside 11 to 20, and a run that flags one fails. Verilator was tried on the same model and was slower by about 80 times with wrong edge times, so Icarus is used.
+The 10 pF on the VPM tap and the 5 pF on the integral pump's follower output are in the bias and pump_int rows. The area of the ideal resistors is not estimated.
 
-The `model` bench fits every block at its corner and runs the model with the logic. Figures are from the CI run of the README (ad97c92), model.
+## Plots
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| K, integral gain κi (/V), proportional gain κp (/V) at 4.0125 GHz after the gain count | 0.156, 1.57, 0.85 | 0.155, 1.27, 0.71 | 0.158, 1.32, 0.72 |
-| ring fit, worst difference of κi and κp from two-sided ngspice runs at the lock points (%) | 1.28 | 1.38 | 1.35 |
-| ring supply sensitivity, band of 4.0125 GHz at VMID (/V) | 3.42 | 2.77 | 3.20 |
-| reset to lock with calibration done, worst channel (µs) | 21.73 | 21.76 | 21.72 |
-| bandwidth from the phase transfer, and from the budget (MHz) | 9.28, 9.70 | 8.63, 9.34 | 9.11, 9.65 |
-| phase margin, worst channel (°) | 62.3 | 62.7 | 58.8 |
-| residual DTC gain error from the fixed G_INIT, worst channel (% of a period) | 0.77 | 1.98 | 0.33 |
-| reference stopped 10 µs: flagged after (reference periods) | 6.69 | 6.77 | 6.64 |
-| reference stopped 10 µs: worst single output period against the period before (%) | 1.17 | 0.93 | 1.52 |
-| reference stopped 10 µs: relock after its return (µs) | 0.66 | 0.66 | 0.66 |
-| worst fractional spur (dBc) | −46.9 | −35.6 | −50.8 |
+The plots are made by the scripts beside them in `doc/plots/` from the CI run's bench folders.
 
-The worst phase margin now comes from the 4.4875 GHz channel at every corner. Before the ring was measured band by band (CI run of e4298d2, five VINT points at four bands, the other bands scaled), the model's κi at 4.0125 GHz was 1.12, 1.48 and 0.99 /V, the bandwidth 8.62, 9.01 and 8.50 MHz and the worst phase margin 68.0°, 66.4° and 52.9° at typical, slow and fast. The logic bench (34 cases on the typical fit and two cold starts on the slow and fast fits, `signoff sim signoff/pll.toml logic` on 2026-12-22, model) starts two cases from G_INIT +15 % and −15 % at 4.1 GHz, which calibrate to g = 2016 against an ideal 2017.9 within 21.1 µs, and stops the reference in every sequencer state, where loss is flagged after 3.2 to 7.2 reference periods. After lock at 4.0125 GHz (249.2 ps) it relocks armed from a 1 ns reference phase step in 0.58 µs with every output period between 248.2 and 252.2 ps, and from a 20 mV supply step in 3.79 µs with periods between 247.5 ps and the stepped ring's 267.6 ps. Over 10 µs stops after lock, after a trip, during the return and during the relock after a return, every single output period stays between 245.4 and 252.2 ps while the gate is open. The out-of-reach calibrations and a proportional pump at half current end locked with cal_done 0 and the calibration-failed or trim-at-rail bit set.
+![Ring tuning curves](plots/tuning_curves.png)
+
+![DTC delay against code](plots/dtc_delay.png)
+
+![Lock transient](plots/lock_transient.png)
 
 ## Targets of the plan that are missed
 
 | Target | Figure | Note |
 |---|---|---|
 | band steps of about 5 % | 5 % at band 0 to 19 % at band 15 (typical) | the bank is binary and spans 4 to 1 to cover the corner spread, see `doc/failures/ring-band-range.md` |
-| integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model must take the gain from the ring bench at each corner |
-| PFD reset delay of 30 to 50 ps | 54.0 ps at slow | all transistor delay, which spreads about 1.8 to 1 over the corners, and the proportional pulse limiter loads the flop outputs |
-| integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow | 1.2 % at VMID at typical, 1.7 % at slow |
-| whole-loop simulation speed | about 15 CPU s a simulated ns at a 2.5 ps step in the CI run of ad97c92, so the lock bench takes 49.7, 56.1 and 51.2 CPU minutes at typical, slow and fast against 30 | see `doc/failures/loop-speed.md`, `doc/failures/lock-two-run.md` and `doc/failures/lock-bench-cpu.md` |
+| integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model takes the gain from the ring bench at each corner |
+| PFD reset delay of 30 to 50 ps | 39.3 ps at typical (run B) | slow and fast wait for the pfd deck (bench-pfd_deck) |
+| integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow (run B) | |
+| whole-loop simulation speed | @@SPEED@@ | `doc/simulation-time.md` |
 
 ## Not reported yet
 
-Jitter, the reference spur, power at 4.5 GHz on the whole loop, area, the DTC's mismatch, and the move of each margin when the wire loads double are not reported yet. Each stands in `signoff/pending`.
+Jitter, the reference spur, power at 4.5 GHz on the whole loop and the DTC's mismatch are not reported yet. Each stands in `signoff/pending`.
