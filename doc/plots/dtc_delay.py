@@ -1,4 +1,4 @@
-# dtc_delay.png was made on 2026-12-22 from the dtc bench's run folders of signoff sim at typical, slow and fast (schematic), in that order
+# dtc_delay.png was made from the dtc bench's folders of the clean-clone CI run of 58e5f9f (2026-12-22) at typical, slow and fast (schematic), in that order
 import argparse
 import csv
 from pathlib import Path
