@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A header carrying most of the ring current gives an integral gain near 1.5 /V, not 0.19 /V, so the zero and phase margin move far off and the top bands could leave gaps.
      - High (phase margin, bandwidth, band overlap)
      - Integral gain taken as about 1.5 /V at VMID. Ii = 10 uA on Ci = 10 pF. Bands span several steps and lock points lie within half a step of VMID.
-     - ``ring`` bench prints the integral and proportional gains at VMID and the span in adjacent steps for every band. The model bench prints the fitted gains, the zero and the phase margin at every corner (66 to 68 degrees, 53 at 3.003125 GHz fast).
+     - ``ring`` bench prints the integral and proportional gains at VMID and the span in adjacent steps for every band. The model bench prints the fitted gains, the zero and the phase margin at every corner (62.5, 64.3 and 60.3 degrees at the worst channel at typical, slow and fast in the CI run of the README).
    * - DR-2
      - With fc = 8 MHz and fz = fc/4 the closed-loop bandwidth is 13.5 MHz because of peaking.
      - High (bandwidth at every corner)
      - K = 0.157 (fc 6.5 MHz) and fz = 1.56 MHz give 9.8 MHz and 65 degrees.
-     - Model bench: bandwidth from the model's phase transfer at eleven modulation frequencies (8.6 to 9.0 MHz) against the linear budget within 10 %, and the phase margin, at every corner.
+     - Model bench: bandwidth from the model's phase transfer at eleven modulation frequencies (9.34, 8.78 and 9.26 MHz at typical, slow and fast in the CI run of the README) against the linear budget within 10 % (9.88, 9.35 and 9.76 MHz), and the phase margin, at every corner.
    * - DR-3
      - A short gain count at VMID knows the proportional gain only to about 10 %, so K lands up to 29 % off.
      - High (bandwidth)
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - When the reference stops, DN stays on until the monitor reacts and the output moves by 3 to 6 %.
      - High (lor_hold)
      - PFD watchdog, armed once locked, stops both pumps after 0.5 ns.
-     - ``pfd`` bench prints the watchdog time. The model bench stops the reference at eight phases at every corner (drift at most 0.07 %).
+     - ``pfd`` bench prints the watchdog time. The model bench stops the reference at eight phases at every corner, and the worst single output period moves by 1.26, 0.98 and 1.62 % at typical, slow and fast (CI run of the README).
    * - DR-8
      - A binary band search can leave the target a full step above the band, so VINT rails for some channels.
      - High (lock_time, lor_relock)
@@ -136,7 +136,7 @@ The first landing was read again as a design review, with short confirming runs 
      - Every 20 ns loop run aborted with a time step too small on a source edge or the stop time, because breakpoints merge only within 2e-22 s.
      - High (every loop row)
      - ``.options minbreak=1e-16`` in every transient of the loop and bridge decks, and stop times off the step grid.
-     - The lock bench's 204 ns run at typical and slow in ``signoff run``, which ends without an abort. ``tests/test_ngspice.py`` holds each abort pattern of the runner. Open: at fast the run aborts with a time step too small 31.9 ns after release at the 2.5 ps step, after singular-matrix warnings at the PFD's flop output (a scratch run at 2 ps passed 40 ns).
+     - @@DR19@@
    * - DR-20
      - The lock figure was printed only when the last 20 errors lay within 5 ps of their own mean, and was the rms about that mean, so a loop settled at 40 ps printed 1 ps.
      - High (untrue lock rows)
@@ -161,7 +161,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The integral pump's UP and DN paths switch in different orders and deliver unequal charge a pulse.
      - High (dtc_gain_error)
      - Equal gate counts and switching order on both paths.
-     - ``pfd_pump`` bench, with the ring on VINT and VPROP, at offsets of -20 to +20 ps prints the VINT change a cycle and its zero crossing (project row pfd_pump_zero), after the UP path's dump switch was made to move first (``doc/failures/pump-dump-order.md``): +0.17, -0.25 and +0.65 ps at typical, slow and fast in runs of the bench before CI.
+     - @@DR24@@
    * - DR-25
      - Block benches feed blocks what they never see (DC pump commands, a full-swing output gate clock, an ideal DTC bias, 2 ns FB pulses, ARM low, a slow SIGN sweep).
      - High (untrue block figures)
@@ -196,7 +196,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The agreement figure as the largest raw difference of two step responses measures start conditions.
      - High (untrue model_agreement)
      - K, integral strength, static offset and release frequency error fitted to each response.
-     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_pct`` from fits over 42 cycles. Ten transistor cycles with a 1 to 2 ps residual pattern leave the integral strength undetermined, so the ten-cycle form was dropped. Over 42 cycles K agrees within 6 % at typical and 21 % at slow, and the transistor loop's integral strength is about twice the model's (44.3 and 53.3 %, open as model_agreement). At slow the model's own fit later read a negative integral strength, a second minimum of the fit about a large offset that the DTC's rounding pattern chose (``doc/failures/model-step-slow.md``). The fit now bounds the integral strength at zero and fails a fit that ends on a bound, and the model's response is the difference of runs with and without the step, from the model's own lock (``tests/test_step_fit.py``, ``tests/test_model_run.py``). The DTC's rounding, measured in the release run from REF to REF_D, is taken out of the transistor fit as a known disturbance of REF_D (``lock_meas.dtc_residuals``, ``tests/test_lock_meas.py``, and a continuous-time loop with the rounding on REF_D in ``tests/test_step_fit.py``), which cuts the fit's residual from 0.8 to 1.8 ps to 0.13 to 0.29 ps (``doc/failures/step-fit-dtc-rounding.md``). The transistor loop's fitted integral strength stays above the model's, although its VINT path alone has the model's strength within 10 % (open as model_agreement).
+     - ``pllsim/step_fit.py`` with ``tests/test_step_fit.py`` (known K and integral strength from synthetic responses of 10 and 40 cycles). The lock bench measures and fits every block at its corner, runs the model from the same presets with the same step, and prints ``step_error_30_pct`` and ``step_error_40_pct`` from fits over 30 and 40 cycles after release, ``step_error_pct`` being the larger. Ten transistor cycles leave the integral strength undetermined, so the ten-cycle form was dropped. The figures of the CI run of the README are under DR-58.
    * - DR-32
      - The whole loop with d_cosim costs 10 to 15 CPU s a simulated ns, so a 200 ns run passes 30 minutes.
      - Medium (CPU time)

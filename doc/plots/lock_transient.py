@@ -1,3 +1,4 @@
+# lock_transient.png was made from phase_error.csv of the lock bench at typical in the clean-clone CI run of 58e5f9f (2026-12-22, transistors and model)
 import argparse
 import csv
 import math
