@@ -136,7 +136,7 @@ The first landing was read again as a design review, with short confirming runs 
      - Every 20 ns loop run aborted with a time step too small on a source edge or the stop time, because breakpoints merge only within 2e-22 s.
      - High (every loop row)
      - ``.options minbreak=1e-16`` in every transient of the loop and bridge decks, and stop times off the step grid.
-     - @@DR19@@
+     - The lock bench's runs at typical and slow end without an abort in the CI run of 58e5f9f. At fast the release run stopped with a time step too small 143.6 ns in and was repeated from the same held state at 2.4 ps, which passed. ``tests/test_ngspice.py`` holds each abort pattern of the runner.
    * - DR-20
      - The lock figure was printed only when the last 20 errors lay within 5 ps of their own mean, and was the rms about that mean, so a loop settled at 40 ps printed 1 ps.
      - High (untrue lock rows)
@@ -161,7 +161,7 @@ The first landing was read again as a design review, with short confirming runs 
      - The integral pump's UP and DN paths switch in different orders and deliver unequal charge a pulse.
      - High (dtc_gain_error)
      - Equal gate counts and switching order on both paths.
-     - @@DR24@@
+     - ``pfd_pump`` bench, with the ring on VINT and VPROP, at offsets of ±5 ps prints the VINT change a cycle and its zero crossing (project row pfd_pump_zero): +0.34, +0.05 and +0.83 ps at VMID at typical, slow and fast in the CI run of 58e5f9f, and at the lock points of the extreme channels as under DR-49.
    * - DR-25
      - Block benches feed blocks what they never see (DC pump commands, a full-swing output gate clock, an ideal DTC bias, 2 ns FB pulses, ARM low, a slow SIGN sweep).
      - High (untrue block figures)
@@ -320,7 +320,7 @@ The review of the locked corners, circuits, model, logic and documents found the
      - The proportional pump's null sat 6.5 to 9.4 ps from the integral pump's, because its steering was the arrangement that the integral pump's dump-order fix removed. The split set the loop's static offset and a steady proportional kick of about 1.1 ps a cycle that starts at release and was fitted as integral action.
      - High (model_agreement, lock rows)
      - The proportional pump has the integral pump's switch section at twice its current, with EN, CUT, FUP and FDN formed ahead of the NAND2, and the PFD's proportional drivers went from 3 to 6 fins (``doc/failures/pump-prop-null.md``).
-     - Project row pfd_pump_prop_zero (±2 ps) beside pfd_pump_zero, at VMID and at the lock VINT of the 3.0 and 4.5 GHz channels at every corner. @@DR48@@
+     - Project row pfd_pump_prop_zero (±2 ps) beside pfd_pump_zero, at VMID and at the lock VINT of the 3.0 and 4.5 GHz channels at every corner. Proportional null −0.50, −1.18 and +0.25 ps at VMID and within −1.77 to +0.06 ps at the extreme channels' lock points in the CI run of 58e5f9f, so the row holds at every corner. The phase error at typical fell from 5.84 to 3.03 ps.
    * - DR-49
      - The integral pump's steering nodes idled at VMID, so its null moved by about −0.29 ps/mV of VINT − VMID, to −18.7 ps at the 4.4875 GHz channel's lock point at slow.
      - High (BAL reach at far lock points, dtc_gain_error)
@@ -355,7 +355,7 @@ The review of the locked corners, circuits, model, logic and documents found the
      - The README carried bench method and run history, and the datasheet, review table and pending list mixed figures of several runs.
      - Medium (untrue documents)
      - The README is the IP's front page under about 1,000 words, the bench methods moved to ``doc/lock-bench.md``, ``doc/model-bench.md`` and ``doc/simulation-time.md``, and the datasheet, this table and the pending list take their figures from the CI run that the README names.
-     - @@DR55@@
+     - The README, datasheet, this table and ``signoff/pending`` take their figures from the CI run of 58e5f9f or name their own runs.
    * - DR-56
      - ``model_meas.bandwidth_hz`` taking the first −3 dB crossing instead of the last passed every test, because the test's response fell only once.
      - Medium (untrue bandwidth)
@@ -365,17 +365,17 @@ The review of the locked corners, circuits, model, logic and documents found the
      - 240 of the loop's 1,021 transistors were identical static units in parallel, and no file wrote a repeated group once.
      - Medium (lock bench cost, style)
      - Units that switch together are merged into one device with the summed fins and a comment ``N units of GROUP``, and the ring's stage and band slice and the proportional pump's static inverters are unit subcircuits. pump_prop went from 213 to 69 transistors before its new switch section (81 after), pump_int from 110 to 54 before its follower (61 after) and bias from 89 to 49 before the VPM change (44 after). Every pump and DTC figure agreed within 0.01 % after the merge alone (pump and dtc benches at typical, 2026-12-22).
-     - Lock bench CPU a simulated ns before and after (README). @@DR57@@
+     - Lock bench CPU a simulated ns before and after (README). The released lock run at typical took 7.25 CPU s a simulated ns before the merge (a run of the unchanged netlists, 2026-12-22) and 5.81 in the CI run of 58e5f9f, and the bench 20.7 CPU minutes.
    * - DR-58
      - The held fit read the transistor loop's integral strength 13 to 75 % above the model's, mostly from the proportional pump's kick at release, and the model's fit left free a static offset that the bench knows.
      - High (model_agreement)
      - The nulls are together (DR-48). The model's fit holds its static error, the release frequency error is judged on its trend across the held window, and the bench prints the fits over 30 and 40 cycles, with step_error_pct the larger.
-     - Lock bench at every corner. @@DR58@@
+     - Lock bench at every corner. Open. In the CI run of 58e5f9f step_error_30_pct and step_error_40_pct are 21.1 and 18.8 % at typical and 14.8 and 29.8 % at fast, and slow gives no value because its loop did not lock (``signoff/pending``, lock_corners and model_agreement).
    * - DR-59
      - K on transistors was 11 to 15 % below the model's, because the model took one current a code for every pulse width.
      - High (model_agreement)
-     - The model bench measures the proportional pump's charge from PFD-driven runs over ±5 to ±50 ps at the lock point and prints it, and the model's proportional pump adds the measured charge beyond the code's current at the end of each pulse pair. Forced pulses carry the code's currents alone.
-     - Model bench at every corner. @@DR59@@
+     - The model bench measures the proportional pump's charge from PFD-driven runs over ±5 to ±50 ps at the lock point and prints it. The model's proportional pump can add the measured charge beyond the code's current at the end of each pulse pair (``tests/test_model_run.py``), but the bench does not give it the table.
+     - Model bench at every corner. The charge against pulse width is measured and printed, but the model keeps one current a code: with the table its bandwidth fell 15 % below the budget's (case charge_table). Over 30 cycles the transistor loop's K is 0.133 at typical against the model's 0.156 in the CI run of 58e5f9f. Open.
    * - DR-65
      - Sixteen geometric TRIM codes over ×0.55 to ×1.4 would make each step 6.4 % and break the sequencer's one-step window.
      - High (bandwidth)

@@ -1,6 +1,6 @@
 # midrate-fabric-synth
 
-midrate-fabric-synth is a fractional-N clock synthesizer for the fabric and network-on-chip of a switch die. It multiplies a 250 MHz reference to any frequency from 3.0 to 4.5 GHz on ASAP7 FinFETs at 0.7 V ±5 % and 0 to 105 °C. A first-order delta-sigma modulator (MASH-1) dithers a TSPC multi-modulus divider, and a 7-bit RC digital-to-time converter (DTC) delays the reference by the modulator's accumulated quantization error, so that the tri-state PFD sees only the residual phase error. The logic (`rtl/`) searches the band, locks, counts and trims the loop gain, and calibrates the DTC gain by sign-LMS. Real-number models of every block (`model/`), fitted to the block benches at each corner, close the loop around that same logic. The design is pre-layout on the kit's predictive models, and on ASAP7 its layout step is the doubled wire load.
+midrate-fabric-synth is a fractional-N clock synthesizer for the fabric of a switch die. It multiplies a 250 MHz reference to any frequency from 3.0 to 4.5 GHz on ASAP7 FinFETs at 0.7 V ±5 % and 0 to 105 °C. A first-order delta-sigma modulator (MASH-1) dithers a TSPC multi-modulus divider, and a 7-bit RC digital-to-time converter (DTC) delays the reference by the modulator's accumulated quantization error, so that the tri-state PFD sees only the residual phase error. The logic (`rtl/`) searches the band, locks, counts and trims the loop gain, and calibrates the DTC gain by sign-LMS. Real-number models of every block (`model/`), fitted to the block benches at each corner, close the loop around the same logic. The design is pre-layout, and on ASAP7 its layout step is the doubled wire load.
 
 ```
 REF ─► DTC ─► REF_D ─┬─► PFD ─ UP/DN ─┬─► integral pump ─► Ci ─► VINT ──┐
@@ -12,62 +12,64 @@ FB ◄── TSPC divider 11..20 (SYNC) ◄───── ring (4 stages, 16 ba
 
 ## Results
 
-Figures of the CI run named below, from the schematic (ngspice on the transistor netlists of `spice/`) or the real-number model. Nothing is extracted from a layout. Block figures, the doubled wire load, area and plots are in `doc/datasheet.md`.
+The table gives the clean-clone CI run of 58e5f9f (`.ci/run` with an empty HOME and the locked files beside it, 2026-12-22: 3261 s of wall time and 10,486 CPU s on 8 cores, 896 tests passed, SIGNOFF OPEN, exit 0). Figures come from the schematic (ngspice on the transistor netlists of `spice/`), the real-number model, or the RTL; nothing is extracted from a layout. A row marked open stands in `signoff/pending` with its reason. Block figures, the doubled wire loads, the crossings, area and plots are in `doc/datasheet.md`.
 
-| Row | Limit | typical | slow | fast | Source, run | Status |
+| Row | Limit | typical | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| output_low, band 0 lowest (GHz) | at most 3.0 | 1.055 | 0.762 | 1.654 | schematic, CI | met |
-| output_high, band 15 highest (GHz) | at least 4.5 | 7.880 | 5.369 | 10.476 | schematic, CI | met |
-| band_overlap (band steps) | at least 0.25 | 1.90 | 0.98 | 2.40 | schematic, CI | met |
-| dtc_range (ps) | at least 333 | 491.5 | 699.0 | 343.8 | schematic, CI | met |
-| divider_ratios (ratios divided wrongly) | 0 | 0 | 0 | 0 | schematic, CI | met |
-| lock_typical, phase error over the last 20 cycles (ps) | at most 10 | 5.84 | | | schematic, CI | met |
-| lock_corners, the same at every corner (ps) | at most 10 | 5.84 | 3.43 | 6.89 | schematic, CI | met |
-| model_agreement, step response (%) | at most 20 | 19.99 | 42.7 | 14.2 | model and schematic, CI | open, missed at slow after six recorded attempts |
-| lock_time, reset to lock with calibration (µs) | at most 40 | 21.73 | 21.76 | 21.72 | model, CI | met |
-| bandwidth (MHz) | 8 to 12 | 9.28 | 8.63 | 9.11 | model, CI | met |
-| phase_margin (°) | at least 50 | 62.3 | 62.7 | 58.8 | model, CI | met |
-| dtc_gain_error (% of a period) | within ±5 | 0.77 | 1.98 | 0.33 | model, CI | met |
-| lor_flag (reference periods) | at most 8 | 6.69 | 6.77 | 6.64 | model, CI | met |
-| lor_hold, worst single output period over the stop (%) | at most 2 | 1.17 | 0.93 | 1.52 | model, CI | met |
-| lor_relock (µs) | at most 40 | 0.66 | 0.66 | 0.66 | model, CI | met |
-| fractional_spur, stretch (dBc) | at most −40 | −46.9 | −35.6 | −50.8 | model, CI | stretch, missed at slow |
-| ring_fit, project row (%) | at most 3 | 1.28 | 1.38 | 1.35 | model and schematic, CI | met |
-| logic_bench (failing cases) | 0 | 0 | | | RTL and model, CI | met |
-| logic_reset (unknown output bits) | 0 | 0 | | | RTL, CI | met |
-| pump_bal_reach, project row (sigma) | at least 3.5 | 4.96 | | | schematic, CI | met |
-| pump_trim_reach, project row (sigma) | at least 3.5 | 7.31 | | | schematic, CI | met |
-| pfd_pump_zero, project row (ps) | within ±2 | +0.17 | −0.18 | +0.65 | schematic, CI | met |
+| output_low (GHz) | at most 3 | 1.055 | 0.7625 | 1.652 | schematic | met |
+| output_high (GHz) | at least 4.5 | 7.881 | 5.369 | 10.48 | schematic | met |
+| band_overlap (steps) | at least 0.25 | 1.893 | 0.969 | 2.404 | schematic | met |
+| dtc_range (ps) | at least 333 | 491.5 | 698.9 | 343.8 | schematic | met |
+| divider_ratios (errors) | at most 0 | 0 | 0 | 0 | schematic | met |
+| lock_typical (ps) | at most 10 | 3.031 |  |  | schematic | met |
+| lock_corners (ps) | at most 10 | 3.031 | 65.68 | 5.405 | schematic | open (pending) |
+| model_agreement, 30 and 40 cycles (%) | at most 20 | 21.1, 18.8 | no value | 14.8, 29.8 | both | open (pending) |
+| lock_time (µs) | at most 40 | 21.71 | 50 | 50 | model | open (pending) |
+| bandwidth (MHz) | 8 to 12 | 9.341 | 8.775 | 9.261 | model | met |
+| phase_margin (°) | at least 50 | 62.47 | 64.31 | 60.29 | model | met |
+| dtc_gain_error (%) | -5 to 5 | 0.45 | 0.462 | -0.028 | model | met |
+| lor_flag (periods) | at most 8 | 6.69 | 6.75 | 6.67 | model | met |
+| lor_hold (%) | at most 2 | 1.257 | 0.9764 | 1.625 | model | met |
+| lor_relock (µs) | at most 40 | 0.679 | 0.679 | 0.679 | model | met |
+| fractional_spur, stretch (dBc) | at most -40 | -47.21 | -44.86 | -54.39 | model | stretch, met |
+| logic_bench (failures) | at most 0 | 0 |  |  | RTL, model | met |
+| logic_reset (unknown bits) | at most 0 | 0 |  |  | RTL, model | met |
+| pump_bal_reach* (sigma) | at least 3.5 | 3.762 |  |  | schematic | met |
+| pump_trim_reach* (sigma) | at least 3.5 | 4.947 |  |  | schematic | met |
+| vprop_noise* (nV/√Hz) | at most 40 |  | 20.62 |  | schematic | met |
+| pfd_pump_zero* (ps) | -2 to 2 | -0.6443 | -21.57 | 0.8325 | schematic | open (pending) |
+| pfd_pump_prop_zero* (ps) | -2 to 2 | -0.7694 | -1.772 | 0.2476 | schematic | met |
+| ring_fit* (%) | at most 3 | 1.913 | 1.301 | 1.367 | both | met |
 
-These figures are from the clean-clone CI run of ad97c92 (2026-12-22, 3955 s of wall time, 18,036 CPU s, SIGNOFF OPEN), made before the pump, bias, divider and logic repairs that the design review's rows DR-48 to DR-68 describe.
+\* project row. Source both: model and schematic.
+
+Merging the repeated devices of the pumps and bias (DR-57) took the released lock run at typical from 7.25 CPU s a simulated ns (the unchanged netlists, 2026-12-22) to 5.81 in the CI run. BAL and TRIM reach were 4.96 and 7.31 sigma before the merge, 4.97 and 7.52 after it, and 3.76 and 4.95 in the CI run, after the VPM filter and the VINT follower.
 
 ## Commands
 
 | Command | What it does and returns |
 |---|---|
-| `make test` | installs the Python packages, builds the logic and runs the tests (`pytest`); exits non-zero on a failed test |
-| `make lock` | runs the lock bench at typical (`signoff sim signoff/pll.toml lock --corner typical`, about 25 CPU minutes); exits non-zero when a row that it prints is missed |
-| `make bench BENCH=ring CORNER=slow` | one bench at one corner, output in `build/runs/ring-slow`; `AT='cwire=3e-16'` adds conditions |
-| `make signoff` | `signoff run signoff/pll.toml`, every row at every corner; the verdict is the last line, and the tables are in `build/signoff/` |
-| `.ci/run` | installs the tools it uses, builds, runs `make test` beside `signoff run`, prints the tests, the open items of `signoff/pending` and the wall and CPU time; exits non-zero on a failed test or SIGNOFF FAIL |
-| `make wire-loads` | every bench with a row figure at 0.15 and 0.3 fF a net (lock at typical), then the table in `build/wire-loads/table.md`; not part of CI |
-| `make crossings` | the block benches at the crossings of the ranges, output in `build/crossings/`; not part of CI |
-| `make area`, `make plots` | the area estimate (`build/area/area.md`) and the lock-transient plot from a lock run |
+| `make test` | installs the Python packages, builds the logic and runs the tests; non-zero on a failed test |
+| `make lock` | the lock bench at typical (`signoff sim signoff/pll.toml lock --corner typical`, about 21 CPU minutes); non-zero when a row that it prints is missed |
+| `make bench BENCH=ring CORNER=slow` | one bench at one corner, into `build/runs/ring-slow`; `AT='cwire=3e-16'` adds conditions |
+| `make signoff` | `signoff run signoff/pll.toml`, every row at every corner; the verdict is its last line, and its tables are in `build/signoff/` |
+| `.ci/run` | installs what it uses, builds, runs `make test` beside `signoff run`, and prints the tests, `signoff/pending`, and the wall and CPU time; non-zero on a failed test or SIGNOFF FAIL |
+| `make wire-loads`, `make crossings` | the benches at 0.15 and 0.3 fF a net (table in `build/wire-loads/table.md`), and at the crossings of the ranges (`build/crossings/`); not part of CI |
+| `make area`, `make plots` | the area estimate (`build/area/area.md`) and the lock-transient plot |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, with `ngspice` 45, Icarus Verilog 13, Yosys, `stdbuf`, Python 3 with the packages of `requirements.txt`, and the ASAP7 kit under `$PDK_ROOT`. Only a run of `signoff run signoff/pll.toml` that ends in SIGNOFF PASS is signed off. Until then every open row, part and case stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Icarus Verilog 13, Yosys, `stdbuf`, Python 3 with the packages of `requirements.txt`, and the ASAP7 kit under `$PDK_ROOT`. Only a run of `signoff run signoff/pll.toml` that ends in SIGNOFF PASS is signed off. Until then every open row, part and case stands in `signoff/pending`, and the run ends in SIGNOFF OPEN.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `pll_core.sp`, which connects them |
-| `rtl/` | the logic in SystemVerilog, with its testbenches in `rtl/tb/` |
-| `synth/` | the Yosys script that maps the logic onto the kit's cells |
-| `model/` | real-number models of the blocks and `pll_model.sv`, which closes the loop around `pll_logic`, with the fitted parameters that the logic bench uses |
+| `rtl/`, `synth/` | the logic in SystemVerilog with its testbenches, and the Yosys script onto the kit's cells |
+| `model/` | real-number block models, `pll_model.sv` around `pll_logic`, and the fitted parameters |
 | `benches/` | the ngspice decks and bench scripts that `signoff` runs |
-| `pllsim/` | bench support and the measurement code, with tests in `tests/` |
+| `pllsim/`, `tests/` | bench support and measurement code, and their tests |
 | `tools/` | the wire-load table and the area estimate |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, bench methods, simulation time, plots and design notes (`doc/failures/`) |

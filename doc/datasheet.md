@@ -64,7 +64,7 @@ A write is refused, and changes nothing, when a value is wider than its field, a
 
 ## Results by block
 
-Run CI is the clean-clone CI run of @@COMMIT@@ that the README names. Run B is `signoff sim signoff/pll.toml BENCH --corner C` of the pump and pfd benches on the same netlists on 2026-12-22, since `signoff run` makes no row from them. The pfd deck ran at typical only (case bench-pfd_deck in `signoff/pending`).
+Run CI is the clean-clone CI run of 58e5f9f that the README names. Run B is `signoff sim signoff/pll.toml BENCH --corner C` of the pump and pfd benches on the same netlists on 2026-12-22, since `signoff run` makes no row from them. The pfd deck ran at typical only (case bench-pfd_deck in `signoff/pending`).
 
 | Block | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -78,16 +78,16 @@ Run CI is the clean-clone CI run of @@COMMIT@@ that the README names. Run B is `
 | dtc | INL over 9 codes, untrimmed (LSB) | 0.12 | 0.17 | 0.10 | CI |
 | dtc | REF_D edges in every cycle with a code step 100 ps after REF_D (least, most) | 1, 1 | 1, 1 | 1, 1 | CI |
 | dtc | power (mW) | 0.151 | 0.137 | 0.156 | CI |
-| divider | ratios of 11 to 20 divided wrongly | @@DIVERR@@ | CI |
-| divider | clock frequency (GHz) and clock-to-FB delay (ps) | @@DIVDEL@@ | CI |
-| divider | FB after the REF_D edge that ends a SYNC hold (ps) | @@DIVSYNC@@ | CI |
+| divider | ratios of 11 to 20 divided wrongly | 0 | 0 | 0 | CI |
+| divider | clock frequency (GHz) and clock-to-FB delay (ps) | 7.875, 44.6 | 5.370, 61.1 | 10.458, 35.1 | CI |
+| divider | FB after the REF_D edge that ends a SYNC hold (ps) | 54.1 | 81.9 | 39.7 | CI |
 | pfd | sign errors, FB stepped early and late by 1 to 6 ps about the offset | 0 | | | B |
 | pfd | sampler offset, reset delay (ps) | −4.28, 39.3 | | | B |
 | pfd | UP / DN pulse width at zero offset (ps) | 40.5 / 38.1 | | | B |
 | pfd | watchdog time, trip delay, proportional pulse limit with ARM high (ns) | 0.516, 0.522, 0.249 | | | B |
-| pfd_pump | offsets of no net charge, integral and proportional pump, at VMID (ps) | @@NULLVMID@@ | CI |
-| pfd_pump | the same at the lock VINT of the 3.0 GHz channel (ps) | @@NULL3000@@ | CI |
-| pfd_pump | the same at the lock VINT of the 4.5 GHz channel (ps) | @@NULL4500@@ | CI |
+| pfd_pump | offsets of no net charge, integral and proportional pump, at VMID (ps) | +0.34 / -0.50 | +0.05 / -1.18 | +0.83 / +0.25 | CI |
+| pfd_pump | the same at the lock VINT of the 3.0 GHz channel (ps) | -0.64 / -0.73 | +0.36 / -1.51 | +0.05 / +0.06 | CI |
+| pfd_pump | the same at the lock VINT of the 4.5 GHz channel (ps) | +0.17 / -0.77 | -21.57 / -1.77 | +0.76 / -0.01 | CI |
 | pump_int | UP / DN current at VMID (µA) | 10.13 / 10.01 | 8.47 / 8.33 | 12.50 / 12.38 | B |
 | pump_int | UP−DN mismatch at VINT 0.15 V and at the top of its range (%) | 5.5, −2.5 | 8.6, −5.5 | 4.7, −1.9 | B |
 | pump_int | leakage on hold, ring header on VINT (nA) | 0.39 | 1.17 | 0.34 | B |
@@ -97,17 +97,53 @@ Run CI is the clean-clone CI run of @@COMMIT@@ that the README names. Run B is `
 | pump_prop | Ip times Rp at nominal trim (V) | 0.209 | 0.202 | 0.220 | B |
 | bias | VPM / VMID (V) | 0.351 / 0.322 | 0.336 / 0.309 | 0.369 / 0.339 | B |
 | bias | power (µW) | 87 | 68 | 119 | B |
-| bias | VPROP noise at 1 MHz, ``.noise`` (nV/√Hz) | | @@VPROPN@@ | | CI |
-| pump_mismatch | BAL and TRIM reach over 20 seeds (sigma) | @@REACH@@ | | | CI |
+| bias | VPROP noise at 1 MHz, ``.noise`` (nV/√Hz) | | 20.6 | | CI |
+| pump_mismatch | BAL and TRIM reach over 20 seeds (sigma) | 3.76, 4.95 | | | CI |
 | clkout | glitches with EN toggled at random phases | 0 | 0 | 0 | B |
 | clkout | power at 4.5 GHz (mW) | 0.056 | 0.047 | 0.064 | B |
 | clkout | full pulses and runts over 6 ns at 4.5 GHz | 27, 0 | 27, 0 | 27, 0 | B |
 
 The integral pump's null at the 4.5 GHz channel's lock point at slow (band 15, VINT 0.366 V) misses the ±2 ps of its row. There the VINT change a cycle is negative with FB early and late alike, so the pump's slope falls to about 40 % of its value at VMID, which the follower of VINT alone does not explain (`signoff/pending`).
 
-@@LOOP@@
+## Closed loop on transistors
 
-@@MODEL@@
+The `lock` bench runs the whole loop at 4.0125 GHz with every block as transistors and the logic top `pll_logic_cosim` (manual mode) in Icarus through d_cosim. Its method is in `doc/lock-bench.md`. Every figure is from the CI run (CI run of 58e5f9f), schematic and model.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band, preset TRIM, K = Ip·Rp·κp, preset BAL | 11, 2, 0.157, 8 | 14, 8, 0.155, 8 | 6, 4, 0.155, 7 |
+| held frequency error over the held part and the 6 ns before release (ppm) | 310, 343 | -343, 41 | 562, 509 |
+| start error, FB after REF_D, and first correction (ps) | 49.8, 5.28 | 50.2, 1.43 | 49.8, 6.72 |
+| phase error, last 20 cycles, rms about zero, and mean (ps) | 3.03, -2.45 | 65.68, 65.57 | 5.40, -5.14 |
+| division cycles counted right, watchdog trips, release repeats | 40 of 40, 0, 0 | 40 of 40, 1, 0 | 40 of 40, 0, 1 |
+| K and integral strength a cycle over 30 cycles, transistors / model | 0.133, 0.0081 / 0.156, 0.0068 | 0.008, 0.0054 / 0.156, 0.0041 | 0.134, 0.0094 / 0.154, 0.0083 |
+| the same over 40 cycles | 0.151, 0.0103 / 0.156, 0.0068 | 0.030, 0.0030 / 0.156, 0.0041 | 0.152, 0.0118 / 0.154, 0.0083 |
+| step_error_30_pct, step_error_40_pct | 21.1, 18.8 | —, 5273.9 | 14.8, 29.8 |
+| CPU s a simulated ns released, whole bench (CPU min) | 5.81, 20.7 | 5.62, 20.5 | 10.83, 45.4 |
+
+At slow the watchdog tripped 38 ps after ARM rose at release, with no REF_D or FB edge between, and held both pumps off for the rest of the run, so the loop did not lock and the bench stopped in its 30-cycle fit (`signoff/pending`, lock_corners). With the proportional pump's null moved onto the integral pump's (DR-48), the phase error at typical fell from 5.84 to 3.03 ps against the CI run of ad97c92.
+
+
+## Loop model
+
+`model/pll_model.sv` runs `pll_logic` unchanged in Icarus with one real-number module for each block, and the `model` bench fits every block at its corner and runs the model with the logic (`doc/model-bench.md`). Figures are from the CI run (CI run of 58e5f9f), model.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| K, κi (/V), κp (/V) at 4.0125 GHz after the gain count | 0.159, 1.56, 0.85 | 0.156, 1.26, 0.70 | 0.157, 1.32, 0.72 |
+| ring fit, worst difference of κi and κp from two-sided ngspice runs (%) | 1.91 | 1.30 | 1.37 |
+| reset to lock with calibration done, worst channel (µs) | 21.71 | 50.00 | 50.00 |
+| bandwidth from the phase transfer, and from the budget (MHz) | 9.34, 9.88 | 8.78, 9.35 | 9.26, 9.76 |
+| phase margin, worst channel (°) | 62.5 | 64.3 | 60.3 |
+| residual DTC gain error (% of a period) | 0.45 | 0.46 | -0.03 |
+| reference stopped 10 µs: flagged after (reference periods) | 6.69 | 6.75 | 6.67 |
+| reference stopped 10 µs: worst single output period (%) | 1.26 | 0.98 | 1.62 |
+| reference stopped 10 µs: relock after its return (µs) | 0.68 | 0.68 | 0.68 |
+| worst fractional spur (dBc) | -47.2 | -44.9 | -54.4 |
+| CPU minutes of the bench | 11.0 | 11.9 | 13.7 |
+
+A lock time of 50 µs is the end of the run: at 4.4875 GHz at slow and at 3.003125, 3.0125 and 4.4875 GHz at fast the gain count drives TRIM to code 0, the sticky trim-at-rail bit withholds cal_done, and the fifth TRIM bit that would reach K there is not built (DR-50).
+
 
 ## Doubled wire loads
 
@@ -236,7 +272,7 @@ The plots are made by the scripts beside them in `doc/plots/` from the CI run's 
 | integral ring gain of about 1.5 /V | 1.06 to 1.30 /V at slow, up to 1.75 /V at typical | the loop model takes the gain from the ring bench at each corner |
 | PFD reset delay of 30 to 50 ps | 39.3 ps at typical (run B) | slow and fast wait for the pfd deck (bench-pfd_deck) |
 | integral pump mismatch | up to 8.6 % at VINT = 0.15 V at slow (run B) | |
-| whole-loop simulation speed | @@SPEED@@ | `doc/simulation-time.md` |
+| lock bench within 30 CPU minutes a corner | 20.7 and 20.5 CPU minutes at typical and slow, 45.4 at fast, where the release run stopped with a time step too small and was repeated at 2.4 ps (CI run of 58e5f9f) | `doc/simulation-time.md` |
 
 ## Not reported yet
 
