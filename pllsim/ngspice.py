@@ -57,8 +57,6 @@ def run(deck, folder, name, minutes=30):
     return text
 
 
-
-
 def run_first_start(decks, folder, name, minutes=30):
     """run() on each deck in turn until one finds its operating point, and its log.
 
@@ -73,11 +71,13 @@ def run_first_start(decks, folder, name, minutes=30):
         try:
             return run(deck, folder, label, minutes)
         except SimulationError:
+            # a run that timed out or never started leaves no log, and ends the search as it is
             log = Path(folder) / f"{label}.log"
-            if "operating point could not be simulated" not in log.read_text().lower():
+            if not log.is_file() or "operating point could not be simulated" not in log.read_text().lower():
                 raise
             print(f"note: {label} found no operating point")
     raise SimulationError(f"{name}: none of {len(decks)} starts found an operating point")
+
 
 def check(text, log="the log"):
     """Raise on an abort or error in an ngspice log; ngspice can abort with exit code 0.

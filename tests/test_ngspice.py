@@ -167,3 +167,16 @@ def test_first_start_fails_when_no_start_converges(monkeypatch, tmp_path):
         ngspice.run_first_start(["a", "b"], tmp_path, "deck")
     with pytest.raises(ngspice.SimulationError, match="no deck"):
         ngspice.run_first_start([], tmp_path, "deck")
+
+
+def test_first_start_stops_when_a_run_leaves_no_log(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, folder, name, minutes=30):
+        calls.append(name)
+        raise ngspice.SimulationError(f"{name} had not finished after {minutes} minutes")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError, match="had not finished"):
+        ngspice.run_first_start(["a", "b"], tmp_path, "deck")
+    assert calls == ["deck"]

@@ -7,14 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-
-
-def find(folder, name):
-    """The one file of that name in a run folder, with the corner named by the folder that holds it."""
-    found = sorted(Path(folder).rglob(name))
-    if len(found) != 1:
-        raise SystemExit(f"{folder} holds {len(found)} files {name}, not 1")
-    return found[0]
+from run_folders import find  # noqa: E402
 
 
 def read(path):
