@@ -330,7 +330,7 @@ The review of the locked corners, circuits, model, logic and documents found the
      - At slow process, 0 °C and 0.665 V, TRIM at code 0 leaves K at 0.168 to 0.185 against 0.157, and the budget's bandwidth reaches 12.4 MHz.
      - High (bandwidth at a crossing)
      - A fifth TRIM bit down to about ×0.55 at the present step.
-     - Open. TRIM is still four bits (``signoff/pending``, case DR-50).
+     - Open. TRIM is still four bits, so the bandwidth row is missed at this crossing by the budget's 12.4 MHz (``signoff/pending``, bandwidth-slow_cold_low). The model bench has not been run there.
    * - DR-51
      - ``.noise`` at slow gave VPROP 60 nV/√Hz from 1 to 50 MHz with an unfiltered ladder tap, about 3.8 ps of the 5 ps jitter row by itself.
      - High (jitter)
@@ -339,8 +339,8 @@ The review of the locked corners, circuits, model, logic and documents found the
    * - DR-52
      - After the first lock every relock ran in LOCKING with ARM low and the output gate open, so a reference stop there moved single output periods by up to −19.4 %.
      - High (lor_hold)
-     - After the first lock every relock runs armed through a REALIGN state: HOLD rises and PEN falls, ARM is low for one FB cycle while SYNC holds the divider, and the divider restarts on REF_D before the pumps are enabled. An assertion fails if the loop runs unarmed with the gate open (``doc/failures/logic-sync-restart.md``).
-     - Logic bench: a 1 ns phase step, a 20 mV supply step and a 10 µs stop after lock, each relocking armed, and stops after a trip, after the supply step and during the relock, with the hold judged whenever the gate is open. All pass on the typical fit and on the slow and fast fits of the repaired circuits (logic bench, 34 cases, 2026-12-22); the relock after a 1 ns phase step took 0.58 µs and every output period stayed between 245.4 and 252.2 ps while the gate was open.
+     - After the first lock every relock runs armed through a REALIGN state: HOLD rises and PEN falls, ARM is low for one FB cycle while SYNC holds the divider, and the divider restarts on REF_D before the pumps are enabled. An assertion fails if the loop runs unarmed with the gate open (``doc/failures/logic-sync-restart.md``). SYNC is not connected in ``pll_core``, so the realignment exists in the model only.
+     - Logic bench: a 1 ns phase step, a 20 mV supply step and a 10 µs stop after lock, each relocking armed, and stops after a trip, after the supply step and during the relock, with the hold judged whenever the gate is open. All pass on the typical fit and on the slow and fast fits of the repaired circuits (logic bench, 34 cases, 2026-12-22); the relock after a 1 ns phase step took 0.58 µs and every output period stayed between 245.4 and 252.2 ps while the gate was open. Open: these runs use the model's divider on SYNC, which ``pll_core`` ties low (``signoff/pending``, case sync_unconnected).
    * - DR-53
      - calibration_out_of_reach and offset_out_of_reach ended in LOCKED with cal_done set, and LOCKING had no time-out.
      - High (a failed calibration reads as done)
@@ -390,7 +390,7 @@ The review of the locked corners, circuits, model, logic and documents found the
      - Relocking armed needs the watchdog's latch cleared and FB realigned, and mmd had no realign input.
      - High (lor_hold, output clock)
      - mmd has a SYNC input that stops its clock after the next FB edge and restarts it at the next REF_D rise. The model divider restarts at the second REF_D edge of the hold and ends a hold by itself after two division cycles (``doc/failures/logic-sync-restart.md``).
-     - Divider bench SYNC run (sync_restart_ps) and the logic bench's relock cases. Open: the transistor divider restarts at the first REF_D edge and has no time-out (case sync_restart).
+     - Divider bench SYNC run (sync_restart_ps) and the logic bench's relock cases. Open: the transistor divider restarts at the first REF_D edge and has no time-out (case sync_restart), and ``pll_core`` ties its SYNC low (DR-52).
    * - DR-68
      - One offset a device line would give a merged device one draw for n units, and fewer draws would reshuffle every seed.
      - Medium (pump_bal_reach, pump_trim_reach)

@@ -6,7 +6,7 @@ midrate-fabric-synth is a fractional-N clock synthesizer for the fabric of a swi
 REF ─► DTC ─► REF_D ─┬─► PFD ─ UP/DN ─┬─► integral pump ─► Ci ─► VINT ──┐
                      │   (watchdog)    └─► proportional pump ─► Cp‖Rp ─► VPROP ─┤
                      └─► sign sampler ─► SIGN                                    ▼
-FB ◄── TSPC divider 11..20 (SYNC) ◄───── ring (4 stages, 16 bands) ─► output gate ─► CLKOUT
+FB ◄── TSPC divider 11..20 (SYNC low) ◄─ ring (4 stages, 16 bands) ─► output gate ─► CLKOUT
  └──► logic on FB (250 MHz): sequencer, MASH-1, DTC code and LMS, detectors, registers
 ```
 
@@ -25,12 +25,12 @@ The table gives the clean-clone CI run of 58e5f9f (`.ci/run` with an empty HOME 
 | lock_corners (ps) | at most 10 | 3.031 | 65.68 | 5.405 | schematic | open (pending) |
 | model_agreement, 30 and 40 cycles (%) | at most 20 | 21.1, 18.8 | no value | 14.8, 29.8 | both | open (pending) |
 | lock_time (µs) | at most 40 | 21.71 | 50 | 50 | model | open (pending) |
-| bandwidth (MHz) | 8 to 12 | 9.341 | 8.775 | 9.261 | model | met |
+| bandwidth (MHz) | 8 to 12 | 9.341 | 8.775 | 9.261 | model | open (pending): missed at slow process, 0 °C and 0.665 V with TRIM at its rail (12.4 MHz by the budget, DR-50) |
 | phase_margin (°) | at least 50 | 62.47 | 64.31 | 60.29 | model | met |
 | dtc_gain_error (%) | -5 to 5 | 0.45 | 0.462 | -0.028 | model | met |
 | lor_flag (periods) | at most 8 | 6.69 | 6.75 | 6.67 | model | met |
 | lor_hold (%) | at most 2 | 1.257 | 0.9764 | 1.625 | model | met |
-| lor_relock (µs) | at most 40 | 0.679 | 0.679 | 0.679 | model | met |
+| lor_relock† (µs) | at most 40 | 0.679 | 0.679 | 0.679 | model | met |
 | fractional_spur, stretch (dBc) | at most -40 | -47.21 | -44.86 | -54.39 | model | stretch, met |
 | logic_bench (failures) | at most 0 | 0 |  |  | RTL, model | met |
 | logic_reset (unknown bits) | at most 0 | 0 |  |  | RTL, model | met |
@@ -41,7 +41,7 @@ The table gives the clean-clone CI run of 58e5f9f (`.ci/run` with an empty HOME 
 | pfd_pump_prop_zero* (ps) | -2 to 2 | -0.7694 | -1.772 | 0.2476 | schematic | met |
 | ring_fit* (%) | at most 3 | 1.913 | 1.301 | 1.367 | both | met |
 
-\* project row. Source both: model and schematic.
+\* project row. Source both: model and schematic. † the model's, with its divider on SYNC, which `pll_core` ties low (`signoff/pending`, case sync_unconnected).
 
 Merging the repeated devices of the pumps and bias (DR-57) took the released lock run at typical from 7.25 CPU s a simulated ns (the unchanged netlists, 2026-12-22) to 5.81 in the CI run. BAL and TRIM reach were 4.96 and 7.31 sigma before the merge, 4.97 and 7.52 after it, and 3.76 and 4.95 in the CI run, after the VPM filter and the VINT follower.
 

@@ -38,7 +38,9 @@ midrate-fabric-synth synthesizes 3.0 to 4.5 GHz from a 250 MHz reference with a 
 
 From reset the sequencer searches the band by counting FB over 128 reference cycles with VINT and VPROP preset (four binary steps, then the next band up, keeping the nearer), locks with the DTC at G_INIT, counts the loop gain K with the integral pump held and the proportional pump driven by FUP and then FDN for 512 reference cycles each, sets TRIM, counts again at the chosen code and corrects it by one code, relocks, and calibrates the DTC gain by sign-LMS. Within 1/16 of an integer channel it calibrates 1/8 away and scales g by the ratio of the output periods. Until the output gate first opens, ARM is high only in the calibrate and locked states. While ARM is high, the PFD ends every proportional pump pulse 0.25 ns after it starts and leaves the integral pulse whole, and a watchdog trip (the `trip` input, from the PFD's TRIP) seen over 2 reference toggles makes the sequencer relock.
 
-Once the gate is open, every relock (after a loss of lock, a watchdog trip or a return of the reference) runs armed. The sequencer first raises HOLD and lowers PEN, then lowers ARM for one FB cycle to clear the watchdog's latch while raising SYNC, which holds the divider. The divider restarts with an FB edge just after the second REF_D edge of the hold, because the first one clears a PFD state that an unpaired FB edge may have left. If no second REF_D edge comes within two division cycles, the divider restarts by itself, so that a reference that stops during the hold is still flagged. ARM rises on the restarted FB edge, and HOLD and PEN return one cycle later. A trip during the relock repeats these steps. A relock that has not locked after 8 µs closes the gate and searches the bands again, and the gate stays closed until the sequencer reaches the locked state again.
+Once the gate is open, every relock (after a loss of lock, a watchdog trip or a return of the reference) runs armed. The sequencer first raises HOLD and lowers PEN, then lowers ARM for one FB cycle to clear the watchdog's latch while raising SYNC. ARM rises on the FB edge that follows (in the model, the divider's restarted edge), and HOLD and PEN return one cycle later. A trip during the relock repeats these steps. A relock that has not locked after 8 µs closes the gate and searches the bands again, and the gate stays closed until the sequencer reaches the locked state again.
+
+`pll_core` ties the divider's SYNC input low, so on the transistor netlist SYNC holds nothing. An armed relock whose FB edge lies outside the watchdog window when ARM rises can trip in every round until the 8 µs time-out, and the gate then closes while the bands are searched again. No bench runs the relock with SYNC tied low (`signoff/pending`, case sync_unconnected). The model's divider, which `model/pll_model.sv` connects to SYNC, is held by it and restarts with an FB edge just after the second REF_D edge of the hold, because the first one clears a PFD state that an unpaired FB edge may have left. If no second REF_D edge comes within two division cycles, the model's divider restarts by itself, so that a reference that stops during the hold is still flagged. The transistor divider's own SYNC input restarts at the first REF_D edge and has no such time-out (case sync_restart).
 
 A calibration that meets a rail of g or BAL, or ends with SIGN stalled, sets the sticky calibration-failed bit, and a gain count that ends with TRIM at code 0 or 15 outside its target sets the sticky trim-at-rail bit. Either bit withholds cal_done, while the loop still locks and the gate opens. Both bits clear only when the sequencer returns to idle. A reference that stops is flagged after 5 FB cycles without a toggle of the reference monitor while ARM is high, and after 3 while it is low, because the unwatched pumps then slow FB. In the counting states FB runs at the trial band's own frequency, so the timeout there is the wider of the last two toggle intervals counted in FB cycles and half as much again, two cycles longer until three toggles have been seen after the band is raised. While the reference is stopped the proportional pump's forced switch is also gated by the sequencer's own drive, because a reference that stops high would otherwise leave it on.
 
@@ -138,16 +140,18 @@ At slow the watchdog tripped 38 ps after ARM rose at release, with no REF_D or F
 | residual DTC gain error (% of a period) | 0.45 | 0.46 | -0.03 |
 | reference stopped 10 µs: flagged after (reference periods) | 6.69 | 6.75 | 6.67 |
 | reference stopped 10 µs: worst single output period (%) | 1.26 | 0.98 | 1.62 |
-| reference stopped 10 µs: relock after its return (µs) | 0.68 | 0.68 | 0.68 |
+| reference stopped 10 µs: relock after its return, with the model's divider on SYNC, which `pll_core` ties low (µs) | 0.68 | 0.68 | 0.68 |
 | worst fractional spur (dBc) | -47.2 | -44.9 | -54.4 |
 | CPU minutes of the bench | 11.0 | 11.9 | 13.7 |
 
 A lock time of 50 µs is the end of the run: at 4.4875 GHz at slow and at 3.003125, 3.0125 and 4.4875 GHz at fast the gain count drives TRIM to code 0, the sticky trim-at-rail bit withholds cal_done, and the fifth TRIM bit that would reach K there is not built (DR-50).
 
+The bandwidth row is missed at the slow process, 0 °C and 0.665 V, a corner of the specification's ranges outside the three above. There TRIM's lowest code still leaves K at 0.168 to 0.185 against 0.157, and the linear budget gives 12.4 MHz against the 12 MHz limit (DR-50, a calculation of the design review, not a model or schematic run). The fifth TRIM bit that would bring K back is not built (`signoff/pending`, bandwidth-slow_cold_low).
+
 
 ## Doubled wire loads
 
-On ASAP7 nothing analog is drawn, so the layout step is the doubled wire load. `make wire-loads` runs every bench that gives a row figure with one 0.15 fF and one 0.3 fF capacitor on every local net, the lock bench at typical only. The table below comes from such runs on 2026-12-22 on the netlists of the CI run (schematic), with the divider rerun under gear. The lock and model runs of that set still used the PFD-driven charge table in the model's proportional pump, which the model bench has since dropped (case charge_table), so their model_agreement figures are those of that form.
+On ASAP7 nothing analog is drawn, so the layout step is the doubled wire load. `make wire-loads` runs every bench that gives a row figure with one 0.15 fF and one 0.3 fF capacitor on every local net, the lock bench at typical only. The table below comes from such runs on 2026-12-22 on the netlists of the CI run (schematic), with the divider rerun under gear. The lock and model runs of that set still used the PFD-driven charge table in the model's proportional pump, which the model bench has since dropped (case charge_table), so their model_agreement figures are those of that form. The lor_relock rows are the model's, with its divider held by SYNC, which `pll_core` does not connect.
 
 | Row | Corner | Limit | Unit | At 0.15 fF | At 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | Move | Margin lost |
 |---|---|---|---|---|---|---|---|---|---|
@@ -231,7 +235,7 @@ The block benches were run once at the crossings that the specification's ranges
 | pump: integral UP / DN (µA) | 8.36 / 8.26 | 11.46 / 11.29 | no operating point | 11.44 / 11.23 |
 | pump: proportional UP / DN (µA), Ip·Rp (V) | 17.19 / 17.26, 0.198 | 23.80 / 23.88, 0.203 | no operating point | 23.30 / 23.59, 0.199 |
 
-Every row that these benches give holds at the crossings that ran. signoff refuses `--at rscale` and `--at cscale` for the plain-deck benches ring, dtc and pfd, because the deck's own text does not use them although their cells do, so those passive crossings are not run (`signoff/pending`, bench-crossings_passives). The divider deck at the fast process with the slow passives aborted with a time step too small 66 ps into its first run under trap, the failure that the deck now avoids under gear, and was not run again. The pump bench there finds no operating point for its held run at the low VINT. Both are listed in `signoff/pending`. The model bench at the slow-cold-low crossing with both passive extremes waits for the fifth TRIM bit (case DR-50).
+Every row that these benches give holds at the crossings that ran. signoff refuses `--at rscale` and `--at cscale` for the plain-deck benches ring, dtc and pfd, because the deck's own text does not use them although their cells do, so those passive crossings are not run (`signoff/pending`, bench-crossings_passives). The divider deck at the fast process with the slow passives aborted with a time step too small 66 ps into its first run under trap, the failure that the deck now avoids under gear, and was not run again. The pump bench there finds no operating point for its held run at the low VINT. Both are listed in `signoff/pending`. At the slow-cold-low crossing the bandwidth row is missed with TRIM at its rail (12.4 MHz by the budget, DR-50, see Loop model), and the model bench has not been run there.
 
 ## Area
 
