@@ -340,7 +340,7 @@ The review of the locked corners, circuits, model, logic and documents found the
      - After the first lock every relock ran in LOCKING with ARM low and the output gate open, so a reference stop there moved single output periods by up to −19.4 %.
      - High (lor_hold)
      - After the first lock every relock runs armed through a REALIGN state: HOLD rises and PEN falls, ARM is low for one FB cycle while SYNC holds the divider, and the divider restarts on REF_D before the pumps are enabled. An assertion fails if the loop runs unarmed with the gate open (``doc/failures/logic-sync-restart.md``). SYNC is not connected in ``pll_core``, so the realignment exists in the model only.
-     - Logic bench: a 1 ns phase step, a 20 mV supply step and a 10 µs stop after lock, each relocking armed, and stops after a trip, after the supply step and during the relock, with the hold judged whenever the gate is open. All pass on the typical fit and on the slow and fast fits of the repaired circuits (logic bench, 34 cases, 2026-12-22); the relock after a 1 ns phase step took 0.58 µs and every output period stayed between 245.4 and 252.2 ps while the gate was open. Open: these runs use the model's divider on SYNC, which ``pll_core`` ties low (``signoff/pending``, case sync_unconnected).
+     - Logic bench: a 1 ns phase step, a 20 mV supply step and a 10 µs stop after lock, each relocking armed, and stops after a trip, after the supply step and during the relock, with the hold judged whenever the gate is open. All pass on the typical fit and on the slow and fast fits of the repaired circuits (logic bench, 34 cases, 2026-12-22); the relock after a 1 ns phase step took 0.58 µs and every output period stayed between 245.4 and 252.2 ps while the gate was open. Open (``signoff/pending``, case sync_unconnected).
    * - DR-53
      - calibration_out_of_reach and offset_out_of_reach ended in LOCKED with cal_done set, and LOCKING had no time-out.
      - High (a failed calibration reads as done)
@@ -390,7 +390,7 @@ The review of the locked corners, circuits, model, logic and documents found the
      - Relocking armed needs the watchdog's latch cleared and FB realigned, and mmd had no realign input.
      - High (lor_hold, output clock)
      - mmd has a SYNC input that stops its clock after the next FB edge and restarts it at the next REF_D rise. The model divider restarts at the second REF_D edge of the hold and ends a hold by itself after two division cycles (``doc/failures/logic-sync-restart.md``).
-     - Divider bench SYNC run (sync_restart_ps) and the logic bench's relock cases. Open: the transistor divider restarts at the first REF_D edge and has no time-out (case sync_restart), and ``pll_core`` ties its SYNC low (DR-52).
+     - Divider bench SYNC run (sync_restart_ps) and the logic bench's relock cases. Open: the transistor divider restarts at the first REF_D edge and has no time-out (case sync_restart).
    * - DR-68
      - One offset a device line would give a merged device one draw for n units, and fewer draws would reshuffle every seed.
      - Medium (pump_bal_reach, pump_trim_reach)

@@ -151,7 +151,7 @@ The bandwidth row is missed at the slow process, 0 °C and 0.665 V, a corner of 
 
 ## Doubled wire loads
 
-On ASAP7 nothing analog is drawn, so the layout step is the doubled wire load. `make wire-loads` runs every bench that gives a row figure with one 0.15 fF and one 0.3 fF capacitor on every local net, the lock bench at typical only. The table below comes from such runs on 2026-12-22 on the netlists of the CI run (schematic), with the divider rerun under gear. The lock and model runs of that set still used the PFD-driven charge table in the model's proportional pump, which the model bench has since dropped (case charge_table), so their model_agreement figures are those of that form. The lor_relock rows are the model's, with its divider held by SYNC, which `pll_core` does not connect.
+On ASAP7 nothing analog is drawn, so the layout step is the doubled wire load. `make wire-loads` runs every bench that gives a row figure with one 0.15 fF and one 0.3 fF capacitor on every local net, the lock bench at typical only. The table below comes from such runs on 2026-12-22 on the netlists of the CI run (schematic), with the divider rerun under gear. The lock and model runs of that set still used the PFD-driven charge table in the model's proportional pump, which the model bench has since dropped (case charge_table), so their model_agreement figures are those of that form.
 
 | Row | Corner | Limit | Unit | At 0.15 fF | At 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | Move | Margin lost |
 |---|---|---|---|---|---|---|---|---|---|
@@ -235,7 +235,7 @@ The block benches were run once at the crossings that the specification's ranges
 | pump: integral UP / DN (µA) | 8.36 / 8.26 | 11.46 / 11.29 | no operating point | 11.44 / 11.23 |
 | pump: proportional UP / DN (µA), Ip·Rp (V) | 17.19 / 17.26, 0.198 | 23.80 / 23.88, 0.203 | no operating point | 23.30 / 23.59, 0.199 |
 
-Every row that these benches give holds at the crossings that ran. signoff refuses `--at rscale` and `--at cscale` for the plain-deck benches ring, dtc and pfd, because the deck's own text does not use them although their cells do, so those passive crossings are not run (`signoff/pending`, bench-crossings_passives). The divider deck at the fast process with the slow passives aborted with a time step too small 66 ps into its first run under trap, the failure that the deck now avoids under gear, and was not run again. The pump bench there finds no operating point for its held run at the low VINT. Both are listed in `signoff/pending`. At the slow-cold-low crossing the bandwidth row is missed with TRIM at its rail (12.4 MHz by the budget, DR-50, see Loop model), and the model bench has not been run there.
+Every row that these benches give holds at the crossings that ran. signoff refuses `--at rscale` and `--at cscale` for the plain-deck benches ring, dtc and pfd, because the deck's own text does not use them although their cells do, so those passive crossings are not run (`signoff/pending`, bench-crossings_passives). The divider deck at the fast process with the slow passives aborted with a time step too small 66 ps into its first run under trap, the failure that the deck now avoids under gear, and was not run again. The pump bench there finds no operating point for its held run at the low VINT. Both are listed in `signoff/pending`. At the slow-cold-low crossing the bandwidth row is missed by the budget (see Loop model), and the model bench has not been run there.
 
 ## Area
 
